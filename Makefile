@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds, tests and signs off holdphase
+# ---------------------------------------------------------------------------
+
+SHELL  := /bin/bash
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim unit rtl-test test signoff ring loop pending clean
+
+all: cosim
+
+# ---------------------------------------------------------------------------
+# build
+# ---------------------------------------------------------------------------
+
+cosim: build/cosim/hp_loop_logic.so
+
+build/cosim/hp_loop_logic.so: $(wildcard rtl/*.sv) $(wildcard bench/cosim/*)
+	bench/cosim/build.sh build/cosim
+
+# ---------------------------------------------------------------------------
+# tests and sign-off
+# ---------------------------------------------------------------------------
+
+unit:
+	tclsh tests/run.tcl
+
+rtl-test:
+	tests/rtl/run.sh
+
+signoff: cosim
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "---- signoff/pending: open rows, cells and faults ----"
+	@cat signoff/pending
+
+test: unit rtl-test signoff
+
+# ---------------------------------------------------------------------------
+# single benches, outside sign-off
+# ---------------------------------------------------------------------------
+
+ring:
+	tclsh bench/ring.tcl --corner $(CORNER) --dir build/ring/$(CORNER)
+
+loop: cosim
+	tclsh bench/loop.tcl --corner $(CORNER) --dir build/loop/$(CORNER) --plot build/loop/$(CORNER)/lock.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+holdphase tracking logic co-simulated against simple sources
+* ---------------------------------------------------------------------------
+* demo.sp  tracking logic co-simulated against simple sources
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+.param vdd          = 1.8
+.param hp_logic_lib = "$ROOT/build/cosim/hp_loop_logic.so"
+
+* ---------------------------------------------------------------------------
+* Supply and reference
+* ---------------------------------------------------------------------------
+vsup    vdd     0 {vdd}
+vck     ckr_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rck     ckr_src ckr 1k
+cck     ckr     0   20f
+
+vrst    rst_n   0 pwl(0 0 40n 0 40.1n {vdd})
+ven     enable  0 pwl(0 0 112n 0 112.1n {vdd})
+
+* ---------------------------------------------------------------------------
+* Detectors
+* ---------------------------------------------------------------------------
+* POL reads the wanted half from capture cycle 20. EARLY holds 1 through the
+* blanking and acquisition, then reads 0 one cycle in four.
+vpol    pol_src 0 pwl(0 0 512n 0 512.1n {vdd})
+vearly  early_src 0 pulse({vdd} 0 1092n 100p 100p 19.8n 80n)
+rpol    pol_src   pol   1k
+rearly  early_src early 1k
+cpol    pol       0     20f
+cearly  early     0     20f
+
+* ---------------------------------------------------------------------------
+* Register codes
+* ---------------------------------------------------------------------------
+* FINE preset 300, tracking K 6
+vkt3 kt3 0 0
+vkt2 kt2 0 {vdd}
+vkt1 kt1 0 {vdd}
+vkt0 kt0 0 0
+vfp8 fp8 0 {vdd}
+vfp7 fp7 0 0
+vfp6 fp6 0 0
+vfp5 fp5 0 {vdd}
+vfp4 fp4 0 0
+vfp3 fp3 0 {vdd}
+vfp2 fp2 0 {vdd}
+vfp1 fp1 0 0
+vfp0 fp0 0 0
+
+* ---------------------------------------------------------------------------
+* Logic
+* ---------------------------------------------------------------------------
+.include $ROOT/bench/cosim/hp_loop_logic.inc
+
+cfine0 fine0 0 5f
+cfine1 fine1 0 5f
+cfine2 fine2 0 5f
+cfine3 fine3 0 5f
+cfine4 fine4 0 5f
+cfine5 fine5 0 5f
+cfine6 fine6 0 5f
+cfine7 fine7 0 5f
+cfine8 fine8 0 5f
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+option method=trap
+tran 50p 3u
+
+meas tran vdd_level find v(vdd) at=10n
+let half = vdd_level/2
+let code = (v(fine0) gt half) + 2*(v(fine1) gt half) + 4*(v(fine2) gt half)
++        + 8*(v(fine3) gt half) + 16*(v(fine4) gt half) + 32*(v(fine5) gt half)
++        + 64*(v(fine6) gt half) + 128*(v(fine7) gt half) + 256*(v(fine8) gt half)
+
+meas tran fine_idle     find code at=100n
+meas tran fine_plus     find code at=440n
+meas tran fine_minus    find code at=520n
+meas tran fine_inject   find code at=560n
+meas tran fine_acquired find code at=1100n
+meas tran fine_end      find code at=2990n
+meas tran v_inj_en      find v(inj_en)   at=2990n
+meas tran v_tracking    find v(tracking) at=2990n
+meas tran v_locked      find v(locked)   at=2990n
+meas tran t_inj         when v(inj_en)=half   rise=1
+meas tran t_track       when v(tracking)=half rise=1
+meas tran t_lock        when v(locked)=half   rise=1
+
+let inj_en_end   = v_inj_en gt half
+let tracking_end = v_tracking gt half
+let locked_end   = v_locked gt half
+let t_inj_ns     = t_inj*1e9
+let t_track_ns   = t_track*1e9
+let t_lock_ns    = t_lock*1e9
+print inj_en_end tracking_end locked_end t_inj_ns t_track_ns t_lock_ns
+.endc
+.end

@@ -1,0 +1,23 @@
+* ---------------------------------------------------------------------------
+* lane_load.spice  StrongARM clock input of one lane sampler
+* ---------------------------------------------------------------------------
+
+.subckt hp_laneload VDD VSS CK
+
+* ---------------------------------------------------------------------------
+* tail
+* ---------------------------------------------------------------------------
+
+XMTAIL  tail  CK    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; sampler tail
+c_tail  tail  VSS   2f                                                                                   ; input pair sources
+
+* ---------------------------------------------------------------------------
+* precharge
+* ---------------------------------------------------------------------------
+
+XMPREP  outp  CK    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPREN  outn  CK    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+cw_ck   CK    VSS   5f  ; 50 um
+
+.ends hp_laneload

@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# plot.tcl  lock transient and tuning curve pictures through gnuplot
+# ---------------------------------------------------------------------------
+
+namespace eval hp::plot {}
+
+proc hp::plot::gnuplot {script} {
+    if {[auto_execok gnuplot] eq ""} { error "gnuplot is not installed" }
+    exec gnuplot << $script
+}
+
+# FINE code and detector-clock offset against time.
+proc hp::plot::lock {found dir png enable_at} {
+    set data [file join $dir lock_plot.dat]
+    set out [open $data w]
+    foreach state [dict get $found samples] {
+        puts $out [format "%.5f %d %d" [expr {[dict get $state time] * 1e6}] [dict get $state fine] [dict get $state locked]]
+    }
+    puts $out "\n"
+    foreach pair [dict get $found offsets] {
+        puts $out [format "%.5f %.4f" [expr {[lindex $pair 0] * 1e6}] [lindex $pair 1]]
+    }
+    close $out
+    file mkdir [file dirname $png]
+    gnuplot [join [list \
+        "set terminal pngcairo size 900,600 font ',10'" "set output '$png'" \
+        "set multiplot layout 2,1" "set grid" "set xlabel 'time (us)'" \
+        "set arrow from [expr {$enable_at * 1e6}], graph 0 to [expr {$enable_at * 1e6}], graph 1 nohead dt 2" \
+        "set ylabel 'FINE code'" \
+        "plot '$data' index 0 using 1:2 with steps title 'FINE', '' index 0 using 1:(\$3 * 2 + 0) axes x1y2 with steps title 'lock flag'" \
+        "set ylabel 'a0 - b0 crossing - CKPD (periods)'" "set yrange \[-0.5:0.5\]" \
+        "plot '$data' index 1 using 1:2 with points pt 7 ps 0.4 title 'phase error at each reference edge'" \
+        "unset multiplot"] \n]
+}
+
+# Frequency of every band at both FINE ends.
+proc hp::plot::bands {csv png title} {
+    gnuplot [join [list \
+        "set terminal pngcairo size 800,500 font ',10'" "set output '$png'" "set datafile separator ','" \
+        "set grid" "set xlabel 'band'" "set ylabel 'frequency (MHz)'" "set title '$title'" \
+        "set object 1 rect from graph 0, first 400 to graph 1, first 800 fc rgb '#e8f0ff' behind" \
+        "plot '$csv' every ::1 using 1:(\$2/1e6) with linespoints title 'FINE 0', '' every ::1 using 1:(\$3/1e6) with linespoints title 'FINE 511'"] \n]
+}

@@ -1,0 +1,298 @@
+# ---------------------------------------------------------------------------
+# ring.tcl  free-running ring rig shared by the benches
+# ---------------------------------------------------------------------------
+
+namespace eval hp::ring {
+    # ring nodes in phase order PH0..PH7
+    variable phases {a0 b1 a2 b3 b0 a1 b2 a3}
+    variable release 1e-9
+}
+
+proc hp::ring::rig {header cells dir vdd} {
+    dict create header $header cells $cells dir $dir root $hp::spice::root vdd $vdd
+}
+
+# ---------------------------------------------------------------------------
+# netlist
+# ---------------------------------------------------------------------------
+
+# Settings: extra_cap (F on every ring node), start (ngspice source value),
+# pd (source value), ic (list of node value pairs).
+proc hp::ring::circuit {rig settings} {
+    variable phases
+    variable release
+    set root [dict get $rig root]
+    set start [expr {[dict exists $settings start] ? [dict get $settings start]
+        : "pwl(0 {vdd} [expr {$release - 50e-12}] {vdd} $release 0)"}]
+    set pd [expr {[dict exists $settings pd] ? [dict get $settings pd] : "dc 0"}]
+    set lines [list \
+        ".include [dict get $rig header]" \
+        ".include [dict get $rig cells]" \
+        ".include $root/ip/hp_osc.spice" \
+        ".include $root/bench/lane_load.spice" \
+        ".include $root/bench/loads.spice" \
+        ".options method=trap" \
+        "" \
+        "* supply, bias, tuning" \
+        "Vdd    vdd    0  {vdd}" \
+        "Vpd    pd_in  0  $pd" \
+        "Rpd    pd_in  pd 1k" \
+        "Vstart st_in  0  $start" \
+        "Rstart st_in  start 1k" \
+        "Vinj   inj_in 0  0" \
+        "Rinj   inj_in inj 1k" \
+        "Xbias  vdd 0 pd iref hp_bias" \
+        "Xdac   vdd 0 iref fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 vr hp_fdac" \
+        "Xosc   vr 0 start inj bd4 bd0 bd1 bd2 bd3 bd4 a0 a1 a2 a3 b0 b1 b2 b3 hp_osc"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "Vbd$bit bd${bit}_in 0 dc 0" "Rbd$bit bd${bit}_in bd$bit 1k"
+    }
+    for {set bit 0} {$bit < 9} {incr bit} {
+        lappend lines "Vfn$bit fn${bit}_in 0 dc 0" "Rfn$bit fn${bit}_in fn$bit 1k"
+    }
+    lappend lines "" "* phase buffers and their loads"
+    for {set k 0} {$k < 8} {incr k} {
+        set node [lindex $phases $k]
+        lappend lines "Xbuf$k vdd 0 $node ph$k aux$k hp_phbuf" \
+                      "Xlane$k vdd 0 ph$k hp_laneload" \
+                      "Xaux$k vdd 0 aux$k hp_auxload"
+    }
+    if {[dict exists $settings extra_cap]} {
+        lappend lines "" "* added node capacitance"
+        foreach node {a0 a1 a2 a3 b0 b1 b2 b3} {
+            lappend lines "Cx_$node $node 0 [dict get $settings extra_cap]"
+        }
+    }
+    if {[dict exists $settings ic]} {
+        set ic {}
+        foreach {node value} [dict get $settings ic] { lappend ic "v($node)=$value" }
+        lappend lines ".ic [join $ic]"
+    }
+    return [join $lines \n]
+}
+
+# ngspice lines that set BAND and FINE
+proc hp::ring::codes {band fine vdd} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "alter vbd$bit = [expr {(($band >> $bit) & 1) ? $vdd : 0}]"
+    }
+    for {set bit 0} {$bit < 9} {incr bit} {
+        lappend lines "alter vfn$bit = [expr {(($fine >> $bit) & 1) ? $vdd : 0}]"
+    }
+    return $lines
+}
+
+# ---------------------------------------------------------------------------
+# runs
+# ---------------------------------------------------------------------------
+
+# One deck, one transient per code; returns the deck and its waveform files.
+proc hp::ring::prepare {rig name runs settings vectors} {
+    set dir [dict get $rig dir]
+    set control [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
+    set files {}
+    set index 0
+    foreach run $runs {
+        lassign $run band fine stop step
+        set file [file join $dir $name.$index.dat]
+        lappend control {*}[codes $band $fine [dict get $rig vdd]]
+        lappend control "tran [format %.3g [expr {$step / 4}]] [format %.4g $stop] 0 [format %.3g $step]" \
+                        "wrdata $file [join [lmap node $vectors {format v(%s) $node}]]" \
+                        "destroy all"
+        lappend files $file
+        incr index
+    }
+    lappend control "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
+    hp::spice::write $deck "holdphase ring rig $name\n[circuit $rig $settings]\n\n[join $control \n]\n"
+    return [list $deck $files]
+}
+
+proc hp::ring::simulate {rig name runs settings vectors} {
+    lassign [prepare $rig $name $runs $settings $vectors] deck files
+    hp::spice::run $deck
+    return $files
+}
+
+# Frequency of the differential a0 - b0 after settle cycles, over count cycles.
+proc hp::ring::frequency {file {settle 8} {count 20}} {
+    variable release
+    set wave [hp::wave::read $file]
+    set times [dict get $wave time]
+    set diff [hp::measure::difference [dict get $wave v(a0)] [dict get $wave v(b0)]]
+    set edges [lmap t [hp::measure::crossings $times $diff 0 rise] {
+        if {$t <= $release} continue
+        set t
+    }]
+    set needed [expr {$settle + $count + 1}]
+    if {[llength $edges] < $needed} {
+        error "$file: [llength $edges] rising crossings after release, $needed needed (ring dead or too slow)"
+    }
+    return [hp::measure::frequency [lrange $edges $settle [expr {$settle + $count}]]]
+}
+
+# Steps and length for a frequency between low and high: the step follows
+# high (50 a cycle), the length follows low.
+proc hp::ring::timing {high low} {
+    variable release
+    list [expr {$release + 33.0 / $low}] [expr {1.0 / (50 * $high)}]
+}
+
+# Runs each {band fine} and returns its frequency.
+proc hp::ring::sweep {rig name codes high {settings {}} {low ""}} {
+    if {$low eq ""} { set low [expr {0.55 * $high}] }
+    lassign [timing $high $low] stop step
+    set runs [lmap code $codes { list {*}$code $stop $step }]
+    lmap file [simulate $rig $name $runs $settings {a0 b0}] { frequency $file }
+}
+
+# A short run that only tells whether the ring is above or below a
+# frequency, as a count over a window would: 2 settling cycles, then every
+# whole cycle in 20 periods of the target.
+proc hp::ring::compare {rig name band fine target} {
+    variable release
+    set stop [expr {$release + 20.0 / $target}]
+    set file [lindex [simulate $rig $name [list [list $band $fine $stop [expr {1.0 / (50 * 2.2 * $target)}]]] {} {a0 b0}] 0]
+    set wave [hp::wave::read $file]
+    set edges [lmap t [hp::measure::crossings [dict get $wave time] \
+        [hp::measure::difference [dict get $wave v(a0)] [dict get $wave v(b0)]] 0 rise] {
+        if {$t <= $release} continue
+        set t
+    }]
+    if {[llength $edges] < 4} {
+        error "$file: [llength $edges] rising crossings in 20 target periods (ring dead or far too slow)"
+    }
+    return [hp::measure::frequency [lrange $edges 2 end]]
+}
+
+# Many codes side by side. jobs: a list of {name band fine high low ?settings?};
+# returns a dict from name to frequency. Other decks may run in the same batch.
+proc hp::ring::sweep_all {rig jobs {decks {}}} {
+    set files {}
+    foreach job $jobs {
+        lassign $job name band fine high low settings
+        lassign [timing $high $low] stop step
+        lassign [prepare $rig $name [list [list $band $fine $stop $step]] $settings {a0 b0}] deck found
+        lappend decks $deck
+        lappend files $name [lindex $found 0]
+    }
+    hp::spice::run_all $decks
+
+    # A run too short for its 28 cycles is run again twice as long, once.
+    set result [dict create]
+    set again {}
+    foreach {name file} $files {
+        if {[catch {frequency $file} found]} {
+            if {![string match "*rising crossings after release*" $found]} { error $found }
+            lappend again $name
+        } else {
+            dict set result $name $found
+        }
+    }
+    if {[llength $again]} {
+        set retry {}
+        foreach job $jobs {
+            lassign $job name band fine high low settings
+            if {$name in $again} { lappend retry [list ${name}_long $band $fine $high [expr {$low / 2}] $settings] }
+        }
+        set decks {}
+        set files {}
+        foreach job $retry {
+            lassign $job name band fine high low settings
+            lassign [timing $high $low] stop step
+            lassign [prepare $rig $name [list [list $band $fine $stop $step]] $settings {a0 b0}] deck found
+            lappend decks $deck
+            lappend files [string range $name 0 end-5] [lindex $found 0]
+        }
+        hp::spice::run_all $decks
+        foreach {name file} $files { dict set result $name [frequency $file] }
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# start modes
+# ---------------------------------------------------------------------------
+
+# Phase of every node against a0 over the last 20 cycles, and the frequency.
+proc hp::ring::mode {file} {
+    variable phases
+    set wave [hp::wave::read $file]
+    set times [dict get $wave time]
+    set edges {}
+    foreach node $phases {
+        set values [dict get $wave v($node)]
+        set tail [lrange $values [expr {[llength $values] / 2}] end]
+        set level [expr {([tcl::mathfunc::max {*}$tail] + [tcl::mathfunc::min {*}$tail]) / 2.0}]
+        dict set edges $node [hp::measure::crossings $times $values $level rise]
+    }
+    set reference [dict get $edges a0]
+    if {[llength $reference] < 24} { error "$file: a0 has [llength $reference] rising edges, 24 needed" }
+    set reference [lrange $reference end-20 end]
+    set frequency [hp::measure::frequency $reference]
+    set period [expr {1.0 / $frequency}]
+    set found {}
+    foreach node $phases {
+        set sum 0.0
+        set count 0
+        foreach t [lrange $reference 0 end-1] {
+            foreach edge [dict get $edges $node] {
+                if {$edge >= $t} {
+                    set sum [expr {$sum + ($edge - $t) / $period}]
+                    incr count
+                    break
+                }
+            }
+        }
+        if {$count == 0} { error "$file: node $node has no edge after a0" }
+        lappend found [expr {$sum / $count}]
+    }
+    return [dict create frequency $frequency phases $found]
+}
+
+# Start cases at band 0 and mid FINE: kicked by START, from the dead latch
+# pattern, from a_k = b_k, from rest as the bias starts, and after a power-down.
+proc hp::ring::start_decks {rig f_high} {
+    set vdd [dict get $rig vdd]
+    set step [expr {1.0 / (50 * $f_high)}]
+    set cases [list \
+        kicked [dict create stop 30e-9] \
+        latch  [dict create stop 40e-9 start "dc 0" \
+                    ic {a0 1.4 a2 1.4 b0 1.4 b2 1.4 a1 0 a3 0 b1 0 b3 0}] \
+        equal  [dict create stop 40e-9 start "dc 0" \
+                    ic {a0 0.7 b0 0.7 a1 0.2 b1 0.2 a2 1.1 b2 1.1 a3 0.5 b3 0.5}] \
+        ramp   [dict create stop 100e-9 start "dc 0" pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
+        cycle  [dict create stop 100e-9 pd "pwl(0 0 20n 0 20.05n $vdd 40n $vdd 40.05n 0)"]]
+    set decks {}
+    foreach {name settings} $cases {
+        set runs [list [list 0 256 [dict get $settings stop] $step]]
+        lassign [prepare $rig start_$name $runs $settings {a0 a1 a2 a3 b0 b1 b2 b3}] deck files
+        lappend decks $name $deck [lindex $files 0]
+    }
+    return $decks
+}
+
+# Every case must end in the wanted mode: the phase map in order, 45 degrees
+# apart, and the kicked start's frequency within 1 %. Writes start.txt.
+proc hp::ring::start_verdict {decks dir} {
+    set report [open [file join $dir start.txt] w]
+    set wanted 1
+    set f_kicked ""
+    foreach {name deck file} $decks {
+        set found [mode $file]
+        set frequency [dict get $found frequency]
+        if {$f_kicked eq ""} { set f_kicked $frequency }
+        set ok [expr {abs($frequency / $f_kicked - 1) < 0.01}]
+        set index 0
+        foreach phase [dict get $found phases] {
+            if {abs($phase - $index / 8.0) > 1.0 / 32} { set ok 0 }
+            incr index
+        }
+        puts $report [format "%-7s f = %8.2f MHz  phases %s  %s" $name [expr {$frequency / 1e6}] \
+            [join [lmap phase [dict get $found phases] {format %.3f $phase}]] [expr {$ok ? "wanted" : "NOT WANTED"}]]
+        set wanted [expr {$wanted && $ok}]
+    }
+    close $report
+    return $wanted
+}

@@ -1,0 +1,221 @@
+# ---------------------------------------------------------------------------
+# spice.tcl  corner headers and batch ngspice runs
+# ---------------------------------------------------------------------------
+
+namespace eval hp::spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # leaf cells, the ones signoff lists; hp_osc and hp_analog are included by the benches
+    variable leaves {hp_bias hp_fdac hp_ring hp_capbank hp_injsw hp_refrx hp_pulsegen
+                     hp_pdclk hp_bbpd hp_counter hp_phbuf}
+
+    # name     process  vdd   temp  res      cap
+    variable corners {
+        tt       tt       1.80   27   typical  typical
+        ss_hot   ss       1.71  125   high     high
+        ff_cold  ff       1.89  -40   low      low
+        ss_cold  ss       1.71  -40   high     high
+        ff_hot   ff       1.71  125   low      low
+        ff_hot_hv ff      1.89  125   low      low
+    }
+}
+
+# ---------------------------------------------------------------------------
+# corners
+# ---------------------------------------------------------------------------
+
+proc hp::spice::corner {name} {
+    variable corners
+    foreach {corner process vdd temp res cap} $corners {
+        if {$corner eq $name} {
+            return [dict create name $corner process $process vdd $vdd temp $temp res $res cap $cap]
+        }
+    }
+    error "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+}
+
+# The corner in force: signoff's variables when it runs us, else the one named.
+proc hp::spice::current {{fallback tt}} {
+    if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} {
+        set known [expr {![catch {corner $::env(SIGNOFF_CORNER)} c]}]
+        if {!$known} {
+            set c [dict create name $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS) \
+                       res $::env(SIGNOFF_RES) cap $::env(SIGNOFF_CAP)]
+        }
+        dict set c vdd  $::env(SIGNOFF_VDD)
+        dict set c temp $::env(SIGNOFF_TEMP)
+        return $c
+    }
+    return [corner $fallback]
+}
+
+# Same model set as signoff's own header, written for runs outside signoff.
+proc hp::spice::write_header {corner path {seed 1}} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set process [dict get $corner process]
+    set rc res_[dict get $corner res]__cap_[dict get $corner cap]
+    set resp [string map {typical nom} [dict get $corner res]]
+    set capp [string map {typical nom} [dict get $corner cap]]
+    set lines [list "* [dict get $corner name]" \
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach part [list continuous/parameters_fet_$process.spice continuous/parameters_res_$resp.spice \
+                      continuous/parameters_cap_$capp.spice continuous/models_global.spice \
+                      continuous/models_fet.spice continuous/models_bjt.spice \
+                      continuous/models_diodes.spice continuous/models_resistors.spice \
+                      continuous/models_capacitors.spice corners/$process.spice \
+                      corners/$process/specialized_cells.spice rescap/$rc.spice rescap/${rc}__lin.spice] {
+        lappend lines ".include [file join $kit $part]"
+    }
+    lappend lines ".option seed=$seed" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
+}
+
+# Header and cell netlist: signoff's when it runs us, else our own from ip/.
+proc hp::spice::setup {dir {fallback tt}} {
+    variable root
+    file mkdir $dir
+    if {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""} {
+        foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+            if {![file exists $::env($key)]} { error "$key names a missing file: $::env($key)" }
+        }
+        return [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    }
+    set header [write_header [corner $fallback] [file join $dir header.spice]]
+    set cells [file join $dir cells.spice]
+    set out [open $cells w]
+    variable leaves
+    foreach leaf $leaves {
+        set file [file join $root ip $leaf.spice]
+        if {![file exists $file]} continue
+        set in [open $file]
+        puts $out [read $in]
+        close $in
+    }
+    close $out
+    return [list $header $cells]
+}
+
+# ---------------------------------------------------------------------------
+# batch run
+# ---------------------------------------------------------------------------
+
+# Runs one deck in batch mode and returns its log. Fails on any ngspice error
+# and on any failed measure, because a failed measure keeps its old value.
+proc hp::spice::run {deck {log ""}} {
+    if {$log eq ""} { set log [file rootname $deck].log }
+    set dir [file dirname $deck]
+    set status [catch {exec sh -c "cd [list $dir] && ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1"} message]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status} {
+        error "ngspice failed on $deck: $message\n[tail $text 20]"
+    }
+    check_log $text $deck
+    return $text
+}
+
+# Runs decks side by side, a few at a time, one thread each; returns their logs.
+proc hp::spice::run_all {decks {width 4}} {
+    set logs {}
+    for {set first 0} {$first < [llength $decks]} {incr first $width} {
+        set running {}
+        foreach deck [lrange $decks $first [expr {$first + $width - 1}]] {
+            set dir [file dirname $deck]
+            set log [file rootname $deck].log
+            set pipe [open |[list sh -c "cd \"\$1\" && exec ngspice -b \"\$2\" > \"\$3\" 2>&1" sh \
+                $dir [file tail $deck] [file tail $log]] r]
+            lappend running $deck $log $pipe
+        }
+        foreach {deck log pipe} $running {
+            set status [catch {close $pipe} message]
+            set in [open $log]
+            set text [read $in]
+            close $in
+            if {$status} { error "ngspice failed on $deck: $message\n[tail $text 20]" }
+            check_log $text $deck
+            lappend logs $text
+        }
+    }
+    return $logs
+}
+
+# ngspice keeps going after many failures; these lines in its log void a run.
+proc hp::spice::check_log {text deck} {
+    foreach pattern {{(?mi)^\s*error\y.*$} {(?mi)^.*\ymeas\w*\y.*failed.*$} {(?mi)^.*meas.*out of interval.*$}
+                     {(?m)^.*simulation\(s\) aborted.*$} {(?m)^.*doAnalyses:.*$} {(?mi)^.*timestep too small.*$}
+                     {(?mi)^.*is not available or has zero length.*$} {(?mi)^.*no such vector.*$}
+                     {(?mi)^.*cannot open.*$} {(?mi)^.*could not find.*$}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice reported a failure in $deck: [string trim $line]\n[tail $text 20]"
+        }
+    }
+}
+
+proc hp::spice::tail {text count} {
+    join [lrange [split [string trimright $text] \n] end-[expr {$count - 1}] end] \n
+}
+
+# Values printed as "name = number" in a log, as a dict.
+proc hp::spice::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+proc hp::spice::need {found names where} {
+    foreach name $names {
+        if {![dict exists $found $name]} { error "$where: no value for '$name' was printed" }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# bench options
+# ---------------------------------------------------------------------------
+
+# --corner NAME --dir DIR [--plot PNG]; signoff's SIGNOFF_DIR and corner win when set.
+proc hp::spice::options {argv} {
+    set options [dict create corner tt dir "" plot ""]
+    foreach {key value} $argv {
+        switch -- $key {
+            --corner { dict set options corner $value }
+            --dir    { dict set options dir $value }
+            --plot   { dict set options plot $value }
+            default  { error "unknown option '$key' (known: --corner --dir --plot)" }
+        }
+    }
+    if {[llength $argv] % 2} { error "option '[lindex $argv end]' has no value" }
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        dict set options dir $::env(SIGNOFF_DIR)
+    }
+    if {[dict get $options dir] eq ""} {
+        dict set options dir [file join build bench [dict get $options corner]]
+    }
+    dict set options dir [file normalize [dict get $options dir]]
+    file mkdir [dict get $options dir]
+    return $options
+}
+
+proc hp::spice::write {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+# Prints a figure the way signoff reads it, after checking it is a number.
+proc hp::spice::figure {name value {format %.4g}} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "figure $name has no numeric value ('$value')"
+    }
+    puts "$name = [format $format $value]"
+}

@@ -1,0 +1,140 @@
+==========================================
+holdphase design review of the architecture
+==========================================
+
+1 Scope
+=======
+
+The architecture was reviewed once before design work by readers who had no part in it. They worked
+concrete cases by reading and arithmetic, and every finding below was checked by recomputing its numbers
+before the architecture was fixed. No requirement or limit was eased. A second reading of the plan
+(cases C1 to C5) came later and is entered in section 3.
+
+The status column says what stands in the project now. "Run" names the bench or test that covers the
+finding, and a finding without one is listed in signoff/pending under the key given.
+
+2 First review
+==============
+
+The findings of the first review, with their fixes and coverage, are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - The a0 to b0 switch holds either crossing, so half of all captures lock phase 0 falling and
+       tracking then pushes the ring away.
+     - serious
+     - A second detector (POL) on aux2 and aux6. Injection starts only on an edge where POL reads the
+       wanted half, tracking uses EARLY only then, and a wrong POL while locked is a loss of lock.
+     - Loop bench started 0.4 T off (run at every corner). Logic test with POL wrong for 40 cycles.
+       Model cold start over eight phases: pending (``bench_model``).
+   * - R2
+     - The band plan ignored extraction, so range_high fails on the drawn oscillator at ss_hot.
+     - serious
+     - Band 0 at full FINE at least 1.5 GHz on the schematic at tt, small fixed node capacitance.
+     - Ring bench prints f_high_prelayout_mhz with a quarter of each node's capacitance added, at every
+       corner. The extracted check is pending (``cell_hp_osc_layout``).
+   * - R3
+     - Relock steps summed to 9.6 us, and a bang-bang accumulator under 1 MHz is too slow to acquire.
+     - serious
+     - Secant fine search with a 64-cycle last window, K = 2 until EARLY first changes sign, then the
+       tracking K of 6 or more.
+     - Gear change in hp_track and its test. lock_us and relock_us with the worst residual: pending
+       (``bench_model``).
+   * - R4
+     - The spacing bench held FINE preset under mismatch, so samples beyond the lock range fail for a
+       reason the product does not have.
+     - serious
+     - ringil calibrates and tracks every sample as the product does.
+     - Pending (``bench_ringil``).
+   * - R5
+     - The band search left FINE next to a rail.
+     - serious
+     - One more window at the next slower band keeps the nearer band, fine range at least 20 %, rail
+       limits judged at the band ends.
+     - The loop bench's preset search follows that order. Logic bench case: pending (``bench_logic``).
+   * - R6
+     - Upper ripple stages rest for the whole window and a TSPC node decays at 125 C.
+     - serious
+     - Static flip-flops from the fourth stage up, keepers below, 400 ns clear-to-read at 125 C.
+     - Counter bench at ss_hot and ff at 1.89 V and 125 C (section 4 of the datasheet).
+   * - R7
+     - EARLY is sampled on the edge that launches the next decision, so an update can tear.
+     - serious
+     - EARLY and POL are retimed on the falling CKR edge, and only those flops feed the logic.
+     - hp_track retiming and its test. The flow's input delays: pending (``bench_flow``).
+   * - R8
+     - The agree bench compared a 50 ps step with start misfits of the same size.
+     - serious
+     - Settle 20 periods, pair each step run with a no-step run from the same state.
+     - Pending (``bench_agree``).
+   * - R9
+     - Phase-error and spur budgets used nominal values.
+     - moderate
+     - Target offset of hp_pdclk within 10 ps, detector offset at most 3 ps, injection disturbance at
+       most -45 dBc.
+     - Loop bench prints spe_ps and spur_dbc at every corner. The run with CKPD offset by a capacitor
+       is pending (``run_r9_split``).
+   * - R10
+     - The overlap budget was 0.42 step, not 0.5.
+     - moderate
+     - Fine range at least 20 % at every corner, header VDS at least 0.2 V at ss_hot.
+     - Ring bench band_overlap at every corner.
+   * - R11
+     - A weak cross-coupled pair lets the ring sit in a dead latch state.
+     - serious
+     - Cross-coupled pair 1.0 to 1.4 times the feed-forward inverter, START holds a0 low.
+     - Ring bench start cases (latch pattern, a_k = b_k, supply-bias ramp, power-down and re-enable),
+       every corner. wanted_mode must print 1.
+   * - R12
+     - One switch and one pulse cannot hold the injection strength over bands and corners.
+     - moderate
+     - Two switch segments, the second enabled by BAND[4].
+     - Measured injection strength at 400 and 800 MHz: pending (``run_beta``).
+
+3 Second reading
+================
+
+The cases below came from a second reading of the plan. Each that held is entered with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - C1
+     - The 8-LSB slide can cancel the residual left by the fine search, so the phase stands still and
+       injection never starts.
+     - The offset's sign is reversed every 16 reference cycles until POL reads the wanted half.
+     - hp_track and its test (POL wrong for 40 cycles). Residual and phase sweep in the logic bench:
+       pending (``bench_logic``).
+   * - C2
+     - The first EARLY sign change comes from the capture transient and drops the gear too early.
+     - EARLY is ignored for the first 16 injections, then K = 2 until the next sign change.
+     - hp_track and its test. Model relock from the late side: pending (``bench_model``).
+   * - C3
+     - spe_ps measured the correction, which is only the injection strength times the phase error.
+     - spe_ps is the undisturbed phase-0 crossing, extrapolated from the N - 1 periods before the
+       injection, against the injection pulse centre. The correction is printed beside it.
+     - Loop bench and the tests of the measurement.
+   * - C4
+     - Tracking covers only 3 % of drift and nothing bounds the ring's drift over temperature and
+       supply after calibration.
+     - Drift at fixed codes is to be simulated over temperature and supply at each process corner and
+       the fine range sized for it plus half a band step.
+     - Pending (``run_drift``).
+   * - C5
+     - The allowed injection strength cannot give the 0.8 % lock range that the fine search relies on.
+     - The last window is to be counted as one 64-cycle gate, and hp_injsw is to get a measured
+       lock-range limit.
+     - Pending (``run_lock_range``).

@@ -1,0 +1,20 @@
+# Design failures in hp_counter
+
+## 1 Stage 0 stopped counting at 1.5 GHz at tt
+
+The first hp_counter had a full static latch on every TSPC node, with the feedback inverter at
+w=0.42 and l=0.6. In bench/cell/hp_counter.sp at tt with CLK at 1500 MHz the count was 3 instead of
+480, although the same deck counted 480 at ss_hot. The x keeper fought the two series pfets of the
+input stage while the clock was low, so x reached only 0.85 V in the 330 ps low phase and the
+precharge stage never evaluated again. The x keeper was reduced to one nfet, and the y pull-down
+keeper to another, both returning through the clocked foot of the precharge stage, so neither is on
+while the clock is low. In a scratch deck at tt and 1500 MHz, x then rose to 1.7 V within 200 ps.
+The bench counts 256, 480 and 57 at 800, 1500 and 180 MHz at ss_hot, tt, ff_hot_hv and ff_cold.
+
+## 2 The count decode printed no value
+
+The first bench decoded the bits with `(b0 > half)` inside `let`. ngspice reads `>` in a control
+line as an output redirect, so the line wrote a file named `half)`, cnt was never defined and
+cnt_800 printed empty. The run still exited zero, because the runner does not catch ngspice
+"Error:" lines. The decode now uses `gt`, and the bench ends with `quit 1` when a figure is missing,
+the count is more than one from the expected count, or the idle power at 800 MHz exceeds 100 uW.

@@ -1,0 +1,23 @@
+# Measurement procedures: failures met during development
+
+## 1 The correction check could not see which edge was used
+
+The first synthetic injection case put the whole correction on the edge under the pulse (crossing m),
+with crossing m + 1 one fitted period later. A deliberate variant of hp::measure::spe that took the
+correction from crossing m instead of m + 1 therefore still passed all 132 checks of
+`tclsh tests/run.tcl`. The edge under the pulse now takes half of the correction and the following edge
+all of it, which is closer to a pulse that straddles the crossing. The variant then reads -6 ps instead of
+-12 ps and fails spe.late_correction.
+
+## 2 An adjacent phase swap sat on the T/4 order limit
+
+With PH2 and PH3 exchanged, the PH1 to PH2 spacing is exactly T/4, and rounding placed it at
+312.50000000005 ps, just outside the limit. The test expected the error at PH2 to PH3 and failed on the
+message. The adjacent swap is now only required to raise the out-of-order error, and a second case
+exchanges PH2 and PH5 so that the first flagged pair (PH1 to PH2 at 625.00 ps) is certain.
+
+## 3 Leading-zero fields read as octal
+
+Tcl 8.6 reads an integer field with a leading zero as octal in expr (010 is 8), so a hand-edited waveform
+could be read without error and with a wrong value. hp::wave::read now refuses such a field
+(tests/cases/wave_octal.txt). ngspice itself always writes a mantissa and exponent.
