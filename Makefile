@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test test signoff ring loop pending clean
+.PHONY: all cosim unit rtl-test test signoff ring loop cells pending clean
 
 all: cosim
 
@@ -55,3 +55,14 @@ loop: cosim
 
 clean:
 	rm -rf build
+
+# every cell's own short bench at one corner, side by side
+CELL_DECKS := $(wildcard bench/cell/*.sp)
+cells:
+	@mkdir -p build/cells/$(CORNER)
+	@for deck in $(CELL_DECKS); do \
+	    name=$$(basename $$deck .sp); \
+	    ( tclsh bench/cell.tcl $$deck $(CORNER) build/cells/$(CORNER)/$$name \
+	        > build/cells/$(CORNER)/$$name.txt 2>&1 || echo "FAILED" >> build/cells/$(CORNER)/$$name.txt ) & \
+	done; wait; \
+	for deck in $(CELL_DECKS); do name=$$(basename $$deck .sp); echo "== $$name"; cat build/cells/$(CORNER)/$$name.txt; done

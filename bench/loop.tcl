@@ -33,7 +33,7 @@ puts [format "preset: band %d FINE %d at %.2f MHz; REF to CKPD %.1f ps, to INJ c
 # closed loop
 # ---------------------------------------------------------------------------
 
-set stop [expr {2.6e-6}]
+set stop 2.4e-6
 set step [expr {1.0 / (50 * $target)}]
 set file [file join $dir loop.dat]
 hp::spice::run [hp::loop::deck $rig $preset $release $stop $step $file]

@@ -9,9 +9,7 @@
 * ---------------------------------------------------------------------------
 * The detectors see the ring through the buffers' aux path, so CKPD is held
 * back by a copy of that path: the first buffer inverter with its two gate
-* loads, then the aux inverter. The ring's low swing makes the real path 63 to
-* 73 ps slower than its copy at 800 MHz, while a capacitor's delay here scales
-* with the corner, so the trim splits the error between ss_hot and ff_cold.
+* loads, then the aux inverter with one detector input as its load.
 XMNB1   bx     CKR    VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; as buffer stage 1
 XMPB1   bx     CKR    VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as buffer stage 1
 XMNB2   bo     bx     VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; lane driver gate load
@@ -20,7 +18,8 @@ XMNB3   baux   bx     VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 XMPB3   baux   bx     VDD  VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58   ; as the aux inverter
 cw_bx     bx     VSS 0.5f ; 5 um
 cw_baux   baux   VSS 5f   ; 50 um, as the aux wire
-XCTRIM    baux   VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=1                                             ; about 64 ps at tt
+XMBLP     bl     baux   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18   ; detector input load
+XMBLN     bl     baux   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; detector input load
 
 * ---------------------------------------------------------------------------
 * half delay chain

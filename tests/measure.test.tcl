@@ -266,3 +266,15 @@ expect_error locked.pol_value       { hp::measure::locked $early $fine [lreplace
 expect_error locked.flag_value      { hp::measure::locked $early $fine $pol yes 20.0 1250.0 } "*flag 'yes' is not 0 or 1*"
 expect_error locked.spe_value       { hp::measure::locked $early $fine $pol 1 {} 1250.0 } "*spe_ps '' is not a finite number*"
 expect_error locked.period          { hp::measure::locked $early $fine $pol 1 20.0 0 } "*T_ps must be positive*"
+
+# ---------------------------------------------------------------------------
+# debounce
+# ---------------------------------------------------------------------------
+
+expect_equal measure.debounce.bursts { hp::measure::debounce {1 1.1 2 3 3.05 3.2 4} 0.5 } {1 2 3 4}
+expect_equal measure.debounce.clean  { hp::measure::debounce {1 2 3} 0.5 } {1 2 3}
+expect_equal measure.debounce.gap    { hp::measure::debounce {1 1.4 1.6 2.2} 0.5 } {1 1.6 2.2}
+expect_error measure.debounce.order  { hp::measure::debounce {1 3 2} 0.5 } "*debounce*does not increase*"
+expect_error measure.debounce.text   { hp::measure::debounce {1 x 2} 0.5 } "*debounce*not a finite number*"
+expect_error measure.debounce.empty  { hp::measure::debounce {} 0.5 } "*debounce*at least 1*"
+expect_error measure.debounce.zero   { hp::measure::debounce {1 2} 0 } "*debounce*gap must be positive*"

@@ -14,6 +14,7 @@ foreach {name line} {
     aborted   "run simulation(s) aborted"
     step      "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
     vector    "Warning from checkvalid: vector v(x) is not available or has zero length."
+    midline   "Reference value :  5.8e-07 Error: measure  t1  (WHEN) : failed"
 } {
     expect_error spice.log.$name { hp::spice::check_log "$clean$line\n" deck.sp } "*failure in deck.sp*"
 }

@@ -46,43 +46,42 @@ set num_threads=1
 
 * Every vector is made before the first analysis, so it lives in the const
 * plot and keeps its value from one run to the next.
-let half       = vsup/2
-let low10      = vsup*0.1
-let high90     = vsup*0.9
-let td_base    = 0.5e-9
-let skew       = 0
-let td_run     = 0
-let dt_want    = 0
-let dt_run     = 0
-let decision   = 0
-let previous   = -1
-let flips      = 0
-let dt_low     = -1
-let dt_high    = 1
-let offset     = 0
-let out_early  = -1
-let out_late   = -1
-let rise_ps    = -1
-let resolve_ns = -1
-let kick_mv    = -1
+let half         = vsup/2
+let low10        = vsup*0.1
+let high90       = vsup*0.9
+let td_base      = 0.5e-9
+let skew         = 0
+let td_run       = 0
+let dt_want      = 0
+let dt_run       = 0
+let decision     = 0
+let previous     = -1
+let flips        = 0
+let dt_low       = -1
+let dt_high      = 1
+let offset       = 0
+let out_early    = -1
+let out_late     = -1
+let rise_ps      = -1
+let resolve_ns   = -1
+let kick_mv      = -1
 let ckpd_rise_ps = -1
-let failures   = 0
-let t_read     = 0
-let t_from     = 0
-let t_to       = 0
+let failures     = 0
+let t_from       = 0
+let t_to         = 0
 
 * sentinels, seen only when a measure fails
-let t_ck   = -1
-let t_x    = -1
-let v_out  = -1
-let t_ck10 = -1
-let t_ck90 = -1
-let t_o10  = -1
-let t_o90  = -1
-let inp_min = -1
-let inn_max = -1
+let t_ck         = -1
+let t_x          = -1
+let v_out        = -1
+let t_ck10       = -1
+let t_ck90       = -1
+let t_o10        = -1
+let t_o90        = -1
+let inp_min      = -1
+let inn_max      = -1
 
-let run = 0
+let run          = 0
 while run lt 32
 
   * requested offset

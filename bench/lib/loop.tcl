@@ -7,7 +7,8 @@ namespace eval hp::loop {
     variable ratio      16
     variable ref_first  10e-9
     variable ref_edge   0.5e-9
-    variable enable_at  68e-9
+    variable enable_at  108e-9
+    variable release_earliest 32e-9
     variable k_track    6
 }
 
@@ -37,13 +38,15 @@ proc hp::loop::search {rig target} {
         incr band
     }
 
-    # the secant steps use the full 20-cycle measure
+    # The secant steps use the full 20-cycle measure after 80 cycles, because
+    # the off bank switches' floating drains speed the ring up by about 0.2 %
+    # over its first 100 ns.
     set measured [dict create]
     set measure {{band fine} {
         upvar 1 rig rig measured measured target target
         if {![dict exists $measured $band,$fine]} {
             dict set measured $band,$fine [lindex [hp::ring::sweep $rig fine_${band}_$fine \
-                [list [list $band $fine]] [expr {1.3 * $target}] {} [expr {0.75 * $target}]] 0]
+                [list [list $band $fine]] [expr {1.3 * $target}] {} [expr {0.9 * $target}] 80] 0]
         }
         dict get $measured $band,$fine
     }}
@@ -125,7 +128,7 @@ proc hp::loop::release_time {rig preset delays share} {
     variable enable_at
     set release $::hp::ring::release
     set f [dict get $preset frequency]
-    set stop [expr {$release + 100e-9}]
+    set stop [expr {$release + 120e-9}]
     set file [lindex [hp::ring::simulate $rig start_phase \
         [list [list [dict get $preset band] [dict get $preset fine] $stop [expr {1.0 / (60 * $f)}]]] {} {a0 b0}] 0]
     set wave [hp::wave::read $file]
@@ -134,14 +137,15 @@ proc hp::loop::release_time {rig preset delays share} {
         if {$t <= $release} continue
         expr {$t - $release}
     }]
+    variable release_earliest
     set period [expr {1.0 / $f}]
     set edge [expr {$ref_first + ceil(($enable_at - $ref_first) * $f_ref) / $f_ref}]
     set wanted [expr {$edge + [dict get $delays ckpd] + $share * $period}]
     foreach offset $crossings {
         set candidate [expr {$wanted - $offset}]
-        if {$candidate >= 1e-9 && $candidate < 1e-9 + 1.0 / $f_ref} { return $candidate }
+        if {$candidate >= $release_earliest && $candidate < $release_earliest + 1.0 / $f_ref} { return $candidate }
     }
-    error "start phase: no ring crossing lands at [format %.3g $wanted] s from a release between 1 ns and 21 ns"
+    error "start phase: no ring crossing lands at [format %.3g $wanted] s from a release in the window"
 }
 
 # ---------------------------------------------------------------------------
@@ -185,7 +189,7 @@ proc hp::loop::deck {rig preset release stop step file} {
                       "Rbd$bit bd${bit}_in bd$bit 1k"
     }
     lappend lines "" "* logic inputs" \
-        "Vrst   rst_n  0 pwl(0 0 5n 0 5.1n $vdd)" \
+        "Vrst   rst_n  0 pwl(0 0 2n 0 2.1n $vdd)" \
         "Venable enable 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] $vdd)" \
         {*}[bits kt $k_track 4 $vdd] {*}[bits fp [dict get $preset fine] 9 $vdd]
     lappend lines "" "* analog top and lane loads" \
@@ -213,8 +217,9 @@ proc hp::loop::analyse {file vdd} {
     set wave  [hp::wave::read $file]
     set times [dict get $wave time]
     set level [expr {$vdd / 2.0}]
-    set cross [hp::measure::crossings $times \
-        [hp::measure::difference [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise]
+    set period [expr {1.0 / ($ratio * $f_ref)}]
+    set cross [hp::measure::debounce [hp::measure::crossings $times \
+        [hp::measure::difference [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise] [expr {$period / 2}]]
     set rises [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level rise]
     set falls [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level fall]
     set centres {}
@@ -254,7 +259,6 @@ proc hp::loop::analyse {file vdd} {
     set power [expr {-$vdd * [average $times [dict get $wave i(vdd)] $from [lindex $times end]] * 1e3}]
 
     # detector clock against the nearest a0 - b0 rising crossing, in periods
-    set period [expr {1.0 / ($ratio * $f_ref)}]
     set offsets {}
     foreach edge [hp::measure::crossings $times [dict get $wave v(xana.ckpd)] $level rise] {
         set index [lsearch -real -sorted -bisect $cross $edge]

@@ -128,6 +128,21 @@ proc hp::measure::crossings {times values level edge} {
 }
 
 # Elementwise a - b, for a differential pair.
+# Keeps the first edge of every burst: an edge closer than gap to the last
+# one kept is dropped. The injection switch shorts a0 to b0, so their
+# difference can cross zero more than once under the pulse.
+proc hp::measure::debounce {edges gap} {
+    set where hp::measure::debounce
+    Positive $where gap $gap
+    Numbers $where edges $edges 1
+    Increasing $where edges $edges
+    set kept {}
+    foreach edge $edges {
+        if {![llength $kept] || $edge - [lindex $kept end] >= $gap} { lappend kept $edge }
+    }
+    return $kept
+}
+
 proc hp::measure::difference {a b} {
     set where hp::measure::difference
     Numbers $where a $a 1

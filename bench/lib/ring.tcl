@@ -134,17 +134,17 @@ proc hp::ring::frequency {file {settle 8} {count 20}} {
 
 # Steps and length for a frequency between low and high: the step follows
 # high (50 a cycle), the length follows low.
-proc hp::ring::timing {high low} {
+proc hp::ring::timing {high low {settle 8}} {
     variable release
-    list [expr {$release + 33.0 / $low}] [expr {1.0 / (50 * $high)}]
+    list [expr {$release + ($settle + 25.0) / $low}] [expr {1.0 / (50 * $high)}]
 }
 
 # Runs each {band fine} and returns its frequency.
-proc hp::ring::sweep {rig name codes high {settings {}} {low ""}} {
+proc hp::ring::sweep {rig name codes high {settings {}} {low ""} {settle 8}} {
     if {$low eq ""} { set low [expr {0.55 * $high}] }
-    lassign [timing $high $low] stop step
+    lassign [timing $high $low $settle] stop step
     set runs [lmap code $codes { list {*}$code $stop $step }]
-    lmap file [simulate $rig $name $runs $settings {a0 b0}] { frequency $file }
+    lmap file [simulate $rig $name $runs $settings {a0 b0}] { frequency $file $settle }
 }
 
 # A short run that only tells whether the ring is above or below a

@@ -146,7 +146,7 @@ proc hp::spice::run_all {decks {width 4}} {
 
 # ngspice keeps going after many failures; these lines in its log void a run.
 proc hp::spice::check_log {text deck} {
-    foreach pattern {{(?mi)^\s*error\y.*$} {(?mi)^.*\ymeas\w*\y.*failed.*$} {(?mi)^.*meas.*out of interval.*$}
+    foreach pattern {{(?mi)^\s*error\y.*$} {(?i)\yerror:[^\n]*} {(?mi)^.*\ymeas\w*\y.*failed.*$} {(?mi)^.*meas.*out of interval.*$}
                      {(?m)^.*simulation\(s\) aborted.*$} {(?m)^.*doAnalyses:.*$} {(?mi)^.*timestep too small.*$}
                      {(?mi)^.*is not available or has zero length.*$} {(?mi)^.*no such vector.*$}
                      {(?mi)^.*cannot open.*$} {(?mi)^.*could not find.*$}} {

@@ -1,0 +1,25 @@
+# hp_bbpd design failures
+
+## 1 The bare StrongARM sampled 36 to 63 ps after the CKPD midpoint
+
+With INP and INN on the input pair directly, OUT flipped when the CKPD midpoint came 36 ps before the
+INP/INN crossing at tt and ff_cold and about 63 ps before it at ss_hot (scratch copy of the cell bench,
+coarse dt sweep). The input pair integrates over the tail's turn-on and the discharge of sp/sn and dp/dn,
+so the effective sampling instant lies well after the clock edge, and the clock cannot be moved earlier
+without adding load to CKPD. Each input now passes through two inverters before the pair. Their delay
+follows the aperture over corners because both are set by the same device speed.
+
+## 2 The first input buffers overshot by about 10 ps
+
+The first sizing (0.42/0.84 then 0.84/1.68, n/p in um) put the flip at +9.5 ps at tt, +11.5 ps at
+ss_hot and +8.5 ps at ff_cold (same scratch sweep, 1 ps steps). The offset moved more with the p/n
+ratio of each stage than with the overall size, and a larger second stage moved it later. Adding
+junction areas to the buffer devices then moved tt by a further
+6.5 ps. The first stage now has a 1.3 um pfet and the second stage a 0.84 um pfet, which gives
+-0.9 ps at tt, +0.1 ps at ss_hot and -1.5 ps at ff_cold on the cell bench.
+
+## 3 A comparison in a control-block let wrote a file
+
+`let decision = v_out > half` was read by ngspice as output redirection, so the decision took the
+value of v_out and a file named half appeared in the run folder. The bench uses gt, lt, eq and ne in
+every expression and condition.

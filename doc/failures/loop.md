@@ -1,0 +1,46 @@
+# Closed-loop design failures
+
+## 1 The detector clock ignored the phase buffers
+
+The detectors sample aux0 against aux4, which follow a0 and b0 through two buffer inverters. hp_pdclk
+first put CKPD at the injection pulse centre, so tracking would have nulled the aux crossing there and
+left the ring crossing about 200 ps early (ring rig at band 4, FINE 273, tt: 198 ps from the a0 - b0
+crossing to the aux0 - aux4 crossing; 229 ps at ss_hot, 170 ps at ff_cold). hp_pdclk now starts with a
+copy of the buffer's first inverter and aux inverter. The copy is driven by full-swing CKR while the real
+buffer sees the ring's 0 to VR swing, which makes the real path 63 to 73 ps slower. A 2.4 um MIM on the
+copy's aux node adds 64 ps at tt and scales with the corner, so the residual detector zero error is
+-8 ps at tt, +15 ps at ss_hot and -16 ps at ff_cold (reference path bench against the ring rig).
+
+## 2 The injection switch was too weak to hold the ring
+
+The first closed loop at tt (loop bench) never locked. The phase of a0 against the detector clock
+slid through a whole period every 30 reference cycles, POL alternated, and tracking got no net sign. A
+1 um switch moved a0 by only 0.27 V of its 1.3 V swing in a 120 ps pulse, because the ring's NMOS
+pull-downs are not starved and hold the low node. In a probe with the ring, receiver and pulse generator,
+the ring held lock with 0.5 % of detune at 6 um and slipped at 1 um. Segment 1 is now 6 um and segment
+2 a series pair of 12 um devices, with dummies to match.
+
+## 3 START was released while the logic held its reset code
+
+The start phase of 0.4 T was computed from a ring rig run at the preset codes, but the tracking logic
+drives FINE = 256 until two reference edges after reset, and START fell before that. The measured start
+error was -0.24 T. Reset is now released before the first reference edge, and START falls no earlier
+than 32 ns, after FINE holds the preset.
+
+## 4 XSPICE halved the time step
+
+With d_cosim in the deck ngspice reduces trtol to 1, which doubled the time points of the loop bench
+(200 ns took 145 s against 83 s). The deck sets xtrtol=7 and relies on its step limit of 50 a period.
+
+## 5 The injected node crossed zero more than once
+
+While the switch shorts a0 to b0 their difference sits near zero and can cross it several times within
+the pulse. The crossing lists of the loop bench are debounced to one rising crossing in half a period
+before the phase error and spur are taken from them.
+
+## 6 The preset search asked slow bands for 28 cycles
+
+The band search first measured every trial with the full 20-cycle frequency figure, which needs 28
+cycles of a 180 MHz band in a window sized for 400 MHz and failed. A trial now only compares the
+ring against the target over 20 target periods, as the counter would, and the full figure is kept for
+the secant steps on FINE.
