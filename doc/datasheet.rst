@@ -61,3 +61,55 @@ The detectors are clocked by CKPD, a replica of the injection path plus a replic
 aux path, so the loop's zero lies where the ring crossing meets the injection pulse centre. EARLY steps
 an accumulator whose integer part is FINE. It is ignored for the first 16 injections, then steps by a
 quarter LSB until its first sign change, then by 2^-K LSB with the tracking K (6 in the benches).
+
+4 Cells
+=======
+
+Each cell has a short bench of its own in bench/cell/. The figures below are from `make cells
+CORNER=tt` (schematic, tt, 1.8 V, 27 C), which runs every cell bench side by side through
+bench/cell.tcl. Stimuli that stand in for a neighbouring block are named in each deck.
+
+The oscillator core (hp_osc bench, ring with banks, switch and hp_fdac, 20 uA stand-in reference)
+gives the following figures.
+
+=======================================  ==========  =======================================
+Figure                                   Value       Budget
+=======================================  ==========  =======================================
+Band 0, FINE 0 / 511                     1059 / 1335 MHz   at least 1.5 GHz at full FINE
+Band 4, FINE 0 / 511                     641 / 804 MHz
+Band 31, FINE 0 / 511                    172 / 215 MHz     at most 270 MHz at zero FINE
+Fine range, band 0 / 31                  26.1 / 24.8 %     at least 20 %
+FINE step, band 0                        0.051 %           at most 0.04 %
+Ring current, band 0 mid FINE            0.853 mA
+Header VDS, band 0 full FINE             0.40 V            at least 0.2 V at ss_hot
+Phase step error, free running           3.3 ps
+Start from the latch pattern             wanted mode, 1180 MHz against 1197 MHz kicked
+=======================================  ==========  =======================================
+
+Band 0 misses its 1.5 GHz schematic budget since the injection switch was widened to 6 um (section 6),
+and the FINE step misses 0.04 % because the DAC floor was lowered to keep a 20 % fine range at band 31.
+Both are open in signoff/pending.
+
+The other cells give these figures.
+
+============  ==========================================  =============================
+Cell          Figure                                      Value
+============  ==========================================  =============================
+hp_fdac       VR at FINE 0 / 511 (1.35 kOhm stand-in)      0.998 / 1.335 V
+hp_fdac       worst DNL, monotonic                         1.27 LSB, yes
+hp_bias       IREF, start from PD, supply-ramp start       19.0 uA, 14.8 ns, 837 ns
+hp_bias       IREF change, pin at 0.5 to 1.0 V             0.034 %
+hp_phbuf      delay to OUT / AUX, power with lane load     134 / 136 ps, 0.120 mW
+hp_phbuf      OUT duty cycle (input 0.488)                 0.484
+hp_refrx      REF to CKR, added jitter estimate            91 ps, 0.11 ps rms
+hp_pulsegen   INJ width, rise / fall                       121 ps, 34 / 25 ps
+hp_pdclk      CKPD after the INJ pulse centre              138 ps
+hp_bbpd       timing offset, kickback                      -0.89 ps, 1.2 mV
+hp_counter    counts at 800 / 1500 / 180 MHz               256 / 480 / 57, exact
+hp_counter    idle power at 800 MHz                        37 uW
+============  ==========================================  =============================
+
+The receiver jitter is an estimate from .noise at the first stage's threshold divided by the
+transient slope there, because ngspice devices are silent in transient. CKPD lies 138 ps after the
+pulse centre by design. It carries a copy of the phase buffer's aux path, so that the detectors decide
+on the ring crossing and not on its buffered image.

@@ -15,19 +15,38 @@ XMFIX   g      IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  
 * upper bits, parallel units
 * ---------------------------------------------------------------------------
 
+* Every bit steers its current between the diode and VDD instead of cutting
+* it. Cut-off stacks collapsed to ground, and a one-LSB step recharged them
+* through the diode: the ring jumped 0.8 % and settled over 40 ns.
+
 XMSW4   g      FINE4  c4     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMDK4   VDD    FINEB4 c4     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP4   FINEB4 FINE4  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN4   FINEB4 FINE4  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS4   c4     IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58 m=1      ; 16 LSB a unit
 
 XMSW5   g      FINE5  c5     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMDK5   VDD    FINEB5 c5     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP5   FINEB5 FINE5  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN5   FINEB5 FINE5  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS5   c5     IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58 m=2
 
 XMSW6   g      FINE6  c6     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMDK6   VDD    FINEB6 c6     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP6   FINEB6 FINE6  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN6   FINEB6 FINE6  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS6   c6     IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58 m=4
 
 XMSW7   g      FINE7  c7     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMDK7   VDD    FINEB7 c7     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP7   FINEB7 FINE7  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN7   FINEB7 FINE7  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS7   c7     IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58 m=8
 
 XMSW8   g      FINE8  c8     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; switch drop under 10 mV
+XMDK8   VDD    FINEB8 c8     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP8   FINEB8 FINE8  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN8   FINEB8 FINE8  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS8   c8     IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58 m=16
 
 * ---------------------------------------------------------------------------
@@ -39,6 +58,9 @@ XMCS8   c8     IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  
 * at the carries (monotonic, DNL about +1.3 LSB).
 
 XMSW0   g      FINE0  c0     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMDK0   VDD    FINEB0 c0     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP0   FINEB0 FINE0  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN0   FINEB0 FINE0  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS0_0 c0     IREF   c0_1   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58          ; 16 units in series
 XMCS0_1 c0_1   IREF   c0_2   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMCS0_2 c0_2   IREF   c0_3   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
@@ -57,6 +79,9 @@ XMCS0_14 c0_14  IREF   c0_15  VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1 
 XMCS0_15 c0_15  IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 XMSW1   g      FINE1  c1     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMDK1   VDD    FINEB1 c1     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP1   FINEB1 FINE1  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN1   FINEB1 FINE1  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS1_0 c1     IREF   c1_1   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58          ; 8 units in series
 XMCS1_1 c1_1   IREF   c1_2   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMCS1_2 c1_2   IREF   c1_3   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
@@ -67,12 +92,18 @@ XMCS1_6 c1_6   IREF   c1_7   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  
 XMCS1_7 c1_7   IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 XMSW2   g      FINE2  c2     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMDK2   VDD    FINEB2 c2     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP2   FINEB2 FINE2  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN2   FINEB2 FINE2  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS2_0 c2     IREF   c2_1   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58          ; 4 units in series
 XMCS2_1 c2_1   IREF   c2_2   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMCS2_2 c2_2   IREF   c2_3   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMCS2_3 c2_3   IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 XMSW3   g      FINE3  c3     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMDK3   VDD    FINEB3 c3     VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58          ; dump side, as the switch
+XMIP3   FINEB3 FINE3  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMIN3   FINEB3 FINE3  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42          ; complement for steering
 XMCS3_0 c3     IREF   c3_1   VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58          ; 2 units in series
 XMCS3_1 c3_1   IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 

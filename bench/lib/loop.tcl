@@ -292,16 +292,21 @@ proc hp::loop::sample {times values at} {
     expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}
 }
 
-# Time average by the trapezoid rule over [from, to].
+# Time average by the trapezoid rule over [from, to], segments cut at the ends.
 proc hp::loop::average {times values from to} {
+    if {$to <= $from} { error "average over an empty window" }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} { error "average window lies outside the run" }
     set sum 0.0
     set count [llength $times]
     for {set i 1} {$i < $count} {incr i} {
         set t0 [lindex $times $i-1]
         set t1 [lindex $times $i]
         if {$t1 <= $from || $t0 >= $to} continue
-        set sum [expr {$sum + ($t1 - $t0) * ([lindex $values $i-1] + [lindex $values $i]) / 2}]
+        set v0 [lindex $values $i-1]
+        set slope [expr {double([lindex $values $i] - $v0) / ($t1 - $t0)}]
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        set sum [expr {$sum + ($b - $a) * ($v0 + $slope * (($a + $b) / 2.0 - $t0))}]
     }
-    if {$to <= $from} { error "average over an empty window" }
     expr {$sum / ($to - $from)}
 }

@@ -115,8 +115,10 @@ proc hp::ring::simulate {rig name runs settings vectors} {
     return $files
 }
 
-# Frequency of the differential a0 - b0 after settle cycles, over count cycles.
-proc hp::ring::frequency {file {settle 8} {count 20}} {
+# Frequency of the differential a0 - b0 after settle cycles, over count
+# cycles. The default settling is long because the bias, VR and the floating
+# bank drains settle for tens of nanoseconds after START falls.
+proc hp::ring::frequency {file {settle 20} {count 20}} {
     variable release
     set wave [hp::wave::read $file]
     set times [dict get $wave time]
@@ -134,13 +136,13 @@ proc hp::ring::frequency {file {settle 8} {count 20}} {
 
 # Steps and length for a frequency between low and high: the step follows
 # high (50 a cycle), the length follows low.
-proc hp::ring::timing {high low {settle 8}} {
+proc hp::ring::timing {high low {settle 20}} {
     variable release
     list [expr {$release + ($settle + 25.0) / $low}] [expr {1.0 / (50 * $high)}]
 }
 
 # Runs each {band fine} and returns its frequency.
-proc hp::ring::sweep {rig name codes high {settings {}} {low ""} {settle 8}} {
+proc hp::ring::sweep {rig name codes high {settings {}} {low ""} {settle 20}} {
     if {$low eq ""} { set low [expr {0.55 * $high}] }
     lassign [timing $high $low $settle] stop step
     set runs [lmap code $codes { list {*}$code $stop $step }]
@@ -149,7 +151,8 @@ proc hp::ring::sweep {rig name codes high {settings {}} {low ""} {settle 8}} {
 
 # A short run that only tells whether the ring is above or below a
 # frequency, as a count over a window would: 2 settling cycles, then every
-# whole cycle in 20 periods of the target.
+# whole cycle in 20 periods of the target. A ring too slow to give 5 cycles
+# there is far below the target, and its count over the window is returned.
 proc hp::ring::compare {rig name band fine target} {
     variable release
     set stop [expr {$release + 20.0 / $target}]
@@ -160,26 +163,18 @@ proc hp::ring::compare {rig name band fine target} {
         if {$t <= $release} continue
         set t
     }]
-    if {[llength $edges] < 4} {
-        error "$file: [llength $edges] rising crossings in 20 target periods (ring dead or far too slow)"
-    }
+    if {[llength $edges] == 0} { error "$file: no rising crossing in 20 target periods (ring dead)" }
+    if {[llength $edges] < 5} { return [expr {[llength $edges] / ($stop - $release)}] }
     return [hp::measure::frequency [lrange $edges 2 end]]
 }
 
-# Many codes side by side. jobs: a list of {name band fine high low ?settings?};
-# returns a dict from name to frequency. Other decks may run in the same batch.
+# Many codes side by side; returns a dict from job name to frequency. Other
+# decks may run in the same batch.
 proc hp::ring::sweep_all {rig jobs {decks {}}} {
-    set files {}
-    foreach job $jobs {
-        lassign $job name band fine high low settings
-        lassign [timing $high $low] stop step
-        lassign [prepare $rig $name [list [list $band $fine $stop $step]] $settings {a0 b0}] deck found
-        lappend decks $deck
-        lappend files $name [lindex $found 0]
-    }
-    hp::spice::run_all $decks
+    lassign [job_decks $rig $jobs] own files
+    hp::spice::run_all [concat $decks $own]
 
-    # A run too short for its 28 cycles is run again twice as long, once.
+    # A run too short for its 40 cycles is run again twice as long, once.
     set result [dict create]
     set again {}
     foreach {name file} $files {
@@ -191,20 +186,12 @@ proc hp::ring::sweep_all {rig jobs {decks {}}} {
         }
     }
     if {[llength $again]} {
-        set retry {}
-        foreach job $jobs {
+        set retry [lmap job $jobs {
             lassign $job name band fine high low settings
-            if {$name in $again} { lappend retry [list ${name}_long $band $fine $high [expr {$low / 2}] $settings] }
-        }
-        set decks {}
-        set files {}
-        foreach job $retry {
-            lassign $job name band fine high low settings
-            lassign [timing $high $low] stop step
-            lassign [prepare $rig $name [list [list $band $fine $stop $step]] $settings {a0 b0}] deck found
-            lappend decks $deck
-            lappend files [string range $name 0 end-5] [lindex $found 0]
-        }
+            if {$name ni $again} continue
+            list $name $band $fine $high [expr {$low / 2}] $settings
+        }]
+        lassign [job_decks $rig $retry _long] decks files
         hp::spice::run_all $decks
         foreach {name file} $files { dict set result $name [frequency $file] }
     }
@@ -253,17 +240,20 @@ proc hp::ring::mode {file} {
 
 # Start cases at band 0 and mid FINE: kicked by START, from the dead latch
 # pattern, from a_k = b_k, from rest as the bias starts, and after a power-down.
+# Every case is measured over its last 20 cycles after at least 60 ns of
+# running, because the bias, VR and the floating bank drains settle slowly (at
+# ss_hot a 30 ns window moved 2.5 % with a 1 % change of the time step).
 proc hp::ring::start_decks {rig f_high} {
     set vdd [dict get $rig vdd]
     set step [expr {1.0 / (50 * $f_high)}]
     set cases [list \
-        kicked [dict create stop 30e-9] \
-        latch  [dict create stop 40e-9 start "dc 0" \
+        kicked [dict create stop 100e-9] \
+        latch  [dict create stop 100e-9 start "dc 0" \
                     ic {a0 1.4 a2 1.4 b0 1.4 b2 1.4 a1 0 a3 0 b1 0 b3 0}] \
-        equal  [dict create stop 40e-9 start "dc 0" \
+        equal  [dict create stop 100e-9 start "dc 0" \
                     ic {a0 0.7 b0 0.7 a1 0.2 b1 0.2 a2 1.1 b2 1.1 a3 0.5 b3 0.5}] \
-        ramp   [dict create stop 100e-9 start "dc 0" pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
-        cycle  [dict create stop 100e-9 pd "pwl(0 0 20n 0 20.05n $vdd 40n $vdd 40.05n 0)"]]
+        ramp   [dict create stop 150e-9 start "dc 0" pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
+        cycle  [dict create stop 200e-9 pd "pwl(0 0 20n 0 20.05n $vdd 40n $vdd 40.05n 0)"]]
     set decks {}
     foreach {name settings} $cases {
         set runs [list [list 0 256 [dict get $settings stop] $step]]

@@ -84,6 +84,13 @@ proc hp::spice::setup {dir {fallback tt}} {
         }
         return [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
     }
+    # The kit's models expect ngspice's HSPICE-compatible mode, as its own
+    # start-up file and signoff's both set it; without it w, l and the
+    # junction areas scale differently and a ring runs about 3 % fast.
+    write $dir/.spiceinit [join {
+        "set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1" "set norefvalue" "set numdgt=10"
+    } \n]\n
+    set ::env(SPICE_USERINIT_DIR) $dir
     set header [write_header [corner $fallback] [file join $dir header.spice]]
     set cells [file join $dir cells.spice]
     set out [open $cells w]

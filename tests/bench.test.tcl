@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# bench.test.tcl  ring and loop bench helpers on synthetic waves
+# ---------------------------------------------------------------------------
+
+source [file join $hp::test::root bench lib spice.tcl]
+source [file join $hp::test::root bench lib wave.tcl]
+source [file join $hp::test::root bench lib measure.tcl]
+source [file join $hp::test::root bench lib ring.tcl]
+source [file join $hp::test::root bench lib loop.tcl]
+
+namespace eval hp::test::bench {
+    variable dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hp_bench_test_[pid]]
+    file mkdir $dir
+}
+
+# Ring nodes as sines at f, node k of the phase map delayed by k/8 of a
+# period; order lists the nodes in the order their phases are assigned.
+proc hp::test::bench::ring_file {name f order {cycles 48}} {
+    variable dir
+    set pi 3.14159265358979
+    set path [file join $dir $name]
+    set out [open $path w]
+    puts $out "time [join [lmap node {a0 a1 a2 a3 b0 b1 b2 b3} {format v(%s) $node}]]"
+    set steps [expr {$cycles * 50}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        set t [expr {1e-9 + $i / (50.0 * $f)}]
+        set row [list [format %.6e $t]]
+        foreach node {a0 a1 a2 a3 b0 b1 b2 b3} {
+            set k [lsearch $order $node]
+            lappend row [format %.6f [expr {0.65 + 0.65 * sin(2 * $pi * ($f * $t - $k / 8.0))}]]
+        }
+        puts $out [join $row]
+    }
+    close $out
+    return $path
+}
+
+set map {a0 b1 a2 b3 b0 a1 b2 a3}
+
+# ---- frequency of a0 - b0 ---------------------------------------------------
+set file [hp::test::bench::ring_file ring_800.txt 800e6 $map]
+expect_near  bench.ring.frequency { hp::ring::frequency $file } 800e6 8e3
+set file [hp::test::bench::ring_file ring_400.txt 400e6 $map]
+expect_near  bench.ring.frequency.half { hp::ring::frequency $file } 400e6 4e3
+set file [hp::test::bench::ring_file ring_short.txt 800e6 $map 30]
+expect_error bench.ring.frequency.short { hp::ring::frequency $file } "*rising crossings after release*"
+
+# ---- phase map ----------------------------------------------------------------
+set file [hp::test::bench::ring_file ring_map.txt 800e6 $map]
+expect_near  bench.ring.mode.ph1 { lindex [dict get [hp::ring::mode $file] phases] 1 } 0.125 0.002
+expect_near  bench.ring.mode.ph7 { lindex [dict get [hp::ring::mode $file] phases] 7 } 0.875 0.002
+set file [hp::test::bench::ring_file ring_swapped.txt 800e6 {a0 a1 a2 b3 b0 b1 b2 a3}]
+expect_near  bench.ring.mode.swapped { lindex [dict get [hp::ring::mode $file] phases] 1 } 0.625 0.002
+
+# ---- sampling and averages ------------------------------------------------------
+expect_near  bench.loop.sample      { hp::loop::sample {0 1 2} {0 10 30} 1.5 } 20.0 1e-12
+expect_error bench.loop.sample.out  { hp::loop::sample {0 1 2} {0 10 30} 2.5 } "*outside the run*"
+expect_near  bench.loop.average     { hp::loop::average {0 1 2 3 4} {0 1 2 3 4} 0 4 } 2.0 1e-12
+expect_near  bench.loop.average.sub { hp::loop::average {0 1 2 3 4} {0 -1 -1 -1 0} 1 3 } -1.0 1e-12
+expect_near  bench.loop.average.cut { hp::loop::average {0 2 4} {0 2 4} 1 3 } 2.0 1e-12
+expect_near  bench.loop.average.part { hp::loop::average {0 4} {0 4} 0 1 } 0.5 1e-12
+expect_error bench.loop.average.empty { hp::loop::average {0 1 2} {0 1 2} 2 2 } "*empty window*"
+expect_error bench.loop.average.outside { hp::loop::average {0 1 2} {0 1 2} 1 3 } "*outside the run*"
+
+# ---- code sources -----------------------------------------------------------------
+expect_equal bench.ring.codes.band {
+    lrange [hp::ring::codes 5 0 1.8] 0 4
+} {{alter vbd0 = 1.8} {alter vbd1 = 0} {alter vbd2 = 1.8} {alter vbd3 = 0} {alter vbd4 = 0}}
+expect_equal bench.ring.codes.fine { lindex [hp::ring::codes 0 256 1.8] 13 } {alter vfn8 = 1.8}
+
+file delete -force $hp::test::bench::dir

@@ -5,11 +5,14 @@
 The detectors sample aux0 against aux4, which follow a0 and b0 through two buffer inverters. hp_pdclk
 first put CKPD at the injection pulse centre, so tracking would have nulled the aux crossing there and
 left the ring crossing about 200 ps early (ring rig at band 4, FINE 273, tt: 198 ps from the a0 - b0
-crossing to the aux0 - aux4 crossing; 229 ps at ss_hot, 170 ps at ff_cold). hp_pdclk now starts with a
-copy of the buffer's first inverter and aux inverter. The copy is driven by full-swing CKR while the real
-buffer sees the ring's 0 to VR swing, which makes the real path 63 to 73 ps slower. A 2.4 um MIM on the
-copy's aux node adds 64 ps at tt and scales with the corner, so the residual detector zero error is
--8 ps at tt, +15 ps at ss_hot and -16 ps at ff_cold (reference path bench against the ring rig).
+crossing to the aux0 - aux4 crossing of the free-running ring; 229 ps at ss_hot, 170 ps at ff_cold).
+hp_pdclk now starts with a copy of the buffer's first inverter and aux inverter. The copy is driven by
+full-swing CKR while the real buffer sees the ring's 0 to VR swing, so a 2.4 um MIM was first added on
+the copy's aux node to make up the 64 ps measured on the free-running ring. The next loop run at tt
+locked the injection but tracking settled with the undisturbed edge 78 ps late and a correction of
+-31 ps. Right after a pulse the nodes leave the shorted mid level slowly, so the aux path is slower under
+injection than on the free-running ring. The MIM was replaced by one detector input load (CKPD 52 ps
+earlier, 138 ps after the pulse centre at tt on the reference path bench).
 
 ## 2 The injection switch was too weak to hold the ring
 
@@ -44,3 +47,11 @@ The band search first measured every trial with the full 20-cycle frequency figu
 cycles of a 180 MHz band in a window sized for 400 MHz and failed. A trial now only compares the
 ring against the target over 20 target periods, as the counter would, and the full figure is kept for
 the secant steps on FINE.
+
+## 7 Runs outside signoff missed the kit's compatibility mode
+
+The same ring deck gave a 777 ps period when run by hand and 800 ps under signoff (band 0, FINE 511,
+tt). signoff points ngspice at a start-up file with `set ngbehavior=hsa`, as the kit's own start-up
+file does, and the project's runner wrote none, so every run outside signoff, the cells' own benches
+included, used ngspice's default mode. The runner now writes the same start-up file into each run
+folder. Figures in the datasheet were taken again after the fix.

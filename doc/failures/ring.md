@@ -34,3 +34,13 @@ mode with the right phase order (hp_osc bench at tt, ss_hot and ff_cold), but ba
 bank switch. A node that starts high pulls that drain below ground on its first fall, the junction
 clamps it, and the MIM keeps the charge, which changes the off-state load. Only leakage removes it. No
 circuit change was made, because the loop calibrates after every start. The bench check allows 2 %.
+
+## 6 The floating drains also make the ring drift after start
+
+The same floating drains move for microseconds after every start. At band 3, FINE 269, tt (ring rig of
+the loop bench, 1.2 us from START release) the ring ran at 799.5 MHz over its first 25 ns, 801.1 MHz
+after 100 ns and 802.4 MHz after 1.1 us, with VR steady to 0.1 mV. The off drain of bank a1 bit 4 swung
+from -0.49 to 0.87 V at first and from -0.34 to 0.95 V after 0.5 us, so its junction is pumped on each
+negative swing and recovers only by leakage. The loop bench now takes its preset code after 80 cycles,
+and tracking follows the rest. A defined DC level on each off drain is still to be designed (pending,
+capbank_drain_bias), because it needs a bias that the bank's pins do not carry.
