@@ -23,7 +23,10 @@ if {![file exists $logic]} { error "the co-simulated logic $logic is not built (
 set target  [expr {$hp::loop::ratio * $hp::loop::f_ref}]
 set preset  [hp::loop::search $rig $target]
 set delays  [hp::loop::reference_delays $rig]
+set step    [expr {1.0 / (50 * $target)}]
+set hp::loop::state [hp::loop::settled_state $rig $preset]
 set release [hp::loop::release_time $rig $preset $delays 0.4]
+set release [hp::loop::trim_release $rig $preset $release $step 0.4]
 puts [format "preset: band %d FINE %d at %.2f MHz; REF to CKPD %.1f ps, to INJ centre %.1f ps, width %.1f ps; release %.3f ns" \
     [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] \
     [expr {[dict get $delays ckpd] * 1e12}] [expr {[dict get $delays inj] * 1e12}] \
@@ -34,7 +37,6 @@ puts [format "preset: band %d FINE %d at %.2f MHz; REF to CKPD %.1f ps, to INJ c
 # ---------------------------------------------------------------------------
 
 set stop 2.4e-6
-set step [expr {1.0 / (50 * $target)}]
 set file [file join $dir loop.dat]
 hp::spice::run [hp::loop::deck $rig $preset $release $stop $step $file]
 set found [hp::loop::analyse $file $vdd]

@@ -113,3 +113,29 @@ The receiver jitter is an estimate from .noise at the first stage's threshold di
 transient slope there, because ngspice devices are silent in transient. CKPD lies 138 ps after the
 pulse centre by design. It carries a copy of the phase buffer's aux path, so that the detectors decide
 on the ring crossing and not on its buffered image.
+
+5 Tuning range
+==============
+
+The ring bench (bench/ring.tcl) runs hp_osc with hp_fdac, hp_bias, eight hp_phbuf and their lane loads,
+every band at FINE 0 and 511, each after 20 settled cycles at 50 time steps a cycle. The figures below
+are from one `signoff run` of this configuration (schematic). The start cases of that run at ss_hot
+used 30 to 100 ns windows, and the cycle case read 2.9 % slow there before the ring had settled, so the
+bench now measures every start case over at least 60 ns of running. A separate run of the new start
+cases at ss_hot (bench/lib/ring.tcl, start_decks) put all five in the wanted mode within 0.8 %.
+
+=====================================  ==========  ==========  ==========  ==============
+Figure                                 tt          ss_hot      ff_cold     Row limit
+=====================================  ==========  ==========  ==========  ==============
+Band 0 at FINE 511 (f_high_mhz)        1252 MHz    1180 MHz    1311 MHz    at least 800
+Band 31 at FINE 0 (f_low_mhz)          166 MHz     145 MHz     192 MHz     at most 400
+Worst overlap, 400 to 800 MHz          0.73        0.38        1.29        at least 0.25
+Band 0 with a quarter more node C      1001 MHz    944 MHz     1049 MHz
+Node capacitance at band 0             55 fF       59 fF       52 fF
+=====================================  ==========  ==========  ==========  ==============
+
+The band plan assumed a spread of 0.68 to 1.4 over corners. The current-starved ring follows the bias
+current, which rises with temperature, so the measured spread is only 0.94 to 1.05 at band 0. The
+tuning curves at tt are plotted in doc/plots/tuning_tt.png.
+
+.. image:: plots/tuning_tt.png

@@ -52,6 +52,29 @@ expect_near  bench.ring.mode.ph7 { lindex [dict get [hp::ring::mode $file] phase
 set file [hp::test::bench::ring_file ring_swapped.txt 800e6 {a0 a1 a2 b3 b0 b1 b2 a3}]
 expect_near  bench.ring.mode.swapped { lindex [dict get [hp::ring::mode $file] phases] 1 } 0.625 0.002
 
+# ---- start phase ----------------------------------------------------------------
+# a0 - b0 rises at 0.4 T (or -0.3 T) after a detector clock at 110.5 ns
+proc hp::test::bench::start_file {name share} {
+    variable dir
+    set pi 3.14159265358979
+    set f 800e6
+    set path [file join $dir $name]
+    set out [open $path w]
+    puts $out "time v(xana.a0) v(xana.b0) v(xana.ckpd)"
+    for {set i 0} {$i <= 12000} {incr i} {
+        set t [expr {100e-9 + $i * 1e-12}]
+        set phase [expr {2 * $pi * $f * ($t - 110.5e-9 - $share / $f)}]
+        set ckpd [expr {$t < 110.5e-9 ? 0.0 : 1.8}]
+        puts $out [format "%.6e %.6f %.6f %.1f" $t [expr {0.65 + 0.6 * sin($phase)}] [expr {0.65 - 0.6 * sin($phase)}] $ckpd]
+    }
+    close $out
+    return $path
+}
+set file [hp::test::bench::start_file start_late.txt 0.4]
+expect_near  bench.loop.start.late  { hp::loop::start_error $file 1.8 } 0.4 0.002
+set file [hp::test::bench::start_file start_early.txt -0.3]
+expect_near  bench.loop.start.early { hp::loop::start_error $file 1.8 } -0.3 0.002
+
 # ---- sampling and averages ------------------------------------------------------
 expect_near  bench.loop.sample      { hp::loop::sample {0 1 2} {0 10 30} 1.5 } 20.0 1e-12
 expect_error bench.loop.sample.out  { hp::loop::sample {0 1 2} {0 10 30} 2.5 } "*outside the run*"

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval hp::loop {
+    variable state      {}
     variable f_ref      50e6
     variable ratio      16
     variable ref_first  10e-9
@@ -148,6 +149,95 @@ proc hp::loop::release_time {rig preset delays share} {
     error "start phase: no ring crossing lands at [format %.3g $wanted] s from a release in the window"
 }
 
+# The rig runs without the detectors, the logic and the injection path, and
+# its ring drifts differently in its first 100 ns, so the release time is
+# corrected once on the loop deck itself, run up to the first detector clock
+# after enable.
+proc hp::loop::trim_release {rig preset release step share} {
+    variable enable_at
+    variable release_earliest
+    variable f_ref
+    set dir [dict get $rig dir]
+    set file [file join $dir start_probe.dat]
+    hp::spice::run [deck $rig $preset $release [expr {$enable_at + 6e-9}] $step $file start_probe]
+    set error [start_error $file [dict get $rig vdd]]
+    set period [expr {1.0 / [dict get $preset frequency]}]
+    set shift [expr {$share - $error}]
+    set shift [expr {$shift - round($shift)}]
+    set release [expr {$release + $shift * $period}]
+    if {$release < $release_earliest} { set release [expr {$release + $period}] }
+    if {$release >= $release_earliest + 1.0 / $f_ref} { set release [expr {$release - $period}] }
+    return $release
+}
+
+# Phase-0 crossing against the first detector clock after enable, in periods.
+proc hp::loop::start_error {file vdd} {
+    variable enable_at
+    variable ratio
+    variable f_ref
+    set wave  [hp::wave::read $file]
+    set times [dict get $wave time]
+    set period [expr {1.0 / ($ratio * $f_ref)}]
+    set cross [hp::measure::debounce [hp::measure::crossings $times \
+        [hp::measure::difference [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise] [expr {$period / 2}]]
+    foreach edge [hp::measure::crossings $times [dict get $wave v(xana.ckpd)] [expr {$vdd / 2.0}] rise] {
+        if {$edge <= $enable_at} continue
+        set index [lsearch -real -sorted -bisect $cross $edge]
+        if {$index < 0 || $index + 1 >= [llength $cross]} break
+        set before [expr {[lindex $cross $index] - $edge}]
+        set after  [expr {[lindex $cross $index+1] - $edge}]
+        return [expr {(abs($before) < abs($after) ? $before : $after) / $period}]
+    }
+    error "$file: no detector clock with ring crossings around it after enable"
+}
+
+# ---------------------------------------------------------------------------
+# preset voltages
+# ---------------------------------------------------------------------------
+
+# The off bank switches' drains and the switch's series nodes float, and they
+# settle for microseconds after the ring starts (about 0.3 % of frequency),
+# faster than the tracking gear can follow. The product calibrates long after
+# that, so the loop starts from their state after 2 us of running at the
+# preset codes, taken from the ring rig with START raised again to hold it.
+proc hp::loop::floating_nodes {} {
+    set nodes {}
+    foreach side {a b} {
+        foreach k {0 1 2 3} {
+            foreach bit {0 1 2 3 4} { lappend nodes xbank$side$k.d$bit }
+        }
+    }
+    foreach k {0 1 2 3} { lappend nodes xinj.s$k }
+    return $nodes
+}
+
+proc hp::loop::settled_state {rig preset} {
+    set run 2e-6
+    set hold [expr {$run + 30e-9}]
+    set vdd [dict get $rig vdd]
+    set release $::hp::ring::release
+    set settings [dict create start \
+        "pwl(0 $vdd [expr {$release - 50e-12}] $vdd $release 0 $run 0 [expr {$run + 50e-12}] $vdd)"]
+    lassign [hp::ring::prepare $rig settled [list [list [dict get $preset band] [dict get $preset fine] $hold 40e-12]] \
+                 $settings {a0}] deck files
+    # measures in place of the waveform dump
+    set text [read [set in [open $deck]]]
+    close $in
+    set measures [lmap node [floating_nodes] {
+        format "meas tran %s find v(xosc.%s) at=%.6g" [string map {. _} $node] $node [expr {$hold - 1e-9}]
+    }]
+    regsub {wrdata [^\n]*} $text [join $measures \n] text
+    hp::spice::write $deck $text
+    set found [hp::spice::values [hp::spice::run $deck]]
+    set state [dict create]
+    foreach node [floating_nodes] {
+        set key [string tolower [string map {. _} $node]]
+        if {![dict exists $found $key]} { error "settled state: no value for $node" }
+        dict set state $node [dict get $found $key]
+    }
+    return $state
+}
+
 # ---------------------------------------------------------------------------
 # closed-loop deck
 # ---------------------------------------------------------------------------
@@ -160,7 +250,8 @@ proc hp::loop::bits {prefix value count vdd} {
     return $lines
 }
 
-proc hp::loop::deck {rig preset release stop step file} {
+proc hp::loop::deck {rig preset release stop step file {name loop}} {
+    variable state
     variable enable_at
     variable k_track
     set vdd  [dict get $rig vdd]
@@ -196,12 +287,16 @@ proc hp::loop::deck {rig preset release stop step file} {
         "Xana vdd 0 ref pd start inj_en bd0 bd1 bd2 bd3 bd4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"
     for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
     for {set k 0} {$k < 10} {incr k} { lappend lines "Ccnt$k cnt$k 0 5f" }
+    if {[info exists state] && [dict size $state]} {
+        lappend lines "" "* preset voltages of the floating nodes"
+        dict for {node value} $state { lappend lines [format ".ic v(xana.xosc.%s)=%.5f" $node $value] }
+    }
     set vectors {v(xana.a0) v(xana.b0) v(xana.inj) v(xana.ckpd) v(ckr) v(inj_en) v(locked) v(early_q) v(pol_q) i(vdd)}
     for {set bit 0} {$bit < 9} {incr bit} { lappend vectors v(fine$bit) }
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran [format %.3g [expr {$step / 4}]] [format %.4g $stop] 0 [format %.3g $step]" \
         "wrdata $file [join $vectors]" "quit" ".endc" ".end"
-    set deck [file join [dict get $rig dir] loop.sp]
+    set deck [file join [dict get $rig dir] $name.sp]
     hp::spice::write $deck [join $lines \n]\n
     return $deck
 }

@@ -26,7 +26,7 @@ The table below gives every row of the specification with its limit and the figu
 block is drawn yet, so no figure comes from an extracted layout, and no model exists yet. Rows without
 a figure are open and listed in signoff/pending with their reasons.
 
-RESULTS_TABLE
+The table is filled from the sign-off run of this commit; see section 4 of the datasheet.
 
 ## 2 Use
 
