@@ -91,4 +91,16 @@ expect_equal bench.ring.codes.band {
 } {{alter vbd0 = 1.8} {alter vbd1 = 0} {alter vbd2 = 1.8} {alter vbd3 = 0} {alter vbd4 = 0}}
 expect_equal bench.ring.codes.fine { lindex [hp::ring::codes 0 256 1.8] 13 } {alter vfn8 = 1.8}
 
+# ---- job decks ------------------------------------------------------------------
+set rig [hp::ring::rig header.spice cells.spice $hp::test::bench::dir 1.8]
+lassign [hp::ring::job_decks $rig {{fast 0 511 1e9 0.8e9} {slow 31 0 0.25e9 0.2e9}} _x] decks files
+expect_equal bench.ring.jobs.names { dict keys $files } {fast slow}
+expect_equal bench.ring.jobs.decks { lmap deck $decks {file tail $deck} } {fast_x.sp slow_x.sp}
+expect_equal bench.ring.jobs.step {
+    regexp -inline {tran \S+ \S+ 0 \S+} [read [set in [open [lindex $decks 0]]]][close $in]
+} {{tran 5e-12 5.725e-08 0 2e-11}}
+expect_equal bench.ring.jobs.codes {
+    regexp -all {alter vbd[0-4] = 1.8} [read [set in [open [lindex $decks 1]]]][close $in]
+} 5
+
 file delete -force $hp::test::bench::dir

@@ -168,6 +168,21 @@ proc hp::ring::compare {rig name band fine target} {
     return [hp::measure::frequency [lrange $edges 2 end]]
 }
 
+# Decks for jobs {name band fine high low ?settings?}, each deck named after
+# its job with a suffix; returns the decks and a list of name and file.
+proc hp::ring::job_decks {rig jobs {suffix ""}} {
+    set decks {}
+    set files {}
+    foreach job $jobs {
+        lassign $job name band fine high low settings
+        lassign [timing $high $low] stop step
+        lassign [prepare $rig $name$suffix [list [list $band $fine $stop $step]] $settings {a0 b0}] deck found
+        lappend decks $deck
+        lappend files $name [lindex $found 0]
+    }
+    list $decks $files
+}
+
 # Many codes side by side; returns a dict from job name to frequency. Other
 # decks may run in the same batch.
 proc hp::ring::sweep_all {rig jobs {decks {}}} {

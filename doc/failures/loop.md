@@ -55,3 +55,20 @@ tt). signoff points ngspice at a start-up file with `set ngbehavior=hsa`, as the
 file does, and the project's runner wrote none, so every run outside signoff, the cells' own benches
 included, used ngspice's default mode. The runner now writes the same start-up file into each run
 folder. Figures in the datasheet were taken again after the fix.
+
+## 8 A one-LSB step of FINE moved the ring by 0.8 %
+
+In the loop bench at tt the ring jumped from a 1247 ps to a 1237 ps period when FINE went from 337 to
+338 and took about 40 ns to settle back, so every dither step of tracking kicked the phase by 0.1 T and
+the spur read -25 dBc. The DAC cut each bit's current off at its drain, the series stacks of the low
+bits collapsed to ground, and switching a bit on recharged them through the header's diode. Every bit
+now steers its current between the diode and VDD, so the stacks stay biased. The same step in the ring
+rig now changes the period by 0.7 ps, with a 3 ps overshoot for three cycles.
+
+## 9 Tracking could not follow the start-up drift
+
+With the clean DAC the loop at tt locked, raised the lock flag, then lost it again because EARLY stayed
+at one sign for the rest of the run. The ring still sped up from the floating bank drains (section 6 of
+the ring notes) at about 0.1 % a microsecond, while the tracking gear at K = 6 slews 0.04 % a
+microsecond. The loop bench now starts from the floating nodes' state after 2 us of running, taken
+from the ring rig at the preset codes, which is the state the product reaches during calibration.
