@@ -118,20 +118,20 @@ on the ring crossing and not on its buffered image.
 ==============
 
 The ring bench (bench/ring.tcl) runs hp_osc with hp_fdac, hp_bias, eight hp_phbuf and their lane loads,
-every band at FINE 0 and 511, each after 20 settled cycles at 50 time steps a cycle. The figures below
-are from one `signoff run` of this configuration (schematic). The start cases of that run at ss_hot
-used 30 to 100 ns windows, and the cycle case read 2.9 % slow there before the ring had settled, so the
-bench now measures every start case over at least 60 ns of running. A separate run of the new start
-cases at ss_hot (bench/lib/ring.tcl, start_decks) put all five in the wanted mode within 0.8 %.
+every band at FINE 0 and 511, each after 20 settled cycles at 50 time steps a cycle, and five start
+cases (kicked by START, from the dead latch pattern, from a_k = b_k, from rest as the bias starts, and
+after a power-down), each of which must end in the wanted phase order within 1 % of the kicked
+frequency. The figures below are from `make ring CORNER=tt`, `ss_hot` and `ff_cold` on the schematic.
 
 =====================================  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==============
-Band 0 at FINE 511 (f_high_mhz)        1252 MHz    1180 MHz    1311 MHz    at least 800
+Band 0 at FINE 511 (f_high_mhz)        1253 MHz    1182 MHz    1312 MHz    at least 800
 Band 31 at FINE 0 (f_low_mhz)          166 MHz     145 MHz     192 MHz     at most 400
-Worst overlap, 400 to 800 MHz          0.73        0.38        1.29        at least 0.25
-Band 0 with a quarter more node C      1001 MHz    944 MHz     1049 MHz
+Worst overlap, 400 to 800 MHz          0.72        0.38        1.29        at least 0.25
+Band 0 with a quarter more node C      1003 MHz    946 MHz     1050 MHz
 Node capacitance at band 0             55 fF       59 fF       52 fF
+Start cases in the wanted mode         5 of 5      5 of 5      5 of 5
 =====================================  ==========  ==========  ==========  ==============
 
 The band plan assumed a spread of 0.68 to 1.4 over corners. The current-starved ring follows the bias
@@ -139,3 +139,48 @@ current, which rises with temperature, so the measured spread is only 0.94 to 1.
 tuning curves at tt are plotted in doc/plots/tuning_tt.png.
 
 .. image:: plots/tuning_tt.png
+
+6 Closed loop
+=============
+
+The loop bench (bench/loop.tcl) runs hp_analog on transistors with the eight lane loads, the reference
+through 50 Ohm and 0.5 pF, and the tracking logic (hp_track, hp_lockdet) through d_cosim at N = 16. It
+finds its preset band and FINE with the product's search order on the ring rig, starts the floating
+bank drains from their state after 2 us of running, trims the START release so that phase 0 is 0.4 T
+late at the first detector clock after enable, and runs 2.4 us. Figures are taken over the last 16
+(phase error) or 32 (spur, power, lock) reference periods. spe_ps is the phase-0 crossing extrapolated
+from the N - 1 undisturbed periods before each injection, against the injection pulse centre.
+
+The figures below are from the loop bench inside one `signoff run` of this configuration on a clean
+clone (schematic). The ff_cold run of that pass was stopped before it finished, so ff_cold has no
+loop figure yet.
+
+=====================================  ==========  ==========  ==============
+Figure                                 tt          ss_hot      Row limit
+=====================================  ==========  ==========  ==============
+Preset band / FINE                     3 / 336     2 / 224
+locked                                 1           0           1
+spe_ps                                 -47.9       +67.2       at most 40
+correction at each injection           59.9 ps     41.3 ps
+spur_dbc                               -25.7       -29.1       at most -30
+power_mw                               3.02        2.84        at most 12 (tt)
+Lock flag after enable                 1.52 us     never
+start_error_t                          -0.07       +0.44       0.4 aimed
+=====================================  ==========  ==========  ==============
+
+At ss_hot the injection holds the ring, but the tracking gear does not pull the phase error inside
+the lock window before the run ends. Both the phase error and the spur come from the detector zero,
+which sits off the injection target, so each injection makes a correction of 40 to 60 ps. The start
+phase was trimmed to 0.4 T on a short probe of the loop deck, and the full run reached -0.07 T at tt,
+so the trim does not yet carry over to the full run.
+
+The lock transient at tt is plotted below.
+
+.. image:: plots/lock_tt.png
+
+7 Open items
+============
+
+Every row, cell, bench and fault not built or not met is listed in signoff/pending with its reason,
+and CI prints that list. The model, the bring-up code, the logic's sequencer and flow, the mismatch
+bench and the drawn oscillator are not built yet.

@@ -26,7 +26,27 @@ The table below gives every row of the specification with its limit and the figu
 block is drawn yet, so no figure comes from an extracted layout, and no model exists yet. Rows without
 a figure are open and listed in signoff/pending with their reasons.
 
-The table is filled from the sign-off run of this commit; see section 4 of the datasheet.
+| Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Netlist | Status |
+|-----|-------|--------------------------------|-----|---------|--------|
+| range_high | at least 800 MHz | 1253 / 1182 / 1312 MHz | ring bench | schematic | met |
+| range_low | at most 400 MHz | 166 / 145 / 192 MHz | ring bench | schematic | met |
+| band_overlap | at least 0.25 step | 0.72 / 0.38 / 1.29 | ring bench | schematic | met |
+| lock_tt | 1 at tt | 1 | loop bench | schematic | met |
+| lock | 1 at every corner | 1 / 0 / not run | loop bench | schematic | pending |
+| spe | at most 40 ps | -47.9 / +67.2 / not run | loop bench | schematic | pending |
+| spur | at most -30 dBc | -25.7 / -29.1 / not run | loop bench | schematic | pending |
+| power | at most 12 mW at tt | 3.02 mW | loop bench | schematic | met |
+| spacing | at most 12 ps | none | ringil bench, not built | | pending |
+| jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
+| lock_time, relock_time | at most 25 us, 10 us | none | model bench, not built | model | pending |
+| ref_absent | 1 | none | model bench, not built | model | pending |
+| agree | at most 20 % | none | agree bench, not built | | pending |
+| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | none | logic bench, not built | | pending |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
+| spur_stretch, jitter_stretch, area | stretch | none | | | printed only |
+
+The ring figures are from `make ring` at each corner. The loop figures are from one `signoff run` on a
+clean clone, whose ff_cold loop was stopped before it finished. Every figure is from the schematic.
 
 ## 2 Use
 

@@ -12,7 +12,10 @@ the copy's aux node to make up the 64 ps measured on the free-running ring. The 
 locked the injection but tracking settled with the undisturbed edge 78 ps late and a correction of
 -31 ps. Right after a pulse the nodes leave the shorted mid level slowly, so the aux path is slower under
 injection than on the free-running ring. The MIM was replaced by one detector input load (CKPD 52 ps
-earlier, 138 ps after the pulse centre at tt on the reference path bench).
+earlier, 138 ps after the pulse centre at tt on the reference path bench), which left the undisturbed
+edge 48 to 77 ps early in the next loop runs at tt and 67 ps late at ss_hot. The phase-error slope of
+those runs is about 2.6 ps of error per ps of CKPD, so the trim is still open (spe row, pending): the
+detector zero has to follow the injection target over corners, which the copy does not yet do.
 
 ## 2 The injection switch was too weak to hold the ring
 
