@@ -170,6 +170,15 @@ proc hp::loop::trim_release {rig preset release step share} {
     return $release
 }
 
+# Rising crossings of a0 - b0, one in every half period.
+proc hp::loop::phase0 {wave} {
+    variable ratio
+    variable f_ref
+    hp::measure::debounce [hp::measure::crossings [dict get $wave time] \
+        [hp::measure::difference [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise] \
+        [expr {0.5 / ($ratio * $f_ref)}]
+}
+
 # Phase-0 crossing against the first detector clock after enable, in periods.
 proc hp::loop::start_error {file vdd} {
     variable enable_at
@@ -178,8 +187,7 @@ proc hp::loop::start_error {file vdd} {
     set wave  [hp::wave::read $file]
     set times [dict get $wave time]
     set period [expr {1.0 / ($ratio * $f_ref)}]
-    set cross [hp::measure::debounce [hp::measure::crossings $times \
-        [hp::measure::difference [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise] [expr {$period / 2}]]
+    set cross [phase0 $wave]
     foreach edge [hp::measure::crossings $times [dict get $wave v(xana.ckpd)] [expr {$vdd / 2.0}] rise] {
         if {$edge <= $enable_at} continue
         set index [lsearch -real -sorted -bisect $cross $edge]
@@ -313,8 +321,7 @@ proc hp::loop::analyse {file vdd} {
     set times [dict get $wave time]
     set level [expr {$vdd / 2.0}]
     set period [expr {1.0 / ($ratio * $f_ref)}]
-    set cross [hp::measure::debounce [hp::measure::crossings $times \
-        [hp::measure::difference [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise] [expr {$period / 2}]]
+    set cross [phase0 $wave]
     set rises [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level rise]
     set falls [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level fall]
     set centres {}
