@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring loop plot} { source [file join $here lib $library.tcl] }
+foreach library {spice wave measure ring preset loop plot} { source [file join $here lib $library.tcl] }
 
 set options [hp::spice::options $argv]
 set dir     [dict get $options dir]
@@ -21,7 +21,7 @@ if {![file exists $logic]} { error "the co-simulated logic $logic is not built (
 # ---------------------------------------------------------------------------
 
 set target  [expr {$hp::loop::ratio * $hp::loop::f_ref}]
-set preset  [hp::loop::search $rig $target]
+set preset  [hp::preset::search $rig $target]
 set delays  [hp::loop::reference_delays $rig]
 set step    [expr {1.0 / (50 * $target)}]
 set hp::loop::state [hp::loop::settled_state $rig $preset]

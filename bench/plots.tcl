@@ -6,7 +6,7 @@
 #        tclsh bench/plots.tcl lock  RUN_DIR PNG VDD
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring loop plot} { source [file join $here lib $library.tcl] }
+foreach library {spice wave measure ring preset loop plot} { source [file join $here lib $library.tcl] }
 
 lassign $argv kind dir png extra
 switch -- $kind {
