@@ -14,6 +14,7 @@ module hp_track (
     output logic [8:0] fine,
     output logic       inj_en,
     output logic       tracking,
+    output logic       acquiring,
     output logic       early_q,
     output logic       pol_q,
     output logic       rail
@@ -27,6 +28,7 @@ module hp_track (
     localparam int K_MIN     = 6;
     localparam int OFFSET    = 8;
     localparam int BLANK     = 16;
+    localparam int FALLBACK  = 63;
     localparam int WIDTH     = 9 + FRACTION;
 
     // The fraction starts at one half, so FINE needs as many steps to move
@@ -35,25 +37,12 @@ module hp_track (
     localparam logic [FRACTION-1:0] HALF    = FRACTION'(1) << (FRACTION - 1);
 
     // ------------------------------------------------------------------------
-    // Reset synchroniser
-    // ------------------------------------------------------------------------
-    logic [1:0] reset_sync;
-    logic       reset_n;
-
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) reset_sync <= '0;
-        else        reset_sync <= {reset_sync[0], 1'b1};
-    end
-
-    assign reset_n = reset_sync[1];
-
-    // ------------------------------------------------------------------------
     // Detector retiming
     // ------------------------------------------------------------------------
     // The detectors resolve just after the rising edge, so they are sampled
     // on the falling edge and nothing else in the logic reads early or pol.
-    always_ff @(negedge ckr or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(negedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
             early_q <= 1'b0;
             pol_q   <= 1'b0;
         end else begin
@@ -78,8 +67,21 @@ module hp_track (
     // ------------------------------------------------------------------------
     // The fraction is held left-aligned in FRACTION bits, so a gear change
     // only changes the step size and FINE does not jump.
-    logic             capturing;
+    logic             offsetting;
     logic [3:0]       capture_count;
+    logic [5:0]       capture_age;
+    logic             pol_before;
+    logic [5:0]       wrong_length;
+    logic             run_whole;
+    logic             armed;
+    logic [5:0]       wanted_index;
+    logic [5:0]       fire_index;
+    logic             entry;
+    logic             reversal;
+    logic             armed_next;
+    logic [5:0]       wanted_next;
+    logic [5:0]       fire_next;
+    logic             fire;
     logic             offset_down;
     logic             offset_down_next;
     logic [4:0]       blank_count;
@@ -106,17 +108,36 @@ module hp_track (
         else
             accumulator_next = (accumulator > ACC_MAX - step) ? ACC_MAX : accumulator + step;
 
-        offset_down_next = (capturing && capture_count == 4'd0) ? !offset_down : offset_down;
+        reversal         = offsetting && capture_count == 4'd0;
+        offset_down_next = reversal ? !offset_down : offset_down;
+
+        // Injection timing. A whole run of wrong POL reads lasts half a ring
+        // cycle of drift, so the middle of the wanted half comes about
+        // wrong_length / 2 reads after it is entered. The injection takes
+        // two periods to act, so it is enabled two reads before the middle.
+        entry       = pol_q && !pol_before;
+        armed_next  = entry ? run_whole : armed;
+        wanted_next = entry ? 6'd0 : wanted_index + 6'd1;
+        fire_next   = entry ? ((wrong_length < 6'd4) ? 6'd0 : (wrong_length >> 1) - 6'd2) : fire_index;
+        fire        = pol_q && ((armed_next && wanted_next >= fire_next)
+                                || capture_age == 6'(FALLBACK));
     end
 
     // ------------------------------------------------------------------------
     // Capture and tracking
     // ------------------------------------------------------------------------
-    always_ff @(posedge ckr or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
             inj_en        <= 1'b0;
-            capturing     <= 1'b0;
+            offsetting    <= 1'b0;
             capture_count <= '0;
+            capture_age   <= '0;
+            pol_before    <= 1'b0;
+            wrong_length  <= '0;
+            run_whole     <= 1'b0;
+            armed         <= 1'b0;
+            wanted_index  <= '0;
+            fire_index    <= '0;
             offset_down   <= 1'b0;
             blank_count   <= '0;
             sign_seen     <= 1'b0;
@@ -125,8 +146,15 @@ module hp_track (
             accumulator   <= {9'd256, HALF};
         end else if (!enable) begin
             inj_en        <= 1'b0;
-            capturing     <= 1'b0;
+            offsetting    <= 1'b0;
             capture_count <= '0;
+            capture_age   <= '0;
+            pol_before    <= 1'b0;
+            wrong_length  <= '0;
+            run_whole     <= 1'b0;
+            armed         <= 1'b0;
+            wanted_index  <= '0;
+            fire_index    <= '0;
             offset_down   <= 1'b0;
             blank_count   <= '0;
             sign_seen     <= 1'b0;
@@ -134,12 +162,27 @@ module hp_track (
             tracking      <= 1'b0;
             accumulator   <= {fine_preset, HALF};
         end else if (!inj_en) begin
-            if (pol_q) begin
+            // A run of wrong reads counts only if it started at a wanted
+            // read and saw no offset reversal. Without one, the first wanted
+            // read after FALLBACK cycles starts the injection.
+            capture_age  <= (capture_age == 6'(FALLBACK)) ? capture_age : capture_age + 6'd1;
+            pol_before   <= pol_q;
+            armed        <= armed_next && !reversal;
+            wanted_index <= wanted_next;
+            fire_index   <= fire_next;
+            if (!pol_q) begin
+                wrong_length <= pol_before ? 6'd1 : (wrong_length == 6'd63) ? wrong_length
+                                                                            : wrong_length + 6'd1;
+                run_whole    <= (pol_before || run_whole) && !reversal;
+            end else begin
+                run_whole    <= 1'b0;
+            end
+            if (fire) begin
                 inj_en      <= 1'b1;
-                capturing   <= 1'b0;
+                offsetting  <= 1'b0;
                 accumulator <= {fine_preset, HALF};
             end else begin
-                capturing     <= 1'b1;
+                offsetting    <= 1'b1;
                 capture_count <= capture_count + 4'd1;
                 offset_down   <= offset_down_next;
                 accumulator   <= {offset_down_next ? preset_down : preset_up, HALF};
@@ -159,6 +202,7 @@ module hp_track (
     // Outputs
     // ------------------------------------------------------------------------
     assign fine = accumulator[WIDTH-1:FRACTION];
-    assign rail = inj_en && (fine == 9'd0 || fine == 9'd511);
+    assign rail      = inj_en && (fine == 9'd0 || fine == 9'd511);
+    assign acquiring = enable && !tracking;
 
 endmodule

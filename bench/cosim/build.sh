@@ -1,6 +1,6 @@
 #!/bin/bash
 # ---------------------------------------------------------------------------
-# build.sh  builds the d_cosim model of the tracking logic
+# build.sh  builds the d_cosim model of the control logic
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
@@ -14,11 +14,7 @@ mkdir -p "$1"
 out=$(cd "$1" && pwd)
 
 # Sources
-sources=(
-    "$root/bench/cosim/hp_loop_logic.sv"
-    "$root/rtl/hp_track.sv"
-    "$root/rtl/hp_lockdet.sv"
-)
+sources=("$root/bench/cosim/hp_loop_logic.sv" "$root"/rtl/*.sv)
 
 # Verilate and link
 # vlnggen names its library after a .v source and leaves an oddly named one

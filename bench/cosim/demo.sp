@@ -1,6 +1,6 @@
-holdphase tracking logic co-simulated against simple sources
+holdphase control logic co-simulated against simple sources
 * ---------------------------------------------------------------------------
-* demo.sp  tracking logic co-simulated against simple sources
+* demo.sp  control logic co-simulated against simple sources
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
@@ -21,21 +21,33 @@ vrst    rst_n   0 pwl(0 0 40n 0 40.1n {vdd})
 ven     enable  0 pwl(0 0 112n 0 112.1n {vdd})
 
 * ---------------------------------------------------------------------------
-* Detectors
+* Detectors and counter
 * ---------------------------------------------------------------------------
-* POL reads the wanted half from capture cycle 20. EARLY holds 1 through the
-* blanking and acquisition, then reads 0 one cycle in four.
-vpol    pol_src 0 pwl(0 0 512n 0 512.1n {vdd})
+* POL reads the wanted half throughout, so injection starts on the 63-period
+* fallback. EARLY reads 0 one period in four. The counter is not used in
+* PRESET mode and stays at 0.
+vpol    pol_src 0 dc {vdd}
 vearly  early_src 0 pulse({vdd} 0 1092n 100p 100p 19.8n 80n)
 rpol    pol_src   pol   1k
 rearly  early_src early 1k
 cpol    pol       0     20f
 cearly  early     0     20f
 
+vcnt9 cnt9 0 0
+vcnt8 cnt8 0 0
+vcnt7 cnt7 0 0
+vcnt6 cnt6 0 0
+vcnt5 cnt5 0 0
+vcnt4 cnt4 0 0
+vcnt3 cnt3 0 0
+vcnt2 cnt2 0 0
+vcnt1 cnt1 0 0
+vcnt0 cnt0 0 0
+
 * ---------------------------------------------------------------------------
-* Register codes
+* Preset codes
 * ---------------------------------------------------------------------------
-* FINE preset 300, tracking K 6
+* BAND preset 9, FINE preset 300, tracking K 6
 vkt3 kt3 0 0
 vkt2 kt2 0 {vdd}
 vkt1 kt1 0 {vdd}
@@ -49,6 +61,11 @@ vfp3 fp3 0 {vdd}
 vfp2 fp2 0 {vdd}
 vfp1 fp1 0 0
 vfp0 fp0 0 0
+vbp4 bp4 0 0
+vbp3 bp3 0 {vdd}
+vbp2 bp2 0 0
+vbp1 bp1 0 0
+vbp0 bp0 0 {vdd}
 
 * ---------------------------------------------------------------------------
 * Logic
@@ -71,33 +88,29 @@ cfine8 fine8 0 5f
 .control
 set num_threads=1
 option method=trap
-tran 50p 3u
+tran 50p 8u
 
 meas tran vdd_level find v(vdd) at=10n
 let half = vdd_level/2
 let code = (v(fine0) gt half) + 2*(v(fine1) gt half) + 4*(v(fine2) gt half)
 +        + 8*(v(fine3) gt half) + 16*(v(fine4) gt half) + 32*(v(fine5) gt half)
 +        + 64*(v(fine6) gt half) + 128*(v(fine7) gt half) + 256*(v(fine8) gt half)
+let bandcode = (v(bd0) gt half) + 2*(v(bd1) gt half) + 4*(v(bd2) gt half)
++            + 8*(v(bd3) gt half) + 16*(v(bd4) gt half)
 
-meas tran fine_idle     find code at=100n
-meas tran fine_plus     find code at=440n
-meas tran fine_minus    find code at=520n
-meas tran fine_inject   find code at=560n
-meas tran fine_acquired find code at=1100n
-meas tran fine_end      find code at=2990n
-meas tran v_inj_en      find v(inj_en)   at=2990n
-meas tran v_tracking    find v(tracking) at=2990n
-meas tran v_locked      find v(locked)   at=2990n
+meas tran band_end      find bandcode at=7990n
+meas tran fine_end      find code     at=7990n
+meas tran v_locked      find v(locked) at=7990n
+meas tran t_pd          when v(pd)=half       fall=1
 meas tran t_inj         when v(inj_en)=half   rise=1
 meas tran t_track       when v(tracking)=half rise=1
 meas tran t_lock        when v(locked)=half   rise=1
 
-let inj_en_end   = v_inj_en gt half
-let tracking_end = v_tracking gt half
-let locked_end   = v_locked gt half
-let t_inj_ns     = t_inj*1e9
-let t_track_ns   = t_track*1e9
-let t_lock_ns    = t_lock*1e9
-print inj_en_end tracking_end locked_end t_inj_ns t_track_ns t_lock_ns
+let locked_end = v_locked gt half
+let t_pd_ns    = t_pd*1e9
+let t_inj_ns   = t_inj*1e9
+let t_track_ns = t_track*1e9
+let t_lock_ns  = t_lock*1e9
+print band_end fine_end locked_end t_pd_ns t_inj_ns t_track_ns t_lock_ns
 .endc
 .end

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* hp_loop_logic.inc  co-simulated tracking logic with its bridges
+* hp_loop_logic.inc  co-simulated control logic with its bridges
 * ---------------------------------------------------------------------------
 * The deck defines vdd and the library path before including this file, as
 *   .param hp_logic_lib="$ROOT/build/cosim/hp_loop_logic.so"
@@ -7,30 +7,36 @@
 * ---------------------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------------------
-alogic_in  [ckr rst_n enable early pol kt3 kt2 kt1 kt0
-+           fp8 fp7 fp6 fp5 fp4 fp3 fp2 fp1 fp0]
-+          [hpl_ckr hpl_rst_n hpl_enable hpl_early hpl_pol hpl_kt3 hpl_kt2 hpl_kt1 hpl_kt0
-+           hpl_fp8 hpl_fp7 hpl_fp6 hpl_fp5 hpl_fp4 hpl_fp3 hpl_fp2 hpl_fp1 hpl_fp0]
+alogic_in  [kt3 kt2 kt1 kt0 fp8 fp7 fp6 fp5 fp4 fp3 fp2 fp1 fp0 bp4 bp3 bp2 bp1 bp0 cnt9
++           cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 pol early enable rst_n ckr]
++          [hpl_kt3 hpl_kt2 hpl_kt1 hpl_kt0 hpl_fp8 hpl_fp7 hpl_fp6 hpl_fp5 hpl_fp4 hpl_fp3
++           hpl_fp2 hpl_fp1 hpl_fp0 hpl_bp4 hpl_bp3 hpl_bp2 hpl_bp1 hpl_bp0 hpl_cnt9
++           hpl_cnt8 hpl_cnt7 hpl_cnt6 hpl_cnt5 hpl_cnt4 hpl_cnt3 hpl_cnt2 hpl_cnt1
++           hpl_cnt0 hpl_pol hpl_early hpl_enable hpl_rst_n hpl_ckr]
 +          hp_logic_adc
 
 * ---------------------------------------------------------------------------
 * Logic
 * ---------------------------------------------------------------------------
-* The first node of each list is the MSB: din[17] is kt3, dout[14] is locked.
-alogic     [hpl_kt3 hpl_kt2 hpl_kt1 hpl_kt0
-+           hpl_fp8 hpl_fp7 hpl_fp6 hpl_fp5 hpl_fp4 hpl_fp3 hpl_fp2 hpl_fp1 hpl_fp0
-+           hpl_pol hpl_early hpl_enable hpl_rst_n hpl_ckr]
-+          [hpl_locked hpl_rail hpl_tracking hpl_inj_en hpl_pol_q hpl_early_q
-+           hpl_fine8 hpl_fine7 hpl_fine6 hpl_fine5 hpl_fine4 hpl_fine3 hpl_fine2 hpl_fine1 hpl_fine0]
+* The first node of each list is the MSB: din[32] is kt3 and din[0] is ckr,
+* dout[23] is tracking and dout[0] is bd0.
+alogic     [hpl_kt3 hpl_kt2 hpl_kt1 hpl_kt0 hpl_fp8 hpl_fp7 hpl_fp6 hpl_fp5 hpl_fp4 hpl_fp3
++           hpl_fp2 hpl_fp1 hpl_fp0 hpl_bp4 hpl_bp3 hpl_bp2 hpl_bp1 hpl_bp0 hpl_cnt9
++           hpl_cnt8 hpl_cnt7 hpl_cnt6 hpl_cnt5 hpl_cnt4 hpl_cnt3 hpl_cnt2 hpl_cnt1
++           hpl_cnt0 hpl_pol hpl_early hpl_enable hpl_rst_n hpl_ckr]
++          [hpl_tracking hpl_pol_q hpl_early_q hpl_locked hpl_start hpl_pd hpl_cnt_clr
++           hpl_cnt_en hpl_seg hpl_inj_en hpl_fine8 hpl_fine7 hpl_fine6 hpl_fine5 hpl_fine4
++           hpl_fine3 hpl_fine2 hpl_fine1 hpl_fine0 hpl_bd4 hpl_bd3 hpl_bd2 hpl_bd1 hpl_bd0]
 +          hp_logic
 
 * ---------------------------------------------------------------------------
 * Outputs
 * ---------------------------------------------------------------------------
-alogic_out [hpl_locked hpl_rail hpl_tracking hpl_inj_en hpl_pol_q hpl_early_q
-+           hpl_fine8 hpl_fine7 hpl_fine6 hpl_fine5 hpl_fine4 hpl_fine3 hpl_fine2 hpl_fine1 hpl_fine0]
-+          [locked rail tracking inj_en pol_q early_q
-+           fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0]
+alogic_out [hpl_tracking hpl_pol_q hpl_early_q hpl_locked hpl_start hpl_pd hpl_cnt_clr
++           hpl_cnt_en hpl_seg hpl_inj_en hpl_fine8 hpl_fine7 hpl_fine6 hpl_fine5 hpl_fine4
++           hpl_fine3 hpl_fine2 hpl_fine1 hpl_fine0 hpl_bd4 hpl_bd3 hpl_bd2 hpl_bd1 hpl_bd0]
++          [tracking pol_q early_q locked start pd cnt_clr cnt_en seg inj_en fine8 fine7
++           fine6 fine5 fine4 fine3 fine2 fine1 fine0 bd4 bd3 bd2 bd1 bd0]
 +          hp_logic_dac
 
 * ---------------------------------------------------------------------------

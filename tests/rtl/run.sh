@@ -1,6 +1,6 @@
 #!/bin/bash
 # ---------------------------------------------------------------------------
-# run.sh  builds and runs the tracking logic testbench
+# run.sh  builds and runs the logic unit testbenches
 # ---------------------------------------------------------------------------
 set -u
 
@@ -8,27 +8,36 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# Compile
-if ! iverilog -g2012 -Wall -o "$work/tb.vvp" \
-        "$root/tests/rtl/tb_hp_track.sv" \
-        "$root/rtl/hp_track.sv" \
-        "$root/rtl/hp_lockdet.sv"; then
-    echo "compile failed"
-    echo "0 passed, 1 failed"
-    exit 1
-fi
+passed=0
+failed=0
 
-# Simulate
-vvp -n "$work/tb.vvp" > "$work/log" 2>&1
-status=$?
-grep -v '\$finish called' "$work/log"
+# Each testbench runs against every RTL file and prints "P passed, F failed".
+# The wrapper test also needs the d_cosim wrapper.
+for bench in tb_hp_track tb_hp_parts tb_hp_loop_logic; do
+    extra=()
+    [ "$bench" = tb_hp_loop_logic ] && extra=("$root/bench/cosim/hp_loop_logic.sv")
+    if ! iverilog -g2012 -s "$bench" -o "$work/$bench.vvp" "$root/tests/rtl/$bench.sv" "${extra[@]}" \
+            "$root"/rtl/*.sv > "$work/$bench.compile" 2>&1; then
+        cat "$work/$bench.compile"
+        echo "$bench: compile failed"
+        failed=$((failed + 1))
+        continue
+    fi
+
+    vvp -n "$work/$bench.vvp" > "$work/$bench.log" 2>&1
+    status=$?
+    grep -v -E '\$finish called|^[0-9]+ passed, [0-9]+ failed$' "$work/$bench.log"
+
+    summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/$bench.log" | tail -n 1)
+    if [ $status -ne 0 ] || [ -z "$summary" ]; then
+        echo "$bench: simulation did not run to completion"
+        failed=$((failed + 1))
+        continue
+    fi
+    passed=$((passed + $(echo "$summary" | sed -E 's/^([0-9]+) passed.*/\1/')))
+    failed=$((failed + $(echo "$summary" | sed -E 's/.* ([0-9]+) failed$/\1/')))
+done
 
 # Verdict
-summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/log" | tail -n 1)
-if [ $status -ne 0 ] || [ -z "$summary" ]; then
-    echo "simulation did not run to completion"
-    exit 1
-fi
-failed=$(echo "$summary" | sed -E 's/.* ([0-9]+) failed$/\1/')
-passed=$(echo "$summary" | sed -E 's/^([0-9]+) passed.*/\1/')
+echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]

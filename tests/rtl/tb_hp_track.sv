@@ -15,21 +15,27 @@ module tb_hp_track;
     logic       enable = 1'b0;
     logic [8:0] fine_preset = 9'd200;
     logic [3:0] k_track = 4'd8;
+    logic [3:0] window_code = 4'd6;
     logic       early = 1'b0;
     logic       pol = 1'b0;
 
     logic [8:0] fine;
     logic       inj_en;
     logic       tracking;
+    logic       acquiring;
     logic       early_q;
     logic       pol_q;
     logic       rail;
     logic       locked;
+    logic       lost;
 
     int passed = 0;
     int failed = 0;
+    int lost_count = 0;
 
     always #(PERIOD / 2) ckr = ~ckr;
+
+    always @(posedge ckr) if (lost) lost_count++;
 
     hp_track dut (
         .ckr         (ckr),
@@ -42,20 +48,25 @@ module tb_hp_track;
         .fine        (fine),
         .inj_en      (inj_en),
         .tracking    (tracking),
+        .acquiring   (acquiring),
         .early_q     (early_q),
         .pol_q       (pol_q),
         .rail        (rail)
     );
 
     hp_lockdet lockdet (
-        .ckr     (ckr),
-        .rst_n   (rst_n),
-        .inj_en  (inj_en),
-        .early_q (early_q),
-        .pol_q   (pol_q),
-        .fine    (fine),
-        .rail    (rail),
-        .locked  (locked)
+        .ckr         (ckr),
+        .rst_n       (rst_n),
+        .inj_en      (inj_en),
+        .tracking    (tracking),
+        .early_q     (early_q),
+        .pol_q       (pol_q),
+        .fine        (fine),
+        .fine_ref    (fine_preset),
+        .rail        (rail),
+        .window_code (window_code),
+        .locked      (locked),
+        .lost        (lost)
     );
 
     // ------------------------------------------------------------------------
@@ -84,12 +95,21 @@ module tb_hp_track;
         return dut.accumulator;
     endfunction
 
+    // Starts a capture from idle with the detectors at the given values
+    task automatic start_capture(input logic early_value, input logic pol_value);
+        edge_then(early_value, pol_value);
+        enable = 1'b0;
+        edge_then(early_value, pol_value);
+        edge_then(early_value, pol_value);
+        enable = 1'b1;
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
     logic [20:0] held;
     logic        ok;
-    int          first_lock;
+    int          first;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -97,30 +117,52 @@ module tb_hp_track;
         // Reset
         #1 rst_n = 1'b0;
         #1;
-        check(!$isunknown({fine, inj_en, tracking, early_q, pol_q, rail, locked}),
+        // Icarus can misjudge $isunknown of a concatenation, so the bits are
+        // XOR-reduced, which gives x if any of them is x or z.
+        check((^{fine, inj_en, tracking, acquiring, early_q, pol_q, rail, locked, lost}) !== 1'bx,
               "outputs known during reset");
         repeat (3) @(posedge ckr);
-        check(!$isunknown({fine, inj_en, tracking, early_q, pol_q, rail, locked}),
-              "outputs known after clocks in reset");
-        check(inj_en == 0 && tracking == 0 && rail == 0 && locked == 0, "reset values");
+        check(inj_en == 0 && tracking == 0 && rail == 0 && locked == 0 && lost == 0, "reset values");
         edge_then(0, 0);
         rst_n = 1'b1;
         repeat (4) edge_then(0, 0);
-        check(fine == 9'd200 && inj_en == 0, "idle holds the preset");
+        check(fine == 9'd200 && inj_en == 0 && !acquiring, "idle holds the preset");
 
-        // Capture with POL wrong for 40 cycles
+        // Capture with POL wrong for 40 cycles: offsets, then the fallback
         enable = 1'b1;
         ok = 1'b1;
-        for (int k = 0; k < 40; k++) begin
-            edge_then(0, k == 39);
-            if (fine != (((k / 16) % 2 == 0) ? 9'd208 : 9'd192) || inj_en) begin
+        first = -1;
+        for (int k = 0; k < 80 && first < 0; k++) begin
+            edge_then(0, k >= 39);
+            if (k < 40 && (fine != (((k / 16) % 2 == 0) ? 9'd208 : 9'd192) || inj_en)) begin
                 ok = 1'b0;
                 $display("capture cycle %0d: fine=%0d inj_en=%b", k, fine, inj_en);
             end
+            if (inj_en) first = k;
         end
-        check(ok, "offset +8, reversed at 16 and 32");
-        edge_then(1, 1);
-        check(inj_en == 1 && fine == 9'd200, "injection on POL wanted, offset removed");
+        check(ok && acquiring, "offset +8, reversed at 16 and 32, SEG wanted");
+        check(first == 63, $sformatf("no whole wrong run, injection at the fallback (cycle %0d)", first));
+        check(fine == 9'd200, "offset removed when injection starts");
+
+        // Timed injection: 2 wanted reads, a whole run of 10 wrong reads,
+        // then wanted. The middle is 5 reads in, so injection is enabled
+        // 3 reads after the entry, which is read 15, seen at cycle 16.
+        start_capture(0, 0);
+        first = -1;
+        for (int k = 0; k < 40 && first < 0; k++) begin
+            edge_then(k == 14, (k < 2) || (k >= 12));
+            if (inj_en) first = k;
+        end
+        check(first == 16, $sformatf("injection 3 reads after entering the wanted half (cycle %0d)", first));
+
+        // A wrong run cut by the offset reversal does not count.
+        start_capture(0, 0);
+        first = -1;
+        for (int k = 0; k < 80 && first < 0; k++) begin
+            edge_then(0, (k < 10) || (k >= 20 && k < 30) || (k >= 40));
+            if (inj_en) first = k;
+        end
+        check(first == 63, $sformatf("run across a reversal ignored (cycle %0d)", first));
 
         // Blanking of the first 16 injections
         held = acc();
@@ -141,40 +183,68 @@ module tb_hp_track;
         // Gear change on the first sign change
         held = acc();
         edge_then(0, 1);
-        check(tracking && acc() - held == 21'd16, "first sign change steps at k_track");
+        check(tracking && !acquiring && acc() - held == 21'd16, "first sign change steps at k_track");
         check(fine == 9'd199, "no jump on gear change");
         repeat (10) edge_then(0, 1);
         check(acc() - held == 21'd176, "tracking steps of 1/256 LSB");
 
-        // Lock after 32 good cycles
-        for (int k = 0; k < 40; k++) edge_then(k % 2, 1);
-        check(locked, "locked with EARLY dithering");
-        edge_then(1, 0);
-        check(locked, "lock held until POL wrong is sampled");
-        edge_then(0, 1);
-        check(!locked, "lock drops on the first POL wrong");
-        first_lock = 0;
-        for (int k = 1; k <= 40; k++) begin
+        // Lock once 128 cycles since injection have POL right, both EARLY
+        // signs and FINE within one code. 30 of them are above.
+        first = -1;
+        for (int k = 0; k < 200 && first < 0; k++) begin
             edge_then(k % 2, 1);
-            if (locked && first_lock == 0) first_lock = k;
+            if (locked) first = k;
         end
-        check(first_lock == 32, $sformatf("relock after 32 good cycles (got %0d)", first_lock));
-        check(tracking && inj_en, "still tracking");
+        check(first == 97, $sformatf("locked with EARLY dithering (cycle %0d)", first));
 
-        // Return to idle
+        // The flag holds while FINE walks.
+        k_track = 4'd6;
+        repeat (200) edge_then(1, 1);
+        check(locked && lost_count == 0 && fine < 9'd197, "lock held while FINE walks down");
+        k_track = 4'd8;
+
+        // A wrong POL while locked is a loss.
         edge_then(0, 0);
-        enable = 1'b0;
-        edge_then(0, 0);
-        edge_then(0, 0);
-        check(!inj_en && !tracking && !locked && fine == 9'd200, "enable low returns to idle");
+        edge_then(0, 1);
+        edge_then(0, 1);
+        check(lost_count == 1 && !locked, "POL wrong while locked gives a loss");
+
+        // Drift beyond the window code: 1 gives 16 codes from the preset.
+        window_code = 4'd1;
+        k_track     = 4'd6;
+        first = -1;
+        for (int k = 0; k < 1200 && first < 0; k++) begin
+            edge_then(1, 1);
+            if (lost) first = int'(fine);
+        end
+        check(first == 183, $sformatf("drift beyond 16 codes gives a loss (at FINE %0d)", first));
+        window_code = 4'd6;
+        k_track     = 4'd8;
+
+        // Wrong crossing held before lock
+        start_capture(0, 0);
+        for (int k = 0; k < 80 && !inj_en; k++) edge_then(0, k >= 39);
+        lost_count = 0;
+        first = -1;
+        for (int k = 0; k < 100 && first < 0; k++) begin
+            edge_then(0, 0);
+            if (lost) first = k;
+        end
+        // The 64th wrong read passes the retiming flop and the loss flop.
+        check(first == 65, $sformatf("64 wrong reads before lock give a loss (cycle %0d)", first));
 
         // Saturation at 511
+        enable = 1'b0;
         fine_preset = 9'd509;
+        window_code = 4'd0;
+        edge_then(0, 1);
         edge_then(0, 1);
         enable = 1'b1;
+        lost_count = 0;
+        for (int k = 0; k < 80 && !inj_en; k++) edge_then(0, 1);
         repeat (50) edge_then(0, 1);
         check(inj_en && fine == 9'd511 && acc() == '1, "saturates at 511");
-        check(rail && !locked, "rail at 511 and no lock");
+        check(rail && !locked && lost_count > 0, "rail at 511 is a loss");
 
         // Saturation at 0
         enable = 1'b0;
@@ -182,16 +252,18 @@ module tb_hp_track;
         edge_then(1, 1);
         edge_then(1, 1);
         enable = 1'b1;
+        lost_count = 0;
+        for (int k = 0; k < 80 && !inj_en; k++) edge_then(1, 1);
         repeat (50) edge_then(1, 1);
         check(inj_en && fine == 9'd0 && acc() == '0, "saturates at 0");
-        check(rail && !locked, "rail at 0 and no lock");
+        check(rail && !locked && lost_count > 0, "rail at 0 is a loss");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
 
     initial begin
-        #100000;
+        #200000;
         $display("timeout");
         $display("%0d passed, %0d failed", passed, failed + 1);
         $finish;

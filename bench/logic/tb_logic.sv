@@ -1,0 +1,687 @@
+// ---------------------------------------------------------------------------
+// tb_logic.sv  hp_ctrl in closed loop with the behavioural analog model
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module tb_logic;
+
+    // ------------------------------------------------------------------------
+    // Limits
+    // ------------------------------------------------------------------------
+    localparam real PERIOD       = 20.0;   // 50 MHz reference
+    localparam real HOST_STEP    = 7.0;    // host clock, unrelated to CKR
+    localparam int  HOST_POLLS   = 40;
+    localparam int  LOCK_LIMIT   = 6000;   // cycles from enable to lock
+    localparam int  HOLD_CYCLES  = 300;
+    localparam int  MAX_CYCLES   = 400000;
+    localparam real RESIDUAL_MAX = 0.004;  // fine search error at capture
+    localparam real ERROR_MAX    = 0.002;  // free-running error when locked
+    localparam real THETA_MAX    = 0.1;    // phase error when locked, cycles
+
+    // ------------------------------------------------------------------------
+    // Wiring
+    // ------------------------------------------------------------------------
+    logic        ckr       = 1'b0;
+    logic        clock_on  = 1'b1;
+    logic        rst_n     = 1'b1;
+    logic        reg_req   = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [2:0]  reg_addr  = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_ack;
+    logic [15:0] reg_rdata;
+    logic [4:0]  band;
+    logic [8:0]  fine;
+    logic        inj_en;
+    logic        seg;
+    logic        cnt_en;
+    logic        cnt_clr;
+    logic        pd;
+    logic        start;
+    logic        locked;
+    logic        early;
+    logic        pol;
+    logic [9:0]  cnt;
+
+    always #(PERIOD / 2) if (clock_on) ckr = ~ckr;
+
+    hp_ctrl dut (
+        .ckr       (ckr),
+        .rst_n     (rst_n),
+        .early     (early),
+        .pol       (pol),
+        .cnt       (cnt),
+        .reg_req   (reg_req),
+        .reg_write (reg_write),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_ack   (reg_ack),
+        .reg_rdata (reg_rdata),
+        .band      (band),
+        .fine      (fine),
+        .inj_en    (inj_en),
+        .seg       (seg),
+        .cnt_en    (cnt_en),
+        .cnt_clr   (cnt_clr),
+        .pd        (pd),
+        .start     (start),
+        .locked    (locked)
+    );
+
+    hp_model model (
+        .ckr     (ckr),
+        .band    (band),
+        .fine    (fine),
+        .inj_en  (inj_en),
+        .seg     (seg),
+        .cnt_en  (cnt_en),
+        .cnt_clr (cnt_clr),
+        .pd      (pd),
+        .early   (early),
+        .pol     (pol),
+        .cnt     (cnt)
+    );
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+    int    failures = 0;
+    int    checks   = 0;
+    string case_name = "reset";
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL [%s] at %0t: %s", case_name, $time, what);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Host
+    // ------------------------------------------------------------------------
+    // A four-phase access from a host on its own clock. A port that gives no
+    // acknowledge within HOST_POLLS steps is reported as not answering.
+    task automatic access(input bit write, input logic [2:0] addr, input logic [15:0] data,
+                          output logic [15:0] value, output bit answered);
+        reg_addr  = addr;
+        reg_write = write;
+        reg_wdata = data;
+        #(HOST_STEP);
+        reg_req  = 1'b1;
+        answered = 1'b0;
+        for (int k = 0; k < HOST_POLLS && !answered; k++) begin
+            #(HOST_STEP);
+            answered = reg_ack;
+        end
+        value   = reg_rdata;
+        reg_req = 1'b0;
+        for (int k = 0; k < HOST_POLLS && reg_ack; k++) #(HOST_STEP);
+        #(HOST_STEP);
+    endtask
+
+    task automatic write_reg(input logic [2:0] addr, input logic [15:0] data);
+        logic [15:0] value;
+        bit          answered;
+        access(1'b1, addr, data, value, answered);
+        check(answered, $sformatf("write of register %0d answered", addr));
+    endtask
+
+    task automatic read_reg(input logic [2:0] addr, output logic [15:0] value);
+        bit answered;
+        access(1'b0, addr, 16'd0, value, answered);
+        check(answered, $sformatf("read of register %0d answered", addr));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Model helpers
+    // ------------------------------------------------------------------------
+    function automatic real target(input int ratio);
+        return ratio * 0.05;
+    endfunction
+
+    function automatic real ln(input real x);
+        return $ln(x);
+    endfunction
+
+    // Band whose mid-FINE frequency is nearest the target, and the margin of
+    // that choice over the runner-up (log ratio)
+    task automatic ideal_band(input int ratio, output int best, output real margin);
+        real error;
+        real best_error;
+        real second;
+        best_error = 1.0e9;
+        second     = 1.0e9;
+        best       = 0;
+        for (int b = 0; b < 32; b++) begin
+            error = ln(model.scale * model.f_of(b, 256) / target(ratio));
+            error = (error < 0) ? -error : error;
+            if (error < best_error) begin
+                second     = best_error;
+                best_error = error;
+                best       = b;
+            end else if (error < second) begin
+                second = error;
+            end
+        end
+        margin = second - best_error;
+    endtask
+
+    function automatic int fine_for(input int b, input real f_target);
+        real best_error;
+        real error;
+        int  code;
+        best_error = 1.0e9;
+        code       = 256;
+        for (int c = 0; c < 512; c++) begin
+            error = model.scale * model.f_of(b, c) - f_target;
+            error = (error < 0) ? -error : error;
+            if (error < best_error) begin
+                best_error = error;
+                code       = c;
+            end
+        end
+        return code;
+    endfunction
+
+    function automatic real abs_real(input real x);
+        return (x < 0) ? -x : x;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Monitors
+    // ------------------------------------------------------------------------
+    // Rules that hold in every case, checked 1 ns after each rising edge.
+    int  captures   = 0;
+    int  cap_band   = 0;
+    int  cap_fine   = 0;
+    real cap_error  = 0.0;
+    int  ratio_now  = 16;
+    bit  last_inj   = 1'b0;
+    int  rule_fails = 0;
+
+    always @(posedge dut.capture) begin
+        captures++;
+        cap_band  = dut.band;
+        cap_fine  = dut.fine_start;
+        cap_error = model.scale * model.f_of(cap_band, cap_fine) / target(ratio_now) - 1.0;
+        $display("  [%s] capture %0d at %0t: band %0d fine %0d residual %.3f %%",
+                 case_name, captures, $time, cap_band, cap_fine, 100.0 * cap_error);
+    end
+
+    bit verbose = 1'b0;
+
+    // Model settings can be changed from the command line to explore margins.
+    initial begin
+        verbose = $test$plusargs("verbose");
+        void'($value$plusargs("early_offset=%f", model.early_offset));
+        void'($value$plusargs("pol_offset=%f", model.pol_offset));
+        void'($value$plusargs("beta_weak=%f", model.beta_weak));
+        void'($value$plusargs("beta_strong=%f", model.beta_strong));
+    end
+
+    always @(posedge dut.seq.measured) begin
+        if (verbose)
+            $display("    window: state %0d step %0d band %0d fine %0d count %0d at %0t",
+                     dut.seq.state, dut.seq.step, dut.band, dut.seq.fine, dut.seq.window_count, $time);
+    end
+
+    real trace_from = 0.0;
+    real trace_to   = 0.0;
+
+    initial begin
+        if ($value$plusargs("trace_from=%f", trace_from)) void'($value$plusargs("trace_to=%f", trace_to));
+    end
+
+    always @(posedge ckr) begin
+        #2;
+        if ($realtime >= trace_from && $realtime < trace_to)
+            $display("    cycle %0t: inj %b seg %b trk %b e %b p %b fine %0d acc %0d theta %.4f locked %b good %0d low %0d high %0d run %0d %0d",
+                     $time, inj_en, seg, dut.tracking, dut.track.early_q, dut.track.pol_q, fine,
+                     dut.track.accumulator, model.theta, locked, dut.lockdet.good_run,
+                     dut.lockdet.age_low, dut.lockdet.age_high, dut.lockdet.run[0], dut.lockdet.run[1]);
+    end
+
+    always @(posedge ckr) begin
+        #1;
+        if (rst_n && rule_fails < 10) begin
+            if (inj_en && !last_inj && !dut.track.pol_q) begin
+                rule_fails++;
+                check(1'b0, "INJ_EN rose while POL read the wrong half");
+            end
+            if (dut.capture && !dut.tracking && !seg) begin
+                rule_fails++;
+                check(1'b0, "SEG low during capture");
+            end
+            if (inj_en && (cnt_en || pd)) begin
+                rule_fails++;
+                check(1'b0, "injection during a count or power-down");
+            end
+        end
+        last_inj = inj_en;
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequence helpers
+    // ------------------------------------------------------------------------
+    task automatic cycles(input int count);
+        repeat (count) @(posedge ckr);
+    endtask
+
+    task automatic restart_logic();
+        reg_req = 1'b0;
+        #1 rst_n = 1'b0;
+        cycles(3);
+        @(negedge ckr);
+        rst_n = 1'b1;
+        cycles(3);
+    endtask
+
+    task automatic wait_lock(input int limit, output int took);
+        took = -1;
+        for (int k = 1; k <= limit && took < 0; k++) begin
+            @(posedge ckr);
+            if (locked) took = k;
+        end
+    endtask
+
+    task automatic wait_state(input logic [3:0] code, input int limit, output int took);
+        took = -1;
+        for (int k = 1; k <= limit && took < 0; k++) begin
+            @(posedge ckr);
+            if (dut.state == code) took = k;
+        end
+    endtask
+
+    // Holds for a number of cycles and counts cycles without lock or with a
+    // phase error beyond THETA_MAX at the wanted crossing
+    task automatic hold(input int count, output int unlocked, output int off_phase);
+        unlocked  = 0;
+        off_phase = 0;
+        repeat (count) begin
+            @(posedge ckr);
+            #1;
+            if (!locked) unlocked++;
+            if (abs_real(model.theta) > THETA_MAX) off_phase++;
+        end
+    endtask
+
+    // Checks a locked loop: phase, free-running error and the status word
+    task automatic check_locked(input string what);
+        int          unlocked;
+        int          off_phase;
+        real         error;
+        logic [15:0] value;
+        hold(HOLD_CYCLES, unlocked, off_phase);
+        error = model.freq / target(ratio_now) - 1.0;
+        check(unlocked == 0, $sformatf("%s: lock held (%0d cycles without)", what, unlocked));
+        check(off_phase == 0, $sformatf("%s: phase at the wanted crossing (%0d cycles off, theta %.3f)",
+                                        what, off_phase, model.theta));
+        check(abs_real(error) < ERROR_MAX, $sformatf("%s: free-running error %.3f %%", what, 100.0 * error));
+        read_reg(3'd5, value);
+        check(value[3:0] == 4'd7 && value[4] && value[8:6] == 3'd0,
+              $sformatf("%s: STATUS %h reads locked", what, value));
+        $display("  [%s] %s: locked, fine %0d, error %.3f %%, theta %.3f", case_name, what, fine,
+                 100.0 * error, model.theta);
+    endtask
+
+    // Full bring-up at one ratio, with the band and residual checks
+    task automatic bring_up(input int ratio, input string what, output int took);
+        int  best;
+        int  earlier;
+        real margin;
+        earlier   = captures;
+        ratio_now = ratio;
+        write_reg(3'd1, 16'(ratio));
+        write_reg(3'd0, 16'h0001);
+        wait_lock(LOCK_LIMIT, took);
+        check(took > 0, $sformatf("%s: locks within %0d cycles", what, LOCK_LIMIT));
+        check(captures == earlier + 1, $sformatf("%s: one capture (%0d)", what, captures - earlier));
+        ideal_band(ratio, best, margin);
+        check(cap_band == best || margin < 0.01,
+              $sformatf("%s: band %0d chosen, nearest is %0d (margin %.4f)", what, cap_band, best, margin));
+        check(abs_real(cap_error) < RESIDUAL_MAX,
+              $sformatf("%s: fine search residual %.3f %%", what, 100.0 * cap_error));
+    endtask
+
+    // Capture from the BAND and FINE registers with a set residual and
+    // start phase
+    task automatic preset_capture(input int ratio, input int b, input int f, input real phase0,
+                                  output int took);
+        ratio_now = ratio;
+        write_reg(3'd0, 16'h0000);
+        write_reg(3'd1, 16'(ratio));
+        write_reg(3'd2, 16'(b));
+        write_reg(3'd3, 16'(f));
+        @(negedge ckr);
+        model.set_phase(phase0, PERIOD / 2);
+        write_reg(3'd0, 16'h0005);
+        wait_lock(LOCK_LIMIT, took);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+    int          took;
+    int          calfail_slow;
+    int          calfail_fast;
+    int          count_before;
+    int          best;
+    int          unlocked;
+    int          off_phase;
+    int          start_high;
+    int          fine_seen [0:44];
+    real         margin;
+    real         base_scale;
+    real         step_ratio;
+    real         ramp;
+    logic [15:0] value;
+    bit          answered;
+    int          trace [3];
+    int          lock_time [3];
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+
+        // ---- bring-up at every ratio ----
+        restart_logic();
+        case_name = "bring-up";
+        for (int n = 8; n <= 16; n++) begin
+            write_reg(3'd0, 16'h0000);
+            start_high = 0;
+            fork
+                bring_up(n, $sformatf("N = %0d", n), took);
+                begin
+                    repeat (400) begin
+                        @(posedge ckr);
+                        #1;
+                        if (start) start_high++;
+                    end
+                end
+            join
+            check(start_high == 100, $sformatf("N = %0d: START high for %0d cycles", n, start_high));
+            check(dut.band == cap_band, $sformatf("N = %0d: band held", n));
+            check_locked($sformatf("N = %0d", n));
+            $display("  [%s] N = %0d locked in %0d cycles", case_name, n, took);
+        end
+
+        // ---- ratio change ----
+        case_name = "ratio 16 to 8";
+        write_reg(3'd5, 16'h0220);
+        count_before = captures;
+        write_reg(3'd1, 16'd8);
+        ratio_now = 8;
+        wait_lock(LOCK_LIMIT, took);
+        check(took > 0, "relocks at N = 8");
+        check(captures == count_before + 1, "one calibration after the write");
+        ideal_band(8, best, margin);
+        check(cap_band == best || margin < 0.01, $sformatf("band %0d for N = 8, nearest %0d", cap_band, best));
+        check_locked("N = 8 after the change");
+
+        case_name = "ratio 8 to 16";
+        write_reg(3'd1, 16'd16);
+        ratio_now = 16;
+        wait_lock(LOCK_LIMIT, took);
+        check(took > 0, "relocks at N = 16");
+        ideal_band(16, best, margin);
+        check(cap_band == best || margin < 0.01, $sformatf("band %0d for N = 16, nearest %0d", cap_band, best));
+        check_locked("N = 16 after the change");
+        read_reg(3'd5, value);
+        check(!value[5], "no loss of lock flagged for a ratio change");
+
+        // ---- calibration that cannot succeed ----
+        case_name = "too slow";
+        write_reg(3'd0, 16'h0000);
+        model.set_scale(0.5);
+        count_before = captures;
+        write_reg(3'd1, 16'd16);
+        ratio_now = 16;
+        write_reg(3'd0, 16'h0001);
+        wait_state(4'd9, LOCK_LIMIT, took);
+        read_reg(3'd5, value);
+        calfail_slow = (took > 0 && value[3:0] == 4'd9 && value[8:6] == 3'b001);
+        check(calfail_slow, $sformatf("STATUS %h reports too slow", value));
+        check(captures == count_before && !inj_en, "no capture after a failed calibration");
+
+        case_name = "too fast";
+        write_reg(3'd0, 16'h0000);
+        model.set_scale(2.5);
+        write_reg(3'd1, 16'd8);
+        ratio_now = 8;
+        write_reg(3'd0, 16'h0001);
+        wait_state(4'd9, LOCK_LIMIT, took);
+        read_reg(3'd5, value);
+        calfail_fast = (took > 0 && value[3:0] == 4'd9 && value[8:6] == 3'b010);
+        check(calfail_fast, $sformatf("STATUS %h reports too fast", value));
+        check(captures == count_before && !inj_en, "no capture after a failed calibration");
+
+        // ---- loss of lock ----
+        case_name = "loss of lock";
+        write_reg(3'd0, 16'h0000);
+        model.set_scale(1.0);
+        bring_up(12, "N = 12", took);
+        check_locked("before the step");
+        count_before = captures;
+        @(negedge ckr);
+        model.set_scale(1.08);
+        wait_state(4'd2, 200, took);
+        check(took > 0, "a step of 8 % starts a calibration");
+        wait_lock(LOCK_LIMIT, took);
+        check(took > 0 && captures == count_before + 1, "relocks after the step");
+        read_reg(3'd5, value);
+        check(value[5] == 1'b1, "STATUS flags the loss");
+        write_reg(3'd5, 16'h0020);
+        read_reg(3'd5, value);
+        check(value[5] == 1'b0, "loss flag cleared by writing 1");
+        check_locked("after the step");
+
+        // ---- POL wrong for 40 cycles ----
+        case_name = "POL wrong";
+        model.set_scale(1.0);
+        ideal_band(12, best, margin);
+        begin
+            int f0;
+            f0 = fine_for(best, target(12));
+            force model.pol = 1'b0;
+            write_reg(3'd0, 16'h0000);
+            write_reg(3'd1, 16'd12);
+            write_reg(3'd2, 16'(best));
+            write_reg(3'd3, 16'(f0));
+            ratio_now = 12;
+            fork
+                write_reg(3'd0, 16'h0005);
+            join_none
+            @(posedge dut.capture);
+            for (int k = 0; k < 45; k++) begin
+                @(posedge ckr);
+                #1;
+                fine_seen[k] = fine;
+                if (k == 39) release model.pol;
+            end
+            for (int k = 0; k < 45; k++) begin
+                // The first sample follows the edge that starts the capture.
+                if (k < 40) begin
+                    check(fine_seen[k] == f0 + (((k / 16) % 2 == 0) ? 8 : -8),
+                          $sformatf("capture cycle %0d: FINE %0d, preset %0d", k, fine_seen[k], f0));
+                end
+            end
+            wait_lock(LOCK_LIMIT, took);
+            check(took > 0, "locks after POL returns");
+            check(dut.fine_start == 9'(f0), "capture from the FINE register");
+            check_locked("after POL returns");
+        end
+
+        // ---- EARLY delay after the rising edge ----
+        case_name = "EARLY delay";
+        for (int d = 0; d < 3; d++) begin
+            model.detect_delay = 1.0 * d;
+            restart_logic();
+            model.set_scale(1.0);
+            ideal_band(16, best, margin);
+            preset_capture(16, best, fine_for(best, target(16) * 1.002), 0.3, took);
+            lock_time[d] = took;
+            trace[d]     = fine;
+            check(took > 0, $sformatf("locks with the detectors %0d ns late", d));
+        end
+        check(lock_time[0] == lock_time[1] && lock_time[1] == lock_time[2]
+              && trace[0] == trace[1] && trace[1] == trace[2],
+              $sformatf("same lock for 0, 1 and 2 ns (%0d %0d %0d cycles)",
+                        lock_time[0], lock_time[1], lock_time[2]));
+        model.detect_delay = 1.0;
+
+        // ---- target just above the next slower band, then a ramp ----
+        case_name = "near band";
+        write_reg(3'd0, 16'h0000);
+        model.set_scale(1.0);
+        ideal_band(12, best, margin);
+        if (model.f_of(best, 256) < target(12)) best = best - 1;
+        step_ratio = model.f_of(best, 256) / model.f_of(best + 1, 256) - 1.0;
+        base_scale = target(12) / (model.f_of(best + 1, 256) * (1.0 + 0.1 * step_ratio));
+        model.set_scale(base_scale);
+        bring_up(12, "0.1 step above B + 1", took);
+        check(cap_band == best + 1, $sformatf("band %0d chosen, B + 1 is %0d", cap_band, best + 1));
+        check(cap_fine > 256 && cap_fine < 256 + 0.25 * step_ratio / 0.00039,
+              $sformatf("FINE starts at %0d, just above mid", cap_fine));
+        check_locked("before the ramp");
+        count_before = captures;
+        unlocked  = 0;
+        off_phase = 0;
+        for (int k = 0; k < 48000; k++) begin
+            @(negedge ckr);
+            if (k < 12000)      ramp = 0.03 * k / 12000.0;
+            else if (k < 36000) ramp = 0.03 - 0.06 * (k - 12000) / 24000.0;
+            else                ramp = -0.03 + 0.03 * (k - 36000) / 12000.0;
+            model.set_scale(base_scale * (1.0 + ramp));
+            if (!locked) unlocked++;
+            if (abs_real(model.theta) > THETA_MAX) off_phase++;
+        end
+        check(unlocked == 0 && off_phase == 0 && captures == count_before,
+              $sformatf("ramp of +/-3 %%: %0d cycles unlocked, %0d off phase, %0d calibrations",
+                        unlocked, off_phase, captures - count_before));
+        check_locked("after the ramp");
+
+        // ---- fine residual against start phase ----
+        case_name = "residual sweep";
+        write_reg(3'd0, 16'h0000);
+        model.set_scale(1.0);
+        ideal_band(16, best, margin);
+        begin
+            int  f0;
+            int  worst;
+            f0    = fine_for(best, target(16));
+            worst = 0;
+            base_scale = target(16) / model.f_of(best, f0);
+            for (int r = -2; r <= 2; r++) begin
+                for (int p = 0; p < 8; p++) begin
+                    model.set_scale(base_scale * (1.0 + 0.002 * r));
+                    count_before = captures;
+                    preset_capture(16, best, f0, p / 8.0, took);
+                    check(took > 0 && captures == count_before + 1,
+                          $sformatf("residual %0.1f %%, start phase %0d/8: locks once", 0.2 * r, p));
+                    hold(100, unlocked, off_phase);
+                    check(unlocked == 0 && off_phase == 0,
+                          $sformatf("residual %0.1f %%, start phase %0d/8: holds the wanted crossing",
+                                    0.2 * r, p));
+                    if (took > worst) worst = took;
+                end
+            end
+            $display("  [%s] slowest lock %0d cycles", case_name, worst);
+        end
+
+        // ---- relock through a full capture ----
+        case_name = "relock";
+        write_reg(3'd0, 16'h0000);
+        write_reg(3'd5, 16'h0220);
+        model.set_scale(1.0);
+        bring_up(16, "N = 16", took);
+        count_before = captures;
+        write_reg(3'd0, 16'h0003);
+        check(!locked, "RESTART drops the lock");
+        read_reg(3'd0, value);
+        check(value == 16'h0001, $sformatf("RESTART clears itself (CTRL %h)", value));
+        wait_lock(LOCK_LIMIT, took);
+        check(took > 0 && captures == count_before + 1, "relocks after RESTART");
+        read_reg(3'd5, value);
+        check(!value[5], "no loss flagged for a restart");
+        check_locked("after RESTART");
+
+        // ---- register port ----
+        case_name = "registers";
+        count_before = captures;
+        for (int k = 0; k < 4; k++) begin
+            logic [15:0] bad;
+            bad = (k == 0) ? 16'd7 : (k == 1) ? 16'd17 : (k == 2) ? 16'd0 : 16'hffff;
+            write_reg(3'd1, bad);
+            read_reg(3'd1, value);
+            check(value == 16'd16, $sformatf("RATIO %0d refused, reads %0d", bad, value));
+        end
+        read_reg(3'd5, value);
+        check(value[9], "STATUS flags the refused ratio");
+        write_reg(3'd5, 16'h0200);
+        read_reg(3'd5, value);
+        check(!value[9], "refused flag cleared by writing 1");
+        check(locked && captures == count_before, "refused writes leave the loop locked");
+        read_reg(3'd7, value);
+        check(value == 16'h4850, $sformatf("ID reads %h", value));
+        write_reg(3'd7, 16'h0000);
+        write_reg(3'd6, 16'h0000);
+        read_reg(3'd7, value);
+        check(value == 16'h4850, "ID is read-only");
+        read_reg(3'd6, value);
+        check(value != 16'h0000 && value[15:12] == 4'd0, $sformatf("COUNT is read-only (%h)", value));
+        write_reg(3'd4, 16'hff02);
+        read_reg(3'd4, value);
+        check(value == 16'h1f06, $sformatf("TRACK K = 2 clamped to 6 (%h)", value));
+        write_reg(3'd4, 16'h100f);
+        read_reg(3'd4, value);
+        check(value == 16'h100c, $sformatf("TRACK K = 15 clamped to 12 (%h)", value));
+        write_reg(3'd4, 16'h1066);
+        read_reg(3'd2, value);
+        check(value == 16'(band), "BAND reads the code in use");
+        // Tracking can move FINE by a code during the access.
+        read_reg(3'd3, value);
+        check(int'(value) - int'(fine) <= 1 && int'(fine) - int'(value) <= 1,
+              $sformatf("FINE reads the code in use (%0d, now %0d)", value, fine));
+        check(locked && captures == count_before, "register traffic leaves the loop locked");
+
+        // Manual codes, no injection
+        write_reg(3'd2, 16'd5);
+        write_reg(3'd3, 16'd300);
+        write_reg(3'd0, 16'h0009);
+        cycles(20);
+        check(band == 5'd5 && fine == 9'd300 && !inj_en && !locked, "MANUAL holds BAND and FINE");
+        write_reg(3'd3, 16'd301);
+        cycles(4);
+        check(fine == 9'd301, "MANUAL follows the FINE register");
+        write_reg(3'd0, 16'h0000);
+        cycles(4);
+        check(pd && !inj_en && !start, "EN low powers down");
+
+        // An absent reference leaves the port silent.
+        @(negedge ckr);
+        clock_on = 1'b0;
+        #(PERIOD);
+        access(1'b0, 3'd7, 16'd0, value, answered);
+        check(!answered, "no answer without CKR");
+        clock_on = 1'b1;
+        cycles(8);
+        read_reg(3'd7, value);
+        check(value == 16'h4850, "port answers again with CKR");
+
+        // ---- verdict ----
+        $display("  %0d checks", checks);
+        $display("failures = %0d", failures);
+        $display("calfail_reported = %0d", (calfail_slow && calfail_fast) ? 1 : 0);
+        $finish;
+    end
+
+    // Cycle cap
+    initial begin
+        repeat (MAX_CYCLES) @(posedge ckr);
+        $display("FAIL cycle cap of %0d reached in case %s", MAX_CYCLES, case_name);
+        $display("failures = %0d", failures + 1);
+        $display("calfail_reported = 0");
+        $finish;
+    end
+
+endmodule

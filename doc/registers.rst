@@ -1,0 +1,113 @@
+===========================
+holdphase control registers
+===========================
+
+1 Register port
+===============
+
+The control logic hp_ctrl runs on CKR and holds eight 16-bit registers. A host on its own clock reaches
+them through a four-phase handshake. The host sets REG_ADDR, REG_WRITE and REG_WDATA, then raises REG_REQ.
+hp_regs passes REG_REQ through two flops, makes the access, holds REG_RDATA and raises REG_ACK. The host
+then drops REG_REQ, and hp_regs drops REG_ACK. The address, direction and data must stay steady from the
+rise of REG_REQ until REG_ACK rises. An access takes about four CKR periods.
+
+Without CKR the port never answers. Bring-up code must treat a request that gets no REG_ACK as an
+absent reference.
+
+2 Register map
+==============
+
+The registers are listed below with their reset values. Writes to read-only registers are ignored.
+
+=======  ========  ======  ===========  ======================================================
+Address  Name      Access  Reset        Content
+=======  ========  ======  ===========  ======================================================
+0        CTRL      R/W     0x0000       run, restart and mode bits (section 3)
+1        RATIO     R/W     16           N, 8 to 16
+2        BAND      R/W     16           writes the manual or preset band, reads the band in use
+3        FINE      R/W     256          writes the manual or preset code, reads the code in use
+4        TRACK     R/W     0x1066       tracking K, lock window code and SEG band (section 3)
+5        STATUS    R/W1C   0x0000       state, lock and failure flags (section 3)
+6        COUNT     R       0            last counting window, 12 bits
+7        ID        R       0x4850       constant
+=======  ========  ======  ===========  ======================================================
+
+A RATIO write outside 8 to 16 is refused. The old value is kept and STATUS bit 9 is set. An accepted
+RATIO write starts a new calibration at once.
+
+3 Bit fields
+============
+
+CTRL holds the run and mode bits below. A change of PRESET or MANUAL while EN is set starts the
+sequence again.
+
+====  =======  ============================================================================
+Bit   Name     Function
+====  =======  ============================================================================
+0     EN       runs the sequence; low powers the analog down (PD high)
+1     RESTART  write 1 to calibrate again; reads 0
+2     PRESET   skips the bias wait and both searches, captures from BAND and FINE
+3     MANUAL   holds BAND and FINE from the registers, with no injection and no tracking
+====  =======  ============================================================================
+
+TRACK sets the tracking loop and the injection strength as follows.
+
+=======  ===========  =======================================================================
+Bits     Name         Function
+=======  ===========  =======================================================================
+3:0      K            tracking gain, FINE moves 2^-K LSB a period; writes are clamped to 6..12
+7:4      WINDOW       loss of lock when FINE moves more than 16 x WINDOW codes from the capture
+                      code; 0 turns the test off; the reset value 6 is 96 codes, about 3.7 %
+12:8     SEG_BAND     SEG is high while tracking at BAND >= SEG_BAND
+=======  ===========  =======================================================================
+
+STATUS reports the sequence as below. Writing 1 to bit 5 or bit 9 clears it.
+
+=====  =========  ===========================================================================
+Bits   Name       Function
+=====  =========  ===========================================================================
+3:0    STATE      sequence state (section 4)
+4      LOCKED     the lock flag
+5      LOST       a loss of lock has occurred (sticky)
+6      SLOW       calibration failed, too slow at band 0 with FINE 511
+7      FAST       calibration failed, too fast at band 31 with FINE 0
+8      RAIL       calibration failed, the fine search ended at FINE 0 or 511
+9      REFUSED    a RATIO write was refused (sticky)
+=====  =========  ===========================================================================
+
+4 Sequence
+==========
+
+After EN rises, the sequencer waits for the bias with PD low and START high for 100 CKR periods. The band
+search then runs with injection off and FINE at 256. It is a binary search over the five BAND bits,
+each trial one 16-period counting window against a count of 16 x N. A last 16-period window at B + 1
+keeps whichever of B and B + 1 counts nearer 16 x N. The fine search makes one secant step from FINE
+256 and 256 +/- 128 over 16-period windows and a last step from one 64-period window. Capture,
+tracking and lock follow. The states read in STATUS are listed below.
+
+=====  ===========  =========================================================================
+Code   State        Activity
+=====  ===========  =========================================================================
+0      IDLE         EN low, PD high
+1      BIAS         START high for 100 periods
+2      BAND         binary band search
+3      NEAR         band 0 and band 31 checks, then the B + 1 window
+4      FINE         fine search
+5      CAPTURE      injection being started, FINE offset by +/- 8 while POL is wrong
+6      TRACKING     injection on, FINE tracking EARLY
+7      LOCKED       the lock flag is set
+8      MANUAL       codes from the registers
+9      FAIL         calibration failed, STATUS bits 6 to 8 give the cause
+10     RESTART      one period between a loss of lock or restart and the next search
+=====  ===========  =========================================================================
+
+Injection starts two reads before the expected middle of the wanted half-cycle, judged from the
+length of the last whole run of wrong POL reads, because the pulse acts two periods after the reads
+that start it. Without a whole run within 63 periods, the first wanted read starts it. SEG is high
+from the start of capture until tracking begins.
+
+The lock flag is set while tracking when, over the last 128 periods, POL was right throughout, EARLY
+gave both signs and FINE stayed within two adjacent codes. It then holds until a loss of lock. FINE at 0
+or 511, a wrong POL, FINE beyond the TRACK window, 64 wrong POL reads in a row before lock, or no
+lock 4095 periods after injection starts are losses. Each starts a new calibration, or a new capture
+in PRESET mode.

@@ -19,3 +19,62 @@ The first run of bench/cosim/build.sh found no verilated.so. vlnggen takes its o
 first argument that ends in ".v", and with only .sv sources it wrote a file named ".so". build.sh
 now takes the single library that vlnggen leaves in its work folder and renames it to
 hp_loop_logic.so, and it fails with the vlnggen log if there is none.
+
+## The 64-period window read 0 at a count of 1024
+
+In the logic bench (bench/logic/tb_logic.sv with the behavioural model, bring-up at N = 16), the fine
+search's long window at band 9 counted exactly 1024 and hp_count returned 0, so the second secant step
+pushed FINE to 511 and the calibration ended in FAIL with the rail flag. cnt[9] fell on the last ring
+edges of the gate. The fall needs three CKR edges to pass the two synchroniser flops and the edge
+detector, and the count was taken on the third edge after the gate closed, the same edge on which the
+wrap counter stepped. The count is now taken four edges after the gate closes, and tests/rtl checks
+64-period windows at 400 MHz, 800 MHz and 1.11 GHz.
+
+## PD rose one period before injection stopped
+
+The same bench's monitor flagged injection during power-down in every case that cleared EN while the
+loop was locked. PD was decoded from the state, which went to IDLE on the same edge as the capture
+enable fell, while INJ_EN fell one edge later in hp_track. PD and START are now flops that follow the
+state one period late, so PD rises on the edge that ends the injection, and neither output can glitch
+on a state change.
+
+## Injection started on the first wanted POL read
+
+The capture rule taken over from hp_track raised INJ_EN on the first edge where POL read the wanted
+half. In the logic bench, N = 9, 10, 11 and 15 of the nine bring-ups each needed a second capture.
+Injection held the wrong crossing (theta near 0.44 cycle) until the 4095-period lock timeout, about
+4960 periods to lock against about 600. The first wanted read comes just after the phase crosses the
+boundary of the wanted half, which is the injection null, and once the 8 LSB offset is removed the
+residual drift can carry the phase back across it.
+
+Two rules were tried before the present one. Waiting for four wanted reads in a row gave 26 failures
+in the residual sweep (N = 16, residual +/-0.4 %, eight start phases), because with the offset and a
+0.4 % residual the phase moves 0.11 cycle a period and had crossed the whole half. Starting at the
+first change of EARLY between two wanted reads, the middle of the half, gave 22 failures in the same
+sweep. The pulse acts two periods after the reads that start it (retiming, then INJ_EN, then the next
+reference edge), and the phase had moved 0.18 to 0.24 cycle by then, close to the null again.
+
+The rule now measures the drift from the last whole run of wrong POL reads, which lasts half a ring
+cycle, and enables injection two reads before the expected middle of the wanted half. A run counts only
+if it started at a wanted read and saw no offset reversal. Without such a run, the first wanted read
+after 63 periods starts the injection. A run of 64 wrong POL reads before lock is now a loss, so a
+wrong crossing is left after about 64 periods and not after the 4095-period timeout. The bench passes
+with no second capture in any case, and the slowest lock in the sweep is 254 periods after the write.
+
+## Margins seen outside the bench
+
+The same bench was run with the model's settings changed from the command line. It passed with a weak
+injection beta of 0.4 (nominal 0.6) and a strong beta of 0.9 (nominal 1.2). With a POL offset of
+0.06 cycle (nominal 0.02), one of the 40 sweep captures (residual -0.2 %, start phase 3/8) needed a
+second capture through the 64-read loss, and so did one (residual 0, start phase 5/8) with POL at
+-0.04 and EARLY at 0.03 cycle. With an EARLY offset of -0.02 or 0.03 cycle (nominal 0.01), the loop
+locked in every case but the free-running error exceeded the bench's 0.2 % check (up to 0.46 % at
+N = 8), because tracking holds the phase at the detector's offset, where injection must pull. These
+runs are not part of the bench.
+
+## A reset check failed on known outputs
+
+After the read default was dropped from hp_regs, tests/rtl/tb_hp_track.sv failed its reset check while
+every output printed as 0 or 1. Icarus 13 returned 1 for $isunknown of the concatenation of the
+outputs, and 0 for each output alone, when the compile held the unused hp_ctrl as a second top
+module. The check now XOR-reduces the outputs, and both run scripts name their top module with -s.
