@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test test signoff ring loop cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring loop zero drift cells pending clean
 
 all: cosim
 
@@ -28,6 +28,9 @@ unit:
 
 rtl-test:
 	tests/rtl/run.sh
+
+logic:
+	bench/logic/run.sh build/logic
 
 signoff: cosim
 	@status=0; \
@@ -52,6 +55,14 @@ ring:
 
 loop: cosim
 	tclsh bench/loop.tcl --corner $(CORNER) --dir build/loop/$(CORNER) --plot build/loop/$(CORNER)/lock.png
+
+# detector zero against the injection null at 400 and 800 MHz
+zero:
+	tclsh bench/zero.tcl --corner $(CORNER) --dir build/zero/$(CORNER)
+
+# ring frequency at fixed codes over temperature and supply, every process
+drift:
+	tclsh bench/drift.tcl --dir build/drift
 
 clean:
 	rm -rf build

@@ -3,10 +3,10 @@
 # plots.tcl  datasheet pictures from bench run folders
 # ---------------------------------------------------------------------------
 # usage: tclsh bench/plots.tcl bands RUN_DIR PNG TITLE
-#        tclsh bench/plots.tcl lock  RUN_DIR PNG VDD
+#        tclsh bench/plots.tcl lock  RUN_DIR PNG
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring preset loop plot} { source [file join $here lib $library.tcl] }
+foreach library {spice wave measure ring preset start figures loop plot} { source [file join $here lib $library.tcl] }
 
 lassign $argv kind dir png extra
 switch -- $kind {
@@ -17,8 +17,11 @@ switch -- $kind {
     }
     lock {
         set file [file join $dir loop.dat]
-        if {![file exists $file]} { error "no loop.dat in $dir" }
-        hp::plot::lock [hp::loop::analyse $file $extra] $dir $png $hp::loop::enable_at
+        set saved [file join $dir loop_settings.txt]
+        foreach need [list $file $saved] { if {![file exists $need]} { error "no [file tail $need] in $dir" } }
+        set settings [read [set in [open $saved]]]
+        close $in
+        hp::plot::lock [hp::figures::analyse $file $settings] $dir $png [dict get $settings enable_at]
     }
-    default { error "usage: tclsh bench/plots.tcl bands|lock RUN_DIR PNG TITLE|VDD" }
+    default { error "usage: tclsh bench/plots.tcl bands|lock RUN_DIR PNG ?TITLE?" }
 }

@@ -6,6 +6,8 @@ source [file join $hp::test::root bench lib spice.tcl]
 source [file join $hp::test::root bench lib wave.tcl]
 source [file join $hp::test::root bench lib measure.tcl]
 source [file join $hp::test::root bench lib ring.tcl]
+source [file join $hp::test::root bench lib start.tcl]
+source [file join $hp::test::root bench lib figures.tcl]
 source [file join $hp::test::root bench lib loop.tcl]
 
 namespace eval hp::test::bench {
@@ -53,37 +55,43 @@ set file [hp::test::bench::ring_file ring_swapped.txt 800e6 {a0 a1 a2 b3 b0 b1 b
 expect_near  bench.ring.mode.swapped { lindex [dict get [hp::ring::mode $file] phases] 1 } 0.625 0.002
 
 # ---- start phase ----------------------------------------------------------------
-# a0 - b0 rises at 0.4 T (or -0.3 T) after a detector clock at 110.5 ns
+# PH0 rises 0.4 T (or -0.3 T) after the injection target of a CKR edge at
+# 110.5 ns, whose pulse centre follows it by 300 ps
 proc hp::test::bench::start_file {name share} {
     variable dir
     set pi 3.14159265358979
     set f 800e6
     set path [file join $dir $name]
     set out [open $path w]
-    puts $out "time v(xana.a0) v(xana.b0) v(xana.ckpd)"
+    puts $out "time v(ph0) v(ckr)"
     for {set i 0} {$i <= 12000} {incr i} {
         set t [expr {100e-9 + $i * 1e-12}]
-        set phase [expr {2 * $pi * $f * ($t - 110.5e-9 - $share / $f)}]
-        set ckpd [expr {$t < 110.5e-9 ? 0.0 : 1.8}]
-        puts $out [format "%.6e %.6f %.6f %.1f" $t [expr {0.65 + 0.6 * sin($phase)}] [expr {0.65 - 0.6 * sin($phase)}] $ckpd]
+        set phase [expr {2 * $pi * $f * ($t - 110.8e-9 - $share / $f)}]
+        set ckr [expr {$t < 110.5e-9 ? 0.0 : 1.8}]
+        puts $out [format "%.6e %.6f %.1f" $t [expr {0.9 + 0.85 * sin($phase)}] $ckr]
     }
     close $out
     return $path
 }
+set start_settings [dict create vdd 1.8 ratio 16 null_ps 0.0 inj_delay 300e-12 enable_at 105e-9]
 set file [hp::test::bench::start_file start_late.txt 0.4]
-expect_near  bench.loop.start.late  { hp::loop::start_error $file 1.8 } 0.4 0.002
+expect_near  bench.loop.start.late  { hp::loop::start_error $file $start_settings } 0.4 0.002
+expect_near  bench.loop.start.null  { hp::loop::start_error $file [dict replace $start_settings null_ps 125.0] } 0.3 0.002
 set file [hp::test::bench::start_file start_early.txt -0.3]
-expect_near  bench.loop.start.early { hp::loop::start_error $file 1.8 } -0.3 0.002
+expect_near  bench.loop.start.early { hp::loop::start_error $file $start_settings } -0.3 0.002
+expect_error bench.loop.start.after { hp::loop::start_error $file [dict replace $start_settings enable_at 111e-9] } "*no PH0 edges around*"
+expect_near  bench.start.shift      { hp::start::shift 200e-9 -0.3 0.4 1.25e-9 } [expr {200e-9 + 0.7 * 1.25e-9}] 1e-15
+expect_near  bench.start.shift.wrap { hp::start::shift 200e-9 0.45 0.4 1.25e-9 } [expr {200e-9 + 0.95 * 1.25e-9}] 1e-15
 
 # ---- sampling and averages ------------------------------------------------------
-expect_near  bench.loop.sample      { hp::loop::sample {0 1 2} {0 10 30} 1.5 } 20.0 1e-12
-expect_error bench.loop.sample.out  { hp::loop::sample {0 1 2} {0 10 30} 2.5 } "*outside the run*"
-expect_near  bench.loop.average     { hp::loop::average {0 1 2 3 4} {0 1 2 3 4} 0 4 } 2.0 1e-12
-expect_near  bench.loop.average.sub { hp::loop::average {0 1 2 3 4} {0 -1 -1 -1 0} 1 3 } -1.0 1e-12
-expect_near  bench.loop.average.cut { hp::loop::average {0 2 4} {0 2 4} 1 3 } 2.0 1e-12
-expect_near  bench.loop.average.part { hp::loop::average {0 4} {0 4} 0 1 } 0.5 1e-12
-expect_error bench.loop.average.empty { hp::loop::average {0 1 2} {0 1 2} 2 2 } "*empty window*"
-expect_error bench.loop.average.outside { hp::loop::average {0 1 2} {0 1 2} 1 3 } "*outside the run*"
+expect_near  bench.loop.sample      { hp::figures::sample {0 1 2} {0 10 30} 1.5 } 20.0 1e-12
+expect_error bench.loop.sample.out  { hp::figures::sample {0 1 2} {0 10 30} 2.5 } "*outside the run*"
+expect_near  bench.loop.average     { hp::figures::average {0 1 2 3 4} {0 1 2 3 4} 0 4 } 2.0 1e-12
+expect_near  bench.loop.average.sub { hp::figures::average {0 1 2 3 4} {0 -1 -1 -1 0} 1 3 } -1.0 1e-12
+expect_near  bench.loop.average.cut { hp::figures::average {0 2 4} {0 2 4} 1 3 } 2.0 1e-12
+expect_near  bench.loop.average.part { hp::figures::average {0 4} {0 4} 0 1 } 0.5 1e-12
+expect_error bench.loop.average.empty { hp::figures::average {0 1 2} {0 1 2} 2 2 } "*empty window*"
+expect_error bench.loop.average.outside { hp::figures::average {0 1 2} {0 1 2} 1 3 } "*outside the run*"
 
 # ---- code sources -----------------------------------------------------------------
 expect_equal bench.ring.codes.band {

@@ -160,6 +160,14 @@ expect_error overlap.garbled      { hp::measure::overlap {{0 760e6 fast} {1 650e
 expect_error overlap.index        { hp::measure::overlap {{a 760e6 900e6} {1 650e6 790e6}} 400e6 800e6 } "*band index 'a' is not a decimal integer*"
 expect_error overlap.range        { hp::measure::overlap $bands_first 800e6 400e6 } "*fmin * is not below fmax*"
 
+# a run of bands from the middle of the bank, checked at both of its ends
+set middle {{5 760e6 900e6} {6 650e6 790e6} {7 560e6 680e6}}
+expect_near  overlap.middle_run      { hp::measure::overlap $middle 700e6 750e6 31 } [expr {30.0 / 110}] 1e-9
+expect_error overlap.middle_low_end  { hp::measure::overlap $middle 500e6 700e6 31 } "*band 7 reaches into * but band 8 was not given*"
+expect_error overlap.middle_high_end { hp::measure::overlap $middle 600e6 800e6 31 } "*band 5 reaches into * but band 4 was not given*"
+expect_near  overlap.last_band       { hp::measure::overlap $middle 500e6 700e6 7 } [expr {30.0 / 110}] 1e-9
+expect_error overlap.last_too_low    { hp::measure::overlap $middle 500e6 700e6 6 } "*last band must be at least 7*"
+
 # ---------------------------------------------------------------------------
 # static phase error
 # ---------------------------------------------------------------------------
@@ -243,29 +251,45 @@ expect_error spacing.period          { hp::measure::spacing $swapped 0 } "*T mus
 # lock
 # ---------------------------------------------------------------------------
 
+set flag  [lrepeat 64 1]
 set early [lrepeat 16 0 1]
-set fine  [lrepeat 16 100 102]
-set pol   [lrepeat 32 1]
+set fine  [lrepeat 64 100 101]
+set pol   [lrepeat 128 1]
+set settled {21.0 18.0}
 
-expect_equal locked.all_met         { hp::measure::locked $early $fine $pol 1 20.0 1250.0 } 1
-expect_equal locked.edge_values     { hp::measure::locked $early $fine $pol 1 -78.0 1250.0 } 1
-expect_equal locked.early_stuck     { hp::measure::locked [lrepeat 32 1] $fine $pol 1 20.0 1250.0 } 0
-expect_equal locked.early_reason    { hp::measure::lock_failures [lrepeat 32 0] $fine $pol 1 20.0 1250.0 } early_one_sign
-expect_equal locked.fine_moved      { hp::measure::lock_failures $early [lreplace $fine 9 9 103] $pol 1 20.0 1250.0 } fine_moved
-expect_equal locked.pol_wrong       { hp::measure::lock_failures $early $fine [lreplace $pol 31 31 0] 1 20.0 1250.0 } pol_wrong
-expect_equal locked.flag_low        { hp::measure::lock_failures $early $fine $pol 0 20.0 1250.0 } flag_low
-expect_equal locked.spe_late        { hp::measure::lock_failures $early $fine $pol 1 79.0 1250.0 } spe_large
-expect_equal locked.spe_early       { hp::measure::lock_failures $early $fine $pol 1 -79.0 1250.0 } spe_large
-expect_equal locked.spe_large_value { hp::measure::locked $early $fine $pol 1 -79.0 1250.0 } 0
+expect_equal locked.all_met         { hp::measure::locked $flag $early $fine $pol $settled 1250.0 } 1
+expect_equal locked.edge_values     { hp::measure::locked $flag $early $fine $pol {-73.0 -78.0} 1250.0 } 1
+expect_equal locked.early_stuck     { hp::measure::locked $flag [lrepeat 32 1] $fine $pol $settled 1250.0 } 0
+expect_equal locked.early_reason    { hp::measure::lock_failures $flag [lrepeat 32 0] $fine $pol $settled 1250.0 } early_one_sign
+expect_equal locked.fine_two_codes  { hp::measure::lock_failures $flag $early [lreplace $fine 9 9 102] $pol $settled 1250.0 } fine_moved
+expect_equal locked.pol_wrong       { hp::measure::lock_failures $flag $early $fine [lreplace $pol 0 0 0] $settled 1250.0 } pol_wrong
+expect_equal locked.flag_dropped    { hp::measure::lock_failures [lreplace $flag 0 0 0] $early $fine $pol $settled 1250.0 } flag_low
+expect_equal locked.spe_late        { hp::measure::lock_failures $flag $early $fine $pol {76.0 79.0} 1250.0 } spe_large
+expect_equal locked.spe_early       { hp::measure::lock_failures $flag $early $fine $pol {-76.0 -79.0} 1250.0 } spe_large
+expect_equal locked.spe_large_value { hp::measure::locked $flag $early $fine $pol {-76.0 -79.0} 1250.0 } 0
 
-expect_error locked.short           { hp::measure::locked [lrange $early 1 end] $fine $pol 1 20.0 1250.0 } "*early must hold exactly 32 samples*"
-expect_error locked.long            { hp::measure::locked $early [concat $fine 100] $pol 1 20.0 1250.0 } "*fine must hold exactly 32 samples*"
-expect_error locked.early_value     { hp::measure::locked [lreplace $early 3 3 2] $fine $pol 1 20.0 1250.0 } "*early sample 3 '2' is not 0 or 1*"
-expect_error locked.fine_value      { hp::measure::locked $early [lreplace $fine 0 0 1.5] $pol 1 20.0 1250.0 } "*fine sample 0 '1.5' is not a code*"
-expect_error locked.pol_value       { hp::measure::locked $early $fine [lreplace $pol 0 0 x] 1 20.0 1250.0 } "*pol sample 0 'x' is not 0 or 1*"
-expect_error locked.flag_value      { hp::measure::locked $early $fine $pol yes 20.0 1250.0 } "*flag 'yes' is not 0 or 1*"
-expect_error locked.spe_value       { hp::measure::locked $early $fine $pol 1 {} 1250.0 } "*spe_ps '' is not a finite number*"
-expect_error locked.period          { hp::measure::locked $early $fine $pol 1 20.0 0 } "*T_ps must be positive*"
+# A slow FINE ramp with a single EARLY flip passes a two-code window and a
+# one-flip sign test, and must still read unlocked.
+set ramp  [lmap k [lsort -integer [lrepeat 32 0 1 2 3]] {expr {200 + $k}}]
+set flip  [concat [lrepeat 31 1] 0]
+expect_equal locked.ramp_one_flip   { hp::measure::lock_failures $flag $flip $ramp $pol $settled 1250.0 } fine_moved
+expect_equal locked.ramp_value      { hp::measure::locked $flag $flip $ramp $pol $settled 1250.0 } 0
+
+# A phase error still drifting by 6 ps between windows reads unlocked.
+expect_equal locked.spe_drifting    { hp::measure::lock_failures $flag $early $fine $pol {12.0 18.0} 1250.0 } spe_unsettled
+expect_equal locked.spe_drift_back  { hp::measure::lock_failures $flag $early $fine $pol {18.0 12.0} 1250.0 } spe_unsettled
+
+expect_error locked.short           { hp::measure::locked $flag [lrange $early 1 end] $fine $pol $settled 1250.0 } "*early must hold exactly 32 samples*"
+expect_error locked.long            { hp::measure::locked $flag $early [concat $fine 100] $pol $settled 1250.0 } "*fine must hold exactly 128 samples*"
+expect_error locked.flag_short      { hp::measure::locked [lrange $flag 1 end] $early $fine $pol $settled 1250.0 } "*flag must hold exactly 64 samples*"
+expect_error locked.early_value     { hp::measure::locked $flag [lreplace $early 3 3 2] $fine $pol $settled 1250.0 } "*early sample 3 '2' is not 0 or 1*"
+expect_error locked.fine_value      { hp::measure::locked $flag $early [lreplace $fine 0 0 1.5] $pol $settled 1250.0 } "*fine sample 0 '1.5' is not a code*"
+expect_error locked.pol_value       { hp::measure::locked $flag $early $fine [lreplace $pol 0 0 x] $settled 1250.0 } "*pol sample 0 'x' is not 0 or 1*"
+expect_error locked.flag_value      { hp::measure::locked [lreplace $flag 5 5 yes] $early $fine $pol $settled 1250.0 } "*flag sample 5 'yes' is not 0 or 1*"
+expect_error locked.spe_value       { hp::measure::locked $flag $early $fine $pol {1.0 {}} 1250.0 } "*spe_windows element 1 '' is not a finite number*"
+expect_error locked.spe_one         { hp::measure::locked $flag $early $fine $pol {1.0} 1250.0 } "*spe_windows has 1 value(s), at least 2*"
+expect_error locked.spe_three       { hp::measure::locked $flag $early $fine $pol {1.0 2.0 3.0} 1250.0 } "*spe_windows must hold exactly 2*"
+expect_error locked.period          { hp::measure::locked $flag $early $fine $pol $settled 0 } "*T_ps must be positive*"
 
 # ---------------------------------------------------------------------------
 # debounce

@@ -1,21 +1,194 @@
 # ---------------------------------------------------------------------------
-# loop.tcl  preset search, start phase and the closed-loop deck
+# loop.tcl  closed-loop deck and its run in reference-period steps
 # ---------------------------------------------------------------------------
 
 namespace eval hp::loop {
-    variable state      {}
-    variable f_ref      50e6
-    variable ratio      16
-    variable ref_first  10e-9
-    variable ref_edge   0.5e-9
-    variable enable_at  108e-9
-    variable release_earliest 32e-9
-    variable k_track    6
+    variable f_ref     50e6
+    variable ratio     16
+    variable k_track   6
+
+    # The bench-side host writes the presets after reset, one register in
+    # about seven reference periods, and they stand 460 ns after reset
+    # release, so the ring is held until then.
+    variable reset_release    25e-9
+    variable release_earliest 500e-9
+    variable enable_at        560e-9
+
+    # lock is judged after every step once 128 periods follow enable
+    variable step_periods  16
+    variable first_periods 144
+    variable limit_periods 256
+    variable share         0.4
+    variable share_margin  0.1
 }
 
 # ---------------------------------------------------------------------------
-# reference path delays
+# deck
 # ---------------------------------------------------------------------------
+
+proc hp::loop::bits {prefix value count vdd} {
+    set lines {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend lines [format "V%-6s %-6s 0 dc %s" $prefix$bit $prefix$bit [expr {(($value >> $bit) & 1) ? $vdd : 0}]]
+    }
+    return $lines
+}
+
+# The whole analog top with lane loads and the co-simulated logic, for an
+# interactive run: no control block, the transient is started by run.
+proc hp::loop::deck {rig preset release name} {
+    variable reset_release
+    variable enable_at
+    variable k_track
+    set vdd  [dict get $rig vdd]
+    set root [dict get $rig root]
+    set lines [list "holdphase closed loop at N = 16" \
+        ".include [dict get $rig header]" ".include [dict get $rig cells]" \
+        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_analog.spice" \
+        ".include $root/bench/lane_load.spice" \
+        ".param hp_logic_lib=\"$root/build/cosim/hp_loop_logic.so\"" \
+        ".include $root/bench/cosim/hp_loop_logic.inc" "" \
+        "* ngspice cuts trtol to 1 when XSPICE devices are present, which costs" \
+        "* twice the steps. The step limit of 50 a period bounds the error instead." \
+        ".options method=trap xtrtol=7" "" \
+        "* supply and reference pad" \
+        "Vdd    vdd    0 {vdd}" \
+        "Vref   refsrc 0 [hp::start::reference_source]" \
+        "Rref   refsrc ref 50" \
+        "Cpad   ref    0 0.5p" "" \
+        "* bias running and ring held from the start, as after the bias wait" \
+        "Vpd    pd_in  0 dc 0" "Rpd pd_in pdx 1k" \
+        "Vstart st_in  0 pwl(0 $vdd [expr {$release - 50e-12}] $vdd $release 0)" "Rstart st_in startx 1k" \
+        "Cpd    pd     0 2f" "Cstart start  0 2f" "" \
+        "* logic inputs" \
+        "Vrst   rst_n  0 pwl(0 0 $reset_release 0 [expr {$reset_release + 100e-12}] $vdd)" \
+        "Venable enable 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] $vdd)" \
+        {*}[bits kt $k_track 4 $vdd] {*}[bits fp [dict get $preset fine] 9 $vdd] \
+        {*}[bits bp [dict get $preset band] 5 $vdd]]
+    lappend lines "" "* analog top and lane loads" \
+        "Xana vdd 0 ref pdx startx inj_en seg bd0 bd1 bd2 bd3 bd4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"
+    for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
+    for {set k 0} {$k < 10} {incr k} { lappend lines "Ccnt$k cnt$k 0 5f" }
+    lappend lines ".end"
+    set deck [file join [dict get $rig dir] $name.sp]
+    hp::spice::write $deck [join $lines \n]\n
+    return $deck
+}
+
+proc hp::loop::vectors {} {
+    set vectors {v(ph0) v(xana.a0) v(xana.b0) v(xana.inj) v(ckr) v(inj_en) v(seg) v(locked) v(early_q) v(pol_q) i(vdd)}
+    for {set bit 0} {$bit < 9} {incr bit} { lappend vectors v(fine$bit) }
+    return $vectors
+}
+
+# ---------------------------------------------------------------------------
+# run
+# ---------------------------------------------------------------------------
+
+# Starts the transient and stops it at time; returns the session handle.
+proc hp::loop::begin {deck step stop} {
+    set session [hp::spice::session $deck]
+    foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
+        hp::spice::send session $command
+    }
+    hp::spice::send session "stop when time > [format %.6g $stop]"
+    hp::spice::send session "tran [format %.3g [expr {$step / 4}]] [format %.6g $stop] 0 [format %.3g $step]"
+    return $session
+}
+
+proc hp::loop::advance {sessionName stop} {
+    upvar 1 $sessionName session
+    hp::spice::send session "delete all"
+    hp::spice::send session "stop when time > [format %.6g $stop]"
+    hp::spice::send session "resume"
+}
+
+# Runs the loop from the preset codes: first up to the first reference edge
+# after enable, where the start error is read and, if it is off, START is
+# moved and the run begun again; then on in steps of step_periods until the
+# lock rule holds or limit_periods have passed. Returns the figures.
+proc hp::loop::run {rig preset null_ps inj_delay file} {
+    variable f_ref
+    variable ratio
+    variable enable_at
+    variable release_earliest
+    variable step_periods
+    variable first_periods
+    variable limit_periods
+    variable share
+    variable share_margin
+    set vdd    [dict get $rig vdd]
+    set period [expr {1.0 / ($ratio * $f_ref)}]
+    set step   [expr {$period / 50}]
+    set settings [dict create vdd $vdd ratio $ratio null_ps $null_ps inj_delay $inj_delay enable_at $enable_at]
+    set probe  [expr {$enable_at + 1.0 / $f_ref + 2e-9}]
+
+    # start phase
+    set release $release_earliest
+    for {set attempt 0} {1} {incr attempt} {
+        set deck [deck $rig $preset $release loop]
+        set session [begin $deck $step $probe]
+        hp::spice::send session "wrdata $file [join [vectors]]"
+        codes_at_release $file $settings $preset $release
+        set error [start_error $file $settings]
+        if {abs($error - $share) <= $share_margin / 2} break
+        hp::spice::finish session
+        if {$attempt == 2} { error "loop: the start error is [format %.3f $error] T after two corrections" }
+        set release [hp::start::shift $release_earliest $error $share $period]
+        if {$attempt > 0} { set release [hp::start::shift $release $error $share $period] }
+    }
+
+    # steps until locked
+    set periods $first_periods
+    while {1} {
+        advance session [expr {$enable_at + $periods / $f_ref}]
+        hp::spice::send session "wrdata $file [join [vectors]]"
+        set found [hp::figures::analyse $file $settings]
+        if {[dict get $found locked] || $periods >= $limit_periods} break
+        incr periods $step_periods
+    }
+    hp::spice::finish session
+    hp::spice::write [file join [file dirname $file] loop_settings.txt] "$settings\n"
+    dict set found periods $periods
+    dict set found release $release
+    if {abs([dict get $found start_error] - $share) > $share_margin} {
+        error "loop: start error [format %.3f [dict get $found start_error]] T lies outside $share +/- $share_margin T"
+    }
+    return $found
+}
+
+# The logic must hold the preset codes before START falls, or the start
+# phase means nothing.
+proc hp::loop::codes_at_release {file settings preset release} {
+    set wave  [hp::wave::read $file]
+    set times [dict get $wave time]
+    set level [expr {[dict get $settings vdd] / 2.0}]
+    set fine 0
+    for {set bit 0} {$bit < 9} {incr bit} {
+        if {[hp::figures::sample $times [dict get $wave v(fine$bit)] $release] > $level} { incr fine [expr {1 << $bit}] }
+    }
+    if {$fine != [dict get $preset fine]} {
+        error "loop: FINE is $fine, not the preset [dict get $preset fine], when START falls at [format %.4g $release] s"
+    }
+}
+
+proc hp::loop::start_error {file settings} {
+    variable f_ref
+    dict with settings {}
+    set wave   [hp::wave::read $file]
+    set period [expr {1.0 / ($ratio * $f_ref)}]
+    set clock  [hp::measure::crossings [dict get $wave time] [dict get $wave v(ckr)] [expr {$vdd / 2.0}] rise]
+    hp::figures::start_error [hp::figures::ph0 $wave $vdd $period] $clock $inj_delay $enable_at $null_ps $period
+}
+
+# ---------------------------------------------------------------------------
+# transitional copies for the zero bench while it is being written
+# ---------------------------------------------------------------------------
+
+namespace eval hp::loop {
+    variable ref_first 10e-9
+    variable ref_edge  0.5e-9
+}
 
 proc hp::loop::reference_source {} {
     variable f_ref
@@ -26,128 +199,6 @@ proc hp::loop::reference_source {} {
         $ref_edge $ref_edge [expr {$period / 2 - $ref_edge}] $period
 }
 
-# REF (pad source, 50 %) to the detector clock and to the injection pulse centre.
-proc hp::loop::reference_delays {rig} {
-    set dir [dict get $rig dir]
-    set deck [file join $dir refpath.sp]
-    set file [file join $dir refpath.dat]
-    hp::spice::write $deck [join [list "holdphase reference path delays" \
-        ".include [dict get $rig header]" ".include [dict get $rig cells]" \
-        ".include [dict get $rig root]/bench/lane_load.spice" ".options method=trap" \
-        "Vdd  vdd 0 {vdd}" "Vref refsrc 0 [reference_source]" "Rref refsrc ref 50" "Cpad ref 0 0.5p" \
-        "Vinjen injen 0 {vdd}" \
-        "Xrx  vdd 0 ref ckr hp_refrx" "Xpg vdd 0 ckr injen inj hp_pulsegen" "Xpd vdd 0 ckr ckpd hp_pdclk" \
-        "Xload0 vdd 0 ckpd hp_laneload" "Xload1 vdd 0 ckpd hp_laneload" \
-        "Vnode node 0 0.7" "Xsw node node node node node node node node inj vdd 0 hp_injsw" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran 1p 60n 0 2p" "wrdata $file v(ckpd) v(inj)" "quit" ".endc" ".end"] \n]
-    hp::spice::run $deck
-    variable ref_first
-    variable f_ref
-    set wave [hp::wave::read $file]
-    set times [dict get $wave time]
-    set level [expr {[dict get $rig vdd] / 2.0}]
-    set ckpd [lindex [hp::measure::crossings $times [dict get $wave v(ckpd)] $level rise] end]
-    set rise [lindex [hp::measure::crossings $times [dict get $wave v(inj)] $level rise] end]
-    set fall [lindex [hp::measure::crossings $times [dict get $wave v(inj)] $level fall] end]
-    if {$fall < $rise} { error "refpath: INJ pulse not whole at the end of the run" }
-    set edge [expr {$ref_first + 2 / $f_ref}]
-    return [dict create ckpd [expr {$ckpd - $edge}] inj [expr {($rise + $fall) / 2 - $edge}] \
-                width [expr {$fall - $rise}]]
-}
-
-# ---------------------------------------------------------------------------
-# start phase
-# ---------------------------------------------------------------------------
-
-# START release time that puts the a0 - b0 rising crossing a share of a
-# period late against the detector's first clock after enable. The crossings
-# come from a ring rig run at the preset codes, counted from its release.
-proc hp::loop::release_time {rig preset delays share} {
-    variable f_ref
-    variable ref_first
-    variable enable_at
-    set release $::hp::ring::release
-    set f [dict get $preset frequency]
-    set stop [expr {$release + 120e-9}]
-    set file [lindex [hp::ring::simulate $rig start_phase \
-        [list [list [dict get $preset band] [dict get $preset fine] $stop [expr {1.0 / (60 * $f)}]]] {} {a0 b0}] 0]
-    set wave [hp::wave::read $file]
-    set crossings [lmap t [hp::measure::crossings [dict get $wave time] \
-        [hp::measure::difference [dict get $wave v(a0)] [dict get $wave v(b0)]] 0 rise] {
-        if {$t <= $release} continue
-        expr {$t - $release}
-    }]
-    variable release_earliest
-    set period [expr {1.0 / $f}]
-    set edge [expr {$ref_first + ceil(($enable_at - $ref_first) * $f_ref) / $f_ref}]
-    set wanted [expr {$edge + [dict get $delays ckpd] + $share * $period}]
-    foreach offset $crossings {
-        set candidate [expr {$wanted - $offset}]
-        if {$candidate >= $release_earliest && $candidate < $release_earliest + 1.0 / $f_ref} { return $candidate }
-    }
-    error "start phase: no ring crossing lands at [format %.3g $wanted] s from a release in the window"
-}
-
-# The rig runs without the detectors, the logic and the injection path, and
-# its ring drifts differently in its first 100 ns, so the release time is
-# corrected once on the loop deck itself, run up to the first detector clock
-# after enable.
-proc hp::loop::trim_release {rig preset release step share} {
-    variable enable_at
-    variable release_earliest
-    variable f_ref
-    set dir [dict get $rig dir]
-    set file [file join $dir start_probe.dat]
-    hp::spice::run [deck $rig $preset $release [expr {$enable_at + 6e-9}] $step $file start_probe]
-    set error [start_error $file [dict get $rig vdd]]
-    set period [expr {1.0 / [dict get $preset frequency]}]
-    set shift [expr {$share - $error}]
-    set shift [expr {$shift - round($shift)}]
-    set release [expr {$release + $shift * $period}]
-    if {$release < $release_earliest} { set release [expr {$release + $period}] }
-    if {$release >= $release_earliest + 1.0 / $f_ref} { set release [expr {$release - $period}] }
-    return $release
-}
-
-# Rising crossings of a0 - b0, one in every half period.
-proc hp::loop::phase0 {wave} {
-    variable ratio
-    variable f_ref
-    hp::measure::debounce [hp::measure::crossings [dict get $wave time] \
-        [hp::measure::difference [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise] \
-        [expr {0.5 / ($ratio * $f_ref)}]
-}
-
-# Phase-0 crossing against the first detector clock after enable, in periods.
-proc hp::loop::start_error {file vdd} {
-    variable enable_at
-    variable ratio
-    variable f_ref
-    set wave  [hp::wave::read $file]
-    set times [dict get $wave time]
-    set period [expr {1.0 / ($ratio * $f_ref)}]
-    set cross [phase0 $wave]
-    foreach edge [hp::measure::crossings $times [dict get $wave v(xana.ckpd)] [expr {$vdd / 2.0}] rise] {
-        if {$edge <= $enable_at} continue
-        set index [lsearch -real -sorted -bisect $cross $edge]
-        if {$index < 0 || $index + 1 >= [llength $cross]} break
-        set before [expr {[lindex $cross $index] - $edge}]
-        set after  [expr {[lindex $cross $index+1] - $edge}]
-        return [expr {(abs($before) < abs($after) ? $before : $after) / $period}]
-    }
-    error "$file: no detector clock with ring crossings around it after enable"
-}
-
-# ---------------------------------------------------------------------------
-# preset voltages
-# ---------------------------------------------------------------------------
-
-# The off bank switches' drains and the switch's series nodes float, and they
-# settle for microseconds after the ring starts (about 0.3 % of frequency),
-# faster than the tracking gear can follow. The product calibrates long after
-# that, so the loop starts from their state after 2 us of running at the
-# preset codes, taken from the ring rig with START raised again to hold it.
 proc hp::loop::floating_nodes {} {
     set nodes {}
     foreach side {a b} {
@@ -186,144 +237,6 @@ proc hp::loop::settled_state {rig preset} {
     return $state
 }
 
-# ---------------------------------------------------------------------------
-# closed-loop deck
-# ---------------------------------------------------------------------------
-
-proc hp::loop::bits {prefix value count vdd} {
-    set lines {}
-    for {set bit 0} {$bit < $count} {incr bit} {
-        lappend lines [format "V%-6s %-6s 0 dc %s" $prefix$bit $prefix$bit [expr {(($value >> $bit) & 1) ? $vdd : 0}]]
-    }
-    return $lines
-}
-
-proc hp::loop::deck {rig preset release stop step file {name loop}} {
-    variable state
-    variable enable_at
-    variable k_track
-    set vdd  [dict get $rig vdd]
-    set root [dict get $rig root]
-    set lines [list "holdphase closed loop at N = 16" \
-        ".include [dict get $rig header]" ".include [dict get $rig cells]" \
-        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_analog.spice" \
-        ".include $root/bench/lane_load.spice" \
-        ".param hp_logic_lib=\"$root/build/cosim/hp_loop_logic.so\"" \
-        ".include $root/bench/cosim/hp_loop_logic.inc" "" \
-        "* ngspice cuts trtol to 1 when XSPICE devices are present, which costs" \
-        "* twice the steps. The step limit of 50 a period bounds the error instead." \
-        ".options method=trap xtrtol=7" "" \
-        "* supply and reference pad" \
-        "Vdd    vdd    0 {vdd}" \
-        "Vref   refsrc 0 [reference_source]" \
-        "Rref   refsrc ref 50" \
-        "Cpad   ref    0 0.5p" "" \
-        "* static controls through logic-like drivers" \
-        "Vpd    pd_in  0 dc 0" "Rpd pd_in pd 1k" \
-        "Vstart st_in  0 pwl(0 $vdd [expr {$release - 50e-12}] $vdd $release 0)" "Rstart st_in start 1k" \
-        "Vcnten ce_in  0 dc 0" "Rcnten ce_in cnt_en 1k" \
-        "Vcntcl cc_in  0 dc $vdd" "Rcntcl cc_in cnt_clr 1k"]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "Vbd$bit bd${bit}_in 0 dc [expr {(([dict get $preset band] >> $bit) & 1) ? $vdd : 0}]" \
-                      "Rbd$bit bd${bit}_in bd$bit 1k"
-    }
-    lappend lines "" "* logic inputs" \
-        "Vrst   rst_n  0 pwl(0 0 2n 0 2.1n $vdd)" \
-        "Venable enable 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] $vdd)" \
-        {*}[bits kt $k_track 4 $vdd] {*}[bits fp [dict get $preset fine] 9 $vdd]
-    lappend lines "" "* analog top and lane loads" \
-        "Xana vdd 0 ref pd start inj_en bd0 bd1 bd2 bd3 bd4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"
-    for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
-    for {set k 0} {$k < 10} {incr k} { lappend lines "Ccnt$k cnt$k 0 5f" }
-    if {[info exists state] && [dict size $state]} {
-        lappend lines "" "* preset voltages of the floating nodes"
-        dict for {node value} $state { lappend lines [format ".ic v(xana.xosc.%s)=%.5f" $node $value] }
-    }
-    set vectors {v(xana.a0) v(xana.b0) v(xana.inj) v(xana.ckpd) v(ckr) v(inj_en) v(locked) v(early_q) v(pol_q) i(vdd)}
-    for {set bit 0} {$bit < 9} {incr bit} { lappend vectors v(fine$bit) }
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran [format %.3g [expr {$step / 4}]] [format %.4g $stop] 0 [format %.3g $step]" \
-        "wrdata $file [join $vectors]" "quit" ".endc" ".end"
-    set deck [file join [dict get $rig dir] $name.sp]
-    hp::spice::write $deck [join $lines \n]\n
-    return $deck
-}
-
-# ---------------------------------------------------------------------------
-# figures
-# ---------------------------------------------------------------------------
-
-proc hp::loop::analyse {file vdd} {
-    variable ratio
-    variable f_ref
-    variable enable_at
-    set wave  [hp::wave::read $file]
-    set times [dict get $wave time]
-    set level [expr {$vdd / 2.0}]
-    set period [expr {1.0 / ($ratio * $f_ref)}]
-    set cross [phase0 $wave]
-    set rises [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level rise]
-    set falls [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level fall]
-    set centres {}
-    foreach rise $rises {
-        set index [lsearch -real -sorted -bisect $falls $rise]
-        set fall [lindex $falls [expr {$index + 1}]]
-        if {$fall eq ""} break
-        lappend centres [expr {($rise + $fall) / 2}]
-    }
-    set spe [hp::measure::spe $cross $centres $ratio]
-    set spur [hp::measure::spur $cross $ratio 32]
-
-    # logic state sampled mid-period, after the falling-edge retiming
-    set clock [hp::measure::crossings $times [dict get $wave v(ckr)] $level rise]
-    set samples {}
-    foreach edge [lrange $clock 0 end-1] {
-        set at [expr {$edge + 0.75 / $f_ref}]
-        set fine 0
-        for {set bit 0} {$bit < 9} {incr bit} {
-            if {[sample $times [dict get $wave v(fine$bit)] $at] > $level} { incr fine [expr {1 << $bit}] }
-        }
-        set state [dict create time $at fine $fine]
-        foreach name {early_q pol_q locked inj_en} {
-            dict set state $name [expr {[sample $times [dict get $wave v($name)] $at] > $level}]
-        }
-        lappend samples $state
-    }
-    if {[llength $samples] < 40} { error "$file: only [llength $samples] reference periods recorded" }
-    set last [lrange $samples end-31 end]
-    set period_ps [expr {1e12 / ($ratio * $f_ref)}]
-    set locked [hp::measure::locked [lmap s $last {dict get $s early_q}] [lmap s $last {dict get $s fine}] \
-        [lmap s $last {dict get $s pol_q}] [dict get [lindex $samples end] locked] \
-        [dict get $spe spe_ps] $period_ps]
-
-    # power over the last 32 reference periods
-    set from [expr {[lindex $times end] - 32 / $f_ref}]
-    set power [expr {-$vdd * [average $times [dict get $wave i(vdd)] $from [lindex $times end]] * 1e3}]
-
-    # detector clock against the nearest a0 - b0 rising crossing, in periods
-    set offsets {}
-    foreach edge [hp::measure::crossings $times [dict get $wave v(xana.ckpd)] $level rise] {
-        set index [lsearch -real -sorted -bisect $cross $edge]
-        if {$index < 0 || $index + 1 >= [llength $cross]} continue
-        set before [expr {[lindex $cross $index] - $edge}]
-        set after  [expr {[lindex $cross $index+1] - $edge}]
-        set offset [expr {abs($before) < abs($after) ? $before : $after}]
-        lappend offsets [list $edge [expr {$offset / $period}]]
-    }
-    set start ""
-    foreach pair $offsets { if {[lindex $pair 0] > $enable_at} { set start [lindex $pair 1]; break } }
-    if {$start eq ""} { error "$file: no detector clock after enable" }
-
-    set lock_at ""
-    foreach s $samples { if {[dict get $s locked]} { set lock_at [dict get $s time]; break } }
-    return [dict create locked $locked spe_ps [dict get $spe spe_ps] correction_ps [dict get $spe correction_ps] \
-        spur_dbc [dict get $spur spur_dbc] power_mw $power samples $samples \
-        lock_us [expr {$lock_at eq "" ? -1 : ($lock_at - $enable_at) * 1e6}] \
-        fine_end [dict get [lindex $samples end] fine] cross $cross centres $centres \
-        offsets $offsets start_error $start]
-}
-
-# Linear interpolation of a waveform at one time.
 proc hp::loop::sample {times values at} {
     set index [lsearch -real -sorted -bisect $times $at]
     if {$index < 0 || $index >= [llength $times] - 1} { error "sample at $at s lies outside the run" }
@@ -334,7 +247,6 @@ proc hp::loop::sample {times values at} {
     expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}
 }
 
-# Time average by the trapezoid rule over [from, to], segments cut at the ends.
 proc hp::loop::average {times values from to} {
     if {$to <= $from} { error "average over an empty window" }
     if {$from < [lindex $times 0] || $to > [lindex $times end]} { error "average window lies outside the run" }

@@ -170,7 +170,9 @@ proc hp::measure::frequency {edges {skip 0}} {
 
 # Worst overlap, in steps, of adjacent bands where either reaches into
 # fmin to fmax. bands holds {k f_lo f_hi} for k = 0 .. K, band k+1 slower.
-proc hp::measure::overlap {bands fmin fmax} {
+# Bands may be any run of adjacent indices, as long as neither end of the run
+# reaches into the range while a band beyond it exists (up to last).
+proc hp::measure::overlap {bands fmin fmax {last ""}} {
     set where hp::measure::overlap
     Positive $where fmin $fmin
     Positive $where fmax $fmax
@@ -191,12 +193,22 @@ proc hp::measure::overlap {bands fmin fmax} {
         if {$low > $high} { error "$where: band $k has f_lo $low above f_hi $high" }
         dict set table $k [list $low $high [expr {($low + $high) / 2.0}]]
     }
-    for {set k 0} {$k < $count} {incr k} {
-        if {![dict exists $table $k]} { error "$where: band $k is missing (bands must run 0 to [expr {$count - 1}])" }
+    set first [tcl::mathfunc::min {*}[dict keys $table]]
+    set final [expr {$first + $count - 1}]
+    for {set k $first} {$k <= $final} {incr k} {
+        if {![dict exists $table $k]} { error "$where: band $k is missing (bands must run $first to $final)" }
+    }
+    if {$last eq ""} { set last $final }
+    Integer $where "last band" $last $final
+    foreach {k beyond} [list $first [expr {$first - 1}] $final [expr {$final + 1}]] {
+        lassign [dict get $table $k] low high
+        if {$beyond >= 0 && $beyond <= $last && $high >= $fmin && $low <= $fmax} {
+            error "$where: band $k reaches into $fmin to $fmax Hz but band $beyond was not given"
+        }
     }
 
     set worst ""
-    for {set k 0} {$k < $count - 1} {incr k} {
+    for {set k $first} {$k < $final} {incr k} {
         lassign [dict get $table $k] low high mid
         lassign [dict get $table [expr {$k + 1}]] next_low next_high next_mid
         if {$next_mid >= $mid} {
@@ -363,10 +375,12 @@ proc hp::measure::spacing {phases T} {
 # ---------------------------------------------------------------------------
 
 # Rules of lock that the last 32 samples break, empty when locked.
-proc hp::measure::lock_failures {early fine pol flag spe_ps T_ps} {
+# Lock as the loop bench judges it, over the reference periods up to the last:
+# flag (last 64), early (last 32), fine and pol (last 128), and spe of the
+# last two 16-period windows, earlier first. Returns the rules that failed.
+proc hp::measure::lock_failures {flag early fine pol spe_windows T_ps} {
     set where hp::measure::locked
-    set samples 32
-    foreach name {early fine pol} {
+    foreach {name samples} {flag 64 early 32 fine 128 pol 128} {
         set values [set $name]
         if {[catch {llength $values} count] || $count != $samples} {
             error "$where: $name must hold exactly $samples samples"
@@ -379,20 +393,22 @@ proc hp::measure::lock_failures {early fine pol flag spe_ps T_ps} {
             incr index
         }
     }
-    if {![regexp {^[01]$} $flag]} { error "$where: flag '$flag' is not 0 or 1" }
-    Number $where spe_ps $spe_ps
+    Numbers $where spe_windows $spe_windows 2
+    if {[llength $spe_windows] != 2} { error "$where: spe_windows must hold exactly 2 values" }
     Positive $where T_ps $T_ps
+    lassign $spe_windows earlier later
 
     set failures {}
+    if {[lsearch -exact $flag 0] >= 0} { lappend failures flag_low }
     if {[lsearch -exact $early 0] < 0 || [lsearch -exact $early 1] < 0} { lappend failures early_one_sign }
     set sorted [lsort -integer $fine]
-    if {[lindex $sorted end] - [lindex $sorted 0] > 2} { lappend failures fine_moved }
+    if {[lindex $sorted end] - [lindex $sorted 0] > 1} { lappend failures fine_moved }
     if {[lsearch -exact $pol 0] >= 0} { lappend failures pol_wrong }
-    if {$flag != 1} { lappend failures flag_low }
-    if {abs($spe_ps) >= $T_ps / 16.0} { lappend failures spe_large }
+    if {abs($later - $earlier) > 5.0} { lappend failures spe_unsettled }
+    if {abs($later) >= $T_ps / 16.0} { lappend failures spe_large }
     return $failures
 }
 
-proc hp::measure::locked {early fine pol flag spe_ps T_ps} {
-    expr {[llength [lock_failures $early $fine $pol $flag $spe_ps $T_ps]] == 0}
+proc hp::measure::locked {flag early fine pol spe_windows T_ps} {
+    expr {[llength [lock_failures $flag $early $fine $pol $spe_windows $T_ps]] == 0}
 }

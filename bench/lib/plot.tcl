@@ -9,7 +9,7 @@ proc hp::plot::gnuplot {script} {
     exec gnuplot << $script
 }
 
-# FINE code and detector-clock offset against time.
+# FINE code, lock flag and PH0 phase error against time.
 proc hp::plot::lock {found dir png enable_at} {
     set data [file join $dir lock_plot.dat]
     set out [open $data w]
@@ -28,7 +28,7 @@ proc hp::plot::lock {found dir png enable_at} {
         "set arrow from [expr {$enable_at * 1e6}], graph 0 to [expr {$enable_at * 1e6}], graph 1 nohead dt 2" \
         "set ylabel 'FINE code'" "set y2range \[-0.5:1.5\]" "set y2tics 0,1,1" "set y2label 'lock flag'" \
         "plot '$data' index 0 using 1:2 with steps title 'FINE', '' index 0 using 1:3 axes x1y2 with steps title 'lock flag'" \
-        "unset y2tics" "unset y2label" "set ylabel 'a0 - b0 crossing - CKPD (periods)'" "set yrange \[-0.5:0.5\]" \
+        "unset y2tics" "unset y2label" "set ylabel 'PH0 - injection null (periods)'" "set yrange \[-0.5:0.5\]" \
         "plot '$data' index 1 using 1:2 with points pt 7 ps 0.4 title 'phase error at each reference edge'" \
         "unset multiplot"] \n]
 }

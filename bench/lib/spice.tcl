@@ -127,7 +127,11 @@ proc hp::spice::run {deck {log ""}} {
 }
 
 # Runs decks side by side, a few at a time, one thread each; returns their logs.
-proc hp::spice::run_all {decks {width 4}} {
+# Under signoff, which already runs the bench jobs side by side, one at a time.
+proc hp::spice::run_all {decks {width ""}} {
+    if {$width eq ""} {
+        set width [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? 1 : 4}]
+    }
     set logs {}
     for {set first 0} {$first < [llength $decks]} {incr first $width} {
         set running {}
@@ -149,6 +153,70 @@ proc hp::spice::run_all {decks {width 4}} {
         }
     }
     return $logs
+}
+
+# ---------------------------------------------------------------------------
+# interactive run
+# ---------------------------------------------------------------------------
+
+# An ngspice process in pipe mode on one deck, so that a bench can look at a
+# transient between its steps and decide whether to go on. The deck's own
+# folder is the working folder, as in a batch run. Returns a handle.
+proc hp::spice::session {deck} {
+    set dir [file dirname $deck]
+    set log [file rootname $deck].log
+    set pipe [open |[list sh -c "cd \"\$1\" && exec ngspice -p \"\$2\" 2>&1" sh $dir [file tail $deck]] r+]
+    fconfigure $pipe -buffering line -translation lf
+    set handle [dict create pipe $pipe deck $deck log $log count 0]
+    set out [open $log w]
+    close $out
+    send handle "echo session started"
+    return $handle
+}
+
+# Sends one command and returns what ngspice printed for it. Every answer is
+# closed by an echoed marker, so a command that hangs shows as a stalled pipe
+# and one that kills ngspice as an early end of file, both of which fail.
+proc hp::spice::send {handleName command} {
+    upvar 1 $handleName handle
+    set pipe [dict get $handle pipe]
+    dict incr handle count
+    set marker "@@hp_done_[dict get $handle count]@@"
+    puts $pipe $command
+    puts $pipe "echo $marker"
+    set text {}
+    while {1} {
+        if {[gets $pipe line] < 0} {
+            set log [open [dict get $handle log] a]
+            puts $log [join $text \n]
+            close $log
+            catch {close $pipe}
+            error "ngspice ended during '$command' on [dict get $handle deck]\n[tail [join $text \n] 20]"
+        }
+        if {[string match "*echo $marker*" $line]} continue
+        if {[string first $marker $line] >= 0} break
+        lappend text [regsub {^ngspice [0-9]+ -> } $line ""]
+    }
+    set text [join $text \n]
+    set log [open [dict get $handle log] a]
+    puts $log $text
+    close $log
+
+    # a transient stopped at a breakpoint says so, and that is no failure
+    set checked [regsub -all -line {^.*(doAnalyses: pause requested|simulation interrupted|condition met: stop).*$} $text ""]
+    check_log $checked [dict get $handle deck]
+    return $text
+}
+
+proc hp::spice::finish {handleName} {
+    upvar 1 $handleName handle
+    set pipe [dict get $handle pipe]
+    puts $pipe quit
+    set rest [read $pipe]
+    set log [open [dict get $handle log] a]
+    puts $log $rest
+    close $log
+    if {[catch {close $pipe} message]} { error "ngspice failed at quit on [dict get $handle deck]: $message" }
 }
 
 # ngspice keeps going after many failures; these lines in its log void a run.
