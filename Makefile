@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring loop zero drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full zero drift cells pending clean
 
 all: cosim
 
@@ -54,7 +54,12 @@ ring:
 	tclsh bench/ring.tcl --corner $(CORNER) --dir build/ring/$(CORNER)
 
 loop: cosim
-	tclsh bench/loop.tcl --corner $(CORNER) --dir build/loop/$(CORNER) --plot build/loop/$(CORNER)/lock.png
+	tclsh bench/loop.tcl --corner $(CORNER) --dir build/loop/$(CORNER)
+
+# the closed loop on transistors from a 0.4 T start error until it locks
+loop-full: cosim
+	tclsh bench/loop.tcl --corner $(CORNER) --dir build/loop-full/$(CORNER) --full 1 \
+	    --plot build/loop-full/$(CORNER)/lock.png
 
 # detector zero against the injection null at 400 and 800 MHz
 zero:

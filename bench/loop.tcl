@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# loop.tcl  closed loop on transistors at 800 MHz
+# loop.tcl  loop figures on transistors at 800 MHz
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring preset start figures loop null plot} {
+foreach library {spice wave measure ring preset start figures loop null held plot} {
     source [file join $here lib $library.tcl]
 }
 
@@ -22,20 +22,71 @@ if {![file exists $logic]} { error "the co-simulated logic $logic is not built (
 # preset codes and the injection null
 # ---------------------------------------------------------------------------
 
-set target [expr {$hp::loop::ratio * $hp::loop::f_ref}]
-set preset [hp::preset::search $rig $target]
-set null   [hp::null::run $rig $preset {-1 0 1} [dict create name null]]
+# When EARLY keeps one sign over the offsets, they are widened on the side
+# of the zero, at most twice.
+proc widen {null preset} {
+    set runs [lsort -real -index 1 [lmap run [dict get $null runs] {
+        list [dict get $run fine] [dict get $run offset] [dict get $run early]
+    }]]
+    lassign [lindex $runs 0] low_fine low_offset low_early
+    lassign [lindex $runs end] high_fine high_offset high_early
+    set up [expr {$high_fine > $low_fine ? 1 : -1}]
+    if {$low_early < 0.5} { return [expr {$low_fine - 4 * $up - [dict get $null fine]}] }
+    return [expr {$high_fine + 4 * $up - [dict get $null fine]}]
+}
+
+set target  [expr {$hp::loop::ratio * $hp::loop::f_ref}]
+set preset  [hp::preset::search $rig $target]
+set offsets {-4 0 4}
+set null    [hp::null::run $rig $preset $offsets [dict create name null]]
+for {set again 0} {$again < 2 && [dict get $null zero_ps] eq ""} {incr again} {
+    lappend offsets [widen $null $preset]
+    set null [hp::null::run $rig $preset $offsets [dict create name null trim 0 known [dict get $null known]]]
+}
+dict set preset fine [dict get $null fine]
+puts [format "preset: band %d FINE %d (%.2f MHz on the ring rig, FINE %d on the analog top)" \
+    [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] [dict get $null fine]]
+puts [hp::null::report $null]
+puts [format "null %.1f ps, beta %.3f, detector zero %s" [dict get $null null_ps] [dict get $null beta] \
+    [expr {[dict get $null zero_ps] eq "" ? "outside the offsets" : [format "%.1f ps" [dict get $null zero_ps]]}]]
+if {[dict get $null zero_ps] eq ""} { error "loop: EARLY keeps one sign over every null run, no detector zero to hold" }
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+if {![dict get $options full]} {
+    # Where tracking holds the ring: the injected ring at the code of the
+    # detector zero, 34 reference periods on transistors alone.
+    set code  [hp::held::code $null]
+    set held  [hp::held::run $rig $preset $code {}]
+    set wrong [hp::held::wrong_signs $null]
+    puts [format "held at FINE %d: offset %.1f ps, correction %.1f ps, EARLY %.2f, spur %.2f dBc, %.3f mW" $code \
+        [expr {[dict get $held offset] * 1e12}] [expr {[dict get $held correction] * 1e12}] [dict get $held early] \
+        [dict get $held spur_dbc] [dict get $held power_mw]]
+    if {[llength $wrong]} { puts "EARLY reads the wrong side of the zero at FINE [join $wrong {, }]" }
+
+    # The settling run on the behavioural model is not part of this bench
+    # yet, so lock from preset codes and a phase error is not shown here.
+    puts "locked: the settling run on the model is not wired into this bench; make loop-full runs it on transistors"
+    hp::spice::figure locked        0 %d
+    hp::spice::figure spe_ps        [expr {[dict get $null zero_ps] - [dict get $null null_ps]}]
+    hp::spice::figure spur_dbc      [dict get $held spur_dbc]
+    hp::spice::figure power_mw      [dict get $held power_mw]
+    hp::spice::figure correction_ps [expr {[dict get $held correction] * 1e12}]
+    hp::spice::figure beta          [dict get $null beta]
+    hp::spice::figure null_ps       [dict get $null null_ps]
+    hp::spice::figure zero_ps       [dict get $null zero_ps]
+    hp::spice::figure held_spe_ps   [expr {[dict get $held offset] * 1e12 - [dict get $null null_ps]}]
+    hp::spice::figure wrong_signs   [llength $wrong] %d
+    exit 0
+}
+
+# ---------------------------------------------------------------------------
+# closed loop from a 0.4 T start error (make loop-full)
+# ---------------------------------------------------------------------------
+
 set inj_delay [hp::start::inj_delay $rig]
-puts [format "preset: band %d FINE %d at %.2f MHz; null %.1f ps, beta %.3f, detector zero %s; CKR to INJ centre %.1f ps" \
-    [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] \
-    [dict get $null null_ps] [dict get $null beta] \
-    [expr {[dict get $null zero_ps] eq "" ? "outside the span" : [format "%.1f ps" [dict get $null zero_ps]]}] \
-    [expr {$inj_delay * 1e12}]]
-
-# ---------------------------------------------------------------------------
-# closed loop
-# ---------------------------------------------------------------------------
-
 set file  [file join $dir loop.dat]
 set found [hp::loop::run $rig $preset [dict get $null null_ps] $inj_delay $file]
 
@@ -57,6 +108,7 @@ hp::spice::figure power_mw      [dict get $found power_mw]
 hp::spice::figure correction_ps [dict get $found correction_ps]
 hp::spice::figure beta          [dict get $null beta]
 hp::spice::figure null_ps       [dict get $null null_ps]
+hp::spice::figure zero_ps       [dict get $null zero_ps]
 hp::spice::figure start_error_t [dict get $found start_error]
 hp::spice::figure spe_a0b0_ps   [dict get $found spe_a0b0_ps]
 hp::spice::figure spur_a0b0_dbc [dict get $found spur_a0b0_dbc]

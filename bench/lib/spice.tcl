@@ -257,15 +257,20 @@ proc hp::spice::need {found names where} {
 # bench options
 # ---------------------------------------------------------------------------
 
-# --corner NAME --dir DIR [--plot PNG]; signoff's SIGNOFF_DIR and corner win when set.
+# --corner NAME --dir DIR [--plot PNG] [--full 0|1]; signoff's SIGNOFF_DIR and
+# corner win when set.
 proc hp::spice::options {argv} {
-    set options [dict create corner tt dir "" plot ""]
+    set options [dict create corner tt dir "" plot "" full 0]
     foreach {key value} $argv {
         switch -- $key {
             --corner { dict set options corner $value }
             --dir    { dict set options dir $value }
             --plot   { dict set options plot $value }
-            default  { error "unknown option '$key' (known: --corner --dir --plot)" }
+            --full   {
+                if {$value ni {0 1}} { error "option --full takes 0 or 1, not '$value'" }
+                dict set options full $value
+            }
+            default  { error "unknown option '$key' (known: --corner --dir --plot --full)" }
         }
     }
     if {[llength $argv] % 2} { error "option '[lindex $argv end]' has no value" }

@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------
+# held.tcl  injected ring held at the tracked code
+# ---------------------------------------------------------------------------
+
+namespace eval hp::held {
+    variable periods 34
+    variable margin  10e-12
+}
+
+# FINE code at the detector zero: the null runs' codes interpolated against
+# their settled offsets, rounded to the nearest code.
+proc hp::held::code {null} {
+    set where hp::held::code
+    set zero [dict get $null zero_ps]
+    hp::measure::Number $where zero_ps $zero
+    set runs [lsort -real -index 1 [lmap run [dict get $null runs] {
+        list [dict get $run fine] [expr {[dict get $run offset] * 1e12}]
+    }]]
+    if {[llength $runs] < 2} { error "$where: [llength $runs] null run(s), at least 2 are needed" }
+    for {set k 0} {$k < [llength $runs] - 1} {incr k} {
+        lassign [lindex $runs $k] fine_a offset_a
+        lassign [lindex $runs $k+1] fine_b offset_b
+        if {$zero >= $offset_a && $zero <= $offset_b && $offset_b > $offset_a} {
+            return [expr {round($fine_a + ($zero - $offset_a) * ($fine_b - $fine_a) / ($offset_b - $offset_a))}]
+        }
+    }
+    error "$where: the detector zero [format %.1f $zero] ps lies outside the null runs' offsets"
+}
+
+# Every null run far enough from the zero must see EARLY on the side it lies:
+# high when the undisturbed edge is early of the zero, low when late.
+# Returns the runs that read the wrong sign.
+proc hp::held::wrong_signs {null} {
+    variable margin
+    set zero [expr {[dict get $null zero_ps] * 1e-12}]
+    set wrong {}
+    foreach run [dict get $null runs] {
+        set offset [dict get $run offset]
+        if {abs($offset - $zero) < $margin} continue
+        set wanted [expr {$offset < $zero}]
+        if {([dict get $run early] > 0.5) != $wanted} { lappend wrong [dict get $run fine] }
+    }
+    return $wrong
+}
+
+# The injected ring without the logic at one code for periods settled
+# reference periods: PH0 spur, correction, power, and the count check of
+# the null run's analysis (N crossings between injections).
+proc hp::held::run {rig preset fine settings} {
+    variable periods
+    set settings [dict merge $settings [dict create count $periods name held]]
+    set file [file join [dict get $rig dir] held.dat]
+    lassign [hp::null::deck $rig $preset $fine $settings $file held] deck from
+    hp::spice::run $deck
+    set N [hp::null::ratio $preset]
+    set found [hp::null::analyse $file [dict get $rig vdd] $N $from]
+    if {[dict get $found pol] <= 0.5} { error "held run: FINE $fine holds the unwanted crossing ($file)" }
+
+    set wave  [hp::wave::read $file]
+    set times [hp::wave::vector $wave time]
+    set cross [lmap t [hp::measure::debounce [hp::measure::crossings $times [hp::wave::vector $wave v(ph0)] \
+                   [expr {[dict get $rig vdd] / 2.0}] rise] [expr {0.5 / ($N * $hp::loop::f_ref)}]] {
+        if {$t < $from} continue
+        set t
+    }]
+    dict set found spur_dbc [dict get [hp::measure::spur $cross $N 32] spur_dbc]
+    dict set found fine $fine
+    return $found
+}
