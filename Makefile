@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full zero drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full model zero drift cells pending clean
 
 all: cosim
 
@@ -60,6 +60,10 @@ loop: cosim
 loop-full: cosim
 	tclsh bench/loop.tcl --corner $(CORNER) --dir build/loop-full/$(CORNER) --full 1 \
 	    --plot build/loop-full/$(CORNER)/lock.png
+
+# the behavioural loop fitted at the corner, driven by the bring-up code
+model:
+	tclsh bench/model.tcl --corner $(CORNER) --dir build/model/$(CORNER)
 
 # detector zero against the injection null at 400 and 800 MHz
 zero:

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring preset start figures loop null held plot} {
+foreach library {spice wave measure ring preset start figures loop null held model settle plot} {
     source [file join $here lib $library.tcl]
 }
 
@@ -66,10 +66,15 @@ if {![dict get $options full]} {
         [dict get $held spur_dbc] [dict get $held power_mw]]
     if {[llength $wrong]} { puts "EARLY reads the wrong side of the zero at FINE [join $wrong {, }]" }
 
-    # The settling run on the behavioural model is not part of this bench
-    # yet, so lock from preset codes and a phase error is not shown here.
-    puts "locked: the settling run on the model is not wired into this bench; make loop-full runs it on transistors"
-    hp::spice::figure locked        0 %d
+    # Settling from the preset codes and a phase error on the model fitted
+    # here, from eight start phases; the transistor runs above show the count
+    # (N ring edges between injections, else the null runs fail) and the sign.
+    set settle [hp::settle::run $rig $preset $null]
+    puts [format "model settling from eight start phases, lock flag after reset (us): %s%s" \
+        [join [lmap t [dict get $settle times] {format %.2f $t}]] \
+        [expr {[llength [dict get $settle failed]] ? "; not held from phase [join [dict get $settle failed] {, }]" : ""}]]
+    set locked [expr {![llength [dict get $settle failed]] && ![llength $wrong]}]
+    hp::spice::figure locked        $locked %d
     hp::spice::figure spe_ps        [expr {[dict get $null zero_ps] - [dict get $null null_ps]}]
     hp::spice::figure spur_dbc      [dict get $held spur_dbc]
     hp::spice::figure power_mw      [dict get $held power_mw]
@@ -79,6 +84,7 @@ if {![dict get $options full]} {
     hp::spice::figure zero_ps       [dict get $null zero_ps]
     hp::spice::figure held_spe_ps   [expr {[dict get $held offset] * 1e12 - [dict get $null null_ps]}]
     hp::spice::figure wrong_signs   [llength $wrong] %d
+    hp::spice::figure settle_lock_us [tcl::mathfunc::max {*}[dict get $settle times]]
     exit 0
 }
 

@@ -138,3 +138,65 @@ The cases below came from a second reading of the plan. Each that held is entere
      - The last window is to be counted as one 64-cycle gate, and hp_injsw is to get a measured
        lock-range limit.
      - Pending (``run_lock_range``).
+
+4 Review of the first closed loop
+=================================
+
+A later reading of the landed cells, benches, logic and figures, and runs of the ring rig at two
+crossings, found the cases below. Each is entered with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R13
+     - The injection null is not at the pulse centre, so spe_ps read against the centre can be 0
+       while every injection corrects by 50 ps.
+     - serious
+     - spe_ps is the undisturbed PH0 edge minus the null. The null and the injection strength come
+       from the bench's own null run: the injected ring without the logic at three FINE offsets,
+       correction against undisturbed offset fitted by a line.
+     - Loop bench at every corner prints null_ps, beta and correction_ps beside spe_ps
+       (bench/lib/null.tcl, tests/null.test.tcl).
+   * - R14
+     - EARLY judges an edge that the pulse has already moved, so no fixed delay follows the null.
+     - serious
+     - The detector zero is aligned to the null without a per-part trim (section 5 of the datasheet
+       gives the circuit).
+     - ``make zero`` finds EARLY's flip point against the undisturbed offset at 400 and 800 MHz.
+       Results in the datasheet; corners not meeting 15 ps stay listed (``run_detector_zero``).
+   * - R15
+     - The loop bench's lock and settling checks could not fail, and the passing run started at
+       -0.07 T.
+     - serious
+     - locked needs the lock flag over the last 64 periods, EARLY of both signs in the last 32, FINE
+       within one code over the last 128, two successive 16-period spe windows within 5 ps, POL right
+       throughout, and \|spe\| under T/16. The closed loop runs in steps of 16 reference periods until
+       the rule holds, and a start error outside 0.4 +/- 0.1 T fails the bench.
+     - Unit cases: a FINE ramp with one EARLY flip and a drifting phase error read unlocked
+       (tests/measure.test.tcl). The closed loop from 0.4 T runs as ``make loop-full``.
+   * - R16
+     - spe and spur were taken on a0 - b0, not at PH0.
+     - moderate
+     - Both are taken from PH0 at the lane-load input, a0 - b0 stays as a diagnostic.
+     - Loop bench and the figure tests (tests/figures.test.tcl). The check against 200 steps a
+       cycle is open (``run_spur_fine_step``).
+   * - R17
+     - The second switch segment never acts inside 400 to 800 MHz, and its off half kicks a0 alone.
+     - serious
+     - Both segments symmetric on a0 and b0. SEG comes from the logic: high during capture and at
+       BAND >= SEG_BAND while tracking.
+     - bench/cell/hp_injsw.sp compares the a0 and b0 kicks at bands 3 and 12. beta at 400 and 800
+       MHz at every corner from ``make zero`` (``run_beta`` while open).
+   * - R18
+     - The ring follows a bias current that rises with temperature, so band 0 reaches only 810 MHz
+       at slow and cold.
+     - serious
+     - ss_cold is a locked corner. The bias current gets a temperature coefficient that holds the
+       ring at fixed codes over temperature and supply.
+     - Ring bench at ss_cold in CI, ``make drift`` recorded in doc/drift.rst.

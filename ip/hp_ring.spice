@@ -5,7 +5,8 @@
 .subckt hp_ring VR VSS START a0 a1 a2 a3 b0 b1 b2 b3
 
 * Every inverter uses the minimum length. At twice the minimum the loaded ring
-* ran at 0.7 GHz from a 1.5 V rail, far short of band 0.
+* ran at 0.7 GHz from a 1.5 V rail, far short of band 0. The latch equals the
+* feed-forward because band 0 ran 5 % slower at 1.2 times and 9 % slower at 1.4.
 
 * ---------------------------------------------------------------------------
 * stage 0
@@ -15,15 +16,15 @@ XMPMa0  a0     b3     VR     VR    sky130_fd_pr__pfet_01v8 w=4.4   l=0.15 nf=2  
 XMNMa0  a0     b3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58          ; main, twice the feed-forward
 XMPFa0  a0     a2     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
 XMNFa0  a0     a2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58          ; feed-forward
-XMPXa0  a0     b0     VR     VR    sky130_fd_pr__pfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754   as=0.754   pd=5.78   ps=5.78
-XMNXa0  a0     b0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1.2   l=0.15 nf=1  ad=0.348   as=0.348   pd=2.98   ps=2.98          ; latch, 1.2 x feed-forward
+XMPXa0  a0     b0     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
+XMNXa0  a0     b0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58          ; latch, equal to the feed-forward
 
 XMPMb0  b0     a3     VR     VR    sky130_fd_pr__pfet_01v8 w=4.4   l=0.15 nf=2  ad=0.638   as=1.276   pd=4.98   ps=9.96
 XMNMb0  b0     a3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMPFb0  b0     b2     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
 XMNFb0  b0     b2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPXb0  b0     a0     VR     VR    sky130_fd_pr__pfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754   as=0.754   pd=5.78   ps=5.78
-XMNXb0  b0     a0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1.2   l=0.15 nf=1  ad=0.348   as=0.348   pd=2.98   ps=2.98
+XMPXb0  b0     a0     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
+XMNXb0  b0     a0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------------------
 * stage 1
@@ -33,15 +34,15 @@ XMPMa1  a1     a0     VR     VR    sky130_fd_pr__pfet_01v8 w=4.4   l=0.15 nf=2  
 XMNMa1  a1     a0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMPFa1  a1     a3     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
 XMNFa1  a1     a3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPXa1  a1     b1     VR     VR    sky130_fd_pr__pfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754   as=0.754   pd=5.78   ps=5.78
-XMNXa1  a1     b1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1.2   l=0.15 nf=1  ad=0.348   as=0.348   pd=2.98   ps=2.98
+XMPXa1  a1     b1     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
+XMNXa1  a1     b1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 XMPMb1  b1     b0     VR     VR    sky130_fd_pr__pfet_01v8 w=4.4   l=0.15 nf=2  ad=0.638   as=1.276   pd=4.98   ps=9.96
 XMNMb1  b1     b0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMPFb1  b1     b3     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
 XMNFb1  b1     b3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPXb1  b1     a1     VR     VR    sky130_fd_pr__pfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754   as=0.754   pd=5.78   ps=5.78
-XMNXb1  b1     a1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1.2   l=0.15 nf=1  ad=0.348   as=0.348   pd=2.98   ps=2.98
+XMPXb1  b1     a1     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
+XMNXb1  b1     a1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------------------
 * stage 2
@@ -51,15 +52,15 @@ XMPMa2  a2     a1     VR     VR    sky130_fd_pr__pfet_01v8 w=4.4   l=0.15 nf=2  
 XMNMa2  a2     a1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMPFa2  a2     b0     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
 XMNFa2  a2     b0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPXa2  a2     b2     VR     VR    sky130_fd_pr__pfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754   as=0.754   pd=5.78   ps=5.78
-XMNXa2  a2     b2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1.2   l=0.15 nf=1  ad=0.348   as=0.348   pd=2.98   ps=2.98
+XMPXa2  a2     b2     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
+XMNXa2  a2     b2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 XMPMb2  b2     b1     VR     VR    sky130_fd_pr__pfet_01v8 w=4.4   l=0.15 nf=2  ad=0.638   as=1.276   pd=4.98   ps=9.96
 XMNMb2  b2     b1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMPFb2  b2     a0     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
 XMNFb2  b2     a0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPXb2  b2     a2     VR     VR    sky130_fd_pr__pfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754   as=0.754   pd=5.78   ps=5.78
-XMNXb2  b2     a2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1.2   l=0.15 nf=1  ad=0.348   as=0.348   pd=2.98   ps=2.98
+XMPXb2  b2     a2     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
+XMNXb2  b2     a2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------------------
 * stage 3
@@ -69,15 +70,15 @@ XMPMa3  a3     a2     VR     VR    sky130_fd_pr__pfet_01v8 w=4.4   l=0.15 nf=2  
 XMNMa3  a3     a2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMPFa3  a3     b1     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
 XMNFa3  a3     b1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPXa3  a3     b3     VR     VR    sky130_fd_pr__pfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754   as=0.754   pd=5.78   ps=5.78
-XMNXa3  a3     b3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1.2   l=0.15 nf=1  ad=0.348   as=0.348   pd=2.98   ps=2.98
+XMPXa3  a3     b3     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
+XMNXa3  a3     b3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 XMPMb3  b3     b2     VR     VR    sky130_fd_pr__pfet_01v8 w=4.4   l=0.15 nf=2  ad=0.638   as=1.276   pd=4.98   ps=9.96
 XMNMb3  b3     b2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMPFb3  b3     a1     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
 XMNFb3  b3     a1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMPXb3  b3     a3     VR     VR    sky130_fd_pr__pfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754   as=0.754   pd=5.78   ps=5.78
-XMNXb3  b3     a3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1.2   l=0.15 nf=1  ad=0.348   as=0.348   pd=2.98   ps=2.98
+XMPXb3  b3     a3     VR     VR    sky130_fd_pr__pfet_01v8 w=2.2   l=0.15 nf=1  ad=0.638   as=0.638   pd=4.98   ps=4.98
+XMNXb3  b3     a3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------------------
 * start hold and dummies

@@ -238,11 +238,9 @@ let offset[5] = p6 - p0
 let offset[6] = p7 - p0
 let slip = offset - slot * period / 8
 let dead_step_err_ps = vecmax(abs(slip)) * 1e12
-* The off-bank drains of nodes that start high are left charged, which moves
-* band 0 by about 1.5 %, so the frequency check allows 2 %.
 let dead_start_ok = 0
 if dead_step_err_ps < period * 1e12 / 16
-  if abs(f_dead_mhz / $f_rest - 1) < 0.02
+  if abs(f_dead_mhz / $f_rest - 1) < 0.01
     let dead_start_ok = 1
   end
 end
@@ -288,5 +286,28 @@ meas tran t_start when diff=0 rise=20 td=3.05n
 meas tran t_stop  when diff=0 rise=30 td=3.05n
 let f_band31_zero_iref24_mhz = 10 / (t_stop - t_start) / 1e6
 print f_band31_zero_iref24_mhz
+destroy all
+
+* ---------------------------------------------------------------------------
+* drift after START falls, band 0 at mid FINE
+* ---------------------------------------------------------------------------
+
+* 60 periods fit in 100 ns down to 600 MHz. This run goes last because its
+* save list would hold for every later run.
+alterparam iref = 20u
+alterparam band = 0
+alterparam fine = 256
+reset
+save a0 b0
+tran 15p 1.12u 0 15p
+let diff = v(a0) - v(b0)
+meas tran t_early_first when diff=0 rise=1  td=103n
+meas tran t_early_last  when diff=0 rise=61 td=103n
+meas tran t_late_first  when diff=0 rise=1  td=1.003u
+meas tran t_late_last   when diff=0 rise=61 td=1.003u
+let f_early_mhz = 60 / (t_early_last - t_early_first) / 1e6
+let f_late_mhz = 60 / (t_late_last - t_late_first) / 1e6
+let drift_band0_pct = 100 * (f_late_mhz / f_early_mhz - 1)
+print f_early_mhz f_late_mhz drift_band0_pct
 .endc
 .end

@@ -134,8 +134,8 @@ proc hp::loop::run {rig preset null_ps inj_delay file} {
         if {abs($error - $share) <= $share_margin / 2} break
         hp::spice::finish session
         if {$attempt == 2} { error "loop: the start error is [format %.3f $error] T after two corrections" }
-        set release [hp::start::shift $release_earliest $error $share $period]
-        if {$attempt > 0} { set release [hp::start::shift $release $error $share $period] }
+        set release [hp::start::shift $release $error $share $period]
+        if {$release >= $release_earliest + $period} { set release [expr {$release - $period}] }
     }
 
     # steps until locked

@@ -1,0 +1,376 @@
+# ---------------------------------------------------------------------------
+# model.tcl  fit of the behavioural model and its loop decks
+# ---------------------------------------------------------------------------
+
+namespace eval hp::model {
+    variable f_ref     50e6
+    variable host_ns   30
+    variable reset_at  100e-9
+    variable stop_hold 2e-6
+
+    # codes at which the ring rig is run for the tuning fit
+    variable codes {{0 0} {0 511} {4 256} {12 256} {16 256} {31 256}}
+
+    # Delays after CKR, from the cell benches at tt (datasheet section 4) but
+    # for the CKR to INJ delay. The lock time does not depend on them, only
+    # on the detector zero against the injection null.
+    variable delays {
+        inject  100e-12
+        width   121e-12
+        offset  -0.89e-12
+    }
+
+    # Stand-in injection figures, used until the null run exists.
+    variable standin {beta 0.5 null_ps 0.0 zero_ps 0.0}
+}
+
+# ---------------------------------------------------------------------------
+# tuning fit
+# ---------------------------------------------------------------------------
+
+# f = (f_zero + f_lsb * FINE) / (1 + c_band * BAND + c_seg * BAND4), fitted
+# as the linear equation f_zero + f_lsb * FINE - c_band * f * BAND
+# - c_seg * f * BAND4 = f by least squares. points holds {band fine f}.
+proc hp::model::fit {points} {
+    set where hp::model::fit
+    if {[llength $points] < 4} { error "$where: [llength $points] points, at least 4 are needed" }
+    set rows {}
+    set seg_low 0
+    set seg_high 0
+    foreach point $points {
+        if {[llength $point] != 3} { error "$where: point '$point' is not {band fine f}" }
+        lassign $point band fine f
+        foreach {name value} [list band $band fine $fine f $f] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$where: $name '$value' is not a number"
+            }
+        }
+        if {$band < 0 || $band > 31 || $fine < 0 || $fine > 511 || $band != int($band) || $fine != int($fine)} {
+            error "$where: code {$band $fine} is out of range"
+        }
+        if {$f <= 0} { error "$where: frequency $f is not positive" }
+        set seg [expr {$band >= 16}]
+        incr [expr {$seg ? "seg_high" : "seg_low"}]
+        lappend rows [list [list 1.0 [expr {double($fine)}] [expr {-$f * $band}] [expr {-$f * $seg}]] $f]
+    }
+    if {$seg_low < 3 || $seg_high < 1} {
+        error "$where: needs three points below band 16 and one from band 16 up"
+    }
+    set solution [Solve $rows]
+    lassign $solution f_zero f_lsb c_band c_seg
+    if {$f_zero <= 0 || $c_band <= -1e-6} { error "$where: the fit is not physical ($solution)" }
+    set fit [dict create f_zero $f_zero f_lsb $f_lsb c_band $c_band c_seg $c_seg]
+    set worst 0.0
+    foreach point $points {
+        lassign $point band fine f
+        set worst [expr {max($worst, abs([frequency $fit $band $fine] / $f - 1))}]
+    }
+    dict set fit error_pct [expr {100 * $worst}]
+    return $fit
+}
+
+# Least squares through the normal equations; rows are {coefficients value}.
+proc hp::model::Solve {rows} {
+    set size [llength [lindex $rows 0 0]]
+    set matrix {}
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $size} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                lassign $row a y
+                set right [expr {$j == $size ? $y : [lindex $a $j]}]
+                set sum [expr {$sum + [lindex $a $i] * $right}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+
+    # Gauss-Jordan with partial pivoting
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} { set pivot $i }
+        }
+        set top [lindex $matrix $pivot]
+        set scale [expr {abs([lindex $top $column])}]
+        foreach value $top { set scale [expr {max($scale, abs($value))}] }
+        if {abs([lindex $top $column]) <= 1e-12 * $scale} { error "hp::model::fit: the points do not fix every coefficient" }
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $top
+        set top [lmap value $top { expr {$value / double([lindex $top $column])} }]
+        lset matrix $column $top
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} continue
+            set factor [lindex $matrix $i $column]
+            lset matrix $i [lmap value [lindex $matrix $i] pivot_value $top { expr {$value - $factor * $pivot_value} }]
+        }
+    }
+    lmap line $matrix { lindex $line end }
+}
+
+proc hp::model::frequency {fit band fine} {
+    expr {([dict get $fit f_zero] + [dict get $fit f_lsb] * $fine)
+          / (1 + [dict get $fit c_band] * $band + [dict get $fit c_seg] * ($band >= 16))}
+}
+
+# Preset codes for a target on the fitted curve, in the product's order:
+# binary band search at mid FINE, the nearer of B and B + 1, then FINE.
+proc hp::model::preset {fit target} {
+    set band 0
+    foreach bit {16 8 4 2 1} {
+        if {[frequency $fit [expr {$band | $bit}] 256] >= $target} { set band [expr {$band | $bit}] }
+    }
+    if {$band < 31 && abs([frequency $fit [expr {$band + 1}] 256] - $target)
+                    < abs([frequency $fit $band 256] - $target)} {
+        incr band
+    }
+    set divisor [expr {1 + [dict get $fit c_band] * $band + [dict get $fit c_seg] * ($band >= 16)}]
+    set fine [expr {round(($target * $divisor - [dict get $fit f_zero]) / [dict get $fit f_lsb])}]
+    if {$fine < 0 || $fine > 511} { error "hp::model::preset: [expr {$target / 1e6}] MHz needs FINE $fine at band $band" }
+    dict create band $band fine $fine frequency [frequency $fit $band $fine]
+}
+
+# Worst FINE residual of the search, in LSB: one count of the last 64-cycle
+# window plus half an LSB of rounding.
+proc hp::model::residual {fit band fine ratio} {
+    set lsb [expr {[frequency $fit $band [expr {$fine + 1}]] / [frequency $fit $band $fine] - 1}]
+    if {$lsb <= 0} { error "hp::model::residual: FINE does not speed the ring up at band $band" }
+    expr {int(ceil(1.0 / (64 * $ratio) / $lsb + 0.5))}
+}
+
+# ---------------------------------------------------------------------------
+# deck
+# ---------------------------------------------------------------------------
+
+# How long a run goes on after the host reports: setting late, or 20 ns.
+proc hp::model::Late {settings} {
+    expr {[dict exists $settings late] ? [dict get $settings late] : 20e-9}
+}
+
+# Settings: lib (folder of the built model), vdd, fit, injection (beta,
+# null_ps, zero_ps), start (start phase in cycles), stop (s), wave (file),
+# stop_ref (1 to stop the reference after the bring-up reports success),
+# late (s the run goes on after the host's report, 20 ns if not given).
+proc hp::model::deck {settings} {
+    variable f_ref
+    variable host_ns
+    variable reset_at
+    variable stop_hold
+    variable delays
+    set lib [dict get $settings lib]
+    set vdd [dict get $settings vdd]
+    set fit [dict get $settings fit]
+    set injection [dict get $settings injection]
+    set period [expr {1.0 / $f_ref}]
+    set width [dict get $delays width]
+    set inject [dict get $delays inject]
+    set ckpd [expr {$inject + $width / 2 + ([dict get $injection zero_ps] + [dict get $delays offset] * 1e12) * 1e-12}]
+    if {$ckpd <= 0} { error "hp::model::deck: the detector clock would come before CKR" }
+    set lines [list "holdphase behavioural loop" "" \
+        "* ---------------------------------------------------------------------------" \
+        "* Oscillator" \
+        "* ---------------------------------------------------------------------------" \
+        [format ".model hp_osc hp_osc_model f_zero=%.6g f_lsb=%.6g c_band=%.6g c_seg=%.6g" \
+            [dict get $fit f_zero] [dict get $fit f_lsb] [dict get $fit c_band] [dict get $fit c_seg]] \
+        [format "+ beta=%.4g null=%.4g width=%.4g start0=%.4g" [dict get $injection beta] \
+            [expr {[dict get $injection null_ps] * 1e-12}] $width [dict get $settings start]] \
+        "" \
+        "Vdd    vdd    0 $vdd" \
+        [format "Vref   ref    0 pulse(0 %s 20n 10p 10p %.4g %.4g)" $vdd [expr {$period / 2 - 10e-12}] $period] \
+        [format "Vhclk  hclk_a 0 pulse(0 %s 7n 10p 10p %.4g %.4g)" $vdd [expr {$host_ns * 0.5e-9 - 10e-12}] [expr {$host_ns * 1e-9}]] \
+        [format "Vrst   rst_a  0 pwl(0 0 %.6e 0 %.6e %s)" $reset_at [expr {$reset_at + 10e-12}] $vdd] \
+        "" \
+        [format ".ic v(phi)=%.4g" [dict get $settings start]] \
+        "Nosc   vdd start_a inj_a bd4 bd3 bd2 bd1 bd0 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0" \
+        "+      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phi tau hp_osc" \
+        "" \
+        "* ---------------------------------------------------------------------------" \
+        "* Reference path and injection pulse" \
+        "* ---------------------------------------------------------------------------" \
+        "aref   \[ref hclk_a rst_a\] \[ref_d hclk rst_n\] hp_rx" \
+        "astop  done stop_d hp_stop" \
+        "aarm   stop_d stop_n hp_inv" \
+        "ackr   \[ref_d stop_n\] ckr hp_and" \
+        "apg1   ckr inj_lead hp_inject" \
+        "apg2   ckr inj_tail hp_tail" \
+        "apg3   inj_tail inj_tail_n hp_inv" \
+        "apg4   \[inj_lead inj_tail_n inj_en\] inj hp_and" \
+        "apd    ckr ckpd hp_ckpd" \
+        "" \
+        "* ---------------------------------------------------------------------------" \
+        "* Detectors and counter" \
+        "* ---------------------------------------------------------------------------" \
+        "aring  \[ph0 ph6 ph2\] \[ph0_d ph6_d ph2_d\] hp_rx" \
+        "aearly ph0_d ckpd null null early early_n hp_dff" \
+        "apol   ph6_d ckpd null null pol pol_n hp_dff" \
+        "aone   one hp_one" \
+        "aring_n ph2_d ph2_n hp_inv" \
+        "agate  cnt_en ph2_n null null gate gate_n hp_dff" \
+        "aclock \[ph2_d gate\] count_clk hp_and" \
+        "aq0    one count_clk null cnt_clr q0 qn0 hp_tff"]
+    for {set bit 1} {$bit < 10} {incr bit} {
+        lappend lines "aq$bit    one qn[expr {$bit - 1}] null cnt_clr q$bit qn$bit hp_tff"
+    }
+    lappend lines "" \
+        "* ---------------------------------------------------------------------------" \
+        "* Logic and host" \
+        "* ---------------------------------------------------------------------------" \
+        "alogic \[hclk ckr rst_n early pol q9 q8 q7 q6 q5 q4 q3 q2 q1 q0\]" \
+        "+      \[hs2 hs1 hs0 ratio_wr locked start pd cnt_clr cnt_en seg inj_en" \
+        "+       b4 b3 b2 b1 b0 f8 f7 f6 f5 f4 f3 f2 f1 f0\] hp_logic" \
+        "adone  \[hs0 hs1_n hs2_n\] done hp_and" \
+        "ahs1   hs1 hs1_n hp_inv" \
+        "ahs2   hs2 hs2_n hp_inv" \
+        "aout   \[start inj b4 b3 b2 b1 b0 f8 f7 f6 f5 f4 f3 f2 f1 f0\]" \
+        "+      \[start_a inj_a bd4 bd3 bd2 bd1 bd0 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0\] hp_out" \
+        "amon   \[locked ratio_wr hs2 hs1 hs0 inj_en\] \[locked_a ratio_a hs2_a hs1_a hs0_a inj_en_a\] hp_out" \
+        "" \
+        "* The runs stop on late copies of the host state, so that the state" \
+        "* itself is recorded high for a few samples before the end." \
+        "alate2 hs2 hs2_late hp_late" \
+        "alate1 hs1 hs1_late hp_late" \
+        "alate0 hs0 hs0_late hp_late" \
+        "astate \[hs2_late hs1_late hs0_late\] \[hs2_late_a hs1_late_a hs0_late_a\] hp_out" \
+        "" \
+        "* ---------------------------------------------------------------------------" \
+        "* Models" \
+        "* ---------------------------------------------------------------------------" \
+        "* Every digital delay is set, because XSPICE defaults to 1 ns." \
+        [format ".model hp_rx     adc_bridge in_low=%.4g in_high=%.4g rise_delay=1p fall_delay=1p" \
+            [expr {$vdd / 2 - 0.01}] [expr {$vdd / 2 + 0.01}]] \
+        [format ".model hp_inject d_buffer rise_delay=%.4g fall_delay=%.4g" $inject $inject] \
+        [format ".model hp_tail   d_buffer rise_delay=%.4g fall_delay=%.4g" [expr {$inject + $width}] [expr {$inject + $width}]] \
+        [format ".model hp_ckpd   d_buffer rise_delay=%.4g fall_delay=%.4g" $ckpd $ckpd] \
+        [format ".model hp_stop   d_buffer rise_delay=%.4g fall_delay=1p" $stop_hold] \
+        [format ".model hp_late   d_buffer rise_delay=%.4g fall_delay=%.4g" [Late $settings] [Late $settings]] \
+        ".model hp_inv    d_inverter rise_delay=1p fall_delay=1p" \
+        ".model hp_and    d_and rise_delay=1p fall_delay=1p" \
+        ".model hp_dff    d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p" \
+        ".model hp_tff    d_tff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p" \
+        ".model hp_one    d_pullup load=0" \
+        [format ".model hp_out    dac_bridge out_low=0 out_high=%s out_undef=%s input_load=1f t_rise=20p t_fall=20p" \
+            $vdd [expr {$vdd / 2}]] \
+        ".model hp_logic  d_cosim simulation=\"[file join $lib hp_model_logic.so]\" delay=300p" \
+        "" \
+        ".control" \
+        "pre_osdi [file join $lib hp_osc_model.osdi]" \
+        "set num_threads=1" \
+        "option method=trap" \
+        "stop when v(hs1_late_a) > [expr {$vdd / 2}]" \
+        "stop when v(hs2_late_a) > [expr {$vdd / 2}]"
+    if {![dict get $settings stop_ref]} {
+        lappend lines "stop when v(hs0_late_a) > [expr {$vdd / 2}]"
+    }
+    # The phase is integrated at 40 steps a period at 1.25 GHz, because the
+    # detectors see a ring edge to within one step.
+    lappend lines \
+        [format "tran 5n %.4g 0 20p uic" [dict get $settings stop]] \
+        {let t_end = time[length(time) - 1]} "print t_end" \
+        "linearize v(locked_a) v(ratio_a) v(hs2_a) v(hs1_a) v(hs0_a) v(inj_en_a) v(phi)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata [dict get $settings wave] v(locked_a) v(ratio_a) v(hs2_a) v(hs1_a) v(hs0_a) v(inj_en_a) v(phi)" \
+        "quit" ".endc" ".end"
+    join $lines \n
+}
+
+# ---------------------------------------------------------------------------
+# runs
+# ---------------------------------------------------------------------------
+
+# Runs decks two at a time, each with its own host program in HP_HOST;
+# jobs is a list of {deck program}. Returns the logs. A run halted by its
+# stop condition prints a pause line, which is no failure.
+proc hp::model::run_all {jobs {width 2}} {
+    set logs {}
+    for {set first 0} {$first < [llength $jobs]} {incr first $width} {
+        set running {}
+        foreach job [lrange $jobs $first [expr {$first + $width - 1}]] {
+            lassign $job deck program
+            set log [file rootname $deck].log
+            set pipe [open |[list env HP_HOST=$program sh -c "cd \"\$1\" && exec ngspice -b \"\$2\" > \"\$3\" 2>&1" sh \
+                [file dirname $deck] [file tail $deck] [file tail $log]] r]
+            lappend running $deck $log $pipe
+        }
+        foreach {deck log pipe} $running {
+            set status [catch {close $pipe} message]
+            set in [open $log]
+            set text [read $in]
+            close $in
+            if {$status} { error "ngspice failed on $deck: $message\n[hp::spice::tail $text 20]" }
+            hp::spice::check_log [regsub -all -line {^doAnalyses: pause requested$} $text ""] $deck
+            lappend logs $text
+        }
+    }
+    return $logs
+}
+
+# End of a run, as the deck prints it; a run stopped early leaves rows
+# of zeros after it in the linearized file.
+proc hp::model::end_time {log} {
+    set found [hp::spice::values $log]
+    if {![dict exists $found t_end]} { error "hp::model::end_time: the run printed no t_end" }
+    dict get $found t_end
+}
+
+# Rising and falling times of every monitor signal up to the end of the run.
+proc hp::model::events {file t_end vdd} {
+    set wave [hp::wave::read $file]
+    set times [dict get $wave time]
+    set last [lsearch -real -sorted -bisect $times $t_end]
+    if {$last < 1} { error "hp::model::events: $file holds no rows before $t_end s" }
+    set times [lrange $times 0 $last]
+    set events [dict create end [lindex $times end]]
+    foreach name {locked_a ratio_a hs2_a hs1_a hs0_a inj_en_a} {
+        if {![dict exists $wave v($name)]} { error "hp::model::events: $file has no v($name)" }
+        set values [lrange [dict get $wave v($name)] 0 $last]
+        dict set events $name rise [hp::measure::crossings $times $values [expr {$vdd / 2.0}] rise]
+        dict set events $name fall [hp::measure::crossings $times $values [expr {$vdd / 2.0}] fall]
+        dict set events $name final [expr {[lindex $values end] > $vdd / 2.0}]
+    }
+    return $events
+}
+
+# First time in list after a time, or "".
+proc hp::model::first_after {times after} {
+    foreach t $times { if {$t > $after} { return $t } }
+    return ""
+}
+
+# Host state at the end: 0 running, 1 ok, 2 no answer, 3 calibration
+# failed, 4 no lock, 5 bad request.
+proc hp::model::host_state {events} {
+    expr {4 * [dict get $events hs2_a final] + 2 * [dict get $events hs1_a final] + [dict get $events hs0_a final]}
+}
+
+# Figures of the bring-up run: reset release to the first lock flag, each
+# rate change (second and third RATIO writes) to the next rising lock flag,
+# and the reference stop to the host's report.
+proc hp::model::bringup_figures {events reset_at stop_hold} {
+    set where hp::model::bringup_figures
+    set locks [dict get $events locked_a rise]
+    set writes [dict get $events ratio_a rise]
+    if {![llength $locks]} { error "$where: the lock flag never rose" }
+    if {[llength $writes] < 3} { error "$where: [llength $writes] RATIO write(s) seen, 3 are needed" }
+    set lock [first_after $locks $reset_at]
+    set figures [dict create lock_us [expr {($lock - $reset_at) * 1e6}]]
+    foreach name {relock_us relock_up_us} write [lrange $writes 1 2] {
+        if {$write < $lock} { error "$where: a rate change came before the first lock" }
+        set again [first_after $locks $write]
+        if {$again eq ""} { error "$where: no lock flag after the RATIO write at $write s" }
+        dict set figures $name [expr {($again - $write) * 1e6}]
+    }
+    set ok [first_after [dict get $events hs0_a rise] $reset_at]
+    set absent [first_after [dict get $events hs1_a rise] $reset_at]
+    set reported [expr {$ok ne "" && $absent ne "" && [host_state $events] == 2}]
+    dict set figures ref_absent_reported $reported
+    dict set figures absent_us [expr {$reported ? ($absent - $ok - $stop_hold) * 1e6 : -1}]
+    return $figures
+}
+
+# Reset release to the lock flag in a preset capture, or -1 without one.
+proc hp::model::capture_figure {events reset_at} {
+    set lock [first_after [dict get $events locked_a rise] $reset_at]
+    expr {$lock eq "" ? -1 : ($lock - $reset_at) * 1e6}
+}

@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# settle.tcl  settling run of the loop on the fitted model
+# ---------------------------------------------------------------------------
+
+namespace eval hp::settle {
+    variable phases    8
+    variable stop      40e-6
+    variable held_for  64
+}
+
+# The model fitted at the corner from the ring rig and the null run, then the
+# preset capture from eight start phases a period apart by eighths. Each run
+# must raise the lock flag and hold it for held_for reference periods up to
+# its end. Returns the lock times (us, -1 for none) and the runs that failed.
+proc hp::settle::run {rig preset null} {
+    variable phases
+    variable stop
+    variable held_for
+    set dir [dict get $rig dir]
+    set vdd [dict get $rig vdd]
+    set lib [file join $dir model_lib]
+    exec [file join $hp::spice::root model build.sh] $lib [file join $hp::spice::root rtl] >@ stdout 2>@ stderr
+
+    # tuning fit from the ring rig
+    set jobs {}
+    foreach code $hp::model::codes {
+        lassign $code band fine
+        set guess [expr {(1.0e9 + 0.5e6 * $fine) / (1 + 0.163 * $band)}]
+        lappend jobs [list settle_${band}_$fine $band $fine [expr {1.3 * $guess}] [expr {0.75 * $guess}]]
+    }
+    set found [hp::ring::sweep_all $rig $jobs]
+    set points [lmap code $hp::model::codes {
+        lassign $code band fine
+        list $band $fine [dict get $found settle_${band}_$fine]
+    }]
+    set fit [hp::model::fit $points]
+    if {[dict get $fit error_pct] > 2.0} {
+        error [format "settle: the tuning fit is %.2f %% off the ring at its worst point" [dict get $fit error_pct]]
+    }
+    set injection [dict create beta [dict get $null beta] null_ps [dict get $null null_ps] zero_ps [dict get $null zero_ps]]
+
+    # captures from the preset codes
+    set program [format "preset 16 %d %d" [dict get $preset band] [dict get $preset fine]]
+    set jobs {}
+    for {set k 0} {$k < $phases} {incr k} {
+        set wave [file join $dir settle_$k.dat]
+        set deck [file join $dir settle_$k.sp]
+        hp::spice::write $deck [hp::model::deck [dict create lib $lib vdd $vdd fit $fit injection $injection \
+            wave $wave stop_ref 0 start [expr {$k / double($phases) + 0.01}] stop $stop \
+            late [expr {($held_for + 8) / $hp::model::f_ref}]]]\n
+        lappend jobs [list $deck $program]
+    }
+    set logs [hp::model::run_all $jobs [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? 1 : 2}]]
+
+    set times {}
+    set failed {}
+    set k 0
+    foreach log $logs {
+        set end [hp::model::end_time $log]
+        set events [hp::model::events [file join $dir settle_$k.dat] $end $vdd]
+        set lock [hp::model::capture_figure $events $hp::model::reset_at]
+        lappend times $lock
+        set rises [dict get $events locked_a rise]
+        set falls [dict get $events locked_a fall]
+        set last_rise [lindex $rises end]
+        set held [expr {$lock != -1 && [dict get $events locked_a final]
+            && ($last_rise eq "" || $end - $last_rise >= $held_for / $hp::model::f_ref)
+            && ([llength $falls] == 0 || [lindex $falls end] < $last_rise)}]
+        if {!$held} { lappend failed $k }
+        incr k
+    }
+    dict create times $times failed $failed fit $fit
+}

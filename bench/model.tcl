@@ -1,0 +1,168 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# model.tcl  behavioural loop fitted at the corner, run by the bring-up code
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach library {spice wave measure ring loop model} { source [file join $here lib $library.tcl] }
+
+set options [hp::spice::options $argv]
+set dir     [dict get $options dir]
+set corner  [hp::spice::current [dict get $options corner]]
+set vdd     [dict get $corner vdd]
+lassign [hp::spice::setup $dir [dict get $corner name]] header cells
+set rig [hp::ring::rig $header $cells $dir $vdd]
+
+# HP_MODEL_RTL names another folder of logic sources holding hp_ctrl.sv.
+set rtl [expr {[info exists ::env(HP_MODEL_RTL)] && $::env(HP_MODEL_RTL) ne ""
+               ? $::env(HP_MODEL_RTL) : [file join $hp::spice::root rtl]}]
+set lib [file join $dir model_lib]
+exec [file join $hp::spice::root model build.sh] $lib $rtl >@ stdout 2>@ stderr
+
+# ---------------------------------------------------------------------------
+# ring fit
+# ---------------------------------------------------------------------------
+
+# Rough frequencies from the datasheet's tt curves set each run's length,
+# and a run too short for its cycles is run again twice as long, once.
+set jobs {}
+foreach code $hp::model::codes {
+    lassign $code band fine
+    set guess [expr {(1.0e9 + 0.5e6 * $fine) / (1 + 0.163 * $band)}]
+    lappend jobs [list fit_${band}_$fine $band $fine [expr {1.2 * $guess}] [expr {0.85 * $guess}]]
+}
+lassign [hp::ring::job_decks $rig $jobs] decks files
+hp::spice::run_all $decks 2
+set points {}
+foreach job $jobs {name file} $files {
+    lassign $job - band fine high low
+    if {[catch {hp::ring::frequency $file} f]} {
+        if {![string match "*rising crossings after release*" $f]} { error $f }
+        lassign [hp::ring::job_decks $rig [list [list $name $band $fine $high [expr {$low / 2}]]] _long] decks again
+        hp::spice::run_all $decks 1
+        set f [hp::ring::frequency [lindex $again 1]]
+    }
+    lappend points [list $band $fine $f]
+}
+set fit [hp::model::fit $points]
+foreach point $points {
+    lassign $point band fine f
+    puts [format "ring band %2d FINE %3d  %8.2f MHz  fit %8.2f MHz" $band $fine [expr {$f / 1e6}] \
+        [expr {[hp::model::frequency $fit $band $fine] / 1e6}]]
+}
+puts [format "fit: f_zero %.2f MHz, f_lsb %.1f kHz, c_band %.4f, c_seg %.4f" [expr {[dict get $fit f_zero] / 1e6}] \
+    [expr {[dict get $fit f_lsb] / 1e3}] [dict get $fit c_band] [dict get $fit c_seg]]
+
+# A curve this far off the ring would give lock figures of another circuit.
+if {[dict get $fit error_pct] > 2.0} {
+    error [format "the tuning fit is %.2f %% off the ring at its worst point, more than 2 %%" [dict get $fit error_pct]]
+}
+
+set preset_800 [hp::model::preset $fit 800e6]
+set preset_400 [hp::model::preset $fit 400e6]
+
+# ---------------------------------------------------------------------------
+# injection
+# ---------------------------------------------------------------------------
+
+# The null run gives beta, the null and the detector zero on transistors at
+# the 800 MHz codes. It takes over 9 CPU-minutes a FINE offset at tt, so it
+# runs only when HP_MODEL_NULL is 1; otherwise the stand-in values are used
+# and flagged.
+set standin 1
+set injection $hp::model::standin
+if {[info exists ::env(HP_MODEL_NULL)] && $::env(HP_MODEL_NULL) eq "1"} {
+    source [file join $here lib null.tcl]
+    set found [hp::null::run $rig $preset_800 {-6 0 6} {width 2}]
+    puts [hp::null::report $found]
+    if {[dict get $found zero_ps] eq ""} { error "null run: EARLY does not flip between FINE offsets -6 and 6" }
+    set injection [dict create beta [dict get $found beta] null_ps [dict get $found null_ps] zero_ps [dict get $found zero_ps]]
+    set standin 0
+}
+puts [format "injection: beta %.3f, null %.1f ps, detector zero %.1f ps%s" [dict get $injection beta] \
+    [dict get $injection null_ps] [dict get $injection zero_ps] [expr {$standin ? " (stand-in)" : ""}]]
+
+# ---------------------------------------------------------------------------
+# behavioural loop
+# ---------------------------------------------------------------------------
+
+proc model_deck {name settings} {
+    global dir lib vdd fit injection
+    set wave [file join $dir $name.dat]
+    set deck [file join $dir $name.sp]
+    hp::spice::write $deck [hp::model::deck [dict merge [dict create lib $lib vdd $vdd fit $fit \
+        injection $injection wave $wave stop_ref 0] $settings]]\n
+    return $deck
+}
+
+proc preset_program {preset offset} {
+    format "preset 16 %d %d" [dict get $preset band] [expr {[dict get $preset fine] + $offset}]
+}
+
+# bring-up, 800 -> 400 -> 800 MHz, then the reference stops; and the cold
+# starts from the 800 MHz codes over eight start phases
+set jobs [list [list [model_deck bringup {start 0.3 stop 150e-6 stop_ref 1}] bringup]]
+for {set k 0} {$k < 8} {incr k} {
+    lappend jobs [list [model_deck cold_$k [dict create start [expr {$k / 8.0 + 0.01}] stop 40e-6]] \
+                      [preset_program $preset_800 0]]
+}
+set logs [hp::model::run_all $jobs]
+
+set events [hp::model::events [file join $dir bringup.dat] [hp::model::end_time [lindex $logs 0]] $vdd]
+set figures [hp::model::bringup_figures $events $hp::model::reset_at $hp::model::stop_hold]
+
+set cold {}
+foreach log [lrange $logs 1 end] k {0 1 2 3 4 5 6 7} {
+    set events [hp::model::events [file join $dir cold_$k.dat] [hp::model::end_time $log] $vdd]
+    lappend cold [hp::model::capture_figure $events $hp::model::reset_at]
+}
+puts "cold starts, reset to lock (us): [join [lmap t $cold {format %.2f $t}]]"
+set locked [llength [lsearch -all -real -not $cold -1]]
+set worst_phase 0
+for {set k 1} {$k < 8} {incr k} {
+    set t [lindex $cold $k]
+    set w [lindex $cold $worst_phase]
+    if {$t == -1 || ($w != -1 && $t > $w)} { set worst_phase $k }
+}
+
+# the fine-search residual forced to its worst, both signs, from the
+# slowest start phase
+set residual [hp::model::residual $fit [dict get $preset_800 band] [dict get $preset_800 fine] 16]
+set jobs {}
+foreach sign {1 -1} name {residual_up residual_down} {
+    lappend jobs [list [model_deck $name [dict create start [expr {$worst_phase / 8.0 + 0.01}] stop 40e-6]] \
+                      [preset_program $preset_800 [expr {$sign * $residual}]]]
+}
+set residual_lock {}
+foreach log [hp::model::run_all $jobs] name {residual_up residual_down} {
+    set events [hp::model::events [file join $dir $name.dat] [hp::model::end_time $log] $vdd]
+    lappend residual_lock [hp::model::capture_figure $events $hp::model::reset_at]
+}
+puts "worst residual +/-$residual LSB from start phase $worst_phase, reset to lock (us): [join [lmap t $residual_lock {format %.2f $t}]]"
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+# Slowest lock among the runs that locked; none locking leaves no figure.
+proc worst {values what} {
+    set locked [lsearch -all -inline -real -not $values -1]
+    if {![llength $locked]} { error "$what: no run reached the lock flag" }
+    tcl::mathfunc::max {*}$locked
+}
+
+hp::spice::figure lock_us             [dict get $figures lock_us]
+hp::spice::figure relock_us           [dict get $figures relock_us]
+hp::spice::figure relock_up_us        [dict get $figures relock_up_us]
+hp::spice::figure ref_absent_reported [dict get $figures ref_absent_reported] %d
+hp::spice::figure absent_us           [dict get $figures absent_us]
+hp::spice::figure cold_locked         $locked %d
+hp::spice::figure cold_lock_worst_us  [worst $cold {cold starts}]
+hp::spice::figure residual_lsb        $residual %d
+hp::spice::figure residual_locked     [llength [lsearch -all -real -not $residual_lock -1]] %d
+hp::spice::figure residual_lock_us    [worst $residual_lock {worst residual}]
+hp::spice::figure fit_error_pct       [dict get $fit error_pct]
+hp::spice::figure beta                [dict get $injection beta]
+hp::spice::figure null_ps             [dict get $injection null_ps]
+hp::spice::figure zero_ps             [dict get $injection zero_ps]
+hp::spice::figure injection_standin   $standin %d

@@ -1,0 +1,81 @@
+// ---------------------------------------------------------------------------
+// hp_osc_model.va  behavioural ring oscillator with injection pull
+// ---------------------------------------------------------------------------
+`include "disciplines.vams"
+`include "constants.vams"
+
+module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
+                    fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0,
+                    ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau);
+    inout vdd, start, inj, bd4, bd3, bd2, bd1, bd0;
+    inout fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0;
+    inout ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau;
+    electrical vdd, start, inj, bd4, bd3, bd2, bd1, bd0;
+    electrical fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0;
+    electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau;
+
+    // tuning fit f = (f_zero + f_lsb * FINE) / (1 + c_band * BAND + c_seg * BAND4)
+    parameter real f_zero = 1.0e9     from (0:inf);
+    parameter real f_lsb  = 5.0e5     from [0:inf);
+    parameter real c_band = 0.16      from [0:inf);
+    parameter real c_seg  = 0.0       from (-1:inf);
+    parameter real offset = 0.0       from (-0.5:0.5);
+
+    // injection share and null against the pulse centre
+    parameter real beta   = 0.5       from (0:1);
+    parameter real null   = 0.0;
+    parameter real width  = 120e-12   from (0:inf);
+
+    // outputs
+    parameter real sharp  = 3.0       from (0:inf);
+    parameter real start0 = 0.0;
+
+    // time scales of the state nodes: phi in cycles, tau in ps
+    parameter real scale  = 1e-9;
+    parameter real hold   = 10e-12    from (0:inf);
+    parameter real clear  = 5e-12     from (0:inf);
+
+    real half, band, fine, f, run, gate, strength, target, pull, k;
+
+    analog begin
+        half = V(vdd) / 2;
+
+        // codes
+        band = (V(bd0) > half) + 2 * (V(bd1) > half) + 4 * (V(bd2) > half)
+             + 8 * (V(bd3) > half) + 16 * (V(bd4) > half);
+        fine = (V(fn0) > half) + 2 * (V(fn1) > half) + 4 * (V(fn2) > half)
+             + 8 * (V(fn3) > half) + 16 * (V(fn4) > half) + 32 * (V(fn5) > half)
+             + 64 * (V(fn6) > half) + 128 * (V(fn7) > half) + 256 * (V(fn8) > half);
+        f = (f_zero + f_lsb * fine) / (1 + c_band * band + c_seg * (V(bd4) > half)) * (1 + offset);
+
+        // START high stops the ring at its start phase
+        run  = 0.5 * (1 - tanh((V(start) - half) / 0.05));
+        gate = 0.5 * (1 + tanh((V(inj) - half) / 0.05));
+
+        // The pull drives the phase towards a target that advances with the
+        // pulse, so an offset e from the null shrinks to (1 - beta) e over one
+        // pulse of the given width. sin(4 pi x) holds either crossing.
+        strength = -ln(1 - beta) / width;
+        target   = f * (V(tau) * 1e-12 - width / 2 - null);
+        pull     = strength * gate * sin(4 * `M_PI * (V(phi) - target)) / (4 * `M_PI);
+
+        I(phi) <+ scale * ddt(V(phi));
+        I(phi) <+ -scale * run * (f - pull);
+        I(phi) <+ (1 - run) * scale / hold * (V(phi) - start0);
+
+        // time since the pulse began, cleared between pulses
+        I(tau) <+ 1e-12 * ddt(V(tau));
+        I(tau) <+ -gate + (1 - gate) * V(tau) * 1e-12 / clear;
+
+        // smooth phases, PH0..PH7 at k/8 of a cycle
+        k = sharp;
+        V(ph0) <+ half * (1 + tanh(k * sin(2 * `M_PI * V(phi))));
+        V(ph1) <+ half * (1 + tanh(k * sin(2 * `M_PI * (V(phi) - 0.125))));
+        V(ph2) <+ half * (1 + tanh(k * sin(2 * `M_PI * (V(phi) - 0.25))));
+        V(ph3) <+ half * (1 + tanh(k * sin(2 * `M_PI * (V(phi) - 0.375))));
+        V(ph4) <+ half * (1 + tanh(k * sin(2 * `M_PI * (V(phi) - 0.5))));
+        V(ph5) <+ half * (1 + tanh(k * sin(2 * `M_PI * (V(phi) - 0.625))));
+        V(ph6) <+ half * (1 + tanh(k * sin(2 * `M_PI * (V(phi) - 0.75))));
+        V(ph7) <+ half * (1 + tanh(k * sin(2 * `M_PI * (V(phi) - 0.875))));
+    end
+endmodule

@@ -1,0 +1,115 @@
+/* ---------------------------------------------------------------------------
+ * hp_bringup.c  bring-up and rate change of holdphase
+ * ------------------------------------------------------------------------- */
+#include "hp_bringup.h"
+
+/* STATUS read, with the fail code checked */
+static int status(const struct hp_port *port, unsigned *value)
+{
+    if (port->read(port->context, HP_REG_STATUS, value) != 0)
+        return HP_NO_ANSWER;
+    if ((*value >> HP_STATUS_FAIL_SHIFT) & HP_STATUS_FAIL_MASK)
+        return HP_CAL_FAILED;
+    if (*value & HP_STATUS_REFUSED)
+        return HP_BAD_RATIO;
+    return HP_OK;
+}
+
+/* Polls STATUS until the lock flag reads as wanted or the bound runs out */
+static int wait_flag(const struct hp_port *port, int wanted, unsigned long limit)
+{
+    unsigned long waited = 0;
+    unsigned value;
+    int result;
+
+    for (;;) {
+        result = status(port, &value);
+        if (result != HP_OK)
+            return result;
+        if (((value & HP_STATUS_LOCKED) != 0) == (wanted != 0))
+            return HP_OK;
+        if (waited >= limit)
+            return HP_NO_LOCK;
+        port->wait(port->context, HP_POLL_NS);
+        waited += HP_POLL_NS;
+    }
+}
+
+int hp_start(const struct hp_port *port, unsigned ratio)
+{
+    unsigned id;
+
+    if (ratio < 8 || ratio > 16)
+        return HP_BAD_RATIO;
+    if (port->read(port->context, HP_REG_ID, &id) != 0)
+        return HP_NO_ANSWER;
+    if (port->write(port->context, HP_REG_RATIO, ratio) != 0)
+        return HP_NO_ANSWER;
+    if (port->write(port->context, HP_REG_CTRL, HP_CTRL_EN) != 0)
+        return HP_NO_ANSWER;
+    return wait_flag(port, 1, HP_LOCK_LIMIT_NS);
+}
+
+/* A RATIO write recalibrates. The old lock flag must drop first, so that
+   a stale flag is not taken for the new lock. */
+int hp_set_ratio(const struct hp_port *port, unsigned ratio)
+{
+    int result;
+
+    if (ratio < 8 || ratio > 16)
+        return HP_BAD_RATIO;
+    if (port->write(port->context, HP_REG_RATIO, ratio) != 0)
+        return HP_NO_ANSWER;
+    result = wait_flag(port, 0, HP_DROP_LIMIT_NS);
+    if (result != HP_OK)
+        return result;
+    return wait_flag(port, 1, HP_LOCK_LIMIT_NS);
+}
+
+/* Capture straight from known codes, skipping the bias wait and searches */
+int hp_start_preset(const struct hp_port *port, unsigned ratio, unsigned band, unsigned fine)
+{
+    if (ratio < 8 || ratio > 16 || band > 31 || fine > 511)
+        return HP_BAD_RATIO;
+    if (port->write(port->context, HP_REG_RATIO, ratio) != 0
+        || port->write(port->context, HP_REG_BAND, band) != 0
+        || port->write(port->context, HP_REG_FINE, fine) != 0
+        || port->write(port->context, HP_REG_CTRL, HP_CTRL_EN | HP_CTRL_PRESET) != 0)
+        return HP_NO_ANSWER;
+    return wait_flag(port, 1, HP_LOCK_LIMIT_NS);
+}
+
+/* One look at a running loop */
+int hp_check(const struct hp_port *port)
+{
+    unsigned value;
+    int result = status(port, &value);
+
+    if (result != HP_OK)
+        return result;
+    return (value & HP_STATUS_LOCKED) ? HP_OK : HP_NO_LOCK;
+}
+
+/* 800 MHz, then 400 MHz, then 800 MHz again */
+int hp_bringup(const struct hp_port *port)
+{
+    int result = hp_start(port, 16);
+
+    if (result == HP_OK)
+        result = hp_set_ratio(port, 8);
+    if (result == HP_OK)
+        result = hp_set_ratio(port, 16);
+    return result;
+}
+
+const char *hp_result_name(int result)
+{
+    switch (result) {
+    case HP_OK:         return "ok";
+    case HP_NO_ANSWER:  return "no answer from the register port (reference absent)";
+    case HP_CAL_FAILED: return "calibration failed";
+    case HP_NO_LOCK:    return "no lock within the bound";
+    case HP_BAD_RATIO:  return "ratio or code out of range";
+    default:            return "unknown";
+    }
+}

@@ -44,3 +44,41 @@ from -0.49 to 0.87 V at first and from -0.34 to 0.95 V after 0.5 us, so its junc
 negative swing and recovers only by leakage. The loop bench now takes its preset code after 80 cycles,
 and tracking follows the rest. A defined DC level on each off drain is still to be designed (pending,
 capbank_drain_bias), because it needs a bias that the bank's pins do not carry.
+
+## 7 Drain bias on the old switches slowed band 0
+
+A minimum PMOS across each MIM unit, gated by its band bit with its nwell on VR, holds every off
+bottom plate at the node's own level, because it conducts while the node is high. With it, band 0 at
+FINE 256 held 1082.57 MHz to within 0.001 % from 20 ns to 1.1 us after release (ring rig with the
+real bias and DAC, tt, schematic). The floating drains had moved the same rig 0.27 % between the 100
+to 200 ns and the 1.0 to 1.1 us windows. With the switches at their old widths, however, band 0 at
+full FINE fell from 1253 to 1194 MHz on that rig, because the PMOS junctions and its inverted
+channel add 2 to 3 fF to each node. Every switch was halved (bit 0 at the 0.42 um minimum, bit 4 at
+4 um), which keeps the estimated on-state R x C near 15 ps and gave 1291 MHz.
+
+With the bias in place, the start from the latch pattern (note 5) runs within 0.01 % of the kicked
+start (start cases on the ring rig at tt and ss_cold), so the hp_osc bench now checks it to 1 %.
+
+With the PMOS gates tied to VR, so that they never conduct, band 0 ran 2.3 % faster (1406 against
+1374 MHz, tt, start devices at 2 um). This is the cost of the bias, probably the PMOS channel charge
+while the node is high. No other check for loss in the off bank was made.
+
+## 8 Latch, ring scale and PMOS ratio for band 0
+
+With the halved switches and the drain bias, band 0 at full FINE gave the following figures (ring
+rig with the committed bias, DAC and injection switch, tt, schematic).
+
+| Change                                   | Band 0, MHz | VR, V |
+|------------------------------------------|-------------|-------|
+| latch 1.2 x feed-forward (as before)     | 1291        | 1.374 |
+| latch 1.4 x feed-forward                 | 1228        | 1.366 |
+| latch 1.0 x feed-forward (kept)          | 1354        | 1.381 |
+| all ring devices x 0.8, latch 1.2        | 1305        | 1.457 |
+| PMOS 1.8 x NMOS, latch 1.0               | 1359        | 1.421 |
+| start devices 2 um, latch 1.0            | 1374        | 1.381 |
+
+The smaller ring and the lower PMOS ratio gained 1 % or less and raised VR by 40 to 80 mV, while the
+header has only 0.23 V left at ss_cold (hp_osc bench, band 0, full FINE), so neither was kept. The
+2 um start devices gained 1.4 %, but with START held (ff_hot_hv, band 0, full FINE) a0 rose to
+0.50 V against 0.21 V with 4 um devices, so the 4 um devices stay. Band 0 is still short of the
+1.5 GHz budget at tt (1354 MHz on the rig).
