@@ -26,7 +26,7 @@ Address  Name      Access  Reset        Content
 1        RATIO     R/W     16           N, 8 to 16
 2        BAND      R/W     16           writes the manual or preset band, reads the band in use
 3        FINE      R/W     256          writes the manual or preset code, reads the code in use
-4        TRACK     R/W     0x1066       tracking K, lock window code and SEG band (section 3)
+4        TRACK     R/W     0x0c66       tracking K, lock window code and SEG band (section 3)
 5        STATUS    R/W1C   0x0000       state, lock and failure flags (section 3)
 6        COUNT     R       0            last counting window, 12 bits
 7        ID        R       0x4850       constant

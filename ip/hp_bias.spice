@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* hp_bias.spice  beta-multiplier current reference with start-up
+* hp_bias.spice  threshold-referenced current source with start-up
 * ---------------------------------------------------------------------------
 
 .subckt hp_bias VDD VSS PD IREF
@@ -11,33 +11,49 @@
 XMPDI   pdb   PD    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; logic inverter
 XMNDI   pdb   PD    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   ; minimum
 XMPPD   pg    pdb   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; holds mirror gates high
-XMNPD   n1    PD    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; holds core gates low
+XMNPD   ng    PD    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; holds the loop gate low
 
 * ---------------------------------------------------------------------------
 * core
 * ---------------------------------------------------------------------------
 
-XMN1    n1    n1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; unit, long for matching
-XMN2    pg    n1    nr   VSS  sky130_fd_pr__nfet_01v8 w=8    l=1    nf=4 ad=1.16   as=1.74   pd=9.16  ps=13.74  ; K = 4
-XR1     nr    VSS   VSS  sky130_fd_pr__res_high_po_0p69 l=11.8                                                   ; sets 20 uA at tt
-XMP1    n1    pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=12   l=1    nf=4 ad=1.74   as=2.61   pd=13.16 ps=19.74  ; low overdrive for headroom
-XMP2    pg    pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=12   l=1    nf=4 ad=1.74   as=2.61   pd=13.16 ps=19.74  ; 1:1 mirror
+* The current is MN1's VGS over an xhigh_po resistor. Both fall with
+* temperature at about 0.25 %/K, and MN1's width sets the balance so that the
+* current falls 4 % from -40 to 125 C, which cancels the ring's own rise at a
+* fixed current. The width is sensitive (w=4 gives +1 %, w=10 gives -7 %).
+
+XMN1    ng    vr    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=2    nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58  ; moderate inversion, VGS near 0.8 V
+XR1     vr    VSS   VSS  sky130_fd_pr__res_xhigh_po_0p69 l=10.5                                                  ; 34 kOhm, sets 23.5 uA at tt
+XMN2    pg    ng    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; low gain, ng near 1.05 V
+
+* MN1's drain is the loop's only high-impedance node. The 1.8 pF there keeps
+* the start-up overshoot near 15 %; with 50 fF the loop oscillated.
+
+XCC     ng    VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1                                              ; dominant pole
+XMP1    ng    pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=12   l=1    nf=4 ad=1.74   as=2.61   pd=13.16 ps=19.74  ; feeds MN1
+XMP2    pg    pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=12   l=1    nf=4 ad=1.74   as=2.61   pd=13.16 ps=19.74  ; diode
+XMPR    vr    pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=12   l=1    nf=4 ad=1.74   as=2.61   pd=13.16 ps=19.74  ; feeds the resistor
 
 * ---------------------------------------------------------------------------
 * start-up
 * ---------------------------------------------------------------------------
 
+* The kick alone took 236 ns to charge the 1.8 pF loop node at ss_cold, too
+* slow for the ring's start from rest. MS5 lifts ng to about st minus a VT
+* while the kick lasts, which cuts the start to under 90 ns.
+
 XMS1    st    PD    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; weak pull-up, 1 to 2 uA
-XMS2    st    n1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; matches MN1 threshold
-XMS3    pg    st    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; small kick, less overshoot
+XMS2    st    vr    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; ends the kick once vr rises
+XMS3    pg    st    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; long, weak kick
+XMS5    VDD   st    ng   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; precharges ng near its working level
 XMS4    st    PD    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   ; minimum
 
 * ---------------------------------------------------------------------------
 * cascode bias
 * ---------------------------------------------------------------------------
 
-XMN3    pc    n1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; triode, 5 to 8 uA
-XMP5    pc    pc    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; cascode gate near 0.2 V
+XMN3    pc    vr    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; triode, about 5 uA
+XMP5    pc    pc    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; cascode gate near 0.15 V
 
 * ---------------------------------------------------------------------------
 * output

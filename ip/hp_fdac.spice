@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 
 XMREF   IREF   IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58 m=40     ; long units for matching
-XMFIX   g      IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58 m=80     ; floor, sets a 25 % fine range
+XMFIX   g      IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58 m=80     ; floor, 20 to 25 % fine range
 
 * ---------------------------------------------------------------------------
 * upper bits, parallel units
@@ -111,7 +111,7 @@ XMCS3_1 c3_1   IREF   VSS    VSS   sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1  
 * diode and header
 * ---------------------------------------------------------------------------
 
-XMPD    g      g      VDD    VDD   sky130_fd_pr__pfet_01v8 w=4     l=0.5  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58 m=4      ; same unit as the header
-XMPH    VR     g      VDD    VDD   sky130_fd_pr__pfet_01v8 w=4     l=0.5  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58 m=76     ; 19 x diode, VDS 0.2 V at ss_hot
+XMPD    g      g      VDD    VDD   sky130_fd_pr__pfet_01v8 w=4     l=0.5  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58 m=5      ; same unit as the header
+XMPH    VR     g      VDD    VDD   sky130_fd_pr__pfet_01v8 w=4     l=0.5  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58 m=95     ; 19 x diode, saturated at VDS 0.2 V
 
 .ends hp_fdac

@@ -110,7 +110,7 @@ module hp_regs (
             fine_reg    <= 9'd256;
             k_track     <= 4'd6;
             window_code <= 4'd6;
-            seg_band    <= 5'd16;
+            seg_band    <= 5'd12;
             lost_flag   <= 1'b0;
             refused     <= 1'b0;
         end else begin

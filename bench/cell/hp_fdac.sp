@@ -4,8 +4,8 @@ hp_fdac  code sweep into a resistive stand-in for the ring
 * supply and reference
 * ---------------------------------------------------------------------------
 
-.param iref=20u
-.param ring_load=1.35k
+.param iref=23.5u
+.param ring_load=1.1k
 
 vdd    vdd    0      {vdd}
 * test stimulus standing in for hp_bias
@@ -78,19 +78,19 @@ print vr_code0_v vr_code511_v vds_code511_v
 print i_code0_ua i_code1_ua i_code255_ua i_code256_ua i_code511_ua
 print lsb_na step_min_na step_max_na dnl_worst_lsb lsb_step_pct monotonic
 
-* reference current at 16 and 24 uA
-alterparam iref = 16u
+* reference current at the ss and ff ends of hp_bias
+alterparam iref = 20u
 reset
 dc vcode 0.25 511.25 511
 let header = i(vsense)
-let i_code511_iref16_ua = header[1] * 1e6
-print i_code511_iref16_ua
-alterparam iref = 24u
+let i_code511_iref20_ua = header[1] * 1e6
+print i_code511_iref20_ua
+alterparam iref = 28.5u
 reset
 dc vcode 0.25 511.25 511
 let header = i(vsense)
-let i_code511_iref24_ua = header[1] * 1e6
-let vds_code511_iref24_v = v(vdd)[1] - v(vr)[1]
-print i_code511_iref24_ua vds_code511_iref24_v
+let i_code511_iref28_ua = header[1] * 1e6
+let vds_code511_iref28_v = v(vdd)[1] - v(vr)[1]
+print i_code511_iref28_ua vds_code511_iref28_v
 .endc
 .end

@@ -19,7 +19,7 @@ Cpad    pad   0     0.5p
 * ---------------------------------------------------------------------------
 Xrx     vdd   vss   pad   ckr        hp_refrx
 Xpg     vdd   vss   ckr   en    inj  hp_pulsegen
-Xpd     vdd   vss   ckr   ckpd       hp_pdclk
+Xpd     vdd   vss   ckr   inj   ckpd  rst  hp_pdclk
 
 * ---------------------------------------------------------------------------
 * loads
@@ -29,18 +29,20 @@ XLN     lq    ckr   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885
 XLP     lq    ckr   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Clq     lq    0     10f
 
-* injection switch gates
-XIN     vss   inj   vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* injection switch gates, then the eight sampler gates
+XIN     vss   inj   vss vss sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=1 ad=8.7    as=8.7    pd=60.58 ps=60.58
+XIS     vss   inj   vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5  nf=1 ad=0.9744 as=0.9744 pd=8.2   ps=8.2
 cw_inj  inj   0     5f   ; 50 um
 
-* two detector clock inputs, tail and precharge gates
-XT1     vss   ckpd  vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XP1     vdd   ckpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XP2     vdd   ckpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XT2     vss   ckpd  vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XP3     vdd   ckpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XP4     vdd   ckpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-cw_ckpd ckpd  0     10f  ; 100 um
+* two detector clock inverters and one hold equalizer
+XCN1    c1    ckpd  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XCP1    c1    ckpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XCN2    c2    ckpd  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XCP2    c2    ckpd  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+cw_ckpd ckpd  0     3f   ; 30 um
+XEQ     e1    rst   e2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Ve      e1    0     0.6
+Re      e1    e2    100k
 
 * KLU gives wrong .noise results, so the sparse solver is used throughout.
 .options method=trap sparse
@@ -72,6 +74,7 @@ meas tran t_inj_f   when v(inj)=$&half  fall=2
 meas tran t_ckpd_r  when v(ckpd)=$&half rise=2
 meas tran t_ckpd_1  when v(ckpd)=$&half rise=1
 meas tran t_ckpd_f  when v(ckpd)=$&half fall=1
+meas tran t_rst_f   when v(rst)=$&half  fall=2
 meas tran t_lo      when v(inj)=$&lo    rise=2
 meas tran t_hi      when v(inj)=$&hi    rise=2
 meas tran t_hi_f    when v(inj)=$&hi    fall=2
@@ -82,14 +85,15 @@ let width_ps           = (t_inj_f - t_inj_r)*1e12
 let t_ckr_ps           = (t_ckr - t_ref)*1e12
 let t_inj_ps           = ((t_inj_r + t_inj_f)/2 - t_ref)*1e12
 let t_ckpd_ps          = (t_ckpd_r - t_ref)*1e12
-let offset_ps          = t_ckpd_ps - t_inj_ps
+let strobe_gap_ps      = (t_ckpd_r - t_inj_f)*1e12
+let rst_lead_ps        = (t_inj_r - t_rst_f)*1e12
 let inj_rise_ps        = (t_hi - t_lo)*1e12
 let inj_fall_ps        = (t_lo_f - t_hi_f)*1e12
 let ckpd_high_ns       = (t_ckpd_f - t_ckpd_1)*1e9
 let ref_slope_v_per_ps = slope*1e-12
 let rx_vm_v            = $vm_text
 set rxb_slope_text = "$&rxb_slope"
-print width_ps t_ckr_ps t_inj_ps t_ckpd_ps offset_ps inj_rise_ps inj_fall_ps ckpd_high_ns ref_slope_v_per_ps rx_vm_v
+print width_ps t_ckr_ps t_inj_ps t_ckpd_ps strobe_gap_ps rst_lead_ps inj_rise_ps inj_fall_ps ckpd_high_ns ref_slope_v_per_ps rx_vm_v
 
 * ---------------------------------------------------------------------------
 * receiver jitter estimate

@@ -57,7 +57,7 @@ module hp_loop_logic (
             3'd0:    {reg_addr, reg_wdata} = {3'd2, 11'd0, band_preset};
             3'd1:    {reg_addr, reg_wdata} = {3'd3, 7'd0, fine_preset};
             3'd2:    {reg_addr, reg_wdata} = {3'd0, 16'h000d};
-            3'd3:    {reg_addr, reg_wdata} = {3'd4, 3'd0, 5'd16, 4'd6, k_track};
+            3'd3:    {reg_addr, reg_wdata} = {3'd4, 3'd0, 5'd12, 4'd6, k_track};
             3'd4:    {reg_addr, reg_wdata} = {3'd0, 16'h0005};
             default: {reg_addr, reg_wdata} = {3'd0, 16'h0000};
         endcase

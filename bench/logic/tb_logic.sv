@@ -635,7 +635,7 @@ module tb_logic;
         write_reg(3'd4, 16'h100f);
         read_reg(3'd4, value);
         check(value == 16'h100c, $sformatf("TRACK K = 15 clamped to 12 (%h)", value));
-        write_reg(3'd4, 16'h1066);
+        write_reg(3'd4, 16'h0c66);
         read_reg(3'd2, value);
         check(value == 16'(band), "BAND reads the code in use");
         // Tracking can move FINE by a code during the access.

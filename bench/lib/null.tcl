@@ -1,0 +1,451 @@
+# ---------------------------------------------------------------------------
+# null.tcl  injection null, strength and detector zero
+# ---------------------------------------------------------------------------
+
+namespace eval hp::null {
+    variable release   20e-9
+    variable capture   6
+    variable settle    6
+    variable count     8
+    variable seg_band  12
+    variable width     3
+}
+
+# ---------------------------------------------------------------------------
+# deck
+# ---------------------------------------------------------------------------
+
+proc hp::null::ratio {preset} {
+    expr {round([dict get $preset frequency] / $hp::loop::f_ref)}
+}
+
+proc hp::null::Option {settings key fallback} {
+    expr {[dict exists $settings $key] ? [dict get $settings $key] : $fallback}
+}
+
+# SEG while tracking, by the logic's rule
+proc hp::null::seg {preset settings} {
+    variable seg_band
+    Option $settings seg [expr {[dict get $preset band] >= [Option $settings seg_band $seg_band]}]
+}
+
+# The loop bench's reference pad source, later by setting ref_shift (s).
+proc hp::null::reference {settings} {
+    set period [expr {1.0 / $hp::loop::f_ref}]
+    set edge $hp::start::ref_edge
+    format "pulse(0 {vdd} %.6g %.4g %.4g %.4g %.4g)" \
+        [expr {$hp::start::ref_first - $edge / 2 + [Option $settings ref_shift 0]}] \
+        $edge $edge [expr {$period / 2 - $edge}] $period
+}
+
+# A source that steps from one level to another at `at`, or a DC source when
+# there is no slide.
+proc hp::null::Step {from to at slide} {
+    if {$slide <= 0 || $from == $to} { return "dc $to" }
+    format "pwl(0 %s %.6g %s %.6g %s)" $from [expr {$at - 100e-12}] $from $at $to
+}
+
+# Injected ring without the logic: static codes through 1 kohm, SEG forced
+# high for the capture periods after START falls, then held at its tracking
+# value. Setting slide (s) holds INJ_EN low, and FINE at slide_fine, for that
+# long after START falls, so that the injection meets the ring at another
+# phase.
+proc hp::null::deck {rig preset fine settings file name} {
+    variable release
+    variable capture
+    variable settle
+    variable count
+    set vdd  [dict get $rig vdd]
+    set root [dict get $rig root]
+    set f_ref $hp::loop::f_ref
+    set step [expr {1.0 / (50 * [dict get $preset frequency])}]
+    set start [Option $settings release $release]
+    set slide [Option $settings slide 0]
+    set enable [expr {$start + $slide}]
+    set seg_end [expr {$enable + [Option $settings capture $capture] / $f_ref}]
+    set stop [expr {$seg_end + ([Option $settings settle $settle] + [Option $settings count $count] + 1.5) / $f_ref}]
+    set seg [expr {[seg $preset $settings] ? $vdd : 0}]
+    set seg_source [expr {$seg_end > $start
+        ? "pwl(0 $vdd $seg_end $vdd [expr {$seg_end + 100e-12}] $seg)" : "dc $seg"}]
+
+    set lines [list "holdphase injection null, FINE $fine" \
+        ".include [dict get $rig header]" ".include [dict get $rig cells]" \
+        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_analog.spice" \
+        ".include $root/bench/lane_load.spice" ".options method=trap" "" \
+        "* supply and reference pad" \
+        "Vdd    vdd    0 {vdd}" \
+        "Vref   refsrc 0 [reference $settings]" \
+        "Rref   refsrc ref 50" \
+        "Cpad   ref    0 0.5p" "" \
+        "* static controls through logic-like drivers" \
+        "Vpd    pd_in  0 dc 0"   "Rpd    pd_in  pd      1k" \
+        "Vstart st_in  0 pwl(0 $vdd [expr {$start - 50e-12}] $vdd $start 0)" "Rstart st_in  start   1k" \
+        "Vinjen ie_in  0 [Step 0 [expr {[Option $settings inj_en 1] ? $vdd : 0}] $enable $slide]" "Rinjen ie_in  inj_en  1k" \
+        "Vseg   sg_in  0 $seg_source" "Rseg   sg_in  seg     1k" \
+        "Vcnten ce_in  0 dc 0"    "Rcnten ce_in  cnt_en  1k" \
+        "Vcntcl cc_in  0 dc $vdd" "Rcntcl cc_in  cnt_clr 1k"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "Vbd$bit bd${bit}_in 0 dc [expr {(([dict get $preset band] >> $bit) & 1) ? $vdd : 0}]" \
+                      "Rbd$bit bd${bit}_in bd$bit 1k"
+    }
+    for {set bit 0} {$bit < 9} {incr bit} {
+        set before [expr {(([Option $settings slide_fine $fine] >> $bit) & 1) ? $vdd : 0}]
+        lappend lines "Vfn$bit fn${bit}_in 0 [Step $before [expr {(($fine >> $bit) & 1) ? $vdd : 0}] $enable $slide]" \
+                      "Rfn$bit fn${bit}_in fn$bit 1k"
+    }
+    lappend lines "" "* analog top, lane loads, logic inputs" \
+        "Xana vdd 0 ref pd start inj_en seg bd0 bd1 bd2 bd3 bd4 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"
+    for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
+    for {set k 0} {$k < 10} {incr k} { lappend lines "Ccnt$k cnt$k 0 5f" }
+    lappend lines "Cearly early 0 5f" "Cpol pol 0 5f"
+    if {[dict exists $settings state] && [dict size [dict get $settings state]]} {
+        lappend lines "" "* preset voltages of the floating nodes"
+        dict for {node value} [dict get $settings state] { lappend lines [format ".ic v(xana.xosc.%s)=%.5f" $node $value] }
+    }
+    set vectors {v(ph0) v(xana.inj) v(xana.ckpd) v(early) v(pol) i(vdd)}
+    if {[Option $settings proxy hold] eq "hold"} {
+        lappend vectors v(xana.xearly.hp) v(xana.xearly.hn)
+    } else {
+        lappend vectors v(xana.aux0) v(xana.aux4)
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran [format %.3g [expr {$step / 4}]] [format %.4g $stop] 0 [format %.3g $step]" \
+        "wrdata $file [join $vectors]" "quit" ".endc" ".end"
+    set deck [file join [dict get $rig dir] $name.sp]
+    hp::spice::write $deck [join $lines \n]\n
+    return [list $deck [expr {$seg_end + [Option $settings settle $settle] / $f_ref}]]
+}
+
+# ---------------------------------------------------------------------------
+# measures
+# ---------------------------------------------------------------------------
+
+# Least-squares line y = a + b x, as {a b}.
+proc hp::null::fit {xs ys} {
+    set where hp::null::fit
+    hp::measure::Numbers $where x $xs 2
+    hp::measure::Numbers $where y $ys 2
+    if {[llength $xs] != [llength $ys]} { error "$where: [llength $xs] x values but [llength $ys] y values" }
+    set n [llength $xs]
+    set mx [expr {[::tcl::mathop::+ {*}$xs] / double($n)}]
+    set my [expr {[::tcl::mathop::+ {*}$ys] / double($n)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx == 0} { error "$where: every x value is the same, no slope" }
+    set slope [expr {$sxy / $sxx}]
+    list [expr {$my - $slope * $mx}] $slope
+}
+
+# Undisturbed offset and correction of every injection, in seconds. The
+# undisturbed edge is extrapolated from the N - 1 crossings before the
+# nearest one, the corrected edge back from the crossings 2 to N - 1 after
+# it, so that the pulse's own transient is left out of both lines.
+proc hp::null::points {cross inj N} {
+    set where hp::null::points
+    hp::measure::Integer $where N $N 4
+    hp::measure::Numbers $where cross $cross [expr {2 * $N}]
+    hp::measure::Numbers $where inj $inj 1
+    hp::measure::Increasing $where cross $cross
+    hp::measure::Increasing $where inj $inj
+    set last [expr {[llength $cross] - 1}]
+    set found {}
+    foreach centre $inj {
+        set below [lsearch -sorted -real -bisect $cross $centre]
+        if {$below < 0} {
+            set m 0
+        } elseif {$below == $last} {
+            set m $last
+        } else {
+            set m [expr {($centre - [lindex $cross $below] <= [lindex $cross $below+1] - $centre) ? $below : $below + 1}]
+        }
+        if {$m < $N - 1 || $m + $N - 1 > $last} continue
+        lassign [hp::measure::Line [lrange $cross [expr {$m - $N + 1}] [expr {$m - 1}]]] before period
+        set predicted [expr {$before + $period * ($N - 1)}]
+        lassign [hp::measure::Line [lrange $cross [expr {$m + 2}] [expr {$m + $N - 1}]]] after later
+        set corrected [expr {$after - $later}]
+        lappend found [dict create centre $centre index $m offset [expr {$predicted - $centre}] \
+            correction [expr {$corrected - $predicted - $period}] period $period]
+    }
+    return $found
+}
+
+# Centres of whole pulses, from their rising and falling crossings.
+proc hp::null::centres {rises falls} {
+    set found {}
+    foreach rise $rises {
+        set index [lsearch -real -sorted -bisect $falls $rise]
+        set fall [lindex $falls [expr {$index + 1}]]
+        if {$fall eq ""} break
+        lappend found [expr {($rise + $fall) / 2.0}]
+    }
+    return $found
+}
+
+# Detector samples: for each CKPD rise after `from`, the outputs half a
+# reference period later and a margin that is positive when EARLY should be
+# high. The margin is the held difference just before the strobe (proxy
+# hold, values sampled on times), or the strobe less the nearest aux0 - aux4
+# rising crossing (proxy aux, values the crossing list).
+proc hp::null::samples {times early pol ckpd level from t_ref proxy values} {
+    set where hp::null::samples
+    if {$proxy ni {hold aux}} { error "$where: proxy must be hold or aux, not '$proxy'" }
+    set found {}
+    set end [lindex $times end]
+    foreach edge [hp::measure::crossings $times $ckpd $level rise] {
+        if {$edge < $from || $edge + $t_ref / 2 > $end} continue
+        set at [expr {$edge + $t_ref / 2}]
+        if {$proxy eq "hold"} {
+            set margin [hp::figures::sample $times $values [expr {$edge - 5e-12}]]
+        } else {
+            set index [lsearch -real -sorted -bisect $values $edge]
+            set margin ""
+            foreach k [list $index [expr {$index + 1}]] {
+                if {$k < 0 || $k >= [llength $values]} continue
+                set value [expr {$edge - [lindex $values $k]}]
+                if {$margin eq "" || abs($value) < abs($margin)} { set margin $value }
+            }
+            if {$margin eq ""} { error "$where: no aux crossing near the CKPD edge at $edge s" }
+        }
+        lappend found [dict create edge $edge margin $margin \
+            early [expr {[hp::figures::sample $times $early $at] > $level}] \
+            pol   [expr {[hp::figures::sample $times $pol $at] > $level}]]
+    }
+    return $found
+}
+
+proc hp::null::Mean {values} {
+    expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# One run's figures from its waveform file. Edge fall reads a run that holds
+# the falling a0 crossing, the mirror image of the wanted one. Injections whose pulse centre
+# lies after `from` are used; every one of them must follow the one before
+# by exactly N crossings, else the ring is not locked.
+proc hp::null::analyse {file vdd N from {proxy hold} {edge rise}} {
+    set t_ref [expr {1.0 / $hp::loop::f_ref}]
+    set wave  [hp::wave::read $file]
+    set times [hp::wave::vector $wave time]
+    set level [expr {$vdd / 2.0}]
+    set gap   [expr {0.5 * $t_ref / $N}]
+    set cross [hp::measure::debounce [hp::measure::crossings $times [hp::wave::vector $wave v(ph0)] $level $edge] $gap]
+    set inj   [hp::wave::vector $wave v(xana.inj)]
+    set centres [lmap c [centres [hp::measure::crossings $times $inj $level rise] \
+                             [hp::measure::crossings $times $inj $level fall]] {
+        if {$c < $from} continue
+        set c
+    }]
+    set points [points $cross $centres $N]
+    if {[llength $points] < 4} { error "$file: [llength $points] settled injection(s) with whole crossing lists, 4 needed" }
+    set previous ""
+    foreach point $points {
+        if {$previous ne "" && [dict get $point index] - $previous != $N} {
+            error "$file: [expr {[dict get $point index] - $previous}] crossings between injections, not $N (not locked)"
+        }
+        set previous [dict get $point index]
+    }
+    if {$proxy eq "hold"} {
+        set values [hp::measure::difference [hp::wave::vector $wave v(xana.xearly.hp)] [hp::wave::vector $wave v(xana.xearly.hn)]]
+    } else {
+        set values [hp::measure::debounce [hp::measure::crossings $times [hp::measure::difference \
+            [hp::wave::vector $wave v(xana.aux0)] [hp::wave::vector $wave v(xana.aux4)]] 0 rise] $gap]
+    }
+    set detector [samples $times [hp::wave::vector $wave v(early)] [hp::wave::vector $wave v(pol)] \
+        [hp::wave::vector $wave v(xana.ckpd)] $level $from $t_ref $proxy $values]
+    if {[llength $detector] < 4} { error "$file: [llength $detector] detector clock(s) in the settled window, 4 needed" }
+    set paired {}
+    foreach point $points {
+        set centre [dict get $point centre]
+        foreach sample $detector {
+            set lag [expr {[dict get $sample edge] - $centre}]
+            if {$lag > 0 && $lag < $t_ref / 2} {
+                dict set point early [dict get $sample early]
+                dict set point margin [dict get $sample margin]
+                break
+            }
+        }
+        lappend paired $point
+    }
+    set points $paired
+    set offsets [lmap p $points { dict get $p offset }]
+    set power [expr {-$vdd * [hp::figures::average $times [hp::wave::vector $wave i(vdd)] $from [lindex $times end]] * 1e3}]
+    dict create points $points detector $detector \
+        offset     [Mean $offsets] \
+        spread     [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}] \
+        correction [Mean [lmap p $points { dict get $p correction }]] \
+        early      [Mean [lmap d $detector { dict get $d early }]] \
+        pol        [Mean [lmap d $detector { dict get $d pol }]] \
+        margin     [Mean [lmap d $detector { dict get $d margin }]] \
+        power_mw   $power
+}
+
+# Null and strength from every point, detector zero from the points that
+# carry a detector sample. The zero is where a line of margin against offset
+# crosses zero, and it counts only when EARLY takes both values over the
+# points and the crossing lies inside their span; else it is "".
+proc hp::null::fit_runs {runs} {
+    set where hp::null::fit_runs
+    if {[llength $runs] < 2} { error "$where: [llength $runs] run(s), at least 2 are needed" }
+    set xs {}
+    set ys {}
+    set sampled {}
+    foreach run $runs {
+        foreach point [dict get $run points] {
+            lappend xs [dict get $point offset]
+            lappend ys [dict get $point correction]
+            if {[dict exists $point margin]} { lappend sampled $point }
+        }
+    }
+    lassign [fit $xs $ys] intercept slope
+    if {$slope >= 0} { error "$where: correction does not fall with offset (slope [format %.3f $slope]), no null" }
+    set null [expr {-$intercept / $slope}]
+
+    set zero ""
+    set offsets [lmap p $sampled { dict get $p offset }]
+    set early [lmap p $sampled { dict get $p early }]
+    hp::measure::Numbers $where early $early 0
+    if {[llength $sampled] >= 2 && [lsearch -exact $early 1] >= 0 && [lsearch -exact $early 0] >= 0} {
+        lassign [fit $offsets [lmap p $sampled { dict get $p margin }]] a b
+        if {$b != 0} {
+            set root [expr {-$a / $b}]
+            if {$root >= [tcl::mathfunc::min {*}$offsets] && $root <= [tcl::mathfunc::max {*}$offsets]} { set zero $root }
+        }
+    }
+    dict create null $null beta [expr {-$slope}] zero $zero
+}
+
+# ---------------------------------------------------------------------------
+# preset on the analog top
+# ---------------------------------------------------------------------------
+
+# The ring rig that the preset search uses lacks the detector samplers and
+# their wires on the ring nodes, so the preset runs slow on the analog top.
+# FINE is set again from the free-running PH0 frequency of the analog top at
+# the preset and 32 codes away, over 80 ring periods after 40 of settling.
+proc hp::null::trim {rig preset settings} {
+    variable width
+    set N [ratio $preset]
+    set target [expr {$N * $hp::loop::f_ref}]
+    set f0 [dict get $preset fine]
+    set f1 [expr {$f0 + 32 <= 511 ? $f0 + 32 : $f0 - 32}]
+    set start [Option $settings release $hp::null::release]
+    set periods [expr {int(ceil(125.0 / $N)) + 1}]
+    set free [dict replace $settings inj_en 0 capture 0 settle 0 count $periods]
+    set decks {}
+    set files {}
+    foreach fine [list $f0 $f1] {
+        set tag [Option $settings name null]_free_$fine
+        set file [file join [dict get $rig dir] $tag.dat]
+        lappend decks [lindex [deck $rig $preset $fine $free $file $tag] 0]
+        lappend files $file
+    }
+    hp::spice::run_all $decks [Option $settings width $width]
+    set measured {}
+    foreach file $files {
+        set wave [hp::wave::read $file]
+        set from [expr {$start + 40.0 / $target}]
+        set edges [lmap t [hp::measure::crossings [hp::wave::vector $wave time] [hp::wave::vector $wave v(ph0)] \
+                               [expr {[dict get $rig vdd] / 2.0}] rise] {
+            if {$t < $from} continue
+            set t
+        }]
+        lappend measured [hp::measure::frequency $edges]
+    }
+    lassign $measured m0 m1
+    if {$m1 == $m0} { error "null trim: FINE $f0 and $f1 give the same frequency" }
+    set fine [expr {round($f0 + ($target - $m0) * ($f1 - $f0) / ($m1 - $m0))}]
+    if {$fine < 0 || $fine > 511} {
+        error "null trim: [format %.2f [expr {$target / 1e6}]] MHz needs FINE $fine on the analog top (FINE $f0 gives [format %.2f [expr {$m0 / 1e6}]] MHz)"
+    }
+    dict create fine $fine free [list $f0 $m0 $f1 $m1]
+}
+
+# ---------------------------------------------------------------------------
+# run
+# ---------------------------------------------------------------------------
+
+# Settings for the retry: the injection starts later, by the time that 32
+# FINE codes take to slip half a period (40 ns at 1 % when the preset was not
+# trimmed here). At ss_hot this start, not a FINE step, picked the wanted
+# crossing; the phase it lands on is set by the ring's start-up drift.
+proc hp::null::Slide {preset free} {
+    set step [expr {[llength $free] == 4 ? abs([lindex $free 3] - [lindex $free 1]) : 0.01 * [dict get $preset frequency]}]
+    list slide [expr {0.5 / $step}]
+}
+
+# Runs the preset, trimmed on the analog top unless setting trim is 0, at
+# each FINE offset (LSB) and returns null_ps, beta,
+# zero_ps ("" when EARLY does not flip in the span) and the runs. A run that
+# holds the unwanted crossing (POL low) is run again with a later injection
+# start. Moving START by half a period did not move the ring's phase at the
+# first pulse at ss_hot. Setting known holds runs already made, by offset.
+proc hp::null::run {rig preset offsets {settings {}}} {
+    variable width
+    set vdd [dict get $rig vdd]
+    set N [ratio $preset]
+    set name [Option $settings name null]
+    set free [Option $settings free {}]
+    if {[Option $settings trim 1]} {
+        set trimmed [trim $rig $preset $settings]
+        set free [dict get $trimmed free]
+        dict set preset fine [dict get $trimmed fine]
+    }
+
+    set jobs {}
+    foreach offset $offsets {
+        set fine [expr {[dict get $preset fine] + $offset}]
+        if {$fine < 0 || $fine > 511} { error "null run: FINE [dict get $preset fine] + $offset lies outside 0 to 511" }
+        lappend jobs $offset $fine
+    }
+    set results [Option $settings known {}]
+    foreach attempt {0 1} {
+        set decks {}
+        set pending {}
+        foreach {offset fine} $jobs {
+            if {[dict exists $results $offset]} continue
+            set tag [format %s_%s%d_%d $name [expr {$offset < 0 ? "m" : "p"}] [expr {abs($offset)}] $attempt]
+            set file [file join [dict get $rig dir] $tag.dat]
+            set retry $settings
+            if {$attempt} { set retry [dict replace $settings {*}[Slide $preset $free]] }
+            lassign [deck $rig $preset $fine $retry $file $tag] deck from
+            lappend decks $deck
+            lappend pending $offset $fine $file $from
+        }
+        if {![llength $decks]} break
+        hp::spice::run_all $decks [Option $settings width $width]
+        foreach {offset fine file from} $pending {
+            set found [analyse $file $vdd $N $from [Option $settings proxy hold]]
+            if {[dict get $found pol] > 0.5} {
+                dict set results $offset [dict replace $found fine $fine file $file attempt $attempt]
+            } elseif {$attempt == 1} {
+                error "null run: FINE $fine holds the unwanted crossing (POL share [dict get $found pol]) after both START releases ($file)"
+            }
+        }
+    }
+    set runs [lmap offset $offsets { dict get $results $offset }]
+    set fitted [fit_runs $runs]
+    set zero [dict get $fitted zero]
+    dict create null_ps [expr {[dict get $fitted null] * 1e12}] beta [dict get $fitted beta] \
+        zero_ps [expr {$zero eq "" ? "" : $zero * 1e12}] ratio $N seg [seg $preset $settings] runs $runs known $results \
+        fine [dict get $preset fine] free $free
+}
+
+# One line a run and one a point, times in ps, hold margins in mV.
+proc hp::null::report {result} {
+    set lines {}
+    foreach run [dict get $result runs] {
+        lappend lines [format "FINE %3d  offset %7.1f ps  spread %5.1f ps  correction %6.1f ps  EARLY %.2f  POL %.2f  %.2f mW" \
+            [dict get $run fine] [expr {[dict get $run offset] * 1e12}] [expr {[dict get $run spread] * 1e12}] \
+            [expr {[dict get $run correction] * 1e12}] [dict get $run early] [dict get $run pol] [dict get $run power_mw]]
+        foreach point [dict get $run points] {
+            set detector [expr {[dict exists $point early]
+                ? [format "  EARLY %d  margin %.4g" [dict get $point early] [dict get $point margin]] : ""}]
+            lappend lines [format "    offset %7.1f ps  correction %6.1f ps%s" [expr {[dict get $point offset] * 1e12}] \
+                [expr {[dict get $point correction] * 1e12}] $detector]
+        }
+    }
+    join $lines \n
+}

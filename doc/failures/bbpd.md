@@ -23,3 +23,17 @@ junction areas to the buffer devices then moved tt by a further
 `let decision = v_out > half` was read by ngspice as output redirection, so the decision took the
 value of v_out and a file named half appeared in the run folder. The bench uses gt, lt, eq and ne in
 every expression and condition.
+
+## 4 A timed strobe could not follow the injection null
+
+The detector first sampled aux0 against aux4 at a CKPD edge made from CKR by a copy of the buffer path
+and half the pulse chain. A strong switch holds the crossing until it releases it, so its null lies
+near the end of the pulse, and the null also moves with the pulse width, the band and the ratio N,
+while a copy of the buffer path follows none of them. The loop figures on record for that design were
+a static phase error of -47.9 ps at tt and +67.2 ps at ss_hot (loop bench, not run again here). The
+detector now integrates a0 - b0 over the pulse itself on two 50 fF holds, through switches gated by
+INJ, and the StrongARM compares the holds after the pulse. The held difference has the sign of the
+charge that the switch moves, so the decision flips at the null with no timed delay. In the first
+null run (tt, 800 MHz, band 3, FINE 363 and 364 on the analog top) the zero fell 3.2 ps before the
+null, with a strength of 0.69.
+

@@ -33,3 +33,73 @@ whose threshold sits above the middle of a 0 to 1.4 V input (IN to X is 97 ps fa
 rising). The lane driver was changed to nfet w=1 and pfet w=6, which gives duty_out = 0.48 against an
 input duty of 0.49 and a skew of 7 ps at tt. The skew still depends on the ring supply. With VR = 1.2 V
 it is 82 ps at tt and duty_out is 0.41 (scratch run of the same bench).
+
+## Beta-multiplier current rose with temperature
+
+The ring runs from the header current, which followed the beta-multiplier's IREF. A DC sweep of that
+hp_bias into the DAC's 40-unit diode gave 14.1, 19.6 and 24.6 uA at -40, 42.5 and 125 C at tt (12.3 to
+20.7 uA at ss, 17.1 to 30.9 uA at ff), a rise of 75 %. With a fixed 20 uA stand-in reference the ring
+itself moves much less: band 0 at FINE 511 rose 2.5 % from -40 to 125 C and 3.5 % from 1.71 to 1.89 V,
+at tt, ss and ff alike (scratch ring rig runs, ideal reference). The reference was therefore replaced
+by one whose current falls slightly with temperature.
+
+## Threshold reference with a source follower had no headroom
+
+The first threshold-referenced core put the resistor under an nfet_01v8_lvt source follower whose drain
+was the PMOS mirror's diode. The pfet_01v8 diode at l=1 drops about 1.2 V at 20 uA, so its gate sat at
+0.47 V, below the resistor node, and the operating point at tt latched with the follower in triode, the
+VGS device off and 14 uA of the current flowing through the start-up transistor (w=0.42, l=1). A longer
+start-up device (l=4) moved the point but did not free it. The resistor now has its own PMOS mirror
+branch and the loop device is a common-source nfet, which needs only one VGS below the mirror.
+
+## Core loop oscillated with 50 fF at the loop node
+
+With a 5 um MIM square (about 50 fF) on the loop node and the loop device at w=2, l=1, hp_bias.sp at
+ss_cold failed its start-up check (peak 84 uA, 5.4 uA at the end of the run). In the ring rig at ss the
+ring's frequency fell from 1150 to 790 MHz after 30 ns as the bias swung. The loop gain (gm of MN1
+times R, about 12) put the crossover above the poles at pg and vr. The loop device became w=2, l=2 and
+the loop node got a 30 um MIM square (about 1.8 pF). hp_bias.sp then passed at ss_cold, ff_cold and tt
+with a start-up overshoot of 11 to 14 % and start times of 108 to 236 ns.
+
+## Long loop device starved the mirror at 1.71 V
+
+The loop device was first made w=1, l=4 to lower its gain. Its gate then sat near 1.5 V, MP1 left
+saturation at 1.71 V, and IREF at ss_cold was 16.4 uA against 21 uA in the DC sweep (hp_bias.sp). It
+is now w=2, l=2, with its gate near 1.05 V.
+
+## Temperature slope of the threshold reference
+
+With MN1 at w=10 (two fingers) the current fell 7.8 % from -40 to 125 C at tt, twice the 4 % that
+cancels the ring's own rise. A high_po section in series with the xhigh_po resistor, tried as a trim,
+moved the slope by less than 0.5 %. MN1's current density sets the slope instead: at l=2 and one
+finger, w=4 gave +1.3 %, w=5 -2.7 %, w=6 -4.4 % and w=7 -5.6 % (DC sweeps at tt, 1.8 V). w=6 was kept.
+
+## Higher DAC floor lost the fine range
+
+To cut the FINE step, the DAC floor was raised from 80 to 90 units (scratch ring rig runs with the
+real bias, after the ring and bank changes of the same day). The fine range of band 0 then fell to
+19.7 % at tt and 17.5 % at ss_hot, and the header VDS at band 0 and full FINE was 0.197 V at ss_cold.
+The ring now gains less from its current (f rises as the current to the power 0.53 to 0.59 over the
+FINE span), and at ss_hot the 76-unit header sat at the edge of saturation, which squeezed the top of
+the range further. The floor went back to 80 units and the header and its diode grew to 95 and 5
+units (ratio 19 kept). The same runs then gave a band 0 range of 24.6 % at ss_cold, 21.6 % at ss_hot
+and 20.3 % at ff_hot_hv, band 31 ranges of 25.4, 22.3 and 21.1 %, and a header VDS of 0.216 V at
+ss_cold and 0.283 V at ss_hot. The FINE step stays near 0.045 % of f, over the 0.04 % budget, since a
+smaller step at a 20 % range needs a larger floor.
+
+## One drift point stalled in ngspice
+
+In the drift sweep, the deck for tt, 27 C, 1.71 V finished band 0 at FINE 511 and 256 in about
+2 minutes and then made no progress on band 6 at FINE 256 for over 10 minutes, twice, while the same
+code at every other point took about 1.5 minutes. Its cause was not found. The figure is missing from
+doc/drift.rst, and the deviation of that code at tt is taken over the other eight points.
+
+## Slow start of the threshold reference failed the ring's start from rest
+
+The ring bench at ss_cold (bench/ring.tcl, run with three ngspice processes at once) stopped in its
+start cases: in the case that starts from rest as the bias leaves power-down, a0 gave 2 rising edges
+in 150 ns against 24 needed. hp_bias.sp had shown a start of 236 ns at ss_cold, because the weak kick
+charged the 1.8 pF loop node with a few microamps. A stronger kick (w=0.42, l=1) still took 211 ns at
+ss_hot and overshot by 54 % at ff_cold. An nfet from VDD, gated by the start-up node, now lifts the
+loop node close to its working level while the kick lasts. hp_bias.sp then gave 88, 85 and 54 ns at
+ss_cold, ss_hot and ff_cold, with overshoots of 12, 4 and 35 %.
