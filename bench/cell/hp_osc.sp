@@ -4,7 +4,7 @@ hp_osc  ring frequency over band and FINE, phase order and start-up
 * codes and conditions, changed by alterparam in the control block
 * ---------------------------------------------------------------------------
 
-.param band=0 fine=511 iref=20u dead=0 hold=1
+.param band=0 fine=511 iref=23.5u dead=0 hold=1
 .param high=1.3
 
 .param band_b0={vdd*(floor(band/1)  - 2*floor(band/2))}
@@ -253,7 +253,7 @@ alterparam hold = 1
 * reference current at 16 and 24 uA
 * ---------------------------------------------------------------------------
 
-alterparam iref = 16u
+alterparam iref = 20u
 alterparam band = 0
 alterparam fine = 511
 reset
@@ -261,20 +261,20 @@ tran 13p 35n 0 13p
 let diff = v(a0) - v(b0)
 meas tran t_start when diff=0 rise=20 td=3.05n
 meas tran t_stop  when diff=0 rise=30 td=3.05n
-let f_band0_full_iref16_mhz = 10 / (t_stop - t_start) / 1e6
-print f_band0_full_iref16_mhz
+let f_band0_full_iref20_mhz = 10 / (t_stop - t_start) / 1e6
+print f_band0_full_iref20_mhz
 destroy all
 
-alterparam iref = 24u
+alterparam iref = 28.5u
 reset
 tran 11p 30n 0 11p
 let diff = v(a0) - v(b0)
 meas tran t_start when diff=0 rise=20 td=3.05n
 meas tran t_stop  when diff=0 rise=30 td=3.05n
 meas tran vr_mean avg v(vr) from=t_start to=t_stop
-let f_band0_full_iref24_mhz = 10 / (t_stop - t_start) / 1e6
-let header_vds_iref24_v = v(vdd)[0] - vr_mean
-print f_band0_full_iref24_mhz header_vds_iref24_v
+let f_band0_full_iref28_mhz = 10 / (t_stop - t_start) / 1e6
+let header_vds_iref28_v = v(vdd)[0] - vr_mean
+print f_band0_full_iref28_mhz header_vds_iref28_v
 destroy all
 
 alterparam band = 31
@@ -284,8 +284,8 @@ tran 100p 260n 0 100p
 let diff = v(a0) - v(b0)
 meas tran t_start when diff=0 rise=20 td=3.05n
 meas tran t_stop  when diff=0 rise=30 td=3.05n
-let f_band31_zero_iref24_mhz = 10 / (t_stop - t_start) / 1e6
-print f_band31_zero_iref24_mhz
+let f_band31_zero_iref28_mhz = 10 / (t_stop - t_start) / 1e6
+print f_band31_zero_iref28_mhz
 destroy all
 
 * ---------------------------------------------------------------------------

@@ -52,10 +52,12 @@ proc hp::ring::circuit {rig settings} {
     }
     # The detectors and their dummies put an injection-gated sampler on every
     # ring node in the analog top; here INJ is held low, as before capture.
+    # The off switch's far side is grounded instead of left on its hold
+    # capacitor, because that floating node stopped ngspice at ff_cold
+    # (time step too small) and adds nothing at the ring node.
     lappend lines "" "* detector samplers, off"
     foreach node {a0 a1 a2 a3 b0 b1 b2 b3} {
-        lappend lines "XS_$node h_$node inj $node 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
-                      "XC_$node h_$node 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1" \
+        lappend lines "XS_$node $node inj 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
                       "Cw_$node $node 0 1f"
     }
     lappend lines "" "* phase buffers and their loads"
@@ -264,19 +266,22 @@ proc hp::ring::mode {file} {
 # Start cases at band 0 and mid FINE: kicked by START, from the dead latch
 # pattern, from a_k = b_k, from rest as the bias starts, and after a power-down.
 # Every case is measured over its last 20 cycles after at least 60 ns of
-# running, because the bias, VR and the floating bank drains settle slowly (at
-# ss_hot a 30 ns window moved 2.5 % with a 1 % change of the time step).
+# running. The bias takes microseconds to settle from power-down, so the
+# case that runs from rest is judged against a kicked run with the same bias
+# start (START held until 150 ns, as the sequencer holds it), both to 250 ns.
 proc hp::ring::start_decks {rig f_high} {
     set vdd [dict get $rig vdd]
     set step [expr {1.0 / (50 * $f_high)}]
     set cases [list \
-        kicked [dict create stop 100e-9] \
-        latch  [dict create stop 100e-9 start "dc 0" \
-                    ic {a0 1.4 a2 1.4 b0 1.4 b2 1.4 a1 0 a3 0 b1 0 b3 0}] \
-        equal  [dict create stop 100e-9 start "dc 0" \
-                    ic {a0 0.7 b0 0.7 a1 0.2 b1 0.2 a2 1.1 b2 1.1 a3 0.5 b3 0.5}] \
-        ramp   [dict create stop 150e-9 start "dc 0" pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
-        cycle  [dict create stop 200e-9 pd "pwl(0 0 20n 0 20.05n $vdd 40n $vdd 40.05n 0)"]]
+        kicked     [dict create stop 100e-9] \
+        latch      [dict create stop 100e-9 start "dc 0" \
+                        ic {a0 1.4 a2 1.4 b0 1.4 b2 1.4 a1 0 a3 0 b1 0 b3 0}] \
+        equal      [dict create stop 100e-9 start "dc 0" \
+                        ic {a0 0.7 b0 0.7 a1 0.2 b1 0.2 a2 1.1 b2 1.1 a3 0.5 b3 0.5}] \
+        ramp_kick  [dict create stop 250e-9 start "pwl(0 $vdd 149.95n $vdd 150n 0)" \
+                        pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
+        ramp       [dict create stop 250e-9 start "dc 0" pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
+        cycle      [dict create stop 200e-9 pd "pwl(0 0 20n 0 20.05n $vdd 40n $vdd 40.05n 0)"]]
     set decks {}
     foreach {name settings} $cases {
         set runs [list [list 0 256 [dict get $settings stop] $step]]
@@ -287,22 +292,25 @@ proc hp::ring::start_decks {rig f_high} {
 }
 
 # Every case must end in the wanted mode: the phase map in order, 45 degrees
-# apart, and the kicked start's frequency within 1 %. Writes start.txt.
+# apart, and within 1 % of the frequency of its kicked reference, which is
+# ramp_kick for the ramp and kicked for the others. Writes start.txt.
 proc hp::ring::start_verdict {decks dir} {
     set report [open [file join $dir start.txt] w]
     set wanted 1
-    set f_kicked ""
+    set reference [dict create]
     foreach {name deck file} $decks {
         set found [mode $file]
         set frequency [dict get $found frequency]
-        if {$f_kicked eq ""} { set f_kicked $frequency }
-        set ok [expr {abs($frequency / $f_kicked - 1) < 0.01}]
+        if {$name in {kicked ramp_kick}} { dict set reference $name $frequency }
+        set against [expr {$name eq "ramp" ? "ramp_kick" : $name eq "ramp_kick" ? "ramp_kick" : "kicked"}]
+        if {![dict exists $reference $against]} { error "start case $name comes before its reference $against" }
+        set ok [expr {abs($frequency / [dict get $reference $against] - 1) < 0.01}]
         set index 0
         foreach phase [dict get $found phases] {
             if {abs($phase - $index / 8.0) > 1.0 / 32} { set ok 0 }
             incr index
         }
-        puts $report [format "%-7s f = %8.2f MHz  phases %s  %s" $name [expr {$frequency / 1e6}] \
+        puts $report [format "%-10s f = %8.2f MHz  phases %s  %s" $name [expr {$frequency / 1e6}] \
             [join [lmap phase [dict get $found phases] {format %.3f $phase}]] [expr {$ok ? "wanted" : "NOT WANTED"}]]
         set wanted [expr {$wanted && $ok}]
     }
