@@ -50,16 +50,6 @@ proc hp::ring::circuit {rig settings} {
     for {set bit 0} {$bit < 9} {incr bit} {
         lappend lines "Vfn$bit fn${bit}_in 0 dc 0" "Rfn$bit fn${bit}_in fn$bit 1k"
     }
-    # The detectors and their dummies put an injection-gated sampler on every
-    # ring node in the analog top; here INJ is held low, as before capture.
-    # The off switch's far side is grounded instead of left on its hold
-    # capacitor, because that floating node stopped ngspice at ff_cold
-    # (time step too small) and adds nothing at the ring node.
-    lappend lines "" "* detector samplers, off"
-    foreach node {a0 a1 a2 a3 b0 b1 b2 b3} {
-        lappend lines "XS_$node $node inj 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
-                      "Cw_$node $node 0 1f"
-    }
     lappend lines "" "* phase buffers and their loads"
     for {set k 0} {$k < 8} {incr k} {
         set node [lindex $phases $k]
