@@ -230,6 +230,15 @@ proc hp::measure::overlap {bands fmin fmax {last ""}} {
 # Static phase error and correction over the last 16 usable injections. An
 # injection is usable when its nearest crossing m has N - 1 crossings before
 # it and one after. Times in seconds, results in ps.
+# Index of the crossing nearest a time, in a sorted list.
+proc hp::measure::Nearest {cross time} {
+    set last [expr {[llength $cross] - 1}]
+    set below [lsearch -sorted -real -bisect $cross $time]
+    if {$below < 0} { return 0 }
+    if {$below == $last} { return $last }
+    expr {($time - [lindex $cross $below] <= [lindex $cross $below+1] - $time) ? $below : $below + 1}
+}
+
 proc hp::measure::spe {cross inj N} {
     set where hp::measure::spe
     set wanted 16
@@ -243,14 +252,7 @@ proc hp::measure::spe {cross inj N} {
     set last [expr {[llength $cross] - 1}]
     set usable {}
     foreach centre $inj {
-        set below [lsearch -sorted -real -bisect $cross $centre]
-        if {$below < 0} {
-            set m 0
-        } elseif {$below == $last} {
-            set m $last
-        } else {
-            set m [expr {($centre - [lindex $cross $below] <= [lindex $cross $below+1] - $centre) ? $below : $below + 1}]
-        }
+        set m [Nearest $cross $centre]
         if {$m >= $N - 1 && $m < $last} { lappend usable [list $centre $m] }
     }
     if {[llength $usable] < $wanted} {

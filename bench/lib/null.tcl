@@ -154,14 +154,7 @@ proc hp::null::points {cross inj N} {
     set last [expr {[llength $cross] - 1}]
     set found {}
     foreach centre $inj {
-        set below [lsearch -sorted -real -bisect $cross $centre]
-        if {$below < 0} {
-            set m 0
-        } elseif {$below == $last} {
-            set m $last
-        } else {
-            set m [expr {($centre - [lindex $cross $below] <= [lindex $cross $below+1] - $centre) ? $below : $below + 1}]
-        }
+        set m [hp::measure::Nearest $cross $centre]
         if {$m < $N - 1 || $m + $N - 1 > $last} continue
         lassign [hp::measure::Line [lrange $cross [expr {$m - $N + 1}] [expr {$m - 1}]]] before period
         set predicted [expr {$before + $period * ($N - 1)}]

@@ -75,3 +75,46 @@ at one sign for the rest of the run. The ring still sped up from the floating ba
 the ring notes) at about 0.1 % a microsecond, while the tracking gear at K = 6 slews 0.04 % a
 microsecond. The loop bench now starts from the floating nodes' state after 2 us of running, taken
 from the ring rig at the preset codes, which is the state the product reaches during calibration.
+
+## 10 The sparse solver's replacement crashed
+
+The closed-loop deck spends about two thirds of its time in device loading and a fifth in factoring
+its 3753 equations (ngspice's own statistics, 20 ns at tt). With `.options klu` added, ngspice ended in
+a segmentation fault before the first time point, so the loop decks keep the sparse solver.
+
+## 11 The start phase was corrected from the wrong release
+
+The loop bench reads the start error on the loop deck itself at the first reference edge after enable
+and moves START by the missing share of a period. The first version computed each correction from the
+earliest release instead of the release just run, and on the old bank netlist, whose floating drains
+settle differently after a longer hold, three tries at tt gave 0.264, then 0.169 T and stopped. Each
+correction now starts from the release that gave the error, and the bank drains no longer float
+(ring note 7).
+
+## 12 A closed loop from 0.4 T does not fit CI
+
+The lock rule needs 128 reference periods after capture, and the bench-side host needs about 23
+periods to write the presets through the register handshake before the ring can start, so one corner
+runs about 3.5 us of the whole analog top. At about 1 s of CPU a nanosecond (tt, one process on a
+loaded machine: 582 ns took 19 minutes before the ring had run 80 ns), that is over 60 CPU-minutes a
+corner before the null runs. The loop bench therefore gives its figures from the two runs that the
+specification allows for a loop over 30 minutes a corner, and the closed loop from 0.4 T runs as
+`make loop-full`.
+
+## 13 The ramp start case compared a settling bias with a settled one
+
+With the new reference, the ring bench's start from rest at ss_cold ran 2.7 % below the kicked start
+(1125 against 1157 MHz at band 0, FINE 256), and wanted_mode read 0. The kicked start begins from the
+operating point with the bias already settled, while the start from rest waits for the bias, which
+takes microseconds to reach its last per cent from power-down behind its 1.8 pF loop capacitor (still
+rising at 400 ns: 1123.6, 1125.3 and 1126.4 MHz over successive 50 ns windows). The start from rest is
+now judged against a kicked run with the same bias start, START held until 150 ns as the sequencer
+holds it, both to 250 ns: both gave 1123.70 MHz and the wanted phase order at ss_cold.
+
+## 14 Detector samplers in the ring rig stalled ngspice at ff_cold
+
+The analog top puts an INJ-gated sampler on every ring node, and the ring rig was given the same
+loads so that its preset would match. At ff_cold the preset search then stopped with "time step too
+small" at 0.77 ns (band 8, FINE 272), and with the far side of each sampler grounded the same deck
+had not reached 3 ns after 5 CPU-minutes, against 5.7 s without the samplers. The rig goes without
+them, and the null run sets FINE again on the analog top from two free-running runs.
