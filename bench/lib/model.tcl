@@ -283,6 +283,7 @@ proc hp::model::deck {settings} {
 # jobs is a list of {deck program}. Returns the logs. A run halted by its
 # stop condition prints a pause line, which is no failure.
 proc hp::model::run_all {jobs {width 2}} {
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} { set width 1 }
     set logs {}
     for {set first 0} {$first < [llength $jobs]} {incr first $width} {
         set running {}

@@ -8,7 +8,9 @@ namespace eval hp::null {
     variable settle    6
     variable count     8
     variable seg_band  12
-    variable width     3
+    # decks side by side outside signoff; signoff runs its jobs side by side
+    # already, so there each job runs one deck at a time
+    variable width     ""
 }
 
 # ---------------------------------------------------------------------------

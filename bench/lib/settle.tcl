@@ -50,7 +50,7 @@ proc hp::settle::run {rig preset null} {
             late [expr {($held_for + 8) / $hp::model::f_ref}]]]\n
         lappend jobs [list $deck $program]
     }
-    set logs [hp::model::run_all $jobs [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? 1 : 2}]]
+    set logs [hp::model::run_all $jobs]
 
     set times {}
     set failed {}

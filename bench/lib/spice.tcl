@@ -129,7 +129,7 @@ proc hp::spice::run {deck {log ""}} {
 # Runs decks side by side, a few at a time, one thread each; returns their logs.
 # Under signoff, which already runs the bench jobs side by side, one at a time.
 proc hp::spice::run_all {decks {width ""}} {
-    if {$width eq ""} {
+    if {$width eq "" || ([info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "")} {
         set width [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? 1 : 4}]
     }
     set logs {}
