@@ -27,7 +27,7 @@ set f_high [dict get $ends b0_511]
 set f_low  [dict get $ends b31_0]
 
 # Only the bands that reach 400 to 800 MHz and one beyond each end are run,
-# picked from that estimate with a fifth of margin, and widened until the
+# picked from that estimate with a tenth of margin, and widened until the
 # outer bands fall outside the range as measured.
 proc estimate {ends band fine} {
     set f0  [dict get $ends b0_$fine]
@@ -40,7 +40,7 @@ proc band_job {ends band fine} {
 }
 set chosen {}
 for {set band 1} {$band < 31} {incr band} {
-    if {[estimate $ends $band 511] >= 0.8 * 400e6 && [estimate $ends $band 0] <= 1.2 * 800e6} { lappend chosen $band }
+    if {[estimate $ends $band 511] >= 0.9 * 400e6 && [estimate $ends $band 0] <= 1.1 * 800e6} { lappend chosen $band }
 }
 if {![llength $chosen]} { error "ring: no band is estimated to reach 400 to 800 MHz" }
 set low_band  [expr {max(0, [lindex $chosen 0] - 1)}]
