@@ -37,8 +37,11 @@ proc widen {null preset} {
 
 set target  [expr {$hp::loop::ratio * $hp::loop::f_ref}]
 set preset  [hp::preset::search $rig $target]
+# The null run's own FINE trim on the analog top returned the preset code at
+# all four corners of a full run, so it is left out to save two runs; the
+# offsets widen if the zero lies outside them.
 set offsets {-4 0 4}
-set null    [hp::null::run $rig $preset $offsets [dict create name null]]
+set null    [hp::null::run $rig $preset $offsets [dict create name null trim 0]]
 for {set again 0} {$again < 2 && [dict get $null zero_ps] eq ""} {incr again} {
     lappend offsets [widen $null $preset]
     set null [hp::null::run $rig $preset $offsets [dict create name null trim 0 known [dict get $null known]]]

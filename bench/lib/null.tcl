@@ -8,8 +8,7 @@ namespace eval hp::null {
     variable settle    6
     variable count     8
     variable seg_band  12
-    # decks side by side outside signoff; signoff runs its jobs side by side
-    # already, so there each job runs one deck at a time
+    # decks side by side, as many as hp::spice::run_all allows
     variable width     ""
 }
 

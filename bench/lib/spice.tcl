@@ -127,10 +127,12 @@ proc hp::spice::run {deck {log ""}} {
 }
 
 # Runs decks side by side, a few at a time, one thread each; returns their logs.
-# Under signoff, which already runs the bench jobs side by side, one at a time.
+# Under signoff, which already runs the bench jobs side by side, two at a
+# time: one at a time, the ring bench at ff_cold (about 60 decks of 1.2
+# CPU-minutes) overran its time-out while the loop benches ran beside it.
 proc hp::spice::run_all {decks {width ""}} {
     if {$width eq "" || ([info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "")} {
-        set width [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? 1 : 4}]
+        set width [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? 2 : 4}]
     }
     set logs {}
     for {set first 0} {$first < [llength $decks]} {incr first $width} {
