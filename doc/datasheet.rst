@@ -112,7 +112,26 @@ START held until 150 ns as a reference, and after a power-down). Each case must 
 phase order within 1 % of its kicked reference. The table below gives the figures of the CI run named
 in the README (schematic).
 
-@RING_TABLE@
+=====================================  ==========  ==========  ==========  ==========  ==============
+Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
+=====================================  ==========  ==========  ==========  ==========  ==============
+Band 0 at FINE 511 (f_high_mhz)        1548 MHz    1261 MHz    1274 MHz    1898 MHz    at least 800
+Band 31 at FINE 0 (f_low_mhz)          200 MHz     147.3 MHz   135.2 MHz   277.9 MHz   at most 400
+Worst overlap, 400 to 800 MHz          0.86        0.66        0.56        see below   at least 0.25
+Band 0 with a quarter more node C      1239 MHz    1009 MHz    1019 MHz    see below
+Node capacitance at band 0             52.3 fF     55.5 fF     51.6 fF     see below
+Start cases in the wanted mode         6 of 6      6 of 6      6 of 6      see below
+=====================================  ==========  ==========  ==========  ==========  ==============
+
+At ff_cold the bench of that run was stopped by its 60-minute time-out after 30 of its decks, with
+band 0 and band 31 measured (the two figures given) and the band sweep unfinished. The bench now runs
+two decks at a time under signoff, picks its bands with a tenth of margin and has 110 minutes. The
+tuning curves at tt, ss_hot and ss_cold are plotted below (`tclsh bench/plots.tcl bands RUNDIR PNG
+TITLE` on the ring bench folders of that run).
+
+.. image:: plots/tuning_tt.png
+.. image:: plots/tuning_ss_hot.png
+.. image:: plots/tuning_ss_cold.png
 
 The detector samplers of the analog top are not in this rig, because their off switches stalled
 ngspice at ff_cold, and they slow the ring by about 1.6 % (section 8).
@@ -172,7 +191,30 @@ and those null runs, the preset capture from eight start phases must raise the l
 for 64 reference periods. locked is 1 only when both hold. The closed loop from 0.4 T on transistors
 runs as `make loop-full`. The table gives the figures of the CI run named in the README.
 
-@LOOP_TABLE@
+=====================================  ==========  ==========  ==========  ==========  ==============
+Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
+=====================================  ==========  ==========  ==========  ==========  ==============
+Preset band / FINE                     5 / 347     3 / 388     2 / 197     8 / 273
+Null, from PH0 to the pulse centre     218.6 ps    243.2 ps    264.7 ps    199.0 ps
+Injection strength beta                0.582       0.581       0.615       0.598
+Detector zero                          219.0 ps    245.9 ps    264.4 ps    201.9 ps
+spe_ps (zero minus null)               +0.4        +2.7        -0.3        +2.9        at most 40
+Held code, correction                  347, 0.3 ps 389, 0.5 ps 197, -1.4 ps 273, 1.8 ps
+spur_dbc, held run                     -57.3       -51.6       -55.7       -54.3       at most -30
+power_mw, held run                     3.42        2.90        2.67        4.08        at most 12 (tt)
+Model settling, phases held, worst     8, 6.2 us   no fit      6, 38.7 us  @FC@
+locked                                 1           no figure   0           @FCL@       1
+=====================================  ==========  ==========  ==========  ==========  ==============
+
+At ss_hot the tuning fit of the model is 2.4 % off the ring at band 4, over the 2 % bound that the
+settling run requires, so that bench stopped after its transistor runs and printed no figure, and the
+held-run figures above are taken from its log. The fit is linear in 1/f over the band code and needs
+a weight for each band bit. At ss_cold the model, given the measured null and detector zero, raised the
+lock flag only 28.8 to 38.7 us after reset and did not hold it from two of the eight start phases,
+while the model bench with its stand-in null locks every start within 5.1 us there. The cause is
+not found yet. One candidate, not tested, is that the model's phase-0 edge carries no buffer delay
+while the measured null and zero are taken at PH0 after the buffers, which moves the model's detector
+strobe by about 0.2 T.
 
 10 Model
 ========
@@ -185,7 +227,22 @@ answers. The injection strength, null and detector zero are stand-in values (0.5
 bench, because its own null run would cost about 45 CPU-minutes a corner. The table gives the figures
 of the CI run named in the README (model).
 
-@MODEL_TABLE@
+=====================================  ==========  ==========  ==========  ==========  ==============
+Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
+=====================================  ==========  ==========  ==========  ==========  ==============
+lock_us, reset to lock at 800 MHz      12.90       no fit      11.68       11.76       at most 25
+relock_us, 800 to 400 MHz              11.62       no fit      10.87       11.59       at most 10
+relock_up_us, 400 to 800 MHz           10.06       no fit      10.47       9.64
+ref_absent_reported                    1           no fit      1           1           1
+Reference stop to report               3.28 us     no fit      3.28 us     3.28 us
+Cold starts locked, worst              8, 5.12 us  no fit      8, 5.06 us  8, 5.22 us
+Worst fine residual, worst lock (us)   4, 5.60    no fit      3, 5.22     3, 4.70
+Tuning fit, worst point                1.36 %      2.40 %      1.34 %      1.00 %      2 % (bench)
+=====================================  ==========  ==========  ==========  ==========  ==============
+
+Most of the relock time is the band and fine searches (in the model bench's trial runs at tt before
+this revision, 6.6 us went from the RATIO write to the start of injection), so relock_time misses its
+10 us at every corner measured.
 
 11 Open items
 =============

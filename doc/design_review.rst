@@ -33,8 +33,9 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - serious
      - A second detector (POL) on aux2 and aux6. Injection starts only on an edge where POL reads the
        wanted half, tracking uses EARLY only then, and a wrong POL while locked is a loss of lock.
-     - Loop bench started 0.4 T off (run at every corner). Logic test with POL wrong for 40 cycles.
-       Model cold start over eight phases: pending (``bench_model``).
+     - Logic bench case with POL wrong for 40 cycles (passes). Model bench cold start over eight
+       phases at tt, ss_cold and ff_cold: 8 of 8 locked within 5.3 us (stand-in null). The closed loop
+       from 0.4 T on transistors is ``make loop-full`` (``run_loop_full``).
    * - R2
      - The band plan ignored extraction, so range_high fails on the drawn oscillator at ss_hot.
      - serious
@@ -46,8 +47,8 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - serious
      - Secant fine search with a 64-cycle last window, K = 2 until EARLY first changes sign, then the
        tracking K of 6 or more.
-     - Gear change in hp_track and its test. lock_us and relock_us with the worst residual: pending
-       (``bench_model``).
+     - Model bench at tt, ss_cold and ff_cold: lock_us 11.7 to 12.9 us, the worst residual of 3 to 4
+       LSB locks within 5.6 us, relock_us 10.9 to 11.6 us misses its 10 us (``relock_time``).
    * - R4
      - The spacing bench held FINE preset under mismatch, so samples beyond the lock range fail for a
        reason the product does not have.
@@ -59,7 +60,8 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - serious
      - One more window at the next slower band keeps the nearer band, fine range at least 20 %, rail
        limits judged at the band ends.
-     - The loop bench's preset search follows that order. Logic bench case: pending (``bench_logic``).
+     - Logic bench case with the target 0.1 step above the next band, then a +/-3 % ramp while
+       locked (passes).
    * - R6
      - Upper ripple stages rest for the whole window and a TSPC node decays at 125 C.
      - serious
@@ -97,7 +99,8 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - One switch and one pulse cannot hold the injection strength over bands and corners.
      - moderate
      - Two switch segments, the second enabled by BAND[4].
-     - Measured injection strength at 400 and 800 MHz: pending (``run_beta``).
+     - beta at 800 MHz from the loop bench: 0.58 to 0.62 at every corner; at 400 MHz 0.65 at tt
+       (``make zero``). Other 400 MHz corners open (``run_beta``).
 
 3 Second reading
 ================
@@ -116,12 +119,12 @@ The cases below came from a second reading of the plan. Each that held is entere
      - The 8-LSB slide can cancel the residual left by the fine search, so the phase stands still and
        injection never starts.
      - The offset's sign is reversed every 16 reference cycles until POL reads the wanted half.
-     - hp_track and its test (POL wrong for 40 cycles). Residual and phase sweep in the logic bench:
-       pending (``bench_logic``).
+     - hp_track and its test (POL wrong for 40 cycles). The logic bench sweeps the fine residual over
+       +/-0.4 % against the start phase (40 captures, all lock).
    * - C2
      - The first EARLY sign change comes from the capture transient and drops the gear too early.
      - EARLY is ignored for the first 16 injections, then K = 2 until the next sign change.
-     - hp_track and its test. Model relock from the late side: pending (``bench_model``).
+     - hp_track and its test. Model bench relock 400 to 800 MHz at tt, ss_cold and ff_cold locks.
    * - C3
      - spe_ps measured the correction, which is only the injection strength times the phase error.
      - spe_ps is the undisturbed phase-0 crossing, extrapolated from the N - 1 periods before the
@@ -132,7 +135,8 @@ The cases below came from a second reading of the plan. Each that held is entere
        supply after calibration.
      - Drift at fixed codes is to be simulated over temperature and supply at each process corner and
        the fine range sized for it plus half a band step.
-     - Pending (``run_drift``).
+     - ``make drift``: within 3.5 % (tt), 4.2 % (ss) and 3.4 % (ff) over -40 to 125 C and 1.71 to
+       1.89 V, recorded in the drift record.
    * - C5
      - The allowed injection strength cannot give the 0.8 % lock range that the fine search relies on.
      - The last window is to be counted as one 64-cycle gate, and hp_injsw is to get a measured

@@ -26,17 +26,24 @@ a 1 us supply ramp. The pin change is the change of IREF as its pin moves from 0
 ==========  ========  ==========  ==========  ===========  ========
 Corner      IREF      Start time  Ramp time   Pin change   Power
 ==========  ========  ==========  ==========  ===========  ========
-tt          23.6 uA   182 ns      976 ns      0.04 %       191 uW
-ss_hot      19.9 uA   296 ns      1075 ns     0.06 %       151 uW
-ss_cold     21.0 uA   236 ns      1068 ns     0.06 %       159 uW
-ff_cold     28.5 uA   108 ns      897 ns      0.02 %       244 uW
-ff_hot      27.4 uA   190 ns      951 ns      0.07 %       207 uW
-ff_hot_hv   27.5 uA   155 ns      882 ns      0.03 %       234 uW
+tt          23.6 uA   56 ns       853 ns      0.04 %       191 uW
+ss_hot      19.9 uA   85 ns       899 ns      0.06 %       152 uW
+ss_cold     21.0 uA   88 ns       952 ns      0.06 %       159 uW
+ff_cold     28.5 uA   54 ns       811 ns      0.02 %       244 uW
+ff_hot      27.4 uA   56 ns       825 ns      0.07 %       207 uW
+ff_hot_hv   27.5 uA   42 ns       758 ns      0.03 %       234 uW
 ==========  ========  ==========  ==========  ===========  ========
 
 The spread over process comes mostly from the xhigh_po sheet resistance (2000 Ohm/sq, +/-15 % at the
 res corners). It leaves ss slower than tt, which the band plan must cover, but it does not enter the
-drift at fixed codes. With PD high the current is under 0.1 nA at every corner.
+drift at fixed codes. With PD high the current is under 0.1 nA at every corner. The start overshoots
+by up to 47 % (ff_cold).
+
+The ring bench at ss_cold (bench/ring.tcl, schematic) gave band 0 at FINE 511 at 1274 MHz, 1019 MHz
+with a quarter more node capacitance (51.6 fF a node), band 31 at FINE 0 at 135.2 MHz and a worst band
+overlap of 0.56. Its start from rest as the bias leaves power-down ran 2.7 % under the kicked start
+in the last 20 cycles of its 150 ns run, against the 1 % allowed, because IREF is still settling
+there.
 
 3 Drift at fixed codes
 ======================
@@ -49,7 +56,8 @@ spread, (max - min) / (max + min), and must stay within 5 % at every process cor
 are from the schematic, from the decks that bench/drift.tcl wrote for the netlists of this revision,
 after the ring and bank changes. One point (tt, 27 C, 1.71 V, band 6) stalled in ngspice twice and
 has no figure, so the deviation of that code at tt is over the other eight points, and the other
-decks were finished by a second pass over the same files.
+decks were finished by a second pass over the same files. These runs predate the start-up device MS5 in
+hp_bias, which is off once the reference runs, and were not repeated with it.
 
 The frequencies at each point follow, in MHz.
 

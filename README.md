@@ -29,9 +29,33 @@ netlists with junction areas and estimated wire loads, "model" figures from the 
 fitted at the corner. No block is drawn yet, so no figure comes from an extracted layout. Rows without
 a met figure are open and listed in signoff/pending with their reasons.
 
-@README_TABLE@
+| Row | Limit | Figure (tt / ss_hot / ss_cold / ff_cold) | Run | Netlist | Status |
+|-----|-------|------------------------------------------|-----|---------|--------|
+| range_high | at least 800 MHz | 1548 / 1261 / 1274 / 1898 MHz | ring bench | schematic | met |
+| range_low | at most 400 MHz | 200 / 147.3 / 135.2 / 277.9 MHz | ring bench | schematic | met |
+| band_overlap | at least 0.25 step | 0.86 / 0.66 / 0.56 / not finished | ring bench | schematic | met at three corners, ff_cold unfinished in that run |
+| lock_tt | 1 at tt | 1 | loop bench (null and held runs, model settling) | schematic and model | met |
+| lock | 1 at every corner | 1 / no figure / 0 / @FCL@ | loop bench | schematic and model | pending |
+| spe | at most 40 ps | +0.4 / (+2.7) / -0.3 / +2.9 | loop bench, null runs | schematic | pending (ss_hot) |
+| spur | at most -30 dBc | -57.3 / (-51.6) / -55.7 / -54.3 | loop bench, held run | schematic | pending (ss_hot) |
+| power | at most 12 mW at tt | 3.42 mW | loop bench, held run | schematic | met |
+| lock_time | at most 25 us | 12.9 / no fit / 11.7 / 11.8 us | model bench | model | pending (ss_hot) |
+| relock_time | at most 10 us | 11.6 / no fit / 10.9 / 11.6 us | model bench | model | pending |
+| ref_absent | 1 | 1 / no fit / 1 / 1 | model bench | model | pending (ss_hot) |
+| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench | RTL | met |
+| spacing | at most 12 ps | none | ringil bench, not built | | pending |
+| jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
+| agree | at most 20 % | none | agree bench, not built | | pending |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
+| spur_stretch, jitter_stretch, area | stretch | -57.3 dBc at tt; none; none | | | printed only |
 
-The figures are from one `.ci/run` on a clean clone of @COMMIT@ (the `signoff run` inside it). The loop
+Figures in parentheses were printed in the loop bench's log at ss_hot, where the bench then stopped
+on the model's tuning fit (2.4 % off the ring at band 4, over its 2 % bound), so signoff saw no figure.
+At ff_cold the ring bench of that run stopped at its time-out with band 0 and band 31 measured (the
+ff_cold range figures are read from its run folder, not printed to signoff) and the
+band sweep unfinished.
+
+The figures are from one `.ci/run` on a clean clone of 73de8a7 (the `signoff run` inside it). The loop
 rows come from two runs, as the specification allows for a loop over 30 minutes a corner: the null
 runs and a run held at the detector zero on transistors, and the settling run on the model fitted at
 the corner (datasheet, section 9). The closed loop from a 0.4 T start error on transistors is
