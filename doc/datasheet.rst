@@ -92,7 +92,7 @@ hp_fdac       FINE step at FINE 0                          0.063 % of the header
 hp_osc        band 0, FINE 0 / 511 (20 uA stand-in)        1125 / 1395 MHz
 hp_osc        band 31, FINE 0 / 511 (20 uA stand-in)       178.6 / 223.2 MHz
 hp_osc        drift after START, 103 ns against 1 us       -0.0004 %
-hp_bbpd       zero on a 2.4 mV/ps ramp against the centre  9.4 ps
+hp_bbpd       zero on a 2.4 mV/ps ramp, from centre       9.4 ps
 hp_bbpd       resolve time, OUT rise                       0.64 ns, 96 ps
 hp_pulsegen   INJ width, INJ rise                          120.7 ps, 71 ps
 hp_pdclk      CKPD after INJ falls, RST before INJ rises   164 ps, 147 ps
@@ -199,11 +199,12 @@ Null, from PH0 to the pulse centre     218.6 ps    243.2 ps    264.7 ps    199.0
 Injection strength beta                0.582       0.581       0.615       0.598
 Detector zero                          219.0 ps    245.9 ps    264.4 ps    201.9 ps
 spe_ps (zero minus null)               +0.4        +2.7        -0.3        +2.9        at most 40
-Held code, correction                  347, 0.3 ps 389, 0.5 ps 197, -1.4 ps 273, 1.8 ps
+Held FINE code                         347         389         197         273
+Correction at the held code            0.3 ps      0.5 ps      -1.4 ps     1.8 ps
 spur_dbc, held run                     -57.3       -51.6       -55.7       -54.3       at most -30
 power_mw, held run                     3.42        2.90        2.67        4.08        at most 12 (tt)
-Model settling, phases held, worst     8, 6.2 us   no fit      6, 38.7 us  @FC@
-locked                                 1           no figure   0           @FCL@       1
+Model settling, phases held, worst     8, 6.2 us   no fit      6, 38.7 us  0
+locked                                 1           no figure   0           0           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
 At ss_hot the tuning fit of the model is 2.4 % off the ring at band 4, over the 2 % bound that the
@@ -211,7 +212,8 @@ settling run requires, so that bench stopped after its transistor runs and print
 held-run figures above are taken from its log. The fit is linear in 1/f over the band code and needs
 a weight for each band bit. At ss_cold the model, given the measured null and detector zero, raised the
 lock flag only 28.8 to 38.7 us after reset and did not hold it from two of the eight start phases,
-while the model bench with its stand-in null locks every start within 5.1 us there. The cause is
+and at ff_cold it raised the flag from none of them, while the model bench with its stand-in null
+locks every start within 5.3 us at both corners. The cause is
 not found yet. One candidate, not tested, is that the model's phase-0 edge carries no buffer delay
 while the measured null and zero are taken at PH0 after the buffers, which moves the model's detector
 strobe by about 0.2 T.
@@ -236,7 +238,7 @@ relock_up_us, 400 to 800 MHz           10.06       no fit      10.47       9.64
 ref_absent_reported                    1           no fit      1           1           1
 Reference stop to report               3.28 us     no fit      3.28 us     3.28 us
 Cold starts locked, worst              8, 5.12 us  no fit      8, 5.06 us  8, 5.22 us
-Worst fine residual, worst lock (us)   4, 5.60    no fit      3, 5.22     3, 4.70
+Worst fine residual, worst lock (us)   4, 5.60     no fit      3, 5.22     3, 4.70
 Tuning fit, worst point                1.36 %      2.40 %      1.34 %      1.00 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 

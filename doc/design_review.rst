@@ -1,6 +1,6 @@
-==========================================
+===========================================
 holdphase design review of the architecture
-==========================================
+===========================================
 
 1 Scope
 =======

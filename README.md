@@ -35,7 +35,7 @@ a met figure are open and listed in signoff/pending with their reasons.
 | range_low | at most 400 MHz | 200 / 147.3 / 135.2 / 277.9 MHz | ring bench | schematic | met |
 | band_overlap | at least 0.25 step | 0.86 / 0.66 / 0.56 / not finished | ring bench | schematic | met at three corners, ff_cold unfinished in that run |
 | lock_tt | 1 at tt | 1 | loop bench (null and held runs, model settling) | schematic and model | met |
-| lock | 1 at every corner | 1 / no figure / 0 / @FCL@ | loop bench | schematic and model | pending |
+| lock | 1 at every corner | 1 / no figure / 0 / 0 | loop bench | schematic and model | pending |
 | spe | at most 40 ps | +0.4 / (+2.7) / -0.3 / +2.9 | loop bench, null runs | schematic | pending (ss_hot) |
 | spur | at most -30 dBc | -57.3 / (-51.6) / -55.7 / -54.3 | loop bench, held run | schematic | pending (ss_hot) |
 | power | at most 12 mW at tt | 3.42 mW | loop bench, held run | schematic | met |
