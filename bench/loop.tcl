@@ -22,33 +22,12 @@ if {![file exists $logic]} { error "the co-simulated logic $logic is not built (
 # preset codes and the injection null
 # ---------------------------------------------------------------------------
 
-# When EARLY keeps one sign over the offsets, they are widened on the side
-# of the zero, at most twice.
-proc widen {null preset} {
-    set runs [lsort -real -index 1 [lmap run [dict get $null runs] {
-        list [dict get $run fine] [dict get $run offset] [dict get $run early]
-    }]]
-    lassign [lindex $runs 0] low_fine low_offset low_early
-    lassign [lindex $runs end] high_fine high_offset high_early
-    set up [expr {$high_fine > $low_fine ? 1 : -1}]
-    if {$low_early < 0.5} { return [expr {$low_fine - 4 * $up - [dict get $null fine]}] }
-    return [expr {$high_fine + 4 * $up - [dict get $null fine]}]
-}
-
-set target  [expr {$hp::loop::ratio * $hp::loop::f_ref}]
-set preset  [hp::preset::search $rig $target]
-# The null run's own FINE trim on the analog top returned the preset code at
-# all four corners of a full run, so it is left out to save two runs; the
-# offsets widen if the zero lies outside them.
-set offsets {-4 0 4}
-set null    [hp::null::run $rig $preset $offsets [dict create name null trim 0]]
-for {set again 0} {$again < 2 && [dict get $null zero_ps] eq ""} {incr again} {
-    lappend offsets [widen $null $preset]
-    set null [hp::null::run $rig $preset $offsets [dict create name null trim 0 known [dict get $null known]]]
-}
-dict set preset fine [dict get $null fine]
+set target [expr {$hp::loop::ratio * $hp::loop::f_ref}]
+set preset [hp::preset::search $rig $target]
+set null   [hp::null::stepped $rig $preset {-4 4} [dict create name null]]
 puts [format "preset: band %d FINE %d (%.2f MHz on the ring rig, FINE %d on the analog top)" \
     [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] [dict get $null fine]]
+dict set preset fine [dict get $null fine]
 puts [hp::null::report $null]
 puts [format "null %.1f ps, beta %.3f, detector zero %s" [dict get $null null_ps] [dict get $null beta] \
     [expr {[dict get $null zero_ps] eq "" ? "outside the offsets" : [format "%.1f ps" [dict get $null zero_ps]]}]]
@@ -60,9 +39,9 @@ if {[dict get $null zero_ps] eq ""} { error "loop: EARLY keeps one sign over eve
 
 if {![dict get $options full]} {
     # Where tracking holds the ring: the injected ring at the code of the
-    # detector zero, 34 reference periods on transistors alone.
-    set code  [hp::held::code $null]
-    set held  [hp::held::run $rig $preset $code {}]
+    # detector zero, on transistors alone.
+    set held  [dict get $null held]
+    set code  [dict get $held fine]
     set wrong [hp::held::wrong_signs $null]
     puts [format "held at FINE %d: offset %.1f ps, correction %.1f ps, EARLY %.2f, spur %.2f dBc, %.3f mW" $code \
         [expr {[dict get $held offset] * 1e12}] [expr {[dict get $held correction] * 1e12}] [dict get $held early] \
@@ -73,6 +52,7 @@ if {![dict get $options full]} {
     # here, from eight start phases; the transistor runs above show the count
     # (N ring edges between injections, else the null runs fail) and the sign.
     set settle [hp::settle::run $rig $preset $null]
+    puts [format "model curve scaled by %.4f to the analog top" [dict get $settle scale]]
     puts [format "model settling from eight start phases, lock flag after reset (us): %s%s" \
         [join [lmap t [dict get $settle times] {format %.2f $t}]] \
         [expr {[llength [dict get $settle failed]] ? "; not held from phase [join [dict get $settle failed] {, }]" : ""}]]

@@ -23,35 +23,15 @@ exec [file join $hp::spice::root model build.sh] $lib $rtl >@ stdout 2>@ stderr
 # ring fit
 # ---------------------------------------------------------------------------
 
-# Rough frequencies from the datasheet's tt curves set each run's length,
-# and a run too short for its cycles is run again twice as long, once.
-set jobs {}
-foreach code $hp::model::codes {
-    lassign $code band fine
-    set guess [expr {(1.0e9 + 0.5e6 * $fine) / (1 + 0.163 * $band)}]
-    lappend jobs [list fit_${band}_$fine $band $fine [expr {1.2 * $guess}] [expr {0.85 * $guess}]]
-}
-lassign [hp::ring::job_decks $rig $jobs] decks files
-hp::spice::run_all $decks 2
-set points {}
-foreach job $jobs {name file} $files {
-    lassign $job - band fine high low
-    if {[catch {hp::ring::frequency $file} f]} {
-        if {![string match "*rising crossings after release*" $f]} { error $f }
-        lassign [hp::ring::job_decks $rig [list [list $name $band $fine $high [expr {$low / 2}]]] _long] decks again
-        hp::spice::run_all $decks 1
-        set f [hp::ring::frequency [lindex $again 1]]
-    }
-    lappend points [list $band $fine $f]
-}
+set points [hp::model::ring_points $rig [dict get $corner process]]
 set fit [hp::model::fit $points]
 foreach point $points {
     lassign $point band fine f
     puts [format "ring band %2d FINE %3d  %8.2f MHz  fit %8.2f MHz" $band $fine [expr {$f / 1e6}] \
         [expr {[hp::model::frequency $fit $band $fine] / 1e6}]]
 }
-puts [format "fit: f_zero %.2f MHz, f_lsb %.1f kHz, c_band %.4f, c_seg %.4f" [expr {[dict get $fit f_zero] / 1e6}] \
-    [expr {[dict get $fit f_lsb] / 1e3}] [dict get $fit c_band] [dict get $fit c_seg]]
+puts [format "fit: f_zero %.2f MHz, f_lsb %.1f kHz, band bit weights %s" [expr {[dict get $fit f_zero] / 1e6}] \
+    [expr {[dict get $fit f_lsb] / 1e3}] [join [lmap bit {0 1 2 3 4} {format %.4f [dict get $fit c_b$bit]}]]]
 
 # A curve this far off the ring would give lock figures of another circuit.
 if {[dict get $fit error_pct] > 2.0} {
@@ -99,38 +79,18 @@ proc preset_program {preset offset} {
     format "preset 16 %d %d" [dict get $preset band] [expr {[dict get $preset fine] + $offset}]
 }
 
-# bring-up, 800 -> 400 -> 800 MHz, then the reference stops; and the cold
-# starts from the 800 MHz codes over eight start phases
-set jobs [list [list [model_deck bringup {start 0.3 stop 150e-6 stop_ref 1}] bringup]]
-for {set k 0} {$k < 8} {incr k} {
-    lappend jobs [list [model_deck cold_$k [dict create start [expr {$k / 8.0 + 0.01}] stop 40e-6]] \
-                      [preset_program $preset_800 0]]
-}
-set logs [hp::model::run_all $jobs]
-
+# bring-up, 800 -> 400 -> 800 MHz, then the reference stops. Captures from
+# the preset codes over eight start phases are the loop bench's settling run.
+set logs [hp::model::run_all [list [list [model_deck bringup {start 0.3 stop 150e-6 stop_ref 1}] bringup]]]
 set events [hp::model::events [file join $dir bringup.dat] [hp::model::end_time [lindex $logs 0]] $vdd]
 set figures [hp::model::bringup_figures $events $hp::model::reset_at $hp::model::stop_hold]
 
-set cold {}
-foreach log [lrange $logs 1 end] k {0 1 2 3 4 5 6 7} {
-    set events [hp::model::events [file join $dir cold_$k.dat] [hp::model::end_time $log] $vdd]
-    lappend cold [hp::model::capture_figure $events $hp::model::reset_at]
-}
-puts "cold starts, reset to lock (us): [join [lmap t $cold {format %.2f $t}]]"
-set locked [llength [lsearch -all -real -not $cold -1]]
-set worst_phase 0
-for {set k 1} {$k < 8} {incr k} {
-    set t [lindex $cold $k]
-    set w [lindex $cold $worst_phase]
-    if {$t == -1 || ($w != -1 && $t > $w)} { set worst_phase $k }
-}
-
-# the fine-search residual forced to its worst, both signs, from the
-# slowest start phase
+# the fine-search residual forced to its worst, both signs, from a start
+# error of 0.4 of a period
 set residual [hp::model::residual $fit [dict get $preset_800 band] [dict get $preset_800 fine] 16]
 set jobs {}
 foreach sign {1 -1} name {residual_up residual_down} {
-    lappend jobs [list [model_deck $name [dict create start [expr {$worst_phase / 8.0 + 0.01}] stop 40e-6]] \
+    lappend jobs [list [model_deck $name [dict create start 0.41 stop 40e-6]] \
                       [preset_program $preset_800 [expr {$sign * $residual}]]]
 }
 set residual_lock {}
@@ -138,7 +98,7 @@ foreach log [hp::model::run_all $jobs] name {residual_up residual_down} {
     set events [hp::model::events [file join $dir $name.dat] [hp::model::end_time $log] $vdd]
     lappend residual_lock [hp::model::capture_figure $events $hp::model::reset_at]
 }
-puts "worst residual +/-$residual LSB from start phase $worst_phase, reset to lock (us): [join [lmap t $residual_lock {format %.2f $t}]]"
+puts "worst residual +/-$residual LSB, reset to lock (us): [join [lmap t $residual_lock {format %.2f $t}]]"
 
 # ---------------------------------------------------------------------------
 # figures
@@ -156,8 +116,6 @@ hp::spice::figure relock_us           [dict get $figures relock_us]
 hp::spice::figure relock_up_us        [dict get $figures relock_up_us]
 hp::spice::figure ref_absent_reported [dict get $figures ref_absent_reported] %d
 hp::spice::figure absent_us           [dict get $figures absent_us]
-hp::spice::figure cold_locked         $locked %d
-hp::spice::figure cold_lock_worst_us  [worst $cold {cold starts}]
 hp::spice::figure residual_lsb        $residual %d
 hp::spice::figure residual_locked     [llength [lsearch -all -real -not $residual_lock -1]] %d
 hp::spice::figure residual_lock_us    [worst $residual_lock {worst residual}]

@@ -19,61 +19,76 @@ set rig [hp::ring::rig $header $cells $dir [dict get $corner vdd]]
 # tuning curves
 # ---------------------------------------------------------------------------
 
-# The band ends first; 1/f is close to linear in the band code between them,
-# which bounds the step and length of every other run and picks the bands.
-set ends [hp::ring::sweep_all $rig {
-    {b0_511 0 511 3e9 0.9e9} {b0_0 0 0 3e9 0.9e9} {b31_511 31 511 0.6e9 0.12e9} {b31_0 31 0 0.6e9 0.12e9}}]
+# The band ends first: band 0 at full FINE and band 31 at zero FINE. The
+# step bounds lie above every corner's ring (1.9 GHz and 280 MHz at
+# ff_cold), the guesses below it.
+set ends [hp::ring::stairs $rig {{top 511 0 1.1e9 2.4e9} {bottom 0 31 120e6 0.45e9}}]
 set f_high [dict get $ends b0_511]
 set f_low  [dict get $ends b31_0]
 
-# Only the bands that reach 400 to 800 MHz and one beyond each end are run,
-# picked from that estimate with a tenth of margin, and widened until the
-# outer bands fall outside the range as measured.
-proc estimate {ends band fine} {
-    set f0  [dict get $ends b0_$fine]
-    set f31 [dict get $ends b31_$fine]
+# 1/f is close to linear in the band code, and FINE 511 runs about a
+# quarter faster than FINE 0 in every band. Only the bands that reach 400
+# to 800 MHz and one beyond each end are run, picked from that estimate
+# with a tenth of margin, and widened until the outer bands fall outside
+# the range as measured.
+set fine_ratio 1.24
+proc estimate {band fine} {
+    global f_high f_low fine_ratio
+    set f0  [expr {$fine == 511 ? $f_high : $f_high / $fine_ratio}]
+    set f31 [expr {$fine == 0 ? $f_low : $f_low * $fine_ratio}]
     expr {1.0 / (1.0 / $f0 + $band / 31.0 * (1.0 / $f31 - 1.0 / $f0))}
 }
-proc band_job {ends band fine} {
-    set f [estimate $ends $band $fine]
-    list b${band}_$fine $band $fine [expr {1.05 * $f}] [expr {0.96 * $f}]
+
+# Staircases of the bands not yet run, both FINE codes; tag names the decks.
+proc stair_jobs {bands tag} {
+    global ends
+    set jobs {}
+    foreach fine {511 0} {
+        set left [lmap band $bands { if {[dict exists $ends b${band}_$fine]} continue; set band }]
+        lappend jobs {*}[hp::ring::tiers stair_$tag $fine $left [lmap band $left {estimate $band $fine}]]
+    }
+    return $jobs
 }
+
 set chosen {}
 for {set band 1} {$band < 31} {incr band} {
-    if {[estimate $ends $band 511] >= 0.9 * 400e6 && [estimate $ends $band 0] <= 1.1 * 800e6} { lappend chosen $band }
+    if {[estimate $band 511] >= 0.9 * 400e6 && [estimate $band 0] <= 1.1 * 800e6} { lappend chosen $band }
 }
 if {![llength $chosen]} { error "ring: no band is estimated to reach 400 to 800 MHz" }
 set low_band  [expr {max(0, [lindex $chosen 0] - 1)}]
 set high_band [expr {min(31, [lindex $chosen end] + 1)}]
-
-set jobs {}
-for {set band $low_band} {$band <= $high_band} {incr band} {
-    if {$band == 0 || $band == 31} continue
-    foreach fine {511 0} { lappend jobs [band_job $ends $band $fine] }
-}
+set bands {}
+for {set band $low_band} {$band <= $high_band} {incr band} { lappend bands $band }
 
 # Node capacitance from the shift that a known capacitor gives, f ~ 1 / C.
 set test_cap 10e-15
-lappend jobs [list probe 0 511 $f_high [expr {0.5 * $f_high}] [dict create extra_cap $test_cap]]
+set jobs [concat [stair_jobs $bands main] \
+    [list [list probe 511 0 [expr {0.8 * $f_high}] [expr {1.05 * $f_high}] [dict create extra_cap $test_cap]]]]
 
 set starts [hp::ring::start_decks $rig $f_high]
-set found [dict merge $ends [hp::ring::sweep_all $rig $jobs [lmap {name deck file} $starts {set deck}]]]
+set found [dict merge $ends [hp::ring::stairs $rig $jobs [lmap {name deck file} $starts {set deck}]]]
 set wanted [hp::ring::start_verdict $starts $dir]
+
+# pre-layout check: a quarter more node capacitance
+set f_probe  [dict get $found probe]
+set node_cap [expr {$test_cap * $f_probe / ($f_high - $f_probe)}]
+set prelayout [list prelayout 511 0 [expr {0.7 * $f_high}] [expr {1.05 * $f_high}] \
+                   [dict create extra_cap [expr {0.25 * $node_cap}]]]
 
 # widen while an outer band still reaches the range
 set reaches {{found band} {
     expr {[dict get $found b${band}_511] >= 400e6 && [dict get $found b${band}_0] <= 800e6}
 }}
+set extra [list $prelayout]
 for {set round 0} {$round < 31} {incr round} {
     set more {}
     if {$low_band > 0 && [apply $reaches $found $low_band]} { incr low_band -1; lappend more $low_band }
     if {$high_band < 31 && [apply $reaches $found $high_band]} { incr high_band; lappend more $high_band }
-    set more [lmap band $more { if {$band == 0 || $band == 31} continue; set band }]
-    if {![llength $more]} break
+    if {![llength $more] && ![llength $extra]} break
+    set found [dict merge $found [hp::ring::stairs $rig [concat $extra [stair_jobs $more wide$round]]]]
     set extra {}
-    foreach band $more { foreach fine {511 0} { lappend extra [band_job $ends $band $fine] } }
-    set found [dict merge $found [hp::ring::sweep_all $rig $extra]]
 }
+set f_prelayout [dict get $found prelayout]
 
 set bands {}
 for {set band $low_band} {$band <= $high_band} {incr band} {
@@ -84,15 +99,6 @@ puts $table "band,f_fine0_hz,f_fine511_hz"
 foreach entry $bands { puts $table [join $entry ,] }
 close $table
 set overlap [hp::measure::overlap $bands 400e6 800e6 31]
-
-# ---------------------------------------------------------------------------
-# pre-layout check: a quarter more node capacitance
-# ---------------------------------------------------------------------------
-
-set f_probe  [dict get $found probe]
-set node_cap [expr {$test_cap * $f_probe / ($f_high - $f_probe)}]
-lassign [hp::ring::sweep $rig prelayout {{0 511}} $f_high \
-             [dict create extra_cap [expr {0.25 * $node_cap}]]] f_prelayout
 
 # ---------------------------------------------------------------------------
 # figures

@@ -105,12 +105,14 @@ The hp_osc rows were run with a 20 uA stand-in reference, before the reference w
 ==============
 
 The ring bench (bench/ring.tcl) runs hp_osc with hp_fdac, hp_bias, eight hp_phbuf and their lane loads.
-It runs band 0 and band 31 at both FINE ends, then only the bands that reach 400 to 800 MHz and one
-beyond each end, each after 20 settled cycles at 50 time steps a cycle, and six start cases (kicked
-by START, from the dead latch pattern, from a_k = b_k, from rest as the bias starts, the same with
-START held until 150 ns as a reference, and after a power-down). Each case must end in the wanted
-phase order within 1 % of its kicked reference. The table below gives the figures of the CI run named
-in the README (schematic).
+It measures band 0 at FINE 511 and band 31 at FINE 0 first, then only the bands that reach 400 to 800
+MHz and one beyond each end, at FINE 0 and 511. A band switch on a running ring settles within two
+cycles, so each FINE code steps through a tier of bands in one run: 20 cycles of start-up, then 2
+settling and 8 measured cycles a band, at 50 time steps a cycle of the tier's fastest band. At tt this
+agrees with one run a band within 0.04 %. Six start cases follow (kicked by START, from the dead latch
+pattern, from a_k = b_k, from rest as the bias starts, the same with START held until 150 ns as a
+reference, and after a power-down). Each case must end in the wanted phase order within 1 % of its
+kicked reference. The table below gives the figures of the CI run named in the README (schematic).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
@@ -158,12 +160,13 @@ planted fault in the nearer-band window gives 9 failures. Yosys synthesises hp_c
 8 Injection null and detector zero
 ==================================
 
-The loop bench and `make zero` run the injected ring without the logic at three or more FINE codes
-on the analog top, after setting FINE again from two free-running runs, because the ring rig's preset
-runs about 1.6 % slow there. From every injection they take the undisturbed PH0 edge at the lane-load
-input, extrapolated from the N - 1 periods before it, against the pulse centre, and the correction the
-injection makes. A line of correction against undisturbed offset gives the null (its zero) and the
-injection strength beta (its slope). The detector zero is where a line of the held difference against
+The loop bench and `make zero` run the injected ring without the logic at two or more FINE codes on
+the analog top, after setting FINE again from the free-running analog top at the preset and 32 codes
+up, because the ring rig's preset runs about 1.5 % fast there (its detector samplers load the ring
+nodes). From every injection they take the undisturbed PH0 edge at the lane-load input, extrapolated
+from the N - 1 periods before it, against the pulse centre, and the correction the injection makes. A
+line of correction against undisturbed offset gives the null (its zero) and the injection strength
+beta (its slope). The detector zero is where a line of the held difference against undisturbed
 offset crosses zero. The table gives the runs made for this revision (schematic, the detector cells of
 this revision with the other blocks of the previous one).
 
@@ -183,12 +186,17 @@ measurement at 800 MHz at every corner (section 9).
 
 A closed loop on transistors from a 0.4 T start error takes about 90 CPU-minutes a corner, so the loop
 bench gives its figures from two runs, as the specification allows for a loop over 30 minutes a
-corner. On transistors, at each corner, the null runs of section 8 at 800 MHz and a run held at the
-FINE code of the detector zero for 34 reference periods give the static phase error (detector zero
-minus null), the spur and the power, and show that every injection finds N ring edges and that EARLY
-reads the side of the zero on which each run lies. On the model fitted at the corner from the ring rig
-and those null runs, the preset capture from eight start phases must raise the lock flag and hold it
-for 64 reference periods. locked is 1 only when both hold. The closed loop from 0.4 T on transistors
+corner. On transistors, at each corner, one run of the analog top steps FINE through the null windows
+of section 8 at 800 MHz (4 settling and 4 measured reference periods each) and then to the code of
+the detector zero, where it is held for 5 settling and 8 measured periods. These give the static phase
+error (detector zero minus null, the held window being one more point of both lines), the spur and
+the power, and show that every injection finds N ring edges and that EARLY reads the side of the zero
+on which each window lies. A first window whose POL reads the unwanted crossing starts the run again
+with the injection two periods later and FINE detuned until then by the codes that slip the ring half
+a cycle. On the model, fitted at the corner to the preset search's ring runs and scaled to the analog
+top's free-running frequency, with the measured null, strength and detector zero, the preset capture
+from eight start phases must raise the lock flag and hold it for 64 reference periods. locked is 1
+only when both hold. The closed loop from 0.4 T on transistors
 runs as `make loop-full`. The table gives the figures of the CI run named in the README.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
@@ -221,8 +229,10 @@ strobe by about 0.2 T.
 10 Model
 ========
 
-The model bench (bench/model.tcl) fits a Verilog-A phase integrator to the ring rig at six codes at the
-corner, and runs hp_ctrl through Verilator and d_cosim with XSPICE counter and detectors. The C bring-up
+The model bench (bench/model.tcl) fits a Verilog-A phase integrator to the ring rig at nine codes at the
+corner (band 0 at both FINE ends, each band bit alone, bands 12 and 31), with a weight for each band
+bit and a term that grows with the square of the band load, and runs hp_ctrl through Verilator and
+d_cosim with XSPICE counter and detectors. The C bring-up
 code (sw/) is the host, on a four-phase handshake from its own 33 MHz clock. It brings the loop up at
 800 MHz, changes to 400 MHz and back, and reports the stopped reference when the port no longer
 answers. The injection strength, null and detector zero are stand-in values (0.5, 0 and 0) in this

@@ -14,11 +14,15 @@ module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
     electrical fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0;
     electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau;
 
-    // tuning fit f = (f_zero + f_lsb * FINE) / (1 + c_band * BAND + c_seg * BAND4)
+    // tuning fit f = (f_zero + f_lsb * FINE) / (1 + L + q_band * L^2), L = sum of c_bk * BANDk
     parameter real f_zero = 1.0e9     from (0:inf);
     parameter real f_lsb  = 5.0e5     from [0:inf);
-    parameter real c_band = 0.16      from [0:inf);
-    parameter real c_seg  = 0.0       from (-1:inf);
+    parameter real c_b0   = 0.16      from [0:inf);
+    parameter real c_b1   = 0.32      from [0:inf);
+    parameter real c_b2   = 0.64      from [0:inf);
+    parameter real c_b3   = 1.28      from [0:inf);
+    parameter real c_b4   = 2.56      from [0:inf);
+    parameter real q_band = 0.0;
     parameter real offset = 0.0       from (-0.5:0.5);
 
     // injection share and null against the pulse centre
@@ -35,18 +39,18 @@ module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
     parameter real hold   = 10e-12    from (0:inf);
     parameter real clear  = 5e-12     from (0:inf);
 
-    real half, band, fine, f, run, gate, strength, target, pull, k;
+    real half, load, fine, f, run, gate, strength, target, pull, k;
 
     analog begin
         half = V(vdd) / 2;
 
         // codes
-        band = (V(bd0) > half) + 2 * (V(bd1) > half) + 4 * (V(bd2) > half)
-             + 8 * (V(bd3) > half) + 16 * (V(bd4) > half);
+        load = c_b0 * (V(bd0) > half) + c_b1 * (V(bd1) > half) + c_b2 * (V(bd2) > half)
+             + c_b3 * (V(bd3) > half) + c_b4 * (V(bd4) > half);
         fine = (V(fn0) > half) + 2 * (V(fn1) > half) + 4 * (V(fn2) > half)
              + 8 * (V(fn3) > half) + 16 * (V(fn4) > half) + 32 * (V(fn5) > half)
              + 64 * (V(fn6) > half) + 128 * (V(fn7) > half) + 256 * (V(fn8) > half);
-        f = (f_zero + f_lsb * fine) / (1 + c_band * band + c_seg * (V(bd4) > half)) * (1 + offset);
+        f = (f_zero + f_lsb * fine) / (1 + load + q_band * load * load) * (1 + offset);
 
         // START high stops the ring at its start phase
         run  = 0.5 * (1 - tanh((V(start) - half) / 0.05));

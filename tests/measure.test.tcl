@@ -211,7 +211,8 @@ expect_near  spur.half_max         { dict get $spur_half spur_max_dbc } [expr {2
 expect_equal spur.half_harmonic    { dict get $spur_half harmonic } 8
 
 expect_error spur.short            { hp::measure::spur [modulated 16 1.25e-9 31 1 0.01] 16 } "*496 crossing(s), 32 periods at N = 16 need 512*"
-expect_error spur.few_periods      { hp::measure::spur [modulated 16 1.25e-9 32 1 0.01] 16 16 } "*periods must be at least 32*"
+expect_error spur.few_periods      { hp::measure::spur [modulated 16 1.25e-9 32 1 0.01] 16 7 } "*periods must be at least 8*"
+expect_near  spur.eight_periods    { dict get [hp::measure::spur [modulated 16 1.25e-9 8 1 0.01 8] 16 8] spur_dbc } [expr {20 * log10(0.005)}] 0.1
 expect_error spur.garbled          { hp::measure::spur [lreplace [modulated 8 1.25e-9 32 1 0.01] 7 7 --] 8 } "*cross element 7 '--' is not a finite number*"
 expect_error spur.exact            { hp::measure::spur [modulated 8 1 32 1 0.0] 8 } "*no phase modulation at all*"
 

@@ -10,7 +10,7 @@ source [file join $hp::test::root bench lib model.tcl]
 namespace eval hp::test::model {
     variable dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hp_model_test_[pid]]
     file mkdir $dir
-    variable known [dict create f_zero 1.05e9 f_lsb 0.52e6 c_band 0.16 c_seg 0.04]
+    variable known [dict create f_zero 1.05e9 f_lsb 0.52e6 c_b0 0.16 c_b1 0.32 c_b2 0.64 c_b3 1.28 c_b4 2.60]
 }
 
 proc hp::test::model::points {fit codes} {
@@ -19,32 +19,45 @@ proc hp::test::model::points {fit codes} {
 
 # ---- tuning fit -------------------------------------------------------------
 
-set codes {{0 0} {0 511} {4 256} {12 256} {16 256} {31 256}}
+set codes {{0 0} {0 511} {1 256} {2 256} {4 256} {8 256} {12 256} {16 256} {31 256}}
 set points [hp::test::model::points $hp::test::model::known $codes]
 set fitted [hp::model::fit $points]
-foreach key {f_zero f_lsb c_band c_seg} {
+foreach key {f_zero f_lsb c_b0 c_b1 c_b2 c_b3 c_b4} {
     expect_near "fit recovers $key" {expr {[dict get $fitted $key] / [dict get $hp::test::model::known $key]}} 1.0 1e-6
 }
 expect_near "fit error on exact points" {dict get $fitted error_pct} 0.0 1e-6
+expect_near "fit recovers a quadratic load term" {
+    dict get [hp::model::fit [hp::test::model::points [dict replace $hp::test::model::known q_band 0.02] $codes]] q_band
+} 0.02 1e-6
+expect_near "no quadratic term from seven points" {
+    dict get [hp::model::fit [concat [lrange $points 0 5] [lrange $points 7 7]]] q_band
+} 0.0 0
 expect_near "fitted band 31 is slower than band 0" {
     expr {[hp::model::frequency $fitted 31 256] < [hp::model::frequency $fitted 0 256]}
 } 1 0
 expect_near "fit reports a bad point" {
-    set bent [lreplace $points 2 2 [list 4 256 [expr {1.02 * [lindex $points 2 2]}]]]
+    set bent [lreplace $points 6 6 [list 12 256 [expr {1.02 * [lindex $points 6 2]}]]]
     expr {[dict get [hp::model::fit $bent] error_pct] > 0.2}
 } 1 0
 
-expect_error "fit with three points" {hp::model::fit [lrange $points 0 2]} "*at least 4*"
-expect_error "fit without a band from 16" {
-    hp::model::fit [hp::test::model::points $hp::test::model::known {{0 0} {0 511} {4 256} {12 256}}]
-} "*band 16*"
+expect_error "fit with six points" {hp::model::fit [lrange $points 0 5]} "*at least 7*"
+expect_error "fit without band bit 4" {
+    hp::model::fit [hp::test::model::points $hp::test::model::known {{0 0} {0 511} {1 256} {2 256} {4 256} {8 256} {12 256}}]
+} "*band bit 4*"
+expect_near "fit from a band search path" {
+    set path [hp::test::model::points $hp::test::model::known {{16 256} {8 256} {4 256} {2 256} {3 256} {3 0} {3 511}}]
+    expr {[hp::model::frequency [hp::model::fit $path] 5 100] / [hp::model::frequency $hp::test::model::known 5 100]}
+} 1.0 1e-6
+expect_error "fit with one band bit always set with another" {
+    hp::model::fit [hp::test::model::points $hp::test::model::known {{0 0} {0 511} {3 256} {3 100} {4 256} {8 256} {16 256} {20 256}}]
+} "*do not fix*"
 expect_error "fit with a text frequency" {hp::model::fit [lreplace $points 0 0 {0 0 fast}]} "*not a number*"
 expect_error "fit with a nan" {hp::model::fit [lreplace $points 0 0 {0 0 nan}]} "*not a number*"
 expect_error "fit with band 32" {hp::model::fit [lreplace $points 0 0 {32 0 1e9}]} "*out of range*"
 expect_error "fit with a short point" {hp::model::fit [lreplace $points 0 0 {0 1e9}]} "*not {band fine f}*"
-expect_error "fit with repeated codes" {
-    hp::model::fit {{0 0 1e9} {0 0 1e9} {0 0 1e9} {16 0 8e8}}
-} "*do not fix*"
+expect_error "fit with every band at one FINE code" {
+    hp::model::fit [hp::test::model::points $hp::test::model::known {{0 0} {1 0} {1 0} {2 256} {4 256} {8 256} {16 256}}]
+} "*two FINE codes*"
 
 # ---- preset and residual ----------------------------------------------------
 
@@ -100,7 +113,7 @@ set settings [dict create lib /nowhere vdd 1.8 fit $hp::test::model::known injec
     start 0.25 stop 40e-6 wave /nowhere/run.dat stop_ref 1]
 set text [hp::model::deck $settings]
 expect_equal "deck prints its end time" {regexp -line {^let t_end = time\[length\(time\) - 1\]$} $text} 1
-expect_equal "deck carries the fit" {regexp {f_zero=1.05e\+09 f_lsb=520000 c_band=0.16 c_seg=0.04} $text} 1
+expect_equal "deck carries the fit" {regexp {f_zero=1.05e\+09 f_lsb=520000 c_b0=0.16 c_b1=0.32 c_b2=0.64 c_b3=1.28 c_b4=2.6} $text} 1
 expect_equal "deck carries the start phase" {regexp {start0=0.25} $text} 1
 expect_equal "deck starts the phase there" {regexp -line {^\.ic v\(phi\)=0.25$} $text} 1
 expect_equal "reference stop armed" {regexp -line {^stop when v\(hs0_late_a\)} $text} 0

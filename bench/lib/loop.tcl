@@ -92,7 +92,7 @@ proc hp::loop::begin {deck step stop} {
         hp::spice::send session $command
     }
     hp::spice::send session "stop when time > [format %.6g $stop]"
-    hp::spice::send session "tran [format %.3g [expr {$step / 4}]] [format %.6g $stop] 0 [format %.3g $step]"
+    hp::spice::run_to session "tran [format %.3g [expr {$step / 4}]] [format %.6g $stop] 0 [format %.3g $step]" $stop
     return $session
 }
 
@@ -100,7 +100,7 @@ proc hp::loop::advance {sessionName stop} {
     upvar 1 $sessionName session
     hp::spice::send session "delete all"
     hp::spice::send session "stop when time > [format %.6g $stop]"
-    hp::spice::send session "resume"
+    hp::spice::run_to session resume $stop
 }
 
 # Runs the loop from the preset codes: first up to the first reference edge

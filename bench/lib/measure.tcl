@@ -280,7 +280,7 @@ proc hp::measure::spur {cross N {periods 32}} {
     variable pi
     set where hp::measure::spur
     Integer $where N $N 2
-    Integer $where periods $periods 32
+    Integer $where periods $periods 8
     set total [expr {$periods * $N}]
     Numbers $where cross $cross 0
     if {[llength $cross] < $total} {

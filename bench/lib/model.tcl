@@ -8,8 +8,9 @@ namespace eval hp::model {
     variable reset_at  100e-9
     variable stop_hold 2e-6
 
-    # codes at which the ring rig is run for the tuning fit
-    variable codes {{0 0} {0 511} {4 256} {12 256} {16 256} {31 256}}
+    # codes at which the ring rig is run for the tuning fit: band 0 at both
+    # FINE ends, each band bit alone, and bands 12 and 31 as checks
+    variable codes {{0 0} {0 511} {1 256} {2 256} {4 256} {8 256} {12 256} {16 256} {31 256}}
 
     # Delays after CKR, from the cell benches at tt (datasheet section 4) but
     # for the CKR to INJ delay. The lock time does not depend on them, only
@@ -28,15 +29,18 @@ namespace eval hp::model {
 # tuning fit
 # ---------------------------------------------------------------------------
 
-# f = (f_zero + f_lsb * FINE) / (1 + c_band * BAND + c_seg * BAND4), fitted
-# as the linear equation f_zero + f_lsb * FINE - c_band * f * BAND
-# - c_seg * f * BAND4 = f by least squares. points holds {band fine f}.
-proc hp::model::fit {points} {
+# f = (f_zero + f_lsb * FINE) / (1 + L + q_band * L^2), L = c_b0 * B0 + ...
+# + c_b4 * B4, one weight a band bit, because the bank's units are not
+# exactly binary (the switch and bridge loads do not scale with the
+# capacitor). Fitted as the linear equation f_zero + f_lsb * FINE - f * L
+# - f * q_band * L^2 = f by least squares. points holds {band fine f}; every band bit must be set in some
+# point, and one band given at two FINE codes.
+proc hp::model::fit {points {quadratic 1}} {
     set where hp::model::fit
-    if {[llength $points] < 4} { error "$where: [llength $points] points, at least 4 are needed" }
+    if {[llength $points] < 7} { error "$where: [llength $points] points, at least 7 are needed" }
     set rows {}
-    set seg_low 0
-    set seg_high 0
+    set alone {}
+    set zero_fine [dict create]
     foreach point $points {
         if {[llength $point] != 3} { error "$where: point '$point' is not {band fine f}" }
         lassign $point band fine f
@@ -49,17 +53,47 @@ proc hp::model::fit {points} {
             error "$where: code {$band $fine} is out of range"
         }
         if {$f <= 0} { error "$where: frequency $f is not positive" }
-        set seg [expr {$band >= 16}]
-        incr [expr {$seg ? "seg_high" : "seg_low"}]
-        lappend rows [list [list 1.0 [expr {double($fine)}] [expr {-$f * $band}] [expr {-$f * $seg}]] $f]
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {(($band >> $bit) & 1) && $bit ni $alone} { lappend alone $bit }
+        }
+        if {![dict exists $zero_fine $band] || $fine ni [dict get $zero_fine $band]} { dict lappend zero_fine $band $fine }
+        set row [list 1.0 [expr {double($fine)}]]
+        for {set bit 0} {$bit < 5} {incr bit} { lappend row [expr {-$f * (($band >> $bit) & 1)}] }
+        lappend rows [list $row $f]
     }
-    if {$seg_low < 3 || $seg_high < 1} {
-        error "$where: needs three points below band 16 and one from band 16 up"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {$bit ni $alone} { error "$where: no point sets band bit $bit" }
     }
-    set solution [Solve $rows]
-    lassign $solution f_zero f_lsb c_band c_seg
-    if {$f_zero <= 0 || $c_band <= -1e-6} { error "$where: the fit is not physical ($solution)" }
-    set fit [dict create f_zero $f_zero f_lsb $f_lsb c_band $c_band c_seg $c_seg]
+    set two 0
+    dict for {band fines} $zero_fine { if {[llength $fines] >= 2} { set two 1 } }
+    if {!$two} { error "$where: no band is given at two FINE codes" }
+
+    # With nine points or more, unless quadratic is 0, a term q L^2 in the
+    # total load L = sum of c_bk * Bk is fitted too, by fixed-point steps on
+    # L, because a bank unit loads a slow ring more than a fast one (its
+    # switch is in series).
+    set fit [dict create q_band 0.0]
+    set steps [expr {$quadratic && [llength $points] >= 9 ? 8 : 1}]
+    for {set step 0} {$step < $steps} {incr step} {
+        set extended [lmap row $rows point $points {
+            lassign $row coefficients f
+            if {$step == 0} { list $coefficients $f } else {
+                set load [expr {[Divisor [dict replace $fit q_band 0.0] [lindex $point 0]] - 1}]
+                list [concat $coefficients [expr {-$f * $load * $load}]] $f
+            }
+        }]
+        set solution [Solve $extended]
+        lassign $solution f_zero f_lsb
+        dict set fit f_zero $f_zero
+        dict set fit f_lsb $f_lsb
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set weight [lindex $solution [expr {$bit + 2}]]
+            if {$weight <= -1e-6} { error "$where: the fit is not physical (band bit $bit weight $weight)" }
+            dict set fit c_b$bit $weight
+        }
+        if {$step > 0} { dict set fit q_band [lindex $solution 7] }
+    }
+    if {$f_zero <= 0} { error "$where: the fit is not physical (f_zero $f_zero)" }
     set worst 0.0
     foreach point $points {
         lassign $point band fine f
@@ -67,6 +101,31 @@ proc hp::model::fit {points} {
     }
     dict set fit error_pct [expr {100 * $worst}]
     return $fit
+}
+
+# Ring rig frequencies at the fit's codes as {band fine f}, from one
+# staircase a FINE code. The guesses follow the tt curves (band 0 at full
+# FINE 1.55 GHz, band 31 at zero FINE 200 MHz, FINE 511 a quarter faster
+# than FINE 0), scaled for the process corner.
+proc hp::model::ring_points {rig process} {
+    variable codes
+    lassign [dict get {tt {1.0 1.0} ss {0.8 0.68} ff {1.23 1.39}} $process] top bottom
+    set f0  [expr {1.55e9 * $top / 1.24}]
+    set f31 [expr {200e6 * $bottom}]
+    set jobs {}
+    foreach fine [lsort -integer -unique [lmap code $codes {lindex $code 1}]] {
+        set bands [lmap code $codes { if {[lindex $code 1] != $fine} continue; lindex $code 0 }]
+        set speed [expr {1.24 ** ($fine / 511.0)}]
+        set estimates [lmap band $bands {
+            expr {$speed / (1.0 / $f0 + $band / 31.0 * (1.0 / $f31 - 1.0 / $f0))}
+        }]
+        lappend jobs {*}[hp::ring::tiers fit $fine $bands $estimates 0.2]
+    }
+    set found [hp::ring::stairs $rig $jobs]
+    lmap code $codes {
+        lassign $code band fine
+        list $band $fine [dict get $found b${band}_$fine]
+    }
 }
 
 # Least squares through the normal equations; rows are {coefficients value}.
@@ -110,9 +169,17 @@ proc hp::model::Solve {rows} {
     lmap line $matrix { lindex $line end }
 }
 
+proc hp::model::Divisor {fit band} {
+    set load 0.0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {($band >> $bit) & 1} { set load [expr {$load + [dict get $fit c_b$bit]}] }
+    }
+    set q [expr {[dict exists $fit q_band] ? [dict get $fit q_band] : 0.0}]
+    expr {1.0 + $load + $q * $load * $load}
+}
+
 proc hp::model::frequency {fit band fine} {
-    expr {([dict get $fit f_zero] + [dict get $fit f_lsb] * $fine)
-          / (1 + [dict get $fit c_band] * $band + [dict get $fit c_seg] * ($band >= 16))}
+    expr {([dict get $fit f_zero] + [dict get $fit f_lsb] * $fine) / [Divisor $fit $band]}
 }
 
 # Preset codes for a target on the fitted curve, in the product's order:
@@ -126,7 +193,7 @@ proc hp::model::preset {fit target} {
                     < abs([frequency $fit $band 256] - $target)} {
         incr band
     }
-    set divisor [expr {1 + [dict get $fit c_band] * $band + [dict get $fit c_seg] * ($band >= 16)}]
+    set divisor [Divisor $fit $band]
     set fine [expr {round(($target * $divisor - [dict get $fit f_zero]) / [dict get $fit f_lsb])}]
     if {$fine < 0 || $fine > 511} { error "hp::model::preset: [expr {$target / 1e6}] MHz needs FINE $fine at band $band" }
     dict create band $band fine $fine frequency [frequency $fit $band $fine]
@@ -172,8 +239,10 @@ proc hp::model::deck {settings} {
         "* ---------------------------------------------------------------------------" \
         "* Oscillator" \
         "* ---------------------------------------------------------------------------" \
-        [format ".model hp_osc hp_osc_model f_zero=%.6g f_lsb=%.6g c_band=%.6g c_seg=%.6g" \
-            [dict get $fit f_zero] [dict get $fit f_lsb] [dict get $fit c_band] [dict get $fit c_seg]] \
+        [format ".model hp_osc hp_osc_model f_zero=%.6g f_lsb=%.6g c_b0=%.6g c_b1=%.6g c_b2=%.6g c_b3=%.6g c_b4=%.6g" \
+            [dict get $fit f_zero] [dict get $fit f_lsb] [dict get $fit c_b0] [dict get $fit c_b1] \
+            [dict get $fit c_b2] [dict get $fit c_b3] [dict get $fit c_b4]] \
+        [format "+ q_band=%.6g" [expr {[dict exists $fit q_band] ? [dict get $fit q_band] : 0.0}]] \
         [format "+ beta=%.4g null=%.4g width=%.4g start0=%.4g" [dict get $injection beta] \
             [expr {[dict get $injection null_ps] * 1e-12}] $width [dict get $settings start]] \
         "" \

@@ -103,18 +103,27 @@ proc hp::null::deck {rig preset fine settings file name} {
         lappend lines "" "* preset voltages of the floating nodes"
         dict for {node value} [dict get $settings state] { lappend lines [format ".ic v(xana.xosc.%s)=%.5f" $node $value] }
     }
+    set vectors [Vectors $settings]
+    if {[Option $settings session 0]} {
+        lappend lines ".end"
+    } else {
+        lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+            "tran [format %.3g [expr {$step / 4}]] [format %.4g $stop] 0 [format %.3g $step]" \
+            "wrdata $file [join $vectors]" "quit" ".endc" ".end"
+    }
+    set deck [file join [dict get $rig dir] $name.sp]
+    hp::spice::write $deck [join $lines \n]\n
+    return [list $deck [expr {$seg_end + [Option $settings settle $settle] / $f_ref}]]
+}
+
+proc hp::null::Vectors {settings} {
     set vectors {v(ph0) v(xana.inj) v(xana.ckpd) v(early) v(pol) i(vdd)}
     if {[Option $settings proxy hold] eq "hold"} {
         lappend vectors v(xana.xearly.hp) v(xana.xearly.hn)
     } else {
         lappend vectors v(xana.aux0) v(xana.aux4)
     }
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran [format %.3g [expr {$step / 4}]] [format %.4g $stop] 0 [format %.3g $step]" \
-        "wrdata $file [join $vectors]" "quit" ".endc" ".end"
-    set deck [file join [dict get $rig dir] $name.sp]
-    hp::spice::write $deck [join $lines \n]\n
-    return [list $deck [expr {$seg_end + [Option $settings settle $settle] / $f_ref}]]
+    return $vectors
 }
 
 # ---------------------------------------------------------------------------
@@ -184,13 +193,13 @@ proc hp::null::centres {rises falls} {
 # high. The margin is the held difference just before the strobe (proxy
 # hold, values sampled on times), or the strobe less the nearest aux0 - aux4
 # rising crossing (proxy aux, values the crossing list).
-proc hp::null::samples {times early pol ckpd level from t_ref proxy values} {
+proc hp::null::samples {times early pol ckpd level from t_ref proxy values {to ""}} {
     set where hp::null::samples
     if {$proxy ni {hold aux}} { error "$where: proxy must be hold or aux, not '$proxy'" }
     set found {}
     set end [lindex $times end]
     foreach edge [hp::measure::crossings $times $ckpd $level rise] {
-        if {$edge < $from || $edge + $t_ref / 2 > $end} continue
+        if {$edge < $from || $edge + $t_ref / 2 > $end || ($to ne "" && $edge > $to)} continue
         set at [expr {$edge + $t_ref / 2}]
         if {$proxy eq "hold"} {
             set margin [hp::figures::sample $times $values [expr {$edge - 5e-12}]]
@@ -219,7 +228,7 @@ proc hp::null::Mean {values} {
 # the falling a0 crossing, the mirror image of the wanted one. Injections whose pulse centre
 # lies after `from` are used; every one of them must follow the one before
 # by exactly N crossings, else the ring is not locked.
-proc hp::null::analyse {file vdd N from {proxy hold} {edge rise}} {
+proc hp::null::analyse {file vdd N from {proxy hold} {edge rise} {to ""}} {
     set t_ref [expr {1.0 / $hp::loop::f_ref}]
     set wave  [hp::wave::read $file]
     set times [hp::wave::vector $wave time]
@@ -229,7 +238,7 @@ proc hp::null::analyse {file vdd N from {proxy hold} {edge rise}} {
     set inj   [hp::wave::vector $wave v(xana.inj)]
     set centres [lmap c [centres [hp::measure::crossings $times $inj $level rise] \
                              [hp::measure::crossings $times $inj $level fall]] {
-        if {$c < $from} continue
+        if {$c < $from || ($to ne "" && $c > $to)} continue
         set c
     }]
     set points [points $cross $centres $N]
@@ -248,7 +257,7 @@ proc hp::null::analyse {file vdd N from {proxy hold} {edge rise}} {
             [hp::wave::vector $wave v(xana.aux0)] [hp::wave::vector $wave v(xana.aux4)]] 0 rise] $gap]
     }
     set detector [samples $times [hp::wave::vector $wave v(early)] [hp::wave::vector $wave v(pol)] \
-        [hp::wave::vector $wave v(xana.ckpd)] $level $from $t_ref $proxy $values]
+        [hp::wave::vector $wave v(xana.ckpd)] $level $from $t_ref $proxy $values $to]
     if {[llength $detector] < 4} { error "$file: [llength $detector] detector clock(s) in the settled window, 4 needed" }
     set paired {}
     foreach point $points {
@@ -265,7 +274,8 @@ proc hp::null::analyse {file vdd N from {proxy hold} {edge rise}} {
     }
     set points $paired
     set offsets [lmap p $points { dict get $p offset }]
-    set power [expr {-$vdd * [hp::figures::average $times [hp::wave::vector $wave i(vdd)] $from [lindex $times end]] * 1e3}]
+    set power [expr {-$vdd * [hp::figures::average $times [hp::wave::vector $wave i(vdd)] $from \
+        [expr {$to eq "" ? [lindex $times end] : $to}]] * 1e3}]
     dict create points $points detector $detector \
         offset     [Mean $offsets] \
         spread     [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}] \
@@ -309,52 +319,6 @@ proc hp::null::fit_runs {runs} {
         }
     }
     dict create null $null beta [expr {-$slope}] zero $zero
-}
-
-# ---------------------------------------------------------------------------
-# preset on the analog top
-# ---------------------------------------------------------------------------
-
-# The ring rig that the preset search uses lacks the detector samplers and
-# their wires on the ring nodes, so the preset runs slow on the analog top.
-# FINE is set again from the free-running PH0 frequency of the analog top at
-# the preset and 32 codes away, over 80 ring periods after 40 of settling.
-proc hp::null::trim {rig preset settings} {
-    variable width
-    set N [ratio $preset]
-    set target [expr {$N * $hp::loop::f_ref}]
-    set f0 [dict get $preset fine]
-    set f1 [expr {$f0 + 32 <= 511 ? $f0 + 32 : $f0 - 32}]
-    set start [Option $settings release $hp::null::release]
-    set periods [expr {int(ceil(125.0 / $N)) + 1}]
-    set free [dict replace $settings inj_en 0 capture 0 settle 0 count $periods]
-    set decks {}
-    set files {}
-    foreach fine [list $f0 $f1] {
-        set tag [Option $settings name null]_free_$fine
-        set file [file join [dict get $rig dir] $tag.dat]
-        lappend decks [lindex [deck $rig $preset $fine $free $file $tag] 0]
-        lappend files $file
-    }
-    hp::spice::run_all $decks [Option $settings width $width]
-    set measured {}
-    foreach file $files {
-        set wave [hp::wave::read $file]
-        set from [expr {$start + 40.0 / $target}]
-        set edges [lmap t [hp::measure::crossings [hp::wave::vector $wave time] [hp::wave::vector $wave v(ph0)] \
-                               [expr {[dict get $rig vdd] / 2.0}] rise] {
-            if {$t < $from} continue
-            set t
-        }]
-        lappend measured [hp::measure::frequency $edges]
-    }
-    lassign $measured m0 m1
-    if {$m1 == $m0} { error "null trim: FINE $f0 and $f1 give the same frequency" }
-    set fine [expr {round($f0 + ($target - $m0) * ($f1 - $f0) / ($m1 - $m0))}]
-    if {$fine < 0 || $fine > 511} {
-        error "null trim: [format %.2f [expr {$target / 1e6}]] MHz needs FINE $fine on the analog top (FINE $f0 gives [format %.2f [expr {$m0 / 1e6}]] MHz)"
-    }
-    dict create fine $fine free [list $f0 $m0 $f1 $m1]
 }
 
 # ---------------------------------------------------------------------------
@@ -443,3 +407,230 @@ proc hp::null::report {result} {
     }
     join $lines \n
 }
+
+# ---------------------------------------------------------------------------
+# preset on the analog top
+# ---------------------------------------------------------------------------
+
+# The ring rig lacks the detector samplers and their wires on the ring
+# nodes, so the preset runs fast on the analog top (37 codes at tt). FINE
+# is set again from the free-running PH0 frequency of the analog top at the
+# preset and 32 codes up, in one run whose FINE is changed while it runs.
+proc hp::null::trim {rig preset settings} {
+    set N [ratio $preset]
+    set target [expr {$N * $hp::loop::f_ref}]
+    set f0 [dict get $preset fine]
+    set f1 [expr {$f0 + 32 <= 511 ? $f0 + 32 : $f0 - 32}]
+    set name [Option $settings name null]_free
+    set file [file join [dict get $rig dir] $name.dat]
+    set free [dict merge $settings [dict create inj_en 0 session 1]]
+    set deck [lindex [deck $rig $preset $f0 $free $file $name] 0]
+    set session [hp::spice::session $deck]
+    foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
+        hp::spice::send session $command
+    }
+    set handle [dict create session $session file $file band [dict get $preset band] fine $f0 vdd [dict get $rig vdd] \
+        step [expr {1.0 / (50 * 1.1 * $target)}] time 0.0 started 0 \
+        release [Option $settings release $hp::null::release] vectors {v(ph0)}]
+    set m0 [hp::preset::Measure handle [dict get $preset band] $f0 $hp::preset::fine_settle \
+                $hp::preset::fine_count [expr {0.9 * $target}]]
+    set m1 [hp::preset::Measure handle [dict get $preset band] $f1 $hp::preset::fine_settle \
+                $hp::preset::fine_count [expr {0.9 * $target}]]
+    set session [dict get $handle session]
+    hp::spice::finish session
+    if {$m1 == $m0} { error "null trim: FINE $f0 and $f1 give the same frequency" }
+    set fine [expr {round($f0 + ($target - $m0) * ($f1 - $f0) / ($m1 - $m0))}]
+    if {$fine < 0 || $fine > 511} {
+        error "null trim: [format %.2f [expr {$target / 1e6}]] MHz needs FINE $fine on the analog top (FINE $f0 gives [format %.2f [expr {$m0 / 1e6}]] MHz)"
+    }
+    dict create fine $fine free [list $f0 $m0 $f1 $m1]
+}
+
+# ---------------------------------------------------------------------------
+# null and held runs in one transient
+# ---------------------------------------------------------------------------
+
+namespace eval hp::null {
+    variable window_settle 4
+    variable window_count  4
+    variable held_settle   5
+    variable held_count    8
+}
+
+# Offset for one more window when EARLY keeps one sign over the windows:
+# four codes past the last one on the side of the zero.
+proc hp::null::Widen {runs} {
+    set runs [lsort -real -index 1 [lmap run $runs {
+        list [dict get $run fine] [dict get $run offset] [dict get $run early]
+    }]]
+    lassign [lindex $runs 0] low_fine low_offset low_early
+    lassign [lindex $runs end] high_fine high_offset high_early
+    set up [expr {$high_fine > $low_fine ? 1 : -1}]
+    expr {$low_early < 0.5 ? $low_fine - 4 * $up : $high_fine + 4 * $up}
+}
+
+# Moves FINE from one code to another in a stopped transient and runs on
+# for settle and count reference periods and one more, so that the last
+# injection of the window has its crossings after it. Returns the window's
+# {from to end} in seconds.
+proc hp::null::Step_to {sessionName rig from_fine fine start settle count} {
+    upvar 1 $sessionName session
+    set t_ref [expr {1.0 / $hp::loop::f_ref}]
+    set vdd [dict get $rig vdd]
+    for {set bit 0} {$bit < 9} {incr bit} {
+        set old [expr {($from_fine >> $bit) & 1}]
+        set new [expr {($fine >> $bit) & 1}]
+        if {$old != $new} { hp::spice::send session "alter vfn$bit = [expr {$new ? $vdd : 0}]" }
+    }
+    set end [expr {$start + ($settle + $count + 1) * $t_ref}]
+    hp::spice::send session "delete all"
+    hp::spice::send session "stop when time > [format %.6g $end]"
+    hp::spice::run_to session resume $end
+    list [expr {$start + $settle * $t_ref}] [expr {$start + ($settle + $count) * $t_ref}] $end
+}
+
+# The null runs and the held run as one transient on the analog top. The
+# injected ring starts at the preset plus the first offset, and FINE then
+# steps to each further offset; every window is measured over its count
+# periods after its settle periods. When EARLY keeps one sign over them,
+# the offsets widen on the side of the zero, at most twice. FINE then steps
+# to the code of the detector zero, where the ring is held for the held
+# run's figures, and the held window is one more point of the null line. A
+# first window that holds the unwanted crossing (POL low) starts the
+# transient again with the later injection of the retry. Returns what
+# hp::null::run returns, and held.
+proc hp::null::stepped {rig preset offsets {settings {}}} {
+    variable release
+    variable window_settle
+    variable window_count
+    variable held_settle
+    variable held_count
+    set vdd   [dict get $rig vdd]
+    set dir   [dict get $rig dir]
+    set N     [ratio $preset]
+    set t_ref [expr {1.0 / $hp::loop::f_ref}]
+    set name  [Option $settings name null]
+    set free  [Option $settings free {}]
+    if {[Option $settings trim 1]} {
+        set trimmed [trim $rig $preset $settings]
+        set free [dict get $trimmed free]
+        dict set preset fine [dict get $trimmed fine]
+    }
+    set base  [dict get $preset fine]
+    set step  [expr {1.0 / (50 * [dict get $preset frequency])}]
+    set horizon [expr {(6 * ($window_settle + $window_count + 1) + $held_settle + $held_count + 30) * $t_ref}]
+    foreach offset $offsets {
+        if {$base + $offset < 0 || $base + $offset > 511} { error "null run: FINE $base + $offset lies outside 0 to 511" }
+    }
+
+    # first window; if POL is low the run starts again with the injection
+    # two reference periods later and FINE detuned until then, by as many
+    # codes as slip the ring half a cycle against the reference
+    set release_at [Option $settings release $release]
+    set first_edge [expr {$hp::start::ref_first + $t_ref * ceil(($release_at - $hp::start::ref_first) / $t_ref)}]
+    set lsb [expr {[llength $free] == 4 ? ([lindex $free 3] - [lindex $free 1]) / double([lindex $free 2] - [lindex $free 0])
+                   : 4e-4 * [dict get $preset frequency]}]
+    foreach attempt {0 1} {
+        set file [file join $dir ${name}_$attempt.dat]
+        set run_settings [dict merge $settings [dict create session 1 settle $window_settle count $window_count]]
+        set fine [expr {$base + [lindex $offsets 0]}]
+        set start_fine $fine
+        if {$attempt} {
+            set enable [expr {$first_edge + 1.6 * $t_ref}]
+            set codes [expr {round(0.5 / ($first_edge - $release_at + 2 * $t_ref) / abs($lsb))}]
+            set start_fine [expr {$fine + $codes <= 511 ? $fine + $codes : $fine - $codes}]
+            set run_settings [dict merge $run_settings [dict create slide [expr {$enable - $release_at}] inj_en 0]]
+        }
+        lassign [deck $rig $preset $start_fine $run_settings $file ${name}_$attempt] deck from
+        set vectors [Vectors $run_settings]
+        set session [hp::spice::session $deck]
+        foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
+            hp::spice::send session $command
+        }
+        set to  [expr {$from + $window_count * $t_ref}]
+        set end [expr {$to + $t_ref}]
+        set tran "tran [format %.3g [expr {$step / 4}]] [format %.6g [expr {$end + $horizon}]] 0 [format %.3g $step]"
+        if {$attempt} {
+            hp::spice::send session "stop when time > [format %.6g $enable]"
+            hp::spice::run_to session $tran $enable
+            foreach old [hp::ring::codes 0 $start_fine $vdd] new [hp::ring::codes 0 $fine $vdd] {
+                if {$old ne $new} { hp::spice::send session $new }
+            }
+            hp::spice::send session "alter vinjen = $vdd"
+            hp::spice::send session "delete all"
+            hp::spice::send session "stop when time > [format %.6g $end]"
+            hp::spice::run_to session resume $end
+        } else {
+            hp::spice::send session "stop when time > [format %.6g $end]"
+            hp::spice::run_to session $tran $end
+        }
+        hp::spice::send session "wrdata $file [join $vectors]"
+        set found [analyse $file $vdd $N $from hold rise $to]
+        if {[dict get $found pol] > 0.5} break
+        hp::spice::finish session
+        if {$attempt} { error "null run: FINE $fine holds the unwanted crossing (POL share [dict get $found pol]) after both injection starts ($file)" }
+    }
+    set runs [list [dict replace $found fine $fine file $file attempt $attempt window [list $from $to]]]
+
+    # further offsets, widened while the zero lies outside them
+    set widened 0
+    set queue [lrange $offsets 1 end]
+    while {1} {
+        foreach offset $queue {
+            set next [expr {$base + $offset}]
+            lassign [Step_to session $rig $fine $next $end $window_settle $window_count] from to end
+            set fine $next
+            hp::spice::send session "wrdata $file [join $vectors]"
+            set found [analyse $file $vdd $N $from hold rise $to]
+            if {[dict get $found pol] <= 0.5} {
+                hp::spice::finish session
+                error "null run: FINE $fine holds the unwanted crossing (POL share [dict get $found pol]) ($file)"
+            }
+            lappend runs [dict replace $found fine $fine file $file attempt $attempt window [list $from $to]]
+        }
+        set fitted [fit_runs $runs]
+        if {[dict get $fitted zero] ne "" || $widened == 2} break
+        set widest [Widen $runs]
+        if {$widest < 0 || $widest > 511} break
+        set queue [list [expr {$widest - $base}]]
+        incr widened
+    }
+    set zero [dict get $fitted zero]
+    set result [dict create null_ps [expr {[dict get $fitted null] * 1e12}] beta [dict get $fitted beta] \
+        zero_ps [expr {$zero eq "" ? "" : $zero * 1e12}] ratio $N seg [seg $preset $settings] \
+        runs $runs fine $base free $free]
+    if {$zero eq ""} {
+        hp::spice::finish session
+        return $result
+    }
+
+    # held at the code of the detector zero
+    set code [hp::held::code $result]
+    lassign [Step_to session $rig $fine $code $end $held_settle $held_count] from to end
+    hp::spice::send session "wrdata $file [join $vectors]"
+    hp::spice::finish session
+    set held [analyse $file $vdd $N $from hold rise $to]
+    if {[dict get $held pol] <= 0.5} { error "held run: FINE $code holds the unwanted crossing ($file)" }
+    set wave  [hp::wave::read $file]
+    set times [hp::wave::vector $wave time]
+    set cross [lmap t [hp::measure::debounce [hp::measure::crossings $times [hp::wave::vector $wave v(ph0)] \
+                   [expr {$vdd / 2.0}] rise] [expr {0.5 * $t_ref / $N}]] {
+        if {$t < $from || $t > $end} continue
+        set t
+    }]
+    dict set held spur_dbc [dict get [hp::measure::spur $cross $N $held_count] spur_dbc]
+    dict set held fine $code
+    dict set result held $held
+
+    # The held window is one more point of the null line.
+    lappend runs [dict replace $held file $file attempt $attempt window [list $from $to]]
+    set fitted [fit_runs $runs]
+    if {[dict get $fitted zero] ne ""} {
+        dict set result zero_ps [expr {[dict get $fitted zero] * 1e12}]
+    }
+    dict set result null_ps [expr {[dict get $fitted null] * 1e12}]
+    dict set result beta [dict get $fitted beta]
+    dict set result runs $runs
+    return $result
+}
+

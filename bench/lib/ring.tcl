@@ -17,7 +17,8 @@ proc hp::ring::rig {header cells dir vdd} {
 # ---------------------------------------------------------------------------
 
 # Settings: extra_cap (F on every ring node), start (ngspice source value),
-# pd (source value), ic (list of node value pairs).
+# pd (source value), ic (list of node value pairs), codes ({band fine} at
+# the start), steps (a band staircase, see Steps).
 proc hp::ring::circuit {rig settings} {
     variable phases
     variable release
@@ -44,11 +45,15 @@ proc hp::ring::circuit {rig settings} {
         "Xbias  vdd 0 pd iref hp_bias" \
         "Xdac   vdd 0 iref fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 vr hp_fdac" \
         "Xosc   vr 0 start inj bd4 bd0 bd1 bd2 bd3 bd4 a0 a1 a2 a3 b0 b1 b2 b3 hp_osc"]
+    lassign [expr {[dict exists $settings codes] ? [dict get $settings codes] : {0 0}}] band fine
+    set vdd [dict get $rig vdd]
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "Vbd$bit bd${bit}_in 0 dc 0" "Rbd$bit bd${bit}_in bd$bit 1k"
+        set source [expr {[dict exists $settings steps] ? [Steps [dict get $settings steps] $bit $vdd]
+                          : "dc [expr {(($band >> $bit) & 1) ? $vdd : 0}]"}]
+        lappend lines "Vbd$bit bd${bit}_in 0 $source" "Rbd$bit bd${bit}_in bd$bit 1k"
     }
     for {set bit 0} {$bit < 9} {incr bit} {
-        lappend lines "Vfn$bit fn${bit}_in 0 dc 0" "Rfn$bit fn${bit}_in fn$bit 1k"
+        lappend lines "Vfn$bit fn${bit}_in 0 dc [expr {(($fine >> $bit) & 1) ? $vdd : 0}]" "Rfn$bit fn${bit}_in fn$bit 1k"
     }
     lappend lines "" "* phase buffers and their loads"
     for {set k 0} {$k < 8} {incr k} {
@@ -69,6 +74,19 @@ proc hp::ring::circuit {rig settings} {
         lappend lines ".ic [join $ic]"
     }
     return [join $lines \n]
+}
+
+# Band bit source of a staircase: steps holds {time band} pairs in order,
+# the first at time 0, each edge 50 ps long.
+proc hp::ring::Steps {steps bit vdd} {
+    set level {{band} { upvar 1 bit bit vdd vdd; expr {(($band >> $bit) & 1) ? $vdd : 0} }}
+    lassign [lrange $steps 0 1] - band
+    set points [list 0 [apply $level $band]]
+    foreach {time next} [lrange $steps 2 end] {
+        lappend points [format %.6g [expr {$time - 50e-12}]] [apply $level $band] [format %.6g $time] [apply $level $next]
+        set band $next
+    }
+    return "pwl($points)"
 }
 
 # ngspice lines that set BAND and FINE
@@ -214,6 +232,144 @@ proc hp::ring::sweep_all {rig jobs {decks {}}} {
 }
 
 # ---------------------------------------------------------------------------
+# band staircases
+# ---------------------------------------------------------------------------
+
+# A band switch settles within two cycles (bank switches on a running ring,
+# bias and VR unchanged), so one run at one FINE code steps through its
+# bands: 20 cycles of start-up, then for each band settle cycles and count
+# measured ones. Measured at tt against one run a band: within 0.04 %.
+namespace eval hp::ring {
+    variable stair_first  20
+    variable stair_settle 2
+    variable stair_count  8
+}
+
+# One staircase: bands in order at one FINE code, each held long enough for
+# its cycles at its guessed frequency (guess low), at 50 steps a cycle of
+# bound (the fastest band's frequency or above). Returns the deck, its file
+# and the windows {band start end settle}.
+proc hp::ring::stair_deck {rig name fine bands guesses bound {settings {}}} {
+    variable release
+    variable stair_first
+    variable stair_settle
+    variable stair_count
+    if {[llength $bands] != [llength $guesses] || ![llength $bands]} {
+        error "stair $name: [llength $bands] band(s) but [llength $guesses] guess(es)"
+    }
+    set time $release
+    set windows {}
+    set steps {}
+    set settle $stair_first
+    foreach band $bands guess $guesses {
+        set length [expr {($settle + $stair_count + 1.5) / $guess}]
+        lappend windows [list $band $time [expr {$time + $length}] $settle]
+        lappend steps [expr {$steps eq "" ? 0 : $time}] $band
+        set time [expr {$time + $length}]
+        set settle $stair_settle
+    }
+    set step [expr {1.0 / (50 * $bound)}]
+    set settings [dict merge $settings [dict create steps $steps]]
+    set dir [dict get $rig dir]
+    set file [file join $dir $name.0.dat]
+    set control [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
+    foreach line [lrange [codes 0 $fine [dict get $rig vdd]] 5 end] { lappend control $line }
+    lappend control "tran [format %.3g [expr {$step / 4}]] [format %.6g $time] 0 [format %.3g $step]" \
+                    "wrdata $file v(a0) v(b0)" "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
+    hp::spice::write $deck "holdphase ring staircase $name\n[circuit $rig $settings]\n\n[join $control \n]\n"
+    list $deck $file $windows
+}
+
+# Frequency of each window of a staircase run, from the count cycles after
+# its settle cycles, as a list of {band frequency}.
+proc hp::ring::stair_frequencies {file windows} {
+    variable release
+    variable stair_count
+    set wave [hp::wave::read $file]
+    set edges [hp::measure::crossings [dict get $wave time] \
+        [hp::measure::difference [dict get $wave v(a0)] [dict get $wave v(b0)]] 0 rise]
+    set found {}
+    foreach window $windows {
+        lassign $window band start end settle
+        set inside [lmap t $edges { if {$t <= max($start, $release) || $t > $end} continue; set t }]
+        set needed [expr {$settle + $stair_count + 1}]
+        if {[llength $inside] < $needed} {
+            error "$file: band $band has [llength $inside] rising crossings in its window, $needed needed (ring slower than guessed)"
+        }
+        lappend found [list $band [hp::measure::frequency [lrange $inside $settle [expr {$settle + $stair_count}]]]]
+    }
+    return $found
+}
+
+# Staircases side by side; jobs are {name fine bands guesses bound
+# ?settings?}. Returns a dict from b<band>_<fine> (or the job's name when it
+# has one band and settings) to frequency. A job whose ring ran slower than
+# guessed or faster than its bound is run once more with wider guesses and
+# bound. Other decks may run in the same batch.
+proc hp::ring::stairs {rig jobs {decks {}}} {
+    set result [dict create]
+    for {set attempt 0} {$attempt < 2 && [llength $jobs]} {incr attempt} {
+        set own {}
+        set made {}
+        foreach job $jobs {
+            lassign $job name fine bands guesses bound settings
+            lassign [stair_deck $rig $name[expr {$attempt ? "_again" : ""}] $fine $bands $guesses $bound $settings] deck file windows
+            lappend own $deck
+            lappend made $job $file $windows
+        }
+        hp::spice::run_all [concat [expr {$attempt ? {} : $decks}] $own]
+        set again {}
+        foreach {job file windows} $made {
+            lassign $job name fine bands guesses bound settings
+            if {[catch {stair_frequencies $file $windows} found]} {
+                if {$attempt || ![string match "*slower than guessed*" $found]} { error $found }
+                lappend again [list $name $fine $bands [lmap g $guesses {expr {0.5 * $g}}] $bound $settings]
+                continue
+            }
+            set fastest [tcl::mathfunc::max {*}[lmap pair $found {lindex $pair 1}]]
+            if {$fastest > 1.02 * $bound} {
+                if {$attempt} { error "$file: $fastest Hz is over the step bound $bound Hz again" }
+                lappend again [list $name $fine $bands $guesses [expr {1.2 * $fastest}] $settings]
+                continue
+            }
+            foreach pair $found {
+                lassign $pair band frequency
+                set key [expr {[llength $bands] == 1 && [dict size $settings] ? $name : "b${band}_$fine"}]
+                dict set result $key $frequency
+            }
+        }
+        set jobs $again
+    }
+    return $result
+}
+
+# Staircase jobs for bands at one FINE code, in tiers whose estimated
+# frequencies lie within 30 % of each other, so that no tier runs at far
+# more than 50 steps a cycle. estimates holds one frequency a band, trusted
+# to within margin (a share).
+proc hp::ring::tiers {tag fine bands estimates {margin 0.12}} {
+    set jobs {}
+    set tier {}
+    set first ""
+    foreach band [concat $bands end] estimate [concat $estimates 0] {
+        if {[llength $tier] && ($band eq "end" || $first > 1.3 * $estimate)} {
+            lappend jobs [list ${tag}_${fine}_[lindex $tier 0] $fine $tier \
+                [lmap e $guesses {expr {(1 - $margin) * $e}}] [expr {(1 + $margin) * $first}]]
+            set tier {}
+        }
+        if {$band eq "end"} break
+        if {![llength $tier]} {
+            set first $estimate
+            set guesses {}
+        }
+        lappend tier $band
+        lappend guesses $estimate
+    }
+    return $jobs
+}
+
+# ---------------------------------------------------------------------------
 # start modes
 # ---------------------------------------------------------------------------
 
@@ -263,10 +419,10 @@ proc hp::ring::start_decks {rig f_high} {
     set vdd [dict get $rig vdd]
     set step [expr {1.0 / (50 * $f_high)}]
     set cases [list \
-        kicked     [dict create stop 100e-9] \
-        latch      [dict create stop 100e-9 start "dc 0" \
+        kicked     [dict create stop 75e-9] \
+        latch      [dict create stop 75e-9 start "dc 0" \
                         ic {a0 1.4 a2 1.4 b0 1.4 b2 1.4 a1 0 a3 0 b1 0 b3 0}] \
-        equal      [dict create stop 100e-9 start "dc 0" \
+        equal      [dict create stop 75e-9 start "dc 0" \
                         ic {a0 0.7 b0 0.7 a1 0.2 b1 0.2 a2 1.1 b2 1.1 a3 0.5 b3 0.5}] \
         ramp_kick  [dict create stop 250e-9 start "pwl(0 $vdd 149.95n $vdd 150n 0)" \
                         pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \

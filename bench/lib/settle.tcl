@@ -8,7 +8,7 @@ namespace eval hp::settle {
     variable held_for  64
 }
 
-# The model fitted at the corner from the ring rig and the null run, then the
+# The model fitted at the corner from the preset search and the null run, then the
 # preset capture from eight start phases a period apart by eighths. Each run
 # must raise the lock flag and hold it for held_for reference periods up to
 # its end. Returns the lock times (us, -1 for none) and the runs that failed.
@@ -21,21 +21,24 @@ proc hp::settle::run {rig preset null} {
     set lib [file join $dir model_lib]
     exec [file join $hp::spice::root model build.sh] $lib [file join $hp::spice::root rtl] >@ stdout 2>@ stderr
 
-    # tuning fit from the ring rig
-    set jobs {}
-    foreach code $hp::model::codes {
-        lassign $code band fine
-        set guess [expr {(1.0e9 + 0.5e6 * $fine) / (1 + 0.163 * $band)}]
-        lappend jobs [list settle_${band}_$fine $band $fine [expr {1.3 * $guess}] [expr {0.75 * $guess}]]
-    }
-    set found [hp::ring::sweep_all $rig $jobs]
-    set points [lmap code $hp::model::codes {
-        lassign $code band fine
-        list $band $fine [dict get $found settle_${band}_$fine]
-    }]
-    set fit [hp::model::fit $points]
+    # tuning fit from the preset search's own ring runs, which set every
+    # band bit and two or more FINE codes at the preset band, with no
+    # quadratic load term because they span only the bands near the preset
+    set points [dict get $preset points]
+    set fit [hp::model::fit $points 0]
     if {[dict get $fit error_pct] > 2.0} {
         error [format "settle: the tuning fit is %.2f %% off the ring at its worst point" [dict get $fit error_pct]]
+    }
+
+    # The ring rig runs faster than the analog top, whose detector samplers
+    # load the ring nodes; the curve is scaled to the analog top's
+    # free-running frequency at the preset, from the null run's FINE trim.
+    set scale 1.0
+    if {[llength [dict get $null free]] == 4} {
+        lassign [dict get $null free] fine_free measured
+        set scale [expr {$measured / [hp::model::frequency $fit [dict get $preset band] $fine_free]}]
+        dict set fit f_zero [expr {$scale * [dict get $fit f_zero]}]
+        dict set fit f_lsb  [expr {$scale * [dict get $fit f_lsb]}]
     }
     set injection [dict create beta [dict get $null beta] null_ps [dict get $null null_ps] zero_ps [dict get $null zero_ps]]
 
@@ -69,5 +72,5 @@ proc hp::settle::run {rig preset null} {
         if {!$held} { lappend failed $k }
         incr k
     }
-    dict create times $times failed $failed fit $fit
+    dict create times $times failed $failed fit $fit scale $scale
 }

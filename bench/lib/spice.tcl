@@ -126,13 +126,14 @@ proc hp::spice::run {deck {log ""}} {
     return $text
 }
 
-# Runs decks side by side, a few at a time, one thread each; returns their logs.
-# Under signoff, which already runs the bench jobs side by side, two at a
-# time: one at a time, the ring bench at ff_cold (about 60 decks of 1.2
-# CPU-minutes) overran its time-out while the loop benches ran beside it.
+# Runs decks side by side, a few at a time, one thread each; returns their
+# logs. Under signoff, which runs the bench jobs side by side, one at a time.
 proc hp::spice::run_all {decks {width ""}} {
-    if {$width eq "" || ([info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "")} {
-        set width [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? 2 : 4}]
+    set signoff [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""}]
+    if {$signoff} {
+        set width 1
+    } elseif {$width eq ""} {
+        set width 4
     }
     set logs {}
     for {set first 0} {$first < [llength $decks]} {incr first $width} {
@@ -179,7 +180,7 @@ proc hp::spice::session {deck} {
 # Sends one command and returns what ngspice printed for it. Every answer is
 # closed by an echoed marker, so a command that hangs shows as a stalled pipe
 # and one that kills ngspice as an early end of file, both of which fail.
-proc hp::spice::send {handleName command} {
+proc hp::spice::send {handleName command {allowed {}}} {
     upvar 1 $handleName handle
     set pipe [dict get $handle pipe]
     dict incr handle count
@@ -206,7 +207,29 @@ proc hp::spice::send {handleName command} {
 
     # a transient stopped at a breakpoint says so, and that is no failure
     set checked [regsub -all -line {^.*(doAnalyses: pause requested|simulation interrupted|condition met: stop).*$} $text ""]
+    foreach line $allowed {
+        set checked [string map [list $line ""] $checked]
+    }
     check_log $checked [dict get $handle deck]
+    return $text
+}
+
+# Runs a transient (tran or resume) on to a breakpoint at time stop (s).
+# After an operating point that needed gmin stepping, ngspice's pipe mode
+# reports a pause at the breakpoint as "Too many iterations without
+# convergence" (band 2 FINE 256 at tt: the run was at the breakpoint and
+# went on to the same waveform as batch mode). That report counts only
+# when the run has reached stop.
+proc hp::spice::run_to {handleName command stop} {
+    upvar 1 $handleName handle
+    set misreport "doAnalyses: Too many iterations without convergence"
+    set text [send handle $command [list $misreport]]
+    if {[string first $misreport $text] >= 0} {
+        set answer [send handle "print time\[length(time)-1\]"]
+        if {![regexp {=\s*([-+0-9.eE]+)} $answer -> now] || $now < $stop} {
+            error "ngspice gave up before the breakpoint at $stop s on [dict get $handle deck]: $misreport\n[tail $text 20]"
+        }
+    }
     return $text
 }
 

@@ -3,8 +3,11 @@
 ## 1 Oscillator
 
 hp_osc_model.va integrates the ring's phase in cycles on the internal node phi. The ring runs at
-f = (f_zero + f_lsb FINE) / (1 + c_band BAND + c_seg BAND4), the curve fitted at each corner from
-ring-rig runs at six codes. While START is high the phase is held at start0. While INJ is high the
+f = (f_zero + f_lsb FINE) / (1 + L + q_band L^2), with the band load L = c_b0 BAND0 + ... +
+c_b4 BAND4. The curve is fitted at each corner from ring-rig runs: at nine codes in the model bench
+(band 0 at both FINE ends, each band bit alone, bands 12 and 31), and from the preset search's own
+runs in the loop bench, where q_band is 0 and the curve is scaled to the analog top's measured
+frequency at the preset. While START is high the phase is held at start0. While INJ is high the
 phase is pulled towards a target that advances with the pulse, so an offset e from the null
 shrinks to (1 - beta) e over one pulse of the given width. The pull goes as sin(4 pi x), so either
 crossing of phase 0 can be held, as the a0 to b0 switch does. PH0..PH7 are smooth functions of the
@@ -16,7 +19,8 @@ The model parameters are listed in the table below.
 | Parameter | Unit | Meaning |
 | --- | --- | --- |
 | f_zero, f_lsb | Hz, Hz per LSB | fitted tuning curve at band 0 |
-| c_band, c_seg | 1 | fitted capacitance per band step and for the BAND4 switch segment |
+| c_b0 .. c_b4 | 1 | fitted load of each band bit, against the ring's own capacitance |
+| q_band | 1 | fitted growth of the load with itself, since a switched unit loads a slow ring more |
 | offset | 1 | relative frequency offset, 0 in the bench |
 | beta | 1 | share of the offset removed by one pulse |
 | null | s | undisturbed edge offset, against the pulse centre, that gets no correction |

@@ -1,0 +1,33 @@
+# Sign-off run time: failures met during development
+
+## 1 The benches overran CI's time and CPU budget
+
+A whole `.ci/run` on a clean clone used about 508 CPU-minutes before its last loop and model jobs had
+ended, against the 200 aimed, and the submitted run failed after 5169 s. Three causes were found by
+counting time points in the decks of that run (tt): the ring bench ran one deck a band and FINE code,
+each from a fresh operating point with 20 cycles of start-up (238,000 time points in 58 decks); the
+preset search ran four secant runs of 105 cycles each; and the loop bench ran three null runs and a
+held run of 21 to 34 reference periods each as separate decks on the analog top, which costs about
+32 ms a time point (700 devices, 274 of them in the idle counter) against 8.5 ms on the ring rig.
+
+A band switch settles within two cycles on a running ring (bias and VR do not move), so the ring bench
+now steps through its bands in one run a FINE code and a tier of bands, measured over 8 cycles after 2
+(within 0.04 % of one run a band at tt). The preset search changes the codes of one running ring as
+the logic does, and the null runs, the held run and the FINE trim step FINE in one running analog top
+through ngspice's pipe mode. The held window is also a point of the null line, so two offsets serve.
+
+## 2 A pause read as a convergence failure
+
+With a `stop when` condition set before `tran`, ngspice's pipe mode reported "Too many iterations
+without convergence" for some codes (band 2 FINE 256 at tt, and the free-running analog top at tt)
+whose operating point needed gmin stepping. The run had in fact reached the breakpoint (1.0016 ns for a
+1 ns stop), and after `resume` its waveform was the same, value for value, as the batch run's. The
+sessions now accept that report only when the run's last time point has reached the breakpoint, and
+fail otherwise.
+
+## 3 The preset ran fast on the analog top
+
+The preset search on the ring rig gave FINE 310 at tt for 800 MHz, and the analog top needed about
+347: its detector samplers load the ring nodes. The loop bench therefore sets FINE again from two
+free-running windows of the analog top, and the settling model's curve, fitted to the ring rig, is
+scaled to the analog top's measured frequency at the preset.
