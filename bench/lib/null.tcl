@@ -68,6 +68,7 @@ proc hp::null::deck {rig preset fine settings file name} {
     set seg [expr {[seg $preset $settings] ? $vdd : 0}]
     set seg_source [expr {$seg_end > $start
         ? "pwl(0 $vdd $seg_end $vdd [expr {$seg_end + 100e-12}] $seg)" : "dc $seg"}]
+    if {[Option $settings session 0]} { set seg_source "dc $vdd" }
 
     set lines [list "holdphase injection null, FINE $fine" \
         ".include [dict get $rig header]" ".include [dict get $rig cells]" \
@@ -451,6 +452,8 @@ proc hp::null::trim {rig preset settings} {
 # ---------------------------------------------------------------------------
 
 namespace eval hp::null {
+    # CKR rise to the injection pulse centre (pulse generator cell bench)
+    variable pulse_delay   160e-12
     variable window_settle 4
     variable window_count  4
     variable held_settle   5
@@ -489,6 +492,67 @@ proc hp::null::Step_to {sessionName rig from_fine fine start settle count} {
     list [expr {$start + $settle * $t_ref}] [expr {$start + ($settle + $count) * $t_ref}] $end
 }
 
+# Starts the free-running analog top (INJ_EN low) and runs it until the
+# a0 - b0 rising crossing will meet an injection pulse centre within a
+# tenth of a cycle, slipping the ring against the reference by FINE 32
+# codes up or down (slip, Hz) as long as needed; then raises INJ_EN in the
+# reference's low half before that pulse. SEG is high from the start, as
+# the logic holds it for capture. Returns the time INJ_EN rose.
+proc hp::null::Aim {sessionName rig file fine step horizon slip release} {
+    upvar 1 $sessionName session
+    variable pulse_delay
+    set vdd   [dict get $rig vdd]
+    set t_ref [expr {1.0 / $hp::loop::f_ref}]
+    set now   [expr {$release + 30e-9}]
+    set tran  "tran [format %.3g [expr {$step / 4}]] [format %.6g [expr {$now + $horizon}]] 0 [format %.3g $step]"
+    hp::spice::send session "stop when time > [format %.6g $now]"
+    hp::spice::run_to session $tran $now
+    for {set round 0} {$round < 5} {incr round} {
+        hp::spice::send session "wrdata $file v(xana.a0) v(xana.b0) v(ckr)"
+        set wave  [hp::wave::read $file]
+        set times [hp::wave::vector $wave time]
+        set edges [lmap t [hp::measure::crossings $times [hp::measure::difference [hp::wave::vector $wave v(xana.a0)] \
+                       [hp::wave::vector $wave v(xana.b0)]] 0 rise] { if {$t < $now - 12e-9} continue; set t }]
+        set clock [hp::measure::crossings $times [hp::wave::vector $wave v(ckr)] [expr {$vdd / 2.0}] rise]
+        if {[llength $edges] < 8 || ![llength $clock]} { error "null run: the free-running ring or CKR has too few edges before the aimed capture ($file)" }
+        set f [hp::measure::frequency $edges]
+
+        # the first pulse whose reference low half is still ahead
+        set centre [expr {[lindex $clock end] + $pulse_delay}]
+        while {$centre - 0.45 * $t_ref < $now + 1e-9} { set centre [expr {$centre + $t_ref}] }
+        set offset [expr {($centre - [lindex $edges end]) * $f}]
+        set offset [expr {$offset - round($offset)}]
+        if {abs($offset) <= 0.1} {
+            set enable [expr {$centre - 0.45 * $t_ref}]
+            hp::spice::send session "delete all"
+            hp::spice::send session "stop when time > [format %.6g $enable]"
+            hp::spice::run_to session resume $enable
+            hp::spice::send session "alter vinjen = $vdd"
+            return $enable
+        }
+
+        # A positive offset puts the pulse after the edge: slow the ring.
+        set detuned [expr {$offset > 0 ? $fine - 32 : $fine + 32}]
+        if {$detuned < 0 || $detuned > 511} { set detuned [expr {2 * $fine - $detuned}]; set offset [expr {$offset - 1.0 * ($offset > 0 ? 1 : -1)}] }
+        set hold [expr {abs($offset) / abs($slip)}]
+        foreach old [hp::ring::codes 0 $fine $vdd] new [hp::ring::codes 0 $detuned $vdd] {
+            if {$old ne $new} { hp::spice::send session $new }
+        }
+        set now [expr {$now + $hold}]
+        hp::spice::send session "delete all"
+        hp::spice::send session "stop when time > [format %.6g $now]"
+        hp::spice::run_to session resume $now
+        foreach old [hp::ring::codes 0 $detuned $vdd] new [hp::ring::codes 0 $fine $vdd] {
+            if {$old ne $new} { hp::spice::send session $new }
+        }
+        set now [expr {$now + 15e-9}]
+        hp::spice::send session "delete all"
+        hp::spice::send session "stop when time > [format %.6g $now]"
+        hp::spice::run_to session resume $now
+    }
+    error "null run: the ring could not be aimed at the injection in five rounds ($file)"
+}
+
 # The null runs and the held run as one transient on the analog top. The
 # injected ring starts at the preset plus the first offset, and FINE then
 # steps to each further offset; every window is measured over its count
@@ -501,6 +565,7 @@ proc hp::null::Step_to {sessionName rig from_fine fine start settle count} {
 # hp::null::run returns, and held.
 proc hp::null::stepped {rig preset offsets {settings {}}} {
     variable release
+    variable capture
     variable window_settle
     variable window_count
     variable held_settle
@@ -523,52 +588,36 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
         if {$base + $offset < 0 || $base + $offset > 511} { error "null run: FINE $base + $offset lies outside 0 to 511" }
     }
 
-    # first window; if POL is low the run starts again with the injection
-    # two reference periods later and FINE detuned until then, by as many
-    # codes as slip the ring half a cycle against the reference
-    set release_at [Option $settings release $release]
-    set first_edge [expr {$hp::start::ref_first + $t_ref * ceil(($release_at - $hp::start::ref_first) / $t_ref)}]
-    set lsb [expr {[llength $free] == 4 ? ([lindex $free 3] - [lindex $free 1]) / double([lindex $free 2] - [lindex $free 0])
-                   : 4e-4 * [dict get $preset frequency]}]
-    foreach attempt {0 1} {
-        set file [file join $dir ${name}_$attempt.dat]
-        set run_settings [dict merge $settings [dict create session 1 settle $window_settle count $window_count]]
-        set fine [expr {$base + [lindex $offsets 0]}]
-        set start_fine $fine
-        if {$attempt} {
-            set enable [expr {$first_edge + 1.6 * $t_ref}]
-            set codes [expr {round(0.5 / ($first_edge - $release_at + 2 * $t_ref) / abs($lsb))}]
-            set start_fine [expr {$fine + $codes <= 511 ? $fine + $codes : $fine - $codes}]
-            set run_settings [dict merge $run_settings [dict create slide [expr {$enable - $release_at}] inj_en 0]]
-        }
-        lassign [deck $rig $preset $start_fine $run_settings $file ${name}_$attempt] deck from
-        set vectors [Vectors $run_settings]
-        set session [hp::spice::session $deck]
-        foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
-            hp::spice::send session $command
-        }
-        set to  [expr {$from + $window_count * $t_ref}]
-        set end [expr {$to + $t_ref}]
-        set tran "tran [format %.3g [expr {$step / 4}]] [format %.6g [expr {$end + $horizon}]] 0 [format %.3g $step]"
-        if {$attempt} {
-            hp::spice::send session "stop when time > [format %.6g $enable]"
-            hp::spice::run_to session $tran $enable
-            foreach old [hp::ring::codes 0 $start_fine $vdd] new [hp::ring::codes 0 $fine $vdd] {
-                if {$old ne $new} { hp::spice::send session $new }
-            }
-            hp::spice::send session "alter vinjen = $vdd"
-            hp::spice::send session "delete all"
-            hp::spice::send session "stop when time > [format %.6g $end]"
-            hp::spice::run_to session resume $end
-        } else {
-            hp::spice::send session "stop when time > [format %.6g $end]"
-            hp::spice::run_to session $tran $end
-        }
-        hp::spice::send session "wrdata $file [join $vectors]"
-        set found [analyse $file $vdd $N $from hold rise $to]
-        if {[dict get $found pol] > 0.5} break
+    # aimed capture, then the first window
+    set file [file join $dir $name.dat]
+    set run_settings [dict merge $settings [dict create session 1 inj_en 0]]
+    set fine [expr {$base + [lindex $offsets 0]}]
+    set deck [lindex [deck $rig $preset $fine $run_settings $file $name] 0]
+    set vectors [Vectors $run_settings]
+    set session [hp::spice::session $deck]
+    foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
+        hp::spice::send session $command
+    }
+    set slip [expr {[llength $free] == 4 ? 32.0 * ([lindex $free 3] - [lindex $free 1]) / ([lindex $free 2] - [lindex $free 0])
+                    : 0.0128 * [dict get $preset frequency]}]
+    set enable [Aim session $rig $file $fine $step $horizon $slip [Option $settings release $release]]
+    set attempt 0
+    set seg_end [expr {$enable + $capture * $t_ref}]
+    hp::spice::send session "delete all"
+    hp::spice::send session "stop when time > [format %.6g $seg_end]"
+    hp::spice::run_to session resume $seg_end
+    if {![seg $preset $settings]} { hp::spice::send session "alter vseg = 0" }
+    set from [expr {$seg_end + $window_settle * $t_ref}]
+    set to   [expr {$from + $window_count * $t_ref}]
+    set end  [expr {$to + $t_ref}]
+    hp::spice::send session "delete all"
+    hp::spice::send session "stop when time > [format %.6g $end]"
+    hp::spice::run_to session resume $end
+    hp::spice::send session "wrdata $file [join $vectors]"
+    set found [analyse $file $vdd $N $from hold rise $to]
+    if {[dict get $found pol] <= 0.5} {
         hp::spice::finish session
-        if {$attempt} { error "null run: FINE $fine holds the unwanted crossing (POL share [dict get $found pol]) after both injection starts ($file)" }
+        error "null run: FINE $fine holds the unwanted crossing (POL share [dict get $found pol]) after the aimed capture ($file)"
     }
     set runs [list [dict replace $found fine $fine file $file attempt $attempt window [list $from $to]]]
 
