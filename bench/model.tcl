@@ -46,14 +46,14 @@ set preset_400 [hp::model::preset $fit 400e6]
 # ---------------------------------------------------------------------------
 
 # The null run gives beta, the null and the detector zero on transistors at
-# the 800 MHz codes. It takes over 9 CPU-minutes a FINE offset at tt, so it
-# runs only when HP_MODEL_NULL is 1; otherwise the stand-in values are used
-# and flagged.
+# the 800 MHz codes. It takes about 20 CPU-minutes at tt, so it runs only
+# when HP_MODEL_NULL is 1; otherwise the stand-in values are used and
+# flagged.
 set standin 1
 set injection $hp::model::standin
 if {[info exists ::env(HP_MODEL_NULL)] && $::env(HP_MODEL_NULL) eq "1"} {
-    source [file join $here lib null.tcl]
-    set found [hp::null::run $rig $preset_800 {-6 0 6} {width 2}]
+    foreach library {preset start null} { source [file join $here lib $library.tcl] }
+    set found [hp::null::stepped $rig $preset_800 {-4 4}]
     puts [hp::null::report $found]
     if {[dict get $found zero_ps] eq ""} { error "null run: EARLY does not flip between FINE offsets -6 and 6" }
     set injection [dict create beta [dict get $found beta] null_ps [dict get $found null_ps] zero_ps [dict get $found zero_ps]]

@@ -17,29 +17,10 @@ set rig [hp::ring::rig $header $cells $dir $vdd]
 # null runs
 # ---------------------------------------------------------------------------
 
-# One FINE step moves the settled offset by about 20 ps at either frequency.
-# When EARLY keeps one sign over the span, the span grows on the side of the
-# zero, at most twice.
-proc widen {result} {
-    set runs [lsort -real -index 1 [lmap run [dict get $result runs] { list [dict get $run fine] [dict get $run offset] [dict get $run early] }]]
-    lassign [lindex $runs 0] low_fine low_offset low_early
-    lassign [lindex $runs end] high_fine high_offset high_early
-    set up [expr {$high_fine > $low_fine ? 1 : -1}]
-    if {$low_early < 0.5} { return [expr {$low_fine - $up - [dict get $result fine]}] }
-    return [expr {$high_fine + $up - [dict get $result fine]}]
-}
-
 foreach target {400e6 800e6} {
     set mhz [expr {round($target / 1e6)}]
     set preset [hp::preset::search $rig $target]
-    set offsets {-1 0 1}
-    set settings [dict create name null_$mhz]
-    set result [hp::null::run $rig $preset $offsets $settings]
-    for {set again 0} {$again < 2 && [dict get $result zero_ps] eq ""} {incr again} {
-        lappend offsets [widen $result]
-        set result [hp::null::run $rig [dict replace $preset fine [dict get $result fine]] $offsets \
-            [dict replace $settings known [dict get $result known] trim 0]]
-    }
+    set result [hp::null::stepped $rig $preset {-2 2} [dict create name null_$mhz]]
     puts [format "%d MHz: band %d, FINE %d on the ring rig (%.2f MHz), %d on the analog top, N = %d, SEG %d" $mhz \
         [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] \
         [dict get $result fine] [dict get $result ratio] [dict get $result seg]]

@@ -191,9 +191,10 @@ of section 8 at 800 MHz (4 settling and 4 measured reference periods each) and t
 the detector zero, where it is held for 5 settling and 8 measured periods. These give the static phase
 error (detector zero minus null, the held window being one more point of both lines), the spur and
 the power, and show that every injection finds N ring edges and that EARLY reads the side of the zero
-on which each window lies. A first window whose POL reads the unwanted crossing starts the run again
-with the injection two periods later and FINE detuned until then by the codes that slip the ring half
-a cycle. On the model, fitted at the corner to the preset search's ring runs and scaled to the analog
+on which each window lies. Before the first window the ring runs free, and is slipped by FINE 32
+codes up or down until its a0 - b0 rising crossing will meet a pulse centre within a tenth of a
+cycle, and INJ_EN is then raised with SEG high for the capture, as the logic raises it only where POL
+reads the wanted half. On the model, fitted at the corner to the preset search's ring runs and scaled to the analog
 top's free-running frequency, with the measured null, strength and detector zero, the preset capture
 from eight start phases must raise the lock flag and hold it for 64 reference periods. locked is 1
 only when both hold. The closed loop from 0.4 T on transistors

@@ -33,9 +33,11 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - serious
      - A second detector (POL) on aux2 and aux6. Injection starts only on an edge where POL reads the
        wanted half, tracking uses EARLY only then, and a wrong POL while locked is a loss of lock.
-     - Logic bench case with POL wrong for 40 cycles (passes). Model bench cold start over eight
-       phases at tt, ss_cold and ff_cold: 8 of 8 locked within 5.3 us (stand-in null). The closed loop
-       from 0.4 T on transistors is ``make loop-full`` (``run_loop_full``).
+     - Logic bench case with POL wrong for 40 cycles (passes). Loop bench settling run on the model
+       fitted at each corner, with the measured null: preset capture from eight start phases
+       (datasheet, section 9). The null run raises INJ_EN only where the a0 - b0 crossing will meet
+       the pulse, as the logic does on POL. The closed loop from 0.4 T on transistors is
+       ``make loop-full`` (``run_loop_full``).
    * - R2
      - The band plan ignored extraction, so range_high fails on the drawn oscillator at ss_hot.
      - serious
@@ -163,8 +165,9 @@ crossings, found the cases below. Each is entered with its fix and the run that 
        while every injection corrects by 50 ps.
      - serious
      - spe_ps is the undisturbed PH0 edge minus the null. The null and the injection strength come
-       from the bench's own null run: the injected ring without the logic at three FINE offsets,
-       correction against undisturbed offset fitted by a line.
+       from the bench's own null run: the injected ring without the logic, stepped through two or
+       more FINE codes and the held code in one run, correction against undisturbed offset fitted
+       by a line.
      - Loop bench at every corner prints null_ps, beta and correction_ps beside spe_ps
        (bench/lib/null.tcl, tests/null.test.tcl).
    * - R14

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 namespace eval hp::held {
-    variable periods 34
     variable margin  10e-12
 }
 
@@ -41,29 +40,4 @@ proc hp::held::wrong_signs {null} {
         if {([dict get $run early] > 0.5) != $wanted} { lappend wrong [dict get $run fine] }
     }
     return $wrong
-}
-
-# The injected ring without the logic at one code for periods settled
-# reference periods: PH0 spur, correction, power, and the count check of
-# the null run's analysis (N crossings between injections).
-proc hp::held::run {rig preset fine settings} {
-    variable periods
-    set settings [dict merge $settings [dict create count $periods name held]]
-    set file [file join [dict get $rig dir] held.dat]
-    lassign [hp::null::deck $rig $preset $fine $settings $file held] deck from
-    hp::spice::run $deck
-    set N [hp::null::ratio $preset]
-    set found [hp::null::analyse $file [dict get $rig vdd] $N $from]
-    if {[dict get $found pol] <= 0.5} { error "held run: FINE $fine holds the unwanted crossing ($file)" }
-
-    set wave  [hp::wave::read $file]
-    set times [hp::wave::vector $wave time]
-    set cross [lmap t [hp::measure::debounce [hp::measure::crossings $times [hp::wave::vector $wave v(ph0)] \
-                   [expr {[dict get $rig vdd] / 2.0}] rise] [expr {0.5 / ($N * $hp::loop::f_ref)}]] {
-        if {$t < $from} continue
-        set t
-    }]
-    dict set found spur_dbc [dict get [hp::measure::spur $cross $N 32] spur_dbc]
-    dict set found fine $fine
-    return $found
 }

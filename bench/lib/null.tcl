@@ -5,11 +5,7 @@
 namespace eval hp::null {
     variable release   20e-9
     variable capture   6
-    variable settle    6
-    variable count     8
     variable seg_band  12
-    # decks side by side, as many as hp::spice::run_all allows
-    variable width     ""
 }
 
 # ---------------------------------------------------------------------------
@@ -39,37 +35,15 @@ proc hp::null::reference {settings} {
         $edge $edge [expr {$period / 2 - $edge}] $period
 }
 
-# A source that steps from one level to another at `at`, or a DC source when
-# there is no slide.
-proc hp::null::Step {from to at slide} {
-    if {$slide <= 0 || $from == $to} { return "dc $to" }
-    format "pwl(0 %s %.6g %s %.6g %s)" $from [expr {$at - 100e-12}] $from $at $to
-}
-
-# Injected ring without the logic: static codes through 1 kohm, SEG forced
-# high for the capture periods after START falls, then held at its tracking
-# value. Setting slide (s) holds INJ_EN low, and FINE at slide_fine, for that
-# long after START falls, so that the injection meets the ring at another
-# phase.
-proc hp::null::deck {rig preset fine settings file name} {
+# Injected ring without the logic, for a run through ngspice's pipe mode:
+# static codes through 1 kohm, START falling at the release, INJ_EN high
+# from the start unless setting inj_en is 0, and SEG high as for capture.
+# The run changes the codes, INJ_EN and SEG while it runs. Returns the deck.
+proc hp::null::deck {rig preset fine settings name} {
     variable release
-    variable capture
-    variable settle
-    variable count
     set vdd  [dict get $rig vdd]
     set root [dict get $rig root]
-    set f_ref $hp::loop::f_ref
-    set step [expr {1.0 / (50 * [dict get $preset frequency])}]
     set start [Option $settings release $release]
-    set slide [Option $settings slide 0]
-    set enable [expr {$start + $slide}]
-    set seg_end [expr {$enable + [Option $settings capture $capture] / $f_ref}]
-    set stop [expr {$seg_end + ([Option $settings settle $settle] + [Option $settings count $count] + 1.5) / $f_ref}]
-    set seg [expr {[seg $preset $settings] ? $vdd : 0}]
-    set seg_source [expr {$seg_end > $start
-        ? "pwl(0 $vdd $seg_end $vdd [expr {$seg_end + 100e-12}] $seg)" : "dc $seg"}]
-    if {[Option $settings session 0]} { set seg_source "dc $vdd" }
-
     set lines [list "holdphase injection null, FINE $fine" \
         ".include [dict get $rig header]" ".include [dict get $rig cells]" \
         ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_analog.spice" \
@@ -82,8 +56,8 @@ proc hp::null::deck {rig preset fine settings file name} {
         "* static controls through logic-like drivers" \
         "Vpd    pd_in  0 dc 0"   "Rpd    pd_in  pd      1k" \
         "Vstart st_in  0 pwl(0 $vdd [expr {$start - 50e-12}] $vdd $start 0)" "Rstart st_in  start   1k" \
-        "Vinjen ie_in  0 [Step 0 [expr {[Option $settings inj_en 1] ? $vdd : 0}] $enable $slide]" "Rinjen ie_in  inj_en  1k" \
-        "Vseg   sg_in  0 $seg_source" "Rseg   sg_in  seg     1k" \
+        "Vinjen ie_in  0 dc [expr {[Option $settings inj_en 1] ? $vdd : 0}]" "Rinjen ie_in  inj_en  1k" \
+        "Vseg   sg_in  0 dc $vdd" "Rseg   sg_in  seg     1k" \
         "Vcnten ce_in  0 dc 0"    "Rcnten ce_in  cnt_en  1k" \
         "Vcntcl cc_in  0 dc $vdd" "Rcntcl cc_in  cnt_clr 1k"]
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -91,30 +65,16 @@ proc hp::null::deck {rig preset fine settings file name} {
                       "Rbd$bit bd${bit}_in bd$bit 1k"
     }
     for {set bit 0} {$bit < 9} {incr bit} {
-        set before [expr {(([Option $settings slide_fine $fine] >> $bit) & 1) ? $vdd : 0}]
-        lappend lines "Vfn$bit fn${bit}_in 0 [Step $before [expr {(($fine >> $bit) & 1) ? $vdd : 0}] $enable $slide]" \
-                      "Rfn$bit fn${bit}_in fn$bit 1k"
+        lappend lines "Vfn$bit fn${bit}_in 0 dc [expr {(($fine >> $bit) & 1) ? $vdd : 0}]" "Rfn$bit fn${bit}_in fn$bit 1k"
     }
     lappend lines "" "* analog top, lane loads, logic inputs" \
         "Xana vdd 0 ref pd start inj_en seg bd0 bd1 bd2 bd3 bd4 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"
     for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
     for {set k 0} {$k < 10} {incr k} { lappend lines "Ccnt$k cnt$k 0 5f" }
-    lappend lines "Cearly early 0 5f" "Cpol pol 0 5f"
-    if {[dict exists $settings state] && [dict size [dict get $settings state]]} {
-        lappend lines "" "* preset voltages of the floating nodes"
-        dict for {node value} [dict get $settings state] { lappend lines [format ".ic v(xana.xosc.%s)=%.5f" $node $value] }
-    }
-    set vectors [Vectors $settings]
-    if {[Option $settings session 0]} {
-        lappend lines ".end"
-    } else {
-        lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-            "tran [format %.3g [expr {$step / 4}]] [format %.4g $stop] 0 [format %.3g $step]" \
-            "wrdata $file [join $vectors]" "quit" ".endc" ".end"
-    }
+    lappend lines "Cearly early 0 5f" "Cpol pol 0 5f" ".end"
     set deck [file join [dict get $rig dir] $name.sp]
     hp::spice::write $deck [join $lines \n]\n
-    return [list $deck [expr {$seg_end + [Option $settings settle $settle] / $f_ref}]]
+    return $deck
 }
 
 proc hp::null::Vectors {settings} {
@@ -323,74 +283,8 @@ proc hp::null::fit_runs {runs} {
 }
 
 # ---------------------------------------------------------------------------
-# run
+# report
 # ---------------------------------------------------------------------------
-
-# Settings for the retry: the injection starts later, by the time that 32
-# FINE codes take to slip half a period (40 ns at 1 % when the preset was not
-# trimmed here). At ss_hot this start, not a FINE step, picked the wanted
-# crossing; the phase it lands on is set by the ring's start-up drift.
-proc hp::null::Slide {preset free} {
-    set step [expr {[llength $free] == 4 ? abs([lindex $free 3] - [lindex $free 1]) : 0.01 * [dict get $preset frequency]}]
-    list slide [expr {0.5 / $step}]
-}
-
-# Runs the preset, trimmed on the analog top unless setting trim is 0, at
-# each FINE offset (LSB) and returns null_ps, beta,
-# zero_ps ("" when EARLY does not flip in the span) and the runs. A run that
-# holds the unwanted crossing (POL low) is run again with a later injection
-# start. Moving START by half a period did not move the ring's phase at the
-# first pulse at ss_hot. Setting known holds runs already made, by offset.
-proc hp::null::run {rig preset offsets {settings {}}} {
-    variable width
-    set vdd [dict get $rig vdd]
-    set N [ratio $preset]
-    set name [Option $settings name null]
-    set free [Option $settings free {}]
-    if {[Option $settings trim 1]} {
-        set trimmed [trim $rig $preset $settings]
-        set free [dict get $trimmed free]
-        dict set preset fine [dict get $trimmed fine]
-    }
-
-    set jobs {}
-    foreach offset $offsets {
-        set fine [expr {[dict get $preset fine] + $offset}]
-        if {$fine < 0 || $fine > 511} { error "null run: FINE [dict get $preset fine] + $offset lies outside 0 to 511" }
-        lappend jobs $offset $fine
-    }
-    set results [Option $settings known {}]
-    foreach attempt {0 1} {
-        set decks {}
-        set pending {}
-        foreach {offset fine} $jobs {
-            if {[dict exists $results $offset]} continue
-            set tag [format %s_%s%d_%d $name [expr {$offset < 0 ? "m" : "p"}] [expr {abs($offset)}] $attempt]
-            set file [file join [dict get $rig dir] $tag.dat]
-            set retry $settings
-            if {$attempt} { set retry [dict replace $settings {*}[Slide $preset $free]] }
-            lassign [deck $rig $preset $fine $retry $file $tag] deck from
-            lappend decks $deck
-            lappend pending $offset $fine $file $from
-        }
-        if {![llength $decks]} break
-        hp::spice::run_all $decks [Option $settings width $width]
-        foreach {offset fine file from} $pending {
-            set found [analyse $file $vdd $N $from [Option $settings proxy hold]]
-            if {[dict get $found pol] > 0.5} {
-                dict set results $offset [dict replace $found fine $fine file $file attempt $attempt]
-            } elseif {$attempt == 1} {
-                error "null run: FINE $fine holds the unwanted crossing (POL share [dict get $found pol]) after both START releases ($file)"
-            }
-        }
-    }
-    set runs [lmap offset $offsets { dict get $results $offset }]
-    set fitted [fit_runs $runs]
-    set zero [dict get $fitted zero]
-    dict create null_ps [expr {[dict get $fitted null] * 1e12}] beta [dict get $fitted beta] \
-        zero_ps [expr {$zero eq "" ? "" : $zero * 1e12}] ratio $N seg [seg $preset $settings] runs $runs known $results \
-        fine [dict get $preset fine] free $free
-}
 
 # One line a run and one a point, times in ps, hold margins in mV.
 proc hp::null::report {result} {
@@ -424,8 +318,7 @@ proc hp::null::trim {rig preset settings} {
     set f1 [expr {$f0 + 32 <= 511 ? $f0 + 32 : $f0 - 32}]
     set name [Option $settings name null]_free
     set file [file join [dict get $rig dir] $name.dat]
-    set free [dict merge $settings [dict create inj_en 0 session 1]]
-    set deck [lindex [deck $rig $preset $f0 $free $file $name] 0]
+    set deck [deck $rig $preset $f0 [dict merge $settings [dict create inj_en 0]] $name]
     set session [hp::spice::session $deck]
     foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
         hp::spice::send session $command
@@ -559,10 +452,10 @@ proc hp::null::Aim {sessionName rig file fine step horizon slip release} {
 # periods after its settle periods. When EARLY keeps one sign over them,
 # the offsets widen on the side of the zero, at most twice. FINE then steps
 # to the code of the detector zero, where the ring is held for the held
-# run's figures, and the held window is one more point of the null line. A
-# first window that holds the unwanted crossing (POL low) starts the
-# transient again with the later injection of the retry. Returns what
-# hp::null::run returns, and held.
+# run's figures, and the held window is one more point of the null line.
+# The first injection is aimed at the wanted crossing (Aim). Returns null_ps,
+# beta, zero_ps ("" when EARLY does not flip over the windows), the runs,
+# the trimmed FINE code and held.
 proc hp::null::stepped {rig preset offsets {settings {}}} {
     variable release
     variable capture
@@ -590,10 +483,9 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
 
     # aimed capture, then the first window
     set file [file join $dir $name.dat]
-    set run_settings [dict merge $settings [dict create session 1 inj_en 0]]
     set fine [expr {$base + [lindex $offsets 0]}]
-    set deck [lindex [deck $rig $preset $fine $run_settings $file $name] 0]
-    set vectors [Vectors $run_settings]
+    set deck [deck $rig $preset $fine [dict merge $settings [dict create inj_en 0]] $name]
+    set vectors [Vectors $settings]
     set session [hp::spice::session $deck]
     foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
         hp::spice::send session $command

@@ -95,16 +95,19 @@ proc hp::preset::search {rig target} {
     variable fine_settle
     variable fine_count
 
-    # band search, up to twice the target
-    set handle [Begin $rig preset_band [expr {2.0 * $target}] 16 256]
+    # band search at FINE 256, after band 0, which the logic does not
+    # measure but which anchors the model's fit to these runs
+    set handle [Begin $rig preset_band [expr {2.2 * $target}] 0 256]
     set measured [dict create]
     set measure {{band} {
         upvar 1 handle handle measured measured target target band_settle band_settle band_count band_count
         if {![dict exists $measured $band]} {
-            dict set measured $band [hp::preset::Measure handle $band 256 $band_settle $band_count [expr {0.5 * $target}]]
+            dict set measured $band [hp::preset::Measure handle $band 256 $band_settle $band_count \
+                [expr {($band == 0 ? 1.25 : 0.5) * $target}]]
         }
         dict get $measured $band
     }}
+    apply $measure 0
     set band 0
     foreach bit {16 8 4 2 1} {
         if {[apply $measure [expr {$band | $bit}]] >= $target} { set band [expr {$band | $bit}] }

@@ -31,3 +31,14 @@ The preset search on the ring rig gave FINE 310 at tt for 800 MHz, and the analo
 347: its detector samplers load the ring nodes. The loop bench therefore sets FINE again from two
 free-running windows of the analog top, and the settling model's curve, fitted to the ring rig, is
 scaled to the analog top's measured frequency at the preset.
+
+## 4 The retry for the unwanted crossing did not flip it
+
+At tt the first null window held the falling a0 crossing (POL low). The retry, which started the run
+again with the injection two reference periods later and FINE detuned by 31 codes until then, held the
+falling crossing again: the first injection of the first run had met the ring 10 ns after START fell,
+still in its start-up, so a slip counted from it did not land half a cycle away. The null run now lets
+the ring run free for 30 ns, reads the a0 - b0 crossings and the CKR edges, slips the ring by FINE 32
+codes up or down until the crossing will meet a pulse centre within a tenth of a cycle, and only then
+raises INJ_EN, in the reference's low half. At tt it took one slip (31.6 ns at FINE - 32), and every
+window then read POL high.
