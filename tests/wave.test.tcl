@@ -33,5 +33,6 @@ expect_error wave.overflow     { hp::wave::read [case_file wave_overflow.txt] } 
 expect_error wave.ragged       { hp::wave::read [case_file wave_ragged.txt] }   "*line 4: 2 fields where the header names 3*"
 expect_error wave.blank_line   { hp::wave::read [case_file wave_blank_line.txt] } "*line 4: blank line inside the data*"
 expect_error wave.backwards    { hp::wave::read [case_file wave_backwards.txt] } "*line 4: time * does not increase*"
-expect_error wave.repeated     { hp::wave::read [case_file wave_repeated.txt] } "*line 4: time * does not increase*"
+expect_equal wave.repeated     { llength [dict get [hp::wave::read [case_file wave_repeated.txt]] time] } 3
+expect_equal wave.repeated_last { expr {[lindex [dict get [hp::wave::read [case_file wave_repeated_values.txt]] v(a0)] 1] == 0.6} } 1
 expect_error wave.no_vector    { hp::wave::vector [hp::wave::read [case_file wave_small.txt]] v(a1) } "*no vector 'v(a1)'*"

@@ -73,16 +73,34 @@ proc hp::wave::read {path} {
         }
     }
 
-    # time must advance
+    # Time must advance. ngspice can write several rows at one printed time
+    # where it cuts its step at a breakpoint (a band switch at ss_cold), and
+    # the last of them is kept.
     set time [lindex $lists 0]
     set previous [lindex $time 0]
     set line_number 2
+    set repeated {}
+    set index 0
     foreach value [lrange $time 1 end] {
         incr line_number
-        if {$value <= $previous} {
+        if {$value < $previous} {
             error "$where: line $line_number: [lindex $names 0] $value does not increase on $previous"
         }
+        if {$value == $previous} { lappend repeated $index }
         set previous $value
+        incr index
+    }
+    if {[llength $repeated]} {
+        set lists [lmap values $lists {
+            set kept {}
+            set next 0
+            foreach drop $repeated {
+                lappend kept {*}[lrange $values $next [expr {$drop - 1}]]
+                set next [expr {$drop + 1}]
+            }
+            concat $kept [lrange $values $next end]
+        }]
+        if {[llength [lindex $lists 0]] < 2} { error "$where: fewer than 2 distinct times" }
     }
 
     set result [dict create]

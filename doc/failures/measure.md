@@ -21,3 +21,10 @@ exchanges PH2 and PH5 so that the first flagged pair (PH1 to PH2 at 625.00 ps) i
 Tcl 8.6 reads an integer field with a leading zero as octal in expr (010 is 8), so a hand-edited waveform
 could be read without error and with a wrong value. hp::wave::read now refuses such a field
 (tests/cases/wave_octal.txt). ngspice itself always writes a mantissa and exponent.
+
+## 4 Repeated time points at a band switch
+
+At ss_cold a band staircase of the ring bench stopped in the waveform reader: ngspice had written four
+rows at 68.3705 ns whose values differed in the tenth digit, where it cut its step at the band
+switch's source edge. The reader refused any time that did not increase. It now keeps the last row of
+a repeated time and still refuses a time that goes back (tests/cases/wave_repeated_values.txt).
