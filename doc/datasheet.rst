@@ -118,25 +118,24 @@ kicked reference. The table below gives the figures of the CI run named in the R
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
 Band 0 at FINE 511 (f_high_mhz)        1548 MHz    1261 MHz    1274 MHz    1898 MHz    at least 800
-Band 31 at FINE 0 (f_low_mhz)          200 MHz     147.3 MHz   135.2 MHz   277.9 MHz   at most 400
-Worst overlap, 400 to 800 MHz          0.86        0.66        0.56        see below   at least 0.25
-Band 0 with a quarter more node C      1239 MHz    1009 MHz    1019 MHz    see below
-Node capacitance at band 0             52.3 fF     55.5 fF     51.6 fF     see below
-Start cases in the wanted mode         6 of 6      6 of 6      6 of 6      see below
+Band 31 at FINE 0 (f_low_mhz)          200 MHz     147.3 MHz   135.2 MHz   277.8 MHz   at most 400
+Worst overlap, 400 to 800 MHz          0.86        0.66        0.56        1.56        at least 0.25
+Band 0 with a quarter more node C      1239 MHz    1009 MHz    1019 MHz    1518 MHz
+Node capacitance at band 0             52.4 fF     55.5 fF     51.7 fF     49.6 fF
+Start cases in the wanted mode         6 of 6      6 of 6      6 of 6      6 of 6
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-At ff_cold the bench of that run was stopped by its 60-minute time-out after 30 of its decks, with
-band 0 and band 31 measured (the two figures given) and the band sweep unfinished. The bench now runs
-two decks at a time under signoff, picks its bands with a tenth of margin and has 110 minutes. The
-tuning curves at tt, ss_hot and ss_cold are plotted below (`tclsh bench/plots.tcl bands RUNDIR PNG
-TITLE` on the ring bench folders of that run).
+The tuning curves are plotted below (`tclsh bench/plots.tcl bands RUNDIR PNG TITLE` on the ring bench
+folders of that run).
 
 .. image:: plots/tuning_tt.png
 .. image:: plots/tuning_ss_hot.png
 .. image:: plots/tuning_ss_cold.png
+.. image:: plots/tuning_ff_cold.png
 
 The detector samplers of the analog top are not in this rig, because their off switches stalled
-ngspice at ff_cold, and they slow the ring by about 1.6 % (section 8).
+ngspice at ff_cold. They slow the ring by about 1.5 % (section 8), which leaves band 0 with a quarter
+more node capacitance above 990 MHz at every corner.
 
 6 Drift
 =======
@@ -167,8 +166,9 @@ nodes). From every injection they take the undisturbed PH0 edge at the lane-load
 from the N - 1 periods before it, against the pulse centre, and the correction the injection makes. A
 line of correction against undisturbed offset gives the null (its zero) and the injection strength
 beta (its slope). The detector zero is where a line of the held difference against undisturbed
-offset crosses zero. The table gives the runs made for this revision (schematic, the detector cells of
-this revision with the other blocks of the previous one).
+offset crosses zero. The table gives the `make zero` runs made while the detectors were designed
+(schematic, the detector cells as they stand with the other blocks of the revision before, one deck
+a FINE code). They have not been run again since.
 
 ===================  ============  ========  ========  ===============  ========
 Case                 Band, FINE    SEG       null      beta             zero - null
@@ -179,7 +179,8 @@ ss_hot, 800 MHz      2, 252-254    0         243.5 ps  0.582            -0.5 ps
 ===================  ============  ========  ========  ===============  ========
 
 ss_cold, ff_cold and ss_hot at 400 MHz are not run by `make zero` yet. The loop bench makes the same
-measurement at 800 MHz at every corner (section 9).
+measurement at 800 MHz at every corner in every CI run (section 9), where zero minus null lies within
+-0.7 to +1.4 ps.
 
 9 Loop figures
 ==============
@@ -203,59 +204,56 @@ runs as `make loop-full`. The table gives the figures of the CI run named in the
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-Preset band / FINE                     5 / 347     3 / 388     2 / 197     8 / 273
-Null, from PH0 to the pulse centre     218.6 ps    243.2 ps    264.7 ps    199.0 ps
-Injection strength beta                0.582       0.581       0.615       0.598
-Detector zero                          219.0 ps    245.9 ps    264.4 ps    201.9 ps
-spe_ps (zero minus null)               +0.4        +2.7        -0.3        +2.9        at most 40
+Preset band / FINE, ring rig           5 / 310     3 / 343     2 / 157     8 / 243
+FINE on the analog top                 346         388         197         273
+Null, from PH0 to the pulse centre     218.7 ps    243.8 ps    263.8 ps    199.7 ps
+Injection strength beta                0.570       0.576       0.600       0.601
+Detector zero                          218.0 ps    244.7 ps    263.3 ps    201.1 ps
+spe_ps (zero minus null)               -0.7        +0.9        -0.5        +1.4        at most 40
 Held FINE code                         347         389         197         273
-Correction at the held code            0.3 ps      0.5 ps      -1.4 ps     1.8 ps
-spur_dbc, held run                     -57.3       -51.6       -55.7       -54.3       at most -30
+Correction at the held code            0.3 ps      0.5 ps      -1.3 ps     1.9 ps
+spur_dbc, held run                     -57.5       -51.8       -55.8       -54.0       at most -30
 power_mw, held run                     3.42        2.90        2.67        4.08        at most 12 (tt)
-Model settling, phases held, worst     8, 6.2 us   no fit      6, 38.7 us  0
-locked                                 1           no figure   0           0           1
+Model curve scale to the analog top    0.986       0.983       0.981       0.988
+Model settling, worst of 8 phases      8.1 us      5.6 us      4.5 us      4.4 us
+locked                                 1           1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-At ss_hot the tuning fit of the model is 2.4 % off the ring at band 4, over the 2 % bound that the
-settling run requires, so that bench stopped after its transistor runs and printed no figure, and the
-held-run figures above are taken from its log. The fit is linear in 1/f over the band code and needs
-a weight for each band bit. At ss_cold the model, given the measured null and detector zero, raised the
-lock flag only 28.8 to 38.7 us after reset and did not hold it from two of the eight start phases,
-and at ff_cold it raised the flag from none of them, while the model bench with its stand-in null
-locks every start within 5.3 us at both corners. The cause is
-not found yet. One candidate, not tested, is that the model's phase-0 edge carries no buffer delay
-while the measured null and zero are taken at PH0 after the buffers, which moves the model's detector
-strobe by about 0.2 T.
+Every start phase of the settling run raised the lock flag and held it, at every corner. Before this
+revision the model's curve was fitted to the ring rig alone, which runs about 1.5 % faster than the
+analog top, so the preset capture started 1.5 % off and the model held lock from 6 of 8 phases at
+ss_cold and from none at ff_cold.
 
 10 Model
 ========
 
-The model bench (bench/model.tcl) fits a Verilog-A phase integrator to the ring rig at nine codes at the
-corner (band 0 at both FINE ends, each band bit alone, bands 12 and 31), with a weight for each band
-bit and a term that grows with the square of the band load, and runs hp_ctrl through Verilator and
-d_cosim with XSPICE counter and detectors. The C bring-up
-code (sw/) is the host, on a four-phase handshake from its own 33 MHz clock. It brings the loop up at
-800 MHz, changes to 400 MHz and back, and reports the stopped reference when the port no longer
-answers. The injection strength, null and detector zero are stand-in values (0.5, 0 and 0) in this
-bench, because its own null run would cost about 45 CPU-minutes a corner. The table gives the figures
-of the CI run named in the README (model).
+The model bench (bench/model.tcl) fits a Verilog-A phase integrator to the ring rig at nine codes at
+the corner (band 0 at both FINE ends, each band bit alone, bands 12 and 31), with a weight for each
+band bit and a term in the square of the band load, because a switched bank unit loads a slow ring
+more than a fast one. It runs hp_ctrl through Verilator and d_cosim with XSPICE counter and
+detectors. The C bring-up code (sw/) is the host, on a four-phase handshake from its own 33 MHz
+clock. It brings the loop up at 800 MHz, changes to 400 MHz and back, and reports the stopped
+reference when the port no longer answers. The injection strength, null and detector zero are
+stand-in values (0.5, 0 and 0) in this bench, because its own null run on the analog top would cost
+about 20 CPU-minutes a corner. Captures from the preset codes over eight start phases are the loop
+bench's settling run (section 9). The table gives the figures of the CI run named in the README
+(model).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-lock_us, reset to lock at 800 MHz      12.90       no fit      11.68       11.76       at most 25
-relock_us, 800 to 400 MHz              11.62       no fit      10.87       11.59       at most 10
-relock_up_us, 400 to 800 MHz           10.06       no fit      10.47       9.64
-ref_absent_reported                    1           no fit      1           1           1
-Reference stop to report               3.28 us     no fit      3.28 us     3.28 us
-Cold starts locked, worst              8, 5.12 us  no fit      8, 5.06 us  8, 5.22 us
-Worst fine residual, worst lock (us)   4, 5.60     no fit      3, 5.22     3, 4.70
-Tuning fit, worst point                1.36 %      2.40 %      1.34 %      1.00 %      2 % (bench)
+lock_us, reset to lock at 800 MHz      11.62       12.52       12.64       12.78       at most 25
+relock_us, 800 to 400 MHz              11.39       11.10       10.58       10.22       at most 10
+relock_up_us, 400 to 800 MHz           10.57       9.20        9.94        9.84
+ref_absent_reported                    1           1           1           1           1
+Reference stop to report               3.28 us     3.28 us     3.28 us     3.28 us
+Fine residual (LSB), lock from 0.4 T  3, 5.26 us  4, 5.40 us  3, 4.66 us  3, 4.60 us
+Tuning fit, worst point                0.43 %      0.85 %      0.42 %      0.30 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 
 Most of the relock time is the band and fine searches (in the model bench's trial runs at tt before
 this revision, 6.6 us went from the RATIO write to the start of injection), so relock_time misses its
-10 us at every corner measured.
+10 us at every corner.
 
 11 Open items
 =============

@@ -36,7 +36,7 @@ proc hp::plot::lock {found dir png enable_at} {
 # Frequency of every band at both FINE ends.
 proc hp::plot::bands {csv png title} {
     gnuplot [join [list \
-        "set terminal pngcairo size 800,500 font ',10'" "set output '$png'" "set datafile separator ','" \
+        "set terminal pngcairo size 800,500 font ',10' noenhanced" "set output '$png'" "set datafile separator ','" \
         "set grid" "set xlabel 'band'" "set ylabel 'frequency (MHz)'" "set title '$title'" \
         "set object 1 rect from graph 0, first 400 to graph 1, first 800 fc rgb '#e8f0ff' behind" \
         "plot '$csv' every ::1 using 1:(\$2/1e6) with linespoints title 'FINE 0', '' every ::1 using 1:(\$3/1e6) with linespoints title 'FINE 511'"] \n]

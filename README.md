@@ -32,34 +32,30 @@ a met figure are open and listed in signoff/pending with their reasons.
 | Row | Limit | Figure (tt / ss_hot / ss_cold / ff_cold) | Run | Netlist | Status |
 |-----|-------|------------------------------------------|-----|---------|--------|
 | range_high | at least 800 MHz | 1548 / 1261 / 1274 / 1898 MHz | ring bench | schematic | met |
-| range_low | at most 400 MHz | 200 / 147.3 / 135.2 / 277.9 MHz | ring bench | schematic | met |
-| band_overlap | at least 0.25 step | 0.86 / 0.66 / 0.56 / not finished | ring bench | schematic | met at three corners, ff_cold unfinished in that run |
-| lock_tt | 1 at tt | 1 | loop bench (null and held runs, model settling) | schematic and model | met |
-| lock | 1 at every corner | 1 / no figure / 0 / 0 | loop bench | schematic and model | pending |
-| spe | at most 40 ps | +0.4 / (+2.7) / -0.3 / +2.9 | loop bench, null runs | schematic | pending (ss_hot) |
-| spur | at most -30 dBc | -57.3 / (-51.6) / -55.7 / -54.3 | loop bench, held run | schematic | pending (ss_hot) |
-| power | at most 12 mW at tt | 3.42 mW | loop bench, held run | schematic | met |
-| lock_time | at most 25 us | 12.9 / no fit / 11.7 / 11.8 us | model bench | model | pending (ss_hot) |
-| relock_time | at most 10 us | 11.6 / no fit / 10.9 / 11.6 us | model bench | model | pending |
-| ref_absent | 1 | 1 / no fit / 1 / 1 | model bench | model | pending (ss_hot) |
+| range_low | at most 400 MHz | 200 / 147.3 / 135.2 / 277.8 MHz | ring bench | schematic | met |
+| band_overlap | at least 0.25 step | 0.86 / 0.66 / 0.56 / 1.56 | ring bench | schematic | met |
+| lock_tt | 1 at tt | 1 | loop bench (null and held run, model settling) | schematic and model | met |
+| lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench | schematic and model | met |
+| spe | at most 40 ps | -0.7 / +0.9 / -0.5 / +1.4 ps | loop bench, null and held run | schematic | met |
+| spur | at most -30 dBc | -57.5 / -51.8 / -55.8 / -54.0 dBc | loop bench, held window | schematic | met |
+| power | at most 12 mW at tt | 3.42 mW | loop bench, held window | schematic | met |
+| lock_time | at most 25 us | 11.6 / 12.5 / 12.6 / 12.8 us | model bench | model | met |
+| relock_time | at most 10 us | 11.4 / 11.1 / 10.6 / 10.2 us | model bench | model | pending |
+| ref_absent | 1 | 1 / 1 / 1 / 1 | model bench | model | met |
 | logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench | RTL | met |
 | spacing | at most 12 ps | none | ringil bench, not built | | pending |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
 | agree | at most 20 % | none | agree bench, not built | | pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | -57.3 dBc at tt; none; none | | | printed only |
+| spur_stretch, jitter_stretch, area | stretch | -57.5 dBc at tt; none; none | | | printed only |
 
-Figures in parentheses were printed in the loop bench's log at ss_hot, where the bench then stopped
-on the model's tuning fit (2.4 % off the ring at band 4, over its 2 % bound), so signoff saw no figure.
-At ff_cold the ring bench of that run stopped at its time-out with band 0 and band 31 measured (the
-ff_cold range figures are read from its run folder, not printed to signoff) and the
-band sweep unfinished.
-
-The figures are from one `.ci/run` on a clean clone of 73de8a7 (the `signoff run` inside it). The loop
-rows come from two runs, as the specification allows for a loop over 30 minutes a corner: the null
-runs and a run held at the detector zero on transistors, and the settling run on the model fitted at
-the corner (datasheet, section 9). The closed loop from a 0.4 T start error on transistors is
-`make loop-full`.
+The figures are from one `.ci/run` on a clean clone of 6de44f3 (the `signoff run` inside it). The loop
+rows come from two runs, as the specification allows for a loop over 30 minutes a corner: one run of
+the analog top on transistors that steps FINE through the null windows and holds the detector-zero
+code, and the settling run on the model fitted at the corner (datasheet, section 9). The closed loop
+from a 0.4 T start error on transistors is `make loop-full`. That CI run took 40.5 minutes on eight
+cores and 227 CPU-minutes (user and system time of `.ci/run`), against the 200 aimed
+(signoff/pending, budget_bench_time).
 
 ## 2 Use
 
@@ -69,8 +65,8 @@ command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIG
 failure is on the pending list.
 
 On a fresh machine the main job is the loop at the typical corner. It prints the preset codes, the
-null runs, the held run and the model's settling times, then the lock flag, the static phase error,
-the reference spur and the power:
+null windows, the held window and the model's settling times, then the lock flag, the static phase
+error, the reference spur and the power:
 
     make loop
 
