@@ -47,7 +47,7 @@ a met figure are open and listed in signoff/pending with their reasons.
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
 | agree | at most 20 % | none | agree bench, not built | | pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | -57.5 dBc at tt; none; none | | | printed only |
+| spur_stretch, jitter_stretch, area | stretch | spur -57.5 / -51.8 / -55.8 / -54.0 dBc (under -35 at every corner); none; none | | | printed only |
 
 The figures are from one `.ci/run` on a clean clone of 6de44f3 (the `signoff run` inside it). The loop
 rows come from two runs, as the specification allows for a loop over 30 minutes a corner: one run of
