@@ -6,7 +6,7 @@ A whole `.ci/run` on a clean clone used about 508 CPU-minutes before its last lo
 ended, against the 200 aimed, and the submitted run failed after 5169 s. Three causes were found by
 counting time points in the decks of that run (tt): the ring bench ran one deck a band and FINE code,
 each from a fresh operating point with 20 cycles of start-up (238,000 time points in 58 decks); the
-preset search ran four secant runs of 105 cycles each; and the loop bench ran three null runs and a
+preset search ran up to five secant runs of 105 cycles each; and the loop bench ran three null runs and a
 held run of 21 to 34 reference periods each as separate decks on the analog top, which costs about
 32 ms a time point (700 devices, 274 of them in the idle counter) against 8.5 ms on the ring rig.
 
@@ -27,8 +27,8 @@ fail otherwise.
 
 ## 3 The preset ran fast on the analog top
 
-The preset search on the ring rig gave FINE 310 at tt for 800 MHz, and the analog top needed about
-347: its detector samplers load the ring nodes. The loop bench therefore sets FINE again from two
+The preset search on the ring rig gave FINE 310 at tt for 800 MHz, and the analog top needed
+346: its detector samplers load the ring nodes. The loop bench therefore sets FINE again from two
 free-running windows of the analog top, and the settling model's curve, fitted to the ring rig, is
 scaled to the analog top's measured frequency at the preset.
 
