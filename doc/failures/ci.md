@@ -42,3 +42,14 @@ the ring run free for 30 ns, reads the a0 - b0 crossings and the CKR edges, slip
 codes up or down until the crossing will meet a pulse centre within a tenth of a cycle, and only then
 raises INJ_EN, in the reference's low half. At tt it took one slip (31.6 ns at FINE - 32), and every
 window then read POL high.
+
+## 5 A floating node in the lane load slowed ff_cold
+
+On the CI run of 6de44f3 the ring bench took 40 minutes at ff_cold against 19 at tt, for about as many
+time points. One staircase deck there (bands 21 to 29 at FINE 511) needed 14 Newton iterations a
+time point and rejected one point in ten, against 5.3 and none at tt. Removing the loads in turn on a
+20 ns copy of that deck found the cause in the lane-load stand-in: the sampler tail's drain sat on
+2 fF with nothing but the tail device, a picosecond node at -40 C once the device turned on. With the
+drain held at VSS, where the sampler pulls it while the clock is high, the copy ran in 6.6 s instead of
+20.7 s (8.8 iterations a point, one rejected). At tt it saved 7 %. The clock input's load is the same
+gates; only the tail device's drain overlap no longer swings.
