@@ -80,7 +80,9 @@ Bits   Name       Function
 
 After EN rises, the sequencer waits for the bias with PD low and START high for 100 CKR periods. The band
 search then runs with injection off and FINE at 256. It is a binary search over the five BAND bits,
-each trial one 16-period counting window against a count of 16 x N. A last 16-period window at B + 1
+each trial one 16-period counting window against a count of 16 x N. A window opens 4 periods after
+its code is set (the counter is cleared for the first 2) and is read one period after it closes, or
+four for the 64-period window, whose count can wrap past 1023. A last 16-period window at B + 1
 keeps whichever of B and B + 1 counts nearer 16 x N. The fine search makes one secant step from FINE
 256 and 256 +/- 128 over 16-period windows and a last step from one 64-period window. Capture,
 tracking and lock follow. The states read in STATUS are listed below.
@@ -106,7 +108,7 @@ length of the last whole run of wrong POL reads, because the pulse acts two peri
 that start it. Without a whole run within 63 periods, the first wanted read starts it. SEG is high
 from the start of capture until tracking begins.
 
-The lock flag is set while tracking when, over the last 128 periods, POL was right throughout, EARLY
+The lock flag is set while tracking when, over the last 64 periods, POL was right throughout, EARLY
 gave both signs and FINE stayed within two adjacent codes. It then holds until a loss of lock. FINE at 0
 or 511, a wrong POL, FINE beyond the TRACK window, 64 wrong POL reads in a row before lock, or no
 lock 4095 periods after injection starts are losses. Each starts a new calibration, or a new capture

@@ -20,8 +20,8 @@ module hp_count (
     // ------------------------------------------------------------------------
     localparam int SHORT  = 16;
     localparam int LONG   = 64;
-    localparam int CLEAR  = 4;
-    localparam int SETTLE = 6;
+    localparam int CLEAR  = 2;
+    localparam int SETTLE = 3;
     localparam int HOLD   = 4;
 
     typedef enum logic [1:0] {IDLE, SETTLING, GATING, HOLDING} phase_t;
@@ -45,8 +45,12 @@ module hp_count (
     // Window sequence
     // ------------------------------------------------------------------------
     // The counter is cleared for CLEAR periods and left idle until SETTLE,
-    // which also lets the ring settle on a new BAND or FINE code. The wrap
-    // count is held at zero until the cleared MSB has passed the synchroniser.
+    // which also lets the ring settle on a new BAND or FINE code (a step of
+    // 128 FINE codes settles to 0.03 % in 17 ns at tt, and the gate opens
+    // 80 ns after the code changes). The wrap count is held at zero until
+    // the cleared MSB has passed the synchroniser. A short window stays below
+    // 1024 counts for any ring under 3.2 GHz, so it never wraps and its count
+    // is final one period after the gate closes.
     logic [6:0] timer;
     logic [9:0] low;
 
@@ -97,7 +101,11 @@ module hp_count (
                 HOLDING: begin
                     timer <= timer + 7'd1;
                     if (timer == 7'd1) low <= cnt;
-                    if (timer == 7'(HOLD)) begin
+                    if (!long_window) begin
+                        phase <= IDLE;
+                        count <= {2'd0, cnt};
+                        done  <= 1'b1;
+                    end else if (timer == 7'(HOLD)) begin
                         phase <= IDLE;
                         count <= {wraps, low};
                         done  <= 1'b1;

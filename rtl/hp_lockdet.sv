@@ -21,7 +21,7 @@ module hp_lockdet (
     // ------------------------------------------------------------------------
     // Constants
     // ------------------------------------------------------------------------
-    localparam int WINDOW  = 128;
+    localparam int WINDOW  = 64;
     localparam int SPAN    = 1;
     localparam int TIMEOUT = 4095;
     localparam int WRONG   = 64;

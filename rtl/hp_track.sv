@@ -78,6 +78,8 @@ module hp_track (
     logic [5:0]       fire_index;
     logic             entry;
     logic             reversal;
+    logic [3:0]       turn_age;
+    logic             late_fire;
     logic             armed_next;
     logic [5:0]       wanted_next;
     logic [5:0]       fire_next;
@@ -119,8 +121,15 @@ module hp_track (
         armed_next  = entry ? run_whole : armed;
         wanted_next = entry ? 6'd0 : wanted_index + 6'd1;
         fire_next   = entry ? ((wrong_length < 6'd4) ? 6'd0 : (wrong_length >> 1) - 6'd2) : fire_index;
+        // The fallback starts the injection at a wanted read only when the
+        // ring entered the wanted half at least three periods after the last
+        // offset reversal and has stayed two reads, so it is moving inwards.
+        // An entry just before a reversal is on its way back out, and at tt
+        // such a start held the other crossing. A half read for 15 periods
+        // is stationary and starts it anyway.
+        late_fire   = (wanted_next >= 6'd2 && 6'(turn_age) >= wanted_next + 6'd2) || wanted_next >= 6'd15;
         fire        = pol_q && ((armed_next && wanted_next >= fire_next)
-                                || capture_age == 6'(FALLBACK));
+                                || (capture_age == 6'(FALLBACK) && late_fire));
     end
 
     // ------------------------------------------------------------------------
@@ -132,6 +141,7 @@ module hp_track (
             offsetting    <= 1'b0;
             capture_count <= '0;
             capture_age   <= '0;
+            turn_age      <= '0;
             pol_before    <= 1'b0;
             wrong_length  <= '0;
             run_whole     <= 1'b0;
@@ -149,6 +159,7 @@ module hp_track (
             offsetting    <= 1'b0;
             capture_count <= '0;
             capture_age   <= '0;
+            turn_age      <= '0;
             pol_before    <= 1'b0;
             wrong_length  <= '0;
             run_whole     <= 1'b0;
@@ -166,6 +177,7 @@ module hp_track (
             // read and saw no offset reversal. Without one, the first wanted
             // read after FALLBACK cycles starts the injection.
             capture_age  <= (capture_age == 6'(FALLBACK)) ? capture_age : capture_age + 6'd1;
+            turn_age     <= reversal ? 4'd0 : (turn_age == 4'd15) ? turn_age : turn_age + 4'd1;
             pol_before   <= pol_q;
             armed        <= armed_next && !reversal;
             wanted_index <= wanted_next;

@@ -164,6 +164,18 @@ module tb_hp_track;
         end
         check(first == 63, $sformatf("run across a reversal ignored (cycle %0d)", first));
 
+        // After the fallback, a wanted read just after the reversal at 64 is
+        // on its way out and must not start the injection, nor must the one
+        // just after the reversal at 80, which also cuts the wrong run. The
+        // wanted half then starts it once 15 reads long.
+        start_capture(0, 0);
+        first = -1;
+        for (int k = 0; k < 120 && first < 0; k++) begin
+            edge_then(0, (k >= 65 && k < 69) || (k >= 81));
+            if (inj_en) first = k;
+        end
+        check(first == 97, $sformatf("fallback waits for an entry clear of the reversal (cycle %0d)", first));
+
         // Blanking of the first 16 injections
         held = acc();
         ok = 1'b1;
@@ -188,14 +200,14 @@ module tb_hp_track;
         repeat (10) edge_then(0, 1);
         check(acc() - held == 21'd176, "tracking steps of 1/256 LSB");
 
-        // Lock once 128 cycles since injection have POL right, both EARLY
+        // Lock once 64 cycles since injection have POL right, both EARLY
         // signs and FINE within one code. 30 of them are above.
         first = -1;
         for (int k = 0; k < 200 && first < 0; k++) begin
             edge_then(k % 2, 1);
             if (locked) first = k;
         end
-        check(first == 97, $sformatf("locked with EARLY dithering (cycle %0d)", first));
+        check(first == 33, $sformatf("locked with EARLY dithering (cycle %0d)", first));
 
         // The flag holds while FINE walks.
         k_track = 4'd6;

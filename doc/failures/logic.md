@@ -78,3 +78,16 @@ After the read default was dropped from hp_regs, tests/rtl/tb_hp_track.sv failed
 every output printed as 0 or 1. Icarus 13 returned 1 for $isunknown of the concatenation of the
 outputs, and 0 for each output alone, when the compile held the unused hp_ctrl as a second top
 module. The check now XOR-reduces the outputs, and both run scripts name their top module with -s.
+
+## The fallback started injection on a ring turning back
+
+With the shorter counting windows of the relock work below, the logic bench at N = 12 captured the
+wrong crossing once (one capture expected, two seen) and relocked only after the 64-read loss, 878
+periods after the write against about 500 for the other ratios. No whole wrong run had been seen in 63
+periods, so the first wanted POL read started the injection. That read came one period after an offset
+reversal: the ring had just crossed into the wanted half and was already drifting back out, and the
+pulse, two periods later, met it at 0.28 of a cycle and held the other crossing. The fallback now starts
+the injection only two reads into a wanted half that began at least three periods after the last
+reversal, or once a wanted half has lasted 15 reads. tests/rtl/tb_hp_track.sv has the case; it fails on
+the earlier rule (injection at cycle 66) and passes now (cycle 97). The bench then captured once at every
+ratio.

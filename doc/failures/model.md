@@ -65,3 +65,18 @@ One full run with HP_MODEL_NULL=1 at tt, on the shared tree as it stood from 18:
 finished in 54 CPU-minutes, against 9.1 CPU-minutes for the same bench with the stand-ins on the
 committed schematics. Its null run gave beta 0.536, null 220.8 ps and detector zero 219.4 ps, and
 the +6 LSB run needed the second START release.
+
+## 9 Relock took 11.4 us against 10
+
+The model bench on 6de44f3 relocked 800 to 400 MHz in 11.39, 11.10, 10.58 and 10.22 us (tt, ss_hot,
+ss_cold, ff_cold), against the specification's 10 us and the architecture's 7.2 us budget. Summing the
+logic's own steps showed where the budget went: each 16-period counting window took 28 periods (6 to
+clear and settle, 4 to read, 1 each way to hand over) where the budget allows 22, each of the two
+divisions took 19 periods, and the lock flag waited 128 periods where the budget gives 1.3 us (64).
+A FINE step of 128 codes on the ring rig at tt settles to 0.03 % in 17 ns, so the window now opens
+4 periods after its code is set, and a 16-period window, which cannot wrap, is read one period after it
+closes. The divider takes four quotient bits a period (5 periods), and the lock window is 64 periods.
+With these changes the model bench at tt gave relock_us 8.76 (800 to 400 MHz), relock_up_us 7.18 and
+lock_us 9.74 (was 11.62), from `tclsh bench/model.tcl --corner tt` on the working tree after the
+change. The logic bench and the RTL tests pass, after one case (the fallback start below, in the
+logic notes) was found and fixed on the way.
