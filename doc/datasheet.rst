@@ -37,7 +37,7 @@ SEG         in         adds the second switch segment
 BAND[4:0]   in         band code, 0 fastest, 31 slowest
 FINE[8:0]   in         fine code, 511 fastest
 CNT_EN      in         counter gate, synchronised to the ring inside
-CNT_CLR     in         clears the counter, high is clear
+CNT_CLR     in         clears the counter and stops its clock, high is clear
 CKR         out        received reference, clocks the logic
 EARLY       out        1 when phase 0 leads the injection null
 POL         out        1 when injection holds the wanted crossing

@@ -5,10 +5,14 @@
 .subckt hp_counter VDD VSS CLK CNT_EN CNT_CLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8 CNT9
 
 * ---------------------------------------------------------------------------
-* clock and clear buffers
+* clock gate and clear buffers
 * ---------------------------------------------------------------------------
-XMN1      ckb     CLK     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           ; small load on the aux output
+* The clock enters through a NAND with clrb, so the whole counter is static
+* while CNT_CLR is high, which is all of tracking.
+XMN1      ckb     CLK     nck     VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           ; series pair, CLK at the output
+XMN1B     nck     clrb    VSS     VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           ; series pair, twice the inverter's
 XMP1      ckb     CLK     VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           ; balanced edges
+XMP1B     ckb     clrb    VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           ; holds ckb high in clear
 XMN2      cki     ckb     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88           ; drives sync flops and gate
 XMP2      cki     ckb     VDD     VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18              ; balanced edges
 XMN3      clrb    CNT_CLR VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           ; logic input, light load
@@ -61,8 +65,12 @@ XMN31     gclkb   cki     gs      VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad
 XMN32     gs      en_lb   VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  ; enable at the rail end
 XMP31     gclkb   cki     VDD     VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  ; rise sets gclk fall
 XMP32     gclkb   en_lb   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           ; enable edge not timed
-XMN33     gclk    gclkb   VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  ; stage 0 clock gates
+* gclk is forced high in clear: stage 0 holds its cleared state with its
+* clock high, and with the clock low its precharge fought the clear (71 uA).
+XMN33     gclk    gclkb   ng      VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  ; series pair, twice the inverter's
+XMN33B    ng      clrb    VSS     VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  ; series pair
 XMP33     gclk    gclkb   VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  ; sharp TSPC clock edge
+XMP33B    gclk    clrb    VDD     VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  ; clear is not timed
 cw_gclkb         gclkb   VSS 0.5f  ; 5 um
 cw_gclk          gclk    VSS 1f    ; 10 um
 

@@ -4,7 +4,7 @@ hp_counter  gated ripple counter, count and hold at three clock rates
 * ---------------------------------------------------------------------------
 
 .param fclk  = 800e6
-.param t_on  = 65.6n
+.param t_on  = 101.6n
 .param t_win = 320n
 
 * ---------------------------------------------------------------------------
@@ -23,11 +23,13 @@ XCN    clk  ckin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XCP    clk  ckin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_clk clk  0 3f  ; 30 um
 
-* The gate opens 60 ns after the clear so that the read comes 400 ns after it,
-* at an offset that is not a whole number of periods at any of the three rates.
+* The counter is held in clear for 39 ns, as the logic holds it between
+* windows, and the gate opens 61.6 ns after the clear falls, so that the read
+* comes 400 ns after it, at an offset that is not a whole number of periods
+* at any of the three rates.
 Ven    ensrc  0 pulse(0 {vdd} {t_on - 50p} 100p 100p {t_win - 100p} 1)
 Ren    ensrc  en 1k
-Vclr   clrsrc 0 pulse(0 {vdd} 1n 100p 100p 3n 1)
+Vclr   clrsrc 0 pwl(0 0 1n 0 1.1n {vdd} 40n {vdd} 40.1n 0)
 Rclr   clrsrc clr 1k
 
 * ---------------------------------------------------------------------------
@@ -79,7 +81,7 @@ foreach mhz 800 1500 180
   * one gate window, read 20 ns after it closes
   * ---------------------------------------------------------------------------
   let step = 1/($mhz*1e6)/50
-  tran $&step 406n 0 $&step
+  tran $&step 442n 0 $&step
 
   let half  = v(vdd)[0]/2
   let f     = $mhz*1e6
@@ -114,14 +116,17 @@ foreach mhz 800 1500 180
   echo "hold_ns_$mhz = $&hold_ns"
 
   * ---------------------------------------------------------------------------
-  * supply power, gate closed and gate open
+  * supply power in clear, gate closed and gate open
   * ---------------------------------------------------------------------------
   let t_open = t_en_r + 20e-9
   let t_shut = t_en_f - 20e-9
-  meas tran i_idle avg i(vcnt) from=20n to=60n
+  meas tran i_clear avg i(vcnt) from=10n to=38n
+  meas tran i_idle avg i(vcnt) from=60n to=100n
   meas tran i_open avg i(vcnt) from=$&t_open to=$&t_shut
   let power_idle_uw  = -i_idle*v(vdd)[0]*1e6
   let power_count_uw = -i_open*v(vdd)[0]*1e6
+  let power_clear_uw = -i_clear*v(vdd)[0]*1e6
+  echo "power_clear_uw_$mhz = $&power_clear_uw"
   echo "power_idle_uw_$mhz = $&power_idle_uw"
   echo "power_count_uw_$mhz = $&power_count_uw"
 
@@ -130,6 +135,7 @@ foreach mhz 800 1500 180
   * ---------------------------------------------------------------------------
   let bad = (abs(cnt - cnt_expect) gt 1) + (abs(cnt_err) gt 1) + (hold_ns lt 400)
   let bad = bad + ((f eq 800e6)*power_idle_uw gt 100) + (power_idle_uw lt 1)
+  let bad = bad + (power_clear_uw gt 5)
   let pass = 0
   let pass = (bad eq 0)
   if pass eq 0

@@ -19,7 +19,7 @@ proc hp::figures::ph0 {wave vdd period} {
 # Rising crossings of a0 - b0, kept as a diagnostic of the ring itself.
 proc hp::figures::a0b0 {wave period} {
     hp::measure::debounce [hp::measure::crossings [dict get $wave time] \
-        [hp::measure::difference [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise] \
+        [hp::measure::difference [dict get $wave v(xana.xclock.a0)] [dict get $wave v(xana.xclock.b0)]] 0 rise] \
         [expr {$period / 2}]
 }
 
@@ -27,8 +27,8 @@ proc hp::figures::a0b0 {wave period} {
 proc hp::figures::centres {wave vdd} {
     set times [dict get $wave time]
     set level [expr {$vdd / 2.0}]
-    set rises [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level rise]
-    set falls [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level fall]
+    set rises [hp::measure::crossings $times [dict get $wave v(xana.xclock.inj)] $level rise]
+    set falls [hp::measure::crossings $times [dict get $wave v(xana.xclock.inj)] $level fall]
     set centres {}
     foreach rise $rises {
         set index [lsearch -real -sorted -bisect $falls $rise]

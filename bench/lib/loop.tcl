@@ -44,7 +44,7 @@ proc hp::loop::deck {rig preset release name} {
     set root [dict get $rig root]
     set lines [list "holdphase closed loop at N = 16" \
         ".include [dict get $rig header]" ".include [dict get $rig cells]" \
-        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_analog.spice" \
+        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_clockgen.spice" ".include $root/ip/hp_analog.spice" \
         ".include $root/bench/lane_load.spice" \
         ".param hp_logic_lib=\"$root/build/cosim/hp_loop_logic.so\"" \
         ".include $root/bench/cosim/hp_loop_logic.inc" "" \
@@ -76,7 +76,7 @@ proc hp::loop::deck {rig preset release name} {
 }
 
 proc hp::loop::vectors {} {
-    set vectors {v(ph0) v(xana.a0) v(xana.b0) v(xana.inj) v(ckr) v(inj_en) v(seg) v(locked) v(early_q) v(pol_q) i(vdd)}
+    set vectors {v(ph0) v(xana.xclock.a0) v(xana.xclock.b0) v(xana.xclock.inj) v(ckr) v(inj_en) v(seg) v(locked) v(early_q) v(pol_q) i(vdd)}
     for {set bit 0} {$bit < 9} {incr bit} { lappend vectors v(fine$bit) }
     return $vectors
 }

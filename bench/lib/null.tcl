@@ -46,8 +46,8 @@ proc hp::null::deck {rig preset fine settings name} {
     set start [Option $settings release $release]
     set lines [list "holdphase injection null, FINE $fine" \
         ".include [dict get $rig header]" ".include [dict get $rig cells]" \
-        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_analog.spice" \
-        ".include $root/bench/lane_load.spice" ".options method=trap" "" \
+        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_clockgen.spice" \
+        ".include $root/bench/lane_load.spice" ".include $root/bench/loads.spice" ".options method=trap" "" \
         "* supply and reference pad" \
         "Vdd    vdd    0 {vdd}" \
         "Vref   refsrc 0 [reference $settings]" \
@@ -57,9 +57,7 @@ proc hp::null::deck {rig preset fine settings name} {
         "Vpd    pd_in  0 dc 0"   "Rpd    pd_in  pd      1k" \
         "Vstart st_in  0 pwl(0 $vdd [expr {$start - 50e-12}] $vdd $start 0)" "Rstart st_in  start   1k" \
         "Vinjen ie_in  0 dc [expr {[Option $settings inj_en 1] ? $vdd : 0}]" "Rinjen ie_in  inj_en  1k" \
-        "Vseg   sg_in  0 dc $vdd" "Rseg   sg_in  seg     1k" \
-        "Vcnten ce_in  0 dc 0"    "Rcnten ce_in  cnt_en  1k" \
-        "Vcntcl cc_in  0 dc $vdd" "Rcntcl cc_in  cnt_clr 1k"]
+        "Vseg   sg_in  0 dc $vdd" "Rseg   sg_in  seg     1k"]
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "Vbd$bit bd${bit}_in 0 dc [expr {(([dict get $preset band] >> $bit) & 1) ? $vdd : 0}]" \
                       "Rbd$bit bd${bit}_in bd$bit 1k"
@@ -67,10 +65,13 @@ proc hp::null::deck {rig preset fine settings name} {
     for {set bit 0} {$bit < 9} {incr bit} {
         lappend lines "Vfn$bit fn${bit}_in 0 dc [expr {(($fine >> $bit) & 1) ? $vdd : 0}]" "Rfn$bit fn${bit}_in fn$bit 1k"
     }
-    lappend lines "" "* analog top, lane loads, logic inputs" \
-        "Xana vdd 0 ref pd start inj_en seg bd0 bd1 bd2 bd3 bd4 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"
+    # The counter is held cleared in these runs, so its clock stops at its
+    # input gate and the rest of it, about half of the analog top's devices,
+    # is static; only that gate is kept.
+    lappend lines "" "* analog top without the counter, lane loads, logic inputs" \
+        "Xana vdd 0 ref pd start inj_en seg bd0 bd1 bd2 bd3 bd4 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cntclk hp_clockgen" \
+        "Xcount vdd 0 cntclk hp_counterload"
     for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
-    for {set k 0} {$k < 10} {incr k} { lappend lines "Ccnt$k cnt$k 0 5f" }
     lappend lines "Cearly early 0 5f" "Cpol pol 0 5f" ".end"
     set deck [file join [dict get $rig dir] $name.sp]
     hp::spice::write $deck [join $lines \n]\n
@@ -400,12 +401,29 @@ proc hp::null::Aim {sessionName rig file fine step horizon slip release} {
     set tran  "tran [format %.3g [expr {$step / 4}]] [format %.6g [expr {$now + $horizon}]] 0 [format %.3g $step]"
     hp::spice::send session "stop when time > [format %.6g $now]"
     hp::spice::run_to session $tran $now
+
+    # A slow ring runs on until its last span holds eight cycles.
+    set span 12e-9
+    for {set extend 0} {$extend < 3} {incr extend} {
+        hp::spice::send session "wrdata $file v(xana.a0) v(xana.b0)"
+        set wave  [hp::wave::read $file]
+        set diff  [hp::measure::difference [hp::wave::vector $wave v(xana.a0)] [hp::wave::vector $wave v(xana.b0)]]
+        set count [llength [lmap t [hp::measure::crossings [hp::wave::vector $wave time] $diff 0 rise] {
+            if {$t < $now - $span} continue; set t }]]
+        if {$count >= 8} break
+        set span [expr {$span + 24e-9}]
+        set now  [expr {$now + 24e-9}]
+        hp::spice::send session "delete all"
+        hp::spice::send session "stop when time > [format %.6g $now]"
+        hp::spice::run_to session resume $now
+    }
+
     for {set round 0} {$round < 5} {incr round} {
         hp::spice::send session "wrdata $file v(xana.a0) v(xana.b0) v(ckr)"
         set wave  [hp::wave::read $file]
         set times [hp::wave::vector $wave time]
         set edges [lmap t [hp::measure::crossings $times [hp::measure::difference [hp::wave::vector $wave v(xana.a0)] \
-                       [hp::wave::vector $wave v(xana.b0)]] 0 rise] { if {$t < $now - 12e-9} continue; set t }]
+                       [hp::wave::vector $wave v(xana.b0)]] 0 rise] { if {$t < $now - $span} continue; set t }]
         set clock [hp::measure::crossings $times [hp::wave::vector $wave v(ckr)] [expr {$vdd / 2.0}] rise]
         if {[llength $edges] < 8 || ![llength $clock]} { error "null run: the free-running ring or CKR has too few edges before the aimed capture ($file)" }
         set f [hp::measure::frequency $edges]
@@ -438,7 +456,7 @@ proc hp::null::Aim {sessionName rig file fine step horizon slip release} {
         foreach old [hp::ring::codes 0 $detuned $vdd] new [hp::ring::codes 0 $fine $vdd] {
             if {$old ne $new} { hp::spice::send session $new }
         }
-        set now [expr {$now + 15e-9}]
+        set now [expr {$now + $span + 3e-9}]
         hp::spice::send session "delete all"
         hp::spice::send session "stop when time > [format %.6g $now]"
         hp::spice::run_to session resume $now

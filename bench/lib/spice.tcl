@@ -5,7 +5,7 @@
 namespace eval hp::spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # leaf cells, the ones signoff lists; hp_osc and hp_analog are included by the benches
+    # leaf cells, the ones signoff lists; hp_osc, hp_clockgen and hp_analog are included by the benches
     variable leaves {hp_bias hp_fdac hp_ring hp_capbank hp_injsw hp_refrx hp_pulsegen
                      hp_pdclk hp_bbpd hp_counter hp_phbuf}
 

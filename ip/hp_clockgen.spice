@@ -1,0 +1,86 @@
+* ---------------------------------------------------------------------------
+* hp_clockgen.spice  reference path, oscillator, buffers and detectors
+* ---------------------------------------------------------------------------
+
+* AUX2 is the counter's clock.
+.subckt hp_clockgen VDD VSS REF PD START INJ_EN SEG
++ BAND0 BAND1 BAND2 BAND3 BAND4
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8
++ CKR EARLY POL
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 AUX2
+
+* ---- reference path -------------------------------------------------------
+Xrefrx  VDD VSS REF CKR              hp_refrx
+Xpulse  VDD VSS CKR INJ_EN INJ       hp_pulsegen
+Xpdclk  VDD VSS CKR INJ CKPD RST     hp_pdclk
+
+* ---- bias and fine tuning -------------------------------------------------
+Xbias   VDD VSS PD IREF              hp_bias
+Xfdac   VDD VSS IREF FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 VR hp_fdac
+
+* ---- oscillator core ------------------------------------------------------
+* SEG comes from the logic, strong during capture and by band while tracking
+Xosc    VR VSS START INJ SEG BAND0 BAND1 BAND2 BAND3 BAND4 a0 a1 a2 a3 b0 b1 b2 b3 hp_osc
+
+* ---- phase buffers, PH0..PH7 = a0 b1 a2 b3 b0 a1 b2 a3 ------------------------
+Xbuf0   VDD VSS a0 PH0 aux0          hp_phbuf
+Xbuf1   VDD VSS b1 PH1 aux1          hp_phbuf
+Xbuf2   VDD VSS a2 PH2 aux2          hp_phbuf
+Xbuf3   VDD VSS b3 PH3 aux3          hp_phbuf
+Xbuf4   VDD VSS b0 PH4 aux4          hp_phbuf
+Xbuf5   VDD VSS a1 PH5 aux5          hp_phbuf
+Xbuf6   VDD VSS b2 PH6 aux6          hp_phbuf
+Xbuf7   VDD VSS a3 PH7 aux7          hp_phbuf
+
+* ---- detectors ------------------------------------------------------------
+* Both detectors integrate ring nodes over the injection pulse. EARLY is high
+* when a0 leads b0 at the null and is reset every period; POL is high when b2
+* holds above a2, the wanted half, and keeps a running average.
+Xearly  VDD VSS INJ RST CKPD a0 b0 EARLY hp_bbpd
+Xpol    VDD VSS INJ VSS CKPD b2 a2 POL   hp_bbpd
+
+* ---- sampler dummies --------------------------------------------------------
+* Stages 1 and 3 carry the same switch and hold as the detector inputs, so
+* that every ring node sees one sampler.
+XMS1a  ha1  INJ  a1   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
+XMS1b  hb1  INJ  b1   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
+XMS3a  ha3  INJ  a3   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
+XMS3b  hb3  INJ  b3   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
+XCS1a  ha1  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; as the detector hold
+XCS1b  hb1  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; as the detector hold
+XCS3a  ha3  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; as the detector hold
+XCS3b  hb3  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; as the detector hold
+
+* ---- sampler wires ----------------------------------------------------------
+cw_sa0  a0 VSS 1f  ; 10 um
+cw_sb0  b0 VSS 1f  ; 10 um
+cw_sa1  a1 VSS 1f  ; 10 um
+cw_sb1  b1 VSS 1f  ; 10 um
+cw_sa2  a2 VSS 1f  ; 10 um
+cw_sb2  b2 VSS 1f  ; 10 um
+cw_sa3  a3 VSS 1f  ; 10 um
+cw_sb3  b3 VSS 1f  ; 10 um
+
+* ---- aux dummies ----------------------------------------------------------
+* The detectors no longer read the aux outputs. Every aux output keeps one
+* detector-input load, and aux6 a copy of the counter's clock input beside
+* aux2's, so that the eight phases see one load.
+XMD0P dm0 aux0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  ; detector input
+XMD0N dm0 aux0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; detector input
+XMD1P dm1 aux1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  ; detector input
+XMD1N dm1 aux1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; detector input
+XMD2P dm2 aux2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  ; detector input
+XMD2N dm2 aux2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; detector input
+XMD3P dm3 aux3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  ; detector input
+XMD3N dm3 aux3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; detector input
+XMD4P dm4 aux4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  ; detector input
+XMD4N dm4 aux4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; detector input
+XMD5P dm5 aux5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  ; detector input
+XMD5N dm5 aux5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; detector input
+XMD6P dm6 aux6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  ; detector input
+XMD6N dm6 aux6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; detector input
+XMD7P dm7 aux7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  ; detector input
+XMD7N dm7 aux7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; detector input
+XMC6P dc6 aux6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; counter clock input
+XMC6N dc6 aux6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; counter clock input, NAND pair
+.ends hp_clockgen

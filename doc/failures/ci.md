@@ -53,3 +53,14 @@ time point and rejected one point in ten, against 5.3 and none at tt. Removing t
 drain held at VSS, where the sampler pulls it while the clock is high, the copy ran in 6.6 s instead of
 20.7 s (8.8 iterations a point, one rejected). At tt it saved 7 %. The clock input's load is the same
 gates; only the tail device's drain overlap no longer swings.
+
+## 6 The idle counter was half of the analog top's cost
+
+A 60 ns copy of the null deck at tt took 55.5 s with the counter and 28.4 s without it, for the same
+2459 time points: its 274 devices cost as much as the other 430. While the null runs and the held
+window are taken the counter is cleared, and since its clock now stops at its input gate in clear (see
+the counter notes), nothing behind that gate moves. The null deck therefore holds the analog top
+without the counter (hp_clockgen, which hp_analog now wraps with hp_counter) and the counter's input
+gate alone (bench/loads.spice). On the same 60 ns copy this took 41.8 s against 78.0 s for the whole
+analog top, with the supply current equal within 0.01 % and the ring's period unchanged. The loop
+deck with the logic keeps the whole of hp_analog.

@@ -18,3 +18,18 @@ line as an output redirect, so the line wrote a file named `half)`, cnt was neve
 cnt_800 printed empty. The run still exited zero, because the runner does not catch ngspice
 "Error:" lines. The decode now uses `gt`, and the bench ends with `quit 1` when a figure is missing,
 the count is more than one from the expected count, or the idle power at 800 MHz exceeds 100 uW.
+
+## 3 The cleared counter drew 71 uA
+
+Between counting windows the logic holds CNT_CLR high, which is all of tracking. An operating point
+of the counter with CNT_CLR high and CNT_EN low at tt drew 71 uA. The clear pulls stage 0's y node low
+through the clocked foot, which is the state a cleared stage holds with its clock high, but with the
+gate closed the gated clock rests low, so the precharge pfet fought the clear. On the analog top at
+tt the counter added 0.16 mW while tracking, against its 0.1 mW budget, although it counted nothing.
+Two changes: the clock enters through a NAND with clrb, so it stops at the input while the counter is
+cleared, and the stage-0 clock driver is a NAND with clrb, so the gated clock is forced high in clear.
+The cleared counter now draws 9.5 nA at the same operating point. The cell bench holds CNT_CLR high
+for its first 39 ns and checks that the power there stays below 5 uW: 0.01 to 0.5 uW at tt, ss_hot,
+ss_cold and ff_cold, with the counts still exact (256, 480 and 58 at 800, 1500 and 180 MHz where
+run). On the analog top at tt the supply current is now the same, within 0.01 %, with the counter as
+with its input gate alone (1.7998 and 1.8001 mA), and the ring's frequency is unchanged.
