@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring preset start figures loop null} { source [file join $here lib $library.tcl] }
+foreach library {spice wave measure ring preset start figures loop null held} { source [file join $here lib $library.tcl] }
 
 set options [hp::spice::options $argv]
 set dir     [dict get $options dir]

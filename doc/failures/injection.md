@@ -45,3 +45,11 @@ after START (half a period of slip at the measured step) moved the phase at the 
 run's own FINE and with no strong capture did give the wanted crossing, and the retry now does that.
 The phase that this start meets is set by the ring's start-up drift, so the retry is not certain to
 work at other corners.
+
+## make zero stopped before its first figure
+
+`make zero` at ss_hot, ss_cold and ff_cold stopped twice before printing anything. The null run's aim
+counted the ring's edges over the last 12 ns, eight of which a 400 MHz ring cannot give, and once the
+aim ran on longer, bench/zero.tcl had not loaded the held-code procedure that the null run now calls
+for its held window. The aim now runs the free ring on in 24 ns steps until its span holds eight
+cycles (the span is 12 ns at 800 MHz, as before), and bench/zero.tcl loads bench/lib/held.tcl.
