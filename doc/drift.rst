@@ -54,10 +54,12 @@ FINE 511 and 256, and band 6 at FINE 256, which runs at 700 MHz at tt (520 to 96
 cycles after 20 settling cycles. The deviation of a set is its largest distance from the centre of its
 spread, (max - min) / (max + min), and must stay within 5 % at every process corner. The figures below
 are from the schematic, from the decks that bench/drift.tcl wrote for the netlists of this revision,
-after the ring and bank changes. One point (tt, 27 C, 1.71 V, band 6) stalled in ngspice twice and
-has no figure, so the deviation of that code at tt is over the other eight points, and the other
-decks were finished by a second pass over the same files. These runs predate the start-up device MS5 in
-hp_bias, which is off once the reference runs, and were not repeated with it.
+after the ring and bank changes, and the decks were finished by a second pass over the same files.
+These runs predate the start-up device MS5 in hp_bias, which is off once the reference runs, and were
+not repeated with it. One point (tt, 27 C, 1.71 V) stalled in ngspice twice on band 6. It was run
+again alone on 0bf5f04, after the lane load's floating tail node was removed (the cause of slow
+convergence at ff_cold, see the design failure notes on CI), and finished in 3 CPU-minutes. Its band 0
+figures equal the earlier run's to 0.1 MHz.
 
 The frequencies at each point follow, in MHz.
 
@@ -67,7 +69,7 @@ Process  Temp     VDD      Band 0 FINE 511  Band 0 FINE 256  Band 6 FINE 256
 tt       -40 C    1.71 V   1520.2           1383.6           686.1
 tt       -40 C    1.80 V   1556.1           1410.6           700.0
 tt       -40 C    1.89 V   1581.6           1432.2           711.3
-tt       27 C     1.71 V   1518.7           1389.7           -
+tt       27 C     1.71 V   1518.7           1389.7           705.7
 tt       27 C     1.80 V   1548.1           1411.4           716.6
 tt       27 C     1.89 V   1569.4           1429.4           725.8
 tt       125 C    1.71 V   1491.8           1372.7           721.0
