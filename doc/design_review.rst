@@ -49,8 +49,10 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - serious
      - Secant fine search with a 64-cycle last window, K = 2 until EARLY first changes sign, then the
        tracking K of 6 or more.
-     - Model bench at tt, ss_cold and ff_cold: lock_us 11.7 to 12.9 us, the worst residual of 3 to 4
-       LSB locks within 5.6 us, relock_us 10.9 to 11.6 us misses its 10 us (``relock_time``).
+     - Model bench at every corner. Windows of 16 + 6 periods as budgeted (they took 28), a divider of
+       four quotient bits a period and a 64-period lock window brought relock_us from 10.2 to 11.4 us
+       to 7.8 to 8.8 us and lock_us to 9.4 to 9.7 us (runs on 69632a3, datasheet section 10 for the CI
+       figures).
    * - R4
      - The spacing bench held FINE preset under mismatch, so samples beyond the lock range fail for a
        reason the product does not have.
