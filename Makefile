@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full model zero drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full model zero r9 drift cells pending clean
 
 all: cosim
 
@@ -68,6 +68,10 @@ model:
 # detector zero against the injection null at 400 and 800 MHz
 zero:
 	tclsh bench/zero.tcl --corner $(CORNER) --dir build/zero/$(CORNER)
+
+# null run with a kit capacitor on the detector clock (review finding R9)
+r9:
+	tclsh bench/r9.tcl --corner $(CORNER) --dir build/r9/$(CORNER)
 
 # ring frequency at fixed codes over temperature and supply, every process
 drift:

@@ -8,12 +8,8 @@ foreach library {spice wave measure ring preset start figures loop null held mod
     source [file join $here lib $library.tcl]
 }
 
-set options [hp::spice::options $argv]
-set dir     [dict get $options dir]
-set corner  [hp::spice::current [dict get $options corner]]
-set vdd     [dict get $corner vdd]
-lassign [hp::spice::setup $dir [dict get $corner name]] header cells
-set rig [hp::ring::rig $header $cells $dir $vdd]
+lassign [hp::ring::bench $argv] options corner dir rig
+set vdd [dict get $corner vdd]
 
 set logic [file join $hp::spice::root build cosim hp_loop_logic.so]
 if {![file exists $logic]} { error "the co-simulated logic $logic is not built (make cosim)" }

@@ -6,12 +6,8 @@
 set here [file dirname [file normalize [info script]]]
 foreach library {spice wave measure ring loop model} { source [file join $here lib $library.tcl] }
 
-set options [hp::spice::options $argv]
-set dir     [dict get $options dir]
-set corner  [hp::spice::current [dict get $options corner]]
-set vdd     [dict get $corner vdd]
-lassign [hp::spice::setup $dir [dict get $corner name]] header cells
-set rig [hp::ring::rig $header $cells $dir $vdd]
+lassign [hp::ring::bench $argv] options corner dir rig
+set vdd [dict get $corner vdd]
 
 # HP_MODEL_RTL names another folder of logic sources holding hp_ctrl.sv.
 set rtl [expr {[info exists ::env(HP_MODEL_RTL)] && $::env(HP_MODEL_RTL) ne ""

@@ -9,11 +9,7 @@ source [file join $here lib wave.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib ring.tcl]
 
-set options [hp::spice::options $argv]
-set dir     [dict get $options dir]
-set corner  [hp::spice::current [dict get $options corner]]
-lassign [hp::spice::setup $dir [dict get $corner name]] header cells
-set rig [hp::ring::rig $header $cells $dir [dict get $corner vdd]]
+lassign [hp::ring::bench $argv] options corner dir rig
 
 # ---------------------------------------------------------------------------
 # tuning curves

@@ -6,12 +6,8 @@
 set here [file dirname [file normalize [info script]]]
 foreach library {spice wave measure ring preset start figures loop null held} { source [file join $here lib $library.tcl] }
 
-set options [hp::spice::options $argv]
-set dir     [dict get $options dir]
-set corner  [hp::spice::current [dict get $options corner]]
-set vdd     [dict get $corner vdd]
-lassign [hp::spice::setup $dir [dict get $corner name]] header cells
-set rig [hp::ring::rig $header $cells $dir $vdd]
+lassign [hp::ring::bench $argv] options corner dir rig
+set vdd [dict get $corner vdd]
 
 # ---------------------------------------------------------------------------
 # null runs
@@ -20,7 +16,7 @@ set rig [hp::ring::rig $header $cells $dir $vdd]
 foreach target {400e6 800e6} {
     set mhz [expr {round($target / 1e6)}]
     set preset [hp::preset::search $rig $target]
-    set result [hp::null::stepped $rig $preset {-2 2} [dict create name null_$mhz]]
+    set result [hp::null::stepped $rig $preset {-4 4} [dict create name null_$mhz]]
     puts [format "%d MHz: band %d, FINE %d on the ring rig (%.2f MHz), %d on the analog top, N = %d, SEG %d" $mhz \
         [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] \
         [dict get $result fine] [dict get $result ratio] [dict get $result seg]]

@@ -12,6 +12,15 @@ proc hp::ring::rig {header cells dir vdd} {
     dict create header $header cells $cells dir $dir root $hp::spice::root vdd $vdd
 }
 
+# A bench's options, corner, run folder and rig, from its command line
+proc hp::ring::bench {argv} {
+    set options [hp::spice::options $argv]
+    set corner  [hp::spice::current [dict get $options corner]]
+    set dir     [dict get $options dir]
+    lassign [hp::spice::setup $dir [dict get $corner name]] header cells
+    list $options $corner $dir [rig $header $cells $dir [dict get $corner vdd]]
+}
+
 # ---------------------------------------------------------------------------
 # netlist
 # ---------------------------------------------------------------------------
