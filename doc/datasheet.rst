@@ -150,11 +150,17 @@ over -40 to 125 C and 1.71 to 1.89 V, from `make drift` on the schematic. The su
 hp_ctrl holds the sequencer, the counting window, the band and fine searches, capture, tracking, lock
 detection and the registers. Its bench (bench/logic/run.sh) closes the loops around a behavioural
 model of the analog in Icarus Verilog. It passed 623 checks with no failure, among them bring-up at
-every N from 8 to 16 (lock 570 to 651 reference periods after the enable write), both ratio changes,
+every N from 8 to 16 (lock 432 to 528 reference periods after the enable write), both ratio changes,
 both calibration failures, loss of lock, POL wrong for 40 cycles, EARLY changing 0 to 2 ns after the
 edge, a target 0.1 step above the next band followed by a +/-3 % ramp, the fine residual swept
 against the start phase, relock, and bad register writes. A reset test finds no unknown output. A
 planted fault in the nearer-band window gives 9 failures. Yosys synthesises hp_ctrl with no latch.
+
+A counting window opens 4 reference periods after its code is set, with the counter cleared for the
+first 2, and a 16-period window is read one period after it closes (four for the 64-period window,
+whose count can wrap). The divider of the secant steps takes four quotient bits a period. The lock
+flag needs 64 periods of tracking with POL right, both EARLY signs and FINE within two codes. While
+the counter is cleared, which is all of tracking, its clock stops at its input gate.
 
 8 Injection null and detector zero
 ==================================
