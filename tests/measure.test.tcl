@@ -149,7 +149,8 @@ expect_near overlap.gap                  { hp::measure::overlap $bands_gap 400e6
 expect_near overlap.above_range          { hp::measure::overlap $bands_above 400e6 800e6 } [expr {20.0 / 120}] 1e-9
 expect_near overlap.range_narrowed       { hp::measure::overlap $bands_first 400e6 640e6 } [expr {30.0 / 100}] 1e-9
 
-expect_error overlap.not_slower   { hp::measure::overlap {{0 650e6 790e6} {1 760e6 900e6}} 400e6 800e6 } "*band 1 (mid *) is not slower than band 0*"
+expect_near overlap.not_slower    { hp::measure::overlap {{0 650e6 790e6} {1 760e6 900e6}} 400e6 800e6 } [expr {-250.0 / 110}] 1e-9
+expect_error overlap.same_mid     { hp::measure::overlap {{0 650e6 790e6} {1 640e6 800e6}} 400e6 800e6 } "*band 1 runs at the same mid frequency * as band 0*"
 expect_error overlap.repeated     { hp::measure::overlap {{0 760e6 900e6} {1 650e6 790e6} {1 560e6 680e6}} 400e6 800e6 } "*band 1 is given twice*"
 expect_error overlap.missing      { hp::measure::overlap {{0 760e6 900e6} {2 560e6 680e6}} 400e6 800e6 } "*band 1 is missing*"
 expect_error overlap.low_above    { hp::measure::overlap {{0 900e6 760e6} {1 650e6 790e6}} 400e6 800e6 } "*band 0 has f_lo * above f_hi*"

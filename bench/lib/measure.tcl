@@ -211,8 +211,10 @@ proc hp::measure::overlap {bands fmin fmax {last ""}} {
     for {set k $first} {$k < $final} {incr k} {
         lassign [dict get $table $k] low high mid
         lassign [dict get $table [expr {$k + 1}]] next_low next_high next_mid
-        if {$next_mid >= $mid} {
-            error "$where: band [expr {$k + 1}] (mid $next_mid) is not slower than band $k (mid $mid)"
+        # A band faster than the one before makes the step negative, so the
+        # pair reads as a negative overlap and fails, as a gap does.
+        if {$next_mid == $mid} {
+            error "$where: band [expr {$k + 1}] runs at the same mid frequency $mid Hz as band $k"
         }
         set reaches [expr {($high >= $fmin && $low <= $fmax) || ($next_high >= $fmin && $next_low <= $fmax)}]
         if {!$reaches} continue

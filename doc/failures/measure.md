@@ -28,3 +28,13 @@ At ss_cold a band staircase of the ring bench stopped in the waveform reader: ng
 rows at 68.3705 ns whose values differed in the tenth digit, where it cut its step at the band
 switch's source edge. The reader refused any time that did not increase. It now keeps the last row of
 a repeated time and still refuses a time that goes back (tests/cases/wave_repeated_values.txt).
+
+## 5 A reversed band pair stopped the ring bench
+
+The planted ring fault (tests/faults/ring_msb_cap.patch, the band MSB's MIM count copied from bit 3)
+makes band 16 faster than band 15. Run at tt, the ring bench measured every band and then stopped in
+the overlap measure, which refused a band not slower than the one before, so the fault gave no figure
+instead of a failing one. A reversed pair is a step of the wrong sign, and the overlap formula then
+reads negative, as a gap does: the measure now returns it (only two bands at exactly the same
+frequency are refused). The bands of that run give band_overlap -1.54 at tt, against the
+specification's 0.25.
