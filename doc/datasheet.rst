@@ -172,21 +172,34 @@ nodes). From every injection they take the undisturbed PH0 edge at the lane-load
 from the N - 1 periods before it, against the pulse centre, and the correction the injection makes. A
 line of correction against undisturbed offset gives the null (its zero) and the injection strength
 beta (its slope). The detector zero is where a line of the held difference against undisturbed
-offset crosses zero. The table gives the `make zero` runs made while the detectors were designed
-(schematic, the detector cells as they stand with the other blocks of the revision before, one deck
-a FINE code). They have not been run again since.
+offset crosses zero. The table gives the `make zero` runs (bench/zero.tcl) at both ends of the range
+at every corner, on the schematic at 63e3439. tt, ss_cold and ff_cold stepped FINE by -2 and +2
+codes from the trimmed preset. At ss_hot that span left the detector zero at
+400 MHz outside the runs, which the held window refuses, so ss_hot ran with -4 and +4, as the loop
+bench does. The test asks zero minus null within 15 ps.
 
 ===================  ============  ========  ========  ===============  ========
 Case                 Band, FINE    SEG       null      beta             zero - null
 ===================  ============  ========  ========  ===============  ========
-tt, 800 MHz          3, 363-365    0         234.2 ps  0.683            -3.5 ps
-tt, 400 MHz          12, 344-346   1         319.2 ps  0.652            -3.7 ps
-ss_hot, 800 MHz      2, 252-254    0         243.5 ps  0.582            -0.5 ps
+tt, 400 MHz          15, 258       1         300.2 ps  0.560            -1.9 ps
+tt, 800 MHz          5, 346        0         217.9 ps  0.591            -1.6 ps
+ss_hot, 400 MHz      10, 265       0         317.0 ps  0.394            +1.6 ps
+ss_hot, 800 MHz      3, 388        0         244.0 ps  0.576            +0.9 ps
+ss_cold, 400 MHz     9, 253        0         351.7 ps  0.449            -3.0 ps
+ss_cold, 800 MHz     2, 197        0         262.4 ps  0.622            -4.1 ps
+ff_cold, 400 MHz     23, 280       1         280.2 ps  0.536            -1.9 ps
+ff_cold, 800 MHz     8, 273        0         200.2 ps  0.617            -1.3 ps
 ===================  ============  ========  ========  ===============  ========
 
-ss_cold, ff_cold and ss_hot at 400 MHz are not run by `make zero` yet. The loop bench makes the same
-measurement at 800 MHz at every corner in every CI run (section 9), where zero minus null lies within
--0.7 to +1.4 ps.
+FINE is the code on the analog top after the trim. At 400 MHz SEG follows the logic's rule while
+tracking (high from band 12), so beta falls to 0.39 at ss_hot, band 10, where only the first segment
+acts. The loop bench makes the same measurement at 800 MHz at every corner in every CI run (section 9).
+
+A kit MIM capacitor (3 by 3 um) on CKPD, `make r9` at ss_hot on 98e078e, delayed the detector's
+strobe from 208 to 270 ps after INJ falls and left the detector zero at 244.8 ps, as in the ss_hot
+800 MHz run above without it (spe_ps +0.8 against +0.9 ps). The samplers integrate over the pulse and
+CKPD only strobes the held charge, so the strobe's timing does not enter the static phase error. The
+spur at the held code, -51.8 dBc with a correction of 0.5 ps, is then the injection's own disturbance.
 
 9 Loop figures
 ==============

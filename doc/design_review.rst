@@ -103,8 +103,9 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - One switch and one pulse cannot hold the injection strength over bands and corners.
      - moderate
      - Two switch segments, the second enabled by BAND[4].
-     - beta at 800 MHz from the loop bench: 0.58 to 0.62 at every corner; at 400 MHz 0.65 at tt
-       (``make zero``). Other 400 MHz corners open (``run_beta``).
+     - beta from ``make zero`` at every corner (datasheet, section 8): 0.58 to 0.62 at 800 MHz and
+       0.39 to 0.56 at 400 MHz, the lowest at ss_hot, band 10, where the second segment is off while
+       tracking.
 
 3 Second reading
 ================
@@ -177,8 +178,8 @@ crossings, found the cases below. Each is entered with its fix and the run that 
      - serious
      - The detector zero is aligned to the null without a per-part trim (section 5 of the datasheet
        gives the circuit).
-     - ``make zero`` finds EARLY's flip point against the undisturbed offset at 400 and 800 MHz.
-       Results in the datasheet; corners not meeting 15 ps stay listed (``run_detector_zero``).
+     - ``make zero`` finds EARLY's flip point against the undisturbed offset at 400 and 800 MHz at
+       every corner: zero minus null -4.1 to +1.6 ps, within the 15 ps asked (datasheet, section 8).
    * - R15
      - The loop bench's lock and settling checks could not fail, and the passing run started at
        -0.07 T.
@@ -200,8 +201,9 @@ crossings, found the cases below. Each is entered with its fix and the run that 
      - serious
      - Both segments symmetric on a0 and b0. SEG comes from the logic: high during capture and at
        BAND >= SEG_BAND while tracking.
-     - bench/cell/hp_injsw.sp compares the a0 and b0 kicks at bands 3 and 12. beta at 400 and 800
-       MHz at every corner from ``make zero`` (``run_beta`` while open).
+     - bench/cell/hp_injsw.sp compares the a0 and b0 kicks at bands 3 and 12, in a stopped ring; a
+       bench holding a0 = b0 is open (``run_kick_bench``). beta at 400 and 800 MHz at every corner
+       from ``make zero`` (datasheet, section 8).
    * - R18
      - The ring follows a bias current that rises with temperature, so band 0 reaches only 810 MHz
        at slow and cold.
