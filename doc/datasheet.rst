@@ -94,11 +94,18 @@ hp_osc        band 31, FINE 0 / 511 (20 uA stand-in)       178.6 / 223.2 MHz
 hp_osc        drift after START, 103 ns against 1 us       -0.0004 %
 hp_bbpd       zero on a 2.4 mV/ps ramp, from centre       9.4 ps
 hp_bbpd       resolve time, OUT rise                       0.64 ns, 96 ps
+hp_injsw      a0 - b0 kick at a0 = b0, SEG 0 / 1            -3.8 / -4.1 mV
 hp_pulsegen   INJ width, INJ rise                          120.7 ps, 71 ps
 hp_pdclk      CKPD after INJ falls, RST before INJ rises   164 ps, 147 ps
 ============  ==========================================  =============================
 
 The hp_bias row comes from the bias bench of the drift record ("holdphase ring drift", section 2).
+The hp_injsw row (bench/cell/hp_injsw_held.sp, on 2c5b243) holds every ring node at mid supply through
+2 k with 50 fF, so only the switch's own charge moves a0 and b0. Both move together by about 110 mV
+during the pulse and apart by at most 4.3 mV at tt, ss_hot and ff_cold, about 0.5 ps at an 800 MHz
+crossing, and 300 ps after the pulse 0.4 to 0.6 mV of a0 - b0 is left. The first segment's drain
+on a0 has half the junction area of its source on b0 (0.87 against 1.74 um2, two fingers), a skew
+that the drawn switch can remove.
 The hp_osc rows were run with a 20 uA stand-in reference, before the reference was raised to 23.5 uA.
 
 5 Tuning range

@@ -201,9 +201,10 @@ crossings, found the cases below. Each is entered with its fix and the run that 
      - serious
      - Both segments symmetric on a0 and b0. SEG comes from the logic: high during capture and at
        BAND >= SEG_BAND while tracking.
-     - bench/cell/hp_injsw.sp compares the a0 and b0 kicks at bands 3 and 12, in a stopped ring; a
-       bench holding a0 = b0 is open (``run_kick_bench``). beta at 400 and 800 MHz at every corner
-       from ``make zero`` (datasheet, section 8).
+     - bench/cell/hp_injsw.sp compares the a0 and b0 kicks at bands 3 and 12 in a stopped ring, and
+       bench/cell/hp_injsw_held.sp holds a0 = b0: a0 - b0 moves by at most 4.3 mV with SEG low or high
+       at tt, ss_hot and ff_cold (datasheet, section 4). beta at 400 and 800 MHz at every corner from
+       ``make zero`` (datasheet, section 8).
    * - R18
      - The ring follows a bias current that rises with temperature, so band 0 reaches only 810 MHz
        at slow and cold.
