@@ -94,7 +94,7 @@ hp_osc        band 31, FINE 0 / 511 (20 uA stand-in)       178.6 / 223.2 MHz
 hp_osc        drift after START, 103 ns against 1 us       -0.0004 %
 hp_bbpd       zero on a 2.4 mV/ps ramp, from centre       9.4 ps
 hp_bbpd       resolve time, OUT rise                       0.64 ns, 96 ps
-hp_injsw      a0 - b0 kick at a0 = b0, SEG 0 / 1            -3.8 / -4.1 mV
+hp_injsw      a0 - b0 kick at a0 = b0, SEG 0 / 1            -4.2 / -4.3 mV
 hp_pulsegen   INJ width, INJ rise                          120.7 ps, 71 ps
 hp_pdclk      CKPD after INJ falls, RST before INJ rises   164 ps, 147 ps
 ============  ==========================================  =============================
