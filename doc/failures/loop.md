@@ -118,3 +118,17 @@ loads so that its preset would match. At ff_cold the preset search then stopped 
 small" at 0.77 ns (band 8, FINE 272), and with the far side of each sampler grounded the same deck
 had not reached 3 ns after 5 CPU-minutes, against 5.7 s without the samplers. The rig goes without
 them, and the null run sets FINE again on the analog top from two free-running runs.
+
+## 15 make loop-full did not reach a start error of 0.4 T
+
+`make loop-full` at tt on 69632a3 ran the preset search and the null run (null 218.9 ps, beta 0.570,
+detector zero 218.1 ps, as in CI), then tried three START releases on the loop deck and stopped: the
+start error after two corrections was -0.194 T, outside 0.4 +/- 0.05 T, after 66 CPU-minutes. The
+correction assumes that a later release shifts the whole waveform, and so the phase met by the first
+injection, but the first injection is chosen by the logic from POL, two reads before the expected
+middle of the wanted half-cycle, so a shifted ring can be captured on another reference edge at
+another phase. The start error that the logic leaves is therefore near the middle of the wanted half
+by design, and a start of 0.4 T needs the injection edge held fixed while the release moves (for
+example a start error taken at the logic's own first injection edge and the release searched over
+a whole period). Not fixed here; the closed loop from 0.4 T on transistors stays listed
+(run_loop_full).
