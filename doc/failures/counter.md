@@ -29,7 +29,9 @@ tt the counter added 0.16 mW while tracking, against its 0.1 mW budget, although
 Two changes: the clock enters through a NAND with clrb, so it stops at the input while the counter is
 cleared, and the stage-0 clock driver is a NAND with clrb, so the gated clock is forced high in clear.
 The cleared counter now draws 9.5 nA at the same operating point. The cell bench holds CNT_CLR high
-for its first 39 ns and checks that the power there stays below 5 uW: 0.01 to 0.5 uW at tt, ss_hot,
-ss_cold and ff_cold, with the counts still exact (256, 480 and 58 at 800, 1500 and 180 MHz where
-run). On the analog top at tt the supply current is now the same, within 0.01 %, with the counter as
+for its first 39 ns and checks the power there: 0.01 to 0.5 uW at tt, ss_hot, ss_cold and ff_cold,
+with the counts still exact (256, 480 and 58 at 800, 1500 and 180 MHz where run). The bound was
+first 5 uW, set from those four corners, and the first run at ff_hot (1.71 V, 125 C) failed it on
+leakage alone, 6.9 uW with nothing switching. It is now 20 uW, three times that leakage and a sixth
+of the 128 uW that the contention drew. On the analog top at tt the supply current is now the same, within 0.01 %, with the counter as
 with its input gate alone (1.7998 and 1.8001 mA), and the ring's frequency is unchanged.
