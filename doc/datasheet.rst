@@ -202,11 +202,14 @@ FINE is the code on the analog top after the trim. At 400 MHz SEG follows the lo
 tracking (high from band 12), so beta falls to 0.39 at ss_hot, band 10, where only the first segment
 acts. The loop bench makes the same measurement at 800 MHz at every corner in every CI run (section 9).
 
-A kit MIM capacitor (3 by 3 um) on CKPD, `make r9` at ss_hot on 98e078e, delayed the detector's
-strobe from 208 to 270 ps after INJ falls and left the detector zero at 244.8 ps, as in the ss_hot
-800 MHz run above without it (spe_ps +0.8 against +0.9 ps). The samplers integrate over the pulse and
-CKPD only strobes the held charge, so the strobe's timing does not enter the static phase error. The
-spur at the held code, -51.8 dBc with a correction of 0.5 ps, is then the injection's own disturbance.
+A kit MIM capacitor (3 by 3 um) on CKPD, `make r9` on 98e078e at 800 MHz, delayed the detector's
+strobe from 208 to 270 ps after INJ falls at ss_hot and from 125 to 159 ps at ff_cold. At ss_hot the
+detector zero stayed at 244.8 ps, as in the run above without it (spe_ps +0.8 against +0.9 ps). At
+ff_cold spe_ps read +1.0 ps, against -1.3 ps in the run above and +1.4 ps in the CI run, a spread of
+the line fits rather than of the strobe. The samplers integrate over the pulse and CKPD only strobes
+the held charge, so the strobe's timing does not enter the static phase error. The spur at the held
+code (-51.8 and -53.3 dBc, with corrections of 0.5 and 2.1 ps) is then the injection's own
+disturbance, under the -45 dBc budgeted for it.
 
 9 Loop figures
 ==============
