@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full model zero r9 drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full model zero spurstep lockrange r9 drift cells pending clean
 
 all: cosim
 
@@ -68,6 +68,14 @@ model:
 # detector zero against the injection null at 400 and 800 MHz
 zero:
 	tclsh bench/zero.tcl --corner $(CORNER) --dir build/zero/$(CORNER)
+
+# held spur at 50 and 200 steps a cycle
+spurstep:
+	tclsh bench/spurstep.tcl --corner $(CORNER) --dir build/spurstep/$(CORNER)
+
+# lock range of the injected ring at 800 MHz
+lockrange:
+	tclsh bench/lockrange.tcl --corner $(CORNER) --dir build/lockrange/$(CORNER)
 
 # null run with a kit capacitor on the detector clock (review finding R9)
 r9:

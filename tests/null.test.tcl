@@ -225,4 +225,78 @@ expect_error null.file.missing   { hp::null::analyse [file join $hp::test::null:
 expect_error null.file.garbled   { hp::null::analyse [case_file wave_text_field.txt] 1.8 8 $from } "*is not a decimal number*"
 expect_error null.file.vectors   { hp::null::analyse [case_file wave_ramp.txt] 1.8 8 0 } "*no vector 'v(ph0)'*"
 
+# ---------------------------------------------------------------------------
+# lock range: slip verdict, detune and bracket
+# ---------------------------------------------------------------------------
+
+source [file join $hp::test::root bench lockrange.tcl]
+
+# A free ring with a 2.5 ns period and one injection every eight cycles,
+# each centre 250 ps before the nearest crossing; shifts moves chosen centres.
+proc hp::test::null::lock_edges {{shifts {}}} {
+    set P 2.5e-9
+    set cross {}
+    for {set i 0} {$i < 120} {incr i} { lappend cross [expr {1e-6 + $i * $P}] }
+    set centres {}
+    for {set j 1} {$j <= 12} {incr j} {
+        set shift [expr {[dict exists $shifts $j] ? [dict get $shifts $j] : 0.0}]
+        lappend centres [expr {1e-6 + 8 * $j * $P - 0.1 * $P + $shift}]
+    }
+    list $cross $centres
+}
+
+lassign [hp::test::null::lock_edges] cross centres
+set verdict [hp::lockrange::judge $cross $centres 8]
+expect_equal lock.judge.held       { dict get $verdict held } 1
+expect_equal lock.judge.counts     { lsort -unique [dict get $verdict counts] } 8
+expect_near  lock.judge.offset_ps  { expr {[dict get $verdict offset] * 1e12} } 250.0 1e-3
+
+# the last centre 750 ps early: offset up by 0.3 of a period, a slip
+lassign [hp::test::null::lock_edges {12 -0.75e-9}] cross centres
+set verdict [hp::lockrange::judge $cross $centres 8]
+expect_equal lock.judge.drift      { dict get $verdict held } 0
+expect_near  lock.judge.move_ps    { expr {[dict get $verdict move] * 1e12} } 750.0 1e-3
+expect_error lock.judge.reason     { error [dict get $verdict reason] } "offset moved 750.0 ps*"
+
+# 500 ps is 0.2 of a period, inside the quarter
+lassign [hp::test::null::lock_edges {12 -0.5e-9}] cross centres
+expect_equal lock.judge.small_move { dict get [hp::lockrange::judge $cross $centres 8] held } 1
+
+# every centre from the sixth on a cycle later: nine crossings in one gap
+lassign [hp::test::null::lock_edges {6 2.5e-9 7 2.5e-9 8 2.5e-9 9 2.5e-9 10 2.5e-9 11 2.5e-9 12 2.5e-9}] cross centres
+set verdict [hp::lockrange::judge $cross $centres 8]
+expect_equal lock.judge.count      { dict get $verdict held } 0
+expect_equal lock.judge.count_why  { dict get $verdict reason } "9 crossings between injections, not 8"
+
+lassign [hp::test::null::lock_edges] cross centres
+expect_error lock.judge.garbled    { hp::lockrange::judge $cross [lreplace $centres 1 1 late] 8 } "*centres element 1 'late' is not a finite number*"
+expect_error lock.judge.missing    { hp::lockrange::judge $cross {} 8 } "*centres has 0 value(s), at least 2*"
+expect_error lock.judge.outside    { hp::lockrange::judge [lrange $cross 0 20] $centres 8 } "*reach outside the crossings*"
+expect_error lock.judge.whole      { hp::lockrange::judge [lrange $cross 0 98] [lrange $centres end-1 end] 8 } "*1 injection(s) with N - 1 crossings*"
+
+# whole run files: the locked one holds, the one missing a crossing slips
+set file [hp::test::null::run_file lock_early.txt -40e-12 0.5 8e-12 20e-12 1]
+lassign [hp::lockrange::Edges $file 1.8 8 $from] cross centres
+expect_equal lock.file.held        { dict get [hp::lockrange::judge $cross $centres 8] held } 1
+set file [hp::test::null::run_file lock_slip.txt -40e-12 0.5 8e-12 5e-12 1 100]
+lassign [hp::lockrange::Edges $file 1.8 8 $from] cross centres
+expect_equal lock.file.slip        { dict get [hp::lockrange::judge $cross $centres 8] reason } "7 crossings between injections, not 8"
+
+set free [dict create 364 800e6 372 804e6 356 796e6 380 0]
+expect_near  lock.detune.up        { hp::lockrange::detune $free 372 800e6 } 0.5 1e-9
+expect_near  lock.detune.down      { hp::lockrange::detune $free 356 800e6 } -0.5 1e-9
+expect_near  lock.detune.target    { hp::lockrange::detune $free 364 400e6 } 100.0 1e-9
+expect_error lock.detune.absent    { hp::lockrange::detune $free 388 800e6 } "*no free-running frequency was measured at FINE 388*"
+expect_error lock.detune.zero      { hp::lockrange::detune $free 380 800e6 } "*frequency at FINE 380 must be positive*"
+expect_error lock.detune.garbled   { hp::lockrange::detune [dict create 364 fast] 364 800e6 } "*'fast' is not a finite number*"
+expect_error lock.detune.code      { hp::lockrange::detune $free 36x 800e6 } "*code '36x' is not a decimal integer*"
+
+expect_equal lock.bracket.up       { hp::lockrange::bracket {{0 1} {8 1} {16 1} {24 0}} } {16 24}
+expect_equal lock.bracket.down     { hp::lockrange::bracket {{0 1} {-8 1} {-16 0}} } {-8 -16}
+expect_equal lock.bracket.capped   { hp::lockrange::bracket {{0 1} {8 1}} } {8 {}}
+expect_error lock.bracket.first    { hp::lockrange::bracket {{0 0}} } "*did not hold at the first step*"
+expect_error lock.bracket.after    { hp::lockrange::bracket {{0 1} {8 0} {16 1}} } "*follows the first slip at offset 8*"
+expect_error lock.bracket.garbled  { hp::lockrange::bracket {{0 1} {8 yes}} } "*verdict 'yes', not 0 or 1*"
+expect_error lock.bracket.empty    { hp::lockrange::bracket {} } "*no steps*"
+
 file delete -force $hp::test::null::dir

@@ -51,6 +51,16 @@ proc hp::measure::Numbers {where name values minimum} {
     return $values
 }
 
+# Crossings of a ring of N periods a reference period and marks among
+# them (injection times): both finite, increasing and long enough.
+proc hp::measure::Ring_marks {where N cross name marks least} {
+    Integer $where N $N 4
+    Numbers $where cross $cross [expr {2 * $N}]
+    Numbers $where $name $marks $least
+    Increasing $where cross $cross
+    Increasing $where $name $marks
+}
+
 proc hp::measure::Increasing {where name values} {
     set index 0
     set previous ""

@@ -20,6 +20,11 @@ proc hp::null::Option {settings key fallback} {
     expr {[dict exists $settings $key] ? [dict get $settings $key] : $fallback}
 }
 
+# Time steps a ring cycle, 50 unless setting steps asks for more
+proc hp::null::Steps {settings} {
+    hp::measure::Integer hp::null::Steps steps [Option $settings steps 50] 50
+}
+
 # SEG while tracking, by the logic's rule
 proc hp::null::seg {preset settings} {
     variable seg_band
@@ -118,11 +123,7 @@ proc hp::null::fit {xs ys} {
 # it, so that the pulse's own transient is left out of both lines.
 proc hp::null::points {cross inj N} {
     set where hp::null::points
-    hp::measure::Integer $where N $N 4
-    hp::measure::Numbers $where cross $cross [expr {2 * $N}]
-    hp::measure::Numbers $where inj $inj 1
-    hp::measure::Increasing $where cross $cross
-    hp::measure::Increasing $where inj $inj
+    hp::measure::Ring_marks $where $N $cross inj $inj 1
     set last [expr {[llength $cross] - 1}]
     set found {}
     foreach centre $inj {
@@ -325,7 +326,7 @@ proc hp::null::trim {rig preset settings} {
         hp::spice::send session $command
     }
     set handle [dict create session $session file $file band [dict get $preset band] fine $f0 vdd [dict get $rig vdd] \
-        step [expr {1.0 / (50 * 1.1 * $target)}] time 0.0 started 0 \
+        step [expr {1.0 / ([Steps $settings] * 1.1 * $target)}] time 0.0 started 0 \
         release [Option $settings release $hp::null::release] vectors {v(ph0)}]
     set m0 [hp::preset::Measure handle [dict get $preset band] $f0 $hp::preset::fine_settle \
                 $hp::preset::fine_count [expr {0.9 * $target}]]
@@ -471,7 +472,8 @@ proc hp::null::Aim {sessionName rig file fine step horizon slip release} {
 # the offsets widen on the side of the zero, at most twice. FINE then steps
 # to the code of the detector zero, where the ring is held for the held
 # run's figures, and the held window is one more point of the null line.
-# The first injection is aimed at the wanted crossing (Aim). Returns null_ps,
+# The first injection is aimed at the wanted crossing (Aim). Setting steps
+# sets the time steps a ring cycle (50). Returns null_ps,
 # beta, zero_ps ("" when EARLY does not flip over the windows), the runs,
 # the trimmed FINE code and held.
 proc hp::null::stepped {rig preset offsets {settings {}}} {
@@ -493,7 +495,7 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
         dict set preset fine [dict get $trimmed fine]
     }
     set base  [dict get $preset fine]
-    set step  [expr {1.0 / (50 * [dict get $preset frequency])}]
+    set step  [expr {1.0 / ([Steps $settings] * [dict get $preset frequency])}]
     set horizon [expr {(6 * ($window_settle + $window_count + 1) + $held_settle + $held_count + 30) * $t_ref}]
     foreach offset $offsets {
         if {$base + $offset < 0 || $base + $offset > 511} { error "null run: FINE $base + $offset lies outside 0 to 511" }

@@ -53,3 +53,27 @@ counted the ring's edges over the last 12 ns, eight of which a 400 MHz ring cann
 aim ran on longer, bench/zero.tcl had not loaded the held-code procedure that the null run now calls
 for its held window. The aim now runs the free ring on in 24 ns steps until its span holds eight
 cycles (the span is 12 ns at 800 MHz, as before), and bench/zero.tcl loads bench/lib/held.tcl.
+
+## The 200-step spur taken at the 50-step held code
+
+The first version of bench/spurstep.tcl held the ring at the code that the 50-step null windows had
+found (tt, band 5, FINE 347) and repeated only the aimed capture and the held window, once at 50 and
+once at 200 steps a cycle (schematic, commit ef9acb9). At 50 steps the held window gave a correction
+of 0.0 ps and a spur of -57.50 dBc. At 200 steps the same code gave an offset of 192.0 ps, a correction
+of 15.7 ps every period, EARLY high throughout and -37.32 dBc. The ring's frequency at fixed codes
+moves with the time step, here by about 15.7 ps in 20 ns (0.08 %). A steady correction of that size
+is a sawtooth of phase whose first harmonic is about -38 dBc, so the figure measured how far the code
+was from the 200-step zero, not the step's effect on the spur. The bench now finds the held code at
+each step size from that size's own null windows and compares the spurs there.
+
+## The capture does not hold 0.8 % below the preset
+
+bench/lockrange.tcl (schematic, commit ef9acb9) captured the ring at the trimmed preset with SEG high
+and stepped FINE by 8 codes a step, 8 reference periods each. Below the preset the ring held -8 codes
+and slipped at -16 codes at every corner, which is -0.670 % at tt, -0.641 % at ss_hot, -0.777 % at
+ss_cold and -0.663 % at ff_cold against 800 MHz. The fine search may leave the ring 0.8 % from N fREF,
+so a capture on the slow side can fail. The settled offsets suggest the cause: the preset holds the
+PH0 edge about 200 to 270 ps after the pulse centre, and a slow ring moves it further from the pulse,
+where the correction is weaker. No fix has been made. The pulse strength (hp_injsw), the pulse timing
+against the held edge, or a tighter fine search are the places to act, and each needs the bench run
+again.
