@@ -211,6 +211,13 @@ the held charge, so the strobe's timing does not enter the static phase error. T
 code (-51.8 and -53.3 dBc, with corrections of 0.5 and 2.1 ps) is then the injection's own
 disturbance, under the -45 dBc budgeted for it.
 
+The spur was checked once against a run at 200 steps a cycle at tt: -53.3 dBc there against -57.5 dBc
+at 50 steps, each held at the detector-zero code its own null windows found ("holdphase injection run
+record", section 2). The capture's lock range with SEG high, measured in steps of 8 FINE codes at every
+corner in the same record (section 3), is 0.58 to 0.77 % above the preset and 0.33 to 0.41 % below
+it, where the ring slips at 0.64 to 0.78 %. The fine search's worst residual in the model is 3 LSB,
+about 0.14 %, but the 0.8 % that the architecture allows it is not held on the slow side (listed).
+
 9 Loop figures
 ==============
 

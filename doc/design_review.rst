@@ -148,7 +148,11 @@ The cases below came from a second reading of the plan. Each that held is entere
      - The allowed injection strength cannot give the 0.8 % lock range that the fine search relies on.
      - The last window is to be counted as one 64-cycle gate, and hp_injsw is to get a measured
        lock-range limit.
-     - Pending (``run_lock_range``).
+     - ``make lockrange`` at every corner (on ef9acb9, "holdphase injection run record", section 3):
+       with SEG high the capture holds 0.33 to 0.41 % below the preset and slips at 0.64 to 0.78 %,
+       and holds 0.58 to 0.77 % above it. The case stands: the slow side does not hold 0.8 %, though
+       it holds the fine search's worst residual in the model (3 LSB, about 0.14 %). Listed
+       (``run_lock_range``).
 
 4 Review of the first closed loop
 =================================
@@ -196,8 +200,9 @@ crossings, found the cases below. Each is entered with its fix and the run that 
      - spe and spur were taken on a0 - b0, not at PH0.
      - moderate
      - Both are taken from PH0 at the lane-load input, a0 - b0 stays as a diagnostic.
-     - Loop bench and the figure tests (tests/figures.test.tcl). The check against 200 steps a
-       cycle is open (``run_spur_fine_step``).
+     - Loop bench and the figure tests (tests/figures.test.tcl). Against 200 steps a cycle at tt
+       (``make spurstep`` calls, on ef9acb9): -53.3 dBc against -57.5 dBc at 50 steps, each at its
+       own held code ("holdphase injection run record", section 2).
    * - R17
      - The second switch segment never acts inside 400 to 800 MHz, and its off half kicks a0 alone.
      - serious
