@@ -76,20 +76,21 @@ configuration in signoff/ and the pending list) run with:
     make test
 
 Single benches outside sign-off run at one corner, for example `make ring CORNER=ss_cold`, `make model`,
-`make logic`, `make zero` (detector zero against the null at 400 and 800 MHz), `make drift` (every
-process over temperature and supply) and `make loop-full` (the closed loop from 0.4 T on transistors,
-about 90 CPU-minutes). Each cell's own short bench runs with
+`make logic`, `make zero` (detector zero against the null at 400 and 800 MHz), `make spurstep` (the
+held spur at 50 and 200 steps a cycle), `make lockrange` (the capture's lock range), `make r9` (the null
+run with a capacitor on the detector clock), `make drift` (every process over temperature and supply)
+and `make loop-full` (the closed loop from 0.4 T on transistors, about 90 CPU-minutes). Each cell's own short bench runs with
 `tclsh bench/cell.tcl bench/cell/DECK.sp CORNER RUNDIR`.
 
 ## 3 Files
 
 | Folder  | Contents                                                        |
 |---------|-----------------------------------------------------------------|
-| ip      | Analog cells, one subcircuit a file, and the levels hp_osc and hp_analog |
+| ip      | Analog cells, one subcircuit a file, and the levels hp_osc, hp_clockgen and hp_analog |
 | rtl     | Control logic (hp_ctrl and its modules)                          |
 | model   | Verilog-A oscillator and the co-simulated logic of the model    |
 | sw      | C bring-up code and its host for the model                      |
 | bench   | ngspice decks, the Tcl benches and their measurement library, the logic bench |
 | signoff | Sign-off configuration, the locked limits, the pending list     |
 | tests   | Tcl unit tests, logic unit testbenches, test inputs in tests/cases, planted faults |
-| doc     | Datasheet, registers, drift record, design review table, design failures |
+| doc     | Datasheet, registers, drift, injection, mismatch and crossings records, design review table, design failures |
