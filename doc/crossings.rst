@@ -36,7 +36,7 @@ hp_bbpd       zero from the pulse centre, OUT rise    7.7 ps, 98 ps     7.3 ps, 
 hp_refpath    INJ width, INJ rise                     124 ps, 73 ps     110 ps, 67 ps
 hp_phbuf      OUT and AUX rise minus fall delay       -14.0, 8.3 ps     5.8, 26.7 ps
 hp_injsw      a0 - b0 kick at a0 = b0, SEG 0 / 1      -3.6 / -3.7 mV    -4.0 / -4.1 mV
-hp_counter    counts at 800, 1500, 180 MHz            256, 480, 58      COUNTS_HV
+hp_counter    counts at 800, 1500, 180 MHz            256, 480, 58      256, 480, 58
 hp_counter    cleared power                           6.9 uW            10.3 uW
 ============  ======================================  ================  ================
 
