@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full model zero spurstep lockrange r9 drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full model zero spurstep lockrange mismatch r9 drift cells pending clean
 
 all: cosim
 
@@ -76,6 +76,10 @@ spurstep:
 # lock range of the injected ring at 800 MHz
 lockrange:
 	tclsh bench/lockrange.tcl --corner $(CORNER) --dir build/lockrange/$(CORNER)
+
+# detector offset over 30 seeded mismatch samples, split by device group
+mismatch:
+	tclsh bench/mismatch.tcl --corner $(CORNER) --samples 30 --window 60 --split 1 --dir build/mismatch/$(CORNER)
 
 # null run with a kit capacitor on the detector clock (review finding R9)
 r9:

@@ -33,3 +33,145 @@ expect_error spice.figure.text { hp::spice::figure spe_ps abc } "*no numeric val
 expect_equal spice.corner.ss  { dict get [hp::spice::corner ss_hot] vdd } 1.71
 expect_equal spice.corner.ff  { dict get [hp::spice::corner ff_cold] temp } -40
 expect_error spice.corner.bad { hp::spice::corner nokit_hot } "*unknown corner*"
+
+# ---- headers ------------------------------------------------------------------
+namespace eval hp::test::spice {
+    variable dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hp_spice_test_[pid]]
+    file mkdir $dir
+    variable kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) /kit
+}
+
+proc hp::test::spice::read_text {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# the lines of one header that another lacks
+proc hp::test::spice::changed {path reference} {
+    set old [split [read_text $reference] \n]
+    lmap line [split [read_text $path] \n] { expr {$line in $old ? [continue] : $line} }
+}
+
+set hp::test::spice::default [file join $hp::test::spice::dir default.spice]
+set hp::test::spice::sample  [file join $hp::test::spice::dir sample.spice]
+hp::spice::write_header [hp::spice::corner tt] $hp::test::spice::default
+hp::spice::write_header [hp::spice::corner tt] $hp::test::spice::sample 7 1
+
+expect_equal spice.header.default {
+    hp::test::spice::read_text $hp::test::spice::default
+} [hp::test::spice::read_text [case_file spice_header_tt.spice]]
+expect_equal spice.header.mismatch {
+    hp::test::spice::changed $hp::test::spice::sample $hp::test::spice::default
+} {{.param MC_MM_SWITCH=1} {.option seed=7}}
+expect_error spice.header.switch { hp::spice::write_header [hp::spice::corner tt] $hp::test::spice::sample 7 yes } "*mismatch takes 0 or 1*"
+expect_error spice.header.seed   { hp::spice::write_header [hp::spice::corner tt] $hp::test::spice::sample 0 1 } "*positive integer*"
+expect_error spice.header.text   { hp::spice::write_header [hp::spice::corner tt] $hp::test::spice::sample x1 1 } "*positive integer*"
+
+set ::env(SIGNOFF_HEADER) $hp::test::spice::default
+expect_error spice.setup.signoff { hp::spice::setup $hp::test::spice::dir tt 1 3 } "*signoff's own header*"
+unset ::env(SIGNOFF_HEADER)
+
+if {$hp::test::spice::kit eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $hp::test::spice::kit }
+file delete -force $hp::test::spice::dir
+
+# ---- mismatch bench -------------------------------------------------------------
+source [file join $hp::test::root bench mismatch.tcl]
+
+proc hp::test::spice::case_text {name} { read_text [case_file $name] }
+
+# statistics: sample sigma (n - 1) and a negative mean
+expect_near  mismatch.stats.mean   { dict get [hp::mismatch::stats [hp::test::spice::case_text mismatch_offsets.txt]] mean } -10.0 1e-9
+expect_near  mismatch.stats.sigma  { dict get [hp::mismatch::stats [hp::test::spice::case_text mismatch_offsets.txt]] sigma } 2.0 1e-9
+expect_near  mismatch.stats.three  { dict get [hp::mismatch::stats [hp::test::spice::case_text mismatch_offsets.txt]] three_sigma } 6.0 1e-9
+expect_near  mismatch.stats.sample { dict get [hp::mismatch::stats {1 2 3 4 5}] sigma } 1.5811388 1e-6
+expect_error mismatch.stats.one    { hp::mismatch::stats {4.2} } "*2 or more*"
+expect_error mismatch.stats.empty  { hp::mismatch::stats {} } "*2 or more*"
+expect_error mismatch.stats.text   { hp::mismatch::stats {1.0 x 3.0} } "*not a number*"
+expect_error mismatch.stats.nan    { hp::mismatch::stats {1.0 NaN 3.0} } "*not a number*"
+
+# run logs
+expect_near  mismatch.offset.good     { hp::mismatch::offset [hp::test::spice::case_text mismatch_log.txt] log } 9.42425 1e-9
+expect_error mismatch.offset.failures { hp::mismatch::offset [hp::test::spice::case_text mismatch_log_failures.txt] log } "*counted 1 failures*"
+expect_error mismatch.offset.missing  { hp::mismatch::offset [hp::test::spice::case_text mismatch_log_no_offset.txt] log } "*no value for 'offset_ps'*"
+expect_error mismatch.offset.garbled  { hp::mismatch::offset [hp::test::spice::case_text mismatch_log_garbled.txt] log } "*no value for 'offset_ps'*"
+expect_error mismatch.offset.swapped  { hp::mismatch::offset [hp::test::spice::case_text mismatch_log_swapped.txt] log } "*not 1 and 0*"
+expect_error mismatch.offset.empty    { hp::mismatch::offset "" log } "*no value*"
+
+set hp::test::spice::pair {xmsp sky130_fd_pr__nfet_01v8 xmsn sky130_fd_pr__nfet_01v8}
+expect_equal mismatch.shifts.good {
+    hp::mismatch::shifts [hp::test::spice::case_text mismatch_log.txt] $hp::test::spice::pair log
+} {xmsp -0.0202359 xmsn -0.0167308}
+expect_error mismatch.shifts.missing {
+    hp::mismatch::shifts [hp::test::spice::case_text mismatch_log.txt] {xmip sky130_fd_pr__pfet_01v8} log
+} "*no value for 'dvt_xmip'*"
+expect_equal mismatch.shifts.group {
+    hp::mismatch::check_shifts {xmsp -0.02 xmsn 0.001} {xmsp -0.02 xmsn -0.03} {xmsp 0.001 xmsn 0.001} {xmsp} log
+} ""
+expect_error mismatch.shifts.wrong {
+    hp::mismatch::check_shifts {xmsp -0.02 xmsn -0.03} {xmsp -0.02 xmsn -0.03} {xmsp 0 xmsn 0} {xmsp} log
+} "*xmsn has delvto -0.03, not 0*"
+
+# devices of one subcircuit only
+expect_equal mismatch.devices.cases {
+    hp::mismatch::devices [case_file mismatch_cells.spice] hp_bbpd
+} {xmsp sky130_fd_pr__nfet_01v8 xmip sky130_fd_pr__pfet_01v8}
+expect_equal mismatch.devices.cell {
+    expr {[llength [hp::mismatch::devices [file join $hp::test::root ip hp_bbpd.spice] hp_bbpd]] / 2}
+} 26
+expect_error mismatch.devices.none { hp::mismatch::devices [case_file mismatch_cells.spice] hp_nokit } "*no 1.8 V transistors*"
+expect_equal mismatch.handle { hp::mismatch::handle xmip sky130_fd_pr__pfet_01v8 } {@m.xdut.xmip.msky130_fd_pr__pfet_01v8[delvto]}
+expect_equal mismatch.alter {
+    hp::mismatch::alter_lines $hp::test::spice::pair {xmsn} {xmsp -0.02 xmsn 0.004}
+} {{alter @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[delvto] = 0.004}}
+expect_error mismatch.alter.missing { hp::mismatch::alter_lines $hp::test::spice::pair {xmsn} {xmsp -0.02} } "*no threshold shift recorded for xmsn*"
+
+# decks: lines land inside the control block and keep their $& references
+set hp::test::spice::bench "title\nV1 a 0 1\n.control\nset num_threads=1\ntran 1p 1n\n.endc\n.end\n"
+expect_equal mismatch.deck.splice {
+    hp::mismatch::deck $hp::test::spice::bench h.spice c.spice "" tt {{alter x = 1}} {{echo "d = $&d"}}
+} "title  (tt)\n.include h.spice\n.include c.spice\nV1 a 0 1\n.control\nalter x = 1\nset num_threads=1\ntran 1p 1n\necho \"d = \$&d\"\n.endc\n.end\n\n"
+expect_error mismatch.deck.noendc { hp::mismatch::deck "title\n.control\ntran 1p 1n\n.end\n" h c "" tt } "*0 .endc lines*"
+expect_error mismatch.deck.twice  { hp::mismatch::deck "title\n.control\n.endc\n.control\n.endc\n" h c "" tt } "*2 .control lines*"
+
+# options
+expect_equal mismatch.options.default { dict get [hp::mismatch::options {--dir /tmp/x}] samples } 30
+expect_error mismatch.options.one     { hp::mismatch::options {--samples 1} } "*2 or more*"
+expect_error mismatch.options.text    { hp::mismatch::options {--samples ten} } "*2 or more*"
+expect_error mismatch.options.split   { hp::mismatch::options {--split 2} } "*0 or 1*"
+expect_error mismatch.options.corner  { hp::mismatch::options {--corner nokit_hot} } "*unknown corner*"
+expect_error mismatch.options.unknown { hp::mismatch::options {--seeds 30} } "*unknown option*"
+expect_error mismatch.options.odd     { hp::mismatch::options {--samples} } "*has no value*"
+
+# the zero's bracket, both signs and both uses
+set hp::test::spice::bracket "let dt_low       = -30e-12\nlet dt_high      = 30e-12\n    let dt_want = -30e-12\n    let dt_want = 30e-12\n"
+expect_equal mismatch.widen.good {
+    hp::mismatch::widen $hp::test::spice::bracket 80
+} "let dt_low       = -80e-12\nlet dt_high      = 80e-12\n    let dt_want = -80e-12\n    let dt_want = 80e-12\n"
+expect_error mismatch.widen.missing {
+    hp::mismatch::widen [string map {"let dt_high      = 30e-12\n" ""} $hp::test::spice::bracket] 80
+} "*has 1 bracket lines*"
+expect_equal mismatch.widen.bench {
+    set text [hp::mismatch::widen [hp::test::spice::read_text [file join $hp::test::root bench cell hp_bbpd.sp]] 60]
+    list [regexp -all -- {= -60e-12} $text] [regexp -all -- {= 60e-12} $text] [regexp -all -- {30e-12} $text]
+} {2 2 0}
+expect_error mismatch.options.window  { hp::mismatch::options {--window 80} } "*30 to 60*"
+expect_error mismatch.options.narrow  { hp::mismatch::options {--window 10} } "*30 to 60*"
+expect_equal mismatch.options.wide    { dict get [hp::mismatch::options {--window 60 --dir /tmp/x}] window } 60
+
+# a failed sample is reported and stops the statistics, never dropped
+set hp::mismatch::channel [open /dev/null w]
+set hp::test::spice::good [hp::test::spice::case_text mismatch_log.txt]
+expect_equal mismatch.collect.good {
+    hp::mismatch::collect {a.sp b.sp} [list $hp::test::spice::good "" $hp::test::spice::good ""] offset_ps
+} {9.42425 9.42425}
+expect_error mismatch.collect.failed {
+    hp::mismatch::collect {a.sp b.sp c.sp} [list $hp::test::spice::good "" $hp::test::spice::good "ngspice stopped" $hp::test::spice::good ""] offset_ps
+} "*1 of 3 samples failed (seeds 2)*"
+expect_error mismatch.collect.bench {
+    hp::mismatch::collect {a.sp b.sp} [list [hp::test::spice::case_text mismatch_log_failures.txt] "" $hp::test::spice::good ""] offset_ps
+} "*1 of 2 samples failed (seeds 1)*"
+close $hp::mismatch::channel
+set hp::mismatch::channel stdout

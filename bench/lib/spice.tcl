@@ -50,14 +50,20 @@ proc hp::spice::current {{fallback tt}} {
 }
 
 # Same model set as signoff's own header, written for runs outside signoff.
-proc hp::spice::write_header {corner path {seed 1}} {
+# With mismatch set, the kit draws every device's own threshold (and MIM
+# area) from the seed, so the same seed gives the same sample.
+proc hp::spice::write_header {corner path {seed 1} {mismatch 0}} {
+    if {$mismatch ni {0 1}} { error "mismatch takes 0 or 1, not '$mismatch'" }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "seed must be a positive integer, not '$seed'"
+    }
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set process [dict get $corner process]
     set rc res_[dict get $corner res]__cap_[dict get $corner cap]
     set resp [string map {typical nom} [dict get $corner res]]
     set capp [string map {typical nom} [dict get $corner cap]]
     set lines [list "* [dict get $corner name]" \
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
         ".param process_mc_factor=1" ".param mismatch_factor=1"]
     foreach part [list continuous/parameters_fet_$process.spice continuous/parameters_res_$resp.spice \
                       continuous/parameters_cap_$capp.spice continuous/models_global.spice \
@@ -75,10 +81,12 @@ proc hp::spice::write_header {corner path {seed 1}} {
 }
 
 # Header and cell netlist: signoff's when it runs us, else our own from ip/.
-proc hp::spice::setup {dir {fallback tt}} {
+# Mismatch is for runs outside signoff, whose header sets its own samples.
+proc hp::spice::setup {dir {fallback tt} {mismatch 0} {seed 1}} {
     variable root
     file mkdir $dir
     if {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""} {
+        if {$mismatch} { error "mismatch is set by signoff's own header, not by setup" }
         foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST} {
             if {![file exists $::env($key)]} { error "$key names a missing file: $::env($key)" }
         }
@@ -91,7 +99,7 @@ proc hp::spice::setup {dir {fallback tt}} {
         "set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1" "set norefvalue" "set numdgt=10"
     } \n]\n
     set ::env(SPICE_USERINIT_DIR) $dir
-    set header [write_header [corner $fallback] [file join $dir header.spice]]
+    set header [write_header [corner $fallback] [file join $dir header.spice] $seed $mismatch]
     set cells [file join $dir cells.spice]
     set out [open $cells w]
     variable leaves

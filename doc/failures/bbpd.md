@@ -37,3 +37,16 @@ charge that the switch moves, so the decision flips at the null with no timed de
 null run (tt, 800 MHz, band 3, FINE 363 and 364 on the analog top) the zero fell 3.2 ps before the
 null, with a strength of 0.69.
 
+
+## 5 The cell bench's bracket could not hold every mismatch sample
+
+The first 30-sample run at tt (`tclsh bench/mismatch.tcl --corner tt --samples 30 --split 1`, schematic,
+seeds 1 to 30) used the cell bench's own bracket of -30 to +30 ps. It stopped at seed 6, where OUT read
+early at both ends, so that sample's zero lay beyond +30 ps (39.5 ps with a wider bracket). A bracket
+of +-100 ps then failed on the nominal deck itself, because the late calibration run landed at 96.7 ps
+and the bench allows 3 ps (at +-80 ps, seed 6 landed at 76.9 ps). The samplers draw charge through the 2 k sources and move the crossing by
+more than that when the pulse sits far from it. The bracket is now +-60 ps (`--window 60`), which the
+nominal deck passes, and a sample whose zero lies outside it fails the run. With it, seeds 13 and 30
+at tt still lie beyond +57 ps, and seed 17 failed the landing check of its late run (56.97 ps) with
+its zero near -6 ps. That seed passed with +-50 ps. At ss_hot, 7 of 30 seeds lie outside +-58 ps.
+These samples are reported as failed in doc/runs_mismatch.rst. The circuit was not changed.
