@@ -295,5 +295,13 @@ this revision, 6.6 us went from the RATIO write to the start of injection), so r
 =============
 
 Every row, cell, bench and fault that is not built or not met is listed in signoff/pending with its
-reason, and CI prints that list. The mismatch bench, the jitter budget, the agree bench, the flow of
-the logic and the drawn oscillator are not built yet.
+reason, and CI prints that list. The spacing bench with mismatch, the jitter budget, the agree bench,
+the flow of the logic and the drawn oscillator are not built yet.
+
+Two findings of this revision's recorded runs stand against the design and are not fixed. With the
+kit's device mismatch, the detector's zero spreads by a standard deviation of at least 20.8 ps at tt
+and 38 ps at ss_hot over 30 seeded samples of its own bench (3 ps at 3 sigma budgeted), mostly from
+the StrongARM and its latch ("holdphase detector mismatch run record"). The capture with the strong
+pulse slips at 0.64 to 0.78 % below the preset, where the fine search may leave the ring 0.8 % away
+(section 8). The closed loop from 0.4 T on transistors did not reach its start phase at tt (the logic
+chooses the first injection edge from POL).

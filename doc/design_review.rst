@@ -86,7 +86,9 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - moderate
      - Target offset of hp_pdclk within 10 ps, detector offset at most 3 ps, injection disturbance at
        most -45 dBc.
-     - Loop bench prints spe_ps and spur_dbc at every corner. ``make r9`` at ss_hot and ff_cold with a
+     - Loop bench prints spe_ps and spur_dbc at every corner. The detector's random offset under the
+       kit's mismatch (``make mismatch``) is 3 sigma at least 62 ps at tt, far over 3 ps
+       (``budget_bbpd_mismatch``). ``make r9`` at ss_hot and ff_cold with a
        MIM capacitor on CKPD (strobe 62 and 34 ps later) moved spe_ps by 0.1 and at most 2.3 ps, so
        the spur at the held code, -51.8 and -53.3 dBc, is the injection's disturbance (datasheet,
        section 8).
