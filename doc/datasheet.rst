@@ -203,13 +203,12 @@ tracking (high from band 12), so beta falls to 0.39 at ss_hot, band 10, where on
 acts. The loop bench makes the same measurement at 800 MHz at every corner in every CI run (section 9).
 
 A kit MIM capacitor (3 by 3 um) on CKPD, `make r9` on 98e078e at 800 MHz, delayed the detector's
-strobe from 208 to 270 ps after INJ falls at ss_hot and from 125 to 159 ps at ff_cold. At ss_hot the
-detector zero stayed at 244.8 ps, as in the run above without it (spe_ps +0.8 against +0.9 ps). At
-ff_cold spe_ps read +1.0 ps, against -1.3 ps in the run above and +1.4 ps in the CI run, a spread of
-the line fits rather than of the strobe. The samplers integrate over the pulse and CKPD only strobes
-the held charge, so the strobe's timing does not enter the static phase error. The spur at the held
-code (-51.8 and -53.3 dBc, with corrections of 0.5 and 2.1 ps) is then the injection's own
-disturbance, under the -45 dBc budgeted for it.
+strobe from 208 to 270 ps after INJ falls at ss_hot and from 125 to 159 ps at ff_cold. The detector
+zero stayed where the CI run of section 9 (the same circuit without the capacitor) puts it: 244.8 and
+201.7 ps, spe_ps +0.81 and +0.96 ps against +0.89 and +0.97 ps. The samplers integrate over the pulse
+and CKPD only strobes the held charge, so the strobe's timing does not enter the static phase error.
+The spur at the held code (-51.8 and -53.3 dBc, with corrections of 0.5 and 2.1 ps, the same with and
+without the capacitor) is then the injection's own disturbance, under the -45 dBc budgeted for it.
 
 The spur was checked once against a run at 200 steps a cycle at tt: -53.3 dBc there against -57.5 dBc
 at 50 steps, each held at the detector-zero code its own null windows found ("holdphase injection run
@@ -234,24 +233,26 @@ cycle, and INJ_EN is then raised with SEG high for the capture, as the logic rai
 reads the wanted half. On the model, fitted at the corner to the preset search's ring runs and scaled to the analog
 top's free-running frequency, with the measured null, strength and detector zero, the preset capture
 from eight start phases must raise the lock flag and hold it for 64 reference periods. locked is 1
-only when both hold. The closed loop from 0.4 T on transistors
-runs as `make loop-full`. The table gives the figures of the CI run named in the README.
+only when both hold. The closed loop from 0.4 T on transistors runs as `make loop-full`, which has
+not reached its start phase yet (section 11). The analog top of these runs leaves the counter out,
+which is cleared and static while they run (its clock stops at its input gate), and keeps that gate
+as the counter's load on aux2. The table gives the figures of the CI run named in the README.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
 Preset band / FINE, ring rig           5 / 310     3 / 343     2 / 157     8 / 243
 FINE on the analog top                 346         388         197         273
-Null, from PH0 to the pulse centre     218.7 ps    243.8 ps    263.8 ps    199.7 ps
-Injection strength beta                0.570       0.576       0.600       0.601
-Detector zero                          218.0 ps    244.7 ps    263.3 ps    201.1 ps
-spe_ps (zero minus null)               -0.7        +0.9        -0.5        +1.4        at most 40
+Null, from PH0 to the pulse centre     218.9 ps    244.0 ps    263.9 ps    200.7 ps
+Injection strength beta                0.570       0.576       0.600       0.605
+Detector zero                          218.1 ps    244.8 ps    263.4 ps    201.7 ps
+spe_ps (zero minus null)               -0.7        +0.9        -0.5        +1.0        at most 40
 Held FINE code                         347         389         197         273
-Correction at the held code            0.3 ps      0.5 ps      -1.3 ps     1.9 ps
-spur_dbc, held run                     -57.5       -51.8       -55.8       -54.0       at most -30
-power_mw, held run                     3.42        2.90        2.67        4.08        at most 12 (tt)
+Correction at the held code            0.3 ps      0.5 ps      -1.2 ps     2.1 ps
+spur_dbc, held run                     -57.5       -51.8       -56.0       -53.3       at most -30
+power_mw, held run                     3.26        2.80        2.54        3.82        at most 12 (tt)
 Model curve scale to the analog top    0.986       0.983       0.981       0.988
-Model settling, worst of 8 phases      8.1 us      5.6 us      4.5 us      4.4 us
+Model settling, worst of 8 phases      4.7 us      5.8 us      3.3 us      3.1 us
 locked                                 1           1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
@@ -270,26 +271,26 @@ more than a fast one. It runs hp_ctrl through Verilator and d_cosim with XSPICE 
 detectors. The C bring-up code (sw/) is the host, on a four-phase handshake from its own 33 MHz
 clock. It brings the loop up at 800 MHz, changes to 400 MHz and back, and reports the stopped
 reference when the port no longer answers. The injection strength, null and detector zero are
-stand-in values (0.5, 0 and 0) in this bench, because its own null run on the analog top would cost
-about 20 CPU-minutes a corner. Captures from the preset codes over eight start phases are the loop
+stand-in values (0.5, 0 and 0) in this bench, because its own null run on the analog top would add
+about half of that bench's cost again at every corner. Captures from the preset codes over eight start phases are the loop
 bench's settling run (section 9). The table gives the figures of the CI run named in the README
 (model).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-lock_us, reset to lock at 800 MHz      11.62       12.52       12.64       12.78       at most 25
-relock_us, 800 to 400 MHz              11.39       11.10       10.58       10.22       at most 10
-relock_up_us, 400 to 800 MHz           10.57       9.20        9.94        9.84
+lock_us, reset to lock at 800 MHz      9.74        9.46        9.40        9.38        at most 25
+relock_us, 800 to 400 MHz              8.76        8.64        8.16        7.84        at most 10
+relock_up_us, 400 to 800 MHz           7.18        8.12        6.66        7.54
 ref_absent_reported                    1           1           1           1           1
 Reference stop to report               3.28 us     3.28 us     3.28 us     3.28 us
-Fine residual (LSB), lock from 0.4 T  3, 5.26 us  4, 5.40 us  3, 4.66 us  3, 4.60 us
+Fine residual (LSB), lock from 0.4 T  3, 3.98 us  4, 4.12 us  3, 3.38 us  3, 3.36 us
 Tuning fit, worst point                0.43 %      0.85 %      0.42 %      0.30 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-Most of the relock time is the band and fine searches (in the model bench's trial runs at tt before
-this revision, 6.6 us went from the RATIO write to the start of injection), so relock_time misses its
-10 us at every corner.
+The relock time came down from 10.2 to 11.4 us in the last revision to 7.8 to 8.8 us. The counting
+windows now take 16 + 6 periods as budgeted (they took 28), the secant divider takes 5 periods where
+it took 19, and the lock flag needs 64 periods of tracking where it needed 128 (section 7).
 
 11 Open items
 =============

@@ -36,25 +36,25 @@ a met figure are open and listed in signoff/pending with their reasons.
 | band_overlap | at least 0.25 step | 0.86 / 0.66 / 0.56 / 1.56 | ring bench | schematic | met |
 | lock_tt | 1 at tt | 1 | loop bench (null and held run, model settling) | schematic and model | met |
 | lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench | schematic and model | met |
-| spe | at most 40 ps | -0.7 / +0.9 / -0.5 / +1.4 ps | loop bench, null and held run | schematic | met |
-| spur | at most -30 dBc | -57.5 / -51.8 / -55.8 / -54.0 dBc | loop bench, held window | schematic | met |
-| power | at most 12 mW at tt | 3.42 mW | loop bench, held window | schematic | met |
-| lock_time | at most 25 us | 11.6 / 12.5 / 12.6 / 12.8 us | model bench | model | met |
-| relock_time | at most 10 us | 11.4 / 11.1 / 10.6 / 10.2 us | model bench | model | pending |
+| spe | at most 40 ps | -0.7 / +0.9 / -0.5 / +1.0 ps | loop bench, null and held run | schematic | met |
+| spur | at most -30 dBc | -57.5 / -51.8 / -56.0 / -53.3 dBc | loop bench, held window | schematic | met |
+| power | at most 12 mW at tt | 3.26 mW | loop bench, held window | schematic | met |
+| lock_time | at most 25 us | 9.74 / 9.46 / 9.40 / 9.38 us | model bench | model | met |
+| relock_time | at most 10 us | 8.76 / 8.64 / 8.16 / 7.84 us | model bench | model | met |
 | ref_absent | 1 | 1 / 1 / 1 / 1 | model bench | model | met |
 | logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench | RTL | met |
 | spacing | at most 12 ps | none | ringil bench, not built | | pending |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
 | agree | at most 20 % | none | agree bench, not built | | pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | spur -57.5 / -51.8 / -55.8 / -54.0 dBc (under -35 at every corner); none; none | | | printed only |
+| spur_stretch, jitter_stretch, area | stretch | spur -57.5 / -51.8 / -56.0 / -53.3 dBc (under -35 at every corner); none; none | | | printed only |
 
-The figures are from one `.ci/run` on a clean clone of 6de44f3 (the `signoff run` inside it). The loop
+The figures are from one `.ci/run` on a clean clone of 40aafad (the `signoff run` inside it). The loop
 rows come from two runs, as the specification allows for a loop over 30 minutes a corner: one run of
 the analog top on transistors that steps FINE through the null windows and holds the detector-zero
 code, and the settling run on the model fitted at the corner (datasheet, section 9). The closed loop
-from a 0.4 T start error on transistors is `make loop-full`. That CI run took 40.5 minutes on eight
-cores and 227 CPU-minutes (user and system time of `.ci/run`), against the 200 aimed
+from a 0.4 T start error on transistors is `make loop-full`. That CI run took 30.2 minutes on eight
+cores and 200.6 CPU-minutes (user and system time of `.ci/run`), at the 200 aimed
 (signoff/pending, budget_bench_time).
 
 ## 2 Use
