@@ -37,7 +37,7 @@ SEG         in         adds the second switch segment
 BAND[4:0]   in         band code, 0 fastest, 31 slowest
 FINE[8:0]   in         fine code, 511 fastest
 CNT_EN      in         counter gate, synchronised to the ring inside
-CNT_CLR     in         clears the counter and stops its clock, high is clear
+CNT_CLR     in         clears the counter and holds its stages, high is clear
 CKR         out        received reference, clocks the logic
 EARLY       out        1 when phase 0 leads the injection null
 POL         out        1 when injection holds the wanted crossing
@@ -167,7 +167,8 @@ A counting window opens 4 reference periods after its code is set, with the coun
 first 2, and a 16-period window is read one period after it closes (four for the 64-period window,
 whose count can wrap). The divider of the secant steps takes four quotient bits a period. The lock
 flag needs 64 periods of tracking with POL right, both EARLY signs and FINE within two codes. While
-the counter is cleared, which is all of tracking, its clock stops at its input gate.
+the counter is cleared, which is all of tracking, its stage-0 clock is held high, so its ten stages
+hold still and only its front end (clock and clear buffers, synchroniser and clock gate) runs.
 
 8 Injection null and detector zero
 ==================================
@@ -234,9 +235,8 @@ reads the wanted half. On the model, fitted at the corner to the preset search's
 top's free-running frequency, with the measured null, strength and detector zero, the preset capture
 from eight start phases must raise the lock flag and hold it for 64 reference periods. locked is 1
 only when both hold. The closed loop from 0.4 T on transistors runs as `make loop-full`, which has
-not reached its start phase yet (section 11). The analog top of these runs leaves the counter out,
-which is cleared and static while they run (its clock stops at its input gate), and keeps that gate
-as the counter's load on aux2. The table gives the figures of the CI run named in the README.
+not reached its start phase yet (section 11). The analog top of these runs leaves out the counter's
+ten stages, which are cleared and hold still while they run, and keeps its front end, which runs. The table gives the figures of the CI run named in the README.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit

@@ -13,7 +13,7 @@ Xclock  VDD VSS REF PD START INJ_EN SEG BAND0 BAND1 BAND2 BAND3 BAND4
 +       FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 CKR EARLY POL
 +       PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 cntclk hp_clockgen
 
-* The counter's clock stops while CNT_CLR is high, so it is static while tracking.
+* While CNT_CLR is high the counter's stages hold still and only its front end runs.
 Xcount  VDD VSS cntclk CNT_EN CNT_CLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8 CNT9 hp_counter
 
 .ends hp_analog

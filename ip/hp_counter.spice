@@ -3,16 +3,19 @@
 * ---------------------------------------------------------------------------
 
 .subckt hp_counter VDD VSS CLK CNT_EN CNT_CLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8 CNT9
+Xfront  VDD VSS CLK CNT_EN CNT_CLR gclk clr clrb hp_counter_front
+Xstages VDD VSS gclk clr clrb CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8 CNT9 hp_counter_stages
+.ends hp_counter
+
+* The front end keeps running between windows. The stages behind it hold
+* still while CNT_CLR is high, which is all of tracking.
+.subckt hp_counter_front VDD VSS CLK CNT_EN CNT_CLR GCLK CLR CLRB
 
 * ---------------------------------------------------------------------------
-* clock gate and clear buffers
+* clock and clear buffers
 * ---------------------------------------------------------------------------
-* The clock enters through a NAND with clrb, so the whole counter is static
-* while CNT_CLR is high, which is all of tracking.
-XMN1      ckb     CLK     nck     VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           ; series pair, CLK at the output
-XMN1B     nck     clrb    VSS     VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           ; series pair, twice the inverter's
+XMN1      ckb     CLK     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           ; small load on the aux output
 XMP1      ckb     CLK     VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           ; balanced edges
-XMP1B     ckb     clrb    VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           ; holds ckb high in clear
 XMN2      cki     ckb     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88           ; drives sync flops and gate
 XMP2      cki     ckb     VDD     VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18              ; balanced edges
 XMN3      clrb    CNT_CLR VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           ; logic input, light load
@@ -73,6 +76,9 @@ XMP33     gclk    gclkb   VDD     VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad
 XMP33B    gclk    clrb    VDD     VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  ; clear is not timed
 cw_gclkb         gclkb   VSS 0.5f  ; 5 um
 cw_gclk          gclk    VSS 1f    ; 10 um
+.ends hp_counter_front
+
+.subckt hp_counter_stages VDD VSS GCLK CLR CLRB CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8 CNT9
 
 * ---------------------------------------------------------------------------
 * stage 0, TSPC toggle
@@ -398,4 +404,4 @@ XMN1012   CNT9    bitb9   VSS     VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1
 XMP1012   CNT9    bitb9   VDD     VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18              ; output load
 cw_bitb9         bitb9   VSS 1f    ; 10 um
 
-.ends hp_counter
+.ends hp_counter_stages

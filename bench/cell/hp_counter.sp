@@ -135,7 +135,7 @@ foreach mhz 800 1500 180
   * ---------------------------------------------------------------------------
   let bad = (abs(cnt - cnt_expect) gt 1) + (abs(cnt_err) gt 1) + (hold_ns lt 400)
   let bad = bad + ((f eq 800e6)*power_idle_uw gt 100) + (power_idle_uw lt 1)
-  let bad = bad + (power_clear_uw gt 20)
+  let bad = bad + (power_clear_uw gt power_idle_uw + 10)
   let pass = 0
   let pass = (bad eq 0)
   if pass eq 0

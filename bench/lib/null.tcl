@@ -62,7 +62,9 @@ proc hp::null::deck {rig preset fine settings name} {
         "Vpd    pd_in  0 dc 0"   "Rpd    pd_in  pd      1k" \
         "Vstart st_in  0 pwl(0 $vdd [expr {$start - 50e-12}] $vdd $start 0)" "Rstart st_in  start   1k" \
         "Vinjen ie_in  0 dc [expr {[Option $settings inj_en 1] ? $vdd : 0}]" "Rinjen ie_in  inj_en  1k" \
-        "Vseg   sg_in  0 dc $vdd" "Rseg   sg_in  seg     1k"]
+        "Vseg   sg_in  0 dc $vdd" "Rseg   sg_in  seg     1k" \
+        "Vcnten ce_in  0 dc 0"    "Rcnten ce_in  cnt_en  1k" \
+        "Vcntcl cc_in  0 dc $vdd" "Rcntcl cc_in  cnt_clr 1k"]
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "Vbd$bit bd${bit}_in 0 dc [expr {(([dict get $preset band] >> $bit) & 1) ? $vdd : 0}]" \
                       "Rbd$bit bd${bit}_in bd$bit 1k"
@@ -70,12 +72,12 @@ proc hp::null::deck {rig preset fine settings name} {
     for {set bit 0} {$bit < 9} {incr bit} {
         lappend lines "Vfn$bit fn${bit}_in 0 dc [expr {(($fine >> $bit) & 1) ? $vdd : 0}]" "Rfn$bit fn${bit}_in fn$bit 1k"
     }
-    # The counter is held cleared in these runs, so its clock stops at its
-    # input gate and the rest of it, about half of the analog top's devices,
-    # is static; only that gate is kept.
-    lappend lines "" "* analog top without the counter, lane loads, logic inputs" \
+    # The counter is held cleared in these runs, so its ten stages, about
+    # half of the analog top's devices, hold still behind a clock forced
+    # high; only its front end, which keeps running, is kept.
+    lappend lines "" "* analog top without the counter's stages, lane loads, logic inputs" \
         "Xana vdd 0 ref pd start inj_en seg bd0 bd1 bd2 bd3 bd4 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cntclk hp_clockgen" \
-        "Xcount vdd 0 cntclk hp_counterload"
+        "Xcount vdd 0 cntclk cnt_en cnt_clr cnt_gclk cnt_clear cnt_clearb hp_counter_front"
     for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
     lappend lines "Cearly early 0 5f" "Cpol pol 0 5f" ".end"
     set deck [file join [dict get $rig dir] $name.sp]

@@ -58,9 +58,10 @@ gates; only the tail device's drain overlap no longer swings.
 
 A 60 ns copy of the null deck at tt took 55.5 s with the counter and 28.4 s without it, for the same
 2459 time points: its 274 devices cost as much as the other 430. While the null runs and the held
-window are taken the counter is cleared, and since its clock now stops at its input gate in clear (see
-the counter notes), nothing behind that gate moves. The null deck therefore holds the analog top
-without the counter (hp_clockgen, which hp_analog now wraps with hp_counter) and the counter's input
-gate alone (bench/loads.spice). On the same 60 ns copy this took 41.8 s against 78.0 s for the whole
-analog top, with the supply current equal within 0.01 % and the ring's period unchanged. The loop
-deck with the logic keeps the whole of hp_analog.
+window are taken the counter is cleared, and since its stage-0 clock is now forced high in clear (see
+the counter notes), its ten stages hold still. The null deck therefore holds the analog top without
+the counter (hp_clockgen, which hp_analog now wraps with hp_counter) and the counter's front end alone
+(hp_counter_front: clock and clear buffers, synchroniser and clock gate), which keeps running. On the
+same 60 ns copy this took 49.2 s against 90.7 s for the whole analog top, with the supply current equal
+within 0.01 % (1.8205 mA both) and the ring's period unchanged. The loop deck with the logic keeps the
+whole of hp_analog.

@@ -26,12 +26,17 @@ of the counter with CNT_CLR high and CNT_EN low at tt drew 71 uA. The clear pull
 through the clocked foot, which is the state a cleared stage holds with its clock high, but with the
 gate closed the gated clock rests low, so the precharge pfet fought the clear. On the analog top at
 tt the counter added 0.16 mW while tracking, against its 0.1 mW budget, although it counted nothing.
-Two changes: the clock enters through a NAND with clrb, so it stops at the input while the counter is
-cleared, and the stage-0 clock driver is a NAND with clrb, so the gated clock is forced high in clear.
-The cleared counter now draws 9.5 nA at the same operating point. The cell bench holds CNT_CLR high
-for its first 39 ns and checks the power there: 0.01 to 0.5 uW at tt, ss_hot, ss_cold and ff_cold,
-with the counts still exact (256, 480 and 58 at 800, 1500 and 180 MHz where run). The bound was
-first 5 uW, set from those four corners, and the first run at ff_hot (1.71 V, 125 C) failed it on
-leakage alone, 6.9 uW with nothing switching. It is now 20 uW, three times that leakage and a sixth
-of the 128 uW that the contention drew. On the analog top at tt the supply current is now the same, within 0.01 %, with the counter as
-with its input gate alone (1.7998 and 1.8001 mA), and the ring's frequency is unchanged.
+The stage-0 clock driver is now a NAND with clrb, so the gated clock is forced high in clear, and the
+cleared counter drew 9.5 nA at the same operating point with its clock stopped.
+
+The clock was first also stopped at the counter's input by a second NAND with clrb, so that the
+whole counter would be static in clear. The cell bench, which now holds CNT_CLR high for its first
+39 ns, then counted 59 instead of 58 at 180 MHz at ff_cold. The synchroniser had rested since the
+operating point, in the enabled state, and its first clock after the clear let one pulse through to
+stage 0 at 42 ns, two nanoseconds after the clear fell; the same deck with the earlier counter
+counted 58. After power-up that would add one count to the first window. The input gate was taken
+out, so the front end (clock and clear buffers, synchroniser and clock gate) runs between windows as
+before and flushes the disabled state, and only the ten stages hold still in clear. The counter is
+split into hp_counter_front and hp_counter_stages for that reason. The cell bench checks that the
+power in clear exceeds the power with the gate closed by no more than 10 uW: at 800 MHz they are
+37.5 and 37.2 uW at tt and 41.3 and 41.0 uW at ff_cold, where the contention added 128 uW.
