@@ -37,11 +37,14 @@ hp_refpath    INJ width, INJ rise                     124 ps, 73 ps     110 ps, 
 hp_phbuf      OUT and AUX rise minus fall delay       -14.0, 8.3 ps     5.8, 26.7 ps
 hp_injsw      a0 - b0 kick at a0 = b0, SEG 0 / 1      -3.6 / -3.7 mV    -4.0 / -4.1 mV
 hp_counter    counts at 800, 1500, 180 MHz            256, 480, 58      256, 480, 58
-hp_counter    cleared power                           6.9 uW            10.3 uW
+hp_counter    power in clear, gate closed, 800 MHz    see below         54.0, 57.0 uW
 ============  ======================================  ================  ================
 
-The counter's first runs at both crossings stopped on the earlier 5 uW bound after counting 256 at
-800 MHz, and the rows above are from its runs with the 20 uW bound.
+The counter rows at ff_hot, and its counts at ff_hot_hv, come from the version of fe253d7, whose
+clock stopped at its input in clear (6.9 and 10.3 uW in clear, leakage alone). That version let one
+pulse through after a clear (see the counter design failure notes), and the counter now keeps its
+front end running between windows. Its bench on f990806 at ff_hot_hv counted 256, 480 and 58 again
+and drew 54.0 uW in clear against 57.0 uW with the gate closed; ff_hot was not run again.
 
 The hp_osc rows run the oscillator on a 23.5 uA test current standing in for hp_bias (the bias bench
 gives 27.4 uA at ff_hot), so they show the oscillator's own margins, not the product's range.
