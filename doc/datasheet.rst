@@ -206,7 +206,7 @@ acts. The loop bench makes the same measurement at 800 MHz at every corner in ev
 A kit MIM capacitor (3 by 3 um) on CKPD, `make r9` on 98e078e at 800 MHz, delayed the detector's
 strobe from 208 to 270 ps after INJ falls at ss_hot and from 125 to 159 ps at ff_cold. The detector
 zero stayed where the CI run of section 9 (the same circuit without the capacitor) puts it: 244.8 and
-201.7 ps, spe_ps +0.81 and +0.96 ps against +0.89 and +0.97 ps. The samplers integrate over the pulse
+201.7 ps, spe_ps +0.81 and +0.96 ps against +0.89 and +0.98 ps. The samplers integrate over the pulse
 and CKPD only strobes the held charge, so the strobe's timing does not enter the static phase error.
 The spur at the held code (-51.8 and -53.3 dBc, with corrections of 0.5 and 2.1 ps, the same with and
 without the capacitor) is then the injection's own disturbance, under the -45 dBc budgeted for it.
@@ -250,9 +250,9 @@ spe_ps (zero minus null)               -0.7        +0.9        -0.5        +1.0 
 Held FINE code                         347         389         197         273
 Correction at the held code            0.3 ps      0.5 ps      -1.2 ps     2.1 ps
 spur_dbc, held run                     -57.5       -51.8       -56.0       -53.3       at most -30
-power_mw, held run                     3.26        2.80        2.54        3.82        at most 12 (tt)
+power_mw, held run                     3.29        2.84        2.57        3.86        at most 12 (tt)
 Model curve scale to the analog top    0.986       0.983       0.981       0.988
-Model settling, worst of 8 phases      4.7 us      5.8 us      3.3 us      3.1 us
+Model settling, worst of 8 phases      4.4 us      5.8 us      3.3 us      3.1 us
 locked                                 1           1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 

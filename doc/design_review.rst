@@ -89,7 +89,7 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - Loop bench prints spe_ps and spur_dbc at every corner. The detector's random offset under the
        kit's mismatch (``make mismatch``) is 3 sigma at least 62 ps at tt, far over 3 ps
        (``budget_bbpd_mismatch``). ``make r9`` at ss_hot and ff_cold with a
-       MIM capacitor on CKPD (strobe 62 and 34 ps later) moved spe_ps by 0.08 and 0.01 ps, so
+       MIM capacitor on CKPD (strobe 62 and 34 ps later) moved spe_ps by 0.08 and 0.02 ps, so
        the spur at the held code, -51.8 and -53.3 dBc, is the injection's disturbance (datasheet,
        section 8).
    * - R10
