@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring loop loop-full model zero spurstep lockrange mismatch r9 drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full model zero spurstep lockrange mismatch r9 drift cells pending clean
 
 all: cosim
 
@@ -52,6 +52,10 @@ test: unit rtl-test signoff
 
 ring:
 	tclsh bench/ring.tcl --corner $(CORNER) --dir build/ring/$(CORNER)
+
+# all six ring start cases (CI runs the kicked one only)
+start:
+	tclsh bench/start.tcl --corner $(CORNER) --dir build/start/$(CORNER)
 
 loop: cosim
 	tclsh bench/loop.tcl --corner $(CORNER) --dir build/loop/$(CORNER)

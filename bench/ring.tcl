@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# ring.tcl  free-running ring: bands, range, overlap, start modes
+# ring.tcl  free-running ring: bands, range, overlap, kicked start
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -61,9 +61,12 @@ set test_cap 10e-15
 set jobs [concat [stair_jobs $bands main] \
     [list [list probe 511 0 [expr {0.8 * $f_high}] [expr {1.05 * $f_high}] [dict create extra_cap $test_cap]]]]
 
-set starts [hp::ring::start_decks $rig $f_high]
+# Only the product's own start runs here. The six start cases together cost
+# 10 to 16 CPU-minutes a corner, so the other five run by bench/start.tcl
+# (make start).
+set starts [hp::ring::start_decks $rig $f_high kicked]
 set found [dict merge $ends [hp::ring::stairs $rig $jobs [lmap {name deck file} $starts {set deck}]]]
-set wanted [hp::ring::start_verdict $starts $dir]
+set wanted [dict get [hp::ring::start_verdict $starts $dir] wanted]
 
 # pre-layout check: a quarter more node capacitance
 set f_probe  [dict get $found probe]
@@ -107,6 +110,6 @@ hp::spice::figure node_cap_ff          [expr {$node_cap * 1e15}]
 hp::spice::figure f_high_prelayout_mhz [expr {$f_prelayout / 1e6}]
 hp::spice::figure wanted_mode          $wanted
 if {!$wanted} {
-    puts stderr "ring: a start case did not reach the wanted mode (see $dir/start.txt)"
+    puts stderr "ring: the kicked start did not reach the wanted mode (see $dir/start.txt)"
     exit 1
 }

@@ -424,7 +424,8 @@ proc hp::ring::mode {file} {
 # running. The bias takes microseconds to settle from power-down, so the
 # case that runs from rest is judged against a kicked run with the same bias
 # start (START held until 150 ns, as the sequencer holds it), both to 250 ns.
-proc hp::ring::start_decks {rig f_high} {
+# names picks cases, always in the order below.
+proc hp::ring::start_decks {rig f_high {names {kicked latch equal ramp_kick ramp cycle}}} {
     set vdd [dict get $rig vdd]
     set step [expr {1.0 / (50 * $f_high)}]
     set cases [list \
@@ -437,8 +438,12 @@ proc hp::ring::start_decks {rig f_high} {
                         pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
         ramp       [dict create stop 250e-9 start "dc 0" pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
         cycle      [dict create stop 200e-9 pd "pwl(0 0 20n 0 20.05n $vdd 40n $vdd 40.05n 0)"]]
+    foreach name $names {
+        if {![dict exists $cases $name]} { error "unknown start case '$name' (known: [dict keys $cases])" }
+    }
     set decks {}
     foreach {name settings} $cases {
+        if {$name ni $names} continue
         set runs [list [list 0 256 [dict get $settings stop] $step]]
         lassign [prepare $rig start_$name $runs $settings {a0 a1 a2 a3 b0 b1 b2 b3}] deck files
         lappend decks $name $deck [lindex $files 0]
@@ -448,17 +453,27 @@ proc hp::ring::start_decks {rig f_high} {
 
 # Every case must end in the wanted mode: the phase map in order, 45 degrees
 # apart, and within 1 % of the frequency of its kicked reference, which is
-# ramp_kick for the ramp and kicked for the others. Writes start.txt.
+# ramp_kick for the ramp and kicked for the others. A reference is judged by
+# its phase map alone. Writes start.txt and returns wanted (0 or 1) and
+# frequency (a dict from case to Hz).
 proc hp::ring::start_verdict {decks dir} {
     set report [open [file join $dir start.txt] w]
     set wanted 1
     set reference [dict create]
+    set frequencies [dict create]
     foreach {name deck file} $decks {
-        set found [mode $file]
+        if {[catch {mode $file} found]} {
+            close $report
+            error "start case $name: $found"
+        }
         set frequency [dict get $found frequency]
+        dict set frequencies $name $frequency
         if {$name in {kicked ramp_kick}} { dict set reference $name $frequency }
         set against [expr {$name eq "ramp" ? "ramp_kick" : $name eq "ramp_kick" ? "ramp_kick" : "kicked"}]
-        if {![dict exists $reference $against]} { error "start case $name comes before its reference $against" }
+        if {![dict exists $reference $against]} {
+            close $report
+            error "start case $name comes before its reference $against"
+        }
         set ok [expr {abs($frequency / [dict get $reference $against] - 1) < 0.01}]
         set index 0
         foreach phase [dict get $found phases] {
@@ -470,5 +485,5 @@ proc hp::ring::start_verdict {decks dir} {
         set wanted [expr {$wanted && $ok}]
     }
     close $report
-    return $wanted
+    dict create wanted $wanted frequency $frequencies
 }
