@@ -116,10 +116,12 @@ It measures band 0 at FINE 511 and band 31 at FINE 0 first, then only the bands 
 MHz and one beyond each end, at FINE 0 and 511. A band switch on a running ring settles within two
 cycles, so each FINE code steps through a tier of bands in one run: 20 cycles of start-up, then 2
 settling and 8 measured cycles a band, at 50 time steps a cycle of the tier's fastest band. At tt this
-agrees with one run a band within 0.04 %. Six start cases follow (kicked by START, from the dead latch
-pattern, from a_k = b_k, from rest as the bias starts, the same with START held until 150 ns as a
-reference, and after a power-down). Each case must end in the wanted phase order within 1 % of its
-kicked reference. The table below gives the figures of the CI run named in the README (schematic).
+agrees with one run a band within 0.04 %. The ring is then started by START with the bias running, as
+the product starts it, and must end in the wanted phase order. Five more start cases (from the dead
+latch pattern, from a_k = b_k, from rest as the bias starts, the same with START held until 150 ns,
+and after a power-down) cost 10 to 16 CPU-minutes a corner, so they run by ``make start``. All six
+reached the wanted mode at every corner ("holdphase ring start record", section 3). The table below
+gives the figures of the CI run named in the README (schematic).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
@@ -129,7 +131,7 @@ Band 31 at FINE 0 (f_low_mhz)          200 MHz     147.3 MHz   135.2 MHz   277.8
 Worst overlap, 400 to 800 MHz          0.86        0.66        0.56        1.56        at least 0.25
 Band 0 with a quarter more node C      1239 MHz    1009 MHz    1019 MHz    1518 MHz
 Node capacitance at band 0             52.4 fF     55.5 fF     51.7 fF     49.6 fF
-Start cases in the wanted mode         6 of 6      6 of 6      6 of 6      6 of 6
+Kicked start in the wanted mode        1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
 The tuning curves are plotted below (`tclsh bench/plots.tcl bands RUNDIR PNG TITLE` on the ring bench

@@ -101,8 +101,9 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - A weak cross-coupled pair lets the ring sit in a dead latch state.
      - serious
      - Cross-coupled pair 1.0 to 1.4 times the feed-forward inverter, START holds a0 low.
-     - Ring bench start cases (latch pattern, a_k = b_k, supply-bias ramp, power-down and re-enable),
-       every corner. wanted_mode must print 1.
+     - Ring bench kicked start in CI at every corner (wanted_mode must print 1). The latch pattern,
+       a_k = b_k, supply-bias ramp and power-down cases run by ``make start``, all in the wanted mode
+       at tt, ss_hot, ss_cold and ff_cold ("holdphase ring start record", section 3).
    * - R12
      - One switch and one pulse cannot hold the injection strength over bands and corners.
      - moderate
