@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full model zero spurstep lockrange mismatch r9 drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full model zero spurstep spurwindow lockrange mismatch r9 drift cells pending clean
 
 all: cosim
 
@@ -76,6 +76,10 @@ zero:
 # held spur at 50 and 200 steps a cycle
 spurstep:
 	tclsh bench/spurstep.tcl --corner $(CORNER) --dir build/spurstep/$(CORNER)
+
+# held spur over 32 reference periods and its 8-period blocks
+spurwindow:
+	tclsh bench/spurwindow.tcl --corner $(CORNER) --dir build/spurwindow/$(CORNER)
 
 # lock range of the injected ring at 800 MHz
 lockrange:

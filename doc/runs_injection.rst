@@ -120,3 +120,50 @@ The items below remain open after these runs.
 - Commit 0bf5f04 changed the null deck (the idle counter left out) and the aim after these runs, so
   both benches must run again at the current commit before their figures are used as limits.
 - bench/spurstep.tcl has not been run whole, and ff_hot and ff_hot_hv were not run by either bench.
+
+5 Spur over 32 reference periods
+================================
+
+``tclsh bench/spurwindow.tcl --corner C`` (``make spurwindow``) runs the loop bench's preset search,
+trim and null windows at 50 steps a cycle (FINE offsets -4 and +4, 4 settling and 4 measured reference
+periods each). It then holds the ring at the code of the detector zero for 5 settling and 32 measured
+periods, set by the held_count setting of hp::null::stepped, which stays at 8 in the loop bench. The
+spur is taken from the PH0 rising crossings of that one held window, over all 32 periods, over the last
+8 and over each block of 8 in turn. The first block covers the same periods after the step to the held
+code as the 8-period window that CI reads, so it stands for the CI figure within the same transient.
+The 32-period spur computed from the waveform file agreed with the null run's own held figure.
+
+Both runs were made from a copy of commit 6a85dae with the bench files of this section added, on the
+schematic with the null deck of that commit (the counter's stages left out and its front end kept).
+The two corners ran side by side, each with one ngspice process at a time and one thread, while other
+jobs shared the machine. Wall time and CPU minutes (user plus system) are for the whole bench.
+
+The table gives the held window at each corner, spurs in dBc.
+
+===================================  ============  ============
+Figure                               tt            ss_hot
+===================================  ============  ============
+Preset band, FINE on the analog top  5, 346        3, 388
+Held FINE code                       347           389
+Offset at the held code              216.7 ps      242.1 ps
+Correction at the held code          0.4 ps        0.6 ps
+Spur, periods 1 to 8                 -57.48        -51.77
+Spur, periods 9 to 16                -57.40        -51.76
+Spur, periods 17 to 24               -57.35        -51.78
+Spur, periods 25 to 32               -57.33        -51.79
+Spur over all 32 periods             -57.41        -51.78
+CI figure (8 periods)                -57.5         -51.8
+Wall time                            25.0 min      24.7 min
+CPU minutes                          24.9          24.6
+===================================  ============  ============
+
+The 8-period reading stands for the 32-period one at both corners. CI's window (periods 1 to 8) reads
+0.07 dB under the 32-period spur at tt and 0.01 dB above it at ss_hot. The last 8 periods read 0.08 dB
+above it at tt and 0.02 dB under it at ss_hot. At ss_hot the blocks lie within 0.03 dB of each other.
+At tt the spur rises by 0.15 dB from the first block to the last, while the held offset moves from
+217.1 to 216.5 ps and the correction from 0.2 to 0.5 ps a period, so the held ring is still drifting
+slowly there. Both corners lie more than 21 dB under the -30 dBc limit.
+
+Note that the held window enters the null line with 32 points instead of 8, so the null and zero that
+this bench prints are not the loop bench's figures and are not recorded here. ss_cold and ff_cold were
+not run with the 32-period window.

@@ -475,7 +475,8 @@ proc hp::null::Aim {sessionName rig file fine step horizon slip release} {
 # to the code of the detector zero, where the ring is held for the held
 # run's figures, and the held window is one more point of the null line.
 # The first injection is aimed at the wanted crossing (Aim). Setting steps
-# sets the time steps a ring cycle (50). Returns null_ps,
+# sets the time steps a ring cycle (50), and setting held_count the held
+# window's measured periods (8 unless set, never fewer). Returns null_ps,
 # beta, zero_ps ("" when EARLY does not flip over the windows), the runs,
 # the trimmed FINE code and held.
 proc hp::null::stepped {rig preset offsets {settings {}}} {
@@ -491,6 +492,7 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
     set t_ref [expr {1.0 / $hp::loop::f_ref}]
     set name  [Option $settings name null]
     set free  [Option $settings free {}]
+    set held_periods [hp::measure::Integer hp::null::stepped held_count [Option $settings held_count $held_count] 8]
     if {[Option $settings trim 1]} {
         set trimmed [trim $rig $preset $settings]
         set free [dict get $trimmed free]
@@ -498,7 +500,7 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
     }
     set base  [dict get $preset fine]
     set step  [expr {1.0 / ([Steps $settings] * [dict get $preset frequency])}]
-    set horizon [expr {(6 * ($window_settle + $window_count + 1) + $held_settle + $held_count + 30) * $t_ref}]
+    set horizon [expr {(6 * ($window_settle + $window_count + 1) + $held_settle + $held_periods + 30) * $t_ref}]
     foreach offset $offsets {
         if {$base + $offset < 0 || $base + $offset > 511} { error "null run: FINE $base + $offset lies outside 0 to 511" }
     }
@@ -569,7 +571,7 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
 
     # held at the code of the detector zero
     set code [hp::held::code $result]
-    lassign [Step_to session $rig $fine $code $end $held_settle $held_count] from to end
+    lassign [Step_to session $rig $fine $code $end $held_settle $held_periods] from to end
     hp::spice::send session "wrdata $file [join $vectors]"
     hp::spice::finish session
     set held [analyse $file $vdd $N $from hold rise $to]
@@ -581,7 +583,7 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
         if {$t < $from || $t > $end} continue
         set t
     }]
-    dict set held spur_dbc [dict get [hp::measure::spur $cross $N $held_count] spur_dbc]
+    dict set held spur_dbc [dict get [hp::measure::spur $cross $N $held_periods] spur_dbc]
     dict set held fine $code
     dict set result held $held
 
