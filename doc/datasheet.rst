@@ -215,7 +215,10 @@ without the capacitor) is then the injection's own disturbance, under the -45 dB
 
 The spur was checked once against a run at 200 steps a cycle at tt: -53.3 dBc there against -57.5 dBc
 at 50 steps, each held at the detector-zero code its own null windows found ("holdphase injection run
-record", section 2). The capture's lock range with SEG high, measured in steps of 8 FINE codes at every
+record", section 2). CI reads the spur over 8 held reference periods. Held for 32 periods
+(``make spurwindow``), the spur over all 32 was -57.41 dBc at tt and -51.78 dBc at ss_hot, within
+0.07 dB of the 8-period reading, and no 8-period block differed from it by more than 0.15 dB (same
+record, section 5). The capture's lock range with SEG high, measured in steps of 8 FINE codes at every
 corner in the same record (section 3), is 0.58 to 0.77 % above the preset and 0.33 to 0.41 % below
 it, where the ring slips at 0.64 to 0.78 %. The fine search's worst residual in the model is 3 LSB,
 about 0.14 %, but the 0.8 % that the architecture allows it is not held on the slow side (listed).
