@@ -34,8 +34,12 @@ if {[dict get $fit error_pct] > 2.0} {
     error [format "the tuning fit is %.2f %% off the ring at its worst point, more than 2 %%" [dict get $fit error_pct]]
 }
 
-set preset_800 [hp::model::preset $fit 800e6]
-set preset_400 [hp::model::preset $fit 400e6]
+# A ring whose bands leave 800 MHz out has no preset; the bring-up still
+# runs and shows what the logic makes of it.
+if {[catch {hp::model::preset $fit 800e6} preset_800]} {
+    puts "no preset for 800 MHz: $preset_800"
+    set preset_800 ""
+}
 
 # ---------------------------------------------------------------------------
 # injection
@@ -49,6 +53,7 @@ set standin 1
 set injection $hp::model::standin
 if {[info exists ::env(HP_MODEL_NULL)] && $::env(HP_MODEL_NULL) eq "1"} {
     foreach library {preset start null} { source [file join $here lib $library.tcl] }
+    if {$preset_800 eq ""} { error "null run: no preset for 800 MHz" }
     set found [hp::null::stepped $rig $preset_800 {-4 4}]
     puts [hp::null::report $found]
     if {[dict get $found zero_ps] eq ""} { error "null run: EARLY does not flip between FINE offsets -6 and 6" }
@@ -77,24 +82,30 @@ proc preset_program {preset offset} {
 
 # bring-up, 800 -> 400 -> 800 MHz, then the reference stops. Captures from
 # the preset codes over eight start phases are the loop bench's settling run.
-set logs [hp::model::run_all [list [list [model_deck bringup {start 0.3 stop 150e-6 stop_ref 1}] bringup]]]
+set bringup_stop 150e-6
+set logs [hp::model::run_all [list [list [model_deck bringup [dict create start 0.3 stop $bringup_stop stop_ref 1]] bringup]]]
 set events [hp::model::events [file join $dir bringup.dat] [hp::model::end_time [lindex $logs 0]] $vdd]
-set figures [hp::model::bringup_figures $events $hp::model::reset_at $hp::model::stop_hold]
+set figures [hp::model::bringup_figures $events $hp::model::reset_at $hp::model::stop_hold $bringup_stop]
+if {![dict get $figures locked]} {
+    puts [format "no lock: the host gave up (state %d), so lock_us is the run's length" [dict get $figures host_state]]
+}
 
 # the fine-search residual forced to its worst, both signs, from a start
 # error of 0.4 of a period
-set residual [hp::model::residual $fit [dict get $preset_800 band] [dict get $preset_800 fine] 16]
-set jobs {}
-foreach sign {1 -1} name {residual_up residual_down} {
-    lappend jobs [list [model_deck $name [dict create start 0.41 stop 40e-6]] \
-                      [preset_program $preset_800 [expr {$sign * $residual}]]]
+if {$preset_800 ne ""} {
+    set residual [hp::model::residual $fit [dict get $preset_800 band] [dict get $preset_800 fine] 16]
+    set jobs {}
+    foreach sign {1 -1} name {residual_up residual_down} {
+        lappend jobs [list [model_deck $name [dict create start 0.41 stop 40e-6]] \
+                          [preset_program $preset_800 [expr {$sign * $residual}]]]
+    }
+    set residual_lock {}
+    foreach log [hp::model::run_all $jobs] name {residual_up residual_down} {
+        set events [hp::model::events [file join $dir $name.dat] [hp::model::end_time $log] $vdd]
+        lappend residual_lock [hp::model::capture_figure $events $hp::model::reset_at]
+    }
+    puts "worst residual +/-$residual LSB, reset to lock (us): [join [lmap t $residual_lock {format %.2f $t}]]"
 }
-set residual_lock {}
-foreach log [hp::model::run_all $jobs] name {residual_up residual_down} {
-    set events [hp::model::events [file join $dir $name.dat] [hp::model::end_time $log] $vdd]
-    lappend residual_lock [hp::model::capture_figure $events $hp::model::reset_at]
-}
-puts "worst residual +/-$residual LSB, reset to lock (us): [join [lmap t $residual_lock {format %.2f $t}]]"
 
 # ---------------------------------------------------------------------------
 # figures
@@ -107,14 +118,20 @@ proc worst {values what} {
     tcl::mathfunc::max {*}$locked
 }
 
+# Without a lock the rate changes and the reference stop were never reached,
+# so only lock_us is printed.
 hp::spice::figure lock_us             [dict get $figures lock_us]
-hp::spice::figure relock_us           [dict get $figures relock_us]
-hp::spice::figure relock_up_us        [dict get $figures relock_up_us]
-hp::spice::figure ref_absent_reported [dict get $figures ref_absent_reported] %d
-hp::spice::figure absent_us           [dict get $figures absent_us]
-hp::spice::figure residual_lsb        $residual %d
-hp::spice::figure residual_locked     [llength [lsearch -all -real -not $residual_lock -1]] %d
-hp::spice::figure residual_lock_us    [worst $residual_lock {worst residual}]
+if {[dict get $figures locked]} {
+    hp::spice::figure relock_us           [dict get $figures relock_us]
+    hp::spice::figure relock_up_us        [dict get $figures relock_up_us]
+    hp::spice::figure ref_absent_reported [dict get $figures ref_absent_reported] %d
+    hp::spice::figure absent_us           [dict get $figures absent_us]
+}
+if {$preset_800 ne ""} {
+    hp::spice::figure residual_lsb        $residual %d
+    hp::spice::figure residual_locked     [llength [lsearch -all -real -not $residual_lock -1]] %d
+    hp::spice::figure residual_lock_us    [worst $residual_lock {worst residual}]
+}
 hp::spice::figure fit_error_pct       [dict get $fit error_pct]
 hp::spice::figure beta                [dict get $injection beta]
 hp::spice::figure null_ps             [dict get $injection null_ps]

@@ -102,6 +102,31 @@ expect_near "no lock in a capture" {hp::model::capture_figure [hp::model::events
 expect_error "two RATIO writes only" {
     hp::model::bringup_figures [hp::model::events [case_file model_bringup.txt] 20e-6 1.8] 0.1e-6 2e-6
 } "*2 RATIO write*"
+# A host that gave up (state 3, calibration failed) without a lock flag:
+# lock_us is the run's length after reset, and nothing else is given.
+proc calfail_events {hs2 hs1 hs0} {
+    set quiet [dict create rise {} fall {} final 0]
+    dict create end 12e-6 locked_a $quiet ratio_a [dict create rise {0.45e-6} fall {0.5e-6} final 0] \
+        hs2_a [dict replace $quiet final $hs2] hs1_a [dict replace $quiet final $hs1 rise [expr {$hs1 ? {11e-6} : {}}]] \
+        hs0_a [dict replace $quiet final $hs0 rise [expr {$hs0 ? {11e-6} : {}}]] inj_en_a $quiet
+}
+set found [hp::model::bringup_figures [calfail_events 0 1 1] 0.1e-6 2e-6 150e-6]
+expect_near  "no lock: lock_us is the run after reset" {dict get $found lock_us} 149.9 1e-6
+expect_equal "no lock: locked 0"       {dict get $found locked} 0
+expect_equal "no lock: host state"     {dict get $found host_state} 3
+expect_equal "no lock: no relock"      {dict exists $found relock_us} 0
+expect_equal "no lock: state 4 too"    {dict get [hp::model::bringup_figures [calfail_events 1 0 0] 0.1e-6 2e-6 150e-6] locked} 0
+expect_error "no lock, host still running" {
+    hp::model::bringup_figures [calfail_events 0 0 0] 0.1e-6 2e-6 150e-6
+} "*never rose (host state 0)*"
+expect_error "no lock, no run length given" {
+    hp::model::bringup_figures [calfail_events 0 1 1] 0.1e-6 2e-6
+} "*never rose*"
+expect_error "no lock, garbled run length" {
+    hp::model::bringup_figures [calfail_events 0 1 1] 0.1e-6 2e-6 soon
+} "*not after the reset*"
+expect_equal "a locked run says so" {dict get [hp::model::bringup_figures $events 0.1e-6 2e-6 150e-6] locked} 1
+
 expect_error "missing monitor column" {hp::model::events [case_file wave_small.txt] 1 1.8} "*has no v(*"
 expect_error "missing waveform" {hp::model::events [file join $hp::test::model::dir none.dat] 1 1.8} "*no such file*"
 expect_near  "end time from a log" {hp::model::end_time "x\nt_end = 3.811e-05\n"} 3.811e-05 1e-12

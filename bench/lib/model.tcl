@@ -416,12 +416,22 @@ proc hp::model::host_state {events} {
 
 # Figures of the bring-up run: reset release to the first lock flag, each
 # rate change (second and third RATIO writes) to the next rising lock flag,
-# and the reference stop to the host's report.
-proc hp::model::bringup_figures {events reset_at stop_hold} {
+# and the reference stop to the host's report. When the host has given up
+# (calibration failed or no lock) without a lock flag, the loop will not
+# lock in this run, so lock_us is the run's whole length `allowed` (s), a
+# lower bound, with locked 0 and no other figure.
+proc hp::model::bringup_figures {events reset_at stop_hold {allowed ""}} {
     set where hp::model::bringup_figures
     set locks [dict get $events locked_a rise]
     set writes [dict get $events ratio_a rise]
-    if {![llength $locks]} { error "$where: the lock flag never rose" }
+    if {![llength [lmap t $locks { if {$t <= $reset_at} continue; set t }]]} {
+        set state [host_state $events]
+        if {$allowed ne "" && $state in {3 4}} {
+            if {![string is double -strict $allowed] || $allowed <= $reset_at} { error "$where: run length '$allowed' s is not after the reset" }
+            return [dict create locked 0 host_state $state lock_us [expr {($allowed - $reset_at) * 1e6}]]
+        }
+        error "$where: the lock flag never rose (host state $state)"
+    }
     if {[llength $writes] < 3} { error "$where: [llength $writes] RATIO write(s) seen, 3 are needed" }
     set lock [first_after $locks $reset_at]
     set figures [dict create lock_us [expr {($lock - $reset_at) * 1e6}]]
@@ -436,6 +446,8 @@ proc hp::model::bringup_figures {events reset_at stop_hold} {
     set reported [expr {$ok ne "" && $absent ne "" && [host_state $events] == 2}]
     dict set figures ref_absent_reported $reported
     dict set figures absent_us [expr {$reported ? ($absent - $ok - $stop_hold) * 1e6 : -1}]
+    dict set figures locked 1
+    dict set figures host_state [host_state $events]
     return $figures
 }
 
