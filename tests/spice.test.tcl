@@ -33,6 +33,9 @@ expect_error spice.figure.text { hp::spice::figure spe_ps abc } "*no numeric val
 expect_equal spice.corner.ss  { dict get [hp::spice::corner ss_hot] vdd } 1.71
 expect_equal spice.corner.ff  { dict get [hp::spice::corner ff_cold] temp } -40
 expect_error spice.corner.bad { hp::spice::corner nokit_hot } "*unknown corner*"
+expect_error spice.corner.list { hp::spice::corner nokit_hot } "*known: tt, ss_hot, ff_cold, ss_cold,*"
+expect_equal spice.corner.lowrc  { dict get [hp::spice::corner ss_cold_lowrc] res } low
+expect_equal spice.corner.highrc { dict get [hp::spice::corner ff_cold_highrc] cap } high
 
 # ---- headers ------------------------------------------------------------------
 namespace eval hp::test::spice {
@@ -59,6 +62,15 @@ set hp::test::spice::default [file join $hp::test::spice::dir default.spice]
 set hp::test::spice::sample  [file join $hp::test::spice::dir sample.spice]
 hp::spice::write_header [hp::spice::corner tt] $hp::test::spice::default
 hp::spice::write_header [hp::spice::corner tt] $hp::test::spice::sample 7 1
+
+set hp::test::spice::highrc [file join $hp::test::spice::dir highrc.spice]
+hp::spice::write_header [hp::spice::corner ff_cold_highrc] $hp::test::spice::highrc
+expect_equal spice.header.highrc.rescap {
+    llength [lsearch -all -glob [split [hp::test::spice::read_text $hp::test::spice::highrc] \n] "*rescap/res_high__cap_high.spice*"]
+} 1
+expect_equal spice.header.highrc.fet {
+    llength [lsearch -all -glob [split [hp::test::spice::read_text $hp::test::spice::highrc] \n] "*parameters_fet_ff.spice*"]
+} 1
 
 expect_equal spice.header.default {
     hp::test::spice::read_text $hp::test::spice::default

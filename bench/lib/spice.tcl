@@ -9,14 +9,16 @@ namespace eval hp::spice {
     variable leaves {hp_bias hp_fdac hp_ring hp_capbank hp_injsw hp_refrx hp_pulsegen
                      hp_pdclk hp_bbpd hp_counter hp_phbuf}
 
-    # name     process  vdd   temp  res      cap
+    # name           process  vdd   temp  res      cap
     variable corners {
-        tt       tt       1.80   27   typical  typical
-        ss_hot   ss       1.71  125   high     high
-        ff_cold  ff       1.89  -40   low      low
-        ss_cold  ss       1.71  -40   high     high
-        ff_hot   ff       1.71  125   low      low
-        ff_hot_hv ff      1.89  125   low      low
+        tt             tt       1.80   27   typical  typical
+        ss_hot         ss       1.71  125   high     high
+        ff_cold        ff       1.89  -40   low      low
+        ss_cold        ss       1.71  -40   high     high
+        ff_hot         ff       1.71  125   low      low
+        ff_hot_hv      ff       1.89  125   low      low
+        ss_cold_lowrc  ss       1.71  -40   low      low
+        ff_cold_highrc ff       1.89  -40   high     high
     }
 }
 
@@ -31,7 +33,7 @@ proc hp::spice::corner {name} {
             return [dict create name $corner process $process vdd $vdd temp $temp res $res cap $cap]
         }
     }
-    error "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    error "unknown corner '$name' (known: [join [lmap {corner process vdd temp res cap} $corners {set corner}] {, }])"
 }
 
 # The corner in force: signoff's variables when it runs us, else the one named.
