@@ -80,3 +80,61 @@ With these changes the model bench at tt gave relock_us 8.76 (800 to 400 MHz), r
 lock_us 9.74 (was 11.62), from `tclsh bench/model.tcl --corner tt` on the working tree after the
 change. The logic bench and the RTL tests pass, after one case (the fallback start below, in the
 logic notes) was found and fixed on the way.
+
+## 10 No circuit slip moved the lock or relock row
+
+The model fault must be a slip in ip/ that the tuning fit still follows within 2 % and that pushes
+lock_us over 25 us or relock_us over 10 us at a corner without ending the bench. The model sees the
+circuit only through the fit, and the logic's searches always take the same counting windows (one or
+two more, at about 0.44 us each, when the search ends at band 0 or band 31). Of the fitted values,
+only the FINE step changes the loop's time. The 8 LSB capture offset drifts the ring in proportion to
+it, and the acquisition ramp of a quarter LSB a period takes longer as the step shrinks.
+
+The bench's bring-up deck was run again at tt on the committed schematic's fit, with the FINE range
+scaled about FINE 256 (fit error unchanged at 0.43 %), at 15 ranges from 0.3 to 2 times the committed
+one. Over these runs relock_us stayed between 6.9 and 9.2 us and lock_us between 8.8 and 10.7 us except
+in four of the 45 captures, where injection started at the edge of the wanted half and held the other
+crossing. The loop then calibrated again after 64 wrong reads (lock_us 17.98 at 0.35 times the range and
+17.90 at 0.7, relock_us 15.52 at 0.45 and 15.28 at 1.25). At 0.45 and 1.25 times the start came from the
+fallback at its 63rd period. At 0.45 the ring had stayed in the wanted half and stood at the end of an
+offset ramp, next to the edge. At 1.25 it had crossed the whole wanted half in the 13 reads since it
+entered, which the fallback's rule takes for a ring still moving inwards. At 0.35 and 0.7 times the ring
+dipped out of the wanted half for six and three reads, starting on the period of an offset reversal, and
+injection started one read and no read after it came back, at the edge. The timing fits the armed start
+taking the dip for a whole wrong run (its inner signals were not recorded). The other eleven ranges did
+not lose lock. Such a catch depends on where the phase lies when the capture starts, and not on the
+slip.
+
+Four slips in hp_fdac were run on transistors, each in a copy of 6a85dae. The table gives the results.
+
+| Slip | Run | Result |
+| --- | --- | --- |
+| XMFIX m=160, floor doubled | ring fit only, tt | The header leaves saturation and the FINE range falls to 4.5 % (band 0 at 1840 to 1923 MHz, fit 0.98 % off). 800 MHz needs FINE 533, so hp::model::preset would stop the bench. |
+| XMPH l=0.15 | ring fit only, tt | The FINE range falls to 0.4 % (fit 1.64 % off). 800 MHz needs FINE 2267, so the preset would stop the bench. |
+| XMFIX m=64 | model bench, four corners | The FINE range grows to 30 % at tt. lock_us 9.36, 9.70, 9.32 and 9.48, relock_us 7.48, 8.58, 7.34 and 6.80 (tt, ss_hot, ss_cold, ff_cold), all within the limits. |
+| XMPD m=4 | model bench, four corners | The header copies 23.75 times, and the FINE range falls to 20.6 % at tt and 16.9 % at ss_hot. lock_us 10.22, 10.64 and 8.84, relock_us 8.00, 8.20 and 7.48 (tt, ss_hot, ff_cold), within the limits. At ss_cold the fit puts 800 MHz 0.07 MHz above band 4 at FINE 511, and the nearer-band rule picks band 4. Calibration failed (host state 3) and the bench stopped ("the lock flag never rose"). |
+
+A narrower range cannot go far either. The worst band overlap near 400 MHz is 0.56 steps at ss_cold,
+so below about 0.64 of the present range the bands there no longer meet, and a target between them
+ends the fine search at a rail. The 0.64 is worked out from the ring bench's figures and was not run.
+The nearer-band rule fails before that, as the ss_cold run of XMPD m=4 showed, where bands 3 and 4
+still met at 800 MHz.
+
+No patch was added. A circuit fault for the model rows needs a row that follows the circuit steadily,
+such as the injection strength and null from the null run (HP_MODEL_NULL=1), which the bench replaces
+with stand-ins under signoff.
+
+## 11 A bring-up that never locked stopped the bench
+
+Cause. The bench stopped with an error when the lock flag never rose and when hp::model::preset found
+no FINE code for 800 MHz, so a circuit that cannot be calibrated gave no figure at all, and a planted
+slip that broke calibration could not be caught by a row (a stopped bench is no catch).
+
+Fix. When the host has given up (calibration failed or no lock) without a lock flag, lock_us is the
+bring-up run's whole length, 149.9 us after reset, a lower bound, and the rate-change and reference
+figures are not printed. A missing 800 MHz preset skips the two residual runs and the bring-up still
+runs. A host still running at the end of the run remains an error. The planted slip
+tests/faults/fdac_floor.patch (XMFIX m=160 for m=80, run on c171784 in a copy at tt, schematic) gives
+a fit 0.98 % off the ring, no preset for 800 MHz (FINE 533 needed at band 9), host state 3 and
+lock_us = 149.9 against the 25 us limit. The run took 8.9 CPU-minutes while other jobs shared the
+machine. It is a [[fault]] on lock_time.
