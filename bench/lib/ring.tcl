@@ -247,11 +247,12 @@ proc hp::ring::sweep_all {rig jobs {decks {}}} {
 # A band switch settles within two cycles (bank switches on a running ring,
 # bias and VR unchanged), so one run at one FINE code steps through its
 # bands: 20 cycles of start-up, then for each band settle cycles and count
-# measured ones. Measured at tt against one run a band: within 0.04 %.
+# measured ones. Measured at tt against one run a band: within 0.04 %, and
+# 4 measured cycles against 8: within 0.02 % in every band.
 namespace eval hp::ring {
     variable stair_first  20
     variable stair_settle 2
-    variable stair_count  8
+    variable stair_count  4
 }
 
 # One staircase: bands in order at one FINE code, each held long enough for
