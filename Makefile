@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full model zero spurstep spurwindow lockrange mismatch r9 drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full model agree zero spurstep spurwindow lockrange mismatch r9 drift cells pending clean
 
 all: cosim
 
@@ -68,6 +68,10 @@ loop-full: cosim
 # the behavioural loop fitted at the corner, driven by the bring-up code
 model:
 	tclsh bench/model.tcl --corner $(CORNER) --dir build/model/$(CORNER)
+
+# the fitted model against the analog top on a 50 ps reference step
+agree:
+	tclsh bench/agree.tcl --corner $(CORNER) --dir build/agree/$(CORNER)
 
 # detector zero against the injection null at 400 and 800 MHz
 zero:

@@ -117,7 +117,8 @@ MHz and one beyond each end, at FINE 0 and 511. A band switch on a running ring 
 cycles, so each FINE code steps through a tier of bands in one run: 20 cycles of start-up, then 2
 settling and 4 measured cycles a band, at 50 time steps a cycle of the tier's fastest band. At tt this
 agrees with one run a band within 0.04 %, and with 8 measured cycles a band within 0.02 % in every
-band (ring bench on a copy of d90e10b, schematic), at 26 % less CPU time. The ring is then started by START with the bias running, as
+band (ring bench on a copy of d90e10b, schematic). The bench then took 9.5 CPU-minutes at tt
+against 12.9, each run while other jobs shared the machine. The ring is then started by START with the bias running, as
 the product starts it, and must end in the wanted phase order. Five more start cases (from the dead
 latch pattern, from a_k = b_k, from rest as the bias starts, the same with START held until 150 ns,
 and after a power-down) cost 10 to 16 CPU-minutes a corner, so they run by ``make start``. All six
