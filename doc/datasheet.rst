@@ -299,6 +299,27 @@ The relock time came down from 10.2 to 11.4 us in the last revision to 7.8 to 8.
 windows now take 16 + 6 periods as budgeted (they took 28), the secant divider takes 5 periods where
 it took 19, and the lock flag needs 64 periods of tracking where it needed 128 (section 7).
 
+When the bring-up code gives up without a lock flag (calibration failed or no lock), the loop will
+not lock in that run, so lock_us is printed as the bring-up run's whole length, 149.9 us after reset,
+and the rate-change and reference figures are not printed. The planted fault below uses this.
+
+Three planted faults guard the circuits and the logic. Each is a patch applied to a copy, and CI
+runs the first two.
+
+=========================  ===================================================  ==================
+Patch (tests/faults)       Slip                                                 Caught by
+=========================  ===================================================  ==================
+logic_near_band.patch      the nearer-band window keeps the wrong band          logic_bench
+fdac_floor.patch           the fine DAC's floor mirror has m=160 for m=80        lock_time (model)
+ring_msb_cap.patch         the band MSB unit has bit 3's MIM count               band_overlap, at a
+                                                                                release only
+=========================  ===================================================  ==================
+
+With fdac_floor the fit is 0.98 % off the ring at tt, 800 MHz needs FINE 533 at band 9, the host
+reports a failed calibration and lock_us is 149.9 us against the 25 us limit (one run at tt of the
+patched copy, "Design failures in the behavioural model and the bring-up code", note 11). ring_msb_cap reruns the ring bench at
+every corner, about 55 CPU-minutes, so it runs only with ``signoff run --release``.
+
 11 Open items
 =============
 
