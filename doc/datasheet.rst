@@ -309,7 +309,7 @@ runs the first two.
 =========================  ===================================================  ==================
 Patch (tests/faults)       Slip                                                 Caught by
 =========================  ===================================================  ==================
-logic_near_band.patch      the nearer-band window keeps the wrong band          logic_bench
+logic_near_band.patch      the nearer-band window measures band B - 1, not B + 1 logic_bench
 fdac_floor.patch           the fine DAC's floor mirror has m=160 for m=80        lock_time (model)
 ring_msb_cap.patch         the band MSB unit has bit 3's MIM count               band_overlap, at a
                                                                                 release only
