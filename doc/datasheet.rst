@@ -291,7 +291,7 @@ relock_us, 800 to 400 MHz              8.76        8.64        8.16        7.84 
 relock_up_us, 400 to 800 MHz           7.18        8.12        6.66        7.54
 ref_absent_reported                    1           1           1           1           1
 Reference stop to report               3.28 us     3.28 us     3.28 us     3.28 us
-Fine residual (LSB), lock from 0.4 T  3, 3.98 us  4, 4.12 us  3, 3.38 us  3, 3.36 us
+Fine residual (LSB), lock from 0.4 T   3, 3.98 us  4, 4.12 us  3, 3.38 us  3, 3.36 us
 Tuning fit, worst point                0.43 %      0.85 %      0.42 %      0.30 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 
@@ -306,14 +306,14 @@ and the rate-change and reference figures are not printed. The planted fault bel
 Three planted faults guard the circuits and the logic. Each is a patch applied to a copy, and CI
 runs the first two.
 
-=========================  ===================================================  ==================
-Patch (tests/faults)       Slip                                                 Caught by
-=========================  ===================================================  ==================
-logic_near_band.patch      the nearer-band window measures band B - 1, not B + 1 logic_bench
-fdac_floor.patch           the fine DAC's floor mirror has m=160 for m=80        lock_time (model)
-ring_msb_cap.patch         the band MSB unit has bit 3's MIM count               band_overlap, at a
-                                                                                release only
-=========================  ===================================================  ==================
+=========================  ========================================================  ==================
+Patch (tests/faults)       Slip                                                      Caught by
+=========================  ========================================================  ==================
+logic_near_band.patch      the nearer-band window measures band B - 1, not B + 1     logic_bench
+fdac_floor.patch           the fine DAC's floor mirror has m=160 for m=80            lock_time (model)
+ring_msb_cap.patch         the band MSB unit has bit 3's MIM count                   band_overlap, at a
+                                                                                     release only
+=========================  ========================================================  ==================
 
 With fdac_floor the fit is 0.98 % off the ring at tt, 800 MHz needs FINE 533 at band 9, the host
 reports a failed calibration and lock_us is 149.9 us against the 25 us limit (one run at tt of the
