@@ -1,0 +1,181 @@
+==================================
+holdphase model agreement record
+==================================
+
+1 Bench
+=======
+
+The agreement bench compares the fitted behavioural model with the analog top on transistors, both
+answering a 50 ps step of the 50 MHz reference at 800 MHz (N = 16). Each side runs twins, which are
+two runs of the same deck fed the same commands, so that they hold the same state up to the step.
+A quarter of a reference period before a chosen rising edge, one twin's reference source is altered
+so that this edge and every later one come 50 ps later. The source keeps its 0.5 ns edges and, on
+transistors, its 50 ohm into the 0.5 pF pad. The other twin runs on unchanged.
+
+For each reference period k = 1 to 10 after the step edge, e[k] is the mean over the PH0 rising
+edges of that period of the stepped twin's edge time less the unstepped twin's, with edges paired in
+order. Every pair between three periods before the step and the source change must agree within
+0.01 ps, else the bench fails, because the twins would then not have started from the same state.
+step_err_pct is the largest \|e_model[k] - e_transistor[k]\| over k, in percent of 50 ps.
+
+The transistor twins run the null deck of bench/lib/null.tcl, which is hp_clockgen with the
+counter's front end and eight lane loads. The codes, INJ_EN and SEG come from static sources
+through 1 kohm, and there is no logic. The preset codes and the injection null come from the bench's
+own preset search and null run, as in the loop bench, and the ring is held at the FINE code of the
+detector zero, as in its held run. The twins are aimed at the wanted crossing as the null run aims
+its ring, captured with SEG high for 6 reference periods, then run at least 20 periods with SEG by
+the logic's rule before the step, and 11 after it. PH0 is read at the lane-load input.
+
+The model twins run the model deck of bench/lib/model.tcl with the tuning curve fitted to the preset
+search's ring runs and scaled to the analog top's free-running frequency, as the loop bench's
+settling run does. They take the transistor beta, null and detector zero. The codes of the
+transistor twins and START are static sources, and INJ_EN is held high, so that the logic runs but
+cannot reach the oscillator. The phase starts so that the first PH0 edge lies on the null of the
+first pulse, and the step edge is the first one at least 26 reference periods after that pulse. The
+model's PH0 edges are the times at which its phase node passes a whole cycle.
+
+The tracking is in neither side. A second pair of model twins checks whether it would act within the
+ten periods. This pair runs the preset capture at the same codes with the logic moving FINE, and is
+stepped at the first edge at least 20 reference periods after the lock flag. It is printed beside the
+figure (logic_err_pct, tracking_moves) and does not set it.
+
+2 Runs
+======
+
+``tclsh bench/agree.tcl --corner C`` ran at tt and at ss_hot (1.71 V, 125 C), on 7e4580c with the
+bench files of the commit that adds this record (bench/agree.tcl and bench/lib/agree.tcl), in a
+run folder outside the tree, with one ngspice thread a run. The bench's serial path under signoff
+(section 4), the input check of hp::agree::fine_changes and the printed line on the model twins
+were added after these runs and leave their path unchanged. The transistor figures come from the schematic (transistor cells with junction
+areas and ``cw_`` wire loads), and the model figures from the fitted model.
+
+The table gives each corner's figure, the injection figures of the bench's own null run and the
+codes of the twins. The INJ pulse centre is counted from the reference source's edge midpoint.
+
+==============================  ==========  ==========
+Figure                          tt          ss_hot
+==============================  ==========  ==========
+step_err_pct                    5.98 %      3.33 %
+Preset band                     5           3
+Trimmed preset FINE             346         388
+Held FINE (detector zero)       347         389
+Injection strength beta         0.570       0.576
+Null                            218.9 ps    244.0 ps
+Detector zero                   218.1 ps    244.8 ps
+SEG after capture               0           0
+INJ pulse centre, transistors   345.9 ps    449.0 ps
+Pad reference step              50.00 ps    50.00 ps
+logic_err_pct                   13.8 %      17.0 %
+model_speedup                   219         179
+==============================  ==========  ==========
+
+The twins' times at tt are given in the next table. At ss_hot every transistor time is 40 ns later
+(INJ_EN at 101.3 ns, step edge at 630 ns), the model at static codes is the same, and the model with
+the logic raised its lock flag at 3.20 us and was stepped at 3.62 us. INJ_EN is the first pulse for
+the model at static codes.
+
+==========================  ===============  ===============  ==================
+Event                       Transistors      Model            Model with logic
+==========================  ===============  ===============  ==================
+INJ_EN high                 61.3 ns          20.0 ns          1.30 us
+SEG low / lock flag         181.3 ns         (no SEG)         3.10 us
+Reference altered           585.0 ns         555.0 ns         3.515 us
+Step edge                   590.0 ns         560.0 ns         3.520 us
+End of the twins            810.0 ns         780.0 ns         3.740 us
+==========================  ===============  ===============  ==================
+
+3 Step responses
+================
+
+The errors of each reference period after the step at tt are given in the next table, with the
+model twins that keep the logic in the last column.
+
+===  ============  ============  ==================
+k    Transistors   Model         Model with logic
+===  ============  ============  ==================
+1    29.91 ps      28.40 ps      26.79 ps
+2    43.76 ps      40.77 ps      39.63 ps
+3    47.60 ps      46.06 ps      45.41 ps
+4    48.97 ps      48.32 ps      47.98 ps
+5    49.51 ps      49.28 ps      52.78 ps
+6    49.73 ps      49.69 ps      56.62 ps
+7    49.83 ps      49.87 ps      54.63 ps
+8    49.88 ps      49.94 ps      52.02 ps
+9    49.92 ps      49.98 ps      50.88 ps
+10   49.94 ps      49.99 ps      50.39 ps
+===  ============  ============  ==================
+
+The same errors at ss_hot are given in the next table.
+
+===  ============  ============  ==================
+k    Transistors   Model         Model with logic
+===  ============  ============  ==================
+1    30.24 ps      28.58 ps      26.79 ps
+2    41.74 ps      40.96 ps      39.64 ps
+3    46.55 ps      46.20 ps      45.44 ps
+4    48.49 ps      48.40 ps      48.01 ps
+5    49.28 ps      49.33 ps      52.74 ps
+6    49.61 ps      49.72 ps      56.55 ps
+7    49.76 ps      49.88 ps      58.25 ps
+8    49.83 ps      49.95 ps      55.39 ps
+9    49.87 ps      49.98 ps      52.36 ps
+10   49.90 ps      49.99 ps      51.03 ps
+===  ============  ============  ==================
+
+At tt step_err_pct is 5.98 %, set at k = 2, and at ss_hot 3.33 %, set at k = 1, against the 20 %
+limit. The model follows the single-pulse law e[k] = 50 ps (1 - (1 - beta)^k) within 0.3 ps. The
+transistors take a little more of the step with the first pulse (about 0.60 of it at both corners).
+At tt they also take clearly more with the second, so the model lags by 1.5, 3.0 and 1.5 ps at k = 1
+to 3 and agrees within 0.7 ps from k = 4. At ss_hot the lag is 1.7 ps at k = 1 and within 0.8 ps
+after it. On transistors the INJ pulse centre comes 346 ps (tt) and 449 ps (ss_hot) after the
+source's edge midpoint, against about 162 ps in the model, whose CKR to INJ delay is still a
+stand-in. The periods are counted from the source edge on both sides, so more PH0 edges of each
+period come before the pulse on transistors than in the model. That difference was not separated
+from the lag above.
+
+Edge by edge, the tt transistor twins show two effects that the model lacks. The PH0 edge that
+follows each pulse (567 ps after the source edge) carries an extra transient, 40.9 ps at k = 1
+against 29.2 ps for the other edges of that period, which raises e[1] by about 0.7 ps. The second
+pulse then removes 0.70 of the remaining error, against beta = 0.57 from the null line, and the error
+drifts by 0.5 ps within the second period. These readings come from the tt twins' PH0 crossings and
+were not pursued.
+
+The model with the logic tracked to FINE 350 at tt and 392 at ss_hot (the transistors hold 347 and
+389). It changed FINE twice in the ten periods after the step in both tt twins, and twice in the
+unstepped ss_hot twin against none in the stepped one, so the bang-bang tracking does act within
+this window. Its error against the transistors is 13.8 % at tt and 17.0 % at ss_hot
+(logic_err_pct), with overshoots to 56.6 and 58.3 ps where its twins' FINE changes fell apart. The
+transistor side would need the logic as well to compare that response. The loop deck with the
+co-simulated logic costs about 90 CPU-minutes a lock, and was not run here.
+
+4 Cost
+======
+
+The bench's CPU time is given in the next table (user plus system time of tclsh and its ngspice
+processes, from /usr/bin/time). The transient times are ngspice's own ``rusage trantime`` reports.
+
+==================================================  ============  ============
+Item                                                tt            ss_hot
+==================================================  ============  ============
+Whole bench, CPU                                    43.3 min      39.7 min
+Whole bench, wall                                   31.0 min      28.9 min
+Preset search, trim and null run, wall              17.1 min      16.6 min
+Transistor twins, transient CPU (two runs)          1502 s        1296 s
+Transistor twins, wall                              12.7 min      11.1 min
+Model twins at static codes, transient CPU          6.6 s         6.7 s
+Model twins with the logic, transient CPU           26.7 s        27.1 s
+model_speedup (CPU per simulated time)              219           179
+==================================================  ============  ============
+
+model_speedup is the transistor twins' transient CPU per simulated second over that of the model
+twins at static codes, both measured in the same run. The two corners differ by about a fifth in
+the transistor twins' rate, and the cause was not separated. The two twins of each side run side by side, so the twins take about half
+their CPU time in wall time.
+
+Under signoff, which runs one ngspice a job, the second transistor twin is fed the queued commands
+after the first has ended, so the twins take their whole CPU time in wall time. That path was run
+at tt with SIGNOFF_DIR set, by a script in the run folder that called the bench's library
+procedures on the preset and null of an earlier tt run with the same commit and cells (the same
+codes, beta, null and zero as the bench run). It gave the same e[k] on both sides to all printed
+digits, with 1328 s of transistor transient CPU and 22 minutes of wall time for the serial twins.
+The whole bench was not run under signoff.
