@@ -324,8 +324,13 @@ every corner, about 55 CPU-minutes, so it runs only with ``signoff run --release
 =============
 
 Every row, cell, bench and fault that is not built or not met is listed in signoff/pending with its
-reason, and CI prints that list. The spacing bench with mismatch, the jitter budget, the agree bench,
-the flow of the logic and the drawn oscillator are not built yet.
+reason, and CI prints that list. The spacing bench with mismatch, the jitter budget, the flow of the
+logic and the drawn oscillator are not built yet. The agreement bench runs as ``make agree``, outside
+CI because it costs about 40 CPU-minutes a corner: the analog top and the fitted model, each as two
+runs fed the same commands, one of them with the reference 50 ps later from a chosen edge on, differ
+by at most 5.98 % of the step at tt and 3.33 % at ss_hot over the ten periods after it. The tracking
+acts in neither side there. With its logic the model moves FINE twice in those ten periods and
+differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement record").
 
 Two findings of this revision's recorded runs stand against the design and are not fixed. With the
 kit's device mismatch, the detector's zero spreads by a standard deviation of at least 20.8 ps at tt
@@ -333,4 +338,8 @@ and 38 ps at ss_hot over 30 seeded samples of its own bench (3 ps at 3 sigma bud
 the StrongARM and its latch ("holdphase detector mismatch run record"). The capture with the strong
 pulse slips at 0.64 to 0.78 % below the preset, where the fine search may leave the ring 0.8 % away
 (section 8). The closed loop from 0.4 T on transistors did not reach its start phase at tt (the logic
-chooses the first injection edge from POL).
+chooses the first injection edge from POL). In the model at tt, over bring-up runs with the FINE range
+scaled from 0.3 to 2 times its own, 4 of 45 captures started the injection at the edge of the wanted
+half, held the other crossing and calibrated again, so lock took 17.9 us and relock 15.3 to 15.5 us,
+over the 10 us relock limit ("Design failures in the behavioural model and the bring-up code", note
+10). The committed circuit is exposed to the same chance through the start phase.

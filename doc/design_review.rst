@@ -80,7 +80,11 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - The agree bench compared a 50 ps step with start misfits of the same size.
      - serious
      - Settle 20 periods, pair each step run with a no-step run from the same state.
-     - Pending (``bench_agree``).
+     - ``make agree`` pairs twins of the analog top and of the fitted model, each run fed the same
+       commands up to the step, and fails when the unstepped and stepped runs differ before it.
+       step_err_pct 5.98 % at tt and 3.33 % at ss_hot with the tracking in neither side ("holdphase
+       model agreement record"). About 40 CPU-minutes a corner, so not in CI
+       (``holdphase:spec:agree``).
    * - R9
      - Phase-error and spur budgets used nominal values.
      - moderate
