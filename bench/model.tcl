@@ -87,7 +87,8 @@ set logs [hp::model::run_all [list [list [model_deck bringup [dict create start 
 set events [hp::model::events [file join $dir bringup.dat] [hp::model::end_time [lindex $logs 0]] $vdd]
 set figures [hp::model::bringup_figures $events $hp::model::reset_at $hp::model::stop_hold $bringup_stop]
 if {![dict get $figures locked]} {
-    puts [format "no lock: the host gave up (state %d), so lock_us is the run's length" [dict get $figures host_state]]
+    puts [format "no lock: the host gave up (state %d), so the step that found no lock is the rest of the run" \
+        [dict get $figures host_state]]
 }
 
 # the fine-search residual forced to its worst, both signs, from a start
@@ -118,14 +119,13 @@ proc worst {values what} {
     tcl::mathfunc::max {*}$locked
 }
 
-# Without a lock the rate changes and the reference stop were never reached,
-# so only lock_us is printed.
-hp::spice::figure lock_us             [dict get $figures lock_us]
-if {[dict get $figures locked]} {
-    hp::spice::figure relock_us           [dict get $figures relock_us]
-    hp::spice::figure relock_up_us        [dict get $figures relock_up_us]
+# After a step without lock, the later steps were never reached and are
+# not printed.
+foreach name {lock_us relock_us relock_up_us absent_us} {
+    if {[dict exists $figures $name]} { hp::spice::figure $name [dict get $figures $name] }
+}
+if {[dict exists $figures ref_absent_reported]} {
     hp::spice::figure ref_absent_reported [dict get $figures ref_absent_reported] %d
-    hp::spice::figure absent_us           [dict get $figures absent_us]
 }
 if {$preset_800 ne ""} {
     hp::spice::figure residual_lsb        $residual %d

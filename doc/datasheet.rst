@@ -299,26 +299,29 @@ The relock time came down from 10.2 to 11.4 us in the last revision to 7.8 to 8.
 windows now take 16 + 6 periods as budgeted (they took 28), the secant divider takes 5 periods where
 it took 19, and the lock flag needs 64 periods of tracking where it needed 128 (section 7).
 
-When the bring-up code gives up without a lock flag (calibration failed or no lock), the loop will
-not lock in that run, so lock_us is printed as the bring-up run's whole length, 149.9 us after reset,
-and the rate-change and reference figures are not printed. The planted fault below uses this.
+When the bring-up code gives up (calibration failed or no lock), the loop will not lock again in
+that run. The step that found no lock flag, the first lock or a rate change, is then printed as the
+rest of the bring-up run, whose whole length is 150 us, and the later figures are not printed. The
+planted fault below uses this.
 
-Three planted faults guard the circuits and the logic. Each is a patch applied to a copy, and CI
-runs the first two.
+Three planted faults guard the circuits and the logic. Each is a patch applied to a copy. CI runs
+the first, and the other two run with ``signoff run --release`` because each reruns a bench at every
+corner.
 
 =========================  ========================================================  ==================
 Patch (tests/faults)       Slip                                                      Caught by
 =========================  ========================================================  ==================
 logic_near_band.patch      the nearer-band window measures band B - 1, not B + 1     logic_bench
 fdac_floor.patch           the fine DAC's floor mirror has m=160 for m=80            lock_time (model)
-ring_msb_cap.patch         the band MSB unit has bit 3's MIM count                   band_overlap, at a
-                                                                                     release only
+ring_msb_cap.patch         the band MSB unit has bit 3's MIM count                   band_overlap
 =========================  ========================================================  ==================
 
-With fdac_floor the fit is 0.98 % off the ring at tt, 800 MHz needs FINE 533 at band 9, the host
-reports a failed calibration and lock_us is 149.9 us against the 25 us limit (one run at tt of the
-patched copy, "Design failures in the behavioural model and the bring-up code", note 11). ring_msb_cap reruns the ring bench at
-every corner, about 55 CPU-minutes, so it runs only with ``signoff run --release``.
+With fdac_floor, in the CI run named in the README, where it ran as a fault once, lock_us read
+149.9 us (limit 25) at tt, ss_hot and ss_cold, where 800 MHz needs FINE 534 to 816 beyond the band's
+end and the host reports a failed calibration. At ff_cold the loop locked at 800 MHz and failed its
+relock to 400 MHz, and the bench then stopped, so signoff saw no catch. The bench now gives relock_us
+as the rest of the run there. The run is not repeated ("Design failures in the behavioural model and
+the bring-up code", note 11).
 
 11 Open items
 =============

@@ -125,6 +125,21 @@ expect_error "no lock, no run length given" {
 expect_error "no lock, garbled run length" {
     hp::model::bringup_figures [calfail_events 0 1 1] 0.1e-6 2e-6 soon
 } "*not after the reset*"
+# A host that gave up after the first lock (a failed relock to 400 MHz):
+# relock_us is the rest of the run after that write, nothing later is given.
+set gave_up [dict replace [calfail_events 0 1 1] locked_a [dict create rise {5.1e-6} fall {12.1e-6} final 0] \
+    ratio_a [dict create rise {0.45e-6 12.05e-6} fall {0.5e-6 12.1e-6} final 0]]
+set found [hp::model::bringup_figures $gave_up 0.1e-6 2e-6 150e-6]
+expect_near  "relock failed: lock_us measured"     {dict get $found lock_us} 5.0 1e-6
+expect_near  "relock failed: relock_us is the rest" {dict get $found relock_us} 137.95 1e-6
+expect_equal "relock failed: no relock_up"          {dict exists $found relock_up_us} 0
+expect_equal "relock failed: locked 0"              {dict get $found locked} 0
+set found [hp::model::bringup_figures [dict replace $gave_up ratio_a [dict create rise {0.45e-6} fall {0.5e-6} final 0]] 0.1e-6 2e-6 150e-6]
+expect_equal "gave up before the rate change"       {list [dict exists $found relock_us] [dict get $found locked]} {0 0}
+expect_error "relock not reached, host running" {
+    hp::model::bringup_figures [dict replace $gave_up hs1_a [dict create rise {} fall {} final 0] hs0_a [dict create rise {} fall {} final 0]] 0.1e-6 2e-6 150e-6
+} "*2 RATIO write*"
+
 expect_equal "a locked run says so" {dict get [hp::model::bringup_figures $events 0.1e-6 2e-6 150e-6] locked} 1
 
 expect_error "missing monitor column" {hp::model::events [case_file wave_small.txt] 1 1.8} "*has no v(*"

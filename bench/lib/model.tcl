@@ -417,37 +417,48 @@ proc hp::model::host_state {events} {
 # Figures of the bring-up run: reset release to the first lock flag, each
 # rate change (second and third RATIO writes) to the next rising lock flag,
 # and the reference stop to the host's report. When the host has given up
-# (calibration failed or no lock) without a lock flag, the loop will not
-# lock in this run, so lock_us is the run's whole length `allowed` (s), a
-# lower bound, with locked 0 and no other figure.
+# (calibration failed or no lock), the loop will not lock again in this
+# run, so the step that found no lock flag is given as the rest of the run
+# up to its whole length `allowed` (s), a lower bound, the later steps are
+# left out, and locked is 0.
 proc hp::model::bringup_figures {events reset_at stop_hold {allowed ""}} {
     set where hp::model::bringup_figures
     set locks [dict get $events locked_a rise]
     set writes [dict get $events ratio_a rise]
-    if {![llength [lmap t $locks { if {$t <= $reset_at} continue; set t }]]} {
-        set state [host_state $events]
-        if {$allowed ne "" && $state in {3 4}} {
-            if {![string is double -strict $allowed] || $allowed <= $reset_at} { error "$where: run length '$allowed' s is not after the reset" }
-            return [dict create locked 0 host_state $state lock_us [expr {($allowed - $reset_at) * 1e6}]]
-        }
-        error "$where: the lock flag never rose (host state $state)"
+    set state [host_state $events]
+    set gave_up [expr {$allowed ne "" && $state in {3 4}}]
+    if {$gave_up && (![string is double -strict $allowed] || $allowed <= $reset_at)} {
+        error "$where: run length '$allowed' s is not after the reset"
     }
-    if {[llength $writes] < 3} { error "$where: [llength $writes] RATIO write(s) seen, 3 are needed" }
+    set figures [dict create host_state $state locked 0]
+
     set lock [first_after $locks $reset_at]
-    set figures [dict create lock_us [expr {($lock - $reset_at) * 1e6}]]
-    foreach name {relock_us relock_up_us} write [lrange $writes 1 2] {
+    if {$lock eq ""} {
+        if {!$gave_up} { error "$where: the lock flag never rose (host state $state)" }
+        return [dict set figures lock_us [expr {($allowed - $reset_at) * 1e6}]]
+    }
+    dict set figures lock_us [expr {($lock - $reset_at) * 1e6}]
+    if {!$gave_up && [llength $writes] < 3} { error "$where: [llength $writes] RATIO write(s) seen, 3 are needed" }
+    foreach name {relock_us relock_up_us} index {1 2} {
+        set write [lindex $writes $index]
+        if {$write eq ""} {
+            if {$gave_up} { return $figures }
+            error "$where: [llength $writes] RATIO write(s) seen, 3 are needed"
+        }
         if {$write < $lock} { error "$where: a rate change came before the first lock" }
         set again [first_after $locks $write]
-        if {$again eq ""} { error "$where: no lock flag after the RATIO write at $write s" }
+        if {$again eq ""} {
+            if {!$gave_up} { error "$where: no lock flag after the RATIO write at $write s" }
+            return [dict set figures $name [expr {($allowed - $write) * 1e6}]]
+        }
         dict set figures $name [expr {($again - $write) * 1e6}]
     }
     set ok [first_after [dict get $events hs0_a rise] $reset_at]
     set absent [first_after [dict get $events hs1_a rise] $reset_at]
-    set reported [expr {$ok ne "" && $absent ne "" && [host_state $events] == 2}]
+    set reported [expr {$ok ne "" && $absent ne "" && $state == 2}]
     dict set figures ref_absent_reported $reported
     dict set figures absent_us [expr {$reported ? ($absent - $ok - $stop_hold) * 1e6 : -1}]
     dict set figures locked 1
-    dict set figures host_state [host_state $events]
     return $figures
 }
 

@@ -138,3 +138,16 @@ tests/faults/fdac_floor.patch (XMFIX m=160 for m=80, run on c171784 in a copy at
 a fit 0.98 % off the ring, no preset for 800 MHz (FINE 533 needed at band 9), host state 3 and
 lock_us = 149.9 against the 25 us limit. The run took 8.9 CPU-minutes while other jobs shared the
 machine. It is a [[fault]] on lock_time.
+
+## 12 The planted slip stopped the bench at ff_cold
+
+Cause. In the CI run on aef36d4, where fdac_floor ran as a [[fault]], lock_us read 149.9 us at tt,
+ss_hot and ss_cold. At ff_cold, 800 MHz lay inside a band's shortened range, so the loop locked,
+then failed its relock to 400 MHz. The host gave up after two RATIO writes, and the bench stopped
+with "2 RATIO write(s) seen, 3 are needed". signoff counts a stopped bench as no catch, so the fault
+was not caught. The fault also cost about 40 CPU-minutes, and the run took 202.4 against the 200
+aimed.
+
+Fix. When the host has given up, the step that found no lock flag (the first lock or a rate change)
+is given as the rest of the run and the later figures are left out. The fault now runs only with
+--release. The faulted bench was not rerun at ff_cold after the change.
