@@ -286,16 +286,19 @@ bench's settling run (section 9). The table gives the figures of the CI run name
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-lock_us, reset to lock at 800 MHz      9.74        9.46        9.40        9.38        at most 25
-relock_us, 800 to 400 MHz              8.76        8.64        8.16        7.84        at most 10
-relock_up_us, 400 to 800 MHz           7.18        8.12        6.66        7.54
+lock_us, reset to lock at 800 MHz      8.84        9.46        9.46        9.40        at most 25
+relock_us, 800 to 400 MHz              7.88        8.64        8.16        7.84        at most 10
+relock_up_us, 400 to 800 MHz           7.78        8.12        6.70        7.22
 ref_absent_reported                    1           1           1           1           1
 Reference stop to report               3.28 us     3.28 us     3.28 us     3.28 us
-Fine residual (LSB), lock from 0.4 T   3, 3.98 us  4, 4.12 us  3, 3.38 us  3, 3.36 us
+Fine residual (LSB), lock from 0.4 T   3, 4.00 us  4, 4.14 us  3, 3.38 us  3, 3.32 us
 Tuning fit, worst point                0.43 %      0.85 %      0.42 %      0.30 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-The relock time came down from 10.2 to 11.4 us in the last revision to 7.8 to 8.8 us. The counting
+The staircases of this revision measure 4 cycles a band instead of 8, which moved the fitted curve
+by under 0.02 %. Nothing else in the model's path changed, yet lock_us at tt moved from 9.74 to 8.84
+us and relock_us from 8.76 to 7.88 us, because the capture's timing depends on where the phase lies
+when injection starts. A figure can move by about 1 us that way (section 11). The relock time came down from 10.2 to 11.4 us in the last revision to 7.8 to 8.8 us. The counting
 windows now take 16 + 6 periods as budgeted (they took 28), the secant divider takes 5 periods where
 it took 19, and the lock flag needs 64 periods of tracking where it needed 128 (section 7).
 
@@ -316,12 +319,12 @@ fdac_floor.patch           the fine DAC's floor mirror has m=160 for m=80       
 ring_msb_cap.patch         the band MSB unit has bit 3's MIM count                   band_overlap
 =========================  ========================================================  ==================
 
-With fdac_floor, in the CI run named in the README, where it ran as a fault once, lock_us read
+With fdac_floor, in the CI run on aef36d4, where it ran as a fault once, lock_us read
 149.9 us (limit 25) at tt, ss_hot and ss_cold, where 800 MHz needs FINE 534 to 816 beyond the band's
 end and the host reports a failed calibration. At ff_cold the loop locked at 800 MHz and failed its
 relock to 400 MHz, and the bench then stopped, so signoff saw no catch. The bench now gives relock_us
 as the rest of the run there. The run is not repeated ("Design failures in the behavioural model and
-the bring-up code", note 11).
+the bring-up code", notes 11 and 12).
 
 11 Open items
 =============

@@ -39,26 +39,23 @@ a met figure are open and listed in signoff/pending with their reasons.
 | spe | at most 40 ps | -0.7 / +0.9 / -0.5 / +1.0 ps | loop bench, null and held run | schematic | met |
 | spur | at most -30 dBc | -57.5 / -51.8 / -56.0 / -53.3 dBc | loop bench, held window | schematic | met |
 | power | at most 12 mW at tt | 3.29 mW | loop bench, held window | schematic | met |
-| lock_time | at most 25 us | 9.74 / 9.46 / 9.40 / 9.38 us | model bench | model | met |
-| relock_time | at most 10 us | 8.76 / 8.64 / 8.16 / 7.84 us | model bench | model | met |
+| lock_time | at most 25 us | 8.84 / 9.46 / 9.46 / 9.40 us | model bench | model | met |
+| relock_time | at most 10 us | 7.88 / 8.64 / 8.16 / 7.84 us | model bench | model | met |
 | ref_absent | 1 | 1 / 1 / 1 / 1 | model bench | model | met |
 | logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench | RTL | met |
 | spacing | at most 12 ps | none | ringil bench, not built | | pending |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | none | agree bench, not built | | pending |
+| agree | at most 20 % | 5.98 % at tt, 3.33 % at ss_hot, tracking in neither side | `make agree`, not in CI (about 40 CPU-minutes a corner) | schematic and model | pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
 | spur_stretch, jitter_stretch, area | stretch | spur -57.5 / -51.8 / -56.0 / -53.3 dBc (under -35 at every corner); none; none | | | printed only |
 
-The figures are from one `.ci/run` on a clean clone of f990806 (the `signoff run` inside it). The loop
+The figures are from one `.ci/run` on a clean clone of 49404d3 (the `signoff run` inside it). The loop
 rows come from two runs, as the specification allows for a loop over 30 minutes a corner: one run of
 the analog top on transistors that steps FINE through the null windows and holds the detector-zero
 code, and the settling run on the model fitted at the corner (datasheet, section 9). The closed loop
-from a 0.4 T start error on transistors is `make loop-full`. That CI run took 34.6 minutes on eight
-cores and 223.2 CPU-minutes (user and system time of `.ci/run`), while two cell benches ran beside it.
-The run before it, on 40aafad with the machine otherwise idle, took 30.2 minutes and 200.6
-CPU-minutes, and gave the same figures except the power (3.26 mW, with the counter's front end then
-stopped in clear) and spe within 0.01 ps. Both are over the 200 CPU-minutes aimed (signoff/pending,
-budget_bench_time).
+from a 0.4 T start error on transistors is `make loop-full`. That CI run took 24.8 minutes on eight
+cores and 152.4 CPU-minutes (user and system time of `.ci/run`), with the machine otherwise idle. The
+agree figures come from `make agree` on 7e4580c (datasheet, section 11).
 
 ## 2 Use
 
