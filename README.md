@@ -76,8 +76,10 @@ configuration in signoff/ and the pending list) run with:
     make test
 
 Single benches outside sign-off run at one corner, for example `make ring CORNER=ss_cold`, `make model`,
-`make logic`, `make zero` (detector zero against the null at 400 and 800 MHz), `make spurstep` (the
-held spur at 50 and 200 steps a cycle), `make lockrange` (the capture's lock range), `make r9` (the null
+`make logic`, `make start` (all six ring start cases), `make agree` (the model against the analog top
+on a 50 ps reference step, about 40 CPU-minutes), `make zero` (detector zero against the null at 400
+and 800 MHz), `make spurstep` (the held spur at 50 and 200 steps a cycle), `make spurwindow` (the held
+spur over 32 reference periods), `make lockrange` (the capture's lock range), `make r9` (the null
 run with a capacitor on the detector clock), `make drift` (every process over temperature and supply)
 and `make loop-full` (the closed loop from 0.4 T on transistors, about 90 CPU-minutes). Each cell's own short bench runs with
 `tclsh bench/cell.tcl bench/cell/DECK.sp CORNER RUNDIR`.
@@ -93,4 +95,4 @@ and `make loop-full` (the closed loop from 0.4 T on transistors, about 90 CPU-mi
 | bench   | ngspice decks, the Tcl benches and their measurement library, the logic bench |
 | signoff | Sign-off configuration, the locked limits, the pending list     |
 | tests   | Tcl unit tests, logic unit testbenches, test inputs in tests/cases, planted faults |
-| doc     | Datasheet, registers, drift, injection, mismatch and crossings records, design review table, design failures |
+| doc     | Datasheet, registers, drift, injection, mismatch, start, agreement and crossings records, design review table, design failures |
