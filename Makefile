@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full model agree zero spurstep spurwindow lockrange mismatch r9 drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch r9 drift cells pending clean
 
 all: cosim
 
@@ -64,6 +64,11 @@ loop: cosim
 loop-full: cosim
 	tclsh bench/loop.tcl --corner $(CORNER) --dir build/loop-full/$(CORNER) --full 1 \
 	    --plot build/loop-full/$(CORNER)/lock.png
+
+# hp_ctrl captures on the transistors from two start phases half a period apart
+capture: cosim
+	/usr/bin/time -f "capture: %U s user, %S s system, %e s wall" \
+	    tclsh bench/capture.tcl --corner $(CORNER) --dir build/capture/$(CORNER)
 
 # the behavioural loop fitted at the corner, driven by the bring-up code
 model:

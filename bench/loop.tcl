@@ -1,15 +1,17 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# loop.tcl  loop figures on transistors at 800 MHz
+# loop.tcl  loop figures on transistors at N times the reference
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring preset start figures loop null held model settle plot} {
+foreach library {spice wave measure ring preset start figures loop null held model settle track plot} {
     source [file join $here lib $library.tcl]
 }
 
 lassign [hp::ring::bench $argv] options corner dir rig
 set vdd [dict get $corner vdd]
+set hp::loop::ratio [dict get $options ratio]
+set N $hp::loop::ratio
 
 set logic [file join $hp::spice::root build cosim hp_loop_logic.so]
 if {![file exists $logic]} { error "the co-simulated logic $logic is not built (make cosim)" }
@@ -34,8 +36,8 @@ if {[dict get $null zero_ps] eq ""} { error "loop: EARLY keeps one sign over eve
 # ---------------------------------------------------------------------------
 
 if {![dict get $options full]} {
-    # Where tracking holds the ring: the injected ring at the code of the
-    # detector zero, on transistors alone.
+    # The held window: the injected ring at the code of the detector zero,
+    # on transistors alone, kept as a diagnostic of the held difference.
     set held  [dict get $null held]
     set code  [dict get $held fine]
     set wrong [hp::held::wrong_signs $null]
@@ -44,26 +46,42 @@ if {![dict get $options full]} {
         [dict get $held spur_dbc] [dict get $held power_mw]]
     if {[llength $wrong]} { puts "EARLY reads the wrong side of the zero at FINE [join $wrong {, }]" }
 
+    # The tracked window: hp_ctrl through d_cosim captures from the preset
+    # band at the held code and tracks on the transistors; the figures come
+    # from its last periods, with the tracking dither in them.
+    set start [dict replace $preset fine $code]
+    set track [hp::track::run $rig $start $N [dict get $null null_ps] [file join $dir track.dat]]
+    puts [format "tracked: injection %d periods after enable, tracking %d periods later, %d tracked periods, FINE %d at the end" \
+        [dict get $track capture_periods] [dict get $track track_periods] [dict get $track tracked_periods] \
+        [dict get $track fine_end]]
+    puts [format "tracked window: spe %.1f ps, correction %.1f ps, EARLY high %.2f, FINE span %d, POL wrong %d, counts off %d, failed rules: %s" \
+        [dict get $track spe_ps] [dict get $track correction_ps] [dict get $track early_share] \
+        [dict get $track fine_span] [dict get $track pol_wrong] [dict get $track count_wrong] \
+        [expr {[llength [dict get $track failures]] ? [join [dict get $track failures] ", "] : "none"}]]
+
     # Settling from the preset codes and a phase error on the model fitted
-    # here, from eight start phases; the transistor runs above show the count
-    # (N ring edges between injections, else the null runs fail) and the sign.
+    # here, from eight start phases; the tracked window shows the count, the
+    # detector's balance, FINE and POL on the transistors.
     set settle [hp::settle::run $rig $preset $null]
     puts [format "model curve scaled by %.4f to the analog top" [dict get $settle scale]]
     puts [format "model settling from eight start phases, lock flag after reset (us): %s%s" \
         [join [lmap t [dict get $settle times] {format %.2f $t}]] \
         [expr {[llength [dict get $settle failed]] ? "; not held from phase [join [dict get $settle failed] {, }]" : ""}]]
-    set locked [expr {![llength [dict get $settle failed]] && ![llength $wrong]}]
-    hp::spice::figure locked        $locked %d
-    hp::spice::figure spe_ps        [expr {[dict get $null zero_ps] - [dict get $null null_ps]}]
-    hp::spice::figure spur_dbc      [dict get $held spur_dbc]
-    hp::spice::figure power_mw      [dict get $held power_mw]
-    hp::spice::figure correction_ps [expr {[dict get $held correction] * 1e12}]
-    hp::spice::figure beta          [dict get $null beta]
-    hp::spice::figure null_ps       [dict get $null null_ps]
-    hp::spice::figure zero_ps       [dict get $null zero_ps]
-    hp::spice::figure held_spe_ps   [expr {[dict get $held offset] * 1e12 - [dict get $null null_ps]}]
-    hp::spice::figure wrong_signs   [llength $wrong] %d
-    hp::spice::figure settle_lock_us [tcl::mathfunc::max {*}[dict get $settle times]]
+    set locked [expr {![llength [dict get $settle failed]] && ![llength [dict get $track failures]]}]
+    hp::spice::figure locked          $locked %d
+    hp::spice::figure spe_ps          [dict get $track spe_ps]
+    hp::spice::figure spur_dbc        [dict get $track spur_dbc]
+    hp::spice::figure power_mw        [dict get $track power_mw]
+    hp::spice::figure correction_ps   [dict get $track correction_ps]
+    hp::spice::figure early_share     [dict get $track early_share]
+    hp::spice::figure fine_span       [dict get $track fine_span] %d
+    hp::spice::figure beta            [dict get $null beta]
+    hp::spice::figure null_ps         [dict get $null null_ps]
+    hp::spice::figure zero_ps         [dict get $null zero_ps]
+    hp::spice::figure held_spe_ps     [expr {[dict get $null zero_ps] - [dict get $null null_ps]}]
+    hp::spice::figure held_spur_dbc   [dict get $held spur_dbc]
+    hp::spice::figure wrong_signs     [llength $wrong] %d
+    hp::spice::figure settle_lock_us  [tcl::mathfunc::max {*}[dict get $settle times]]
     exit 0
 }
 

@@ -47,11 +47,12 @@ vcnt0 cnt0 0 0
 * ---------------------------------------------------------------------------
 * Preset codes
 * ---------------------------------------------------------------------------
-* BAND preset 9, FINE preset 300, tracking K 6
-vkt3 kt3 0 0
-vkt2 kt2 0 {vdd}
-vkt1 kt1 0 {vdd}
-vkt0 kt0 0 0
+* BAND preset 9, FINE preset 300, N = 16
+vrt4 rt4 0 {vdd}
+vrt3 rt3 0 0
+vrt2 rt2 0 0
+vrt1 rt1 0 0
+vrt0 rt0 0 0
 vfp8 fp8 0 {vdd}
 vfp7 fp7 0 0
 vfp6 fp6 0 0

@@ -7,9 +7,9 @@
 * ---------------------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------------------
-alogic_in  [kt3 kt2 kt1 kt0 fp8 fp7 fp6 fp5 fp4 fp3 fp2 fp1 fp0 bp4 bp3 bp2 bp1 bp0 cnt9
+alogic_in  [rt4 rt3 rt2 rt1 rt0 fp8 fp7 fp6 fp5 fp4 fp3 fp2 fp1 fp0 bp4 bp3 bp2 bp1 bp0 cnt9
 +           cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 pol early enable rst_n ckr]
-+          [hpl_kt3 hpl_kt2 hpl_kt1 hpl_kt0 hpl_fp8 hpl_fp7 hpl_fp6 hpl_fp5 hpl_fp4 hpl_fp3
++          [hpl_rt4 hpl_rt3 hpl_rt2 hpl_rt1 hpl_rt0 hpl_fp8 hpl_fp7 hpl_fp6 hpl_fp5 hpl_fp4 hpl_fp3
 +           hpl_fp2 hpl_fp1 hpl_fp0 hpl_bp4 hpl_bp3 hpl_bp2 hpl_bp1 hpl_bp0 hpl_cnt9
 +           hpl_cnt8 hpl_cnt7 hpl_cnt6 hpl_cnt5 hpl_cnt4 hpl_cnt3 hpl_cnt2 hpl_cnt1
 +           hpl_cnt0 hpl_pol hpl_early hpl_enable hpl_rst_n hpl_ckr]
@@ -18,9 +18,9 @@ alogic_in  [kt3 kt2 kt1 kt0 fp8 fp7 fp6 fp5 fp4 fp3 fp2 fp1 fp0 bp4 bp3 bp2 bp1 
 * ---------------------------------------------------------------------------
 * Logic
 * ---------------------------------------------------------------------------
-* The first node of each list is the MSB: din[32] is kt3 and din[0] is ckr,
+* The first node of each list is the MSB: din[33] is rt4 and din[0] is ckr,
 * dout[23] is tracking and dout[0] is bd0.
-alogic     [hpl_kt3 hpl_kt2 hpl_kt1 hpl_kt0 hpl_fp8 hpl_fp7 hpl_fp6 hpl_fp5 hpl_fp4 hpl_fp3
+alogic     [hpl_rt4 hpl_rt3 hpl_rt2 hpl_rt1 hpl_rt0 hpl_fp8 hpl_fp7 hpl_fp6 hpl_fp5 hpl_fp4 hpl_fp3
 +           hpl_fp2 hpl_fp1 hpl_fp0 hpl_bp4 hpl_bp3 hpl_bp2 hpl_bp1 hpl_bp0 hpl_cnt9
 +           hpl_cnt8 hpl_cnt7 hpl_cnt6 hpl_cnt5 hpl_cnt4 hpl_cnt3 hpl_cnt2 hpl_cnt1
 +           hpl_cnt0 hpl_pol hpl_early hpl_enable hpl_rst_n hpl_ckr]

@@ -6,7 +6,7 @@
 // One input and one output vector are used because vlnggen reorders
 // ports. d_cosim maps the first node of each bracket list to the MSB.
 module hp_loop_logic (
-    input  logic [32:0] din,
+    input  logic [33:0] din,
     output logic [23:0] dout
 );
 
@@ -21,18 +21,19 @@ module hp_loop_logic (
     logic [9:0] cnt;
     logic [4:0] band_preset;
     logic [8:0] fine_preset;
-    logic [3:0] k_track;
+    logic [4:0] ratio;
 
-    assign {k_track, fine_preset, band_preset, cnt, pol, early, enable, rst_n, ckr} = din;
+    assign {ratio, fine_preset, band_preset, cnt, pol, early, enable, rst_n, ckr} = din;
 
     // ------------------------------------------------------------------------
     // Host
     // ------------------------------------------------------------------------
     // Runs on the falling reference edge, so its requests change half a
     // period away from the edges that synchronise them. After reset it writes
-    // BAND, FINE, CTRL = EN | PRESET | MANUAL and TRACK, so the ring runs at the
+    // BAND, FINE, RATIO and CTRL = EN | PRESET | MANUAL, so the ring runs at the
     // preset codes with the bias up and no bias wait before the loop starts,
-    // as after calibration.
+    // as after calibration. TRACK keeps its reset value, so the gear, the
+    // loss-of-lock window and the SEG band are the product's own.
     // When enable rises it writes CTRL = EN | PRESET, which starts capture
     // from those codes, and when enable falls CTRL = 0.
     localparam int SETUP = 4;
@@ -56,8 +57,8 @@ module hp_loop_logic (
         unique case (write_index)
             3'd0:    {reg_addr, reg_wdata} = {3'd2, 11'd0, band_preset};
             3'd1:    {reg_addr, reg_wdata} = {3'd3, 7'd0, fine_preset};
-            3'd2:    {reg_addr, reg_wdata} = {3'd0, 16'h000d};
-            3'd3:    {reg_addr, reg_wdata} = {3'd4, 3'd0, 5'd12, 4'd6, k_track};
+            3'd2:    {reg_addr, reg_wdata} = {3'd1, 11'd0, ratio};
+            3'd3:    {reg_addr, reg_wdata} = {3'd0, 16'h000d};
             3'd4:    {reg_addr, reg_wdata} = {3'd0, 16'h0005};
             default: {reg_addr, reg_wdata} = {3'd0, 16'h0000};
         endcase

@@ -8,11 +8,11 @@ namespace eval hp::loop {
     variable k_track   6
 
     # The bench-side host writes the presets after reset, one register in
-    # about seven reference periods, and they stand 460 ns after reset
+    # about seven reference periods, and they stand 500 ns after reset
     # release, so the ring is held until then.
     variable reset_release    25e-9
-    variable release_earliest 500e-9
-    variable enable_at        560e-9
+    variable release_earliest 600e-9
+    variable enable_at        660e-9
 
     # lock is judged after every step once 128 periods follow enable
     variable step_periods  16
@@ -39,7 +39,7 @@ proc hp::loop::bits {prefix value count vdd} {
 proc hp::loop::deck {rig preset release name} {
     variable reset_release
     variable enable_at
-    variable k_track
+    variable ratio
     set vdd  [dict get $rig vdd]
     set root [dict get $rig root]
     set lines [list "holdphase closed loop at N = 16" \
@@ -63,7 +63,7 @@ proc hp::loop::deck {rig preset release name} {
         "* logic inputs" \
         "Vrst   rst_n  0 pwl(0 0 $reset_release 0 [expr {$reset_release + 100e-12}] $vdd)" \
         "Venable enable 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] $vdd)" \
-        {*}[bits kt $k_track 4 $vdd] {*}[bits fp [dict get $preset fine] 9 $vdd] \
+        {*}[bits rt $ratio 5 $vdd] {*}[bits fp [dict get $preset fine] 9 $vdd] \
         {*}[bits bp [dict get $preset band] 5 $vdd]]
     lappend lines "" "* analog top and lane loads" \
         "Xana vdd 0 ref pdx startx inj_en seg bd0 bd1 bd2 bd3 bd4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"

@@ -43,7 +43,7 @@ proc hp::settle::run {rig preset null} {
     set injection [dict create beta [dict get $null beta] null_ps [dict get $null null_ps] zero_ps [dict get $null zero_ps]]
 
     # captures from the preset codes
-    set program [format "preset 16 %d %d" [dict get $preset band] [dict get $preset fine]]
+    set program [format "preset %d %d %d" [hp::null::ratio $preset] [dict get $preset band] [dict get $preset fine]]
     set jobs {}
     for {set k 0} {$k < $phases} {incr k} {
         set wave [file join $dir settle_$k.dat]

@@ -292,10 +292,10 @@ proc hp::spice::need {found names where} {
 # bench options
 # ---------------------------------------------------------------------------
 
-# --corner NAME --dir DIR [--plot PNG] [--full 0|1]; signoff's SIGNOFF_DIR and
-# corner win when set.
+# --corner NAME --dir DIR [--plot PNG] [--full 0|1] [--ratio N]; signoff's
+# SIGNOFF_DIR and corner win when set.
 proc hp::spice::options {argv} {
-    set options [dict create corner tt dir "" plot "" full 0]
+    set options [dict create corner tt dir "" plot "" full 0 ratio 16]
     foreach {key value} $argv {
         switch -- $key {
             --corner { dict set options corner $value }
@@ -305,7 +305,13 @@ proc hp::spice::options {argv} {
                 if {$value ni {0 1}} { error "option --full takes 0 or 1, not '$value'" }
                 dict set options full $value
             }
-            default  { error "unknown option '$key' (known: --corner --dir --plot --full)" }
+            --ratio  {
+                if {![string is integer -strict $value] || $value < 8 || $value > 16} {
+                    error "option --ratio takes a whole N from 8 to 16, not '$value'"
+                }
+                dict set options ratio [expr {int($value)}]
+            }
+            default  { error "unknown option '$key' (known: --corner --dir --plot --full --ratio)" }
         }
     }
     if {[llength $argv] % 2} { error "option '[lindex $argv end]' has no value" }

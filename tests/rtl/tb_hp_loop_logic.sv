@@ -15,14 +15,14 @@ module tb_hp_loop_logic;
     logic [9:0] cnt         = '0;
     logic [4:0] band_preset = 5'd11;
     logic [8:0] fine_preset = 9'd300;
-    logic [3:0] k_track     = 4'd7;
+    logic [4:0] ratio       = 5'd12;
 
-    logic [32:0] din;
+    logic [33:0] din;
     logic [23:0] dout;
 
     always #(PERIOD / 2) ckr = ~ckr;
 
-    assign din = {k_track, fine_preset, band_preset, cnt, pol, early, enable, rst_n, ckr};
+    assign din = {ratio, fine_preset, band_preset, cnt, pol, early, enable, rst_n, ckr};
 
     hp_loop_logic dut (.din(din), .dout(dout));
 
@@ -64,7 +64,7 @@ module tb_hp_loop_logic;
         repeat (4) @(posedge ckr);
         check(!$isunknown(dout), "outputs known after reset");
 
-        // The host writes BAND, FINE, CTRL = EN | PRESET | MANUAL and TRACK: the bias
+        // The host writes BAND, FINE, RATIO and CTRL = EN | PRESET | MANUAL: the bias
         // runs and the codes stand at the presets, with no injection.
         first = -1;
         for (int k = 0; k < 200 && first < 0; k++) begin
@@ -72,13 +72,13 @@ module tb_hp_loop_logic;
             #1;
             if (!pd) first = k;
         end
-        check(first > 0 && first < 20, $sformatf("PD falls after the host's setup (cycle %0d)", first));
+        check(first > 0 && first < 30, $sformatf("PD falls after the host's setup (cycle %0d)", first));
         repeat (8) @(posedge ckr);
         #1;
         check(band == band_preset && fine == fine_preset && !inj_en && !start,
               "codes at the presets before enable");
-        check(dut.ctrl.regs.ratio == 5'd16 && dut.ctrl.regs.k_track == k_track
-              && dut.ctrl.regs.manual && dut.ctrl.regs.enable, "TRACK and CTRL written, RATIO at reset");
+        check(dut.ctrl.regs.ratio == ratio && dut.ctrl.regs.k_track == 4'd6
+              && dut.ctrl.regs.manual && dut.ctrl.regs.enable, "RATIO and CTRL written, TRACK at reset");
 
         // Enable writes CTRL = EN | PRESET, and capture starts from the
         // presets with POL wanted and EARLY steady.
