@@ -55,7 +55,7 @@ module hp_ctrl (
     logic [4:0]  seg_band;
     logic [3:0]  seq_state;
     logic [3:0]  state;
-    logic [2:0]  fail;
+    logic [3:0]  fail;
     logic [11:0] count;
     logic        lost;
 
@@ -93,6 +93,7 @@ module hp_ctrl (
     logic [8:0] seq_fine;
     logic [8:0] fine_start;
     logic       capture;
+    logic       stalled;
 
     hp_seq seq (
         .ckr        (ckr),
@@ -106,6 +107,7 @@ module hp_ctrl (
         .fine_reg   (fine_reg),
         .cnt        (cnt),
         .lost       (lost),
+        .stalled    (stalled),
         .state      (seq_state),
         .fail       (fail),
         .count      (count),
@@ -134,11 +136,13 @@ module hp_ctrl (
         .rst_n       (reset_n),
         .enable      (capture),
         .fine_preset (fine_start),
+        .ratio       (ratio),
         .k_track     (k_track),
         .early       (early),
         .pol         (pol),
         .fine        (track_fine),
         .inj_en      (inj_en),
+        .stalled     (stalled),
         .tracking    (tracking),
         .acquiring   (acquiring),
         .early_q     (early_q),

@@ -25,7 +25,7 @@ module hp_regs (
     output logic [4:0]  seg_band,
 
     input  logic [3:0]  state,
-    input  logic [2:0]  fail,
+    input  logic [3:0]  fail,
     input  logic        locked,
     input  logic        lost,
     input  logic [11:0] count,
@@ -77,7 +77,7 @@ module hp_regs (
     logic        access;
 
     always_comb begin
-        status = {6'd0, refused, fail[2], fail[1], fail[0], lost_flag, locked, state};
+        status = {5'd0, fail[3], refused, fail[2], fail[1], fail[0], lost_flag, locked, state};
 
         unique case (reg_addr)
             A_CTRL:   read_value = {12'd0, manual, preset, 1'b0, enable};
@@ -109,7 +109,7 @@ module hp_regs (
             band_reg    <= 5'd16;
             fine_reg    <= 9'd256;
             k_track     <= 4'd6;
-            window_code <= 4'd6;
+            window_code <= 4'd15;
             seg_band    <= 5'd12;
             lost_flag   <= 1'b0;
             refused     <= 1'b0;

@@ -15,8 +15,9 @@ module hp_seq (
     input  logic [8:0]  fine_reg,
     input  logic [9:0]  cnt,
     input  logic        lost,
+    input  logic        stalled,
     output logic [3:0]  state,
-    output logic [2:0]  fail,
+    output logic [3:0]  fail,
     output logic [11:0] count,
     output logic [4:0]  band,
     output logic [8:0]  fine,
@@ -56,9 +57,10 @@ module hp_seq (
     localparam logic [2:0] F_LONG   = 3'd2;
     localparam logic [2:0] F_FINAL  = 3'd3;
 
-    localparam logic [2:0] FAIL_SLOW = 3'b001;
-    localparam logic [2:0] FAIL_FAST = 3'b010;
-    localparam logic [2:0] FAIL_RAIL = 3'b100;
+    localparam logic [3:0] FAIL_SLOW  = 4'b0001;
+    localparam logic [3:0] FAIL_FAST  = 4'b0010;
+    localparam logic [3:0] FAIL_RAIL  = 4'b0100;
+    localparam logic [3:0] FAIL_STALL = 4'b1000;
 
     // ------------------------------------------------------------------------
     // Counting window and divider
@@ -360,7 +362,16 @@ module hp_seq (
                         end
                     endcase
 
-                    S_CAPTURE: if (lost) state <= S_RESTART;
+                    // A capture that never started means POL did not show the
+                    // ring moving, which a new search cannot mend.
+                    S_CAPTURE: begin
+                        if (stalled) begin
+                            fail  <= FAIL_STALL;
+                            state <= S_FAIL;
+                        end else if (lost) begin
+                            state <= S_RESTART;
+                        end
+                    end
 
                     S_MANUAL: begin
                         band <= band_reg;

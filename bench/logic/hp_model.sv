@@ -27,6 +27,9 @@ module hp_model (
     real pol_offset    = 0.02;
     real detect_delay  = 1.0;    // ns after the rising reference edge
     real count_step    = 0.7;    // ns between counter updates
+    real fine_gain     = 1.0;    // factor on the FINE range
+    real code_lag      = 0.0;    // ns from a BAND or FINE change to the ring
+    int  pol_stuck     = -1;     // -1 live, else the value POL holds
 
     // ------------------------------------------------------------------------
     // Oscillator
@@ -34,21 +37,23 @@ module hp_model (
     // Bands are geometric from 1.25 GHz at band 0 to 270 MHz at band 31 at
     // mid FINE, each with a fixed error of up to 1 %. FINE spans about 20 %
     // with a slight bow. Frequencies are in GHz and phase in ring cycles.
-    real phase  = 0.0;
-    real freq   = 0.0;
-    real t_last = 0.0;
-    real theta  = 0.0;           // phase error at the last reference edge
+    real        phase  = 0.0;
+    real        freq   = 0.0;
+    real        t_last = 0.0;
+    real        theta  = 0.0;    // phase error at the last reference edge
+    logic [4:0] band_ring;
+    logic [8:0] fine_ring;
 
     function automatic real f_of(input int band_code, input int fine_code);
         real x;
-        x = (fine_code - 256) / 256.0;
+        x = fine_gain * (fine_code - 256) / 256.0;
         return 1.25 * ((0.27 / 1.25) ** (band_code / 31.0))
              * (1.0 + 0.01 * $sin(2.3 * band_code))
              * (1.0 + 0.1 * x + 0.01 * x * x);
     endfunction
 
     function automatic real f_now();
-        return pd ? 0.0 : scale * f_of(band, fine);
+        return pd ? 0.0 : scale * f_of(band_ring, fine_ring);
     endfunction
 
     task automatic advance();
@@ -69,7 +74,12 @@ module hp_model (
         phase = $floor(phase) + offset - freq * ahead;
     endtask
 
-    always @(band or fine or pd) begin
+    always @(band or fine) begin
+        band_ring <= #(code_lag) band;
+        fine_ring <= #(code_lag) fine;
+    end
+
+    always @(band_ring or fine_ring or pd) begin
         advance();
         freq = f_now();
     end
@@ -79,7 +89,9 @@ module hp_model (
     // ------------------------------------------------------------------------
     // Injection holds the ring at either crossing (theta 0 or 1/2) and has a
     // null at the quarter points between them. The enables are sampled on
-    // the falling edge, as the injection path fires on the rising edge.
+    // the falling edge, as the injection path fires on the rising edge. Both
+    // detectors read the ring on every edge, injected or not, as the
+    // circuit's detector clock runs whether or not INJ_EN is high.
     logic inj_q = 1'b0;
     logic seg_q = 1'b0;
     real  pol_error;
@@ -96,7 +108,8 @@ module hp_model (
         pol_error = theta - pol_offset;
         pol_error = pol_error - $floor(pol_error + 0.5);
         early <= #(detect_delay) (theta > early_offset);
-        pol   <= #(detect_delay) (pol_error < 0.25 && pol_error > -0.25);
+        pol   <= #(detect_delay) (pol_stuck >= 0) ? pol_stuck[0]
+                                                  : (pol_error < 0.25 && pol_error > -0.25);
         if (inj_q) begin
             beta  = seg_q ? beta_strong : beta_weak;
             phase = phase - beta * $sin(4.0 * 3.14159265358979 * theta) / (4.0 * 3.14159265358979);

@@ -13,7 +13,10 @@ module tb_logic;
     localparam int  HOST_POLLS   = 40;
     localparam int  LOCK_LIMIT   = 6000;   // cycles from enable to lock
     localparam int  HOLD_CYCLES  = 300;
-    localparam int  MAX_CYCLES   = 400000;
+    localparam int  MAX_CYCLES   = 900000;
+    localparam int  STALL_LIMIT  = 512;    // capture periods before a stall fail
+    localparam int  START_LIMIT  = 256;    // capture periods to a start, live POL
+    localparam int  WINDOW_CODES = 240;    // loss-of-lock window at reset
     localparam real RESIDUAL_MAX = 0.004;  // fine search error at capture
     localparam real ERROR_MAX    = 0.002;  // free-running error when locked
     localparam real THETA_MAX    = 0.1;    // phase error when locked, cycles
@@ -188,6 +191,27 @@ module tb_logic;
         return (x < 0) ? -x : x;
     endfunction
 
+    function automatic int capture_offset(input int ratio);
+        return int'(128.0 / ratio);
+    endfunction
+
+    // Band and code that reach the target nearest mid FINE
+    task automatic preset_codes(input int ratio, output int b_out, output int f_out);
+        int  code;
+        real error;
+        b_out = 0;
+        f_out = 0;
+        for (int b = 0; b < 32; b++) begin
+            code  = fine_for(b, target(ratio));
+            error = abs_real(model.scale * model.f_of(b, code) / target(ratio) - 1.0);
+            if (error < 0.001 && code > 16 && code < 495
+                    && (f_out == 0 || abs_real(code - 256) < abs_real(f_out - 256))) begin
+                b_out = b;
+                f_out = code;
+            end
+        end
+    endtask
+
     // ------------------------------------------------------------------------
     // Monitors
     // ------------------------------------------------------------------------
@@ -200,8 +224,21 @@ module tb_logic;
     bit  last_inj   = 1'b0;
     int  rule_fails = 0;
 
+    int cycle        = 0;
+    int cap_cycle    = 0;
+    int start_wait   = 0;
+    int inj_starts   = 0;
+
+    always @(posedge ckr) cycle++;
+
+    always @(posedge inj_en) begin
+        inj_starts++;
+        start_wait = cycle - cap_cycle;
+    end
+
     always @(posedge dut.capture) begin
         captures++;
+        cap_cycle = cycle;
         cap_band  = dut.band;
         cap_fine  = dut.fine_start;
         cap_error = model.scale * model.f_of(cap_band, cap_fine) / target(ratio_now) - 1.0;
@@ -319,7 +356,7 @@ module tb_logic;
                                         what, off_phase, model.theta));
         check(abs_real(error) < ERROR_MAX, $sformatf("%s: free-running error %.3f %%", what, 100.0 * error));
         read_reg(3'd5, value);
-        check(value[3:0] == 4'd7 && value[4] && value[8:6] == 3'd0,
+        check(value[3:0] == 4'd7 && value[4] && value[8:6] == 3'd0 && !value[10],
               $sformatf("%s: STATUS %h reads locked", what, value));
         $display("  [%s] %s: locked, fine %0d, error %.3f %%, theta %.3f", case_name, what, fine,
                  100.0 * error, model.theta);
@@ -370,7 +407,8 @@ module tb_logic;
     int          unlocked;
     int          off_phase;
     int          start_high;
-    int          fine_seen [0:44];
+    int          fine_seen [0:134];
+    int          calfail_stall [2];
     real         margin;
     real         base_scale;
     real         step_ratio;
@@ -475,13 +513,15 @@ module tb_logic;
         check(value[5] == 1'b0, "loss flag cleared by writing 1");
         check_locked("after the step");
 
-        // ---- POL wrong for 40 cycles ----
+        // ---- POL wrong for 135 cycles ----
         case_name = "POL wrong";
         model.set_scale(1.0);
         ideal_band(12, best, margin);
         begin
             int f0;
-            f0 = fine_for(best, target(12));
+            int offset;
+            f0     = fine_for(best, target(12));
+            offset = capture_offset(12);
             force model.pol = 1'b0;
             write_reg(3'd0, 16'h0000);
             write_reg(3'd1, 16'd12);
@@ -492,23 +532,56 @@ module tb_logic;
                 write_reg(3'd0, 16'h0005);
             join_none
             @(posedge dut.capture);
-            for (int k = 0; k < 45; k++) begin
+            for (int k = 0; k < 135; k++) begin
                 @(posedge ckr);
                 #1;
                 fine_seen[k] = fine;
-                if (k == 39) release model.pol;
+                if (k == 134) release model.pol;
             end
-            for (int k = 0; k < 45; k++) begin
-                // The first sample follows the edge that starts the capture.
-                if (k < 40) begin
-                    check(fine_seen[k] == f0 + (((k / 16) % 2 == 0) ? 8 : -8),
-                          $sformatf("capture cycle %0d: FINE %0d, preset %0d", k, fine_seen[k], f0));
-                end
+            // The first sample follows the edge that starts the capture.
+            for (int k = 0; k < 135; k++) begin
+                check(fine_seen[k] == f0 + ((k < 128) ? offset : -offset),
+                      $sformatf("capture cycle %0d: FINE %0d, preset %0d", k, fine_seen[k], f0));
             end
             wait_lock(LOCK_LIMIT, took);
             check(took > 0, "locks after POL returns");
             check(dut.fine_start == 9'(f0), "capture from the FINE register");
             check_locked("after POL returns");
+        end
+
+        // ---- POL stuck at either value ----
+        for (int v = 1; v >= 0; v--) begin
+            int f0;
+            int starts_before;
+            case_name = v ? "POL stuck high" : "POL stuck low";
+            write_reg(3'd0, 16'h0000);
+            model.set_scale(1.0);
+            ideal_band(16, best, margin);
+            f0 = fine_for(best, target(16));
+            write_reg(3'd1, 16'd16);
+            write_reg(3'd2, 16'(best));
+            write_reg(3'd3, 16'(f0));
+            ratio_now     = 16;
+            model.pol_stuck = v;
+            starts_before = inj_starts;
+            fork
+                write_reg(3'd0, 16'h0005);
+            join_none
+            @(posedge dut.capture);
+            wait_state(4'd9, STALL_LIMIT + 40, took);
+            $display("  [%s] FAIL state %0d periods after the capture began", case_name, took);
+            check(took > 0 && took <= STALL_LIMIT + 2,
+                  $sformatf("capture stalls within %0d periods (%0d)", STALL_LIMIT, took));
+            check(inj_starts == starts_before, "no injection on a POL that never changes");
+            read_reg(3'd5, value);
+            calfail_stall[v] = (took > 0 && value[3:0] == 4'd9 && value[10] && value[8:6] == 3'd0);
+            check(calfail_stall[v], $sformatf("STATUS %h reports the stall", value));
+            cycles(20);
+            check(dut.state == 4'd9 && !inj_en, "the stall holds without injection");
+            model.pol_stuck = -1;
+            write_reg(3'd0, 16'h0000);
+            read_reg(3'd5, value);
+            check(value[10:6] == 5'd0, $sformatf("EN low clears the fail code (STATUS %h)", value));
         end
 
         // ---- EARLY delay after the rising edge ----
@@ -560,6 +633,49 @@ module tb_logic;
                         unlocked, off_phase, captures - count_before));
         check_locked("after the ramp");
 
+        // ---- temperature drift at fixed codes ----
+        // The ring moves 7 % from a capture at one temperature end, which
+        // tracking must follow without a loss. FINE is ramped towards mid.
+        case_name = "temperature drift";
+        write_reg(3'd0, 16'h0000);
+        model.set_scale(1.0);
+        begin
+            int  b0;
+            int  f0;
+            int  moved;
+            real drift;
+            preset_codes(16, b0, f0);
+            drift = (f0 >= 256) ? 0.07 : -0.07;
+            write_reg(3'd5, 16'h0220);
+            preset_capture(16, b0, f0, 0.0, took);
+            check(took > 0, "locks before the drift");
+            check_locked("before the drift");
+            count_before = captures;
+            unlocked  = 0;
+            off_phase = 0;
+            moved     = 0;
+            for (int k = 0; k < 40000; k++) begin
+                @(negedge ckr);
+                model.set_scale(1.0 + drift * k / 40000.0);
+                if (!locked) unlocked++;
+                if (abs_real(model.theta) > THETA_MAX) off_phase++;
+                if (int'(fine) - f0 > moved)  moved = int'(fine) - f0;
+                if (f0 - int'(fine) > moved)  moved = f0 - int'(fine);
+            end
+            check(unlocked == 0 && off_phase == 0 && captures == count_before,
+                  $sformatf("drift of %.0f %%: %0d cycles unlocked, %0d off phase, %0d calibrations",
+                            100.0 * drift, unlocked, off_phase, captures - count_before));
+            check(moved > 160 && moved <= WINDOW_CODES,
+                  $sformatf("FINE moved %0d codes from the capture code %0d, window %0d", moved, f0,
+                            WINDOW_CODES));
+            read_reg(3'd5, value);
+            check(!value[5], "no loss of lock flagged over the drift");
+            check_locked("after the drift");
+            $display("  [%s] FINE moved %0d codes from %0d with the lock held", case_name, moved, f0);
+        end
+        write_reg(3'd0, 16'h0000);
+        model.set_scale(1.0);
+
         // ---- fine residual against start phase ----
         case_name = "residual sweep";
         write_reg(3'd0, 16'h0000);
@@ -586,6 +702,54 @@ module tb_logic;
                 end
             end
             $display("  [%s] slowest lock %0d cycles", case_name, worst);
+        end
+
+        // ---- capture edge: FINE range, start phase and residual ----
+        // The ring crosses the wanted half at a speed set by N, the FINE step
+        // and the residual, and a start at the edge of that half holds the
+        // other crossing and needs a second capture.
+        case_name = "capture edge";
+        begin
+            real gains [15] = '{0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 1.75, 2.0};
+            int  ratios [2] = '{8, 16};
+            real residuals [3] = '{0.0, 0.001, -0.001};
+            int  b0;
+            int  f0;
+            int  worst_wait;
+            int  missed;
+            worst_wait = 0;
+            missed     = 0;
+            foreach (ratios[i]) begin
+                foreach (residuals[r]) begin
+                    foreach (gains[g]) begin
+                        write_reg(3'd0, 16'h0000);
+                        model.fine_gain = gains[g];
+                        model.set_scale(1.0);
+                        preset_codes(ratios[i], b0, f0);
+                        model.set_scale(1.0 + residuals[r]);
+                        for (int p = 0; p < 8; p++) begin
+                            count_before = captures;
+                            preset_capture(ratios[i], b0, f0, p / 8.0, took);
+                            hold(100, unlocked, off_phase);
+                            if (!(took > 0 && captures == count_before + 1 && unlocked == 0 && off_phase == 0))
+                                missed++;
+                            check(took > 0 && captures == count_before + 1 && unlocked == 0 && off_phase == 0,
+                                  $sformatf("N = %0d, FINE range x%.2f, residual %.1f %%, phase %0d/8: one capture, held (%0d captures, start after %0d periods)",
+                                            ratios[i], gains[g], 100.0 * residuals[r], p,
+                                            captures - count_before, start_wait));
+                            if (gains[g] >= 0.3)
+                                check(start_wait <= START_LIMIT,
+                                      $sformatf("N = %0d, FINE range x%.2f, phase %0d/8: start after %0d periods",
+                                                ratios[i], gains[g], p, start_wait));
+                            if (start_wait > worst_wait) worst_wait = start_wait;
+                        end
+                    end
+                end
+            end
+            $display("  [%s] %0d of 720 captures missed, slowest start %0d periods", case_name, missed, worst_wait);
+            write_reg(3'd0, 16'h0000);
+            model.fine_gain = 1.0;
+            model.set_scale(1.0);
         end
 
         // ---- relock through a full capture ----
@@ -635,7 +799,7 @@ module tb_logic;
         write_reg(3'd4, 16'h100f);
         read_reg(3'd4, value);
         check(value == 16'h100c, $sformatf("TRACK K = 15 clamped to 12 (%h)", value));
-        write_reg(3'd4, 16'h0c66);
+        write_reg(3'd4, 16'h0cf6);
         read_reg(3'd2, value);
         check(value == 16'(band), "BAND reads the code in use");
         // Tracking can move FINE by a code during the access.
@@ -671,7 +835,8 @@ module tb_logic;
         // ---- verdict ----
         $display("  %0d checks", checks);
         $display("failures = %0d", failures);
-        $display("calfail_reported = %0d", (calfail_slow && calfail_fast) ? 1 : 0);
+        $display("calfail_reported = %0d",
+                 (calfail_slow && calfail_fast && calfail_stall[0] && calfail_stall[1]) ? 1 : 0);
         $finish;
     end
 

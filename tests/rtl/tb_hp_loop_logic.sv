@@ -100,11 +100,15 @@ module tb_hp_loop_logic;
         repeat (4) @(posedge ckr);
         #1;
         check(fine == fine_preset + 9'd8 && !inj_en, "FINE offset by +8 before injection");
+
+        // POL alternates in runs of ten reads, as the sliding ring gives.
         for (int k = 0; k < 100 && !inj_en; k++) begin
             @(posedge ckr);
             #1;
+            pol = (k % 20) >= 10;
         end
         check(inj_en && fine == fine_preset && pol_q, "injection from the FINE preset");
+        pol = 1'b1;
 
         // EARLY held high lowers FINE and shows in the retimed bit.
         early = 1'b1;

@@ -212,7 +212,7 @@ module tb_hp_parts;
         access(1'b0, 3'd7, 16'd0, value);
         check(value == 16'h4850, $sformatf("ID reads %h", value));
         access(1'b0, 3'd4, 16'd0, value);
-        check(value == 16'h0c66, $sformatf("TRACK resets to %h", value));
+        check(value == 16'h0cf6, $sformatf("TRACK resets to %h", value));
         access(1'b1, 3'd1, 16'd12, value);
         access(1'b0, 3'd1, 16'd0, value);
         check(value == 16'd12 && restarts == 1, "RATIO 12 taken and restarts");

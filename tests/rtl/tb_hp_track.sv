@@ -14,6 +14,7 @@ module tb_hp_track;
     logic       rst_n = 1'b1;
     logic       enable = 1'b0;
     logic [8:0] fine_preset = 9'd200;
+    logic [4:0] ratio = 5'd16;
     logic [3:0] k_track = 4'd8;
     logic [3:0] window_code = 4'd6;
     logic       early = 1'b0;
@@ -21,6 +22,7 @@ module tb_hp_track;
 
     logic [8:0] fine;
     logic       inj_en;
+    logic       stalled;
     logic       tracking;
     logic       acquiring;
     logic       early_q;
@@ -42,11 +44,13 @@ module tb_hp_track;
         .rst_n       (rst_n),
         .enable      (enable),
         .fine_preset (fine_preset),
+        .ratio       (ratio),
         .k_track     (k_track),
         .early       (early),
         .pol         (pol),
         .fine        (fine),
         .inj_en      (inj_en),
+        .stalled     (stalled),
         .tracking    (tracking),
         .acquiring   (acquiring),
         .early_q     (early_q),
@@ -104,6 +108,27 @@ module tb_hp_track;
         enable = 1'b1;
     endtask
 
+    // From a capture start: two wanted reads, a whole run of ten wrong reads,
+    // then wanted reads until the injection starts
+    task automatic timed_start(input logic early_value, output int took);
+        took = -1;
+        for (int k = 0; k < 40 && took < 0; k++) begin
+            edge_then(early_value, (k < 2) || (k >= 12));
+            if (inj_en) took = k;
+        end
+    endtask
+
+    // Runs a capture with POL from a pattern of 200 reads: wrong inside the
+    // two runs given, else wanted. Returns the cycle of the start or -1.
+    task automatic pattern_start(input int first_from, input int first_to,
+                                 input int second_from, input int second_to, output int took);
+        took = -1;
+        for (int k = 0; k < 200 && took < 0; k++) begin
+            edge_then(0, !((k >= first_from && k < first_to) || (k >= second_from && k < second_to)));
+            if (inj_en) took = k;
+        end
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
@@ -128,53 +153,75 @@ module tb_hp_track;
         repeat (4) edge_then(0, 0);
         check(fine == 9'd200 && inj_en == 0 && !acquiring, "idle holds the preset");
 
-        // Capture with POL wrong for 40 cycles: offsets, then the fallback
+        // Capture with POL wrong for 135 cycles: offset +8 at N = 16, reversed
+        // after 128, and no start without a whole wrong run
         enable = 1'b1;
         ok = 1'b1;
         first = -1;
-        for (int k = 0; k < 80 && first < 0; k++) begin
-            edge_then(0, k >= 39);
-            if (k < 40 && (fine != (((k / 16) % 2 == 0) ? 9'd208 : 9'd192) || inj_en)) begin
+        for (int k = 0; k < 175 && first < 0; k++) begin
+            edge_then(0, k >= 134);
+            if (k < 135 && (fine != ((k < 128) ? 9'd208 : 9'd192))) begin
                 ok = 1'b0;
-                $display("capture cycle %0d: fine=%0d inj_en=%b", k, fine, inj_en);
+                $display("capture cycle %0d: fine=%0d", k, fine);
             end
             if (inj_en) first = k;
         end
-        check(ok && acquiring, "offset +8, reversed at 16 and 32, SEG wanted");
-        check(first == 63, $sformatf("no whole wrong run, injection at the fallback (cycle %0d)", first));
-        check(fine == 9'd200, "offset removed when injection starts");
+        check(ok && acquiring, "offset +8, reversed at 128, SEG wanted");
+        check(first == -1, $sformatf("a wanted half after no whole run starts nothing (cycle %0d)", first));
+
+        // The offset follows N, nearest to 128 / N codes.
+        start_capture(0, 0);
+        ratio = 5'd8;
+        edge_then(0, 0);
+        check(fine == 9'd216, $sformatf("offset +16 at N = 8 (fine=%0d)", fine));
+        ratio = 5'd11;
+        edge_then(0, 0);
+        check(fine == 9'd212, $sformatf("offset +12 at N = 11 (fine=%0d)", fine));
+        ratio = 5'd16;
 
         // Timed injection: 2 wanted reads, a whole run of 10 wrong reads,
         // then wanted. The middle is 5 reads in, so injection is enabled
         // 3 reads after the entry, which is read 15, seen at cycle 16.
         start_capture(0, 0);
-        first = -1;
-        for (int k = 0; k < 40 && first < 0; k++) begin
-            edge_then(k == 14, (k < 2) || (k >= 12));
-            if (inj_en) first = k;
-        end
+        timed_start(0, first);
         check(first == 16, $sformatf("injection 3 reads after entering the wanted half (cycle %0d)", first));
+        check(fine == 9'd200, "offset removed when injection starts");
 
-        // A wrong run cut by the offset reversal does not count.
+        // Runs that are not timed: one across the reversal at 128, one that
+        // begins on the read after it (the ring's own turning point), one a
+        // read later, and one of two reads. The run from 150 then starts it,
+        // and a run two reads clear of the turn is timed.
         start_capture(0, 0);
-        first = -1;
-        for (int k = 0; k < 80 && first < 0; k++) begin
-            edge_then(0, (k < 10) || (k >= 20 && k < 30) || (k >= 40));
-            if (inj_en) first = k;
-        end
-        check(first == 63, $sformatf("run across a reversal ignored (cycle %0d)", first));
+        pattern_start(120, 135, 150, 160, first);
+        check(first == 164, $sformatf("run across a reversal ignored (cycle %0d)", first));
+        start_capture(0, 0);
+        pattern_start(128, 134, 150, 160, first);
+        check(first == 164, $sformatf("run from the turning point ignored (cycle %0d)", first));
+        start_capture(0, 0);
+        pattern_start(129, 135, 150, 160, first);
+        check(first == 164, $sformatf("run one read after the turn ignored (cycle %0d)", first));
+        start_capture(0, 0);
+        pattern_start(130, 140, 150, 160, first);
+        check(first == 144, $sformatf("run two reads after the turn timed (cycle %0d)", first));
+        start_capture(0, 0);
+        pattern_start(20, 22, 150, 160, first);
+        check(first == 164, $sformatf("run of two reads ignored (cycle %0d)", first));
 
-        // After the fallback, a wanted read just after the reversal at 64 is
-        // on its way out and must not start the injection, nor must the one
-        // just after the reversal at 80, which also cuts the wrong run. The
-        // wanted half then starts it once 15 reads long.
-        start_capture(0, 0);
-        first = -1;
-        for (int k = 0; k < 120 && first < 0; k++) begin
-            edge_then(0, (k >= 65 && k < 69) || (k >= 81));
-            if (inj_en) first = k;
+        // A POL that never changes stalls at the bound, at either value.
+        for (int v = 0; v < 2; v++) begin
+            start_capture(0, v);
+            first = -1;
+            for (int k = 0; k < 600 && first < 0; k++) begin
+                edge_then(0, v);
+                if (stalled) first = k;
+                if (inj_en) first = 1000 + k;
+            end
+            check(first == 511, $sformatf("POL held at %0d stalls after 512 periods (cycle %0d)", v, first));
         end
-        check(first == 97, $sformatf("fallback waits for an entry clear of the reversal (cycle %0d)", first));
+        start_capture(0, 0);
+        check(!stalled, "stall cleared with the capture");
+        timed_start(0, first);
+        check(first == 16, $sformatf("capture after a stall (cycle %0d)", first));
 
         // Blanking of the first 16 injections
         held = acc();
@@ -235,7 +282,7 @@ module tb_hp_track;
 
         // Wrong crossing held before lock
         start_capture(0, 0);
-        for (int k = 0; k < 80 && !inj_en; k++) edge_then(0, k >= 39);
+        timed_start(0, first);
         lost_count = 0;
         first = -1;
         for (int k = 0; k < 100 && first < 0; k++) begin
@@ -253,7 +300,7 @@ module tb_hp_track;
         edge_then(0, 1);
         enable = 1'b1;
         lost_count = 0;
-        for (int k = 0; k < 80 && !inj_en; k++) edge_then(0, 1);
+        timed_start(0, first);
         repeat (50) edge_then(0, 1);
         check(inj_en && fine == 9'd511 && acc() == '1, "saturates at 511");
         check(rail && !locked && lost_count > 0, "rail at 511 is a loss");
@@ -265,7 +312,7 @@ module tb_hp_track;
         edge_then(1, 1);
         enable = 1'b1;
         lost_count = 0;
-        for (int k = 0; k < 80 && !inj_en; k++) edge_then(1, 1);
+        timed_start(1, first);
         repeat (50) edge_then(1, 1);
         check(inj_en && fine == 9'd0 && acc() == '0, "saturates at 0");
         check(rail && !locked && lost_count > 0, "rail at 0 is a loss");
