@@ -8,6 +8,8 @@ static int status(const struct hp_port *port, unsigned *value)
 {
     if (port->read(port->context, HP_REG_STATUS, value) != 0)
         return HP_NO_ANSWER;
+    if (*value & HP_STATUS_STALLED)
+        return HP_NO_CAPTURE;
     if ((*value >> HP_STATUS_FAIL_SHIFT) & HP_STATUS_FAIL_MASK)
         return HP_CAL_FAILED;
     if (*value & HP_STATUS_REFUSED)
@@ -110,6 +112,7 @@ const char *hp_result_name(int result)
     case HP_CAL_FAILED: return "calibration failed";
     case HP_NO_LOCK:    return "no lock within the bound";
     case HP_BAD_RATIO:  return "ratio or code out of range";
+    case HP_NO_CAPTURE: return "injection never started (POL did not follow the ring)";
     default:            return "unknown";
     }
 }

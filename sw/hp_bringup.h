@@ -26,6 +26,7 @@
 #define HP_STATUS_FAIL_SHIFT  6u
 #define HP_STATUS_FAIL_MASK   0x7u
 #define HP_STATUS_REFUSED     0x0200u
+#define HP_STATUS_STALLED     0x0400u
 
 /* The port answers a read or write with 0, or nonzero when its handshake
    was not answered within the port's own bound. */
@@ -41,7 +42,8 @@ enum hp_result {
     HP_NO_ANSWER,       /* the port stopped answering: no reference */
     HP_CAL_FAILED,      /* STATUS reports a fail code */
     HP_NO_LOCK,         /* no lock flag within the bound */
-    HP_BAD_RATIO
+    HP_BAD_RATIO,
+    HP_NO_CAPTURE       /* STATUS reports a stall: POL never showed the ring moving */
 };
 
 /* bounds of the waits, in nanoseconds */

@@ -107,6 +107,7 @@ static int host_state(int result)
     case HP_OK:         return HOST_OK;
     case HP_NO_ANSWER:  return HOST_ABSENT;
     case HP_CAL_FAILED: return HOST_CAL_FAILED;
+    case HP_NO_CAPTURE: return HOST_CAL_FAILED;
     case HP_NO_LOCK:    return HOST_NO_LOCK;
     default:            return HOST_BAD;
     }
@@ -140,7 +141,7 @@ static void host_main(void)
     while (result == HP_OK || result == HP_NO_LOCK) {
         port.wait(port.context, HP_POLL_NS);
         result = hp_check(&port);
-        if (result == HP_NO_ANSWER || result == HP_CAL_FAILED) {
+        if (result == HP_NO_ANSWER || result == HP_CAL_FAILED || result == HP_NO_CAPTURE) {
             report("watch", result);
             pins.state = host_state(result);
         }

@@ -11,6 +11,7 @@ struct fake {
     int           stale;         /* the lock flag never drops on a rate change */
     unsigned      fail;
     unsigned      refused;
+    int           stalled;
     unsigned      ratio;
     int           locked;
     int           polls;         /* STATUS reads until the flag changes */
@@ -56,7 +57,8 @@ static int fake_read(void *context, unsigned address, unsigned *value)
     if (address == HP_REG_STATUS) {
         if (fake->polls > 0 && --fake->polls == 0 && !fake->never_lock)
             fake->locked = 1;
-        *value = (fake->locked ? HP_STATUS_LOCKED : 0u) | (fake->fail << HP_STATUS_FAIL_SHIFT) | fake->refused;
+        *value = (fake->locked ? HP_STATUS_LOCKED : 0u) | (fake->fail << HP_STATUS_FAIL_SHIFT) | fake->refused
+                 | (fake->stalled ? HP_STATUS_STALLED : 0u);
     }
     return 0;
 }
@@ -137,6 +139,13 @@ int main(void)
     port = port_of(&fake);
     fake.refused = HP_STATUS_REFUSED;
     expect("refused", hp_start(&port, 16), HP_BAD_RATIO);
+
+    /* a stalled capture, on start and while watching */
+    port = port_of(&fake);
+    fake.stalled = 1;
+    expect("stall on start", hp_start_preset(&port, 16, 3, 300), HP_NO_CAPTURE);
+    expect("stall on check", hp_check(&port), HP_NO_CAPTURE);
+    expect("stall named", strcmp(hp_result_name(HP_NO_CAPTURE), hp_result_name(HP_CAL_FAILED)) != 0, 1);
 
     /* bad arguments touch nothing */
     port = port_of(&fake);

@@ -3,6 +3,7 @@
  * ------------------------------------------------------------------------- */
 #include <stdio.h>
 #include <stdlib.h>
+#include <string.h>
 
 void hp_host_tick(int reset, int ack, int rdata, int period_ns,
                   int *req, int *write, int *addr, int *wdata, int *state);
@@ -12,11 +13,13 @@ void hp_host_tick(int reset, int ack, int rdata, int period_ns,
 /* The port answers three host cycles after each request edge, as two
    synchronising flops and one access do, and locks 100 cycles after an
    enable or rate write. From tick SILENT_FROM on (first argument, -1 for
-   never) it answers nothing, as with a stopped reference. Prints the tick
-   at which the host state first reached each value. */
+   never) it answers nothing, as with a stopped reference. With "stall" as
+   the second argument STATUS reports a stalled capture instead of the lock.
+   Prints the tick at which the host state first reached each value. */
 int main(int argc, char **argv)
 {
     long silent_from = argc > 1 ? strtol(argv[1], NULL, 10) : -1;
+    int stall = argc > 2 && strcmp(argv[2], "stall") == 0;
     long tick, seen[8];
     int req = 0, write = 0, addr = 0, wdata = 0, state = 0;
     int ack = 0, rdata = 0, delay = 0, last_req = 0, locked = 0, writes = 0;
@@ -41,7 +44,7 @@ int main(int argc, char **argv)
         if (delay > 0 && --delay == 0) {
             if (req && !ack) {
                 ack = 1;
-                rdata = addr == 5 ? (locked ? 0x10 : 0) : addr == 7 ? 0x4850 : 0;
+                rdata = addr == 5 ? (stall ? 0x409 : locked ? 0x10 : 0) : addr == 7 ? 0x4850 : 0;
                 if (write && (addr == 0 || addr == 1)) {
                     writes++;
                     locked = 0;
