@@ -26,7 +26,7 @@ Address  Name      Access  Reset        Content
 1        RATIO     R/W     16           N, 8 to 16
 2        BAND      R/W     16           writes the manual or preset band, reads the band in use
 3        FINE      R/W     256          writes the manual or preset code, reads the code in use
-4        TRACK     R/W     0x0c66       tracking K, lock window code and SEG band (section 3)
+4        TRACK     R/W     0x0cf6       tracking K, lock window code and SEG band (section 3)
 5        STATUS    R/W1C   0x0000       state, lock and failure flags (section 3)
 6        COUNT     R       0            last counting window, 12 bits
 7        ID        R       0x4850       constant
@@ -56,12 +56,13 @@ TRACK sets the tracking loop and the injection strength as follows.
 Bits     Name         Function
 =======  ===========  =======================================================================
 3:0      K            tracking gain, FINE moves 2^-K LSB a period; writes are clamped to 6..12
-7:4      WINDOW       loss of lock when FINE moves more than 16 x WINDOW codes from the capture
-                      code; 0 turns the test off; the reset value 6 is 96 codes, about 3.7 %
+7:4      WINDOW       loss-of-lock window of 16 x WINDOW codes about the capture code (section 5),
+                      0 turns the test off
 12:8     SEG_BAND     SEG is high while tracking at BAND >= SEG_BAND
 =======  ===========  =======================================================================
 
-STATUS reports the sequence as below. Writing 1 to bit 5 or bit 9 clears it.
+STATUS reports the sequence as below. Writing 1 to bit 5 or bit 9 clears it. The fail bits 6 to 8
+and 10 clear when EN falls, on RESTART or on an accepted RATIO write.
 
 =====  =========  ===========================================================================
 Bits   Name       Function
@@ -73,6 +74,7 @@ Bits   Name       Function
 7      FAST       calibration failed, too fast at band 31 with FINE 0
 8      RAIL       calibration failed, the fine search ended at FINE 0 or 511
 9      REFUSED    a RATIO write was refused (sticky)
+10     STALL      calibration failed, injection did not start within 512 periods of capture
 =====  =========  ===========================================================================
 
 4 Sequence
@@ -95,21 +97,49 @@ Code   State        Activity
 2      BAND         binary band search
 3      NEAR         band 0 and band 31 checks, then the B + 1 window
 4      FINE         fine search
-5      CAPTURE      injection being started, FINE offset by +/- 8 while POL is wrong
+5      CAPTURE      injection being started, FINE offset from the capture code (section 4)
 6      TRACKING     injection on, FINE tracking EARLY
 7      LOCKED       the lock flag is set
 8      MANUAL       codes from the registers
-9      FAIL         calibration failed, STATUS bits 6 to 8 give the cause
+9      FAIL         calibration failed, STATUS bits 6 to 8 and 10 give the cause
 10     RESTART      one period between a loss of lock or restart and the next search
 =====  ===========  =========================================================================
 
-Injection starts two reads before the expected middle of the wanted half-cycle, judged from the
-length of the last whole run of wrong POL reads, because the pulse acts two periods after the reads
-that start it. Without a whole run within 63 periods, the first wanted read starts it. SEG is high
-from the start of capture until tracking begins.
+During capture FINE is offset from the capture code by the nearest whole code to 128 / N (16 at
+N = 8, 8 at N = 16), upwards for the first 128 periods and then reversed every 128 periods. At
+0.039 % a code the ring then slides about 0.05 cycle a period past the reference at every N. Both
+detectors read the ring on every reference edge, so POL alternates in runs of about ten reads.
+
+Injection starts only after a whole run of wrong POL reads, one that begins after a wanted read, at
+least two reads after an offset reversal, lasts three reads or more and ends in a wanted read with no
+reversal in between. The injection is enabled two reads before the expected middle of the wanted
+half, that is (L / 2) - 2 reads after the entry for a run of L reads, because the pulse acts two
+periods after the reads that start it. A reversal before that read disarms the start. A capture that
+has not started 512 periods after it began ends in FAIL with STALL set, because a POL that never
+changes cannot aim the capture. A live POL starts it within 256 periods for a FINE step down to 0.28
+of the nominal one, since the faster of two opposite legs slides at least 0.049 cycle a period. SEG
+is high from the start of capture until tracking begins.
 
 The lock flag is set while tracking when, over the last 64 periods, POL was right throughout, EARLY
-gave both signs and FINE stayed within two adjacent codes. It then holds until a loss of lock. FINE at 0
-or 511, a wrong POL, FINE beyond the TRACK window, 64 wrong POL reads in a row before lock, or no
-lock 4095 periods after injection starts are losses. Each starts a new calibration, or a new capture
-in PRESET mode.
+gave both signs and FINE stayed within two adjacent codes. It then holds until a loss of lock.
+
+5 Loss of lock
+==============
+
+Each loss of lock starts a new calibration, or a new capture in PRESET mode, and sets LOST. The
+conditions are listed below, with FINE in codes.
+
+==========================  =============================================================
+Condition                   Rule
+==========================  =============================================================
+Rail                        FINE reaches 0 or 511 while injection is on
+Window                      FINE lies more than 16 x WINDOW codes from the capture code
+                            while tracking, 240 codes at reset
+Wrong half while locked     one wrong POL read
+Wrong crossing before lock  64 wrong POL reads in a row
+No lock                     4095 periods after injection starts
+==========================  =============================================================
+
+The ring moves up to 7 % over temperature at fixed codes, about 180 codes at 0.039 % a code, so a
+part calibrated at either temperature end must hold lock through that drift. The reset window of
+240 codes is 1.33 times it. A window code below 14 is narrower than 1.2 times that drift.

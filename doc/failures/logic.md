@@ -91,3 +91,61 @@ the injection only two reads into a wanted half that began at least three period
 reversal, or once a wanted half has lasted 15 reads. tests/rtl/tb_hp_track.sv has the case; it fails on
 the earlier rule (injection at cycle 66) and passes now (cycle 97). The bench then captured once at every
 ratio.
+
+## A POL that never changed could still start the capture, or never end it
+
+Once POL reads the free-running ring, a POL that holds one value is a dead detector. With POL stuck
+high the fallback started injection at period 63 on a "wanted half" read 15 times, and with POL stuck
+low the capture never started and the part sat in CAPTURE with no fail code. Both new logic bench
+cases (POL stuck high, POL stuck low) failed on the earlier RTL, with 4 and 3 failures. The fallback
+is gone. Injection now starts only after a whole run of wrong reads that ends in an entry into the
+wanted half, and a capture that has not started within 512 periods ends in FAIL with STALL (STATUS
+bit 10). Both cases now reach FAIL 514 periods after the capture began (two edges to report), with no
+injection.
+
+## The 16-period offset legs did not carry the ring through both halves at N = 8
+
+The capture offset of 8 codes slides the ring 0.025 cycle a period at N = 8, so a 16-period leg moved
+it 0.4 cycle and the next leg moved it back. With a small residual the ring could stay inside one
+half, and only the blind fallback started the injection. In the new capture-edge case of the logic
+bench (15 FINE ranges from 0.3 to 2 times, N = 8 and 16, residual 0 and +/-0.1 %, eight start
+phases, 720 captures) the earlier RTL took up to 385 periods to start at N = 8 with the nominal FINE
+range, and up to 4641 with one recapture at 1.25 times. The offset is now the nearest code to 128 / N,
+which gives N x offset of 126 to 135 codes and about 0.05 cycle a period at every N, and the offset
+reverses every 128 periods.
+
+A first attempt held each leg 64 periods, with a 512-period leg pair as the claim and a 256-period
+bound. In the same sweep 21 of the 720 captures stalled at FINE ranges of 0.3 to 0.45 times, because
+a leg then slides less than the 1.75 cycles that a timed start may need (the rest of a wrong half, a
+wanted half, a whole wrong half and a quarter). With 128-period legs and a 512-period bound none
+stalls, and the slowest start is 202 periods at 0.3 times. At the nominal range the slowest start is
+44 periods at N = 8 and 48 at N = 16. The residual sweep's slowest lock rose from 192 to 240
+periods, because at a 0.4 % residual one leg slides only 0.09 % and may be used to its end.
+
+## The capture edge: starts at the edge of the wanted half
+
+Model failure note 10 found 4 of 45 captures that started at the edge of the wanted half, held the
+other crossing and calibrated again. The logic bench's capture-edge case reproduces this on the
+earlier RTL. 16 of its 720 captures needed a second capture (all with a 0.1 % residual, FINE ranges
+0.35 to 0.9 times), and 35 more started later than 256 periods. With the model's FINE and BAND codes
+reaching the ring one period late (code_lag 20 ns, run from the command line and not part of the
+bench), 39 of 720 needed a second capture.
+
+Two causes were mended. The fallback started at any wanted read once 63 periods had passed, which
+put the start wherever the ring stood. The armed start took a short dip out of the wanted half for a
+whole wrong run when the dip began on the read after an offset reversal. That read still shows the
+phase at the reversal, so the dip is the ring's own turning point lying just outside the half, and the
+start it timed fell at the edge. A wrong run is now timed only if it begins at least two reads after a
+reversal (one period more than the logic's own lag, for a DAC or co-simulation delay), lasts three
+reads or more and meets no reversal before the start. tests/rtl/tb_hp_track.sv has a run from the
+turning point, one a read later and one two reads later, of which only the last is timed. With the new
+RTL the capture-edge case gives no second capture with or without the code lag. The model bench was
+not run on the new RTL, so its lock and relock figures are not yet measured.
+
+## The loss-of-lock window was narrower than the drift at fixed codes
+
+The TRACK window reset to 6, which is 96 codes about the capture code. The new temperature-drift case
+of the logic bench ramps the model ring 7 % over 40000 periods after a preset capture at N = 16. On the
+earlier RTL the loop lost lock when FINE had moved 97 codes, calibrated again five times and ended
+6.2 % off frequency. The window now resets to 15, 240 codes, and the same case holds lock with FINE
+183 codes from the capture code and no loss flagged. The rail check is unchanged.
