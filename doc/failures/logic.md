@@ -110,12 +110,11 @@ it 0.4 cycle and the next leg moved it back. With a small residual the ring coul
 half, and only the blind fallback started the injection. In the new capture-edge case of the logic
 bench (15 FINE ranges from 0.3 to 2 times, N = 8 and 16, residual 0 and +/-0.1 %, eight start
 phases, 720 captures) the earlier RTL took up to 385 periods to start at N = 8 with the nominal FINE
-range, and up to 4641 with one recapture at 1.25 times. The offset is now the nearest code to 128 / N,
+range, and up to 4641 at 1.25 times, where the ring stayed in the wrong half. The offset is now the nearest code to 128 / N,
 which gives N x offset of 126 to 135 codes and about 0.05 cycle a period at every N, and the offset
 reverses every 128 periods.
 
-A first attempt held each leg 64 periods, with a 512-period leg pair as the claim and a 256-period
-bound. In the same sweep 21 of the 720 captures stalled at FINE ranges of 0.3 to 0.45 times, because
+A first attempt held each leg 64 periods, with a 256-period bound. In the same sweep 21 of the 720 captures stalled at FINE ranges of 0.3 to 0.45 times, because
 a leg then slides less than the 1.75 cycles that a timed start may need (the rest of a wrong half, a
 wanted half, a whole wrong half and a quarter). With 128-period legs and a 512-period bound none
 stalls, and the slowest start is 202 periods at 0.3 times. At the nominal range the slowest start is
@@ -126,8 +125,8 @@ periods, because at a 0.4 % residual one leg slides only 0.09 % and may be used 
 
 Model failure note 10 found 4 of 45 captures that started at the edge of the wanted half, held the
 other crossing and calibrated again. The logic bench's capture-edge case reproduces this on the
-earlier RTL. 16 of its 720 captures needed a second capture (all with a 0.1 % residual, FINE ranges
-0.35 to 0.9 times), and 35 more started later than 256 periods. With the model's FINE and BAND codes
+earlier RTL. 16 of its 720 captures needed a second capture (FINE ranges 0.35 to 0.9 times, residuals
+0 and +/-0.1 %), and 35 started later than 256 periods. With the model's FINE and BAND codes
 reaching the ring one period late (code_lag 20 ns, run from the command line and not part of the
 bench), 39 of 720 needed a second capture.
 
