@@ -148,3 +148,10 @@ of the logic bench ramps the model ring 7 % over 40000 periods after a preset ca
 earlier RTL the loop lost lock when FINE had moved 97 codes, calibrated again five times and ended
 6.2 % off frequency. The window now resets to 15, 240 codes, and the same case holds lock with FINE
 183 codes from the capture code and no loss flagged. The rail check is unchanged.
+
+## Margins of the capture seen outside the bench
+
+The capture-edge case was run on a copy of the model that adds Gaussian noise to the phase POL reads.
+At 0.01 cycle rms the new RTL needed a second capture in 1 of 720 captures and the earlier RTL in 40.
+At 0.03 cycle rms the figures were 34 and 153, all of them recaptures. These runs are not part of the
+bench.
