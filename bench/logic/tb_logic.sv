@@ -561,9 +561,9 @@ module tb_logic;
             write_reg(3'd1, 16'd16);
             write_reg(3'd2, 16'(best));
             write_reg(3'd3, 16'(f0));
-            ratio_now     = 16;
+            ratio_now       = 16;
             model.pol_stuck = v;
-            starts_before = inj_starts;
+            starts_before   = inj_starts;
             fork
                 write_reg(3'd0, 16'h0005);
             join_none
@@ -728,25 +728,26 @@ module tb_logic;
                         preset_codes(ratios[i], b0, f0);
                         model.set_scale(1.0 + residuals[r]);
                         for (int p = 0; p < 8; p++) begin
+                            string where;
+                            bit    once;
                             count_before = captures;
                             preset_capture(ratios[i], b0, f0, p / 8.0, took);
                             hold(100, unlocked, off_phase);
-                            if (!(took > 0 && captures == count_before + 1 && unlocked == 0 && off_phase == 0))
-                                missed++;
-                            check(took > 0 && captures == count_before + 1 && unlocked == 0 && off_phase == 0,
-                                  $sformatf("N = %0d, FINE range x%.2f, residual %.1f %%, phase %0d/8: one capture, held (%0d captures, start after %0d periods)",
-                                            ratios[i], gains[g], 100.0 * residuals[r], p,
-                                            captures - count_before, start_wait));
-                            if (gains[g] >= 0.3)
-                                check(start_wait <= START_LIMIT,
-                                      $sformatf("N = %0d, FINE range x%.2f, phase %0d/8: start after %0d periods",
-                                                ratios[i], gains[g], p, start_wait));
+                            where = $sformatf("N = %0d, FINE range x%.2f, residual %.1f %%, phase %0d/8",
+                                              ratios[i], gains[g], 100.0 * residuals[r], p);
+                            once  = took > 0 && captures == count_before + 1 && unlocked == 0 && off_phase == 0;
+                            if (!once) missed++;
+                            check(once, $sformatf("%s: one capture, held (%0d captures)", where,
+                                                  captures - count_before));
+                            check(start_wait <= START_LIMIT,
+                                  $sformatf("%s: start after %0d periods", where, start_wait));
                             if (start_wait > worst_wait) worst_wait = start_wait;
                         end
                     end
                 end
             end
-            $display("  [%s] %0d of 720 captures missed, slowest start %0d periods", case_name, missed, worst_wait);
+            $display("  [%s] %0d of 720 captures missed, slowest start %0d periods", case_name, missed,
+                     worst_wait);
             write_reg(3'd0, 16'h0000);
             model.fine_gain = 1.0;
             model.set_scale(1.0);
