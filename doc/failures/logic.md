@@ -110,16 +110,18 @@ it 0.4 cycle and the next leg moved it back. With a small residual the ring coul
 half, and only the blind fallback started the injection. In the new capture-edge case of the logic
 bench (15 FINE ranges from 0.3 to 2 times, N = 8 and 16, residual 0 and +/-0.1 %, eight start
 phases, 720 captures) the earlier RTL took up to 385 periods to start at N = 8 with the nominal FINE
-range, and up to 4641 at 1.25 times, where the ring stayed in the wrong half. The offset is now the nearest code to 128 / N,
-which gives N x offset of 126 to 135 codes and about 0.05 cycle a period at every N, and the offset
-reverses every 128 periods.
+range, and up to 4641 at 1.25 times, where the ring stayed in the wrong half. The offset is now the
+nearest code to 128 / N, which gives N x offset of 126 to 135 codes and about 0.05 cycle a period at
+every N, and the offset reverses every 128 periods.
 
-A first attempt held each leg 64 periods, with a 256-period bound. In the same sweep 21 of the 720 captures stalled at FINE ranges of 0.3 to 0.45 times, because
-a leg then slides less than the 1.75 cycles that a timed start may need (the rest of a wrong half, a
-wanted half, a whole wrong half and a quarter). With 128-period legs and a 512-period bound none
+A first attempt held each leg 64 periods, with a 256-period bound. In the same sweep 21 of the 720
+captures stalled at FINE ranges of 0.3 to 0.45 times, because a leg then slides less than the 1.75
+cycles that a timed start may need (the rest of a wrong half, a wanted half, a whole wrong half and a
+quarter). With 128-period legs and a 512-period bound none
 stalls, and the slowest start is 202 periods at 0.3 times. At the nominal range the slowest start is
 44 periods at N = 8 and 48 at N = 16. The residual sweep's slowest lock rose from 192 to 240
-periods, because at a 0.4 % residual one leg slides only 0.09 % and may be used to its end.
+periods. That fits a 0.4 % residual, at which one leg slides only 0.09 % and may be used to its end,
+but the slowest capture was not traced.
 
 ## The capture edge: starts at the edge of the wanted half
 
