@@ -139,9 +139,10 @@ phase at the reversal, so the dip is the ring's own turning point lying just out
 start it timed fell at the edge. A wrong run is now timed only if it begins at least two reads after a
 reversal (one period more than the logic's own lag, for a DAC or co-simulation delay), lasts three
 reads or more and meets no reversal before the start. tests/rtl/tb_hp_track.sv has a run from the
-turning point, one a read later and one two reads later, of which only the last is timed. With the new
-RTL the capture-edge case gives no second capture with or without the code lag. The model bench was
-not run on the new RTL, so its lock and relock figures are not yet measured.
+turning point, one a read later and one two reads later, of which only the last is timed. These runs
+replace the fallback test named in the note on the ring turning back, since the fallback is gone. With
+the new RTL the capture-edge case gives no second capture with or without the code lag. The model
+bench was not run on the new RTL, so its lock and relock figures are not yet measured.
 
 ## The loss-of-lock window was narrower than the drift at fixed codes
 
