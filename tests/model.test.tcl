@@ -180,7 +180,7 @@ if {[auto_execok gcc] ne ""} {
     set binary [hp::test::model::compile test_bringup {test_bringup.c hp_bringup.c}]
     expect_equal "bring-up code against a software port" {
         lindex [split [string trim [exec $binary]] \n] end
-    } "26 passed, 0 failed"
+    } "29 passed, 0 failed"
 
     # The host glue through its DPI-C tick: the port answers, is silent from
     # the start, or falls silent at tick 3000 after the bring-up.
