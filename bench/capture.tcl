@@ -32,7 +32,7 @@ puts [format "preset: band %d FINE %d on the analog top (FINE %d runs at %.2f MH
 set half [expr {0.5 / ($N * $hp::loop::f_ref)}]
 set wanted 0
 foreach name {capture_a capture_b} shift [list 0.0 $half] {
-    set release [expr {$hp::track::release + $shift}]
+    set release [expr {[hp::track::release $N] + $shift}]
     set begun [clock milliseconds]
     set found [hp::track::run $rig $preset $N 0.0 [file join $dir $name.dat] [dict create release $release tracked 16]]
     set ok [expr {[dict get $found pol_wrong] == 0 && [dict get $found count_wrong] == 0}]

@@ -32,8 +32,10 @@ module hp_loop_logic (
     // period away from the edges that synchronise them. After reset it writes
     // BAND, FINE, RATIO and CTRL = EN | PRESET | MANUAL, so the ring runs at the
     // preset codes with the bias up and no bias wait before the loop starts,
-    // as after calibration. TRACK keeps its reset value, so the gear, the
-    // loss-of-lock window and the SEG band are the product's own.
+    // as after calibration. RATIO is left out at its reset value of 16, which
+    // saves a write of about six periods on the transistors. TRACK keeps its
+    // reset value, so the gear, the loss-of-lock window and the SEG band are
+    // the product's own.
     // When enable rises it writes CTRL = EN | PRESET, which starts capture
     // from those codes, and when enable falls CTRL = 0.
     localparam int SETUP = 4;
@@ -81,7 +83,7 @@ module hp_loop_logic (
                 if (!setup_done) begin
                     setup_done  <= 1'b1;
                     write_index <= 3'd0;
-                    write_count <= 3'(SETUP);
+                    write_count <= (ratio == 5'd16) ? 3'(SETUP - 1) : 3'(SETUP);
                     busy        <= 1'b1;
                 end else if (enable_sync[1] && !enable_done) begin
                     enable_done <= 1'b1;
@@ -103,7 +105,7 @@ module hp_loop_logic (
                 reg_req <= 1'b0;
             end else if (!reg_req && !reg_ack) begin
                 waiting     <= 1'b0;
-                write_index <= write_index + 3'd1;
+                write_index <= (write_index == 3'd1 && ratio == 5'd16) ? 3'd3 : write_index + 3'd1;
                 write_count <= write_count - 3'd1;
                 if (write_count == 3'd1) busy <= 1'b0;
             end

@@ -5,19 +5,23 @@
 namespace eval hp::track {
     variable f_ref 50e6
 
-    # host setup, START release and enable
+    # The host's setup stands about 350 ns after reset release at N = 16 and
+    # 490 ns at other N, which take one register write more. START is released
+    # after it, and enable follows.
     variable reset_release 25e-9
-    variable release       600e-9
-    variable enable_at     640e-9
+    variable settled       {16 400e-9 other 540e-9}
+    variable enable_delay  20e-9
 
-    # periods after enable before the first look, and between looks
-    variable first_periods 40
-    variable step_periods  8
+    # periods after enable before the first look, between looks before the
+    # capture, and of the logic's blanking after it
+    variable first_periods 48
+    variable step_periods  16
+    variable blank         16
 
     # Injection must start within capture_limit periods of enable and
     # tracking within track_limit periods of the first injection; the
     # figures need tracked periods of tracking, the last measured of them.
-    variable capture_limit 96
+    variable capture_limit 128
     variable track_limit   48
     variable tracked       32
     variable measured      16
@@ -39,10 +43,15 @@ proc hp::track::bits {prefix value count vdd} {
 # hp_ctrl through d_cosim. The counter's stages are left out: in a preset
 # capture CNT_CLR stays high, so they hold still behind a forced clock, and
 # CNT reads zero, as the logic never looks at it there.
-proc hp::track::deck {rig preset N name {release ""}} {
+proc hp::track::release {N} {
+    variable settled
+    dict get $settled [expr {$N == 16 ? 16 : "other"}]
+}
+
+proc hp::track::deck {rig preset N name release} {
     variable reset_release
-    variable enable_at
-    if {$release eq ""} { set release $hp::track::release }
+    variable enable_delay
+    set enable_at [expr {$release + $enable_delay}]
     set vdd  [dict get $rig vdd]
     set root [dict get $rig root]
     set lines [list "holdphase tracked window at N = $N" \
@@ -187,9 +196,10 @@ proc hp::track::window {samples cross centres N null_ps measured} {
 # asks for another count of tracked periods (at least measured).
 proc hp::track::run {rig preset N null_ps file {settings {}}} {
     variable f_ref
-    variable enable_at
+    variable enable_delay
     variable first_periods
     variable step_periods
+    variable blank
     variable capture_limit
     variable track_limit
     variable measured
@@ -198,36 +208,52 @@ proc hp::track::run {rig preset N null_ps file {settings {}}} {
     set vdd    [dict get $rig vdd]
     set t_ref  [expr {1.0 / $f_ref}]
     set step   [expr {$t_ref / ($N * 50.0)}]
-    set release [expr {[dict exists $settings release] ? [dict get $settings release] : $hp::track::release}]
-    if {$release >= $enable_at} { error "tracked window: START release [format %.4g $release] s is not before enable" }
+    set release [expr {[dict exists $settings release] ? [dict get $settings release] : [release $N]}]
+    if {$release < [release $N]} {
+        error "tracked window: START release [format %.4g $release] s comes before the host has set the codes"
+    }
+    set enable_at [expr {$release + $enable_delay}]
+    set horizon [expr {$enable_at + ($capture_limit + $track_limit + $tracked + 2) * $t_ref}]
     set deck   [deck $rig $preset $N [file rootname [file tail $file]] $release]
 
     set session [hp::spice::session $deck]
     foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
         hp::spice::send session $command
     }
-    set periods $first_periods
-    set stop [expr {$enable_at + $periods * $t_ref}]
+    set stop [expr {$enable_at + $first_periods * $t_ref}]
     hp::spice::send session "stop when time > [format %.6g $stop]"
-    hp::spice::run_to session "tran [format %.3g [expr {$step / 4}]] [format %.6g $stop] 0 [format %.3g $step]" $stop
+    hp::spice::run_to session "tran [format %.3g [expr {$step / 4}]] [format %.6g $horizon] 0 [format %.3g $step]" $stop
 
+    # Each look sets the next stop: on in steps before the capture, past the
+    # blanking after it, and straight to the end of the window once the
+    # logic tracks.
     while {1} {
         hp::spice::send session "wrdata $file [join [vectors]]"
         set wave    [hp::wave::read $file]
+        if {[lindex [dict get $wave time] end] < $stop - $step} {
+            hp::spice::finish session
+            error "tracked window: the transient ended at [lindex [dict get $wave time] end] s, before [format %.6g $stop] s ($file)"
+        }
         set samples [lmap s [samples $wave $vdd] { if {[dict get $s edge] <= $enable_at} continue; set s }]
         set injected [first $samples inj_en]
         set tracking [expr {$injected < 0 ? -1 : [first $samples tracking $injected]}]
         if {$tracking >= 0 && [llength $samples] - $tracking >= $tracked} break
-        if {$injected < 0 && $periods >= $capture_limit} {
-            hp::spice::finish session
-            error "tracked window: no injection within $capture_limit periods of enable ($file)"
+        if {$injected < 0} {
+            if {[llength $samples] >= $capture_limit} {
+                hp::spice::finish session
+                error "tracked window: no injection within $capture_limit periods of enable ($file)"
+            }
+            set next [expr {$stop + $step_periods * $t_ref}]
+        } elseif {$tracking < 0} {
+            if {[llength $samples] - $injected >= $track_limit} {
+                hp::spice::finish session
+                error "tracked window: no tracking within $track_limit periods of the first injection ($file)"
+            }
+            set next [expr {max($stop + 4 * $t_ref, [dict get [lindex $samples $injected] edge] + ($blank + 4) * $t_ref)}]
+        } else {
+            set next [expr {[dict get [lindex $samples $tracking] edge] + ($tracked + 0.9) * $t_ref}]
         }
-        if {$injected >= 0 && $tracking < 0 && [llength $samples] - $injected >= $track_limit} {
-            hp::spice::finish session
-            error "tracked window: no tracking within $track_limit periods of the first injection ($file)"
-        }
-        incr periods $step_periods
-        set stop [expr {$enable_at + $periods * $t_ref}]
+        set stop $next
         hp::spice::send session "delete all"
         hp::spice::send session "stop when time > [format %.6g $stop]"
         hp::spice::run_to session resume $stop

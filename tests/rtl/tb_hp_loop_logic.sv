@@ -99,7 +99,7 @@ module tb_hp_loop_logic;
 
         repeat (4) @(posedge ckr);
         #1;
-        check(fine == fine_preset + 9'd8 && !inj_en, "FINE offset by +8 before injection");
+        check(fine == fine_preset + 9'd11 && !inj_en, "FINE offset by 11 codes at N = 12 before injection");
 
         // POL alternates in runs of ten reads, as the sliding ring gives.
         for (int k = 0; k < 100 && !inj_en; k++) begin
