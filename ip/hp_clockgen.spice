@@ -11,8 +11,10 @@
 
 * ---- reference path -------------------------------------------------------
 Xrefrx  VDD VSS REF CKR              hp_refrx
-Xpulse  VDD VSS CKR INJ_EN INJ       hp_pulsegen
-Xpdclk  VDD VSS CKR INJ CKPD RST     hp_pdclk
+Xpulse  VDD VSS CKR INJ_EN INJ SMP   hp_pulsegen
+Xpdclk  VDD VSS CKR SMP CKPD RST     hp_pdclk
+cw_inj  INJ VSS 5f  ; 50 um
+cw_smp  SMP VSS 8f  ; 80 um, to stages 0 to 3 and the strobe
 
 * ---- bias and fine tuning -------------------------------------------------
 Xbias   VDD VSS PD IREF              hp_bias
@@ -33,19 +35,25 @@ Xbuf6   VDD VSS b2 PH6 aux6          hp_phbuf
 Xbuf7   VDD VSS a3 PH7 aux7          hp_phbuf
 
 * ---- detectors ------------------------------------------------------------
-* Both detectors integrate ring nodes over the injection pulse. EARLY is high
-* when a0 leads b0 at the null and is reset every period; POL is high when b2
-* holds above a2, the wanted half, and keeps a running average.
-Xearly  VDD VSS INJ RST CKPD a0 b0 EARLY hp_bbpd
-Xpol    VDD VSS INJ VSS CKPD b2 a2 POL   hp_bbpd
+* Both detectors integrate ring nodes over SMP, which runs whether or not
+* INJ_EN is high, so they read the free-running ring before a capture. EARLY
+* is high when a0 leads b0 at the null, POL when b2 holds above a2, the
+* wanted half. Both holds are equalized by RST every period, so POL reads the
+* present period alone and starts from equal holds after any restart.
+Xearly  VDD VSS SMP RST CKPD a0 b0 EARLY hp_bbpd
+Xpol    VDD VSS SMP RST CKPD b2 a2 POL   hp_bbpd
 
 * ---- sampler dummies --------------------------------------------------------
 * Stages 1 and 3 carry the same switch and hold as the detector inputs, so
-* that every ring node sees one sampler.
-XMS1a  ha1  INJ  a1   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
-XMS1b  hb1  INJ  b1   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
-XMS3a  ha3  INJ  a3   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
-XMS3b  hb3  INJ  b3   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
+* that every ring node sees one sampler. Their holds are not equalized. At
+* the null stages 1 and 3 are mid-transition, where an equalized hold would
+* kick them in opposite directions every period, while stage 2 sits at its
+* peak and stage 0 at its crossing, where the equalized detector holds move
+* only the amplitude or the common mode.
+XMS1a  ha1  SMP  a1   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
+XMS1b  hb1  SMP  b1   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
+XMS3a  ha3  SMP  a3   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
+XMS3b  hb3  SMP  b3   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as the detector sampler
 XCS1a  ha1  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; as the detector hold
 XCS1b  hb1  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; as the detector hold
 XCS3a  ha3  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; as the detector hold

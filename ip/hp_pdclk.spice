@@ -1,23 +1,23 @@
 * ---------------------------------------------------------------------------
-* hp_pdclk.spice  detector strobe after the injection pulse
+* hp_pdclk.spice  detector strobe after the sampling pulse
 * ---------------------------------------------------------------------------
 
-.subckt hp_pdclk VDD VSS CKR INJ CKPD RST
+.subckt hp_pdclk VDD VSS CKR SMP CKPD RST
 
 * ---------------------------------------------------------------------------
 * inverted CKR, hold reset
 * ---------------------------------------------------------------------------
-* RST equalizes the detector holds while CKR is low. It must fall before INJ
+* RST equalizes the detector holds while CKR is low. It must fall before SMP
 * rises, which the pulse generator's four stages leave room for.
-XMN1    RST    CKR    VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; fast fall ahead of INJ
+XMN1    RST    CKR    VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; fast fall ahead of SMP
 XMP1    RST    CKR    VDD  VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58   ; rise not timed
 cw_rst    RST    VSS 2f   ; 20 um
 
 * ---------------------------------------------------------------------------
 * CKR delay
 * ---------------------------------------------------------------------------
-* The delayed and inverted CKR opens the strobe NOR while INJ is high, so the
-* strobe can only rise once INJ has fallen. Long devices keep it slower than
+* The delayed and inverted CKR opens the strobe NOR while SMP is high, so the
+* strobe can only rise once SMP has fallen. Long devices keep it slower than
 * the pulse generator's rise at every corner.
 XMN11   dl1    RST    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; slow on purpose
 XMP11   dl1    RST    VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.3  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; slow on purpose
@@ -36,9 +36,9 @@ cw_dlb    dlb    VSS 1f   ; 10 um
 * strobe NOR
 * ---------------------------------------------------------------------------
 XMN21   stb    dlb    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88   ; ends the strobe with CKR
-XMN22   stb    INJ    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88   ; holds it low under the pulse
+XMN22   stb    SMP    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88   ; holds it low under the pulse
 XMP21   sp1    dlb    VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; series pair
-XMP22   stb    INJ    sp1  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; INJ next to output
+XMP22   stb    SMP    sp1  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; SMP next to output
 cw_stb    stb    VSS 1f   ; 10 um
 
 * ---------------------------------------------------------------------------

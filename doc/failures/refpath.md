@@ -28,3 +28,20 @@ ss_hot on 0.5 ns edges, and 0.17 ps at tt and 0.23 ps at ss_hot in a copy of the
 `meas tran ... deriv v(pad) at=t_ref` failed at tt when AT was given the name of an earlier measure
 result. The bench now takes the derivative as a vector and finds its value where the pad crosses the
 receiver threshold.
+
+## 5 Sampling pulse late at half width
+
+The first SMP path copied the INJ path from the NAND on at half its width, sharing the delay chain,
+and SMP rose 9.9 ps and fell 10.8 ps after INJ at tt (bench/cell/hp_refpath.sp with the real switch,
+detector and dummy sampler loads), with a 10 to 90 % rise of 56 ps against 47 ps. The SMP load (eight
+sampler gates, the strobe input and 80 um of wire) is nearer 0.7 of the switch load than half, and
+the first SMP inverter drove a relatively larger last stage than injb does. The whole path was set to
+0.7 of the INJ path and its last stage sized on the bench (n 3.8 um, p 8.2 um), which puts both SMP
+edges within 0.7 ps of INJ's at tt.
+
+## 6 Injection pulse wider once the chain drove two NORs
+
+With the SMP NOR on ckrd the INJ width rose from 119.2 ps (the earlier cell on the same bench loads)
+to 134.7 ps at half width and 138.1 ps at 0.7, because ckrd's rise, which ends the pulse, carries the
+second NOR's gates. Making the chain's last stage 1.5 times wider moved the delay into dl3 and gave
+back less than 1 ps. The chain length was cut from 0.17 to 0.16 um, which gives 122.3 ps at tt.
