@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full model agree zero spurstep spurwindow lockrange mismatch r9 drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full model agree zero spurstep spurwindow lockrange mismatch r9 polrun drift cells pending clean
 
 all: cosim
 
@@ -96,6 +96,10 @@ mismatch:
 # null run with a kit capacitor on the detector clock (review finding R9)
 r9:
 	tclsh bench/r9.tcl --corner $(CORNER) --dir build/r9/$(CORNER)
+
+# POL on the free-running analog top with injection off, ring 1.5 % slow
+polrun:
+	tclsh bench/polrun.tcl --corner $(CORNER) --dir build/polrun/$(CORNER)
 
 # ring frequency at fixed codes over temperature and supply, every process
 drift:
