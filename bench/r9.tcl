@@ -26,7 +26,7 @@ foreach file {ip/hp_osc.spice bench/lane_load.spice bench/loads.spice} {
 set in [open [file join $hp::spice::root ip hp_clockgen.spice]]
 set text [read $in]
 close $in
-set line "Xpdclk  VDD VSS CKR INJ CKPD RST     hp_pdclk"
+set line "Xpdclk  VDD VSS CKR SMP CKPD RST     hp_pdclk"
 if {[string first $line $text] < 0} { error "r9: the CKPD driver line is not in hp_clockgen" }
 set text [string map [list $line "$line\nXCr9    CKPD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1"] $text]
 set out [open [file join $copy ip hp_clockgen.spice] w]

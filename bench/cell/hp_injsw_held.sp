@@ -21,7 +21,7 @@ Rseg    sg_s   seg 1k
 * ===========================================================================
 
 Xrx     vdd 0 ref ckr hp_refrx
-Xpg     vdd 0 ckr en inj hp_pulsegen
+Xpg     vdd 0 ckr en inj smp hp_pulsegen
 Xsw     a0 a1 a2 a3 b0 b1 b2 b3 inj seg 0 hp_injsw
 
 * Every ring node sits at mid supply through 2 k, about a ring inverter's

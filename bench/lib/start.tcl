@@ -37,7 +37,7 @@ proc hp::start::inj_delay {rig} {
         ".include [dict get $rig header]" ".include [dict get $rig cells]" ".options method=trap" \
         "Vdd  vdd 0 {vdd}" "Vref refsrc 0 [reference_source]" "Rref refsrc ref 50" "Cpad ref 0 0.5p" \
         "Vinjen injen 0 {vdd}" "Vseg seg 0 {vdd}" \
-        "Xrx  vdd 0 ref ckr hp_refrx" "Xpg vdd 0 ckr injen inj hp_pulsegen" \
+        "Xrx  vdd 0 ref ckr hp_refrx" "Xpg vdd 0 ckr injen inj smp hp_pulsegen" \
         "Vnode node 0 0.7" "Xsw node node node node node node node node inj seg 0 hp_injsw" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran 1p 60n 0 2p" "wrdata $file v(ckr) v(inj)" "quit" ".endc" ".end"] \n]
