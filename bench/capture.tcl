@@ -37,10 +37,10 @@ foreach name {capture_a capture_b} shift [list 0.0 $half] {
     set found [hp::track::run $rig $preset $N 0.0 [file join $dir $name.dat] [dict create release $release tracked 16]]
     set ok [expr {[dict get $found pol_wrong] == 0 && [dict get $found count_wrong] == 0}]
     incr wanted $ok
-    puts [format "%s: START release %.4f ns; injection %d periods after enable, tracking %d later, %d tracked;\
+    puts [format "%s: START release %.4f ns; first injection at %.0f ns, tracking %d later, %d tracked;\
         POL wrong %d, counts off %d, EARLY high %.2f, FINE span %d, FINE %d at the end,\
         PH0 minus pulse centre %.1f ps, %.1f s wall; %s" $name [expr {$release * 1e9}] \
-        [dict get $found capture_periods] [dict get $found track_periods] [dict get $found tracked_periods] \
+        [dict get $found injection_ns] [dict get $found track_periods] [dict get $found tracked_periods] \
         [dict get $found pol_wrong] [dict get $found count_wrong] [dict get $found early_share] \
         [dict get $found fine_span] [dict get $found fine_end] [dict get $found spe_ps] \
         [expr {([clock milliseconds] - $begun) / 1e3}] [expr {$ok ? "wanted crossing" : "NOT the wanted crossing"}]]

@@ -51,8 +51,8 @@ if {![dict get $options full]} {
     # from its last periods, with the tracking dither in them.
     set start [dict replace $preset fine $code]
     set track [hp::track::run $rig $start $N [dict get $null null_ps] [file join $dir track.dat]]
-    puts [format "tracked: injection %d periods after enable, tracking %d periods later, %d tracked periods, FINE %d at the end" \
-        [dict get $track capture_periods] [dict get $track track_periods] [dict get $track tracked_periods] \
+    puts [format "tracked: first injection at %.0f ns, tracking %d periods later, %d tracked periods, FINE %d at the end" \
+        [dict get $track injection_ns] [dict get $track track_periods] [dict get $track tracked_periods] \
         [dict get $track fine_end]]
     puts [format "tracked window: spe %.1f ps, correction %.1f ps, EARLY high %.2f, FINE span %d, POL wrong %d, counts off %d, failed rules: %s" \
         [dict get $track spe_ps] [dict get $track correction_ps] [dict get $track early_share] \

@@ -5,25 +5,29 @@
 namespace eval hp::track {
     variable f_ref 50e6
 
-    # The host's setup stands about 350 ns after reset release at N = 16 and
-    # 490 ns at other N, which take one register write more. START is released
-    # after it, and enable follows.
+    # The host's setup writes stand about 590 ns after reset release at N = 16
+    # (tt, seen on the tracked window) and one write, about 140 ns, later at
+    # other N. START is released once the codes stand. Enable is raised
+    # early, so that the host's enable write follows its setup at once.
     variable reset_release 25e-9
-    variable settled       {16 400e-9 other 540e-9}
-    variable enable_delay  20e-9
+    variable settled       {16 600e-9 other 740e-9}
+    variable enable_at     100e-9
 
     # periods after enable before the first look, between looks before the
     # capture, and of the logic's blanking after it
-    variable first_periods 48
+    variable first_periods 64
     variable step_periods  16
     variable blank         16
 
     # Injection must start within capture_limit periods of enable and
     # tracking within track_limit periods of the first injection; the
     # figures need tracked periods of tracking, the last measured of them.
-    variable capture_limit 128
+    # Tracking steps FINE by 1/64 LSB a period from a fraction of one half,
+    # so its dither about the detector zero settles some 32 periods after
+    # the first sign change; 48 leave the last 16 inside the dither.
+    variable capture_limit 160
     variable track_limit   48
-    variable tracked       32
+    variable tracked       48
     variable measured      16
 }
 
@@ -50,8 +54,7 @@ proc hp::track::release {N} {
 
 proc hp::track::deck {rig preset N name release} {
     variable reset_release
-    variable enable_delay
-    set enable_at [expr {$release + $enable_delay}]
+    variable enable_at
     set vdd  [dict get $rig vdd]
     set root [dict get $rig root]
     set lines [list "holdphase tracked window at N = $N" \
@@ -196,7 +199,7 @@ proc hp::track::window {samples cross centres N null_ps measured} {
 # asks for another count of tracked periods (at least measured).
 proc hp::track::run {rig preset N null_ps file {settings {}}} {
     variable f_ref
-    variable enable_delay
+    variable enable_at
     variable first_periods
     variable step_periods
     variable blank
@@ -212,7 +215,6 @@ proc hp::track::run {rig preset N null_ps file {settings {}}} {
     if {$release < [release $N]} {
         error "tracked window: START release [format %.4g $release] s comes before the host has set the codes"
     }
-    set enable_at [expr {$release + $enable_delay}]
     set horizon [expr {$enable_at + ($capture_limit + $track_limit + $tracked + 2) * $t_ref}]
     set deck   [deck $rig $preset $N [file rootname [file tail $file]] $release]
 
@@ -269,13 +271,14 @@ proc hp::track::run {rig preset N null_ps file {settings {}}} {
                      [hp::measure::crossings $times [dict get $wave v(xana.inj)] [expr {$vdd / 2.0}] fall]]
     set found [window $window $cross $centres $N $null_ps $measured]
 
-    # spur and power over the last tracked periods
-    set end  [expr {[dict get [lindex $samples end] edge] + $t_ref}]
+    # spur and power over the last tracked periods, up to half a period
+    # after the last reference edge sampled
+    set end  [expr {[dict get [lindex $samples end] edge] + 0.5 * $t_ref}]
     set from [expr {$end - $tracked * $t_ref}]
     set used [lmap t $cross { if {$t >= $end} continue; set t }]
     dict set found spur_dbc [dict get [hp::measure::spur $used $N $tracked] spur_dbc]
     dict set found power_mw [expr {-$vdd * [hp::figures::average $times [dict get $wave i(vdd)] $from $end] * 1e3}]
-    dict set found capture_periods [expr {$injected + 1}]
+    dict set found injection_ns    [expr {[dict get [lindex $samples $injected] edge] * 1e9}]
     dict set found track_periods   [expr {$tracking - $injected}]
     dict set found tracked_periods [expr {[llength $samples] - $tracking}]
     dict set found fine_end        [dict get [lindex $samples end] fine]
