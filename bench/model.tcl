@@ -45,34 +45,54 @@ if {[catch {hp::model::preset $fit 800e6} preset_800]} {
 # injection
 # ---------------------------------------------------------------------------
 
-# The null run gives beta, the null and the detector zero on transistors at
-# the 800 MHz codes. It takes about 20 CPU-minutes at tt, so it runs only
-# when HP_MODEL_NULL is 1; otherwise the stand-in values are used and
-# flagged.
+# beta, null and detector zero at both SEG states and the pulse width, from
+# the analog top at the 800 MHz codes. A ring with no 800 MHz preset cannot
+# be injected there, so its bring-up runs on the stand-in values, flagged.
+foreach library {preset start held null} { source [file join $here lib $library.tcl] }
 set standin 1
-set injection $hp::model::standin
-if {[info exists ::env(HP_MODEL_NULL)] && $::env(HP_MODEL_NULL) eq "1"} {
-    foreach library {preset start null} { source [file join $here lib $library.tcl] }
-    if {$preset_800 eq ""} { error "null run: no preset for 800 MHz" }
-    set found [hp::null::stepped $rig $preset_800 {-4 4}]
-    puts [hp::null::report $found]
-    if {[dict get $found zero_ps] eq ""} { error "null run: EARLY does not flip between FINE offsets -6 and 6" }
-    set injection [dict create beta [dict get $found beta] null_ps [dict get $found null_ps] zero_ps [dict get $found zero_ps]]
+set injection [hp::model::injection $hp::model::standin]
+set model_fit $fit
+if {$preset_800 ne ""} {
+    set found [hp::model::null_run $rig $preset_800]
+    foreach state {1 0} key {runs_seg runs} {
+        puts "null run, SEG $state:"
+        puts [hp::null::report [dict create runs [dict get $found $key]]]
+    }
+    set injection [hp::model::injection $found]
     set standin 0
+
+    # The ring rig runs faster than the analog top, whose detector samplers
+    # load the ring nodes, so the curve is scaled to the analog top's
+    # free-running frequency at the trim's first code.
+    lassign [dict get $found free] fine_free measured
+    set scale [expr {$measured / [hp::model::frequency $fit [dict get $preset_800 band] $fine_free]}]
+    dict set model_fit f_zero [expr {$scale * [dict get $fit f_zero]}]
+    dict set model_fit f_lsb  [expr {$scale * [dict get $fit f_lsb]}]
+    puts [format "trimmed FINE %d on the analog top, curve scaled by %.4f" [dict get $found fine] $scale]
+} else {
+    puts "no null run without an 800 MHz preset: stand-in injection figures"
 }
-puts [format "injection: beta %.3f, null %.1f ps, detector zero %.1f ps%s" [dict get $injection beta] \
-    [dict get $injection null_ps] [dict get $injection zero_ps] [expr {$standin ? " (stand-in)" : ""}]]
+puts [format "injection: SEG low beta %.3f, null %.1f ps, zero %.1f ps; SEG high beta %.3f, null %.1f ps, zero %.1f ps; width %.1f ps%s" \
+    [dict get $injection beta] [dict get $injection null_ps] [dict get $injection zero_ps] \
+    [dict get $injection beta_seg] [dict get $injection null_seg_ps] [dict get $injection zero_seg_ps] \
+    [dict get $injection width_ps] [expr {$standin ? " (stand-in)" : ""}]]
 
 # ---------------------------------------------------------------------------
 # behavioural loop
 # ---------------------------------------------------------------------------
 
+# Steps of up to 50 ps, where the loop bench's settling run keeps 20 ps.
+# The detectors integrate over SMP, so no ring edge is timed to a step, and
+# a 1.6 GHz ring still gets six steps a half cycle for the counter. A tt
+# bring-up gave the same times at 20, 50 and 100 ps.
+set model_step 50e-12
+
 proc model_deck {name settings} {
-    global dir lib vdd fit injection
+    global dir lib vdd model_fit injection model_step
     set wave [file join $dir $name.dat]
     set deck [file join $dir $name.sp]
-    hp::spice::write $deck [hp::model::deck [dict merge [dict create lib $lib vdd $vdd fit $fit \
-        injection $injection wave $wave stop_ref 0] $settings]]\n
+    hp::spice::write $deck [hp::model::deck [dict merge [dict create lib $lib vdd $vdd fit $model_fit \
+        injection $injection wave $wave stop_ref 0 step $model_step] $settings]]\n
     return $deck
 }
 
@@ -80,25 +100,42 @@ proc preset_program {preset offset} {
     format "preset 16 %d %d" [dict get $preset band] [expr {[dict get $preset fine] + $offset}]
 }
 
-# bring-up, 800 -> 400 -> 800 MHz, then the reference stops. Captures from
-# the preset codes over eight start phases are the loop bench's settling run.
+# Bring-up, 800 -> 400 -> 800 MHz, then the reference stops, from eight
+# start phases. Each start phase is also the step the phase takes while
+# the ring runs free after each rate change, so that both relocks start
+# from eight phases as well.
 set bringup_stop 150e-6
-set logs [hp::model::run_all [list [list [model_deck bringup [dict create start 0.3 stop $bringup_stop stop_ref 1]] bringup]]]
-set events [hp::model::events [file join $dir bringup.dat] [hp::model::end_time [lindex $logs 0]] $vdd]
-set figures [hp::model::bringup_figures $events $hp::model::reset_at $hp::model::stop_hold $bringup_stop]
-if {![dict get $figures locked]} {
-    puts [format "no lock: the host gave up (state %d), so the step that found no lock is the rest of the run" \
-        [dict get $figures host_state]]
+set starts {}
+set jobs {}
+for {set k 0} {$k < 8} {incr k} {
+    set phase [expr {$k / 8.0}]
+    lappend starts [list [expr {$phase + 0.01}] $phase]
+    lappend jobs [list [model_deck bringup_$k [dict create start [expr {$phase + 0.01}] relock_phase $phase \
+        stop $bringup_stop stop_ref 1]] bringup]
+}
+set phases {}
+set k 0
+foreach log [hp::model::run_all $jobs] {
+    set events [hp::model::events [file join $dir bringup_$k.dat] [hp::model::end_time $log] $vdd]
+    lappend phases [hp::model::bringup_figures $events $hp::model::reset_at $hp::model::stop_hold $bringup_stop]
+    incr k
+}
+puts [hp::model::phase_table $starts $phases]
+set figures [hp::model::worst_phases $phases]
+if {[dict get $figures locked] < 8} {
+    puts [format "no lock in %d of 8 start phases: the host gave up, so the step that found no lock is the rest of the run" \
+        [expr {8 - [dict get $figures locked]}]]
 }
 
 # the fine-search residual forced to its worst, both signs, from a start
 # error of 0.4 of a period
-if {$preset_800 ne ""} {
-    set residual [hp::model::residual $fit [dict get $preset_800 band] [dict get $preset_800 fine] 16]
+if {[catch {hp::model::preset $model_fit 800e6} model_preset]} { set model_preset "" }
+if {$model_preset ne ""} {
+    set residual [hp::model::residual $model_fit [dict get $model_preset band] [dict get $model_preset fine] 16]
     set jobs {}
     foreach sign {1 -1} name {residual_up residual_down} {
         lappend jobs [list [model_deck $name [dict create start 0.41 stop 40e-6]] \
-                          [preset_program $preset_800 [expr {$sign * $residual}]]]
+                          [preset_program $model_preset [expr {$sign * $residual}]]]
     }
     set residual_lock {}
     foreach log [hp::model::run_all $jobs] name {residual_up residual_down} {
@@ -119,15 +156,18 @@ proc worst {values what} {
     tcl::mathfunc::max {*}$locked
 }
 
-# After a step without lock, the later steps were never reached and are
-# not printed.
+# A step that no phase reached is not printed.
 foreach name {lock_us relock_us relock_up_us absent_us} {
-    if {[dict exists $figures $name]} { hp::spice::figure $name [dict get $figures $name] }
+    if {[dict exists $figures $name]} {
+        hp::spice::figure $name [dict get $figures $name]
+        hp::spice::figure ${name}_phase [dict get $figures ${name}_phase] %d
+    }
 }
 if {[dict exists $figures ref_absent_reported]} {
     hp::spice::figure ref_absent_reported [dict get $figures ref_absent_reported] %d
 }
-if {$preset_800 ne ""} {
+hp::spice::figure phases_locked [dict get $figures locked] %d
+if {$model_preset ne ""} {
     hp::spice::figure residual_lsb        $residual %d
     hp::spice::figure residual_locked     [llength [lsearch -all -real -not $residual_lock -1]] %d
     hp::spice::figure residual_lock_us    [worst $residual_lock {worst residual}]
@@ -136,4 +176,8 @@ hp::spice::figure fit_error_pct       [dict get $fit error_pct]
 hp::spice::figure beta                [dict get $injection beta]
 hp::spice::figure null_ps             [dict get $injection null_ps]
 hp::spice::figure zero_ps             [dict get $injection zero_ps]
+hp::spice::figure beta_seg            [dict get $injection beta_seg]
+hp::spice::figure null_seg_ps         [dict get $injection null_seg_ps]
+hp::spice::figure zero_seg_ps         [dict get $injection zero_seg_ps]
+hp::spice::figure width_ps            [dict get $injection width_ps]
 hp::spice::figure injection_standin   $standin %d

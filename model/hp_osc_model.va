@@ -1,45 +1,54 @@
 // ---------------------------------------------------------------------------
-// hp_osc_model.va  behavioural ring oscillator with injection pull
+// hp_osc_model.va  behavioural ring with injection and pulse-sampled detectors
 // ---------------------------------------------------------------------------
 `include "disciplines.vams"
 `include "constants.vams"
 
 module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
                     fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0,
-                    ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau);
+                    ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau,
+                    smp, rst, seg, slip, psi, early_hold, pol_hold);
     inout vdd, start, inj, bd4, bd3, bd2, bd1, bd0;
     inout fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0;
     inout ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau;
+    inout smp, rst, seg, slip, psi, early_hold, pol_hold;
     electrical vdd, start, inj, bd4, bd3, bd2, bd1, bd0;
     electrical fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0;
     electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau;
+    electrical smp, rst, seg, slip, psi, early_hold, pol_hold;
 
-    // tuning fit f = (f_zero + f_lsb * FINE) / (1 + L + q_band * L^2), L = sum of c_bk * BANDk
-    parameter real f_zero = 1.0e9     from (0:inf);
-    parameter real f_lsb  = 5.0e5     from [0:inf);
-    parameter real c_b0   = 0.16      from [0:inf);
-    parameter real c_b1   = 0.32      from [0:inf);
-    parameter real c_b2   = 0.64      from [0:inf);
-    parameter real c_b3   = 1.28      from [0:inf);
-    parameter real c_b4   = 2.56      from [0:inf);
-    parameter real q_band = 0.0;
-    parameter real offset = 0.0       from (-0.5:0.5);
+    // tuning fit
+    parameter real f_zero   = 1.0e9     from (0:inf);
+    parameter real f_lsb    = 5.0e5     from [0:inf);
+    parameter real c_b0     = 0.16      from [0:inf);
+    parameter real c_b1     = 0.32      from [0:inf);
+    parameter real c_b2     = 0.64      from [0:inf);
+    parameter real c_b3     = 1.28      from [0:inf);
+    parameter real c_b4     = 2.56      from [0:inf);
+    parameter real q_band   = 0.0;
+    parameter real offset   = 0.0       from (-0.5:0.5);
 
-    // injection share and null against the pulse centre
-    parameter real beta   = 0.5       from (0:1);
-    parameter real null   = 0.0;
-    parameter real width  = 120e-12   from (0:inf);
+    // injection and detector zero, SEG low and SEG high
+    parameter real beta     = 0.5       from (0:1);
+    parameter real null     = 0.0;
+    parameter real zero     = 0.0;
+    parameter real beta_seg = 0.5       from (0:1);
+    parameter real null_seg = 0.0;
+    parameter real zero_seg = 0.0;
+    parameter real width    = 120e-12   from (0:inf);
 
     // outputs
-    parameter real sharp  = 3.0       from (0:inf);
-    parameter real start0 = 0.0;
+    parameter real sharp    = 3.0       from (0:inf);
+    parameter real start0   = 0.0;
 
-    // time scales of the state nodes: phi in cycles, tau in ps
-    parameter real scale  = 1e-9;
-    parameter real hold   = 10e-12    from (0:inf);
-    parameter real clear  = 5e-12     from (0:inf);
+    // time scales of the state nodes: phi and psi in cycles, tau in ps
+    parameter real scale    = 1e-9;
+    parameter real hold     = 10e-12    from (0:inf);
+    parameter real clear    = 5e-12     from (0:inf);
+    parameter real relax    = 50e-12    from (0:inf);
 
-    real half, load, fine, f, run, gate, strength, target, pull, k;
+    real half, load, fine, f, run, gate, sample, reset, strong;
+    real strength, centre_null, centre_zero, target, pull, x_free, x_ring, k;
 
     analog begin
         half = V(vdd) / 2;
@@ -52,24 +61,50 @@ module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
              + 64 * (V(fn6) > half) + 128 * (V(fn7) > half) + 256 * (V(fn8) > half);
         f = (f_zero + f_lsb * fine) / (1 + load + q_band * load * load) * (1 + offset);
 
-        // START high stops the ring at its start phase
-        run  = 0.5 * (1 - tanh((V(start) - half) / 0.05));
-        gate = 0.5 * (1 + tanh((V(inj) - half) / 0.05));
+        // control gates
+        run    = 0.5 * (1 - tanh((V(start) - half) / 0.05));
+        gate   = 0.5 * (1 + tanh((V(inj) - half) / 0.05));
+        sample = 0.5 * (1 + tanh((V(smp) - half) / 0.05));
+        reset  = 0.5 * (1 + tanh((V(rst) - half) / 0.05));
+        strong = 0.5 * (1 + tanh((V(seg) - half) / 0.05));
 
         // The pull drives the phase towards a target that advances with the
         // pulse, so an offset e from the null shrinks to (1 - beta) e over one
         // pulse of the given width. sin(4 pi x) holds either crossing.
-        strength = -ln(1 - beta) / width;
-        target   = f * (V(tau) * 1e-12 - width / 2 - null);
-        pull     = strength * gate * sin(4 * `M_PI * (V(phi) - target)) / (4 * `M_PI);
+        strength    = -(strong * ln(1 - beta_seg) + (1 - strong) * ln(1 - beta)) / width;
+        centre_null = V(tau) * 1e-12 - width / 2 - (strong * null_seg + (1 - strong) * null);
+        centre_zero = V(tau) * 1e-12 - width / 2 - (strong * zero_seg + (1 - strong) * zero);
+        target      = f * centre_null;
+        pull        = strength * gate * sin(4 * `M_PI * (V(phi) - target)) / (4 * `M_PI);
 
+        // A step of V(slip) moves the phase by as many cycles at once.
         I(phi) <+ scale * ddt(V(phi));
         I(phi) <+ -scale * run * (f - pull);
         I(phi) <+ (1 - run) * scale / hold * (V(phi) - start0);
+        I(phi) <+ -scale * ddt(V(slip));
 
-        // time since the pulse began, cleared between pulses
+        // psi is the phase without this pulse's pull. It runs free while SMP
+        // is high and follows phi between pulses.
+        I(psi) <+ scale * ddt(V(psi));
+        I(psi) <+ -scale * run * f;
+        I(psi) <+ -scale * (1 - sample) * (V(phi) - V(psi)) / relax;
+
+        // time since the sampling pulse began, cleared between pulses
         I(tau) <+ 1e-12 * ddt(V(tau));
-        I(tau) <+ -gate + (1 - gate) * V(tau) * 1e-12 / clear;
+        I(tau) <+ -sample + (1 - sample) * V(tau) * 1e-12 / clear;
+
+        // Detector holds, integrated over SMP and cleared while RST is high.
+        // x is the phase-0 offset from the detector zero in cycles, so EARLY
+        // reads sin(2 pi x) of the undisturbed ring, and POL reads b2 - a2
+        // of the ring as the pulse moves it.
+        x_free = V(psi) - f * centre_zero;
+        x_ring = V(phi) - f * centre_zero;
+        I(early_hold) <+ 1e-12 * ddt(V(early_hold));
+        I(early_hold) <+ -1e-12 * sample * sin(2 * `M_PI * x_free) / width;
+        I(early_hold) <+ 1e-12 * reset * V(early_hold) / clear;
+        I(pol_hold) <+ 1e-12 * ddt(V(pol_hold));
+        I(pol_hold) <+ -1e-12 * sample * cos(2 * `M_PI * x_ring) / width;
+        I(pol_hold) <+ 1e-12 * reset * V(pol_hold) / clear;
 
         // smooth phases, PH0..PH7 at k/8 of a cycle
         k = sharp;

@@ -13,12 +13,12 @@ namespace eval hp::model {
     variable codes {{0 0} {0 511} {1 256} {2 256} {4 256} {8 256} {12 256} {16 256} {31 256}}
 
     # Delays after CKR, from the cell benches at tt (datasheet section 4) but
-    # for the CKR to INJ delay. The lock time does not depend on them, only
-    # on the detector zero against the injection null.
+    # for the CKR to INJ delay, and the strobe after SMP falls. The lock time
+    # does not depend on them, only on the detector zero against the null.
     variable delays {
         inject  100e-12
         width   121e-12
-        offset  -0.89e-12
+        strobe  164e-12
     }
 
     # Stand-in injection figures, used until the null run exists.
@@ -216,10 +216,43 @@ proc hp::model::Late {settings} {
     expr {[dict exists $settings late] ? [dict get $settings late] : 20e-9}
 }
 
-# Settings: lib (folder of the built model), vdd, fit, injection (beta,
-# null_ps, zero_ps), start (start phase in cycles), stop (s), wave (file),
-# stop_ref (1 to stop the reference after the bring-up reports success),
-# late (s the run goes on after the host's report, 20 ns if not given).
+# Injection figures for both SEG states. beta, null_ps and zero_ps hold
+# with SEG low; beta_seg, null_seg_ps and zero_seg_ps with SEG high, and
+# take the SEG-low values where they are not given. width_ps is the pulse
+# width, the cell bench's where not given.
+proc hp::model::injection {injection} {
+    variable delays
+    set where hp::model::injection
+    set found [dict create width_ps [expr {[dict get $delays width] * 1e12}]]
+    foreach key {beta null_ps zero_ps} {
+        if {![dict exists $injection $key]} { error "$where: no $key" }
+        dict set found $key [dict get $injection $key]
+    }
+    foreach key {beta null_ps zero_ps} strong {beta_seg null_seg_ps zero_seg_ps} {
+        dict set found $strong [expr {[dict exists $injection $strong] ? [dict get $injection $strong] : [dict get $found $key]}]
+    }
+    if {[dict exists $injection width_ps]} { dict set found width_ps [dict get $injection width_ps] }
+    dict for {key value} $found {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$where: $key '$value' is not a number"
+        }
+    }
+    foreach key {beta beta_seg} {
+        if {[dict get $found $key] <= 0 || [dict get $found $key] >= 1} {
+            error "$where: $key [dict get $found $key] lies outside 0 to 1"
+        }
+    }
+    if {[dict get $found width_ps] <= 0} { error "$where: width_ps [dict get $found width_ps] is not positive" }
+    return $found
+}
+
+# Settings: lib (folder of the built model), vdd, fit, injection (see
+# hp::model::injection), start (start phase in cycles), stop (s), wave
+# (file), stop_ref (1 to stop the reference after the bring-up reports
+# success), late (s the run goes on after the host's report, 20 ns if not
+# given), relock_phase (cycles the phase moves each time INJ_EN falls, with
+# alternating sign, 0 if not given) and step (largest time step, 20 ps if
+# not given).
 proc hp::model::deck {settings} {
     variable f_ref
     variable host_ns
@@ -229,12 +262,16 @@ proc hp::model::deck {settings} {
     set lib [dict get $settings lib]
     set vdd [dict get $settings vdd]
     set fit [dict get $settings fit]
-    set injection [dict get $settings injection]
+    set injection [injection [dict get $settings injection]]
     set period [expr {1.0 / $f_ref}]
-    set width [dict get $delays width]
+    set width  [expr {[dict get $injection width_ps] * 1e-12}]
     set inject [dict get $delays inject]
-    set ckpd [expr {$inject + $width / 2 + ([dict get $injection zero_ps] + [dict get $delays offset] * 1e12) * 1e-12}]
-    if {$ckpd <= 0} { error "hp::model::deck: the detector clock would come before CKR" }
+    set strobe [expr {$inject + $width + [dict get $delays strobe]}]
+    set slip   [expr {[dict exists $settings relock_phase] ? [dict get $settings relock_phase] : 0.0}]
+    set step   [expr {[dict exists $settings step] ? [dict get $settings step] : 20e-12}]
+    if {![string is double -strict $step] || $step <= 0} { error "hp::model::deck: step '$step' is not a positive time" }
+    if {![string is double -strict $slip] || abs($slip) >= 1} { error "hp::model::deck: relock_phase '$slip' is not a phase under one cycle" }
+    set ps 1e-12
     set lines [list "holdphase behavioural loop" "" \
         "* ---------------------------------------------------------------------------" \
         "* Oscillator" \
@@ -243,21 +280,27 @@ proc hp::model::deck {settings} {
             [dict get $fit f_zero] [dict get $fit f_lsb] [dict get $fit c_b0] [dict get $fit c_b1] \
             [dict get $fit c_b2] [dict get $fit c_b3] [dict get $fit c_b4]] \
         [format "+ q_band=%.6g" [expr {[dict exists $fit q_band] ? [dict get $fit q_band] : 0.0}]] \
-        [format "+ beta=%.4g null=%.4g width=%.4g start0=%.4g" [dict get $injection beta] \
-            [expr {[dict get $injection null_ps] * 1e-12}] $width [dict get $settings start]] \
+        [format "+ beta=%.4g null=%.4g zero=%.4g" [dict get $injection beta] \
+            [expr {[dict get $injection null_ps] * $ps}] [expr {[dict get $injection zero_ps] * $ps}]] \
+        [format "+ beta_seg=%.4g null_seg=%.4g zero_seg=%.4g" [dict get $injection beta_seg] \
+            [expr {[dict get $injection null_seg_ps] * $ps}] [expr {[dict get $injection zero_seg_ps] * $ps}]] \
+        [format "+ width=%.4g start0=%.4g" $width [dict get $settings start]] \
         "" \
         "Vdd    vdd    0 $vdd" \
         [format "Vref   ref    0 pulse(0 %s 20n 10p 10p %.4g %.4g)" $vdd [expr {$period / 2 - 10e-12}] $period] \
         [format "Vhclk  hclk_a 0 pulse(0 %s 7n 10p 10p %.4g %.4g)" $vdd [expr {$host_ns * 0.5e-9 - 10e-12}] [expr {$host_ns * 1e-9}]] \
         [format "Vrst   rst_a  0 pwl(0 0 %.6e 0 %.6e %s)" $reset_at [expr {$reset_at + 10e-12}] $vdd] \
         "" \
-        [format ".ic v(phi)=%.4g" [dict get $settings start]] \
+        [format ".ic v(phi)=%.4g v(psi)=%.4g" [dict get $settings start] [dict get $settings start]] \
         "Nosc   vdd start_a inj_a bd4 bd3 bd2 bd1 bd0 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0" \
-        "+      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phi tau hp_osc" \
+        "+      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phi tau" \
+        "+      smp_a clear_a seg_a slip_a psi early_hold pol_hold hp_osc" \
         "" \
         "* ---------------------------------------------------------------------------" \
-        "* Reference path and injection pulse" \
+        "* Reference path, injection and sampling pulses" \
         "* ---------------------------------------------------------------------------" \
+        "* SMP is INJ without the INJ_EN gate, so the detectors read the ring" \
+        "* every period, also before the capture." \
         "aref   \[ref hclk_a rst_a\] \[ref_d hclk rst_n\] hp_rx" \
         "astop  done stop_d hp_stop" \
         "aarm   stop_d stop_n hp_inv" \
@@ -266,14 +309,19 @@ proc hp::model::deck {settings} {
         "apg2   ckr inj_tail hp_tail" \
         "apg3   inj_tail inj_tail_n hp_inv" \
         "apg4   \[inj_lead inj_tail_n inj_en\] inj hp_and" \
+        "apg5   \[inj_lead inj_tail_n\] smp hp_and" \
         "apd    ckr ckpd hp_ckpd" \
+        "aclr   ckr clear hp_inv" \
+        "aphase \[smp clear seg\] \[smp_a clear_a seg_a\] hp_out" \
         "" \
         "* ---------------------------------------------------------------------------" \
         "* Detectors and counter" \
         "* ---------------------------------------------------------------------------" \
-        "aring  \[ph0 ph6 ph2\] \[ph0_d ph6_d ph2_d\] hp_rx" \
-        "aearly ph0_d ckpd null null early early_n hp_dff" \
-        "apol   ph6_d ckpd null null pol pol_n hp_dff" \
+        "* The holds are cleared while CKR is low and strobed after SMP falls." \
+        "ahold  \[early_hold pol_hold\] \[early_d pol_d\] hp_sign" \
+        "aearly early_d ckpd null null early early_n hp_dff" \
+        "apol   pol_d ckpd null null pol pol_n hp_dff" \
+        "aring  \[ph2\] \[ph2_d\] hp_rx" \
         "aone   one hp_one" \
         "aring_n ph2_d ph2_n hp_inv" \
         "agate  cnt_en ph2_n null null gate gate_n hp_dff" \
@@ -295,7 +343,20 @@ proc hp::model::deck {settings} {
         "aout   \[start inj b4 b3 b2 b1 b0 f8 f7 f6 f5 f4 f3 f2 f1 f0\]" \
         "+      \[start_a inj_a bd4 bd3 bd2 bd1 bd0 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0\] hp_out" \
         "amon   \[locked ratio_wr hs2 hs1 hs0 inj_en\] \[locked_a ratio_a hs2_a hs1_a hs0_a inj_en_a\] hp_out" \
-        "" \
+        ""
+    if {$slip != 0} {
+        lappend lines \
+            "* Each fall of INJ_EN toggles a phase step of the free-running ring," \
+            "* which stands for the phase a relock starts from." \
+            "ainjn  inj_en inj_en_n hp_inv" \
+            "akick  one inj_en_n null null kick kick_n hp_tff" \
+            "aslip  \[kick\] \[slip_a\] hp_slip" \
+            [format ".model hp_slip   dac_bridge out_low=0 out_high=%.6g out_undef=0 input_load=1f t_rise=20p t_fall=20p" $slip] \
+            ""
+    } else {
+        lappend lines "Vslip  slip_a 0 0" ""
+    }
+    lappend lines \
         "* The runs stop on late copies of the host state, so that the state" \
         "* itself is recorded high for a few samples before the end." \
         "alate2 hs2 hs2_late hp_late" \
@@ -309,9 +370,10 @@ proc hp::model::deck {settings} {
         "* Every digital delay is set, because XSPICE defaults to 1 ns." \
         [format ".model hp_rx     adc_bridge in_low=%.4g in_high=%.4g rise_delay=1p fall_delay=1p" \
             [expr {$vdd / 2 - 0.01}] [expr {$vdd / 2 + 0.01}]] \
+        ".model hp_sign   adc_bridge in_low=-1e-6 in_high=1e-6 rise_delay=1p fall_delay=1p" \
         [format ".model hp_inject d_buffer rise_delay=%.4g fall_delay=%.4g" $inject $inject] \
         [format ".model hp_tail   d_buffer rise_delay=%.4g fall_delay=%.4g" [expr {$inject + $width}] [expr {$inject + $width}]] \
-        [format ".model hp_ckpd   d_buffer rise_delay=%.4g fall_delay=%.4g" $ckpd $ckpd] \
+        [format ".model hp_ckpd   d_buffer rise_delay=%.4g fall_delay=%.4g" $strobe $strobe] \
         [format ".model hp_stop   d_buffer rise_delay=%.4g fall_delay=1p" $stop_hold] \
         [format ".model hp_late   d_buffer rise_delay=%.4g fall_delay=%.4g" [Late $settings] [Late $settings]] \
         ".model hp_inv    d_inverter rise_delay=1p fall_delay=1p" \
@@ -332,11 +394,9 @@ proc hp::model::deck {settings} {
     if {![dict get $settings stop_ref]} {
         lappend lines "stop when v(hs0_late_a) > [expr {$vdd / 2}]"
     }
-    # The phase is integrated at 40 steps a period at 1.25 GHz, because the
-    # detectors see a ring edge to within one step.
     lappend lines \
-        [format "tran 5n %.4g 0 20p uic" [dict get $settings stop]] \
-        {let t_end = time[length(time) - 1]} "print t_end" \
+        [format "tran 5n %.4g 0 %gp uic" [dict get $settings stop] [expr {round($step * 1e15) / 1e3}]] \
+        {let t_end = time[length(time) - 1]} "print t_end" "rusage trantime" \
         "linearize v(locked_a) v(ratio_a) v(hs2_a) v(hs1_a) v(hs0_a) v(inj_en_a) v(phi)" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata [dict get $settings wave] v(locked_a) v(ratio_a) v(hs2_a) v(hs1_a) v(hs0_a) v(inj_en_a) v(phi)" \
@@ -348,10 +408,10 @@ proc hp::model::deck {settings} {
 # runs
 # ---------------------------------------------------------------------------
 
-# Runs decks two at a time, each with its own host program in HP_HOST;
-# jobs is a list of {deck program}. Returns the logs. A run halted by its
+# Runs decks one at a time unless width asks for more, each with its own
+# host program in HP_HOST; jobs is a list of {deck program}. Returns the logs. A run halted by its
 # stop condition prints a pause line, which is no failure.
-proc hp::model::run_all {jobs {width 2}} {
+proc hp::model::run_all {jobs {width 1}} {
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} { set width 1 }
     set logs {}
     for {set first 0} {$first < [llength $jobs]} {incr first $width} {
@@ -466,4 +526,199 @@ proc hp::model::bringup_figures {events reset_at stop_hold {allowed ""}} {
 proc hp::model::capture_figure {events reset_at} {
     set lock [first_after [dict get $events locked_a rise] $reset_at]
     expr {$lock eq "" ? -1 : ($lock - $reset_at) * 1e6}
+}
+
+# ---------------------------------------------------------------------------
+# eight start phases
+# ---------------------------------------------------------------------------
+
+# Figures of the bring-up runs, one dict from hp::model::bringup_figures a
+# start phase. Each time is the worst over the phases that reached its
+# step, with the phase index that set it. ref_absent_reported is the least
+# over the phases that reached the reference stop, and is left out when
+# none did. locked counts the phases whose bring-up ended in lock.
+proc hp::model::worst_phases {phases} {
+    set where hp::model::worst_phases
+    if {![llength $phases]} { error "$where: no bring-up run" }
+    set found [dict create locked 0 phases [llength $phases]]
+    set index 0
+    foreach figures $phases {
+        if {[catch {dict size $figures}] || ![dict exists $figures lock_us] || ![dict exists $figures locked]} {
+            error "$where: phase $index has no lock_us or locked"
+        }
+        dict incr found locked [expr {[dict get $figures locked] ? 1 : 0}]
+        foreach name {lock_us relock_us relock_up_us absent_us} {
+            if {![dict exists $figures $name]} continue
+            set value [dict get $figures $name]
+            hp::measure::Number $where "$name of phase $index" $value
+            if {![dict exists $found $name] || $value > [dict get $found $name]} {
+                dict set found $name $value
+                dict set found ${name}_phase $index
+            }
+        }
+        if {[dict exists $figures ref_absent_reported]} {
+            set reported [dict get $figures ref_absent_reported]
+            if {$reported ni {0 1}} { error "$where: ref_absent_reported '$reported' of phase $index is not 0 or 1" }
+            if {![dict exists $found ref_absent_reported] || $reported < [dict get $found ref_absent_reported]} {
+                dict set found ref_absent_reported $reported
+            }
+        }
+        incr index
+    }
+    return $found
+}
+
+# One line a start phase with its times, "-" for a step not reached.
+proc hp::model::phase_table {starts phases} {
+    set lines [list [format "%-6s %-6s %9s %9s %9s %9s  %s" start relock lock_us relock_us up_us absent_us host]]
+    foreach start $starts phase $phases {
+        lassign $start cold relock
+        set cells {}
+        foreach name {lock_us relock_us relock_up_us absent_us} {
+            lappend cells [expr {[dict exists $phase $name] ? [format %.2f [dict get $phase $name]] : "-"}]
+        }
+        lappend lines [format "%-6.3f %-6.3f %9s %9s %9s %9s  %d" $cold $relock {*}$cells [dict get $phase host_state]]
+    }
+    join $lines \n
+}
+
+# ---------------------------------------------------------------------------
+# injection on transistors
+# ---------------------------------------------------------------------------
+
+namespace eval hp::model {
+    # FINE offsets from the trimmed preset and the periods of each window:
+    # fewer than the loop bench's null run, so that both SEG states fit
+    # into one transient
+    variable null_offsets {-4 4}
+    variable null_settle  2
+    variable null_count   4
+    variable null_widen   2
+}
+
+# Mean width of the whole pulses whose rising edge lies in from to to,
+# from a pulse's rising and falling crossings.
+proc hp::model::pulse_width {rises falls from to} {
+    set where hp::model::pulse_width
+    hp::measure::Numbers $where rises $rises 1
+    hp::measure::Numbers $where falls $falls 1
+    set widths {}
+    foreach rise $rises {
+        if {$rise < $from || $rise > $to} continue
+        set fall ""
+        foreach t $falls { if {$t > $rise} { set fall $t; break } }
+        if {$fall eq ""} continue
+        lappend widths [expr {$fall - $rise}]
+    }
+    if {[llength $widths] < 2} { error "$where: [llength $widths] whole pulse(s) between $from and $to s, 2 needed" }
+    expr {[tcl::mathop::+ {*}$widths] / double([llength $widths])}
+}
+
+# beta, null_ps and zero_ps of one SEG state from its windows, as the null
+# run fits them; the zero must lie inside the windows' offsets.
+proc hp::model::state_figures {runs state} {
+    set fitted [hp::null::fit_runs $runs]
+    if {[dict get $fitted zero] eq ""} {
+        error "null run, SEG $state: EARLY does not flip over the windows' offsets, so the detector zero is not inside them"
+    }
+    dict create beta [dict get $fitted beta] null_ps [expr {[dict get $fitted null] * 1e12}] \
+        zero_ps [expr {[dict get $fitted zero] * 1e12}]
+}
+
+# Short null run on the analog top at the 800 MHz preset: the trim, the
+# aimed capture with SEG high, then windows at FINE offsets with SEG high
+# and then with SEG low, in one transient. The capture's last periods are
+# the first SEG-high window. Where EARLY keeps one sign over a state's
+# windows, that state gets a further window on the side of the zero, at most
+# null_widen times. Returns the injection figures of both states, the pulse
+# width, the trim and the windows.
+proc hp::model::null_run {rig preset} {
+    variable null_offsets
+    variable null_settle
+    variable null_count
+    variable null_widen
+    set vdd   [dict get $rig vdd]
+    set dir   [dict get $rig dir]
+    set N     [hp::null::ratio $preset]
+    set t_ref [expr {1.0 / $hp::loop::f_ref}]
+    set name  model_null
+    set capture $hp::null::capture
+    if {$capture < $null_count + 1} { error "null run: the capture's $capture periods hold no window of $null_count" }
+
+    set trimmed [hp::null::trim $rig $preset [dict create name $name]]
+    set base [dict get $trimmed fine]
+    foreach offset $null_offsets {
+        if {$base + $offset < 0 || $base + $offset > 511} { error "null run: FINE $base + $offset lies outside 0 to 511" }
+    }
+    lassign $null_offsets low high
+    set periods [expr {$capture + (3 + 2 * $null_widen) * ($null_settle + $null_count + 1) + 30}]
+    set step  [expr {1.0 / ([hp::null::Steps {}] * [dict get $preset frequency])}]
+    set file  [file join $dir $name.dat]
+    set fine  [expr {$base + $low}]
+    set deck  [hp::null::deck $rig $preset $fine [dict create inj_en 0] $name]
+    set vectors [hp::null::Vectors {}]
+    set session [hp::spice::session $deck]
+    foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
+        hp::spice::send session $command
+    }
+    lassign [dict get $trimmed free] f0 m0 f1 m1
+    set slip [expr {32.0 * ($m1 - $m0) / ($f1 - $f0)}]
+
+    # one window's figures, on the wanted crossing
+    set measure {{from to} {
+        upvar 1 session session file file vectors vectors vdd vdd N N fine fine
+        hp::spice::send session "wrdata $file [join $vectors]"
+        set found [hp::null::analyse $file $vdd $N $from hold rise $to]
+        if {[dict get $found pol] <= 0.5} {
+            error "null run: FINE $fine holds the unwanted crossing (POL share [dict get $found pol]) ($file)"
+        }
+        dict replace $found fine $fine file $file window [list $from $to]
+    }}
+
+    set status [catch {
+        set enable [hp::null::Aim session $rig $file $fine $step [expr {$periods * $t_ref}] $slip $hp::null::release]
+        set to  [expr {$enable + $capture * $t_ref}]
+        set from [expr {$to - $null_count * $t_ref}]
+        set end [expr {$to + $t_ref}]
+        hp::spice::send session "delete all"
+        hp::spice::send session "stop when time > [format %.6g $end]"
+        hp::spice::run_to session resume $end
+        set first [apply $measure $from $to]
+        set wave [hp::wave::read $file]
+        set times [hp::wave::vector $wave time]
+        set inj [hp::wave::vector $wave v(xana.inj)]
+        set level [expr {$vdd / 2.0}]
+        set width [pulse_width [hp::measure::crossings $times $inj $level rise] \
+            [hp::measure::crossings $times $inj $level fall] $enable $end]
+
+        set states [dict create 1 [list $first] 0 {}]
+        foreach state {1 0} {
+            if {$state == 0} { hp::spice::send session "alter vseg = 0" }
+            set queue [expr {$state ? [list $high] : [list $high $low]}]
+            set widened 0
+            while {1} {
+                foreach offset $queue {
+                    set next [expr {$base + $offset}]
+                    lassign [hp::null::Step_to session $rig $fine $next $end $null_settle $null_count] from to end
+                    set fine $next
+                    dict lappend states $state [apply $measure $from $to]
+                }
+                set runs [dict get $states $state]
+                if {[dict get [hp::null::fit_runs $runs] zero] ne "" || $widened == $null_widen} break
+                set widest [hp::null::Widen $runs]
+                if {$widest < 0 || $widest > 511} break
+                set queue [list [expr {$widest - $base}]]
+                incr widened
+            }
+        }
+    } message options]
+    catch {hp::spice::finish session}
+    if {$status} { return -options $options $message }
+
+    set strong [state_figures [dict get $states 1] 1]
+    set weak   [state_figures [dict get $states 0] 0]
+    dict create beta [dict get $weak beta] null_ps [dict get $weak null_ps] zero_ps [dict get $weak zero_ps] \
+        beta_seg [dict get $strong beta] null_seg_ps [dict get $strong null_ps] zero_seg_ps [dict get $strong zero_ps] \
+        width_ps [expr {$width * 1e12}] fine $base free [dict get $trimmed free] \
+        runs_seg [dict get $states 1] runs [dict get $states 0] end $end
 }
