@@ -48,7 +48,7 @@ if {[catch {hp::model::preset $fit 800e6} preset_800]} {
 # beta, null and detector zero at both SEG states and the pulse width, from
 # the analog top at the 800 MHz codes. A ring with no 800 MHz preset cannot
 # be injected there, so its bring-up runs on the stand-in values, flagged.
-foreach library {preset start held null} { source [file join $here lib $library.tcl] }
+foreach library {preset start figures held null} { source [file join $here lib $library.tcl] }
 set standin 1
 set injection [hp::model::injection $hp::model::standin]
 set model_fit $fit

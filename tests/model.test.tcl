@@ -147,6 +147,91 @@ expect_error "missing waveform" {hp::model::events [file join $hp::test::model::
 expect_near  "end time from a log" {hp::model::end_time "x\nt_end = 3.811e-05\n"} 3.811e-05 1e-12
 expect_error "log without an end time" {hp::model::end_time "tran simulation interrupted\n"} "*no t_end*"
 
+# ---- start phases -----------------------------------------------------------
+
+proc phase_figures {lock relock up absent {reported 1} {locked 1}} {
+    set figures [dict create host_state 2 locked $locked lock_us $lock]
+    foreach name {relock_us relock_up_us absent_us} value [list $relock $up $absent] {
+        if {$value ne ""} { dict set figures $name $value }
+    }
+    if {$reported ne ""} { dict set figures ref_absent_reported $reported }
+    return $figures
+}
+set one [phase_figures 9.1 8.2 7.1 3.28]
+set two [phase_figures 8.7 9.6 6.9 3.30]
+foreach order [list [list $one $two] [list $two $one]] first {0 1} {
+    set found [hp::model::worst_phases $order]
+    expect_near  "worst lock, order $first"        {dict get $found lock_us} 9.1 1e-9
+    expect_near  "worst relock, order $first"      {dict get $found relock_us} 9.6 1e-9
+    expect_near  "worst relock up, order $first"   {dict get $found relock_up_us} 7.1 1e-9
+    expect_equal "phase of the worst lock, order $first"   {dict get $found lock_us_phase} $first
+    expect_equal "phase of the worst relock, order $first" {dict get $found relock_us_phase} [expr {1 - $first}]
+}
+expect_equal "phases locked"                {dict get [hp::model::worst_phases [list $one $two]] locked} 2
+expect_equal "report needs every phase"     {
+    dict get [hp::model::worst_phases [list $one [phase_figures 8.7 9.6 6.9 3.30 0]]] ref_absent_reported
+} 0
+# A phase that gave up at its relock gives the rest of its run, which is
+# then the worst, and has no report.
+set gave_up [phase_figures 9.0 140.5 "" "" "" 0]
+set found [hp::model::worst_phases [list $one $gave_up $two]]
+expect_near  "gave up: worst relock is the rest of the run" {dict get $found relock_us} 140.5 1e-9
+expect_equal "gave up: its phase"                           {dict get $found relock_us_phase} 1
+expect_equal "gave up: report from the phases that reached it" {dict get $found ref_absent_reported} 1
+expect_equal "gave up: locked count"                        {dict get $found locked} 2
+expect_equal "no phase reached the report" {
+    dict exists [hp::model::worst_phases [list $gave_up]] ref_absent_reported
+} 0
+expect_error "no phases"              {hp::model::worst_phases {}} "*no bring-up run*"
+expect_error "phase without lock_us"  {hp::model::worst_phases [list [dict remove $one lock_us]]} "*phase 0 has no lock_us*"
+expect_error "garbled relock"         {hp::model::worst_phases [list [dict replace $one relock_us slow]]} "*relock_us of phase 0*"
+expect_error "garbled report"         {hp::model::worst_phases [list [dict replace $one ref_absent_reported 2]]} "*not 0 or 1*"
+expect_equal "phase table row" {
+    lindex [split [hp::model::phase_table {{0.135 0.125}} [list $gave_up]] \n] 1
+} "0.135  0.125       9.00    140.50         -         -  2"
+
+# ---- injection figures --------------------------------------------------------
+
+set filled [hp::model::injection {beta 0.57 null_ps 218.9 zero_ps 218.1}]
+expect_near  "SEG high beta from SEG low"  {dict get $filled beta_seg} 0.57 0
+expect_near  "SEG high zero from SEG low"  {dict get $filled zero_seg_ps} 218.1 0
+expect_near  "cell bench width"            {dict get $filled width_ps} 121.0 1e-9
+set both [hp::model::injection {beta 0.57 null_ps 218.9 zero_ps 218.1 beta_seg 0.83 null_seg_ps 250 zero_seg_ps 247 width_ps 118}]
+expect_near  "SEG high beta kept"          {dict get $both beta_seg} 0.83 0
+expect_near  "SEG high null kept"          {dict get $both null_seg_ps} 250 0
+expect_near  "width kept"                  {dict get $both width_ps} 118 0
+expect_error "no zero"                     {hp::model::injection {beta 0.5 null_ps 0}} "*no zero_ps*"
+expect_error "garbled null"                {hp::model::injection {beta 0.5 null_ps late zero_ps 0}} "*not a number*"
+expect_error "beta of one"                 {hp::model::injection {beta 0.5 null_ps 0 zero_ps 0 beta_seg 1}} "*outside 0 to 1*"
+expect_error "zero width"                  {hp::model::injection {beta 0.5 null_ps 0 zero_ps 0 width_ps 0}} "*not positive*"
+
+# Pulses rising at 1, 21 and 41 ns, 120, 122 and 124 ps wide; the window
+# from 10 ns holds the last two.
+set rises {1e-9 21e-9 41e-9}
+set falls {1.120e-9 21.122e-9 41.124e-9}
+expect_near  "pulse width"                 {expr {[hp::model::pulse_width $rises $falls 0 50e-9] * 1e12}} 122.0 1e-6
+expect_near  "pulse width in a window"     {expr {[hp::model::pulse_width $rises $falls 10e-9 50e-9] * 1e12}} 123.0 1e-6
+expect_error "one pulse in the window"     {hp::model::pulse_width $rises $falls 30e-9 50e-9} "*1 whole pulse*"
+expect_error "garbled crossing"            {hp::model::pulse_width {1e-9 x} $falls 0 50e-9} "*not a finite number*"
+
+# Windows of a state: correction = -0.6 (offset - 200 ps), margin falling
+# through zero at 195 ps, EARLY high below it.
+proc state_run {offsets} {
+    set points [lmap offset $offsets {
+        dict create offset [expr {$offset * 1e-12}] correction [expr {-0.6 * ($offset - 200) * 1e-12}] \
+            early [expr {$offset < 195}] margin [expr {(195 - $offset) * 1e-3}]
+    }]
+    dict create points $points
+}
+source [file join $hp::test::root bench lib null.tcl]
+set state [hp::model::state_figures [list [state_run {170 172 174 176}] [state_run {220 222 224 226}]] 1]
+expect_near  "state beta"                  {dict get $state beta} 0.6 1e-9
+expect_near  "state null"                  {dict get $state null_ps} 200.0 1e-6
+expect_near  "state zero"                  {dict get $state zero_ps} 195.0 1e-6
+expect_error "state without a flip" {
+    hp::model::state_figures [list [state_run {170 172}] [state_run {180 182}]] 0
+} "*SEG 0: EARLY does not flip*"
+
 # ---- deck -------------------------------------------------------------------
 
 set settings [dict create lib /nowhere vdd 1.8 fit $hp::test::model::known injection $hp::model::standin \
@@ -155,15 +240,39 @@ set text [hp::model::deck $settings]
 expect_equal "deck prints its end time" {regexp -line {^let t_end = time\[length\(time\) - 1\]$} $text} 1
 expect_equal "deck carries the fit" {regexp {f_zero=1.05e\+09 f_lsb=520000 c_b0=0.16 c_b1=0.32 c_b2=0.64 c_b3=1.28 c_b4=2.6} $text} 1
 expect_equal "deck carries the start phase" {regexp {start0=0.25} $text} 1
-expect_equal "deck starts the phase there" {regexp -line {^\.ic v\(phi\)=0.25$} $text} 1
+expect_equal "deck starts the phase there" {regexp -line {^\.ic v\(phi\)=0.25 v\(psi\)=0.25$} $text} 1
 expect_equal "reference stop armed" {regexp -line {^stop when v\(hs0_late_a\)} $text} 0
 expect_equal "preset run stops on success" {
     regexp -line {^stop when v\(hs0_late_a\)} [hp::model::deck [dict replace $settings stop_ref 0]]
 } 1
-expect_error "detector clock before CKR" {
-    hp::model::deck [dict replace $settings injection {beta 0.5 null_ps 0 zero_ps -400}]
-} "*before CKR*"
+expect_equal "20 ps steps unless set" {regexp -line {^tran 5n 4e-05 0 20p uic$} $text} 1
+expect_equal "50 ps steps when set" {regexp -line {^tran 5n 4e-05 0 50p uic$} [hp::model::deck [dict replace $settings step 50e-12]]} 1
+
+set inj {beta 0.57 null_ps 218.9 zero_ps 218.1 beta_seg 0.83 null_seg_ps 250 zero_seg_ps 247 width_ps 118}
+set text [hp::model::deck [dict replace $settings injection $inj]]
+expect_equal "SEG low injection"  {regexp -line {^\+ beta=0.57 null=2.189e-10 zero=2.181e-10$} $text} 1
+expect_equal "SEG high injection" {regexp -line {^\+ beta_seg=0.83 null_seg=2.5e-10 zero_seg=2.47e-10$} $text} 1
+expect_equal "measured width"     {regexp -line {^\+ width=1.18e-10 } $text} 1
+# CKR to INJ 100 ps, then the 118 ps pulse and the 164 ps strobe
+expect_equal "strobe after SMP"   {regexp -line {^\.model hp_ckpd   d_buffer rise_delay=3.82e-10 } $text} 1
+expect_equal "SMP without INJ_EN" {regexp -line {^apg5   \[inj_lead inj_tail_n\] smp hp_and$} $text} 1
+expect_equal "SEG to the oscillator" {regexp -line {^aphase \[smp clear seg\] \[smp_a clear_a seg_a\] hp_out$} $text} 1
+expect_equal "no relock step unless set" {regexp -line {^Vslip  slip_a 0 0$} $text} 1
+set slipped [hp::model::deck [dict replace $settings relock_phase 0.375]]
+expect_equal "relock step on INJ_EN" {regexp -line {^\.model hp_slip   dac_bridge out_low=0 out_high=0.375 } $slipped} 1
+expect_equal "relock step replaces the tie" {regexp -line {^Vslip } $slipped} 0
+expect_error "relock step of a cycle" {hp::model::deck [dict replace $settings relock_phase 1]} "*not a phase under one cycle*"
+expect_error "garbled step" {hp::model::deck [dict replace $settings step fast]} "*not a positive time*"
+expect_error "deck with garbled injection" {hp::model::deck [dict replace $settings injection {beta 0.5}]} "*no null_ps*"
 expect_error "deck without a fit" {hp::model::deck [dict remove $settings fit]} "*not known in dictionary*"
+
+# The agreement bench edits these lines, so each must stay exactly once.
+foreach line {
+    "\[start_a inj_a bd4 bd3 bd2 bd1 bd0 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0\] hp_out"
+    "\[inj_lead inj_tail_n inj_en\] inj hp_and"
+} {
+    expect_equal "deck holds '$line' once" {llength [regexp -all -inline -- [string map {[ \\[ ] \\]} $line] $text]} 1
+}
 
 # ---- bring-up code ----------------------------------------------------------
 

@@ -575,7 +575,11 @@ proc hp::model::phase_table {starts phases} {
         lassign $start cold relock
         set cells {}
         foreach name {lock_us relock_us relock_up_us absent_us} {
-            lappend cells [expr {[dict exists $phase $name] ? [format %.2f [dict get $phase $name]] : "-"}]
+            if {[dict exists $phase $name]} {
+                lappend cells [format %.2f [dict get $phase $name]]
+            } else {
+                lappend cells -
+            }
         }
         lappend lines [format "%-6.3f %-6.3f %9s %9s %9s %9s  %d" $cold $relock {*}$cells [dict get $phase host_state]]
     }
