@@ -591,11 +591,11 @@ proc hp::model::phase_table {starts phases} {
 # ---------------------------------------------------------------------------
 
 namespace eval hp::model {
-    # FINE offsets from the trimmed preset and the periods of each window:
-    # fewer than the loop bench's null run, so that both SEG states fit
-    # into one transient
+    # FINE offsets from the trimmed preset and the periods of each window,
+    # as in the loop bench's null run, which adds a held window instead of
+    # the second SEG state
     variable null_offsets {-4 4}
-    variable null_settle  2
+    variable null_settle  4
     variable null_count   4
     variable null_widen   2
 }
@@ -631,8 +631,8 @@ proc hp::model::state_figures {runs state} {
 
 # Short null run on the analog top at the 800 MHz preset: the trim, the
 # aimed capture with SEG high, then windows at FINE offsets with SEG high
-# and then with SEG low, in one transient. The capture's last periods are
-# the first SEG-high window. Where EARLY keeps one sign over a state's
+# and then with SEG low, in one transient. The first SEG-high window follows
+# the capture at its code. Where EARLY keeps one sign over a state's
 # windows, that state gets a further window on the side of the zero, at most
 # null_widen times. Returns the injection figures of both states, the pulse
 # width, the trim and the windows.
@@ -647,7 +647,6 @@ proc hp::model::null_run {rig preset} {
     set t_ref [expr {1.0 / $hp::loop::f_ref}]
     set name  model_null
     set capture $hp::null::capture
-    if {$capture < $null_count + 1} { error "null run: the capture's $capture periods hold no window of $null_count" }
 
     set trimmed [hp::null::trim $rig $preset [dict create name $name]]
     set base [dict get $trimmed fine]
@@ -655,7 +654,7 @@ proc hp::model::null_run {rig preset} {
         if {$base + $offset < 0 || $base + $offset > 511} { error "null run: FINE $base + $offset lies outside 0 to 511" }
     }
     lassign $null_offsets low high
-    set periods [expr {$capture + (3 + 2 * $null_widen) * ($null_settle + $null_count + 1) + 30}]
+    set periods [expr {$capture + $null_count + (3 + 2 * $null_widen) * ($null_settle + $null_count + 1) + 30}]
     set step  [expr {1.0 / ([hp::null::Steps {}] * [dict get $preset frequency])}]
     set file  [file join $dir $name.dat]
     set fine  [expr {$base + $low}]
@@ -681,9 +680,9 @@ proc hp::model::null_run {rig preset} {
 
     set status [catch {
         set enable [hp::null::Aim session $rig $file $fine $step [expr {$periods * $t_ref}] $slip $hp::null::release]
-        set to  [expr {$enable + $capture * $t_ref}]
-        set from [expr {$to - $null_count * $t_ref}]
-        set end [expr {$to + $t_ref}]
+        set from [expr {$enable + $capture * $t_ref}]
+        set to   [expr {$from + $null_count * $t_ref}]
+        set end  [expr {$to + $t_ref}]
         hp::spice::send session "delete all"
         hp::spice::send session "stop when time > [format %.6g $end]"
         hp::spice::run_to session resume $end

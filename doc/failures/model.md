@@ -151,3 +151,25 @@ aimed.
 Fix. When the host has given up, the step that found no lock flag (the first lock or a rate change)
 is given as the rest of the run and the later figures are left out. The fault now runs only with
 --release. The faulted bench was not rerun at ff_cold after the change.
+
+## 13 The model that gave lock and relock was not the circuit
+
+Cause. The model bench ran on stand-in injection figures (beta 0.5, null and detector zero at the
+pulse centre), with one beta and no SEG. Its detectors were flip-flops timed on a PH0 and a PH6
+edge every period, so POL read the free-running ring, which the committed circuit cannot do while
+INJ_EN is low (review finding R19). Lock and relock came from one start phase each. The bench's own
+null run (HP_MODEL_NULL=1) cost about 20 CPU-minutes a corner, so CI never ran it.
+
+Fix. The oscillator takes SEG from the logic and holds beta, null and detector zero for both SEG
+states. The detectors integrate over SMP, a copy of INJ without the INJ_EN gate that runs every
+period, and are strobed 164 ps after it falls. The bench measures both states on the analog top at
+its corner in one short null run ("holdphase model agreement record", section 5), and runs the bring-up from eight start phases, each of
+which also sets the phase step that the ring takes after each rate change. The phase integrator
+takes 50 ps steps instead of 20 ps. A tt bring-up with fixed injection figures gave lock_us 9.44,
+relock_us 8.17 and relock_up_us 6.85 at 20, 50 and 100 ps alike, in 123, 55 and 43 CPU-seconds.
+
+## 14 The first run of the short null run stopped
+
+The first tt run of the bench on a8d370f stopped in its first null window after 5.7 CPU-minutes,
+because bench/model.tcl did not load bench/lib/figures.tcl, which hp::null::analyse calls. The
+library is loaded since a232b1b, and the next tt run finished ("holdphase model agreement record", section 6).
