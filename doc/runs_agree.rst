@@ -179,3 +179,118 @@ procedures on the preset and null of an earlier tt run with the same commit and 
 codes, beta, null and zero as the bench run). It gave the same e[k] on both sides to all printed
 digits, with 1328 s of transistor transient CPU and 22 minutes of wall time for the serial twins.
 The whole bench was not run under signoff.
+
+5 Model bench
+=============
+
+The model bench (bench/model.tcl) gives the lock and relock rows from the fitted model of section
+1, driven by hp_ctrl through d_cosim and by the C bring-up code. Every figure that the model takes
+from the circuit is measured in the same bench at the corner. The tuning curve is fitted to nine
+ring-rig codes and scaled to the analog top's free-running frequency at the trimmed 800 MHz code.
+Beta, null and detector zero come at both SEG states from a short null run on the analog top at the
+800 MHz preset, which is the loop bench's null deck driven by the procedures of bench/lib/null.tcl.
+
+The short null run trims FINE on the analog top, aims and captures the ring with SEG high for 6
+reference periods, and then measures four windows in one transient. The first two hold SEG high at
+FINE offsets -4 and +4 from the trimmed code, and the last two hold SEG low at +4 and -4. Each
+window settles for 4 periods and is measured over the next 4, except the first, which follows the
+capture at its code. Each state's beta and null come from the line of correction against undisturbed
+offset over its two windows, and its detector zero from the line of the held difference. Where
+EARLY keeps one sign over a state's windows, that state gets up to two more windows on the side of
+the zero. The injection pulse width is read from the same run. The loop bench's null run measures
+SEG low only and adds a held window of 5 and 8 periods at the code of the detector zero. The short
+run has no such window, so its lines are extrapolated over about 40 ps to the null.
+
+In the model, SEG follows the logic's output. The detectors integrate over SMP, which runs every
+reference period, so POL and EARLY read the free-running ring before the capture. The bring-up
+(800 MHz, then 400 MHz, then 800 MHz, then the reference stops) runs from eight start phases, 0.01
+to 0.885 cycles in steps of 1/8. The ring takes the same phase as a step each time INJ_EN falls,
+with alternating sign, so each relock starts from eight phases as well. lock_us, relock_us and
+relock_up_us are the worst over the eight runs, with the phase that set them.
+
+6 Model bench runs
+==================
+
+``signoff sim signoff/holdphase.toml model --corner C -j 1`` ran on the worktree at the commits
+named below, one ngspice at a time. The injection figures come from the schematic (transistor cells
+with junction areas and ``cw_`` wire loads), and the lock figures from the fitted model. CPU time is
+the user plus system time of the whole command, from /usr/bin/time.
+
+The figures of each run are given in the next table. Run A held its windows for 2 settling
+periods and took the last 4 capture periods as the first SEG-high window. Run B is the bench as
+committed.
+
+=====================================  ============  ============  ============
+Figure                                 tt, run A     tt, run B     ss_hot
+=====================================  ============  ============  ============
+Commit                                 a232b1b       f920c1c       f920c1c
+lock_us, worst of 8 phases             9.76          9.54
+relock_us, worst of 8 phases           7.78          7.78
+relock_up_us, worst of 8 phases        7.22          6.82
+ref_absent_reported                    1             1
+Phases locked                          8             8
+Residual (LSB), lock from 0.41 T       4, 3.96 us    4, 3.96 us
+Tuning fit, worst point                0.43 %        0.43 %
+Trimmed FINE, curve scale              346, 0.9810   346, 0.9810
+beta, SEG low / high                   0.603 / 0.615 0.592 / 0.633
+null, SEG low / high                   219.0 / 225.7 217.9 / 223.8
+zero, SEG low / high                   219.5 / 218.8 220.5 / 220.6
+INJ width                              123.9 ps      123.9 ps
+injection_standin                      0             0
+CPU                                    18.1 min      17.4 min
+=====================================  ============  ============  ============
+
+Null and zero are in ps from the INJ pulse centre to the undisturbed PH0 edge at the lane-load
+input. The times of each start phase in run B at tt are given in the next table. The first column
+is the start phase and the second the step taken after each rate change, in cycles.
+
+=======  =======  ========  ==========  =============  ==========
+Start    Step     lock_us   relock_us   relock_up_us   absent_us
+=======  =======  ========  ==========  =============  ==========
+0.010    0        9.40      7.67        6.82           3.28
+0.135    0.125    9.08      6.89        6.76           3.28
+0.260    0.250    9.00      6.58        6.81           3.28
+0.385    0.375    8.90      7.74        6.54           3.28
+0.510    0.500    9.40      6.52        6.31           3.28
+0.635    0.625    9.08      7.48        6.40           3.28
+0.760    0.750    9.34      7.78        6.50           3.28
+0.885    0.875    9.54      6.50        6.53           3.28
+=======  =======  ========  ==========  =============  ==========
+
+Every phase locked, relocked both ways and reported the stopped reference. The relock times are the
+same in runs A and B, and differ by up to 1.28 us between phases. No capture in these runs held the
+other crossing.
+
+To cost the short null run, the loop bench's null run (``hp::null::stepped`` with offsets -4 and +4,
+SEG low, with its held window) was run on its own at tt at the same preset (band 5, FINE 299 on the
+ring rig), by a script in the run folder that called the library procedures on a232b1b. It gave beta
+0.570, null 218.9 ps and detector zero 218.1 ps at the held FINE 347, the figures of the CI run on
+49404d3, in 8.0 CPU-minutes. Against it, the SEG-low figures of the short run differ as given in the
+next table.
+
+=====================  ============  ============  ============
+SEG low                Full run      Run A         Run B
+=====================  ============  ============  ============
+beta                   0.570         +0.033        +0.022
+null                   218.9 ps      +0.1 ps       -1.0 ps
+zero                   218.1 ps      +1.4 ps       +2.4 ps
+zero minus null        -0.7 ps       +0.5 ps       +2.6 ps
+Window spread          2.1 to 2.4    7.8 to 14.4   1.9 to 3.8
+=====================  ============  ============  ============
+
+The window spread is the range of undisturbed offsets within a window, in ps. Settling 4 periods
+instead of 2 brought the spread down to that of the full run, but did not bring beta, null or zero
+closer to it. The full run's two windows alone give a slope of 0.575, and its held window near the
+null takes it to 0.570, while the short runs' SEG-low windows at the same codes give 0.59 to 0.60.
+Those windows follow the SEG-high ones, where the full run's follow the capture, and the cause of
+the difference was not separated. The short run thus costs about 0.02 to 0.03 in beta and 1 to 2.5
+ps in null and zero at tt. The loop holds EARLY's zero, so a few ps move the model's lock point and
+not its lock time, and the spe row comes from the loop bench.
+
+The short null run took 7.5 CPU-minutes in run B (after a 1.2-minute trim), the eight bring-ups 6.1,
+the ring fit 1.9 and the two residual captures 0.4.
+
+The injection figures are measured at the 800 MHz codes only. The 400 MHz relock uses them by SEG
+state, although beta at 400 MHz differs at some corners (0.39 at ss_hot, band 10, against 0.58 at
+800 MHz in the zero record of datasheet section 8). ss_cold and ff_cold were not run, and the
+planted fault tests/faults/fdac_floor.patch was not run against this bench.

@@ -64,7 +64,7 @@ HP_MODEL_NULL is 1.
 One full run with HP_MODEL_NULL=1 at tt, on the shared tree as it stood from 18:00 to 18:43,
 finished in 54 CPU-minutes, against 9.1 CPU-minutes for the same bench with the stand-ins on the
 committed schematics. Its null run gave beta 0.536, null 220.8 ps and detector zero 219.4 ps, and
-the +6 LSB run needed the second START release.
+the +6 LSB run needed the second START release. Note 13 replaces the stand-ins.
 
 ## 9 Relock took 11.4 us against 10
 
@@ -165,8 +165,9 @@ states. The detectors integrate over SMP, a copy of INJ without the INJ_EN gate 
 period, and are strobed 164 ps after it falls. The bench measures both states on the analog top at
 its corner in one short null run ("holdphase model agreement record", section 5), and runs the bring-up from eight start phases, each of
 which also sets the phase step that the ring takes after each rate change. The phase integrator
-takes 50 ps steps instead of 20 ps. A tt bring-up with fixed injection figures gave lock_us 9.44,
-relock_us 8.17 and relock_up_us 6.85 at 20, 50 and 100 ps alike, in 123, 55 and 43 CPU-seconds.
+takes 50 ps steps instead of 20 ps. A tt bring-up on a8d370f with assumed injection figures (beta
+0.57 with SEG low and 0.8 with SEG high) gave lock_us 9.44, relock_us 8.17 and relock_up_us 6.85 at
+20, 50 and 100 ps alike, in 123, 55 and 43 CPU-seconds.
 
 ## 14 The first run of the short null run stopped
 
