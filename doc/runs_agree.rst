@@ -220,25 +220,25 @@ The figures of each run are given in the next table. Run A held its windows for 
 periods and took the last 4 capture periods as the first SEG-high window. Run B is the bench as
 committed.
 
-=====================================  ============  ============  ============
-Figure                                 tt, run A     tt, run B     ss_hot
-=====================================  ============  ============  ============
-Commit                                 a232b1b       f920c1c       f920c1c
-lock_us, worst of 8 phases             9.76          9.54
-relock_us, worst of 8 phases           7.78          7.78
-relock_up_us, worst of 8 phases        7.22          6.82
-ref_absent_reported                    1             1
-Phases locked                          8             8
-Residual (LSB), lock from 0.41 T       4, 3.96 us    4, 3.96 us
-Tuning fit, worst point                0.43 %        0.43 %
-Trimmed FINE, curve scale              346, 0.9810   346, 0.9810
-beta, SEG low / high                   0.603 / 0.615 0.592 / 0.633
-null, SEG low / high                   219.0 / 225.7 217.9 / 223.8
-zero, SEG low / high                   219.5 / 218.8 220.5 / 220.6
-INJ width                              123.9 ps      123.9 ps
-injection_standin                      0             0
-CPU                                    18.1 min      17.4 min
-=====================================  ============  ============  ============
+=====================================  ==============  ==============  ==============
+Figure                                 tt, run A       tt, run B       ss_hot
+=====================================  ==============  ==============  ==============
+Commit                                 a232b1b         f920c1c         f920c1c
+lock_us, worst of 8 phases             9.76            9.54            10.42
+relock_us, worst of 8 phases           7.78            7.78            12.61
+relock_up_us, worst of 8 phases        7.22            6.82            8.16
+ref_absent_reported                    1               1               1
+Phases locked                          8               8               8
+Residual (LSB), lock from 0.41 T       4, 3.96 us      4, 3.96 us      4, 4.00 us
+Tuning fit, worst point                0.43 %          0.43 %          0.85 %
+Trimmed FINE, curve scale              346, 0.9810     346, 0.9810     387, 0.9675
+beta, SEG low / high                   0.603 / 0.615   0.592 / 0.633   0.561 / 0.605
+null, SEG low / high (ps)              219.0 / 225.7   217.9 / 223.8   243.4 / 249.8
+zero, SEG low / high (ps)              219.5 / 218.8   220.5 / 220.6   246.6 / 249.1
+INJ width                              123.9 ps        123.9 ps        173.2 ps
+injection_standin                      0               0               0
+CPU                                    18.1 min        17.4 min        20.5 min
+=====================================  ==============  ==============  ==============
 
 Null and zero are in ps from the INJ pulse centre to the undisturbed PH0 edge at the lane-load
 input. The times of each start phase in run B at tt are given in the next table. The first column
@@ -260,6 +260,25 @@ Start    Step     lock_us   relock_us   relock_up_us   absent_us
 Every phase locked, relocked both ways and reported the stopped reference. The relock times are the
 same in runs A and B, and differ by up to 1.28 us between phases. No capture in these runs held the
 other crossing.
+
+The times of each start phase at ss_hot are given in the next table.
+
+=======  =======  ========  ==========  =============  ==========
+Start    Step     lock_us   relock_us   relock_up_us   absent_us
+=======  =======  ========  ==========  =============  ==========
+0.010    0        10.34     12.61       7.47           3.28
+0.135    0.125    10.42     8.33        7.76           3.28
+0.260    0.250    9.50      7.48        7.50           3.28
+0.385    0.375    9.82      7.47        7.47           3.28
+0.510    0.500    9.14      8.14        6.31           3.28
+0.635    0.625    9.46      7.48        8.10           3.28
+0.760    0.750    10.04     7.47        8.15           3.28
+0.885    0.875    10.06     8.17        6.52           3.28
+=======  =======  ========  ==========  =============  ==========
+
+At ss_hot the relock to 400 MHz from the first phase took 12.61 us, over the 10 us limit
+("Design failures in the behavioural model and the bring-up code", note 15). The other seven phases
+relocked in 7.47 to 8.33 us. Every phase locked and reported the stopped reference.
 
 To cost the short null run, the loop bench's null run (``hp::null::stepped`` with offsets -4 and +4,
 SEG low, with its held window) was run on its own at tt at the same preset (band 5, FINE 299 on the
@@ -288,7 +307,9 @@ ps in null and zero at tt. The loop holds EARLY's zero, so a few ps move the mod
 not its lock time, and the spe row comes from the loop bench.
 
 The short null run took 7.5 CPU-minutes in run B (after a 1.2-minute trim), the eight bring-ups 6.1,
-the ring fit 1.9 and the two residual captures 0.4.
+the ring fit 1.9 and the two residual captures 0.4. At ss_hot the SEG-low figures stand against the
+CI run's full null run on 49404d3 (beta 0.576, null 244.0 ps, zero 244.8 ps) as at tt: beta -0.015,
+null -0.6 ps and zero +1.8 ps.
 
 The injection figures are measured at the 800 MHz codes only. The 400 MHz relock uses them by SEG
 state, although beta at 400 MHz differs at some corners (0.39 at ss_hot, band 10, against 0.58 at

@@ -174,3 +174,25 @@ takes 50 ps steps instead of 20 ps. A tt bring-up on a8d370f with assumed inject
 The first tt run of the bench on a8d370f stopped in its first null window after 5.7 CPU-minutes,
 because bench/model.tcl did not load bench/lib/figures.tcl, which hp::null::analyse calls. The
 library is loaded since a232b1b, and the next tt run finished ("holdphase model agreement record", section 6).
+
+## 15 Relock took 12.6 us at ss_hot from one start phase
+
+The model bench on f920c1c at ss_hot (1.71 V, 125 C), with the injection figures of its own null
+run, relocked 800 to 400 MHz in 12.61 us from the first of its eight start phases, against the 10 us
+limit. The other seven phases took 7.47 to 8.33 us, and every phase locked at 800 MHz (at most
+10.42 us) and back (at most 8.16 us). The tt run gave at most 7.78 us.
+
+Cause. INJ_EN rose 11.34 us after the RATIO write, where the other phases' rose about 6 us after
+it, and it rose once, so the loop did not calibrate again. The logic waited in capture for about
+250 reference periods. At 400 MHz (band 10) the 8 LSB capture offset moves the ring by 1.2 MHz,
+0.30 %, so one 16-period leg of the offset ramp moves the phase by 0.33 to 0.35 cycles, less than
+the half cycle that the architecture assumes. The ring swung between about 0.3 and 0.6 cycles after
+the detector zero and drifted inwards by about 0.02 cycles every two legs, as the fine search had
+left it 0.035 MHz slow. Once the low end of the swing crossed 0.25 cycles, the ring entered the
+wanted half only for a few reads next to each reversal, where neither the armed start nor the
+fallback fires. The phase was read from the run's phase node at each pulse centre.
+
+Fix. Not made here, because the capture rule is the logic's. A leg that moves the ring at least half
+a cycle at the smallest LSB (about 22 periods at ss_hot, 400 MHz), or a start rule that fires on a
+wanted read within a leg, would remove the wait. The logic's capture bound, which another change
+adds, must not turn this case into a calibration again.
