@@ -64,7 +64,7 @@ HP_MODEL_NULL is 1.
 One full run with HP_MODEL_NULL=1 at tt, on the shared tree as it stood from 18:00 to 18:43,
 finished in 54 CPU-minutes, against 9.1 CPU-minutes for the same bench with the stand-ins on the
 committed schematics. Its null run gave beta 0.536, null 220.8 ps and detector zero 219.4 ps, and
-the +6 LSB run needed the second START release.
+the +6 LSB run needed the second START release. Note 13 replaces the stand-ins.
 
 ## 9 Relock took 11.4 us against 10
 
@@ -151,3 +151,48 @@ aimed.
 Fix. When the host has given up, the step that found no lock flag (the first lock or a rate change)
 is given as the rest of the run and the later figures are left out. The fault now runs only with
 --release. The faulted bench was not rerun at ff_cold after the change.
+
+## 13 The model that gave lock and relock was not the circuit
+
+Cause. The model bench ran on stand-in injection figures (beta 0.5, null and detector zero at the
+pulse centre), with one beta and no SEG. Its detectors were flip-flops timed on a PH0 and a PH6
+edge every period, so POL read the free-running ring, which the committed circuit cannot do while
+INJ_EN is low (review finding R19). Lock and relock came from one start phase each. The bench's own
+null run (HP_MODEL_NULL=1) cost about 20 CPU-minutes a corner, so CI never ran it.
+
+Fix. The oscillator takes SEG from the logic and holds beta, null and detector zero for both SEG
+states. The detectors integrate over SMP, a copy of INJ without the INJ_EN gate that runs every
+period, and are strobed 164 ps after it falls. The bench measures both states on the analog top at
+its corner in one short null run ("holdphase model agreement record", section 5), and runs the bring-up from eight start phases, each of
+which also sets the phase step that the ring takes after each rate change. The phase integrator
+takes 50 ps steps instead of 20 ps. A tt bring-up on a8d370f with assumed injection figures (beta
+0.57 with SEG low and 0.8 with SEG high) gave lock_us 9.44, relock_us 8.17 and relock_up_us 6.85 at
+20, 50 and 100 ps alike, in 123, 55 and 43 CPU-seconds.
+
+## 14 The first run of the short null run stopped
+
+The first tt run of the bench on a8d370f stopped in its first null window after 5.7 CPU-minutes,
+because bench/model.tcl did not load bench/lib/figures.tcl, which hp::null::analyse calls. The
+library is loaded since a232b1b, and the next tt run finished ("holdphase model agreement record", section 6).
+
+## 15 Relock took 12.6 us at ss_hot from one start phase
+
+The model bench on f920c1c at ss_hot (1.71 V, 125 C), with the injection figures of its own null
+run, relocked 800 to 400 MHz in 12.61 us from the first of its eight start phases, against the 10 us
+limit. The other seven phases took 7.47 to 8.33 us, and every phase locked at 800 MHz (at most
+10.42 us) and back (at most 8.16 us). The tt run gave at most 7.78 us.
+
+Cause. INJ_EN rose 11.34 us after the RATIO write, where the other phases' rose about 6 us after
+it, and it rose once, so the loop did not calibrate again. The logic waited in capture for about
+250 reference periods. At 400 MHz (band 10) the 8 LSB capture offset moves the ring by 1.2 MHz,
+0.30 %, so one 16-period leg of the offset ramp moves the phase by 0.33 to 0.35 cycles, less than
+the half cycle that the architecture assumes. The ring swung between about 0.3 and 0.6 cycles after
+the detector zero and drifted inwards by about 0.02 cycles every two legs, as the fine search had
+left it 0.035 MHz slow. Once the low end of the swing crossed 0.25 cycles, the ring entered the
+wanted half only for a few reads next to each reversal, where neither the armed start nor the
+fallback fires. The phase was read from the run's phase node at each pulse centre.
+
+Fix. Not made here, because the capture rule is the logic's. A leg that moves the ring at least half
+a cycle at the smallest LSB (about 22 periods at ss_hot, 400 MHz), or a start rule that fires on a
+wanted read within a leg, would remove the wait. The logic's capture bound, which another change
+adds, must not turn this case into a calibration again.
