@@ -434,7 +434,8 @@ proc hp::agree::model {rig preset null code lib} {
     set t_ref [expr {1.0 / $hp::loop::f_ref}]
     set fit [Settle_fit $preset $null]
     set band [dict get $preset band]
-    set injection [dict create beta [dict get $null beta] null_ps [dict get $null null_ps] zero_ps [dict get $null zero_ps]]
+    set injection [hp::model::injection [dict create beta [dict get $null beta] null_ps [dict get $null null_ps] \
+        zero_ps [dict get $null zero_ps]]]
     set program [format "preset %d %d %d" [hp::null::ratio $preset] $band $code]
     set base [dict create lib $lib vdd $vdd fit $fit injection $injection stop_ref 0 start 0.01 stop 40e-6]
     set pulse [pulse [hp::model::deck [dict merge $base [dict create wave {}]]] $vdd]

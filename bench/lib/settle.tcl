@@ -40,7 +40,10 @@ proc hp::settle::run {rig preset null} {
         dict set fit f_zero [expr {$scale * [dict get $fit f_zero]}]
         dict set fit f_lsb  [expr {$scale * [dict get $fit f_lsb]}]
     }
-    set injection [dict create beta [dict get $null beta] null_ps [dict get $null null_ps] zero_ps [dict get $null zero_ps]]
+    # The null run is made at the tracking SEG state only, so the capture's
+    # strong pulse takes the same figures here; the model bench has both.
+    set injection [hp::model::injection [dict create beta [dict get $null beta] null_ps [dict get $null null_ps] \
+        zero_ps [dict get $null zero_ps]]]
 
     # captures from the preset codes
     set program [format "preset %d %d %d" [hp::null::ratio $preset] [dict get $preset band] [dict get $preset fine]]
