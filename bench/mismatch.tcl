@@ -10,7 +10,7 @@ namespace eval hp::mismatch {
     variable root  [file normalize [file join [file dirname [info script]] ..]]
     variable deck  [file join $root bench cell hp_bbpd.sp]
     variable cell  [file join $root ip hp_bbpd.spice]
-    variable width 2
+    variable width 1
     variable channel stdout
 
     # devices whose threshold steers the held difference

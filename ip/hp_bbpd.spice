@@ -12,36 +12,124 @@
 * held difference is the integral of INP - INN over the pulse, weighted as the
 * injection switch weights it. Its sign is the sign of the correction that the
 * pulse makes, so the decision flips at the injection null whatever the pulse
-* width, band or corner. On a plain ramp the zero lies about 9 ps after the
-* pulse centre at tt, because the hold charges faster late in the pulse, and
-* on the injected ring it lies within 4 ps of the null.
+* width, band or corner.
 XMSP  hp   INJ  INP  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long channel, slow hold
 XMSN  hn   INJ  INN  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long channel, slow hold
 XCHP  hp   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; 50 fF
 XCHN  hn   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; 50 fF
 
 * RST equalizes the two holds while CKR is low. Tied low, the holds keep a
-* running average instead, which leaves no charge on the inputs once settled.
+* running average instead.
 XMEQ  hp   RST  hn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; settles in about 50 ps
+
+* ===========================================================================
+* Phase clocks
+* ===========================================================================
+
+* While CKPD is low the preamplifier zeroes itself with its inputs shorted.
+* After CKPD rises it opens its zeroing switches, connects the holds, and the
+* StrongARM fires once the preamplifier has settled.
+XMK1P ckb  CKPD VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; clock inverter
+XMK1N ckb  CKPD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; clock inverter
+XMK2P ck2  ckb  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMK2N ck2  ckb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMK3P ckb3 ck2  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMK3N ckb3 ck2  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+
+* zero = nor(CKPD, con), high while zeroing, never together with con
+XMZP1 za   CKPD VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMZP2 zero con  za   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMZN1 zero CKPD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; fast end of zeroing
+XMZN2 zero con  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds zeroing off
+
+* zero2, the second stage's zeroing, ends two gates after the first
+XMY1P z2b  zero VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMY1N z2b  zero VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMY2P zero2 z2b VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMY2N zero2 z2b VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+
+* con = nor(ckb5, zero2), high while the holds drive the preamplifier
+XMK4P ck4  ckb3 VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMK4N ck4  ckb3 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMK5P ckb5 ck4  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMK5N ckb5 ck4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMCP1 ca   ckb5 VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMCP2 con  zero2 ca  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMCN1 con  ckb5 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; ends the connection with CKPD
+XMCN2 con  zero2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; waits for the zeroing to end
+
+* fireb, con through four slow stages and a driver, lets the preamplifier
+* settle for about 1.7 ns at tt before the StrongARM fires
+XMF1P f1   con  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF1N f1   con  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF2P f2   f1   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF2N f2   f1   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF3P f3   f2   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF3N f3   f2   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF4P f4   f3   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF4N f4   f3   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF5P fireb f4  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; drives the tail
+XMF5N fireb f4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; drives the tail
+
+* ===========================================================================
+* Input switches
+* ===========================================================================
+
+* The input capacitors' outer plates are shorted together while zeroing and
+* meet the holds only afterwards, so the preamplifier sees the whole held
+* difference on either detector, with or without RST.
+XMIEQ lp   zero ln   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; shorts the outer plates
+XMICP lp   con  hp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; least channel charge
+XMICN ln   con  hn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; least channel charge
+XCIP  lp   gp   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1                                              ; 100 fF, swamps switch charge
+XCIN  ln   gn   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1                                              ; 100 fF, swamps switch charge
+
+* ===========================================================================
+* Preamplifier, two zeroed stages
+* ===========================================================================
+
+* Each stage is a PMOS pair on diode loads with a cross-coupled pair beside
+* them at 0.8 of their width, so the differential gain is about 7 and the
+* common-mode gain below 1. The pair's sources share one always-on device.
+* While zeroing, each input is shorted to its own drain, so the stage's
+* offset is stored on its input capacitor. The second stage stops zeroing
+* after the first, so it also stores the first stage's switch charge.
+XMT1  t1   VSS  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16  ; shared source, always on
+XMP1P ap   gp   t1   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; pair, offset stored
+XMP1N an   gn   t1   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; pair, offset stored
+XMD1P ap   ap   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; diode load
+XMD1N an   an   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; diode load
+XMX1P ap   an   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.3  nf=1 ad=0.1914 as=0.1914 pd=1.94 ps=1.94  ; 0.8 of the diode
+XMX1N an   ap   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.3  nf=1 ad=0.1914 as=0.1914 pd=1.94 ps=1.94  ; 0.8 of the diode
+XMZ1P gp   zero ap   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
+XMZ1N gn   zero an   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
+
+XC2P  ap   g2p  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1                                              ; 18 fF
+XC2N  an   g2n  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1                                              ; 18 fF
+XMT2  t2   VSS  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16  ; shared source, always on
+XMP2P op   g2p  t2   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; pair, offset stored
+XMP2N on   g2n  t2   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; pair, offset stored
+XMD2P op   op   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; diode load
+XMD2N on   on   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; diode load
+XMX2P op   on   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.3  nf=1 ad=0.1914 as=0.1914 pd=1.94 ps=1.94  ; 0.8 of the diode
+XMX2N on   op   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.3  nf=1 ad=0.1914 as=0.1914 pd=1.94 ps=1.94  ; 0.8 of the diode
+XMZ2P g2p  zero2 op  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
+XMZ2N g2n  zero2 on  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
 
 * ===========================================================================
 * StrongARM, PMOS input
 * ===========================================================================
 
-* The holds sit near the ring's mid level (0.5 to 0.7 V), where an NMOS pair
-* would barely conduct at ss_cold.
-XMCP  ckb  CKPD VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; local clock inverter
-XMCN  ckb  CKPD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; local clock inverter
-
-XMT   tail ckb  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16  ; on while CKPD is high
-XMIP  sp   hp   tail VDD sky130_fd_pr__pfet_01v8 w=4    l=0.3  nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16  ; long pair for a low offset
-XMIN  sn   hn   tail VDD sky130_fd_pr__pfet_01v8 w=4    l=0.3  nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16  ; long pair for a low offset
+* op rises above on when INP holds above INN
+XMT   tail fireb VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16  ; on while fire is high
+XMIP  sp   op   tail VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; offset divided by the preamplifier
+XMIN  sn   on   tail VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; offset divided by the preamplifier
 XMXP  dp   dn   sp   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; regenerative pair
 XMXN  dn   dp   sn   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; regenerative pair
 XMLP  dp   dn   VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; restores the low side
 XMLN  dn   dp   VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; restores the low side
-XMRP  dp   ckb  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; reset low
-XMRN  dn   ckb  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; reset low
+XMRP  dp   fireb VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; reset low
+XMRN  dn   fireb VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; reset low
 
 * ===========================================================================
 * NOR latch
@@ -76,7 +164,21 @@ XMDN  qd   q    VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as
 
 cw_hp    hp   VSS 0.4f  ; 4 um
 cw_hn    hn   VSS 0.4f  ; 4 um
+cw_lp    lp   VSS 0.4f  ; 4 um
+cw_ln    ln   VSS 0.4f  ; 4 um
+cw_gp    gp   VSS 0.3f  ; 3 um
+cw_gn    gn   VSS 0.3f  ; 3 um
+cw_ap    ap   VSS 0.6f  ; 6 um
+cw_an    an   VSS 0.6f  ; 6 um
+cw_g2p   g2p  VSS 0.3f  ; 3 um
+cw_g2n   g2n  VSS 0.3f  ; 3 um
+cw_op    op   VSS 0.5f  ; 5 um
+cw_on    on   VSS 0.5f  ; 5 um
 cw_ckb   ckb  VSS 0.5f  ; 5 um
+cw_zero  zero VSS 1f    ; 10 um
+cw_zero2 zero2 VSS 0.5f ; 5 um
+cw_con   con  VSS 1f    ; 10 um
+cw_fireb fireb VSS 0.8f ; 8 um
 cw_dp    dp   VSS 0.6f  ; 6 um
 cw_dn    dn   VSS 0.6f  ; 6 um
 cw_q     q    VSS 0.5f  ; 5 um

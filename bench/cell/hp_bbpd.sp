@@ -9,10 +9,13 @@ hp_bbpd zero against the pulse centre, resolution and output edge
 
 Vdd   vdd    0  {vdd}
 
-* Ring-node stand-ins: INP rises and INN falls between 0 and 1.2 V at
-* 2.4 mV/ps, through 2 k, and they cross near 2 ns.
-Vinp  inp_s  0  pwl(0 0 1.75n 0 2.25n 1.2 20n 1.2)
-Vinn  inn_s  0  pwl(0 1.2 1.75n 1.2 2.25n 0 20n 0)
+* Ring-node stand-ins: INP rises and INN falls between 0 and 1.2 V through
+* 2 k, and they cross near 2 ns. The ramps are slow (0.55 mV/ps) because the
+* injection switch flattens a0 - b0 under the pulse. At this slope the held
+* difference is 0.14 mV/ps at tt, inside the 0.11 to 0.17 mV/ps that the
+* loop bench reads on the injected ring, so a zero in ps here is one there.
+Vinp  inp_s  0  pwl(0 0 0.9n 0 3.1n 1.2 20n 1.2)
+Vinn  inn_s  0  pwl(0 1.2 0.9n 1.2 3.1n 0 20n 0)
 Rinp  inp_s  inp  2k
 Rinn  inn_s  inn  2k
 Cinp  inp    0  40f
@@ -20,9 +23,10 @@ Cinn  inn    0  40f
 
 * INJ, a 120 ps pulse through two inverters with the switch gates as load;
 * RST falls before it and CKPD rises after it. All three move together, so
-* the pulse centre lands dt away from the crossing. The samplers draw charge
-* through the 2 k, which moves the crossing by 1 to 2 ps from the request,
-* so every figure uses the measured dt.
+* the pulse centre lands dt away from the crossing. The holds draw charge
+* through the 2 k and pull each stand-in towards the crossing level, so a
+* landing falls short of its request by up to about 5 %, and every figure
+* uses the measured dt.
 Vij   ij_in  0  pulse(0 {vdd} 1.94n 40p 40p 100p 20n)
 XIJP  ijb    ij_in vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 XIJN  ijb    ij_in 0   0   sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
@@ -46,8 +50,11 @@ XLDP  load   out   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   
 XLDN  load   out   0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Cload out    0  10f
 
-* OUT starts low, so the early run shows its rising edge
-.ic v(xdut.q)=0
+* OUT starts low, so the early run shows its rising edge. The holds and the
+* input capacitors' outer plates start at the crossing level, where they sit
+* on the ring from one period to the next; left to the operating point they
+* start near 0 V.
+.ic v(xdut.q)=0 v(xdut.hp)=0.6 v(xdut.hn)=0.6 v(xdut.lp)=0.6 v(xdut.ln)=0.6
 .options method=trap
 .csparam vsup = {vdd}
 
@@ -90,7 +97,7 @@ let t_o10        = -1
 let t_o90        = -1
 
 let run          = 0
-while run lt 16
+while run lt 14
 
   * requested offset: calibration, the two signs, bisection, near zero
   if run eq 1
@@ -102,7 +109,7 @@ while run lt 16
   if run gt 2
     let dt_want = (dt_low + dt_high)/2
   end
-  if run eq 15
+  if run eq 13
     let dt_want = offset - 0.2e-12
   end
   let shift = skew - dt_want
@@ -131,7 +138,7 @@ while run lt 16
   if run eq 0
     let skew = dt_run
   end
-  if run gt 0 and abs(dt_run - dt_want) gt 3e-12
+  if run gt 0 and abs(dt_run - dt_want) gt 3e-12 + 0.1*abs(dt_want)
     echo "error: run $&run landed at $&dt_run, not $&dt_want"
     let failures = failures + 1
   end
@@ -144,7 +151,7 @@ while run lt 16
   if run eq 2
     let out_late = decision
   end
-  if run gt 2 and run lt 15
+  if run gt 2 and run lt 13
     if decision eq 1
       let dt_low = dt_run
     else
@@ -152,7 +159,7 @@ while run lt 16
     end
     let offset = (dt_low + dt_high)/2
   end
-  if run eq 15
+  if run eq 13
     if decision eq 0
       echo "error: OUT stayed low 0.2 ps on the early side of the flip"
       let failures = failures + 1
