@@ -26,59 +26,99 @@ XMEQ  hp   RST  hn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 * Phase clocks
 * ===========================================================================
 
-* While CKPD is low the preamplifier zeroes itself with its inputs shorted.
-* After CKPD rises it opens its zeroing switches, connects the holds, and the
-* StrongARM fires once the preamplifier has settled.
-XMK1P ckb  CKPD VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; clock inverter
-XMK1N ckb  CKPD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; clock inverter
-XMK2P ck2  ckb  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
-XMK2N ck2  ckb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
-XMK3P ckb3 ck2  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
-XMK3N ckb3 ck2  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+* A detector whose RST toggles (EARLY) keeps its holds on the preamplifier
+* and zeroes while RST is high, when the holds are equal, so no switch acts
+* between the zeroing and the decision. A detector with RST tied low (POL)
+* zeroes while CKPD is low with the input plates shorted, and meets its
+* holds after CKPD rises.
 
-* zero = nor(CKPD, con), high while zeroing, never together with con
-XMZP1 za   CKPD VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
-XMZP2 zero con  za   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
-XMZN1 zero CKPD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; fast end of zeroing
-XMZN2 zero con  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds zeroing off
+* RST sense, charged on every RST pulse and drained in about 60 ns
+
+XMR1P rb    RST   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; RST inverter
+XMR1N rb    RST   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; RST inverter
+XMXC  xr    rb    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; charges the sense node
+XMXL  xr    VDD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 2 uA, 0.5 V lost over a period
+XCX   xr    VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1                                              ; 50 fF
+XMS1P xs    xr    VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; mode, low with RST in use
+XMS1N xs    xr    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; mode, low with RST in use
+XMS2P x     xs    VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; mode, high with RST in use
+XMS2N x     xs    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; mode, high with RST in use
+
+* CKPD delay line
+XMK1P ckb   CKPD  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; clock inverter
+XMK1N ckb   CKPD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; clock inverter
+XMK2P ck2   ckb   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMK2N ck2   ckb   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMK3P ckb3  ck2   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMK3N ckb3  ck2   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMK4P ck4   ckb3  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMK4N ck4   ckb3  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMK5P ckb5  ck4   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMK5N ckb5  ck4   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+
+* zc = nor(CKPD, cc) and cc = nor(ckb5, zero2), the zeroing and the hold
+* connection with RST tied low, never high together
+XMZP1 za    CKPD  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMZP2 zc    cc    za   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMZN1 zc    CKPD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; fast end of zeroing
+XMZN2 zc    cc    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds zeroing off
+XMZIP zcb   zc    VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; complement
+XMZIN zcb   zc    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; complement
+XMCP1 ca    ckb5  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMCP2 cc    zero2 ca   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMCN1 cc    ckb5  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; ends the connection with CKPD
+XMCN2 cc    zero2 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; waits for the zeroing to end
+
+* zero = x and RST or xs and zc, as nand(or(xs, rb), or(x, zcb)), so it
+* ends two gates after RST falls
+XMOP1 oa    xs    VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMOP2 zero  rb    oa   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMOP3 ob    x     VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMOP4 zero  zcb   ob   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMON1 on1   xs    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; parallel pair
+XMON2 on1   rb    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; parallel pair
+XMON3 zero  x     on1  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; parallel pair
+XMON4 zero  zcb   on1  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; parallel pair
 
 * zero2, the second stage's zeroing, ends two gates after the first
-XMY1P z2b  zero VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
-XMY1N z2b  zero VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
-XMY2P zero2 z2b VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
-XMY2N zero2 z2b VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMY1P z2b   zero  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMY1N z2b   zero  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMY2P zero2 z2b   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMY2N zero2 z2b   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
 
-* con = nor(ckb5, zero2), high while the holds drive the preamplifier
-XMK4P ck4  ckb3 VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
-XMK4N ck4  ckb3 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
-XMK5P ckb5 ck4  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
-XMK5N ckb5 ck4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
-XMCP1 ca   ckb5 VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
-XMCP2 con  zero2 ca  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
-XMCN1 con  ckb5 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; ends the connection with CKPD
-XMCN2 con  zero2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; waits for the zeroing to end
+* con = x or cc, leq = xs and zc
+XMQP1 qa    x     VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMQP2 conb  cc    qa   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMQN1 conb  x     VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; parallel pair
+XMQN2 conb  cc    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; parallel pair
+XMQIP con   conb  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; drives the input switches
+XMQIN con   conb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; drives the input switches
+XMEP1 ea    x     VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMEP2 leq   zcb   ea   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMEN1 leq   x     VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; parallel pair
+XMEN2 leq   zcb   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; parallel pair
 
-* fireb, con through four slow stages and a driver, lets the preamplifier
-* settle for about 1.7 ns at tt before the StrongARM fires
-XMF1P f1   con  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
-XMF1N f1   con  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
-XMF2P f2   f1   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
-XMF2N f2   f1   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
-XMF3P f3   f2   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
-XMF3N f3   f2   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
-XMF4P f4   f3   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
-XMF4N f4   f3   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
-XMF5P fireb f4  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; drives the tail
-XMF5N fireb f4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; drives the tail
+* fireb, ck4 through four slow stages and a driver, lets the preamplifier
+* settle before the StrongARM fires
+XMF1P f1    ck4   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF1N f1    ck4   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF2P f2    f1    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF2N f2    f1    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF3P f3    f2    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF3N f3    f2    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF4P f4    f3    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF4N f4    f3    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slow on purpose
+XMF5P fireb f4    VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; drives the tail
+XMF5N fireb f4    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; drives the tail
 
 * ===========================================================================
 * Input switches
 * ===========================================================================
 
-* The input capacitors' outer plates are shorted together while zeroing and
-* meet the holds only afterwards, so the preamplifier sees the whole held
-* difference on either detector, with or without RST.
-XMIEQ lp   zero ln   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; shorts the outer plates
+* With RST in use the outer plates stay on the holds. With RST tied low they
+* are shorted together while zeroing and meet the holds only afterwards, so
+* the preamplifier sees the whole running average.
+XMIEQ lp   leq  ln   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; shorts the outer plates
 XMICP lp   con  hp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; least channel charge
 XMICN ln   con  hn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; least channel charge
 XCIP  lp   gp   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1                                              ; 100 fF, swamps switch charge
@@ -176,6 +216,8 @@ cw_op    op   VSS 0.5f  ; 5 um
 cw_on    on   VSS 0.5f  ; 5 um
 cw_ckb   ckb  VSS 0.5f  ; 5 um
 cw_zero  zero VSS 1f    ; 10 um
+cw_leq   leq  VSS 0.5f  ; 5 um
+cw_xr    xr   VSS 0.5f  ; 5 um
 cw_zero2 zero2 VSS 0.5f ; 5 um
 cw_con   con  VSS 1f    ; 10 um
 cw_fireb fireb VSS 0.8f ; 8 um

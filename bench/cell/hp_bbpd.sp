@@ -73,6 +73,7 @@ let high90       = vsup*0.9
 let dt_want      = 0
 let dt_run       = 0
 let skew         = 0
+let gain         = 1
 let shift        = 0
 let t_ij         = 0
 let t_rs         = 0
@@ -80,11 +81,15 @@ let t_ck         = 0
 let decision     = 0
 let dt_low       = -30e-12
 let dt_high      = 30e-12
+let dt_early     = dt_low
+let dt_late      = dt_high
 let offset       = 0
 let out_early    = -1
 let out_late     = -1
 let rise_ps      = -1
 let resolve_ns   = -1
+let pol_early    = -1
+let pol_late     = -1
 let failures     = 0
 
 * sentinels, seen only when a measure fails
@@ -99,7 +104,9 @@ let t_o90        = -1
 let run          = 0
 while run lt 14
 
-  * requested offset: calibration, the two signs, bisection, near zero
+  * requested offset: calibration, the two signs, bisection, near zero. The
+  * two signs measure how far landings fall short, and later requests are
+  * scaled by it.
   if run eq 1
     let dt_want = -30e-12
   end
@@ -112,7 +119,7 @@ while run lt 14
   if run eq 13
     let dt_want = offset - 0.2e-12
   end
-  let shift = skew - dt_want
+  let shift = skew - dt_want/gain
   let t_ij  = 1.94e-9 + shift
   let t_rs  = 1.7e-9 + shift
   let t_ck  = 2.4e-9 + shift
@@ -143,13 +150,16 @@ while run lt 14
     let failures = failures + 1
   end
   if run eq 1
+    let dt_low = dt_run
     let out_early = decision
     meas tran t_o10 when v(out)=$&low10 rise=1
     meas tran t_o90 when v(out)=$&high90 rise=1
     let rise_ps = (t_o90 - t_o10)*1e12
   end
   if run eq 2
+    let dt_high = dt_run
     let out_late = decision
+    let gain = (dt_high - dt_low)/(dt_late - dt_early)
   end
   if run gt 2 and run lt 13
     if decision eq 1
@@ -170,7 +180,34 @@ while run lt 14
   let run = run + 1
 end
 
+* RST tied low, as on POL, at the early and late requests
+let run          = 0
+while run lt 2
+  let dt_want = dt_early
+  if run eq 1
+    let dt_want = dt_late
+  end
+  let shift = skew - dt_want/gain
+  let t_ij  = 1.94e-9 + shift
+  let t_ck  = 2.4e-9 + shift
+  alter @vij[pulse] = [ 0 $&vsup $&t_ij 40p 40p 100p 20n ]
+  alter @vrs[pulse] = [ $&vsup $&vsup 0 50p 50p 10n 20n ]
+  alter @vck[pulse] = [ $&vsup 0 $&t_ck 50p 50p 9n 20n ]
+  tran 1p 8n 0 2p
+  meas tran v_out find v(out) at=7.5n
+  if run eq 0
+    let pol_early = v_out gt half
+  else
+    let pol_late = v_out gt half
+  end
+  let run = run + 1
+end
+
 * checks
+if pol_early ne 1 or pol_late ne 0
+  echo "error: with RST low, early and late crossings gave OUT $&pol_early and $&pol_late, not 1 and 0"
+  let failures = failures + 1
+end
 if out_early ne 1 or out_late ne 0
   echo "error: early and late crossings gave OUT $&out_early and $&out_late, not 1 and 0"
   let failures = failures + 1
@@ -184,6 +221,8 @@ echo "offset_ps = $&offset_ps"
 echo "t_resolve_ns = $&t_resolve_ns"
 echo "out_early = $&out_early"
 echo "out_late = $&out_late"
+echo "pol_early = $&pol_early"
+echo "pol_late = $&pol_late"
 echo "out_rise_ps = $&out_rise_ps"
 echo "failures = $&failures"
 .endc
