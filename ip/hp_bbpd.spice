@@ -56,7 +56,7 @@ XMK4N ck4   ckb3  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  
 XMK5P ckb5  ck4   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
 XMK5N ckb5  ck4   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
 
-* zc = nor(CKPD, cc) and cc = nor(ckb5, zero2), the zeroing and the hold
+* zc = nor(CKPD, cc) and cc = nor(ckb5, zs), the zeroing and the hold
 * connection with RST tied low, never high together
 XMZP1 za    CKPD  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
 XMZP2 zc    cc    za   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
@@ -65,9 +65,9 @@ XMZN2 zc    cc    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 XMZIP zcb   zc    VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; complement
 XMZIN zcb   zc    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; complement
 XMCP1 ca    ckb5  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
-XMCP2 cc    zero2 ca   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
+XMCP2 cc    zs    ca   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
 XMCN1 cc    ckb5  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; ends the connection with CKPD
-XMCN2 cc    zero2 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; waits for the zeroing to end
+XMCN2 cc    zs    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; waits for the zeroing to end
 
 * zero = x and RST or xs and zc, as nand(or(xs, rb), or(x, zcb)), so it
 * ends two gates after RST falls
@@ -80,11 +80,11 @@ XMON2 on1   rb    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  
 XMON3 zero  x     on1  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; parallel pair
 XMON4 zero  zcb   on1  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; parallel pair
 
-* zero2, the second stage's zeroing, ends two gates after the first
+* zs, the short across the first stage's inputs, opens two gates after zero
 XMY1P z2b   zero  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
 XMY1N z2b   zero  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
-XMY2P zero2 z2b   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
-XMY2N zero2 z2b   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
+XMY2P zs    z2b   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; delay
+XMY2N zs    z2b   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; delay
 
 * con = x or cc, leq = xs and zc
 XMQP1 qa    x     VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; series pair
@@ -131,18 +131,26 @@ XCIN  ln   gn   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1                   
 * Each stage is a PMOS pair on diode loads with a cross-coupled pair beside
 * them at 0.8 of their width, so the differential gain is about 7 and the
 * common-mode gain below 1. The pair's sources share one always-on device.
-* While zeroing, each input is shorted to its own drain, so the stage's
-* offset is stored on its input capacitor. The second stage stops zeroing
-* after the first, so it also stores the first stage's switch charge.
+* While zeroing, the first stage's inputs sit on a replica's bias and are
+* shorted together, and the second stage, shorted input to output, stores
+* the first stage's amplified offset on its input capacitors. The bias
+* switches open before the short, which evens out their charge, so only the
+* short's own charge, split evenly, and the second stage's offset divided by
+* the first stage's gain are left.
+XMTR  tr    VSS   VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; replica of one side
+XMPR  vb    vb    tr   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; replica of one side
+XMDR  vb    vb    VSS  VSS sky130_fd_pr__nfet_01v8 w=1.34 l=0.3  nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26  ; diode and cross pair together
+
 XMT1  t1   VSS  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16  ; shared source, always on
 XMP1P ap   gp   t1   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; pair, offset stored
 XMP1N an   gn   t1   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  ; pair, offset stored
 XMD1P ap   ap   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; diode load
 XMD1N an   an   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; diode load
-XMX1P ap   an   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.3  nf=1 ad=0.1914 as=0.1914 pd=1.94 ps=1.94  ; 0.8 of the diode
-XMX1N an   ap   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.3  nf=1 ad=0.1914 as=0.1914 pd=1.94 ps=1.94  ; 0.8 of the diode
-XMZ1P gp   zero ap   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
-XMZ1N gn   zero an   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
+XMX1P ap   an   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; 0.6 of the diode
+XMX1N an   ap   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58  ; 0.6 of the diode
+XMZ1P gp   zero vb   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; bias switch
+XMZ1N gn   zero vb   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; bias switch
+XMZS  gp   zs   gn   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; input short, opens last
 
 XC2P  ap   g2p  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1                                              ; 18 fF
 XC2N  an   g2n  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1                                              ; 18 fF
@@ -153,8 +161,8 @@ XMD2P op   op   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  nf=1 ad=0.2436 as
 XMD2N on   on   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; diode load
 XMX2P op   on   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.3  nf=1 ad=0.1914 as=0.1914 pd=1.94 ps=1.94  ; 0.8 of the diode
 XMX2N on   op   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.3  nf=1 ad=0.1914 as=0.1914 pd=1.94 ps=1.94  ; 0.8 of the diode
-XMZ2P g2p  zero2 op  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
-XMZ2N g2n  zero2 on  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
+XMZ2P g2p  zero op   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
+XMZ2N g2n  zero on   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; zeroing switch
 
 * ===========================================================================
 * StrongARM, PMOS input
@@ -218,7 +226,8 @@ cw_ckb   ckb  VSS 0.5f  ; 5 um
 cw_zero  zero VSS 1f    ; 10 um
 cw_leq   leq  VSS 0.5f  ; 5 um
 cw_xr    xr   VSS 0.5f  ; 5 um
-cw_zero2 zero2 VSS 0.5f ; 5 um
+cw_zs    zs   VSS 0.5f  ; 5 um
+cw_vb    vb   VSS 0.6f  ; 6 um
 cw_con   con  VSS 1f    ; 10 um
 cw_fireb fireb VSS 0.8f ; 8 um
 cw_dp    dp   VSS 0.6f  ; 6 um
