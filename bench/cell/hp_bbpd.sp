@@ -50,11 +50,10 @@ XLDP  load   out   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   
 XLDN  load   out   0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Cload out    0  10f
 
-* OUT starts low, so the early run shows its rising edge. The holds and the
-* input capacitors' outer plates start at the crossing level, where they sit
-* on the ring from one period to the next; left to the operating point they
-* start near 0 V.
-.ic v(xdut.q)=0 v(xdut.hp)=0.6 v(xdut.hn)=0.6 v(xdut.lp)=0.6 v(xdut.ln)=0.6
+* OUT starts low, so the early run shows its rising edge. The holds start
+* at the crossing level, where their running average sits on the ring; left
+* to the operating point they start near 0 V.
+.ic v(xdut.q)=0 v(xdut.hp)=0.6 v(xdut.hn)=0.6
 .options method=trap
 .csparam vsup = {vdd}
 
