@@ -220,8 +220,9 @@ proc hp::mismatch::prepare {dir corner window mismatch {seed 1} {names {}} {shif
     return $path
 }
 
-# Runs decks two at a time like hp::spice::run_all, but goes on past a
+# Runs decks `width` at a time like hp::spice::run_all, but goes on past a
 # failed deck. Returns each deck's log text and failure ("" when it passed).
+# The width is 1 because the machine is shared with other jobs.
 proc hp::mismatch::run_samples {decks width} {
     set results {}
     for {set first 0} {$first < [llength $decks]} {incr first $width} {

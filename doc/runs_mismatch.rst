@@ -7,17 +7,20 @@ holdphase detector mismatch run record
 
 The bang-bang detector (hp_bbpd) integrates a0 and b0 onto two 50 fF MIM holds over the injection
 pulse, and a StrongARM with a PMOS input pair compares the holds after the pulse. Its random offset
-is budgeted at 3 ps (3 sigma) inside the 26 ps static phase error budget. With the kit's device
-mismatch on, the offset of the detector on its own cell bench spreads far beyond that budget. At tt
-the standard deviation over seeds 1 to 30 is at least 20.8 ps, so 3 sigma is at least 62 ps, about
-20 times the budget. At ss_hot it is at least 38 ps (3 sigma at least 115 ps). The StrongARM and its latch set most of
-it, and the sampler alone gives 19 ps at 3 sigma at tt (section 6). The budget row
-budget_bbpd_mismatch is therefore not met, and the circuit was not changed here.
+is budgeted at 20 ps (3 sigma) at every corner with no per-part trim. With the kit's device mismatch
+on, the present detector is far outside that budget on a cell bench whose held difference per ps
+matches the injected ring's (section 7). At tt 3 sigma is at least 130 ps, and at ss_hot at least
+167 ps (section 8). The budget row budget_bbpd_mismatch is therefore not met.
 
-Neither corner gives a complete 30-sample figure, because some samples place the zero outside the
-range that the cell bench can bracket (section 3). Those samples are reported as failed and are not
-dropped. The lower bounds in this section place every failed sample at the nearest value it can take,
-which is the least spread that the 30 samples can have.
+Four detectors with a zeroed two-stage preamplifier before the StrongARM were built and run on four
+seeds at tt (section 9). The best gave a standard deviation of 12.3 ps, so 3 sigma of about 37 ps,
+and none met the budget, so the detector in ip/ is still the present one. The sampler itself is not
+the limit. On the revised bench its own share is a standard deviation of 0.55 ps at tt.
+
+Neither corner gives a complete 30-sample figure for the present detector, because many samples
+place the zero outside the range that the cell bench can bracket. Those samples are reported as
+failed and are not dropped. The lower bounds place every failed sample at the nearest value it can
+take, which is the least spread that the 30 samples can have.
 
 2 Mismatch in the kit
 =====================
@@ -70,7 +73,8 @@ the input pair 4.84 and 5.64 mV against 5.35 mV.
 
 ``tclsh bench/mismatch.tcl --corner C --samples 30 --dir D --window 60 --split 1`` builds the cell
 bench bench/cell/hp_bbpd.sp as bench/cell.tcl does, once with mismatch off and once for each seed
-from 1 to 30 with mismatch on, and runs the decks two at a time with one thread each. The switch
+from 1 to 30 with mismatch on, and runs the decks one at a time with one thread each (two at a
+time for the runs of sections 4 to 6). The switch
 is the `mismatch` argument of hp::spice::write_header and hp::spice::setup, which writes
 MC_MM_SWITCH=1 and the seed into the header. The header written without it is unchanged. Every
 transistor of the deck takes a draw, including the bench's own drivers and load.
@@ -91,10 +95,12 @@ transistors (XMSP, XMSN and XMEQ) and once with only the other 23 transistors of
 sample's delvto values by alter. The bench reads the values back and checks them. The holds and the
 bench's own devices stay nominal in both.
 
-4 Typical corner (tt)
-=====================
+4 First bench, typical corner (tt)
+==================================
 
-Every figure in sections 4 to 6 is from the schematic (transistor cells with junction areas and
+Sections 4 to 6 were run on the first cell bench, whose holds started near 0 V and whose stand-ins
+ramped at 2.4 mV/ps (section 7), so their figures in ps are not those of the ring. Every figure in
+sections 4 to 9 is from the schematic (transistor cells with junction areas and
 `cw_` wire loads). The runs started at commits 8f4fe44 to f7c67cc, which do not differ in
 ip/hp_bbpd.spice, bench/cell/hp_bbpd.sp, bench/lane_load.spice or bench/lib/spice.tcl, with
 bench/mismatch.tcl and the switch in bench/lib/spice.tcl not yet committed. The tt samples were run
@@ -160,8 +166,8 @@ Seeds 13 and 30 lie above the mean, so placing them at +57 ps gives the least me
 they allow. The random part (3 sigma, at least 62 ps) is about 20 times the 3 ps budget, and the
 systematic part (the mean, about 11 ps) is larger than the budget as well.
 
-5 Slow corner (ss_hot)
-======================
+5 First bench, slow corner (ss_hot)
+===================================
 
 The table gives the detector zero of each sample at ss_hot (``--corner ss_hot --samples 30 --window
 60``). The run with --split 1 gave the same offsets.
@@ -221,8 +227,8 @@ measured at both, the shift from nominal at ss_hot is 2.4 times that at tt (corr
 same draws set the offset at both corners. The larger shift points to a smaller held difference per
 ps or a slower comparator at ss_hot, which were not separated.
 
-6 Offset by device group
-========================
+6 First bench, offset by device group
+=====================================
 
 The group runs (section 3) separate the sampler from the rest of the detector, and the columns
 Sampler and Rest of the table in section 4 give their zeros at tt. The table gives the statistics of
@@ -253,15 +259,245 @@ same measured offsets and two samples whose zeros fall between the same pair of 
 same figure. The repeats show that the bench's zero is resolved to a step of the order of its landing
 error (1 to 3 ps), which agrees with the bracket comparison of section 3.
 
-7 Open items
-============
+7 Revised cell bench
+====================
 
-- The detector's random offset is about 20 times its 3 ps budget at tt and more at ss_hot. Meeting
-  the budget needs a change to the circuit (larger StrongARM and latch devices, offset calibration,
-  or a larger held difference per ps), which was not part of this run.
-- Seeds 13 and 30 at tt and 7 seeds at ss_hot lie outside the +-60 ps bracket, which the cell
-  bench's landing check limits. A complete 30-sample figure needs a bench whose late runs land
-  within its check, for example by driving the ring stand-ins through a lower impedance.
-- The cell bench bisects on measured landings that differ from the requested ones by 1 to 3 ps, so
-  its zero repeats only to about 3 ps. That is the size of the budget itself.
-- The ff corners were not run, and the holds' own mismatch was not run on its own.
+The first cell bench left the holds at their operating point of about 3 mV, while the ring-node
+stand-ins cross at 0.6 V, and it ramped each stand-in at 2.4 mV/ps. Its held difference was
+0.63 mV/ps at tt, against the 0.11 to 0.17 mV/ps that the loop bench reads on the injected ring,
+where the injection switch flattens a0 - b0 under the pulse. bench/cell/hp_bbpd.sp now starts the
+holds at 0.6 V and ramps the stand-ins at 0.55 mV/ps, which gives 0.14 mV/ps of held difference at
+tt (scratch sweep of the request from -70 to +10 ps). A zero in ps on this bench is therefore close
+to one on the ring.
+
+The holds pull the stand-ins towards the crossing level, so a landing falls short of its request by
+about 5 % (3.2 ps at 60 ps). The landing check allows 3 ps plus 10 % of the request, and the runs
+after the two signs scale their requests by the landing gain that those two runs measure. The bench
+bisects 10 times, to about 0.1 ps at a 60 ps bracket. It then runs the early and late requests again
+with RST held low, as on POL, and counts a failure unless OUT reads 1 and 0 there as well.
+
+The table compares the two benches on the present detector at tt.
+
+======================================  ==============  ==============
+Figure                                  First bench     Revised bench
+======================================  ==============  ==============
+Held difference per ps                  0.63 mV         0.14 mV
+offset_nominal_ps, 30 ps bracket        9.42            6.60
+offset_nominal_ps, 60 ps bracket        11.02           6.94
+t_resolve_ns                            0.64            1.12
+Sampler alone, standard deviation       6.2 ps          0.55 ps
+======================================  ==============  ==============
+
+The sampler figures are from seeds 1 to 30 of each bench (section 6 and section 8). The first bench's sampler share was the 0.6 V common-mode step
+on its holds, which the sampler switches' threshold mismatch turned into a difference.
+
+8 Present detector on the revised bench
+=======================================
+
+The runs were ``make mismatch CORNER=tt`` (``--samples 30 --window 60 --split 1``) and the same at
+ss_hot with ``--split 0``, on the tree of cf43e36. They took 26.9 and 9.9 CPU-minutes. The table
+gives the zero of each sample at tt against the pulse centre, with every device drawn (All), with
+only XMSP, XMSN and XMEQ drawn (Sampler), and with only the other 23 transistors of hp_bbpd drawn
+(Rest).
+
+======  ================  ================  ================
+Seed    All (ps)          Sampler (ps)      Rest (ps)
+======  ================  ================  ================
+1                -16.166             6.682           -17.623
+2                 25.085             7.104            25.041
+3                -26.494             5.564           -26.493
+4                 34.019             5.785            33.703
+5          below -61 (b)             6.403     below -61 (b)
+6                 40.888             5.387            45.782
+7                 41.968             6.693            41.109
+8          above +56 (a)             6.188     above +55 (a)
+9                -56.150             5.512     below -60 (b)
+10         above +55 (a)             5.665     above +55 (a)
+11                18.604             5.830            17.264
+12                 4.111             5.490             5.497
+13         above +56 (a)             6.188     above +55 (a)
+14                18.172             5.651            19.807
+15         below -61 (b)             6.011     below -61 (b)
+16                28.395             6.819            28.274
+17               -53.602             6.357           -56.062
+18               -44.504             6.748           -44.635
+19               -17.328             5.758           -17.104
+20               -36.166             6.871           -35.334
+21                -5.840             6.463            -6.390
+22                12.289             6.853            12.412
+23         below -61 (b)             6.589     below -61 (b)
+24         below -61 (b)             5.572     below -61 (b)
+25               -28.387             5.696           -28.617
+26               -38.001             6.798           -38.015
+27         below -61 (b)             5.421     below -61 (b)
+28                35.154             5.556            35.151
+29         above +55 (a)             6.566     above +55 (a)
+30         above +55 (a)             6.848     above +55 (a)
+======  ================  ================  ================
+
+The notes mark the samples that failed. (a) OUT read early at both ends of the bracket, so the zero
+lies beyond the late run's landing, which is given. (b) OUT read late at both ends, so the zero lies
+before the early run's landing.
+
+The table gives the zero of each sample at ss_hot.
+
+======  ================
+Seed    Offset (ps)
+======  ================
+1                -53.729
+2          above +58 (a)
+3          below -61 (b)
+4          above +58 (a)
+5          below -61 (b)
+6          above +58 (a)
+7          above +57 (a)
+8          above +59 (a)
+9          below -61 (b)
+10         above +58 (a)
+11                33.280
+12                -3.811
+13         above +58 (a)
+14                34.577
+15         below -60 (b)
+16         above +57 (a)
+17         below -61 (b)
+18         below -61 (b)
+19               -50.592
+20         below -61 (b)
+21               -36.496
+22                18.117
+23         below -61 (b)
+24         below -61 (b)
+25         below -61 (b)
+26         below -61 (b)
+27         below -61 (b)
+28         above +58 (a)
+29         above +57 (a)
+30         above +57 (a)
+======  ================
+
+The table gives the statistics. The bounds place every failed sample at its landing.
+
+==========  ===================  =================  ====================  ===============================
+Corner      offset_nominal_ps    Sigma (ps)         3 sigma (ps)          Samples
+==========  ===================  =================  ====================  ===============================
+tt          6.94                 at least 43.5      at least 130          20 measured (sigma 33.1), 10 out
+tt sampler  6.94                 0.55               1.7                   30 measured
+tt rest     6.94                 at least 43.9      at least 132          19 measured, 11 out
+ss_hot      5.94                 at least 55.6      at least 167          7 measured (sigma 38.6), 23 out
+==========  ===================  =================  ====================  ===============================
+
+The StrongARM and its latch set the whole random offset, and the sampler's share is small enough to
+leave out. At 0.14 mV/ps, a standard deviation of 43.5 ps is about 6 mV at the StrongARM's input.
+
+9 Zeroed preamplifier attempts
+==============================
+
+Each attempt puts two gain stages between the holds and the StrongARM. A stage is a PMOS pair on
+diode loads with a cross-coupled NMOS pair beside them, for a gain of about 7, and a 100 fF MIM
+capacitor couples each hold to the first stage. The StrongARM fires on CKPD delayed by a chain of
+slow inverters, about 1.9 ns at tt. The attempts differ in how the stages are zeroed.
+
+1. While CKPD is low, each stage is shorted input to output and the capacitors' outer plates are
+   shorted together. After CKPD rises, a switch connects each outer plate to its hold.
+2. A node charged on every RST pulse tells the cell whether RST is in use. With RST in use (EARLY),
+   the outer plates stay on the holds and the stages are shorted input to output while RST is high,
+   when the holds are equal. With RST tied low (POL), the cell zeroes as in attempt 1.
+3. As attempt 2, but the first stage's inputs are biased from a replica and shorted together while
+   zeroing, so that the second stage stores the first stage's amplified offset.
+4. As attempt 3, with the first stage's cross-coupled pair at 0.6 of the diode width in place of 0.8.
+
+The table gives the zeros of seeds 1 to 4 at tt (``--samples 4 --window 60 --split 0``). Attempt 1
+ran on the bench of its own commit, before the landing gain scaling and the RST-low runs. Attempt 3
+was not committed, and differs from attempt 4 in two widths only.
+
+=======  ========  ===================================  ============  ============  ===========
+Attempt  Commit    Zeros, seeds 1 to 4 (ps)             Nominal (ps)  Sigma (ps)    CPU-minutes
+=======  ========  ===================================  ============  ============  ===========
+1        865d672   16.46, -12.89, 6.18, 6.45            6.15          12.3          3.9
+2        674690a   24.82, 7.04, 0.60, -7.86             6.97          13.9          5.1
+3        none      -10.21, 7.15, 30.96, 2.98            7.04          17.2          5.6
+4        55ff57c   -15.98, 5.71, 33.84, -0.69           7.03          20.8          5.8
+=======  ========  ===================================  ============  ============  ===========
+
+Selected samples were run again with only one group of transistors set to the sample's draws. The
+table gives each group's shift of the zero from nominal.
+
+=======  ====  =====================================================  ===========
+Attempt  Seed  Group mismatched                                       Shift (ps)
+=======  ====  =====================================================  ===========
+1        1     hold switches (XMICP, XMICN)                           +2.31
+1        1     preamplifier with its zeroing switches                 +6.36
+1        1     StrongARM, latch and buffer                            +1.25
+1        2     hold switches (XMICP, XMICN)                           -13.62
+1        2     preamplifier with its zeroing switches                 0.00
+1        2     StrongARM, latch and buffer                            +2.31
+2        1     zeroing switches                                       0.00
+2        1     hold switches and XMEQ                                 0.00
+2        1     preamplifier transistors                               +12.88
+2        1     StrongARM, latch and buffer                            +1.20
+2        4     zeroing switches                                       -1.42
+2        4     hold switches and XMEQ                                 -1.44
+2        4     preamplifier transistors                               -3.59
+2        4     StrongARM, latch and buffer                            +0.07
+4        3     first stage                                            +18.10
+4        3     second stage                                           +6.67
+4        3     switches                                               -0.02
+4        3     replica bias                                           +0.01
+4        3     StrongARM, latch and buffer                            +0.76
+=======  ====  =====================================================  ===========
+
+The group runs took 4.2, 8.3 and 6.3 CPU-minutes. For seed 4 of attempt 2 the groups add to
+-6.4 ps against -14.8 ps with every device drawn. The rest lies in the clock, RST-sense and firing
+inverters, which were not run as a group, or in the groups' interaction. The causes are given in
+doc/failures/bbpd.md, notes 7 to 9. Attempt 1 resolved in 5.15 ns at ss_hot on its nominal deck, over
+the 5 ns limit. Attempts 2 to 4 resolved in 4.1 ns at tt and were not run at ss_hot.
+
+10 Power and kickback
+=====================
+
+A scratch copy of the cell bench held the stand-ins at 0.6005 and 0.5995 V through their 2 k and
+40 fF, ran three reference periods of 20 ns at tt with the detector on its own supply, and took its
+figures from the third period. The detector acts once a reference period whatever N, so its power
+does not depend on the ring's frequency, and the same figures hold at 800 MHz. The table compares the
+present detector with attempt 2 (5.2 and 14.1 CPU-seconds).
+
+==============================================  ==================  ==================
+Figure                                          Present             Attempt 2
+==============================================  ==================  ==================
+Supply power, one detector                      6.2 uW              183 uW
+Charge through each 2 k under INJ (INP, INN)    -0.077, -0.084 fC   -0.023, -0.030 fC
+Charge through each 2 k after INJ, with firing  +0.057, +0.057 fC   +0.061, +0.060 fC
+INP - INN under INJ (1.000 mV at rest)          0.902 mV            0.900 mV
+INP - INN after INJ, with firing                at most 1.000 mV    at most 1.000 mV
+==============================================  ==================  ==================
+
+The holds are cut off from the ring when the StrongARM fires in either design, so the firing puts
+less than 0.001 fC of difference on the inputs. Why attempt 2 draws less charge under INJ was not
+examined. Two detectors as in attempt 2 would use
+0.37 mW against the 0.2 mW that the power budget gives both detectors.
+
+11 Planted pair offset
+======================
+
+tests/faults/bbpd_pair_offset.patch widens the StrongARM input device XMIP from 4 to 4.4 um. On a
+copy of ip/ and bench/ at cf43e36 with the patch applied, the cell bench with a 60 ps bracket gave a
+zero of -32.80 ps at tt against +6.94 ps without the patch, a shift of -39.7 ps (0.3 CPU-minutes
+each, schematic).
+
+12 Open items
+=============
+
+- The detector's random offset is not met at tt or ss_hot, and no change to hp_bbpd is committed.
+  The next circuit to try is a fully differential first stage with a current-source tail and
+  common-mode feedback, so that common-mode steps at its inputs stay common, or a larger held
+  difference per ps, which divides every error after the holds. Wider sampler switches would also
+  need the dummy samplers in hp_clockgen to follow.
+- ``make zero`` was not run, because the detector in ip/ is unchanged. The attempts' own zero
+  against the null was not measured.
+- The ss_hot samples ran without the device groups (--split 0), and ss_cold, ff_cold and the
+  crossings were not run.
+- The attempts ran on four seeds at tt only. The timing margin between the end of zeroing and the
+  start of INJ in attempts 2 to 4 was not measured at the fast corners.
+- On the ring, the injection moves a0 and b0 together by about 110 mV under the pulse. The revised
+  bench has no such common-mode step, so the sampler's share on the ring may be larger than 0.55 ps.

@@ -50,3 +50,61 @@ nominal deck passes, and a sample whose zero lies outside it fails the run. With
 at tt still lie beyond +57 ps, and seed 17 failed the landing check of its late run (56.97 ps) with
 its zero near -6 ps. That seed passed with +-50 ps. At ss_hot, 7 of 30 seeds lie outside +-58 ps.
 These samples are reported as failed in doc/runs_mismatch.rst. The circuit was not changed.
+
+## 6 The cell bench started the holds at 0 V and ramped the inputs too fast
+
+The holds took their operating point of about 3 mV, while the ring-node stand-ins cross at 0.6 V,
+and the stand-ins ramped at 2.4 mV/ps each. The held difference was 0.63 mV/ps, against the 0.11 to
+0.17 mV/ps that the loop bench reads on the injected ring. The sampler's share of the random offset
+(19 ps at 3 sigma at tt on that bench) was the 0.6 V common-mode step on the holds, converted by the
+sampler switches' threshold mismatch, and every comparator error in ps was understated by about 4.4
+times. With the holds started at 0.6 V and ramps of 0.55 mV/ps (0.14 mV/ps held at tt), the sampler
+alone gives a standard deviation of 0.55 ps over seeds 1 to 30 at tt, and the present detector gives
+3 sigma of at least 130 ps at tt and 167 ps at ss_hot (doc/runs_mismatch.rst, section 8). The holds
+also pull the stand-ins towards the crossing level, so a landing at 60 ps falls 3 to 3.5 ps short of
+its request. The bench now allows 3 ps plus 10 % in its landing check and scales later requests by
+the landing gain measured on its two first runs.
+
+## 7 A preamplifier zeroed on CKPD left the hold switches' charge in the offset
+
+The first attempt (commit 865d672) put two zeroed stages between the holds and the StrongARM. Each
+stage is a PMOS pair on diode loads with a cross-coupled pair at 0.8 of their width (gain about 7),
+shorted input to output while CKPD is low. The input capacitors' outer plates were shorted together
+while zeroing and switched onto the holds after CKPD rose, so that POL (RST tied low) still saw its
+whole running average. Over seeds 1 to 4 at tt the zeros were 16.5, -12.9, 6.2 and 6.5 ps against
+6.15 ps nominal (standard deviation 12.3 ps), and OUT resolved 5.15 ns after CKPD at ss_hot, over the
+5 ns limit. In seed 2 the two hold switches alone moved the zero by -13.6 ps, from a threshold
+difference of 128 mV between the two 0.42/0.15 um devices. The channel charge that each switch takes
+from its hold when it closes is not zeroed, and it moves the zero by about 0.1 ps per mV of threshold
+difference. The minimum nfets of that run drew thresholds spread by about 60 mV (sigma).
+
+## 8 A stage zeroed input to output keeps a seventh of its offset
+
+The second attempt (674690a) keeps the outer plates on the holds on EARLY and zeroes while RST is
+high, when the holds are equal, so that no switch acts between the zeroing and the decision. A node
+charged on every RST pulse and drained by a 20 um long nfet tells the cell whether RST is in use,
+and with RST tied low (POL) the cell falls back to the CKPD scheme of note 7. The cell bench checks
+both modes. Over seeds 1 to 4 at tt the zeros were 24.8, 7.0, 0.6 and -7.9 ps against 6.97 ps nominal
+(standard deviation 13.9 ps). Run with only the preamplifier's transistors mismatched, seed 1 gave
++12.9 ps from nominal, and the switches and the StrongARM gave 0 and +1.2 ps. A stage shorted input
+to output stores its offset divided by one plus its gain, so a first-stage offset of about 15 mV
+leaves about 2 mV at the input, 14 ps at 0.14 mV/ps. The cell also draws 183 uW at tt against 6.2 uW
+for the present detector.
+
+## 9 A first stage with shorted inputs runs away from balance
+
+The third and fourth attempts (commit 55ff57c holds the fourth) bias the first stage's inputs from a
+replica and short them together while zeroing, so that the second stage stores the first stage's
+whole amplified offset. The bias switches open two gates before the short, so that their charge is
+shared evenly. With the cross-coupled pair at 0.8 of the diode width (third attempt) the zeros over
+seeds 1 to 4 at tt were -10.2, 7.2, 31.0 and 3.0 ps against 7.04 ps nominal (standard deviation 17.2
+ps). At the operating point the first stage's outputs differed by 405 mV in seed 3 and 148 mV in
+seed 1, close to latching. At 0.6 of the diode width (fourth attempt) the zeros were -16.0, 5.7, 33.8
+and -0.7 ps against 7.03 ps (standard deviation 20.8 ps). Seed 3 run by device group gave +18.1 ps
+from the first stage's transistors alone, +6.7 ps from the second stage's, +0.8 ps from the
+StrongARM and latch, and 0 from the switches and the replica. With a large output offset the two
+halves of the first stage sit at different bias points and turn the common-mode steps at their
+inputs (switch charge, and the sampler's own step under INJ) into a differential error after the
+zeroing ends. A fully differential first stage with a current-source tail and common-mode feedback,
+or more held signal per ps, which divides every error after the holds, was not tried. The detector in
+ip/ is the one from before these attempts.
