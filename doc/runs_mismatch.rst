@@ -451,7 +451,9 @@ The group runs took 4.2, 8.3 and 6.3 CPU-minutes. For seed 4 of attempt 2 the gr
 -6.4 ps against -14.8 ps with every device drawn. The rest lies in the clock, RST-sense and firing
 inverters, which were not run as a group, or in the groups' interaction. The causes are given in
 doc/failures/bbpd.md, notes 7 to 9. Attempt 1 resolved in 5.15 ns at ss_hot on its nominal deck, over
-the 5 ns limit. Attempts 2 to 4 resolved in 4.1 ns at tt and were not run at ss_hot.
+the 5 ns limit. Attempts 2 to 4 resolved in 4.1 ns at tt. At ss_hot the nominal deck of attempt 2
+stopped 29 ps into its first transient with a time step too small (0.3 CPU-minutes), which was not
+pursued, and attempts 3 and 4 were not run there.
 
 10 Power and kickback
 =====================
