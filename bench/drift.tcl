@@ -1,13 +1,10 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# drift.tcl  ring drift at fixed codes over temperature and supply
+# drift.tcl  ring move from the preset codes over temperature
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib spice.tcl]
-source [file join $here lib wave.tcl]
-source [file join $here lib measure.tcl]
-source [file join $here lib ring.tcl]
+foreach library {spice wave measure ring preset drift} { source [file join $here lib $library.tcl] }
 
 namespace eval hp::drift {
     # process  res and cap
@@ -16,81 +13,86 @@ namespace eval hp::drift {
         ss  high
         ff  low
     }
-    variable temps {-40 27 125}
-    variable vdds  {1.71 1.8 1.89}
-
-    # name      band  fine  high_hz  low_hz
-    variable codes {
-        b0_511    0    511   2.4e9    1.0e9
-        b0_256    0    256   2.2e9    0.8e9
-        b6_256    6    256   1.1e9    0.4e9
-    }
-    variable width 3
+    variable vdds   {1.71 1.8 1.89}
+    variable ratios {8 16}
 }
 
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
 
-# Worst distance from the centre of the spread, in per cent of the centre.
-proc hp::drift::deviation {values} {
-    hp::measure::Numbers drift frequencies $values 2
-    foreach value $values { hp::measure::Positive drift frequency $value }
-    set high [tcl::mathfunc::max {*}$values]
-    set low  [tcl::mathfunc::min {*}$values]
-    expr {100.0 * ($high - $low) / ($high + $low)}
+# Largest move in per cent and largest shift in codes, each with its sign.
+proc hp::drift::worst {record} {
+    if {![llength $record]} { error "drift: no record to judge" }
+    set move 0.0
+    set shift 0.0
+    foreach entry $record {
+        set pct   [hp::measure::Number drift move_pct [dict get $entry move_pct]]
+        set codes [hp::measure::Number drift shift [dict get $entry shift]]
+        if {abs($pct) > abs($move)}    { set move $pct }
+        if {abs($codes) > abs($shift)} { set shift $codes }
+    }
+    dict create move_pct $move shift $shift
 }
 
 # ---------------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------------
 
-proc hp::drift::point_name {process temp vdd} {
-    string map {- m . p} ${process}_${temp}_$vdd
+proc hp::drift::point_name {process vdd temp} {
+    string map {- m . p} ${process}_${vdd}_$temp
 }
 
-# One deck for each process, temperature and supply, with a run for each code.
-proc hp::drift::prepare {dir cells selected} {
-    variable processes
-    variable temps
-    variable vdds
-    variable codes
-    set decks {}
-    set files {}
-    foreach {process rc} $processes {
-        if {$process ni $selected} continue
-        foreach temp $temps {
-            foreach vdd $vdds {
-                set name [point_name $process $temp $vdd]
-                set corner [dict create name $name process $process vdd $vdd temp $temp res $rc cap $rc]
-                set header [hp::spice::write_header $corner [file join $dir header_$name.spice]]
-                set rig [hp::ring::rig $header $cells $dir $vdd]
-                set runs {}
-                foreach {code band fine high low} $codes {
-                    lassign [hp::ring::timing $high $low] stop step
-                    lappend runs [list $band $fine $stop $step]
-                }
-                lassign [hp::ring::prepare $rig $name $runs {} {a0 b0}] deck found
-                lappend decks $deck
-                foreach {code band fine high low} $codes file $found {
-                    lappend files [list $process $temp $vdd $code $file]
-                }
-            }
+# Presets at each end, by the product's searches, then the same codes at the
+# other end and the code that holds there. Each point has its own folder,
+# because the searches name their decks alike.
+proc hp::drift::point {dir cells process rc vdd} {
+    variable ends
+    variable ratios
+    variable reference
+    variable top
+    set rigs [dict create]
+    set presets [dict create]
+    foreach temp $ends {
+        set folder [file join $dir [point_name $process $vdd $temp]]
+        file mkdir $folder
+        set corner [dict create name [point_name $process $vdd $temp] process $process vdd $vdd temp $temp res $rc cap $rc]
+        set rig [hp::ring::rig [hp::spice::write_header $corner [file join $folder header.spice]] $cells $folder $vdd]
+        dict set rigs $temp $rig
+        foreach n $ratios {
+            set found [hp::preset::search $rig [expr {$n * $reference}]]
+            dict set presets $temp $n $found
+            puts [format "%s %4s V %4s C  N %2d  preset band %2d FINE %3d  %.2f MHz" $process $vdd $temp $n \
+                [dict get $found band] [dict get $found fine] [expr {[dict get $found frequency] / 1e6}]]
         }
     }
-    list $decks $files
+    set record {}
+    foreach temp $ends {
+        set result [held [dict get $rigs $temp] $temp [dict get $presets $temp] $top]
+        puts [join [lines $result] \n]
+        foreach entry [dict get $result entries] {
+            set preset [dict get $presets $temp [dict get $entry n]]
+            lappend record [dict create process $process vdd $vdd temp $temp far [dict get $entry temp] \
+                n [dict get $entry n] band [dict get $entry band] capture [dict get $entry capture] \
+                f_preset [dict get $preset frequency] f_far [dict get $entry f_capture] \
+                move_pct [expr {100.0 * ([dict get $entry f_capture] / [dict get $preset frequency] - 1)}] \
+                code [dict get $entry code] shift [dict get $entry offset] rails [dict get $entry rails] \
+                runs [llength [dict get $entry points]]]
+        }
+    }
+    return $record
 }
 
 proc hp::drift::main {argv} {
     variable processes
-    variable codes
-    variable width
-    set options [dict create dir "" process [dict keys $processes]]
+    variable vdds
+    set options [dict create dir "" process [dict keys $processes] vdd $vdds]
     foreach {key value} $argv {
         switch -- $key {
             --dir     { dict set options dir $value }
             --process { dict set options process $value }
-            default   { error "unknown option '$key' (known: --dir --process)" }
+            --vdd     { dict set options vdd $value }
+            default   { error "unknown option '$key' (known: --dir --process --vdd)" }
         }
     }
     if {[llength $argv] % 2} { error "option '[lindex $argv end]' has no value" }
@@ -98,53 +100,54 @@ proc hp::drift::main {argv} {
     foreach process [dict get $options process] {
         if {![dict exists $processes $process]} { error "unknown process '$process'" }
     }
+    foreach vdd [dict get $options vdd] {
+        if {$vdd ni $vdds} { error "unknown supply '$vdd' (known: $vdds)" }
+    }
     set dir [file normalize [dict get $options dir]]
     lassign [hp::spice::setup $dir tt] header cells
 
-    lassign [prepare $dir $cells [dict get $options process]] decks files
-    hp::spice::run_all $decks $width
-    set found [dict create]
-    foreach entry $files {
-        lassign $entry process temp vdd code file
-        dict set found $process $temp $vdd $code [hp::ring::frequency $file]
+    set record {}
+    foreach process [dict get $options process] {
+        foreach vdd [dict get $options vdd] {
+            lappend record {*}[point $dir $cells $process [dict get $processes $process] $vdd]
+            Write $dir $record
+        }
     }
-    report $dir $found
+    report $record
 }
 
-# Writes drift.csv and prints the table and the figures.
-proc hp::drift::report {dir found} {
-    variable codes
+# ---------------------------------------------------------------------------
+# record
+# ---------------------------------------------------------------------------
 
-    # table
-    set names [lmap {code band fine high low} $codes { set code }]
-    set table [open [file join $dir drift.csv] w]
-    puts $table "process,temp_c,vdd_v,[join [lmap code $names {format f_%s_mhz $code}] ,]"
-    puts [format "%-8s %6s %6s %s" process temp vdd [join [lmap code $names {format %10s $code}]]]
-    foreach process [dict keys $found] {
-        foreach temp [dict keys [dict get $found $process]] {
-            foreach vdd [dict keys [dict get $found $process $temp]] {
-                set row [lmap code $names { expr {[dict get $found $process $temp $vdd $code] / 1e6} }]
-                puts $table "$process,$temp,$vdd,[join [lmap value $row {format %.2f $value}] ,]"
-                puts [format "%-8s %6s %6s %s" $process $temp $vdd [join [lmap value $row {format %10.1f $value}]]]
-            }
-        }
+proc hp::drift::Write {dir record} {
+    set keys {process vdd temp far n band capture f_preset f_far move_pct code shift rails runs}
+    set out [open [file join $dir drift.csv] w]
+    puts $out [join $keys ,]
+    foreach entry $record {
+        puts $out [join [lmap key $keys {
+            set value [dict get $entry $key]
+            expr {$key in {f_preset f_far} ? [format %.3f [expr {$value / 1e6}]]
+                  : $key in {move_pct code shift rails} ? [format %.2f $value] : $value}
+        }] ,]
     }
-    close $table
+    close $out
+}
 
-    # worst deviation from the centre, by process and code
-    foreach process [dict keys $found] {
-        set worst 0.0
-        foreach code $names {
-            set values {}
-            dict for {temp byvdd} [dict get $found $process] {
-                dict for {vdd bycode} $byvdd { lappend values [dict get $bycode $code] }
-            }
-            set spread [deviation $values]
-            hp::spice::figure drift_${process}_${code}_pct $spread %.2f
-            set worst [expr {max($worst, $spread)}]
-        }
-        hp::spice::figure drift_${process}_pct $worst %.2f
+# Worst move and shift for each process, and the least distance to a rail.
+proc hp::drift::report {record} {
+    variable processes
+    foreach process [dict keys $processes] {
+        set own [lmap entry $record { if {[dict get $entry process] ne $process} continue; set entry }]
+        if {![llength $own]} continue
+        set found [worst $own]
+        hp::spice::figure drift_${process}_pct   [dict get $found move_pct] %.2f
+        hp::spice::figure drift_${process}_codes [dict get $found shift] %.1f
     }
+    set found [worst $record]
+    hp::spice::figure drift_pct       [dict get $found move_pct] %.2f
+    hp::spice::figure drift_codes     [dict get $found shift] %.1f
+    hp::spice::figure drift_rails_min [tcl::mathfunc::min {*}[lmap entry $record { dict get $entry rails }]] %.1f
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
