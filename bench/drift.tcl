@@ -86,17 +86,23 @@ proc hp::drift::point {dir cells process rc vdd} {
 proc hp::drift::main {argv} {
     variable processes
     variable vdds
-    set options [dict create dir "" process [dict keys $processes] vdd $vdds]
+    set options [dict create dir "" process [dict keys $processes] vdd $vdds corner "" window 224]
     foreach {key value} $argv {
         switch -- $key {
             --dir     { dict set options dir $value }
             --process { dict set options process $value }
             --vdd     { dict set options vdd $value }
-            default   { error "unknown option '$key' (known: --dir --process --vdd)" }
+            --corner  { dict set options corner $value }
+            --window  { dict set options window $value }
+            default   { error "unknown option '$key' (known: --dir --process --vdd --corner --window)" }
         }
     }
     if {[llength $argv] % 2} { error "option '[lindex $argv end]' has no value" }
     if {[dict get $options dir] eq ""} { error "--dir is required" }
+    hp::measure::Integer drift --window [dict get $options window] 1
+    if {[dict get $options corner] ne ""} {
+        return [at_corner [hp::spice::corner [dict get $options corner]] [dict get $options dir] [dict get $options window]]
+    }
     foreach process [dict get $options process] {
         if {![dict exists $processes $process]} { error "unknown process '$process'" }
     }
@@ -114,6 +120,38 @@ proc hp::drift::main {argv} {
         }
     }
     report $record
+}
+
+# The held check at one corner, as the model bench makes it: presets by
+# the product's searches at the corner, then the far ends.
+proc hp::drift::at_corner {corner dir window} {
+    variable ratios
+    variable reference
+    set dir [file normalize $dir]
+    lassign [hp::spice::setup $dir [dict get $corner name]] header cells
+    set rig [hp::ring::rig $header $cells $dir [dict get $corner vdd]]
+    set presets [dict create]
+    foreach n $ratios {
+        dict set presets $n [hp::preset::search $rig [expr {$n * $reference}]]
+        puts [format "N %2d preset band %2d FINE %3d  %.2f MHz" $n [dict get $presets $n band] \
+            [dict get $presets $n fine] [expr {[dict get $presets $n frequency] / 1e6}]]
+    }
+    set before [child_seconds]
+    set result [held $rig [dict get $corner temp] $presets $window]
+    set spent [expr {[child_seconds] - $before}]
+    puts [join [lines $result] \n]
+    puts [format "held check: %d ring runs, %.1f CPU-minutes" [dict get $result runs] [expr {$spent / 60.0}]]
+    hp::spice::figure drift_held [dict get $result held] %d
+}
+
+# User and system time of the finished ngspice runs, from /proc.
+proc hp::drift::child_seconds {} {
+    set in [open /proc/[pid]/stat]
+    set text [read $in]
+    close $in
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 1}] end]]]
+    # cutime and cstime, fields 16 and 17, in ticks of 10 ms
+    expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}
 }
 
 # ---------------------------------------------------------------------------

@@ -17,13 +17,17 @@ XMNPD   ng    PD    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29
 * core
 * ---------------------------------------------------------------------------
 
-* The current is MN1's VGS over an xhigh_po resistor. Both fall with
-* temperature at about 0.25 %/K, and MN1's width sets the balance so that the
-* current falls 4 % from -40 to 125 C, which cancels the ring's own rise at a
-* fixed current. The width is sensitive (w=4 gives +1 %, w=10 gives -7 %).
+* The current is MN1's VGS over an xhigh_po resistor in series with a
+* high_po one. VGS and the xhigh_po section fall with temperature at nearly
+* the same rate, and the high_po section, whose resistance rises, tilts the
+* current so that it falls 8.6 % from -40 to 125 C at tt. The loaded bands
+* rise 6.5 to 8 % over that span at a fixed current, and a steeper fall
+* would push band 0 past its own drift limit. Changing MN1's width moves the
+* slope as well, but never past -9.3 %.
 
 XMN1    ng    vr    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=2    nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58  ; moderate inversion, VGS near 0.8 V
-XR1     vr    VSS   VSS  sky130_fd_pr__res_xhigh_po_0p69 l=10.5                                                  ; 34 kOhm, sets 23.5 uA at tt
+XR1     vr    vh    VSS  sky130_fd_pr__res_xhigh_po_0p69 l=6                                                     ; 18.9 kOhm, falls with temperature
+XR2     vh    VSS   VSS  sky130_fd_pr__res_high_po_0p69  l=29                                                    ; 14.2 kOhm, rises, sets the slope
 XMN2    pg    ng    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; low gain, ng near 1.05 V
 
 * MN1's drain is the loop's only high-impedance node. The 1.8 pF there keeps

@@ -108,7 +108,9 @@ expect_error drift.worst.garbled        { hp::drift::worst {{move_pct x shift 3}
 
 # options are checked before any run
 expect_error drift.main.no_dir          { hp::drift::main {} }                                      "*--dir is required*"
-expect_error drift.main.unknown_option  { hp::drift::main {--corner tt} }                           "*unknown option*"
+expect_error drift.main.unknown_option  { hp::drift::main {--temp 27} }                             "*unknown option*"
 expect_error drift.main.odd_options     { hp::drift::main {--dir} }                                 "*has no value*"
 expect_error drift.main.unknown_process { hp::drift::main {--dir /nonexistent --process sf} }       "*unknown process*"
 expect_error drift.main.unknown_vdd     { hp::drift::main {--dir /nonexistent --vdd 1.5} }          "*unknown supply*"
+expect_error drift.main.bad_window      { hp::drift::main {--dir /nonexistent --window 0} }         "*window must be at least 1*"
+expect_error drift.main.unknown_corner  { hp::drift::main {--dir /nonexistent --corner nokit} }     "*unknown corner*"

@@ -103,3 +103,29 @@ charged the 1.8 pF loop node with a few microamps. A stronger kick (w=0.42, l=1)
 ss_hot and overshot by 54 % at ff_cold. An nfet from VDD, gated by the start-up node, now lifts the
 loop node close to its working level while the kick lasts. hp_bias.sp then gave 88, 85 and 54 ns at
 ss_cold, ss_hot and ff_cold, with overshoots of 12, 4 and 35 %.
+
+## Threshold reference was balanced against band 0, not the loaded bands
+
+The threshold reference with MN1 at w=6 and an xhigh_po resistor alone made IREF fall 4.4 % from -40
+to 125 C at tt, which was chosen to cancel the rise of band 0. The loaded bands behave otherwise. On
+the ring rig at tt and 1.8 V with a fixed 23.5 uA stand-in reference, band 5 at FINE 310 rose 6.5 %
+over the span and band 14 at FINE 256 rose 8.2 %, and f followed the reference current as its 0.64
+power in both bands (10 % more current gave 6.3 % and 6.3 %). With the real bias the two codes still
+rose 3.4 % and 5.1 %, and at ss, 1.71 V the analog top at band 3, FINE 388 rose 4.9 %, so a part
+calibrated hot at 800 MHz could not hold it once cold (design review finding R22). Band 0 falls with
+temperature (2.6 % at FINE 511, tt), and a reference steep enough to null the loaded bands would move
+band 0 by 8 % over temperature alone. The resistor became a series pair of xhigh_po (18.9 kOhm) and
+high_po (14.2 kOhm), whose resistance rises with temperature. IREF then falls 8.6 % at tt, 8.9 % at ss
+and 7.9 % at ff, and the same runs gave a rise of 0.5 % at band 5 and 2.2 % at band 14 (tt), and 2.2 %
+at band 3, FINE 388 (ss, 1.71 V). These were scratch runs of the ring rig, 40 cycles each, and DC
+sweeps of hp_bias into the DAC's 40-unit diode at -40, 42.5 and 125 C.
+
+## Wider loop device and a short high_po section could not set the slope
+
+MN1's current density was tried first as the slope control. At l=2, w=10, 16, 24 and 40 gave falls
+of 8.0, 9.0, 7.3 and 5.6 % from -40 to 125 C at tt, and the current dropped to 21.2, 19.3, 17.3 and
+14.1 uA, so no width gives both the slope and the current. A high_po section of 10, 20 and 30 % of the
+resistance gave falls of 5.5, 6.5 and 7.5 %, about a third of the change that the body coefficients
+of the two resistors predict, since VGS follows the current. The kept split (43 % high_po) sits where
+band 0 stays within its own limit. A resistor of high_po alone gave 14.2 % (DC sweeps at tt, ss and
+ff, scratch decks).
