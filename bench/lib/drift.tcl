@@ -122,7 +122,7 @@ proc hp::drift::far_rig {rig temp} {
 # code of a measured one. Returns every {fine frequency} measured.
 proc hp::drift::track {rig name band capture target} {
     variable most_runs
-    if {[info commands hp::preset::Measure] eq ""} { error "drift: bench/lib/preset.tcl is not loaded" }
+    if {[info commands ::hp::preset::Measure] eq ""} { error "drift: bench/lib/preset.tcl is not loaded" }
     set settle $hp::preset::fine_settle
     set count  $hp::preset::fine_count
     set handle [hp::preset::Begin $rig $name [expr {1.15 * $target}] $band $capture]
