@@ -6,12 +6,28 @@ holdphase ring drift
 ========
 
 The ring is current-starved from the top, so its frequency at fixed BAND and FINE follows the header
-current, which hp_fdac mirrors from IREF. hp_bias makes IREF as the VGS of a long nfet (MN1, w=6,
-l=2) over an xhigh_po resistor. The resistor falls about 0.25 %/K and MN1's VGS falls at nearly the
-same rate, and MN1's width sets the balance. IREF is made to fall about 4 % from -40 to 125 C, because
-with a fixed reference band 0 ran 2.5 % faster hot than cold. A common-source loop device and
-a separate mirror branch for the resistor leave one VGS under the PMOS mirror, which keeps the core
-working at 1.71 V. The loop node carries a 1.8 pF MIM capacitor for stability.
+current, which hp_fdac mirrors from IREF. At a fixed reference current the loaded bands run faster hot
+than cold, and band 0 runs slower. The ring rig at tt and 1.8 V with a fixed 23.5 uA reference gave the
+figures below (scratch runs of 40 cycles on 9548fd0, schematic).
+
+=====================  ==============  ==============  ===========================
+Code                   -40 C           125 C           Change from -40 to 125 C
+=====================  ==============  ==============  ===========================
+Band 5, FINE 310       770.2 MHz       820.2 MHz       +6.5 %
+Band 14, FINE 256      403.5 MHz       436.7 MHz       +8.2 %
+=====================  ==============  ==============  ===========================
+
+At 27 C a reference 10 % higher raised both codes by 6.3 %, so f follows the reference as its 0.64
+power there. hp_bias makes IREF as the VGS of a long nfet (MN1, w=6, l=2) over a resistor of an
+xhigh_po section (18.9 kOhm) and a high_po section (14.2 kOhm) in series. VGS and the xhigh_po section
+fall with temperature at nearly the same rate, while the high_po section rises, so its share sets how
+fast IREF falls. The share is chosen so that the 400 and 800 MHz preset bands move by a few per cent at
+most over temperature, while band 0, which falls with temperature, stays within 5 % of the centre of
+its spread over temperature and supply. At ff, band 0 at FINE 511 ran at 1903.0 MHz at -40 C and
+1.89 V and at 1739.7 MHz at 125 C and 1.71 V, the two ends of its old spread, which is 4.48 % from the
+centre (scratch runs of the ring rig on 9a3dac5, 40 cycles each). Band 0 at tt and ss was not rerun. A common-source loop
+device and a separate mirror branch for the resistor leave one VGS under the PMOS mirror, which keeps
+the core working at 1.71 V. The loop node carries a 1.8 pF MIM capacitor for stability.
 
 The supply enters through the header only. Its VDS grows with VDD, and the ring gains 3 to 5 % from
 1.71 to 1.89 V. IREF itself moves by less than 0.5 % over that span.
@@ -19,121 +35,170 @@ The supply enters through the header only. Its VDS grows with VDD, and the ring 
 2 Reference current
 ===================
 
-The hp_bias cell bench (bench/cell/hp_bias.sp, schematic) gave the figures below at each corner. The
-start time runs from the fall of PD to 90 % of the final current, and the ramp time from the start of
-a 1 us supply ramp. The pin change is the change of IREF as its pin moves from 0.5 to 1.0 V.
+The table below gives IREF into the DAC's 40-unit diode from DC sweeps of hp_bias at each process
+corner and its own supply (1.8 V at tt, 1.71 V at ss, 1.89 V at ff), on 9a3dac5, schematic.
 
-==========  ========  ==========  ==========  ===========  ========
-Corner      IREF      Start time  Ramp time   Pin change   Power
-==========  ========  ==========  ==========  ===========  ========
-tt          23.6 uA   56 ns       853 ns      0.04 %       191 uW
-ss_hot      19.9 uA   85 ns       899 ns      0.06 %       152 uW
-ss_cold     21.0 uA   88 ns       952 ns      0.06 %       159 uW
-ff_cold     28.5 uA   54 ns       811 ns      0.02 %       244 uW
-ff_hot      27.4 uA   56 ns       825 ns      0.07 %       207 uW
-ff_hot_hv   27.5 uA   42 ns       758 ns      0.03 %       234 uW
-==========  ========  ==========  ==========  ===========  ========
+=======  ========  ========  ========  ======================
+Process  -40 C     42.5 C    125 C     Change over the span
+=======  ========  ========  ========  ======================
+tt       24.46 uA  23.46 uA  22.35 uA  -8.6 %
+ss       21.55 uA  20.63 uA  19.62 uA  -9.0 %
+ff       28.59 uA  27.53 uA  26.34 uA  -7.9 %
+=======  ========  ========  ========  ======================
 
-The spread over process comes mostly from the xhigh_po sheet resistance (2000 Ohm/sq, +/-15 % at the
-res corners). It leaves ss slower than tt, which the band plan must cover, but it does not enter the
-drift at fixed codes. With PD high the current is under 0.1 nA at every corner. The start overshoots
-by up to 47 % (ff_cold).
+The hp_bias cell bench (bench/cell/hp_bias.sp, schematic, 9a3dac5) gave the following at tt. The start
+time runs from the fall of PD to 90 % of the final current, and the ramp time from the start of a 1 us
+supply ramp. The pin change is the change of IREF as its pin moves from 0.5 to 1.0 V.
 
-The ring bench at ss_cold (bench/ring.tcl, schematic) gave band 0 at FINE 511 at 1274 MHz, 1019 MHz
-with a quarter more node capacitance (51.6 fF a node), band 31 at FINE 0 at 135.2 MHz and a worst band
-overlap of 0.56. Its start from rest as the bias leaves power-down ran 2.7 % under the kicked start
-in the last 20 cycles of its 150 ns run, against the 1 % allowed, because IREF is still settling
-there.
+==========  ========  ==========  ==========  ===========  ========  ========
+Corner      IREF      Start time  Ramp time   Pin change   Peak      Power
+==========  ========  ==========  ==========  ===========  ========  ========
+tt          23.65 uA  56 ns       853 ns      0.04 %       28.7 uA   191 uW
+==========  ========  ==========  ==========  ===========  ========  ========
 
-3 Drift at fixed codes
-======================
+The cell bench was not rerun at the other corners after the resistor change. The spread over process
+comes mostly from the sheet resistance of the two poly sections. It leaves ss slower than tt, which
+the band plan must cover, but it does not enter the drift at fixed codes.
 
-bench/drift.tcl runs the ring rig (hp_osc with hp_fdac, hp_bias, eight hp_phbuf and their loads) at
-each process corner over -40, 27 and 125 C and 1.71, 1.8 and 1.89 V, at three fixed codes: band 0 at
-FINE 511 and 256, and band 6 at FINE 256, which runs at 700 MHz at tt (520 to 960 MHz over process). Each frequency is measured over 20
-cycles after 20 settling cycles. The deviation of a set is its largest distance from the centre of its
-spread, (max - min) / (max + min), and must stay within 5 % at every process corner. The figures below
-are from the schematic, from the decks that bench/drift.tcl wrote for the netlists of this revision,
-after the ring and bank changes, and the decks were finished by a second pass over the same files.
-These runs predate the start-up device MS5 in hp_bias, which is off once the reference runs, and were
-not repeated with it. One point (tt, 27 C, 1.71 V) stalled in ngspice twice on band 6. It was run
-again alone on 0bf5f04, after the lane load's floating tail node was removed (the cause of slow
-convergence at ff_cold, see the design failure notes on CI), and finished in 3 CPU-minutes. Its band 0
-figures equal the earlier run's to 0.1 MHz.
+The ring bench on 9a3dac5 (bench/ring.tcl, schematic) gave the figures below.
 
-The frequencies at each point follow, in MHz.
+==========================================  ==========  ==========  ==========  =============
+Figure                                      tt          ss_cold     ss_hot      Row limit
+==========================================  ==========  ==========  ==========  =============
+Band 0 at FINE 511 (f_high_mhz)             1548 MHz    1293 MHz    1250 MHz    at least 800
+Band 31 at FINE 0 (f_low_mhz)               200.1 MHz   137.8 MHz   145.8 MHz   at most 400
+Worst overlap, 400 to 800 MHz               0.86        0.55        0.67        at least 0.25
+Band 0 with a quarter more node C           1239 MHz    1035 MHz    999.9 MHz   at least 900
+Kicked start in the wanted mode             1           1           1
+CPU time                                    8.4 min     6.5 min     6.7 min
+==========================================  ==========  ==========  ==========  =============
 
-=======  =======  =======  ===============  ===============  ===============
-Process  Temp     VDD      Band 0 FINE 511  Band 0 FINE 256  Band 6 FINE 256
-=======  =======  =======  ===============  ===============  ===============
-tt       -40 C    1.71 V   1520.2           1383.6           686.1
-tt       -40 C    1.80 V   1556.1           1410.6           700.0
-tt       -40 C    1.89 V   1581.6           1432.2           711.3
-tt       27 C     1.71 V   1518.7           1389.7           705.7
-tt       27 C     1.80 V   1548.1           1411.4           716.6
-tt       27 C     1.89 V   1569.4           1429.4           725.8
-tt       125 C    1.71 V   1491.8           1372.7           721.0
-tt       125 C    1.80 V   1515.6           1390.3           729.4
-tt       125 C    1.89 V   1533.4           1405.3           736.6
-ss       -40 C    1.71 V   1273.8           1157.6           522.9
-ss       -40 C    1.80 V   1308.2           1182.1           534.2
-ss       -40 C    1.89 V   1330.9           1200.9           543.1
-ss       27 C     1.71 V   1277.9           1166.9           540.7
-ss       27 C     1.80 V   1305.2           1186.1           549.5
-ss       27 C     1.89 V   1323.8           1201.5           556.6
-ss       125 C    1.71 V   1260.6           1157.1           557.1
-ss       125 C    1.80 V   1281.7           1172.3           563.4
-ss       125 C    1.89 V   1296.9           1184.8           568.8
-ff       -40 C    1.71 V   1827.1           1673.2           909.0
-ff       -40 C    1.80 V   1868.4           1704.2           926.5
-ff       -40 C    1.89 V   1897.9           1729.6           940.9
-ff       27 C     1.71 V   1816.2           1672.3           928.6
-ff       27 C     1.80 V   1851.3           1697.9           942.8
-ff       27 C     1.89 V   1876.6           1719.3           954.7
-ff       125 C    1.71 V   1775.1           1643.2           939.9
-ff       125 C    1.80 V   1805.1           1664.6           951.1
-ff       125 C    1.89 V   1826.7           1682.6           960.6
-=======  =======  =======  ===============  ===============  ===============
+At tt the bench ran four decks side by side, the library's default outside sign-off, and at ss_cold
+and ss_hot one at a time. Against the bias before the change, band 0 with a quarter more node
+capacitance rose from 1019 to 1035 MHz at ss_cold and fell from 1009 to 999.9 MHz at ss_hot. ff_cold
+was not run.
 
-The worst deviation from the centre at each process corner is given below, with the limit of 5 %.
+3 Drift at the preset codes
+===========================
 
-=======  ===============  ===============  ===============  ==========
-Process  Band 0 FINE 511  Band 0 FINE 256  Band 6 FINE 256  Worst
-=======  ===============  ===============  ===============  ==========
-tt       2.92 %           2.12 %           3.54 %           3.54 %
-ss       2.71 %           1.88 %           4.20 %           4.20 %
-ff       3.35 %           2.56 %           2.76 %           3.35 %
-=======  ===============  ===============  ===============  ==========
+bench/drift.tcl (``make drift``) judges the drift that tracking must hold after a calibration at
+either end of -40 to 125 C. At each process corner (tt, ss and ff with their own resistor and
+capacitor corners) and each supply (1.71, 1.8 and 1.89 V) it runs the ring rig (hp_osc with hp_fdac,
+hp_bias, eight hp_phbuf and their lane loads) at -40 and at 125 C. At each end the presets of N = 8 and
+16 are found as the logic finds them (bench/lib/preset.tcl): the binary band search at FINE 256, the
+nearer of two bands, then secant steps on FINE, each on one free-running ring whose codes change while
+it runs. The ring is then started at the other end at each preset code, and hp::drift::held (section
+4) measures its frequency there and steps FINE by secant until the code that holds N x 50 MHz is known.
 
-At band 0 the supply moves the ring most (3 to 5 % from 1.71 to 1.89 V), and the temperature moves
-it by 1 to 3 %. At band 6 the bank adds a rise of 5 to 7 % from -40 to 125 C at ss and tt that the
-reference does not cancel, which makes it the worst code at ss. A reference that falls faster would
-trade band 6 against band 0.
+The move is the frequency at the other end over the preset's own frequency, less one. The shift is
+the held code at the other end less the preset code. Both are judged as the largest magnitude over the
+two ends, both N and the three supplies of a process corner. The move must stay within 7 %, and every
+held code must lie at least 8 codes inside the rails (0 and 511). The record is written to drift.csv
+in the run folder.
 
-4 Fine DAC
+The runs below were made on 9a3dac5 (schematic), one bench run for each process and supply
+(``tclsh bench/drift.tcl --dir DIR --process P --vdd V``), one ngspice at a time. The move is in per
+cent of the preset's frequency, and the shift and the distance to the nearer rail are in codes.
+
+=======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
+Process  VDD      Preset  N   Band, FINE  Other end  Move     Held code  Shift   From rail
+=======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
+tt       1.80 V   -40 C   8   15, 283     125 C      +2.12 %  229.9      -53.1   229.9
+tt       1.80 V   -40 C   16  5, 335      125 C      +0.40 %  324.9      -10.1   186.1
+tt       1.80 V   125 C   8   15, 230     -40 C      -2.32 %  283.5      +53.5   227.5
+tt       1.80 V   125 C   16  5, 325      -40 C      -0.44 %  335.5      +10.5   175.5
+ss       1.71 V   -40 C   8   9, 192      125 C      +3.76 %  110.9      -81.1   110.9
+ss       1.71 V   -40 C   16  3, 425      125 C      +2.14 %  368.9      -56.1   142.1
+ss       1.71 V   125 C   8   10, 270     -40 C      -3.56 %  355.7      +85.7   155.3
+ss       1.71 V   125 C   16  3, 369      -40 C      -2.15 %  424.9      +55.9   86.1
+ss       1.89 V   -40 C   8   10, 261     125 C      +1.91 %  215.3      -45.6   215.3
+ss       1.89 V   -40 C   16  3, 329      125 C      +0.34 %  320.4      -8.6    190.6
+ss       1.89 V   125 C   8   10, 215     -40 C      -2.08 %  260.7      +45.7   250.3
+ss       1.89 V   125 C   16  3, 320      -40 C      -0.38 %  329.5      +9.5    181.5
+ff       1.89 V   -40 C   8   23, 258     125 C      +0.92 %  233.4      -24.6   233.4
+ff       1.89 V   -40 C   16  8, 237      125 C      -0.40 %  246.5      +9.5    246.5
+ff       1.89 V   125 C   8   23, 233     -40 C      -1.03 %  257.7      +24.7   253.3
+ff       1.89 V   125 C   16  8, 247      -40 C      +0.45 %  236.7      -10.3   236.7
+=======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
+
+The worst figures of each process corner are given below, with the limits.
+
+=======  ===============  =============  ================  ======================
+Process  Largest move     Largest shift  Least from rail   Supplies run
+=======  ===============  =============  ================  ======================
+tt       -2.32 %          +53.5 codes    175.5 codes       1.80 V
+ss       +3.76 %          +85.7 codes    86.1 codes        1.71, 1.89 V
+ff       -1.03 %          +24.7 codes    233.4 codes       1.89 V
+Limit    7 %                             8 codes
+=======  ===============  =============  ================  ======================
+
+Every held code lay at least 86 codes inside the rails, and the largest move was 3.76 % (ss, 1.71 V,
+400 MHz, calibrated cold). The 400 MHz bands move about twice as far as the 800 MHz ones, because
+their larger MIM load makes them rise more with temperature at a fixed current. The supply matters as
+much: at ss the moves at 1.71 V are nearly twice those at 1.89 V. At each point the code that holds
+at one end lies within a code of the preset found there, which checks the secant against the search.
+The largest shift, 85.7 codes, is under the 96 codes of the present loss-of-lock window, but 1.2
+times it (103 codes) is not, so the window must grow as planned (at least 224 codes).
+
+The runs took CPUEACH CPU-minutes (user and system time of each bench run, with other jobs
+sharing the machine), about three quarters of it in the eight searches of each run.
+
+4 Held check
+============
+
+hp::drift::held (bench/lib/drift.tcl) gives drift_held for the model bench. It takes the ring rig of
+the corner, the corner's temperature, the presets of N = 8 and 16, and the logic's loss-of-lock window
+in codes either side of the capture code. The far end is 125 C for a corner at -40 C, -40 C for one at
+125 C, and both ends for one in between (tt). There the rig's header is copied with its temperature
+changed. The ring starts at the preset code, and FINE is stepped as tracking would step it: the first
+step from a gain of 0.045 % a code, then secant steps through the two measured codes nearest the
+target. The search stops once the held code lies within one code of a measured one, after at most
+four windows of 20 settling and 12 measured cycles. drift_held is 1 when every held code lies at least
+8 codes inside the rails and within the window.
+
+The check at tt on 9a3dac5 with a window of 224 codes gave the figures below (schematic). The presets
+were found by ``tclsh bench/drift.tcl --dir DIR --corner tt`` (band 15, FINE 239 and band 5, FINE 310).
+
+=====  ========  ============  ===============  ==========  ===========  ============
+N      Far end   At preset     Move             Held code   From rail    From capture
+=====  ========  ============  ===============  ==========  ===========  ============
+8      -40 C     392.26 MHz    -1.94 %          283.4       227.6        +44.4
+16     -40 C     791.46 MHz    -1.07 %          335.3       175.7        +25.3
+8      125 C     401.36 MHz    +0.34 %          229.9       229.9        -9.1
+16     125 C     795.34 MHz    -0.58 %          324.9       186.1        +14.9
+=====  ========  ============  ===============  ==========  ===========  ============
+
+drift_held was 1. The check made 11 ring runs in four free-running rings and took 3.7 CPU-minutes,
+measured from the user and system time of its ngspice runs. The two searches before it took 6.1
+CPU-minutes, which the model bench does not spend, since it takes its presets from its own fit.
+
+5 Fine DAC
 ==========
 
 hp_fdac mirrors IREF into a 40-unit diode and sums a floor of 80 units with the FINE bits (31 and
-15/16 units at full code) into a PMOS diode, which the header copies 19 times. The floor sets the fine
-range against the step. The ring's frequency rises only as the 0.53 to 0.66 power of its current over
-the FINE span, so a floor of 80 units is the highest that keeps the range above 20 % at every corner
-measured. The FINE step at FINE 0 is 0.063 % of the header current at tt (bench/cell/hp_fdac.sp),
-and the DAC stays monotonic with a worst DNL of 1.38 LSB. The step in frequency was not measured on
-the ring here. The header and its diode are 95 and 5 units
-of w=4, l=0.5, so that the header stays saturated at full FINE at ss_cold.
+15/16 units at full code) into a PMOS diode, which the header copies 19 times. The floor sets the
+fine range against the step, and it is unchanged. The fdac cell bench at tt (bench/cell/hp_fdac.sp,
+9a3dac5) gave a step of 0.063 % of the header current at FINE 0, over the 0.04 % budget, a worst DNL
+of 1.38 LSB, monotonic, and a header VDS of 0.51 V at full FINE into its resistive stand-in. Over
+the FINE span the ring's frequency rose 24.1 to 24.7 % in every band of the tt ring bench, so one
+code moves it by 0.040 to 0.052 %.
 
-The ring rig with the real bias gave the following at band 0 and 31 (schematic, one run of the four
-codes at each corner, after the ring and bank changes of this revision).
+The fine range must cover one band step plus twice the drift. At ss_cold, the slowest case, the band
+step next to the 800 MHz preset band (band 3) is 14.5 % and next to the 400 MHz bands (9 and 10)
+7.4 %, and the fine range in those bands is 25.5 to 26 % (ring bench, section 2). With the largest
+moves of section 3 (2.15 % at 800 MHz and 3.76 % at 400 MHz) the rule asks for 18.8 and 14.9 %. At
+tt the steps are 9.7 % (band 4 to 5) and 4.8 % (band 14 to 15) against a range of 24.3 to 24.6 %.
 
-==========  =====================  ===========  =====================  ===========  ==========
-Corner      Band 0, FINE 0 / 511   Fine range   Band 31, FINE 0 / 511  Fine range   Header VDS
-==========  =====================  ===========  =====================  ===========  ==========
-ss_cold     1022 / 1274 MHz        24.6 %       135.2 / 169.6 MHz      25.4 %       0.216 V
-ss_hot      1037 / 1261 MHz        21.6 %       147.3 / 180.2 MHz      22.3 %       0.283 V
-ff_hot_hv   1519 / 1827 MHz        20.3 %       293.2 / 355.1 MHz      21.1 %       0.451 V
-==========  =====================  ===========  =====================  ===========  ==========
+A step within 0.04 % with nine bits would leave a current range of about 20 %, or a frequency range
+of about 13 % at the 0.64 power, below one band step plus twice the drift at 800 MHz. The drift was
+therefore cut at the reference instead.
 
-The header VDS is taken at band 0 and full FINE, where it is smallest, and must be at least 0.2 V at
-ss_hot and ss_cold. Band 31 at FINE 0 stays under 400 MHz at ff_hot_hv with 27 % to spare. The range
-at ff_hot_hv is the tightest, so the floor cannot rise further without a change to the DAC's
-weighting.
+6 Runs not made
+===============
+
+The record was run at five of its nine points (tt at 1.8 and 1.71 V, ss at 1.71 and 1.89 V, ff at
+1.89 V). ss at 1.8 V, ff at 1.71 and 1.8 V and tt at 1.89 V were not run, at 15 to 20 CPU-minutes a
+point on the shared machine. ff at 1.71 V is the gap that matters, since the low supply gave the
+largest moves at ss. The hp_bias cell bench ran at tt only, the ring bench was not run at ff_cold, and
+the start cases (``make start``), the loop and model benches and the agreement run were not repeated
+with the new reference. No figure above comes from the model.

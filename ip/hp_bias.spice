@@ -21,9 +21,9 @@ XMNPD   ng    PD    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29
 * high_po one. VGS and the xhigh_po section fall with temperature at nearly
 * the same rate, and the high_po section, whose resistance rises, tilts the
 * current so that it falls 8.6 % from -40 to 125 C at tt. The loaded bands
-* rise 6.5 to 8 % over that span at a fixed current, and a steeper fall
-* would push band 0 past its own drift limit. Changing MN1's width moves the
-* slope as well, but never past -9.3 %.
+* rise 6.5 to 8.2 % over that span at a fixed current, and a steeper fall
+* would push band 0 past its own drift limit. MN1's width also moves the
+* slope, but no width tried gave both the slope and the current.
 
 XMN1    ng    vr    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=2    nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58  ; moderate inversion, VGS near 0.8 V
 XR1     vr    vh    VSS  sky130_fd_pr__res_xhigh_po_0p69 l=6                                                     ; 18.9 kOhm, falls with temperature
