@@ -48,7 +48,7 @@ if {[catch {hp::model::preset $fit 800e6} preset_800]} {
 # beta, null and detector zero at both SEG states and the pulse width, from
 # the analog top at the 800 MHz codes. A ring with no 800 MHz preset cannot
 # be injected there, so its bring-up runs on the stand-in values, flagged.
-foreach library {preset start figures held null} { source [file join $here lib $library.tcl] }
+foreach library {preset start figures held null drift} { source [file join $here lib $library.tcl] }
 set standin 1
 set injection [hp::model::injection $hp::model::standin]
 set model_fit $fit
@@ -146,6 +146,25 @@ if {$model_preset ne ""} {
 }
 
 # ---------------------------------------------------------------------------
+# lock held over temperature
+# ---------------------------------------------------------------------------
+
+# The logic's loss-of-lock window at reset: WINDOW 15, 16 codes a step.
+set window_codes 240
+
+# The 400 and 800 MHz presets of the ring rig's fit are held again by ring
+# runs at the far end of the temperature range, as tracking would hold them.
+set drift_held ""
+if {[catch {list [hp::model::preset $fit 400e6] [hp::model::preset $fit 800e6]} drift_presets]} {
+    puts "no drift check: $drift_presets"
+} else {
+    lassign $drift_presets preset_400 preset_800_ring
+    set drift [hp::drift::held $rig [dict get $corner temp] [dict create 8 $preset_400 16 $preset_800_ring] $window_codes]
+    foreach line [hp::drift::lines $drift] { puts $line }
+    set drift_held [dict get $drift held]
+}
+
+# ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
 
@@ -181,3 +200,4 @@ hp::spice::figure null_seg_ps         [dict get $injection null_seg_ps]
 hp::spice::figure zero_seg_ps         [dict get $injection zero_seg_ps]
 hp::spice::figure width_ps            [dict get $injection width_ps]
 hp::spice::figure injection_standin   $standin %d
+if {$drift_held ne ""} { hp::spice::figure drift_held $drift_held %d }
