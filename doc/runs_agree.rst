@@ -311,6 +311,12 @@ the ring fit 1.9 and the two residual captures 0.4. At ss_hot the SEG-low figure
 CI run's full null run on 49404d3 (beta 0.576, null 244.0 ps, zero 244.8 ps) as at tt: beta -0.015,
 null -0.6 ps and zero +1.8 ps.
 
+The loop bench's settling run takes the model deck as well. At tt, on a232b1b's deck with the
+preset search and trim of the loop bench and the CI run's beta, null and zero, its captures started
+at the ring-rig code FINE 310 raised no lock flag in 40 us (two start phases run), and the same
+decks started at the trimmed FINE 346 locked in 2.68 to 4.42 us from all eight phases and held the
+flag ("Design failures in the behavioural model and the bring-up code", note 16).
+
 The injection figures are measured at the 800 MHz codes only. The 400 MHz relock uses them by SEG
 state, although beta at 400 MHz differs at some corners (0.39 at ss_hot, band 10, against 0.58 at
 800 MHz in the zero record of datasheet section 8). ss_cold and ff_cold were not run, and the

@@ -196,3 +196,20 @@ Fix. Not made here, because the capture rule is the logic's. A leg that moves th
 a cycle at the smallest LSB (about 22 periods at ss_hot, 400 MHz), or a start rule that fires on a
 wanted read within a leg, would remove the wait. The logic's capture bound, which another change
 adds, must not turn this case into a calibration again.
+
+## 16 The loop bench's settling run no longer locks from the ring-rig code
+
+The loop bench's settling run (hp::settle::run) fits the model to the preset search's ring-rig
+runs, scales the curve to the analog top, and then starts each preset capture at the ring-rig
+preset code. At tt that is FINE 310, where the analog top runs at 788.4 MHz, 1.45 % slow, while the
+trimmed code is 346. The flip-flop detectors of the old model pulled the loop in from there within
+4.4 us. With the detectors sampled over SMP, the settling run on a232b1b's deck (preset search and
+trim at tt, the CI run's beta 0.570, null 218.9 ps and zero 218.1 ps) raised no lock flag in
+40 us from the first two start phases, and the run was stopped there. The ring is outside the
+capture's lock range at that offset and slips, so EARLY takes both signs, the accumulator changes to
+its slow gear after the first sign change, and the 36 codes take far longer than the run.
+
+The same decks started at FINE 346 ("preset 16 5 346") raised the lock flag in 2.68 to 4.42 us
+from all eight start phases and held it. The fix belongs in bench/lib/settle.tcl, whose captures
+should start at the null run's trimmed code, the code that a preset capture of this circuit is
+given. That file is not changed here.
