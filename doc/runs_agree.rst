@@ -319,5 +319,10 @@ flag ("Design failures in the behavioural model and the bring-up code", note 16)
 
 The injection figures are measured at the 800 MHz codes only. The 400 MHz relock uses them by SEG
 state, although beta at 400 MHz differs at some corners (0.39 at ss_hot, band 10, against 0.58 at
-800 MHz in the zero record of datasheet section 8). ss_cold and ff_cold were not run, and the
-planted fault tests/faults/fdac_floor.patch was not run against this bench.
+800 MHz in the zero record of datasheet section 8). ss_cold and ff_cold were not run.
+
+The planted fault tests/faults/fdac_floor.patch, applied to a copy of f9c944b, ran through the same
+command at tt only, in 7.1 CPU-minutes. The patched ring needs FINE 534 at band 9 for 800 MHz, so the
+bench made no null run and printed injection_standin 1. All eight bring-ups ended with a failed
+calibration, and lock_us read 149.9 us against the 25 us limit, so the fault is caught at tt. The
+other three corners were not run with the fault.
