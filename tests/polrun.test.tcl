@@ -110,3 +110,10 @@ expect_equal polrun.levels      { hp::polrun::levels {0 1 2 3} {0 1.8 1.8 0} {0.
 expect_error polrun.levels_mid  { hp::polrun::levels {0 1 2 3} {0 0.9 0.9 0} {0.2} 1.8 2 } "*no logic level*"
 expect_error polrun.levels_end  { hp::polrun::levels {0 1 2 3} {0 1.8 1.8 0} {2.5} 1.8 2 } "*past the run's end*"
 expect_error polrun.levels_len  { hp::polrun::levels {0 1 2 3} {0 1.8 1.8} {0.2} 1.8 2 } "*4 times but 3 POL values*"
+# The SMP-centre phases of the slow ring run 0.353 - 0.24 k (mod 1), worked by hand: 13 lie in
+# the wanted half and 5 within 0.05 cycle of a quarter-cycle boundary.
+expect_equal polrun.report_line {
+    lassign [hp::test::polrun::run $hp::test::polrun::slow] ring clock rises falls pols
+    set reads [hp::polrun::reads $ring $clock $rises $falls $pols]
+    lindex [split [hp::polrun::report $reads [hp::polrun::summary $reads]] \n] end
+} "reads 25, POL high 13, POL changes 12, agree 1.000, clear reads 20 agree 1.000, slip -5.76 cycles"

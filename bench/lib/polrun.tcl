@@ -142,9 +142,10 @@ proc hp::polrun::report {reads summary} {
             [dict get $read phase_ckr] [dict get $read phase] [dict get $read pol] [dict get $read expected] \
             [expr {[dict get $read pol] == [dict get $read expected] ? "" : "  disagrees"}]]
     }
+    set clear [dict get $summary clear_agree]
+    if {$clear ne ""} { set clear [format %.3f $clear] } else { set clear none }
     lappend lines [format "reads %d, POL high %d, POL changes %d, agree %.3f, clear reads %d agree %s, slip %+.2f cycles" \
         [dict get $summary reads] [dict get $summary ones] [dict get $summary changes] [dict get $summary agree] \
-        [dict get $summary clear_reads] [expr {[dict get $summary clear_agree] eq "" ? "none" : [format %.3f [dict get $summary clear_agree]]}] \
-        [dict get $summary slip]]
+        [dict get $summary clear_reads] $clear [dict get $summary slip]]
     join $lines \n
 }
