@@ -1,0 +1,100 @@
+==========================
+holdphase capture record
+==========================
+
+1 POL on the free-running ring
+==============================
+
+The logic aims its capture from POL reads taken while INJ_EN is low, so POL must follow the
+free-running ring. Both detectors now sample on SMP, a pulse that hp_pulsegen makes on every
+reference edge with the timing of INJ but without its enable, and POL's holds are equalized by RST
+every period, as EARLY's are.
+
+``make polrun`` runs ``tclsh bench/polrun.tcl --corner C --dir build/polrun/C``. The bench finds the
+800 MHz preset by the product's search order on the ring rig, sets FINE again on the analog top from
+two free-running windows 32 codes apart (as the loop bench does), and moves FINE down by the codes
+that those windows give for 1.5 % of 800 MHz. The analog top (hp_clockgen on the null deck of
+bench/lib/null.tcl, with the counter's front end and eight lane loads) then runs with INJ_EN low from
+START's release at 20 ns. The 25 CKR rising edges from 70 ns are read, at 50 steps a cycle of 800 MHz.
+
+For each edge the bench takes the ring's phase at the CKR edge and at the SMP pulse centre, in cycles
+from the last a0 - b0 rising crossing, and POL half a reference period after the edge, where the
+logic retimes it. POL should be high while the SMP centre lies within a quarter cycle of the a0 - b0
+rising crossing, where b2 is above a2. A read is clear when its phase lies more than 0.05 cycle from
+a quarter-cycle boundary. The bench prints every read, the number of high reads and of POL changes,
+the share of reads that agree with the phase, the share of clear reads that agree, and the ring's
+slip against CKR. It exits non-zero when POL keeps one value or a clear read disagrees.
+
+Both runs are on the schematic (transistor cells with junction areas and ``cw_`` wire loads), on
+a591a16, outside signoff, one ngspice at a time with one thread. CPU minutes are the user and system
+time of ``make polrun`` under /usr/bin/time, preset search and trim included.
+
+The results are given in the following table.
+
+=========================  ============  ============
+Figure                     tt            ss_cold
+=========================  ============  ============
+Band, trimmed FINE         5, 347        2, 198
+FINE of the run            309           167
+Ring over the reads        787.95 MHz    788.12 MHz
+Offset from 800 MHz        -1.51 %       -1.49 %
+Slip against CKR           -5.79 cycles  -5.71 cycles
+INJ at most                2.0 mV        1.9 mV
+POL high, of 25 reads      12            13
+POL changes                12            11
+Reads that agree           1.000         0.960
+Clear reads, agreeing      21, 1.000     20, 1.000
+CPU minutes                9.0           10.2
+=========================  ============  ============
+
+POL took both values at both corners and changed in step with the ring's phase, about once every
+half cycle of slip. The one read that disagreed (ss_cold, edge 7) lay at phase 0.742 at the SMP
+centre, 0.008 cycle (10 ps) before the boundary at which b2 rises above a2. The held difference there
+integrates b2 - a2 across its crossing, and the sampler weights the late part of the pulse more, so
+a read that close to a boundary can go either way. On the earlier circuit, where the detectors
+sampled on INJ, review finding R19 records POL high on all 30 edges of a like run at tt while the ring
+slipped seven cycles. That run was not repeated here.
+
+2 Sampling pulse on the cell bench
+==================================
+
+bench/cell/hp_refpath.sp drives hp_refrx, hp_pulsegen and hp_pdclk from the 50 ohm, 0.5 pF pad with
+0.5 ns edges. INJ drives the real hp_injsw, and SMP drives two hp_bbpd, the four dummy samplers with
+their holds and the strobe input, with the wires of hp_clockgen. Every ring node sits at 0.6 V through
+2 k with 50 fF, except stage 2, which is driven 0.4 V apart and flips between reference periods so
+that POL must read 1, 0, 1. The deck runs with INJ_EN high and SEG high (0.5 ps steps), with SEG low,
+and with INJ_EN low (1 ps steps). Skews are SMP less INJ at half supply, edge times are 10 to 90 %.
+
+The runs were made with ``tclsh bench/cell.tcl bench/cell/hp_refpath.sp C build/cells/C/hp_refpath``
+on the schematic at cd12bd7. Their figures are given in the following table.
+
+=================================  ==========  ==========  ==========
+Figure                             tt          ss_cold     ff_cold
+=================================  ==========  ==========  ==========
+INJ width                          122.3 ps    138.7 ps    86.7 ps
+SMP width                          121.9 ps    139.0 ps    86.5 ps
+Rise skew, SEG high                -0.23 ps    +0.53 ps    +0.10 ps
+Fall skew, SEG high                -0.67 ps    +0.87 ps    -0.05 ps
+Rise skew, SEG low                 -0.11 ps    +0.67 ps    +0.23 ps
+Fall skew, SEG low                 -0.19 ps    +1.35 ps    +0.36 ps
+INJ rise, SMP rise (ps)            47.2, 46.2  54.0, 53.5  38.9, 37.6
+INJ fall, SMP fall (ps)            36.3, 31.8  38.3, 34.0  28.6, 25.0
+SMP width with INJ_EN low          122.4 ps    139.9 ps    86.9 ps
+SMP rise, INJ_EN low less high     -0.57 ps    -0.86 ps    -0.54 ps
+INJ with INJ_EN low, at most       0.54 mV     0.53 mV     0.49 mV
+CKPD after SMP falls               166 ps      231 ps      127 ps
+RST falls before SMP rises         136 ps      175 ps      106 ps
+POL, INJ_EN high and low           1, 0, 1     1, 0, 1     1, 0, 1
+Pulse generator supply, EN high    31.7 uW     27.3 uW     34.1 uW
+Pulse generator supply, EN low     16.0 uW     13.8 uW     17.2 uW
+CPU minutes                        4.4         4.7         8.5
+=================================  ==========  ==========  ==========
+
+The INJ_EN low run uses 1 ps steps against 0.5 ps with INJ_EN high, which accounts for part of the
+shift of the SMP rise between the two.
+
+The power that the SMP path adds was measured at tt on a copy of the deck without the noise and SEG
+low parts, once with this cell and once with the cell of 9548fd0 with every SMP load on INJ, as the
+earlier hp_clockgen wired it. The whole deck drew 70.0 against 60.8 uW with INJ_EN high and 54.1
+against 44.5 uW with INJ_EN low, so SMP adds about 9.3 uW with injection on and 9.6 uW with it off,
+0.3 % of the 3.29 mW of the power row.
