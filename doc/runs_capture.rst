@@ -10,6 +10,17 @@ free-running ring. Both detectors now sample on SMP, a pulse that hp_pulsegen ma
 reference edge with the timing of INJ but without its enable, and POL's holds are equalized by RST
 every period, as EARLY's are.
 
+With equalized holds each POL read is the sign of b2 - a2 integrated over one SMP pulse, with no
+memory of earlier periods, so a restart finds the holds equal whatever the ring did before. The
+pulse spans about 35 degrees of an 800 MHz cycle and 18 degrees at 400 MHz, so a read is in doubt
+only within about half a pulse width of a b2 - a2 crossing, and the logic aims at the middle of the
+wanted half. In lock the sample falls at the peak of stage 2, 90 degrees from the a0 - b0 crossing,
+where the held difference is largest. The charge that the equalized holds draw there pulls b2 and a2
+towards each other symmetrically about the peak, where a node's timing is least sensitive to charge,
+so it changes stage 2's swing rather than its crossings. The dummy samplers on stages 1 and 3 keep
+running averages, because those stages are mid-transition at the null, where equalized holds would
+kick them in opposite directions every period.
+
 ``make polrun`` runs ``tclsh bench/polrun.tcl --corner C --dir build/polrun/C``. The bench finds the
 800 MHz preset by the product's search order on the ring rig, sets FINE again on the analog top from
 two free-running windows 32 codes apart (as the loop bench does), and moves FINE down by the codes

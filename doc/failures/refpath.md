@@ -29,7 +29,17 @@ ss_hot on 0.5 ns edges, and 0.17 ps at tt and 0.23 ps at ss_hot in a copy of the
 result. The bench now takes the derivative as a vector and finds its value where the pad crosses the
 receiver threshold.
 
-## 5 Sampling pulse late at half width
+## 5 POL blind while injection was off
+
+Both detectors sampled on INJ, which hp_pulsegen holds low while INJ_EN is low, and POL's holds kept a
+running average. Before a capture POL therefore held its last value. On the analog top at tt with
+INJ_EN low and the ring 1.6 % slow (review finding R19), POL read 1 on all 30 reference edges while
+the ring slipped seven cycles against CKR, so the logic could not aim its capture from POL. The
+detectors, the dummy samplers and the strobe now run on SMP, an ungated copy of the pulse, and POL's
+holds are equalized by RST every period. ``make polrun`` then reads POL in step with the ring's phase
+at tt and ss_cold ("holdphase capture record", section 1).
+
+## 6 Sampling pulse late at half width
 
 The first SMP path copied the INJ path from the NAND on at half its width, sharing the delay chain,
 and SMP rose 9.9 ps and fell 10.8 ps after INJ at tt (bench/cell/hp_refpath.sp with the real switch,
@@ -39,7 +49,7 @@ the first SMP inverter drove a relatively larger last stage than injb does. The 
 0.7 of the INJ path and its last stage sized on the bench (n 3.8 um, p 8.2 um), which puts both SMP
 edges within 0.7 ps of INJ's at tt.
 
-## 6 Injection pulse wider once the chain drove two NORs
+## 7 Injection pulse wider once the chain drove two NORs
 
 With the SMP NOR on ckrd the INJ width rose from 119.2 ps (the earlier cell on the same bench loads)
 to 134.7 ps at half width and 138.1 ps at 0.7, because ckrd's rise, which ends the pulse, carries the
