@@ -109,3 +109,33 @@ low parts, once with this cell and once with the cell of 9548fd0 with every SMP 
 earlier hp_clockgen wired it. The whole deck drew 70.0 against 60.8 uW with INJ_EN high and 54.1
 against 44.5 uW with INJ_EN low, so SMP adds about 9.3 uW with injection on and 9.6 uW with it off,
 0.3 % of the 3.29 mW of the power row.
+
+3 Detector zero with SMP
+========================
+
+EARLY now integrates a0 - b0 over SMP rather than over INJ, so its zero must still follow the
+injection null. ``make zero`` (bench/zero.tcl, unchanged) runs the injected analog top at 400 and
+800 MHz with FINE stepped -4 and +4 codes from the trimmed preset and then held at the code of the
+detector zero, and fits the null, beta and the zero from every window. The runs are on the schematic,
+outside signoff, one ngspice at a time with one thread, on the cells of cd12bd7 (tt on 4d92126,
+ss_cold on 9979b96, which differ from it only in documents and the POL run's report line). The
+earlier figures are those of the datasheet, from the circuit in which the detectors sampled on INJ.
+
+The results are given in the following table.
+
+===================  ============  ====  ========  =====  ===========  ===================
+Case                 Band, FINE    SEG   null      beta   zero - null  Earlier zero - null
+===================  ============  ====  ========  =====  ===========  ===================
+tt, 400 MHz          15, 258       1     304.5 ps  0.587  -5.8 ps      -1.9 ps
+tt, 800 MHz          5, 347        0     220.0 ps  0.590  -1.6 ps      -1.6 ps
+===================  ============  ====  ========  =====  ===========  ===================
+
+POL read 1 in every window at both frequencies, so the equalized POL holds keep the wanted half
+through injection and tracking. The analog top drew 2.70 mW at 400 MHz and 3.30 mW at 800 MHz in
+the null windows. The tt run took 25.4 CPU-minutes for both frequencies.
+
+At 400 MHz the zero moved 3.9 ps further from the null than on the earlier circuit, while the cell
+bench puts the SMP centre 0.5 ps before INJ's. The run does not separate the other changes that act
+there (the wider pulse, 122 against 119 ps, the wire loads added on INJ and SMP, and the charge that
+POL's equalized holds now draw from stage 2), so the cause is open. It stays within the 15 ps that
+the project works to and the 10 ps aimed at later.
