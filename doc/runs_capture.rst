@@ -128,14 +128,21 @@ Case                 Band, FINE    SEG   null      beta   zero - null  Earlier z
 ===================  ============  ====  ========  =====  ===========  ===================
 tt, 400 MHz          15, 258       1     304.5 ps  0.587  -5.8 ps      -1.9 ps
 tt, 800 MHz          5, 347        0     220.0 ps  0.590  -1.6 ps      -1.6 ps
+ss_cold, 400 MHz     9, 253        0     362.1 ps  0.431  -2.9 ps      -3.0 ps
+ss_cold, 800 MHz     2, 198        0     266.5 ps  0.652  +1.5 ps      -4.1 ps
 ===================  ============  ====  ========  =====  ===========  ===================
 
-POL read 1 in every window at both frequencies, so the equalized POL holds keep the wanted half
-through injection and tracking. The analog top drew 2.70 mW at 400 MHz and 3.30 mW at 800 MHz in
-the null windows. The tt run took 25.4 CPU-minutes for both frequencies.
+POL read 1 in every window at both frequencies and both corners, so the equalized POL holds keep
+the wanted half while the ring is injected. The analog top drew 2.70 and 3.30 mW at tt (400 and
+800 MHz) and 2.17 and 2.58 mW at ss_cold in the null windows. The runs took 25.4 CPU-minutes at tt
+and 27.6 at ss_cold, both frequencies included. ss_hot and ff_cold were not rerun.
 
-At 400 MHz the zero moved 3.9 ps further from the null than on the earlier circuit, while the cell
-bench puts the SMP centre 0.5 ps before INJ's. The run does not separate the other changes that act
-there (the wider pulse, 122 against 119 ps, the wire loads added on INJ and SMP, and the charge that
-POL's equalized holds now draw from stage 2), so the cause is open. It stays within the 15 ps that
-the project works to and the 10 ps aimed at later.
+Beta at ss_cold and 800 MHz rose from 0.622 to 0.652, nearer its upper limit of 0.7, with the pulse
+138.7 ps wide there on the cell bench.
+
+At tt and 400 MHz the zero moved 3.9 ps further from the null than on the earlier circuit, and at
+ss_cold and 800 MHz 5.6 ps the other way, while the cell bench puts the SMP centre within 1.1 ps of
+INJ's at every corner run. These runs do not separate the other changes (a pulse 3 ps wider at tt,
+the wire loads added on INJ and SMP, and the charge that POL's equalized holds now draw from stage
+2), and the earlier runs stepped FINE by -2 and +2 codes, so the cause is open. Every case stays
+within the 15 ps that the project works to and the 10 ps aimed at later.
