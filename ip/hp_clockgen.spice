@@ -39,7 +39,9 @@ Xbuf7   VDD VSS a3 PH7 aux7          hp_phbuf
 * INJ_EN is high, so they read the free-running ring before a capture. EARLY
 * is high when a0 leads b0 at the null, POL when b2 holds above a2, the
 * wanted half. Both holds are equalized by RST every period, so POL reads the
-* present period alone and starts from equal holds after any restart.
+* present period alone and starts from equal holds after any restart. In
+* lock POL samples stage 2 at its peak, where the charge its holds draw moves
+* the swing but not the crossings.
 Xearly  VDD VSS SMP RST CKPD a0 b0 EARLY hp_bbpd
 Xpol    VDD VSS SMP RST CKPD b2 a2 POL   hp_bbpd
 

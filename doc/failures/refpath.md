@@ -44,10 +44,10 @@ at tt and ss_cold ("holdphase capture record", section 1).
 The first SMP path copied the INJ path from the NAND on at half its width, sharing the delay chain,
 and SMP rose 9.9 ps and fell 10.8 ps after INJ at tt (bench/cell/hp_refpath.sp with the real switch,
 detector and dummy sampler loads), with a 10 to 90 % rise of 56 ps against 47 ps. The SMP load (eight
-sampler gates, the strobe input and 80 um of wire) is nearer 0.7 of the switch load than half, and
-the first SMP inverter drove a relatively larger last stage than injb does. The whole path was set to
-0.7 of the INJ path and its last stage sized on the bench (n 3.8 um, p 8.2 um), which puts both SMP
-edges within 0.7 ps of INJ's at tt.
+sampler gates, the strobe input and 80 um of wire) is nearer 0.7 of the switch load than half.
+Widening the last stage alone made it later (13.4 ps), because smpb then carried more gate. The whole
+path was set to 0.7 of the INJ path and its last stage sized on the bench (n 3.8 um, p 8.2 um), which
+puts both SMP edges within 0.7 ps of INJ's at tt and within 1.4 ps at ss_cold and ff_cold.
 
 ## 7 Injection pulse wider once the chain drove two NORs
 
