@@ -77,29 +77,30 @@ that POL must read 1, 0, 1. The deck runs with INJ_EN high and SEG high (0.5 ps 
 and with INJ_EN low (1 ps steps). Skews are SMP less INJ at half supply, edge times are 10 to 90 %.
 
 The runs were made with ``tclsh bench/cell.tcl bench/cell/hp_refpath.sp C build/cells/C/hp_refpath``
-on the schematic at cd12bd7. Their figures are given in the following table.
+on the schematic with the cells of cd12bd7, ss_hot after the other runs. Their figures are given in
+the following table.
 
-=================================  ==========  ==========  ==========
-Figure                             tt          ss_cold     ff_cold
-=================================  ==========  ==========  ==========
-INJ width                          122.3 ps    138.7 ps    86.7 ps
-SMP width                          121.9 ps    139.0 ps    86.5 ps
-Rise skew, SEG high                -0.23 ps    +0.53 ps    +0.10 ps
-Fall skew, SEG high                -0.67 ps    +0.87 ps    -0.05 ps
-Rise skew, SEG low                 -0.11 ps    +0.67 ps    +0.23 ps
-Fall skew, SEG low                 -0.19 ps    +1.35 ps    +0.36 ps
-INJ rise, SMP rise (ps)            47.2, 46.2  54.0, 53.5  38.9, 37.6
-INJ fall, SMP fall (ps)            36.3, 31.8  38.3, 34.0  28.6, 25.0
-SMP width with INJ_EN low          122.4 ps    139.9 ps    86.9 ps
-SMP rise, INJ_EN low less high     -0.57 ps    -0.86 ps    -0.54 ps
-INJ with INJ_EN low, at most       0.54 mV     0.53 mV     0.49 mV
-CKPD after SMP falls               166 ps      231 ps      127 ps
-RST falls before SMP rises         136 ps      175 ps      106 ps
-POL, INJ_EN high and low           1, 0, 1     1, 0, 1     1, 0, 1
-Pulse generator supply, EN high    31.7 uW     27.3 uW     34.1 uW
-Pulse generator supply, EN low     16.0 uW     13.8 uW     17.2 uW
-CPU minutes                        4.4         4.7         8.5
-=================================  ==========  ==========  ==========
+=================================  ==========  ==========  ==========  ==========
+Figure                             tt          ss_cold     ff_cold     ss_hot
+=================================  ==========  ==========  ==========  ==========
+INJ width                          122.3 ps    138.7 ps    86.7 ps     174.5 ps
+SMP width                          121.9 ps    139.0 ps    86.5 ps     172.1 ps
+Rise skew, SEG high                -0.23 ps    +0.53 ps    +0.10 ps    +1.78 ps
+Fall skew, SEG high                -0.67 ps    +0.87 ps    -0.05 ps    -0.60 ps
+Rise skew, SEG low                 -0.11 ps    +0.67 ps    +0.23 ps    +1.90 ps
+Fall skew, SEG low                 -0.19 ps    +1.35 ps    +0.36 ps    -0.05 ps
+INJ rise, SMP rise (ps)            47.2, 46.2  54.0, 53.5  38.9, 37.6  58.8, 58.7
+INJ fall, SMP fall (ps)            36.3, 31.8  38.3, 34.0  28.6, 25.0  47.6, 42.9
+SMP width with INJ_EN low          122.4 ps    139.9 ps    86.9 ps     172.7 ps
+SMP rise, INJ_EN low less high     -0.57 ps    -0.86 ps    -0.54 ps    -0.62 ps
+INJ with INJ_EN low, at most       0.54 mV     0.53 mV     0.49 mV     0.53 mV
+CKPD after SMP falls               166 ps      231 ps      127 ps      209 ps
+RST falls before SMP rises         136 ps      175 ps      106 ps      175 ps
+POL, INJ_EN high and low           1, 0, 1     1, 0, 1     1, 0, 1     1, 0, 1
+Pulse generator supply, EN high    31.7 uW     27.3 uW     34.1 uW     29.8 uW
+Pulse generator supply, EN low     16.0 uW     13.8 uW     17.2 uW     15.2 uW
+CPU minutes                        4.4         4.7         8.5         3.8
+=================================  ==========  ==========  ==========  ==========
 
 The INJ_EN low run uses 1 ps steps against 0.5 ps with INJ_EN high, which accounts for part of the
 shift of the SMP rise between the two.
