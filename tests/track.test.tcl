@@ -73,3 +73,22 @@ expect_error track.few_pulses   { hp::track::window $samples $cross [lrange $cen
 expect_error track.null_garbled { hp::track::window $samples $cross $centres 16 x 16 } "*null_ps*"
 expect_error track.backwards    { hp::track::counts [lreverse $cross] $centres } "*does not increase*"
 expect_equal track.counts       { lrange [hp::track::counts $cross $centres] 0 2 } {16 16 16}
+
+# ---------------------------------------------------------------------------
+# reference during the host's setup
+# ---------------------------------------------------------------------------
+
+proc rises {text} {
+    set values [lmap line [split $text \n] { if {![regexp {^\+ (\S+) (\S+)$} $line -> t v]} continue; list $t $v }]
+    set found {}
+    foreach a [lrange $values 0 end-1] b [lrange $values 1 end] {
+        if {[lindex $a 1] eq "0" && [lindex $b 1] eq "{vdd}"} { lappend found [expr {([lindex $a 0] + [lindex $b 0]) / 2}] }
+    }
+    return $found
+}
+set edges [rises [hp::track::reference 16 1e-6]]
+expect_near  track.fast_period  { expr {[lindex $edges 1] - [lindex $edges 0]} } 5e-9 1e-15
+expect_equal track.fast_count   { llength [lmap a [lrange $edges 0 end-1] b [lrange $edges 1 end] { if {$b - $a > 6e-9} continue; set a }] } 23
+expect_near  track.slow_start   { lindex $edges 24 } [hp::track::release 16] 1e-15
+expect_near  track.slow_period  { expr {[lindex $edges 26] - [lindex $edges 25]} } 20e-9 1e-15
+expect_near  track.other_n      { hp::track::release 12 } [expr {[hp::track::release 16] + 8 * 5e-9}] 1e-15

@@ -5,30 +5,38 @@
 namespace eval hp::track {
     variable f_ref 50e6
 
-    # The host's setup writes stand about 590 ns after reset release at N = 16
-    # (tt, seen on the tracked window) and one write, about 140 ns, later at
-    # other N. START is released once the codes stand. Enable is raised
-    # early, so that the host's enable write follows its setup at once.
+    # The reference runs at 200 MHz while the host writes its setup, about
+    # six periods a write, so that the transistors spend some 20 reference
+    # periods fewer on register traffic. It turns to 50 MHz before START is
+    # released and enable rises, so that everything the capture counts runs
+    # at the product's rate. Fast periods: enough for three setup writes at
+    # N = 16 and four at other N, with margin.
     variable reset_release 25e-9
-    variable settled       {16 600e-9 other 740e-9}
-    variable enable_at     100e-9
+    variable ref_first     10e-9
+    variable ref_edge      0.5e-9
+    variable fast_period   5e-9
+    variable fast_count    {16 24 other 32}
+    variable enable_delay  5e-9
 
     # periods after enable before the first look, between looks before the
     # capture, and of the logic's blanking after it
-    variable first_periods 64
+    variable first_periods 40
     variable step_periods  16
     variable blank         16
 
     # Injection must start within capture_limit periods of enable and
-    # tracking within track_limit periods of the first injection; the
-    # figures need tracked periods of tracking, the last measured of them.
-    # Tracking steps FINE by 1/64 LSB a period from a fraction of one half,
-    # so its dither about the detector zero settles some 32 periods after
-    # the first sign change; 48 leave the last 16 inside the dither.
+    # tracking within track_limit periods of the first injection. The
+    # figures come from the last measured periods once at least tracked
+    # periods of tracking have passed; while the tracked rules fail there,
+    # the run goes on in steps of extend periods up to tracked_most. The spur
+    # is read over the last spur_periods.
     variable capture_limit 160
     variable track_limit   48
-    variable tracked       48
+    variable tracked       32
+    variable tracked_most  64
+    variable extend        8
     variable measured      16
+    variable spur_periods  32
 }
 
 # ---------------------------------------------------------------------------
@@ -47,14 +55,42 @@ proc hp::track::bits {prefix value count vdd} {
 # hp_ctrl through d_cosim. The counter's stages are left out: in a preset
 # capture CNT_CLR stays high, so they hold still behind a forced clock, and
 # CNT reads zero, as the logic never looks at it there.
+# START release: the first 50 MHz rising edge, after the fast periods.
 proc hp::track::release {N} {
-    variable settled
-    dict get $settled [expr {$N == 16 ? 16 : "other"}]
+    variable ref_first
+    variable fast_period
+    variable fast_count
+    set count [dict get $fast_count [expr {$N == 16 ? 16 : "other"}]]
+    expr {$ref_first + ($count - 1) * $fast_period + 1.0 / $hp::track::f_ref}
 }
 
-proc hp::track::deck {rig preset N name release} {
+# The pad source as a PWL: count fast periods, then 50 MHz up to stop.
+proc hp::track::reference {N stop} {
+    variable f_ref
+    variable ref_first
+    variable ref_edge
+    variable fast_period
+    variable fast_count
+    set count [dict get $fast_count [expr {$N == 16 ? 16 : "other"}]]
+    set rises {}
+    for {set k 0} {$k < $count} {incr k} { lappend rises [list [expr {$ref_first + $k * $fast_period}] $fast_period] }
+    for {set t [release $N]} {$t < $stop} {set t [expr {$t + 1.0 / $f_ref}]} { lappend rises [list $t [expr {1.0 / $f_ref}]] }
+    set points [list 0 0]
+    foreach rise $rises {
+        lassign $rise t period
+        set high [expr {$period / 2}]
+        lappend points [expr {$t - $ref_edge / 2}] 0 [expr {$t + $ref_edge / 2}] {{vdd}} \
+            [expr {$t + $high - $ref_edge / 2}] {{vdd}} [expr {$t + $high + $ref_edge / 2}] 0
+    }
+    set lines {}
+    foreach {time value} $points { lappend lines [format "%.6e %s" $time $value] }
+    return "pwl(\n+ [join $lines "\n+ "])"
+}
+
+proc hp::track::deck {rig preset N name release stop} {
     variable reset_release
-    variable enable_at
+    variable enable_delay
+    set enable_at [expr {$release + $enable_delay}]
     set vdd  [dict get $rig vdd]
     set root [dict get $rig root]
     set lines [list "holdphase tracked window at N = $N" \
@@ -68,7 +104,7 @@ proc hp::track::deck {rig preset N name release} {
         ".options method=trap xtrtol=7" "" \
         "* supply and reference pad" \
         "Vdd    vdd    0 {vdd}" \
-        "Vref   refsrc 0 [hp::start::reference_source]" \
+        "Vref   refsrc 0 [reference $N $stop]" \
         "Rref   refsrc ref 50" \
         "Cpad   ref    0 0.5p" "" \
         "* bias running and ring held until the host has set the codes" \
@@ -192,31 +228,38 @@ proc hp::track::window {samples cross centres N null_ps measured} {
 # ---------------------------------------------------------------------------
 
 # hp_ctrl captures from the preset codes and tracks; the run goes on in steps
-# until `tracked` periods of tracking have passed. Returns the figures of the
-# last `measured` of them, with the spur over the last `tracked` periods and
-# the capture and tracking times after enable. Setting release moves the
-# START release, and with it the ring's phase at enable; setting tracked
-# asks for another count of tracked periods (at least measured).
+# until `tracked` periods of tracking have passed and the tracked rules hold
+# over the last `measured` of them, or tracked_most have passed. Returns the
+# figures of those periods, the spur and power over the last spur_periods,
+# the first injection's time and the periods to tracking and tracked.
+# Setting release moves the START release later, and with it the ring's
+# phase at enable; setting tracked asks for another least count of tracked
+# periods (at least measured).
 proc hp::track::run {rig preset N null_ps file {settings {}}} {
     variable f_ref
-    variable enable_at
+    variable enable_delay
     variable first_periods
     variable step_periods
     variable blank
     variable capture_limit
     variable track_limit
+    variable tracked_most
+    variable extend
     variable measured
+    variable spur_periods
     set tracked [expr {[dict exists $settings tracked] ? [dict get $settings tracked] : $hp::track::tracked}]
     hp::measure::Integer hp::track::run tracked $tracked $measured
+    set most   [expr {max($tracked, $tracked_most)}]
     set vdd    [dict get $rig vdd]
     set t_ref  [expr {1.0 / $f_ref}]
     set step   [expr {$t_ref / ($N * 50.0)}]
     set release [expr {[dict exists $settings release] ? [dict get $settings release] : [release $N]}]
     if {$release < [release $N]} {
-        error "tracked window: START release [format %.4g $release] s comes before the host has set the codes"
+        error "tracked window: START release [format %.4g $release] s comes before the reference runs at 50 MHz"
     }
-    set horizon [expr {$enable_at + ($capture_limit + $track_limit + $tracked + 2) * $t_ref}]
-    set deck   [deck $rig $preset $N [file rootname [file tail $file]] $release]
+    set enable_at [expr {$release + $enable_delay}]
+    set horizon [expr {$enable_at + ($capture_limit + $track_limit + $most + 2) * $t_ref}]
+    set deck [deck $rig $preset $N [file rootname [file tail $file]] $release [expr {$horizon + $t_ref}]]
 
     set session [hp::spice::session $deck]
     foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {
@@ -227,20 +270,29 @@ proc hp::track::run {rig preset N null_ps file {settings {}}} {
     hp::spice::run_to session "tran [format %.3g [expr {$step / 4}]] [format %.6g $horizon] 0 [format %.3g $step]" $stop
 
     # Each look sets the next stop: on in steps before the capture, past the
-    # blanking after it, and straight to the end of the window once the
-    # logic tracks.
+    # blanking after it, to the least tracked count once the logic tracks,
+    # and on by extend periods while the tracked rules fail.
     while {1} {
         hp::spice::send session "wrdata $file [join [vectors]]"
         set wave    [hp::wave::read $file]
-        if {[lindex [dict get $wave time] end] < $stop - $step} {
+        set times   [dict get $wave time]
+        if {[lindex $times end] < $stop - $step} {
             hp::spice::finish session
-            error "tracked window: the transient ended at [lindex [dict get $wave time] end] s, before [format %.6g $stop] s ($file)"
+            error "tracked window: the transient ended at [lindex $times end] s, before [format %.6g $stop] s ($file)"
         }
         set samples [lmap s [samples $wave $vdd] { if {[dict get $s edge] <= $enable_at} continue; set s }]
         set injected [first $samples inj_en]
         set tracking [expr {$injected < 0 ? -1 : [first $samples tracking $injected]}]
-        if {$tracking >= 0 && [llength $samples] - $tracking >= $tracked} break
-        if {$injected < 0} {
+        set count    [expr {$tracking < 0 ? 0 : [llength $samples] - $tracking}]
+        if {$count >= $tracked} {
+            set cross [hp::measure::debounce [hp::measure::crossings $times [dict get $wave v(ph0)] [expr {$vdd / 2.0}] rise] \
+                           [expr {0.5 * $t_ref / $N}]]
+            set centres [hp::null::centres [hp::measure::crossings $times [dict get $wave v(xana.inj)] [expr {$vdd / 2.0}] rise] \
+                             [hp::measure::crossings $times [dict get $wave v(xana.inj)] [expr {$vdd / 2.0}] fall]]
+            set found [window [lrange $samples end-[expr {$measured - 1}] end] $cross $centres $N $null_ps $measured]
+            if {![llength [dict get $found failures]] || $count >= $most} break
+            set next [expr {$stop + $extend * $t_ref}]
+        } elseif {$injected < 0} {
             if {[llength $samples] >= $capture_limit} {
                 hp::spice::finish session
                 error "tracked window: no injection within $capture_limit periods of enable ($file)"
@@ -262,25 +314,16 @@ proc hp::track::run {rig preset N null_ps file {settings {}}} {
     }
     hp::spice::finish session
 
-    # figures over the last periods
-    set times  [dict get $wave time]
-    set cross  [hp::measure::debounce [hp::measure::crossings $times [dict get $wave v(ph0)] [expr {$vdd / 2.0}] rise] \
-                   [expr {0.5 * $t_ref / $N}]]
-    set window [lrange $samples end-[expr {$measured - 1}] end]
-    set centres [hp::null::centres [hp::measure::crossings $times [dict get $wave v(xana.inj)] [expr {$vdd / 2.0}] rise] \
-                     [hp::measure::crossings $times [dict get $wave v(xana.inj)] [expr {$vdd / 2.0}] fall]]
-    set found [window $window $cross $centres $N $null_ps $measured]
-
-    # spur and power over the last tracked periods, up to half a period
-    # after the last reference edge sampled
+    # spur and power over the last periods, up to half a period after the
+    # last reference edge sampled
     set end  [expr {[dict get [lindex $samples end] edge] + 0.5 * $t_ref}]
-    set from [expr {$end - $tracked * $t_ref}]
+    set from [expr {$end - $spur_periods * $t_ref}]
     set used [lmap t $cross { if {$t >= $end} continue; set t }]
-    dict set found spur_dbc [dict get [hp::measure::spur $used $N $tracked] spur_dbc]
+    dict set found spur_dbc [dict get [hp::measure::spur $used $N $spur_periods] spur_dbc]
     dict set found power_mw [expr {-$vdd * [hp::figures::average $times [dict get $wave i(vdd)] $from $end] * 1e3}]
     dict set found injection_ns    [expr {[dict get [lindex $samples $injected] edge] * 1e9}]
     dict set found track_periods   [expr {$tracking - $injected}]
-    dict set found tracked_periods [expr {[llength $samples] - $tracking}]
+    dict set found tracked_periods $count
     dict set found fine_end        [dict get [lindex $samples end] fine]
     return $found
 }
