@@ -88,7 +88,7 @@ proc rises {text} {
 }
 set edges [rises [hp::track::reference 16 1e-6]]
 expect_near  track.fast_period  { expr {[lindex $edges 1] - [lindex $edges 0]} } 5e-9 1e-15
-expect_equal track.fast_count   { llength [lmap a [lrange $edges 0 end-1] b [lrange $edges 1 end] { if {$b - $a > 6e-9} continue; set a }] } 23
-expect_near  track.slow_start   { lindex $edges 24 } [hp::track::release 16] 1e-15
-expect_near  track.slow_period  { expr {[lindex $edges 26] - [lindex $edges 25]} } 20e-9 1e-15
+expect_equal track.fast_count   { llength [lmap a [lrange $edges 0 end-1] b [lrange $edges 1 end] { if {$b - $a > 6e-9} continue; set a }] } 39
+expect_near  track.slow_start   { lindex $edges 40 } [hp::track::release 16] 1e-15
+expect_near  track.slow_period  { expr {[lindex $edges 42] - [lindex $edges 41]} } 20e-9 1e-15
 expect_near  track.other_n      { hp::track::release 12 } [expr {[hp::track::release 16] + 8 * 5e-9}] 1e-15

@@ -9,13 +9,13 @@ namespace eval hp::track {
     # six periods a write, so that the transistors spend some 20 reference
     # periods fewer on register traffic. It turns to 50 MHz before START is
     # released and enable rises, so that everything the capture counts runs
-    # at the product's rate. Fast periods: enough for three setup writes at
-    # N = 16 and four at other N, with margin.
+    # at the product's rate. Three setup writes and the manual codes took 29
+    # periods after reset release at tt (N = 16); four take about 36.
     variable reset_release 25e-9
     variable ref_first     10e-9
     variable ref_edge      0.5e-9
     variable fast_period   5e-9
-    variable fast_count    {16 24 other 32}
+    variable fast_count    {16 40 other 48}
     variable enable_delay  5e-9
 
     # periods after enable before the first look, between looks before the
