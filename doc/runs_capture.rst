@@ -147,3 +147,45 @@ INJ's at every corner run. These runs do not separate the other changes (a pulse
 the wire loads added on INJ and SMP, and the charge that POL's equalized holds now draw from stage
 2), and the earlier runs stepped FINE by -2 and +2 codes, so the cause is open. Every case stays
 within the 15 ps that the project works to and the 10 ps aimed at later.
+
+4 Capture through hp_ctrl on the transistors
+============================================
+
+``make capture`` (bench/capture.tcl) runs hp_ctrl through d_cosim against the clock generator on
+transistors, with the counter's front end and eight lane loads. The bench finds the 800 MHz preset by
+the product's search order on the ring rig and sets FINE again on the analog top from two
+free-running windows, as the loop bench does. A bench-side host writes BAND, FINE and CTRL = EN |
+PRESET | MANUAL after reset, so the ring stands at the preset codes with injection off, and then CTRL
+= EN | PRESET, which starts the capture with the logic's FINE offset. The second run releases START
+half a ring period later than the first, so the ring's phase at every reference edge differs by half
+a cycle between the two. Each run goes on until the logic has tracked for 16 periods, and no null
+run is made, so the phase is read as PH0 less the pulse centre.
+
+Both runs are on the schematic at tt, on dbab72f, outside signoff, one ngspice at a time with one
+thread. The whole bench took 53.8 CPU-minutes (user plus system time under /usr/bin/time), on a
+machine shared with other simulations. The two capture runs took 23.5 and 26.1 minutes of wall time,
+the preset search and trim the rest. The runs are given in the following table.
+
+=====================================  ============  ============
+Figure                                 Run a         Run b
+=====================================  ============  ============
+START release                          600.000 ns    600.625 ns
+Capture begins (FINE offset applied)   730 ns        730 ns
+First injection                        1250 ns       1390 ns
+Periods from injection to tracking     20            20
+Tracked periods                        17            17
+POL wrong over the last 16             0             0
+Injections without 16 PH0 edges        0             0
+EARLY high over the last 16            0.94          0.94
+FINE at the end                        348           348
+PH0 less pulse centre                  207.7 ps      207.7 ps
+Crossing held                          wanted        wanted
+=====================================  ============  ============
+
+Both captures waited for a whole run of unwanted POL reads, started injection inside the following
+wanted half and held the wanted crossing. Run b waited seven periods longer, as its start phase puts
+the ring half a cycle elsewhere when the offset begins. Neither run fell back to a blind start, and
+the stuck-POL cases of the logic bench end in the STALL failure within 512 periods. In 16 tracked
+periods EARLY was still mostly high, because tracking moves FINE by 1/64 LSB a period from a
+fraction of one half, so the dither about the detector zero had not begun. The loop bench therefore
+reads its figures after at least 32 tracked periods (datasheet, section 9).
