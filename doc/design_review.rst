@@ -226,3 +226,75 @@ crossings, found the cases below. Each is entered with its fix and the run that 
      - ss_cold is a locked corner. The bias current gets a temperature coefficient that holds the
        ring at fixed codes over temperature and supply.
      - Ring bench at ss_cold in CI, ``make drift`` recorded in doc/drift.rst.
+
+5 Review of logic, model and corners
+====================================
+
+A reading of the landed cells, logic, benches, model and records after the corners were closed found
+the cases below, two of them run on transistors. No requirement or limit was eased, and the locked
+limits gained the rows drift_hold and spe_mismatch. Each case is entered with its fix and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R19
+     - POL was sampled on INJ, which INJ_EN holds low, so POL read 1 on all 30 reference edges while
+       the ring slipped seven cycles, and on the circuit the logic could not aim its capture. A POL
+       stuck low left the part in capture with no fail code.
+     - serious
+     - SMP from hp_pulsegen on every reference edge, matched to INJ, drives both detectors, the
+       dummy samplers and the strobe, and POL's holds are equalized every period. The logic starts
+       injection only after a whole run of unwanted POL reads, with an offset of 128 / N codes in
+       128-period legs, and a capture not started within 512 periods ends in FAIL with STALL.
+     - ``make polrun`` at tt and ss_cold: POL changed 12 and 11 times over 25 edges and every
+       clear read agreed with the ring's phase. ``make capture`` at tt: both start phases, half a
+       period apart, held the wanted crossing ("holdphase capture record"). Logic bench: POL stuck
+       high and stuck low end in the reported STALL failure (4 and 3 failures on the earlier RTL).
+   * - R20
+     - The loop bench read the phase error from hold voltages at a code the bench chose, so a
+       comparator offset of 30 ps could still print spe_ps near 0, and the tracking dither was in
+       neither spe nor spur.
+     - serious
+     - spe, spur, power and EARLY's balance come from a tracked window: hp_ctrl through d_cosim
+       captures at the held code and tracks on the transistors for at least 32 periods, the figures
+       from the last 16 once the tracked rules hold. The held-difference zero stays as a diagnostic.
+       The loop bench takes N from 8 to 16.
+     - Loop bench at every corner in CI. Recorded run with tests/faults/bbpd_pair_offset.patch
+       (-39.7 ps in the detector's own bench) at tt (datasheet, section 9).
+   * - R21
+     - The model ran on stand-in injection figures (beta 0.5, null and zero 0) with edge-timed
+       detectors, one beta, no SEG and one start phase, and 4 of 45 model captures held the other
+       crossing at the edge of the wanted half.
+     - serious
+     - The model bench measures beta, null and zero at both SEG states on the analog top at its
+       corner, its detectors integrate over SMP every period, SEG follows the logic, and lock and
+       both relocks are the worst of eight start phases. The capture edge is mended in the logic.
+     - Model bench prints injection_standin 0 at every corner. Logic bench capture-edge case: no
+       second capture in 720 (16 on the earlier RTL). relock_time and the agree row as in
+       signoff/pending.
+   * - R22
+     - Loss of lock fired 96 codes from the capture code while the ring drifts up to 6.5 % over
+       temperature at fixed codes, and a part calibrated hot at ss, 1.71 V could not hold 800 MHz
+       once cold.
+     - serious
+     - The bias current falls 8.6 % from -40 to 125 C at tt (a high_po section in its resistor),
+       which flattens the loaded bands, and the loss-of-lock window resets to 240 codes.
+     - ``make drift`` judged from either temperature end at the 400 and 800 MHz presets (drift
+       record): largest move 3.76 %, 85.7 codes. Model bench drift_held at every corner. Logic
+       bench: a 7 % drift at fixed codes holds lock.
+   * - R23
+     - The detector's random offset, 3 sigma at least 62 ps at tt, is larger than the phase-error
+       limit, and tracking parks the ring at the detector's zero.
+     - serious
+     - Offset within 3 sigma 20 ps with no trim. Not met: on a cell bench that now gives the ring's
+       held slope the present detector is at least 130 ps at tt and 167 ps at ss_hot, and four
+       zeroed preamplifiers missed (best 12.3 ps sigma on 4 seeds).
+     - ``make mismatch`` ("holdphase detector mismatch run record"), budget_bbpd_mismatch and
+       spe_mismatch in signoff/pending.
