@@ -91,8 +91,8 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - Target offset of hp_pdclk within 10 ps, detector offset at most 3 ps, injection disturbance at
        most -45 dBc.
      - Loop bench prints spe_ps and spur_dbc at every corner. The detector's random offset under the
-       kit's mismatch (``make mismatch``) is 3 sigma at least 62 ps at tt, far over 3 ps
-       (``budget_bbpd_mismatch``). ``make r9`` at ss_hot and ff_cold with a
+       kit's mismatch (``make mismatch``) is 3 sigma at least 130 ps at tt on the corrected cell
+       bench, against 20 ps (``budget_bbpd_mismatch``, R23). ``make r9`` at ss_hot and ff_cold with a
        MIM capacitor on CKPD (strobe 62 and 34 ps later) moved spe_ps by 0.08 and 0.02 ps, so
        the spur at the held code, -51.8 and -53.3 dBc, is the injection's disturbance (datasheet,
        section 8).
@@ -290,8 +290,8 @@ that covers it.
        record): largest move 3.76 %, 85.7 codes. Model bench drift_held at every corner. Logic
        bench: a 7 % drift at fixed codes holds lock.
    * - R23
-     - The detector's random offset, 3 sigma at least 62 ps at tt, is larger than the phase-error
-       limit, and tracking parks the ring at the detector's zero.
+     - The detector's random offset, 3 sigma at least 62 ps at tt on the earlier cell bench, is
+       larger than the phase-error limit, and tracking parks the ring at the detector's zero.
      - serious
      - Offset within 3 sigma 20 ps with no trim. Not met: on a cell bench that now gives the ring's
        held slope the present detector is at least 130 ps at tt and 167 ps at ss_hot, and four
