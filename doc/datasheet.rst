@@ -63,15 +63,21 @@ a0 to b0. Segment 2 is a 12 um device on each of a0 and b0, gated by INJ, with a
 SEG between them. SEG is high while injection is being started and, while tracking, at BAND >= 12,
 so that the switch strength follows the node load over 400 to 800 MHz.
 
-Both detectors integrate ring nodes over the injection pulse itself. Switches gated by INJ charge two
-50 fF holds from a0 and b0 (EARLY) or from b2 and a2 (POL), and a StrongARM compares the holds after
-the pulse ends, on a strobe that hp_pdclk makes from INJ's fall. The held difference has the sign of
-the charge that the injection switch moves, so EARLY flips where the injection makes no correction,
-with no delay to match over corners, bands or N. The EARLY holds are equalised every reference period,
-while POL's keep a running average. Dummy samplers sit on stages 1 and 3.
+Both detectors integrate ring nodes over SMP, a pulse that hp_pulsegen makes on every reference edge
+whether or not INJ_EN is high. SMP is the INJ path from the NAND on at 0.7 of its width with the
+enable tied high, and it shares the delay chain, so its edges lie within 2 ps of INJ's at tt, ss_hot,
+ss_cold and ff_cold with either SEG state. Switches gated by SMP charge two 50 fF holds from a0 and b0
+(EARLY) or from b2 and a2 (POL), and a StrongARM compares the holds on a strobe that hp_pdclk makes
+after SMP falls. The held difference has the sign of the charge that the injection switch moves, so
+EARLY flips where the injection makes no correction, with no delay to match over corners, bands or
+N. Both detectors' holds are equalised by RST every reference period, so POL reads the free-running
+ring before a capture and starts from equal holds at every restart. Dummy samplers with
+running-average holds sit on stages 1 and 3.
 
-Injection starts on a reference edge judged to fall in the middle of the wanted half-cycle. While POL
-reads the other half, FINE is offset by 8 LSB so that the ring slides past the reference. EARLY steps
+Injection starts on a reference edge judged to fall in the middle of the wanted half-cycle, after a
+whole run of POL reads in the other half. While it waits, FINE is offset by 128 / N codes (8 at
+N = 16, 16 at N = 8), reversed every 128 periods, so that the ring slides past the reference. A
+capture that has not started 512 periods after it began ends in FAIL with STALL set in STATUS. EARLY steps
 an accumulator whose integer part is FINE, first by a quarter LSB until its first sign change, then by
 2^-K LSB with the tracking K (6 in the benches).
 
@@ -92,14 +98,19 @@ hp_fdac       FINE step at FINE 0                          0.063 % of the header
 hp_osc        band 0, FINE 0 / 511 (20 uA stand-in)        1125 / 1395 MHz
 hp_osc        band 31, FINE 0 / 511 (20 uA stand-in)       178.6 / 223.2 MHz
 hp_osc        drift after START, 103 ns against 1 us       -0.0004 %
-hp_bbpd       zero on a 2.4 mV/ps ramp, from centre       9.4 ps
-hp_bbpd       resolve time, OUT rise                       0.64 ns, 96 ps
+hp_bbpd       zero on a 0.55 mV/ps ramp, from centre      6.6 ps
+hp_bbpd       resolve time, OUT rise                       1.12 ns, 104 ps
 hp_injsw      a0 - b0 kick at a0 = b0, SEG 0 / 1            -4.2 / -4.3 mV
-hp_pulsegen   INJ width, INJ rise                          120.7 ps, 71 ps
-hp_pdclk      CKPD after INJ falls, RST before INJ rises   164 ps, 147 ps
+hp_pulsegen   INJ width, INJ rise                          122.3 ps, 47 ps
+hp_pulsegen   SMP less INJ, rise and fall                  -0.23 ps, -0.67 ps
+hp_pulsegen   power of the SMP path                        9.3 uW
+hp_pdclk      CKPD after SMP falls, RST before SMP rises   166 ps, 136 ps
 ============  ==========================================  =============================
 
 The hp_bias row comes from the bias bench of the drift record ("holdphase ring drift", section 2).
+INJ rise is measured on the real hp_injsw ("holdphase capture record", section 2). The hp_bbpd rows
+come from its cell bench with the holds at 0.6 V and the ring's held slope of 0.14 mV/ps at tt,
+which replaced a ramp four times steeper ("holdphase detector mismatch run record").
 The hp_injsw row (bench/cell/hp_injsw_held.sp, on 2c5b243) holds every ring node at mid supply through
 2 k with 50 fF, so only the switch's own charge moves a0 and b0. Both move together by about 110 mV
 during the pulse and apart by at most 4.3 mV at tt, ss_hot and ff_cold, about 0.5 ps at an 800 MHz
@@ -151,21 +162,29 @@ more node capacitance above 990 MHz at every corner.
 6 Drift
 =======
 
-The ring at fixed codes stays within 3.5 % (tt), 4.2 % (ss) and 3.4 % (ff) of the centre of its spread
-over -40 to 125 C and 1.71 to 1.89 V, from `make drift` on the schematic. The supply moves it most,
-3 to 5 % over the span. The table and the method are in "holdphase ring drift", section 3.
+hp_bias makes a reference current that falls 8.6 % from -40 to 125 C at tt, which holds the loaded
+bands nearly still over temperature. `make drift` finds the 400 and 800 MHz presets at each
+temperature end and judges the ring's move at those codes to the other end. Its largest move is
+3.76 % (ss, 1.71 V, 400 MHz), 85.7 FINE codes, and every code that holds the target at the other end
+lies at least 86 codes inside the rails (schematic, "holdphase ring drift"). The loss-of-lock window
+resets to 240 codes either side of the capture code, and the model bench judges drift_held at every
+corner (section 10).
 
 7 Control logic
 ===============
 
 hp_ctrl holds the sequencer, the counting window, the band and fine searches, capture, tracking, lock
 detection and the registers. Its bench (bench/logic/run.sh) closes the loops around a behavioural
-model of the analog in Icarus Verilog. It passed 623 checks with no failure, among them bring-up at
-every N from 8 to 16 (lock 432 to 528 reference periods after the enable write), both ratio changes,
-both calibration failures, loss of lock, POL wrong for 40 cycles, EARLY changing 0 to 2 ns after the
-edge, a target 0.1 step above the next band followed by a +/-3 % ramp, the fine residual swept
-against the start phase, relock, and bad register writes. A reset test finds no unknown output. A
-planted fault in the nearer-band window gives 9 failures. Yosys synthesises hp_ctrl with no latch.
+model of the analog in Icarus Verilog, whose POL reads the ring on every edge whether or not
+injection is on. It passed 5898 checks with no failure: bring-up at every N from 8 to 16 (lock 426 to
+463 reference periods after the enable write), both ratio changes, the three calibration failures,
+loss of lock, POL wrong for 135 cycles, POL stuck high and stuck low (FAIL with STALL 514 periods
+after the capture began), EARLY changing 0 to 2 ns after the edge, a target 0.1 step above the next
+band followed by a +/-3 % ramp, a 7 % drift at fixed codes held with FINE 183 codes from the capture
+code, the residual swept against the start phase, 720 captures over FINE ranges of 0.3 to 2 times
+with no second capture, relock and bad register writes. The earlier RTL gave 197 failures on the
+same bench. A reset test finds no unknown output. A planted fault in the nearer-band window gives 9
+failures. Yosys synthesises hp_ctrl with no latch.
 
 A counting window opens 4 reference periods after its code is set, with the counter cleared for the
 first 2, and a 16-period window is read one period after it closes (four for the 64-period window,
