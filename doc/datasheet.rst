@@ -225,6 +225,9 @@ ff_cold, 800 MHz     8, 273        0         200.2 ps  0.617            -1.3 ps
 FINE is the code on the analog top after the trim. At 400 MHz SEG follows the logic's rule while
 tracking (high from band 12), so beta falls to 0.39 at ss_hot, band 10, where only the first segment
 acts. The loop bench makes the same measurement at 800 MHz at every corner in every CI run (section 9).
+With the detectors on SMP (cd12bd7), `make zero` gave zero minus null of -5.8 and -1.6 ps at tt and
+-2.9 and +1.5 ps at ss_cold, at 400 and 800 MHz ("holdphase capture record", section 3). ss_hot and
+ff_cold were not rerun.
 
 A kit MIM capacitor (3 by 3 um) on CKPD, `make r9` on 98e078e at 800 MHz, delayed the detector's
 strobe from 208 to 270 ps after INJ falls at ss_hot and from 125 to 159 ps at ff_cold. The detector
@@ -296,10 +299,15 @@ band bit and a term in the square of the band load, because a switched bank unit
 more than a fast one. It runs hp_ctrl through Verilator and d_cosim with XSPICE counter and
 detectors. The C bring-up code (sw/) is the host, on a four-phase handshake from its own 33 MHz
 clock. It brings the loop up at 800 MHz, changes to 400 MHz and back, and reports the stopped
-reference when the port no longer answers. The injection strength, null and detector zero are
-stand-in values (0.5, 0 and 0) in this bench, because its own null run on the analog top would add
-about half of that bench's cost again at every corner. Captures from the preset codes over eight start phases are the loop
-bench's settling run (section 9). The table gives the figures of the CI run named in the README
+reference when the port no longer answers. The bench measures the injection strength, null and
+detector zero at both SEG states, and the pulse width, on the analog top at its corner. A short null
+run at the 800 MHz codes provides them (two windows with SEG high, two with SEG low, no held window),
+within about 0.02 in beta and 2.5 ps in null and zero of the loop bench's full run at tt. SEG in the
+model follows the logic, and its detectors integrate over SMP, which runs every reference period.
+lock_us and relock_us are the worst over eight start phases, each phase also setting the step the
+ring's phase takes at every rate change. The bench then runs the ring at the far end of -40 to 125 C
+at the 400 and 800 MHz presets and prints drift_held. Captures from the preset codes over eight
+start phases are the loop bench's settling run (section 9). The table gives the figures of the CI run named in the README
 (model).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
@@ -355,7 +363,8 @@ CI because it costs about 40 CPU-minutes a corner: the analog top and the fitted
 runs fed the same commands, one of them with the reference 50 ps later from a chosen edge on, differ
 by at most 5.98 % of the step at tt and 3.33 % at ss_hot over the ten periods after it. The tracking
 acts in neither side there. With its logic the model moves FINE twice in those ten periods and
-differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement record").
+differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement record"). The loop bench
+does not yet go on from its tracked window to the step, so the agree row is open.
 
 Two findings of this revision's recorded runs stand against the design and are not fixed. With the
 kit's device mismatch, the detector's zero spreads by a standard deviation of at least 20.8 ps at tt
