@@ -103,6 +103,10 @@ cent of the preset's frequency, and the shift and the distance to the nearer rai
 =======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
 Process  VDD      Preset  N   Band, FINE  Other end  Move     Held code  Shift   From rail
 =======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
+tt       1.71 V   -40 C   8   14, 223     125 C      +3.19 %  148.1      -74.9   148.1
+tt       1.71 V   -40 C   16  4, 167      125 C      +1.54 %  132.9      -34.1   132.9
+tt       1.71 V   125 C   8   15, 262     -40 C      -3.03 %  335.8      +73.8   175.2
+tt       1.71 V   125 C   16  5, 356      -40 C      -1.27 %  388.5      +32.5   122.5
 tt       1.80 V   -40 C   8   15, 283     125 C      +2.12 %  229.9      -53.1   229.9
 tt       1.80 V   -40 C   16  5, 335      125 C      +0.40 %  324.9      -10.1   186.1
 tt       1.80 V   125 C   8   15, 230     -40 C      -2.32 %  283.5      +53.5   227.5
@@ -126,22 +130,24 @@ The worst figures of each process corner are given below, with the limits.
 =======  ===============  =============  ================  ======================
 Process  Largest move     Largest shift  Least from rail   Supplies run
 =======  ===============  =============  ================  ======================
-tt       -2.32 %          +53.5 codes    175.5 codes       1.80 V
+tt       +3.19 %          -74.9 codes    122.5 codes       1.71, 1.80 V
 ss       +3.76 %          +85.7 codes    86.1 codes        1.71, 1.89 V
 ff       -1.03 %          +24.7 codes    233.4 codes       1.89 V
 Limit    7 %                             8 codes
 =======  ===============  =============  ================  ======================
 
 Every held code lay at least 86 codes inside the rails, and the largest move was 3.76 % (ss, 1.71 V,
-400 MHz, calibrated cold). The 400 MHz bands move about twice as far as the 800 MHz ones, because
+400 MHz, calibrated cold). The 400 MHz bands move up to twice as far as the 800 MHz ones, because
 their larger MIM load makes them rise more with temperature at a fixed current. The supply matters as
-much: at ss the moves at 1.71 V are nearly twice those at 1.89 V. At each point the code that holds
-at one end lies within a code of the preset found there, which checks the secant against the search.
+much. At ss the moves at 1.71 V are nearly twice those at 1.89 V, and at tt the move is 3.19 % at
+1.71 V against 2.32 % at 1.8 V. Where both ends chose the same band, the code that holds at one end
+lies within a code of the preset found there, which checks the secant against the search.
 The largest shift, 85.7 codes, is under the 96 codes of the present loss-of-lock window, but 1.2
 times it (103 codes) is not, so the window must grow as planned (at least 224 codes).
 
-The runs took CPUEACH CPU-minutes (user and system time of each bench run, with other jobs
-sharing the machine), about three quarters of it in the eight searches of each run.
+The five runs took 17.3 (tt, 1.8 V), 18.8 (tt, 1.71 V), 14.5 (ss, 1.71 V), 20.5 (ss, 1.89 V) and 18.4
+(ff, 1.89 V) CPU-minutes, 89.5 in all (user and system time of each bench run, with other jobs
+sharing the machine). About three quarters of each run went to its eight searches.
 
 4 Held check
 ============
