@@ -25,18 +25,21 @@ fast IREF falls. The share is chosen so that the 400 and 800 MHz preset bands mo
 most over temperature, while band 0, which falls with temperature, stays within 5 % of the centre of
 its spread over temperature and supply. At ff, band 0 at FINE 511 ran at 1903.0 MHz at -40 C and
 1.89 V and at 1739.7 MHz at 125 C and 1.71 V, the two ends of its old spread, which is 4.48 % from the
-centre (scratch runs of the ring rig on 9a3dac5, 40 cycles each). Band 0 at tt and ss was not rerun. A common-source loop
-device and a separate mirror branch for the resistor leave one VGS under the PMOS mirror, which keeps
-the core working at 1.71 V. The loop node carries a 1.8 pF MIM capacitor for stability.
+centre (scratch runs of the ring rig on 9a3dac5, 40 cycles each). Band 0 at tt and ss was not
+rerun. A common-source loop device and a separate mirror branch for the resistor leave one VGS under
+the PMOS mirror, which keeps the core working at 1.71 V. The loop node carries a 1.8 pF MIM capacitor
+for stability.
 
-The supply enters through the header only. Its VDS grows with VDD, and the ring gains 3 to 5 % from
-1.71 to 1.89 V. IREF itself moves by less than 0.5 % over that span.
+The supply enters through the header only. Its VDS grows with VDD, and in the record before the
+resistor change the ring gained 3 to 5 % from 1.71 to 1.89 V at fixed codes, while IREF moved by less
+than 0.5 %.
 
 2 Reference current
 ===================
 
 The table below gives IREF into the DAC's 40-unit diode from DC sweeps of hp_bias at each process
-corner and its own supply (1.8 V at tt, 1.71 V at ss, 1.89 V at ff), on 9a3dac5, schematic.
+corner and its own supply (1.8 V at tt, 1.71 V at ss, 1.89 V at ff), on the netlist of 9a3dac5
+(scratch decks, schematic).
 
 =======  ========  ========  ========  ======================
 Process  -40 C     42.5 C    125 C     Change over the span
@@ -186,8 +189,8 @@ hp_fdac mirrors IREF into a 40-unit diode and sums a floor of 80 units with the 
 fine range against the step, and it is unchanged. The fdac cell bench at tt (bench/cell/hp_fdac.sp,
 9a3dac5) gave a step of 0.063 % of the header current at FINE 0, over the 0.04 % budget, a worst DNL
 of 1.38 LSB, monotonic, and a header VDS of 0.51 V at full FINE into its resistive stand-in. Over
-the FINE span the ring's frequency rose 24.1 to 24.7 % in every band of the tt ring bench, so one
-code moves it by 0.040 to 0.052 %.
+the FINE span the ring's frequency rose 24.1 to 24.7 % in every band of the tt ring bench, and one
+code moved it by 0.038 to 0.044 % between the codes of the held runs in section 4.
 
 The fine range must cover one band step plus twice the drift. At ss_cold, the slowest case, the band
 step next to the 800 MHz preset band (band 3) is 14.5 % and next to the 400 MHz bands (9 and 10)
