@@ -25,18 +25,21 @@ fast IREF falls. The share is chosen so that the 400 and 800 MHz preset bands mo
 most over temperature, while band 0, which falls with temperature, stays within 5 % of the centre of
 its spread over temperature and supply. At ff, band 0 at FINE 511 ran at 1903.0 MHz at -40 C and
 1.89 V and at 1739.7 MHz at 125 C and 1.71 V, the two ends of its old spread, which is 4.48 % from the
-centre (scratch runs of the ring rig on 9a3dac5, 40 cycles each). Band 0 at tt and ss was not rerun. A common-source loop
-device and a separate mirror branch for the resistor leave one VGS under the PMOS mirror, which keeps
-the core working at 1.71 V. The loop node carries a 1.8 pF MIM capacitor for stability.
+centre (scratch runs of the ring rig on 9a3dac5, 40 cycles each). Band 0 at tt and ss was not
+rerun. A common-source loop device and a separate mirror branch for the resistor leave one VGS under
+the PMOS mirror, which keeps the core working at 1.71 V. The loop node carries a 1.8 pF MIM capacitor
+for stability.
 
-The supply enters through the header only. Its VDS grows with VDD, and the ring gains 3 to 5 % from
-1.71 to 1.89 V. IREF itself moves by less than 0.5 % over that span.
+The supply enters through the header only. Its VDS grows with VDD, and in the record before the
+resistor change the ring gained 3 to 5 % from 1.71 to 1.89 V at fixed codes, while IREF moved by less
+than 0.5 %.
 
 2 Reference current
 ===================
 
 The table below gives IREF into the DAC's 40-unit diode from DC sweeps of hp_bias at each process
-corner and its own supply (1.8 V at tt, 1.71 V at ss, 1.89 V at ff), on 9a3dac5, schematic.
+corner and its own supply (1.8 V at tt, 1.71 V at ss, 1.89 V at ff), on the netlist of 9a3dac5
+(scratch decks, schematic).
 
 =======  ========  ========  ========  ======================
 Process  -40 C     42.5 C    125 C     Change over the span
@@ -103,6 +106,10 @@ cent of the preset's frequency, and the shift and the distance to the nearer rai
 =======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
 Process  VDD      Preset  N   Band, FINE  Other end  Move     Held code  Shift   From rail
 =======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
+tt       1.71 V   -40 C   8   14, 223     125 C      +3.19 %  148.1      -74.9   148.1
+tt       1.71 V   -40 C   16  4, 167      125 C      +1.54 %  132.9      -34.1   132.9
+tt       1.71 V   125 C   8   15, 262     -40 C      -3.03 %  335.8      +73.8   175.2
+tt       1.71 V   125 C   16  5, 356      -40 C      -1.27 %  388.5      +32.5   122.5
 tt       1.80 V   -40 C   8   15, 283     125 C      +2.12 %  229.9      -53.1   229.9
 tt       1.80 V   -40 C   16  5, 335      125 C      +0.40 %  324.9      -10.1   186.1
 tt       1.80 V   125 C   8   15, 230     -40 C      -2.32 %  283.5      +53.5   227.5
@@ -126,22 +133,24 @@ The worst figures of each process corner are given below, with the limits.
 =======  ===============  =============  ================  ======================
 Process  Largest move     Largest shift  Least from rail   Supplies run
 =======  ===============  =============  ================  ======================
-tt       -2.32 %          +53.5 codes    175.5 codes       1.80 V
+tt       +3.19 %          -74.9 codes    122.5 codes       1.71, 1.80 V
 ss       +3.76 %          +85.7 codes    86.1 codes        1.71, 1.89 V
 ff       -1.03 %          +24.7 codes    233.4 codes       1.89 V
 Limit    7 %                             8 codes
 =======  ===============  =============  ================  ======================
 
 Every held code lay at least 86 codes inside the rails, and the largest move was 3.76 % (ss, 1.71 V,
-400 MHz, calibrated cold). The 400 MHz bands move about twice as far as the 800 MHz ones, because
+400 MHz, calibrated cold). The 400 MHz bands move up to twice as far as the 800 MHz ones, because
 their larger MIM load makes them rise more with temperature at a fixed current. The supply matters as
-much: at ss the moves at 1.71 V are nearly twice those at 1.89 V. At each point the code that holds
-at one end lies within a code of the preset found there, which checks the secant against the search.
+much. At ss the moves at 1.71 V are nearly twice those at 1.89 V, and at tt the move is 3.19 % at
+1.71 V against 2.32 % at 1.8 V. Where both ends chose the same band, the code that holds at one end
+lies within a code of the preset found there, which checks the secant against the search.
 The largest shift, 85.7 codes, is under the 96 codes of the present loss-of-lock window, but 1.2
 times it (103 codes) is not, so the window must grow as planned (at least 224 codes).
 
-The runs took CPUEACH CPU-minutes (user and system time of each bench run, with other jobs
-sharing the machine), about three quarters of it in the eight searches of each run.
+The five runs took 17.3 (tt, 1.8 V), 18.8 (tt, 1.71 V), 14.5 (ss, 1.71 V), 20.5 (ss, 1.89 V) and 18.4
+(ff, 1.89 V) CPU-minutes, 89.5 in all (user and system time of each bench run, with other jobs
+sharing the machine). About three quarters of each run went to its eight searches.
 
 4 Held check
 ============
@@ -180,8 +189,8 @@ hp_fdac mirrors IREF into a 40-unit diode and sums a floor of 80 units with the 
 fine range against the step, and it is unchanged. The fdac cell bench at tt (bench/cell/hp_fdac.sp,
 9a3dac5) gave a step of 0.063 % of the header current at FINE 0, over the 0.04 % budget, a worst DNL
 of 1.38 LSB, monotonic, and a header VDS of 0.51 V at full FINE into its resistive stand-in. Over
-the FINE span the ring's frequency rose 24.1 to 24.7 % in every band of the tt ring bench, so one
-code moves it by 0.040 to 0.052 %.
+the FINE span the ring's frequency rose 24.1 to 24.7 % in every band of the tt ring bench, and one
+code moved it by 0.038 to 0.044 % between the codes of the held runs in section 4.
 
 The fine range must cover one band step plus twice the drift. At ss_cold, the slowest case, the band
 step next to the 800 MHz preset band (band 3) is 14.5 % and next to the 400 MHz bands (9 and 10)
