@@ -5,16 +5,17 @@ clock multiplier that takes a 50 MHz reference and delivers eight phases 45 degr
 reference, N = 8 to 16 (400 to 800 MHz), to quarter-rate lanes running 1.6 to 3.2 Gb/s. Its oscillator is
 a four-stage pseudo-differential multipath ring, tuned coarsely by a 5-bit MIM band bank on every node
 and finely by a 9-bit current DAC on the ring's PMOS header. Every reference edge fires an injection
-pulse across the first stage. A detector that integrates a0 - b0 over that pulse tells whether phase 0
-leads the injection null, and a fine-code tracking loop holds the free-running frequency at N times
-the reference. A control block calibrates band and fine code with a counter first.
+pulse across the first stage. A detector that integrates a0 - b0 over a matched sampling pulse, which
+runs on every reference edge, tells whether phase 0 leads the injection null, and a fine-code tracking
+loop holds the free-running frequency at N times the reference. A control block calibrates band and fine code with a counter first.
 
 ```
-REF ──► hp_refrx ──CKR──┬──► hp_pulsegen ──INJ──┬──► hp_injsw (a0–b0, two symmetric segments, SEG)
-                        │                       ├──► hp_bbpd ◄── a0, b0 over the pulse ──► EARLY
-                        │                       ├──► hp_bbpd ◄── b2, a2 over the pulse ──► POL
-                        ├──► hp_pdclk ──CKPD, RST (strobe after INJ falls)
-                        └──► hp_ctrl (SystemVerilog): sequencer, searches, tracking, lock, registers
+REF ──► hp_refrx ──CKR──┬──► hp_pulsegen ──INJ──► hp_injsw (a0–b0, two symmetric segments, SEG)
+                        │         └──SMP (every edge)──┬──► hp_bbpd ◄── a0, b0 over the pulse ──► EARLY
+                        │                               ├──► hp_bbpd ◄── b2, a2 over the pulse ──► POL
+                        │                               └──► sampler dummies on stages 1 and 3
+                        ├──► hp_pdclk ──CKPD, RST (strobe after SMP falls)
+                        └──► hp_ctrl (SystemVerilog): sequencer, searches, capture, tracking, lock, registers
       BAND[4:0] ──► 8 × hp_capbank          FINE[8:0] ──► hp_fdac ──VR──┐
 hp_bias ──IREF──► hp_fdac                                                ▼
                    hp_ring (a0..a3, b0..b3) ──► 8 × hp_phbuf ──► PH[0..7] ──► lane loads
@@ -65,8 +66,9 @@ command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIG
 failure is on the pending list.
 
 On a fresh machine the main job is the loop at the typical corner. It prints the preset codes, the
-null windows, the held window and the model's settling times, then the lock flag, the static phase
-error, the reference spur and the power:
+null windows and the held window, then the tracked window in which hp_ctrl captures and tracks on the
+transistors, the model's settling times, and the lock flag, the static phase error, the reference
+spur and the power from the tracked window (`--ratio N` in the bench's arguments picks another N):
 
     make loop
 
@@ -76,7 +78,8 @@ configuration in signoff/ and the pending list) run with:
     make test
 
 Single benches outside sign-off run at one corner, for example `make ring CORNER=ss_cold`, `make model`,
-`make logic`, `make start` (all six ring start cases), `make agree` (the model against the analog top
+`make logic`, `make start` (all six ring start cases), `make capture` (hp_ctrl captures on the
+transistors from two start phases), `make polrun` (POL on the free-running ring), `make agree` (the model against the analog top
 on a 50 ps reference step, about 40 CPU-minutes), `make zero` (detector zero against the null at 400
 and 800 MHz), `make spurstep` (the held spur at 50 and 200 steps a cycle), `make spurwindow` (the held
 spur over 32 reference periods), `make lockrange` (the capture's lock range), `make r9` (the null
