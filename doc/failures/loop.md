@@ -132,3 +132,36 @@ by design, and a start of 0.4 T needs the injection edge held fixed while the re
 example a start error taken at the logic's own first injection edge and the release searched over
 a whole period). Not fixed here; the closed loop from 0.4 T on transistors stays listed
 (run_loop_full).
+
+## 16 The tracked window stopped at its first breakpoint
+
+The first tracked-window run (make capture at tt, on 2bb7f16) gave its transient the first look's
+time as its end, so every `resume` after it answered "no job defined" and the bench read the same
+1.44 us waveform at each look, until it reported no injection within 96 periods. ngspice's warning
+is not one of the failure patterns. The transient now runs to a horizon past the longest run the
+limits allow, and each look fails when the waveform ends before the stop it asked for.
+
+## 17 The power window ran past the end of the run
+
+The second run (dbab72f, tt) measured its figures and then stopped in hp::figures::average, because
+the power window ended a whole period after the last sampled reference edge, where the run had
+stopped a quarter period earlier. The window now ends half a period after that edge.
+
+## 18 The tracked window cost 25 CPU-minutes a corner
+
+On dbab72f at tt, the tracked run spent 730 ns on the host's register writes before the capture
+began, 26 periods on the capture, 20 to tracking and 49 tracked periods, about 25 CPU-minutes, and
+the whole loop bench took 46 CPU-minutes on a shared machine, which four corners and CI's other
+benches cannot hold within 300 CPU-minutes. Two changes cut it. The reference runs at 200 MHz for
+the first 40 edges, while the host writes its setup with the ring held, and turns to 50 MHz before
+START and enable. The figures are read once 32 periods have been tracked, the least the row allows,
+and the run goes on in steps of 8 only while the tracked rules fail. At tt the rules held from 32
+tracked periods on in the 49-period run (spe_ps -2.1 ps at 32, -1.6 ps at 48).
+
+## 19 The settling run mixed two versions of the model
+
+The same loop run at tt stopped in its settling run, because the model's Verilog-A and logic were
+built from the tree while the run went on, after the model with both SEG states had been merged, and
+the bench's own deck writer was the earlier one. A bench loads its libraries once, so a run that
+spans a merge is void. The settling run now takes its injection figures through
+hp::model::injection.
