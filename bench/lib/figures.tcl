@@ -44,8 +44,9 @@ proc hp::figures::centres {wave vdd} {
 # ---------------------------------------------------------------------------
 
 # The logic's outputs three quarters into every reference period, after the
-# falling-edge retiming and the FINE update have settled.
-proc hp::figures::samples {wave vdd} {
+# falling-edge retiming and the FINE update have settled: FINE and each of
+# names as 0 or 1.
+proc hp::figures::samples {wave vdd {names {early_q pol_q locked inj_en}}} {
     variable f_ref
     set times [dict get $wave time]
     set level [expr {$vdd / 2.0}]
@@ -59,7 +60,7 @@ proc hp::figures::samples {wave vdd} {
             if {[sample $times [dict get $wave v(fine$bit)] $at] > $level} { incr fine [expr {1 << $bit}] }
         }
         set state [dict create edge $edge time $at fine $fine]
-        foreach name {early_q pol_q locked inj_en} {
+        foreach name $names {
             dict set state $name [expr {[sample $times [dict get $wave v($name)] $at] > $level}]
         }
         lappend samples $state

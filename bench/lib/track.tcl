@@ -43,18 +43,6 @@ namespace eval hp::track {
 # deck
 # ---------------------------------------------------------------------------
 
-proc hp::track::bits {prefix value count vdd} {
-    set lines {}
-    for {set bit 0} {$bit < $count} {incr bit} {
-        lappend lines [format "V%-6s %-6s 0 dc %s" $prefix$bit $prefix$bit [expr {(($value >> $bit) & 1) ? $vdd : 0}]]
-    }
-    return $lines
-}
-
-# The clock generator with lane loads and the counter's front end, driven by
-# hp_ctrl through d_cosim. The counter's stages are left out: in a preset
-# capture CNT_CLR stays high, so they hold still behind a forced clock, and
-# CNT reads zero, as the logic never looks at it there.
 # START release: the first 50 MHz rising edge, after the fast periods.
 proc hp::track::release {N} {
     variable ref_first
@@ -87,6 +75,10 @@ proc hp::track::reference {N stop} {
     return "pwl(\n+ [join $lines "\n+ "])"
 }
 
+# The clock generator with lane loads and the counter's front end, driven by
+# hp_ctrl through d_cosim. The counter's stages are left out: in a preset
+# capture CNT_CLR stays high, so they hold still behind a forced clock, and
+# CNT reads zero, as the logic never looks at it there.
 proc hp::track::deck {rig preset N name release stop} {
     variable reset_release
     variable enable_delay
@@ -114,8 +106,8 @@ proc hp::track::deck {rig preset N name release stop} {
         "* logic inputs" \
         "Vrst   rst_n  0 pwl(0 0 $reset_release 0 [expr {$reset_release + 100e-12}] $vdd)" \
         "Venable enable 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] $vdd)" \
-        {*}[bits rt $N 5 $vdd] {*}[bits fp [dict get $preset fine] 9 $vdd] \
-        {*}[bits bp [dict get $preset band] 5 $vdd] {*}[bits cnt 0 10 $vdd] "" \
+        {*}[hp::loop::bits rt $N 5 $vdd] {*}[hp::loop::bits fp [dict get $preset fine] 9 $vdd] \
+        {*}[hp::loop::bits bp [dict get $preset band] 5 $vdd] {*}[hp::loop::bits cnt 0 10 $vdd] "" \
         "* clock generator, counter front end, lane loads" \
         "Xana vdd 0 ref pdx startx inj_en seg bd0 bd1 bd2 bd3 bd4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cntclk hp_clockgen" \
         "Xcount vdd 0 cntclk cnt_en cnt_clr cnt_gclk cnt_clear cnt_clearb hp_counter_front" \
@@ -137,28 +129,10 @@ proc hp::track::vectors {} {
 # logic state
 # ---------------------------------------------------------------------------
 
-# The logic's outputs three quarters into every reference period, after the
-# falling-edge retiming and the FINE update have settled.
+# The logic's outputs at every reference edge, as hp::figures::samples
+# reads them, with SEG and the tracking flag as well.
 proc hp::track::samples {wave vdd} {
-    variable f_ref
-    set times [dict get $wave time]
-    set level [expr {$vdd / 2.0}]
-    set clock [hp::measure::crossings $times [dict get $wave v(ckr)] $level rise]
-    set samples {}
-    foreach edge $clock {
-        set at [expr {$edge + 0.75 / $f_ref}]
-        if {$at >= [lindex $times end]} break
-        set fine 0
-        for {set bit 0} {$bit < 9} {incr bit} {
-            if {[hp::figures::sample $times [dict get $wave v(fine$bit)] $at] > $level} { incr fine [expr {1 << $bit}] }
-        }
-        set state [dict create edge $edge fine $fine]
-        foreach name {inj_en seg tracking locked early_q pol_q} {
-            dict set state $name [expr {[hp::figures::sample $times [dict get $wave v($name)] $at] > $level}]
-        }
-        lappend samples $state
-    }
-    return $samples
+    hp::figures::samples $wave $vdd {inj_en seg tracking locked early_q pol_q}
 }
 
 # Index of the first sample at or after from whose key is 1, or -1.
