@@ -209,8 +209,9 @@ therefore cut at the reference instead.
 6 Runs not made
 ===============
 
-The record was run at six of its nine points (tt and ff at 1.71 and 1.89 V or 1.8 V, ss at 1.71 and
-1.89 V). ss at 1.8 V, ff at 1.8 V and tt at 1.89 V were not run, at 15 to 23 CPU-minutes a point on
-the shared machine. Each lies between two supplies that were run at its process corner. The hp_bias cell bench ran at tt only, the ring bench was not run at ff_cold, and
+The record was run at six of its nine points (tt at 1.71 and 1.8 V, ss and ff at 1.71 and 1.89 V).
+ss and ff at 1.8 V and tt at 1.89 V were not run, at 15 to 23 CPU-minutes a point on the shared
+machine. ss and ff at 1.8 V lie between two supplies that were run, and the moves fell with the
+supply at every process corner, so tt at 1.89 V is expected below tt at 1.8 V. The hp_bias cell bench ran at tt only, the ring bench was not run at ff_cold, and
 the start cases (``make start``), the loop and model benches and the agreement run were not repeated
 with the new reference. No figure above comes from the model.
