@@ -51,8 +51,8 @@ The register port of hp_ctrl and its sequence are described in "holdphase contro
 ===========
 
 The ring is current-starved from the top. hp_bias makes its reference as the gate voltage of a long
-NMOS across an xhigh_po resistor, whose temperature coefficients nearly cancel, with a slight fall of
-the current towards hot that offsets the ring's own rise. hp_fdac mirrors a floor of 80 units plus
+NMOS across an xhigh_po and a high_po resistor in series. The high_po share makes the current fall
+8.6 % from -40 to 125 C at tt, which offsets most of the loaded bands' own rise. hp_fdac mirrors a floor of 80 units plus
 FINE into a PMOS diode that the header copies 19 times, so the ring's frequency follows the header
 current and the band bank sets the node capacitance. Each bank switch has a minimum PMOS across its
 MIM unit, gated by the same band bit, so that an off unit's bottom plate follows its node and keeps no
@@ -91,8 +91,8 @@ revision. A stand-in for a neighbouring block is named in each deck.
 ============  ==========================================  =============================
 Cell          Figure                                      Value
 ============  ==========================================  =============================
-hp_bias       IREF, start from power-down, bias power      23.6 uA, 182 ns, 191 uW
-hp_bias       IREF at ss_hot / ss_cold / ff_cold           19.9 / 21.0 / 28.5 uA
+hp_bias       IREF, start from power-down, bias power      23.65 uA, 56 ns, 191 uW
+hp_bias       IREF at ss_hot / ss_cold / ff_cold           19.6 / 21.6 / 28.6 uA
 hp_fdac       worst DNL, monotonic                         1.38 LSB, yes
 hp_fdac       FINE step at FINE 0                          0.063 % of the header current
 hp_osc        band 0, FINE 0 / 511 (20 uA stand-in)        1125 / 1395 MHz
@@ -107,7 +107,8 @@ hp_pulsegen   power of the SMP path                        9.3 uW
 hp_pdclk      CKPD after SMP falls, RST before SMP rises   166 ps, 136 ps
 ============  ==========================================  =============================
 
-The hp_bias row comes from the bias bench of the drift record ("holdphase ring drift", section 2).
+The first hp_bias row comes from the bias bench of the drift record ("holdphase ring drift", section
+2), the second from DC sweeps of hp_bias into the DAC's diode there.
 INJ rise is measured on the real hp_injsw ("holdphase capture record", section 2). The hp_bbpd rows
 come from its cell bench with the holds at 0.6 V and the ring's held slope of 0.14 mV/ps at tt,
 which replaced a ramp four times steeper ("holdphase detector mismatch run record").
