@@ -134,17 +134,18 @@ against 12.9, each run while other jobs shared the machine. The ring is then sta
 the product starts it, and must end in the wanted phase order. Five more start cases (from the dead
 latch pattern, from a_k = b_k, from rest as the bias starts, the same with START held until 150 ns,
 and after a power-down) cost 10 to 16 CPU-minutes a corner, so they run by ``make start``. All six
-reached the wanted mode at every corner ("holdphase ring start record", section 3). The table below
-gives the figures of the CI run named in the README (schematic).
+reached the wanted mode at every corner ("holdphase ring start record", section 3), before the bias
+change of this revision, and were not rerun on it. The table below gives the figures of the CI run on
+44a30b8 (schematic).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-Band 0 at FINE 511 (f_high_mhz)        1548 MHz    1261 MHz    1274 MHz    1898 MHz    at least 800
-Band 31 at FINE 0 (f_low_mhz)          200 MHz     147.3 MHz   135.2 MHz   277.8 MHz   at most 400
-Worst overlap, 400 to 800 MHz          0.86        0.66        0.56        1.56        at least 0.25
-Band 0 with a quarter more node C      1239 MHz    1009 MHz    1019 MHz    1518 MHz
-Node capacitance at band 0             52.4 fF     55.5 fF     51.7 fF     49.6 fF
+Band 0 at FINE 511 (f_high_mhz)        1548 MHz    1250 MHz    1293 MHz    1903 MHz    at least 800
+Band 31 at FINE 0 (f_low_mhz)          200.1 MHz   145.8 MHz   137.8 MHz   278.7 MHz   at most 400
+Worst overlap, 400 to 800 MHz          0.86        0.67        0.55        1.55        at least 0.25
+Band 0 with a quarter more node C      1239 MHz    1000 MHz    1035 MHz    1522 MHz
+Node capacitance at band 0             52.4 fF     55.6 fF     51.7 fF     49.6 fF
 Kicked start in the wanted mode        1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
@@ -253,43 +254,63 @@ about 0.14 %, but the 0.8 % that the architecture allows it is not held on the s
 
 A closed loop on transistors from a 0.4 T start error takes about 90 CPU-minutes a corner, so the loop
 bench gives its figures from two runs, as the specification allows for a loop over 30 minutes a
-corner. On transistors, at each corner, one run of the analog top steps FINE through the null windows
-of section 8 at 800 MHz (4 settling and 4 measured reference periods each) and then to the code of
-the detector zero, where it is held for 5 settling and 8 measured periods. These give the static phase
-error (detector zero minus null, the held window being one more point of both lines), the spur and
-the power, and show that every injection finds N ring edges and that EARLY reads the side of the zero
-on which each window lies. Before the first window the ring runs free, and is slipped by FINE 32
-codes up or down until its a0 - b0 rising crossing will meet a pulse centre within a tenth of a
-cycle, and INJ_EN is then raised with SEG high for the capture, as the logic raises it only where POL
-reads the wanted half. On the model, fitted at the corner to the preset search's ring runs and scaled to the analog
-top's free-running frequency, with the measured null, strength and detector zero, the preset capture
-from eight start phases must raise the lock flag and hold it for 64 reference periods. locked is 1
-only when both hold. The closed loop from 0.4 T on transistors runs as `make loop-full`, which has
-not reached its start phase yet (section 11). The analog top of these runs leaves out the counter's
-ten stages, which are cleared and hold still while they run, and keeps its front end, which runs. The table gives the figures of the CI run named in the README.
+corner. On transistors, at each corner, the bench first runs the analog top without the logic at
+800 MHz: FINE steps through two null windows of section 8 (4 settling and 4 measured reference
+periods each) and then to the code of the detector's held-difference zero, where it is held for 5
+settling and 8 measured periods. These give the null and beta, the held window being one more point
+of the null line, and the held-difference zero, which is printed as a diagnostic.
+
+The figures come from a tracked window. hp_ctrl runs through d_cosim against the clock generator on
+transistors, with the counter's front end and the lane loads. A bench-side host writes BAND, FINE
+(the held code) and CTRL = EN | PRESET | MANUAL while the reference runs at 200 MHz for 40 edges and
+the ring is held, then the reference turns to 50 MHz, START is released, and the host writes CTRL =
+EN | PRESET. The logic captures on its own POL reads, blanks EARLY for 16 injections and tracks at
+its reset gear (K = 6). Once 32 periods have been tracked, the bench reads the last 16: spe_ps (the
+undisturbed PH0 edge at the lane-load input, extrapolated from the N - 1 periods before each
+injection, less the null), EARLY's share of highs, FINE's span, POL, and the PH0 edges between
+injections. The run goes on in steps of 8 periods while EARLY keeps one sign, FINE spans more than one
+code, POL reads the other half or an injection finds other than N edges, up to 64 tracked periods.
+The spur and the power come from the last 32 periods. On the model, fitted at the corner to the
+preset search's ring runs and scaled to the analog top's free-running frequency, with the measured
+null and strength, the preset capture from eight start phases must raise the lock flag and hold it
+for 64 reference periods. locked is 1 only when both hold. The analog top of these runs leaves out the
+counter's ten stages, which are cleared and hold still, and keeps its front end, which runs. The
+table gives the figures of the CI run on 44a30b8 (schematic, and model for the settling row).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-Preset band / FINE, ring rig           5 / 310     3 / 343     2 / 157     8 / 243
-FINE on the analog top                 346         388         197         273
-Null, from PH0 to the pulse centre     218.9 ps    244.0 ps    263.9 ps    200.7 ps
-Injection strength beta                0.570       0.576       0.600       0.605
-Detector zero                          218.1 ps    244.8 ps    263.4 ps    201.7 ps
-spe_ps (zero minus null)               -0.7        +0.9        -0.5        +1.0        at most 40
-Held FINE code                         347         389         197         273
-Correction at the held code            0.3 ps      0.5 ps      -1.2 ps     2.1 ps
-spur_dbc, held run                     -57.5       -51.8       -56.0       -53.3       at most -30
-power_mw, held run                     3.29        2.84        2.57        3.86        at most 12 (tt)
-Model curve scale to the analog top    0.986       0.983       0.981       0.988
-Model settling, worst of 8 phases      4.4 us      5.8 us      3.3 us      3.1 us
+Preset band / FINE, ring rig           5 / 310     3 / 369     3 / 425     8 / 237
+FINE on the analog top                 346         417         473         267
+Null, from PH0 to the pulse centre     220.6 ps    245.1 ps    249.2 ps    201.3 ps
+Injection strength beta                0.585       0.590       0.629       0.646
+Held-difference zero less null         -2.2 ps     +5.9 ps     +0.9 ps     -0.9 ps
+Held FINE code                         347         416         472         266
+First injection after reset            785 ns      1185 ns     845 ns      745 ns
+Injections from first to tracking      20          21          19          24
+Tracked periods read                   33          33          33          33
+FINE at the end                        348         416         472         268
+EARLY high, last 16 periods            0.44        0.06        0.75        0.44
+spe_ps, tracked window                 -5.3        +27.6       -5.2        -6.2        at most 40
+Correction, tracked window             2.6 ps      -17.1 ps    2.9 ps      3.8 ps
+spur_dbc, tracked window               -43.6       -36.6       -50.9       -42.6       at most -30
+power_mw, tracked window               3.31        2.84        2.85        3.88        at most 12 (tt)
+Model settling, worst of 8 phases      3.3 us      3.2 us      3.2 us      3.1 us
 locked                                 1           1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-Every start phase of the settling run raised the lock flag and held it, at every corner. Before this
-revision the model's curve was fitted to the ring rig alone, which runs about 1.5 % faster than the
-analog top, so the preset capture started 1.5 % off and the model held lock from 6 of 8 phases at
-ss_cold and from none at ff_cold.
+In every tracked window POL read the wanted half throughout, every injection found 16 PH0 edges and
+FINE dithered between two codes. At tt, ss_cold and ff_cold the tracked window parks within 6.2 ps of
+the null, with 2.6 to 3.8 ps of correction. At ss_hot it parks 27.6 ps late, 21.7 ps beyond the
+held-difference zero, so the StrongARM's own systematic offset there is about 22 ps, over the 10 ps
+that the phase-error budget gives the detector's zero (listed). Every injection then corrects by 17.1
+ps, which sets the spur at -36.6 dBc. The held-difference zero, which the earlier loop bench reported
+as the phase error, cannot see the comparator, and a deliberate test patch shows the same at tt:
+tests/faults/bbpd_pair_offset.patch widens one StrongARM input device by 10 %, which moves the
+detector's zero by -39.7 ps in its own bench. With it, a loop bench run at tt (on dbab72f, before the
+200 MHz setup, 49 tracked periods) read the held-difference zero at 218.3 ps, as without it, while
+the tracked window's spe_ps moved from -2.9 to -48.5 ps, with EARLY still high in all of the last 16
+periods as FINE slewed towards the shifted zero.
 
 10 Model
 ========
@@ -308,27 +329,37 @@ model follows the logic, and its detectors integrate over SMP, which runs every 
 lock_us and relock_us are the worst over eight start phases, each phase also setting the step the
 ring's phase takes at every rate change. The bench then runs the ring at the far end of -40 to 125 C
 at the 400 and 800 MHz presets and prints drift_held. Captures from the preset codes over eight
-start phases are the loop bench's settling run (section 9). The table gives the figures of the CI run named in the README
-(model).
+start phases are the loop bench's settling run (section 9). The table gives the figures of the CI
+run on 44a30b8 (model, with the injection figures and drift runs on the schematic).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-lock_us, reset to lock at 800 MHz      8.84        9.46        9.46        9.40        at most 25
-relock_us, 800 to 400 MHz              7.88        8.64        8.16        7.84        at most 10
-relock_up_us, 400 to 800 MHz           7.78        8.12        6.70        7.22
+lock_us, worst of 8 phases             9.64        9.88        9.88        9.72        at most 25
+relock_us, 800 to 400 MHz, worst       7.20        7.44        7.22        6.94        at most 10
+relock_up_us, 400 to 800 MHz, worst    7.06        7.18        7.32        7.14
 ref_absent_reported                    1           1           1           1           1
+Phases locked, of 8                    8           8           8           8
 Reference stop to report               3.28 us     3.28 us     3.28 us     3.28 us
-Fine residual (LSB), lock from 0.4 T   3, 4.00 us  4, 4.14 us  3, 3.38 us  3, 3.32 us
-Tuning fit, worst point                0.43 %      0.85 %      0.42 %      0.30 %      2 % (bench)
+beta, SEG low / high                   0.608 /     0.590 /     0.634 /     0.622 /
+                                       0.654       0.655       0.699       0.663
+Null, SEG low / high                   219.5 /     244.5 /     249.2 /     200.0 /
+                                       222.8 ps    250.2 ps    251.3 ps    203.5 ps
+Zero, SEG low / high                   220.5 /     252.4 /     252.3 /     200.3 /
+                                       221.6 ps    258.2 ps    255.2 ps    204.2 ps
+INJ width                              127.3 ps    175.1 ps    136.1 ps    91.5 ps
+injection_standin                      0           0           0           0
+drift_held                             1           1           1           1           1
+Fine residual (LSB), lock from 0.4 T   4, 4.28 us  3, 3.18 us  3, 3.34 us  3, 3.64 us
+Tuning fit, worst point                0.43 %      0.83 %      0.44 %      0.30 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-The staircases of this revision measure 4 cycles a band instead of 8, which moved the fitted curve
-by under 0.02 %. Nothing else in the model's path changed, yet lock_us at tt moved from 9.74 to 8.84
-us and relock_us from 8.76 to 7.88 us, because the capture's timing depends on where the phase lies
-when injection starts. A figure can move by about 1 us that way (section 11). The relock time came down from 10.2 to 11.4 us in the last revision to 7.8 to 8.8 us. The counting
-windows now take 16 + 6 periods as budgeted (they took 28), the secant divider takes 5 periods where
-it took 19, and the lock flag needs 64 periods of tracking where it needed 128 (section 7).
+The captures wait for a whole run of unwanted POL reads and then start injection inside the wanted
+half, and no capture in these runs held the other crossing. Before the capture rule and the 128 / N
+offset, one start phase at ss_hot relocked in 12.61 us, because the 8 LSB offset moved the ring only
+a third of a cycle in a 16-period leg at 400 MHz ("Design failures in the behavioural model and the
+bring-up code", note 15). The injection figures are measured at the 800 MHz codes only, and the 400
+MHz relock uses them by SEG state, although beta at 400 MHz is 0.39 to 0.56 (section 8).
 
 When the bring-up code gives up (calibration failed or no lock), the loop will not lock again in
 that run. The step that found no lock flag, the first lock or a rate change, is then printed as the
@@ -352,7 +383,9 @@ With fdac_floor, in the CI run on aef36d4, where it ran as a fault once, lock_us
 end and the host reports a failed calibration. At ff_cold the loop locked at 800 MHz and failed its
 relock to 400 MHz, and the bench then stopped, so signoff saw no catch. The bench now gives relock_us
 as the rest of the run there. The run is not repeated ("Design failures in the behavioural model and
-the bring-up code", notes 11 and 12).
+the bring-up code", notes 11 and 12). On the model bench with its own null run (05b73d6, tt only),
+the patched ring has no 800 MHz preset, so the bench takes stand-in injection figures, flagged, and
+all eight bring-ups fail calibration: lock_us read 149.9 us.
 
 11 Open items
 =============
@@ -367,14 +400,16 @@ acts in neither side there. With its logic the model moves FINE twice in those t
 differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement record"). The loop bench
 does not yet go on from its tracked window to the step, so the agree row is open.
 
-Two findings of this revision's recorded runs stand against the design and are not fixed. With the
-kit's device mismatch, the detector's zero spreads by a standard deviation of at least 20.8 ps at tt
-and 38 ps at ss_hot over 30 seeded samples of its own bench (3 ps at 3 sigma budgeted), mostly from
-the StrongARM and its latch ("holdphase detector mismatch run record"). The capture with the strong
-pulse slips at 0.64 to 0.78 % below the preset, where the fine search may leave the ring 0.8 % away
-(section 8). The closed loop from 0.4 T on transistors did not reach its start phase at tt (the logic
-chooses the first injection edge from POL). In the model at tt, over bring-up runs with the FINE range
-scaled from 0.3 to 2 times its own, 4 of 45 captures started the injection at the edge of the wanted
-half, held the other crossing and calibrated again, so lock took 17.9 us and relock 15.3 to 15.5 us,
-over the 10 us relock limit ("Design failures in the behavioural model and the bring-up code", note
-10). The committed circuit is exposed to the same chance through the start phase.
+Three findings stand against the design and are not fixed. On a cell bench that gives the ring's
+held slope, the detector's random offset under the kit's mismatch is 3 sigma at least 130 ps at tt
+and 167 ps at ss_hot, all of it in the StrongARM and its latch, against the 20 ps budgeted, and four
+zeroed preamplifiers missed ("holdphase detector mismatch run record"). At ss_hot the detector's
+systematic offset puts the tracked window 27.6 ps from the null (section 9), over the 10 ps budgeted
+for its zero. The capture with the strong pulse slips at 0.64 to 0.78 % below the preset, where the
+fine search may leave the ring 0.8 % away (section 8). The closed loop from 0.4 T on transistors has
+not reached its start phase at tt and was not rerun with the sampling pulse.
+
+The CI run on 44a30b8 took 55.2 minutes and 319 CPU-minutes on 8 cores, with other simulations on
+the machine for about its first 15 minutes, over the 45 minutes and 300 CPU-minutes aimed. The loop
+bench's tracked windows and the model bench's own null runs and drift check account for the growth
+from 152 CPU-minutes, and the loop bench, 46 to 54 minutes a corner, sets the wall time.
