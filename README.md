@@ -32,31 +32,35 @@ a met figure are open and listed in signoff/pending with their reasons.
 
 | Row | Limit | Figure (tt / ss_hot / ss_cold / ff_cold) | Run | Netlist | Status |
 |-----|-------|------------------------------------------|-----|---------|--------|
-| range_high | at least 800 MHz | 1548 / 1261 / 1274 / 1898 MHz | ring bench | schematic | met |
-| range_low | at most 400 MHz | 200 / 147.3 / 135.2 / 277.8 MHz | ring bench | schematic | met |
-| band_overlap | at least 0.25 step | 0.86 / 0.66 / 0.56 / 1.56 | ring bench | schematic | met |
-| lock_tt | 1 at tt | 1 | loop bench (null and held run, model settling) | schematic and model | met |
+| range_high | at least 800 MHz | 1548 / 1250 / 1293 / 1903 MHz | ring bench | schematic | met |
+| range_low | at most 400 MHz | 200.1 / 145.8 / 137.8 / 278.7 MHz | ring bench | schematic | met |
+| band_overlap | at least 0.25 step | 0.86 / 0.67 / 0.55 / 1.55 | ring bench | schematic | met |
+| lock_tt | 1 at tt | 1 | loop bench (tracked window, model settling) | schematic and model | met |
 | lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench | schematic and model | met |
-| spe | at most 40 ps | -0.7 / +0.9 / -0.5 / +1.0 ps | loop bench, null and held run | schematic | met |
-| spur | at most -30 dBc | -57.5 / -51.8 / -56.0 / -53.3 dBc | loop bench, held window | schematic | met |
-| power | at most 12 mW at tt | 3.29 mW | loop bench, held window | schematic | met |
-| lock_time | at most 25 us | 8.84 / 9.46 / 9.46 / 9.40 us | model bench | model | met |
-| relock_time | at most 10 us | 7.88 / 8.64 / 8.16 / 7.84 us | model bench | model | met |
+| spe | at most 40 ps | -5.3 / +27.6 / -5.2 / -6.2 ps | loop bench, tracked window | schematic | met |
+| spur | at most -30 dBc | -43.6 / -36.6 / -50.9 / -42.6 dBc | loop bench, tracked window | schematic | met |
+| power | at most 12 mW at tt | 3.31 mW | loop bench, tracked window | schematic | met |
+| lock_time | at most 25 us | 9.64 / 9.88 / 9.88 / 9.72 us, worst of 8 phases | model bench | model | met |
+| relock_time | at most 10 us | 7.20 / 7.44 / 7.22 / 6.94 us, worst of 8 phases | model bench | model | met |
 | ref_absent | 1 | 1 / 1 / 1 / 1 | model bench | model | met |
+| drift_hold | 1 | 1 / 1 / 1 / 1 | model bench (ring runs at the far temperature) | schematic | met |
 | logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench | RTL | met |
 | spacing | at most 12 ps | none | ringil bench, not built | | pending |
+| spe_mismatch | at most 40 ps, 20 samples | none | ringil bench, not built | | pending |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | 5.98 % at tt, 3.33 % at ss_hot, tracking in neither side | `make agree`, not in CI (about 40 CPU-minutes a corner) | schematic and model | pending |
+| agree | at most 20 % | none in the loop bench; `make agree` gave 5.98 % at tt and 3.33 % at ss_hot on 7e4580c, tracking in neither side | loop bench (step not built) | schematic and model | pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | spur -57.5 / -51.8 / -56.0 / -53.3 dBc (under -35 at every corner); none; none | | | printed only |
+| spur_stretch, jitter_stretch, area | stretch | spur -43.6 / -36.6 / -50.9 / -42.6 dBc (under -35 at every corner); none; none | | | printed only |
 
-The figures are from one `.ci/run` on a clean clone of 49404d3 (the `signoff run` inside it). The loop
-rows come from two runs, as the specification allows for a loop over 30 minutes a corner: one run of
-the analog top on transistors that steps FINE through the null windows and holds the detector-zero
-code, and the settling run on the model fitted at the corner (datasheet, section 9). The closed loop
-from a 0.4 T start error on transistors is `make loop-full`. That CI run took 24.8 minutes on eight
-cores and 152.4 CPU-minutes (user and system time of `.ci/run`), with the machine otherwise idle. The
-agree figures come from `make agree` on 7e4580c (datasheet, section 11).
+The figures are from one `.ci/run` on a clean clone of 44a30b8 (the `signoff run` inside it), which
+ended in SIGNOFF FAIL only because the pending row of drift_hold, met in that run, was still listed;
+the row is removed. The loop rows come from two runs, as the specification allows for a loop over 30
+minutes a corner: a tracked window in which hp_ctrl through d_cosim captures and tracks on the
+transistors for at least 32 reference periods, and the settling run on the model fitted at the
+corner (datasheet, section 9). The closed loop from a 0.4 T start error on transistors is `make
+loop-full`. That CI run took 55.2 minutes on eight cores and 319 CPU-minutes (user and system time of
+`.ci/run`), with other simulations on the machine for about its first 15 minutes, over the 45 minutes
+and 300 CPU-minutes aimed (listed in signoff/pending).
 
 ## 2 Use
 
