@@ -266,8 +266,11 @@ that covers it.
        captures at the held code and tracks on the transistors for at least 32 periods, the figures
        from the last 16 once the tracked rules hold. The held-difference zero stays as a diagnostic.
        The loop bench takes N from 8 to 16.
-     - Loop bench at every corner in CI. Recorded run with tests/faults/bbpd_pair_offset.patch
-       (-39.7 ps in the detector's own bench) at tt (datasheet, section 9).
+     - Loop bench at every corner in CI (on 44a30b8: spe_ps -5.3, +27.6, -5.2 and -6.2 ps, locked 1).
+       At ss_hot the tracked window shows a comparator offset of about 22 ps that the held
+       difference missed (budget_bbpd_zero). With tests/faults/bbpd_pair_offset.patch (-39.7 ps in
+       the detector's own bench) the held-difference zero stayed at 218.3 ps while the tracked
+       spe_ps moved from -2.9 to -48.5 ps at tt (datasheet, section 9).
    * - R21
      - The model ran on stand-in injection figures (beta 0.5, null and zero 0) with edge-timed
        detectors, one beta, no SEG and one start phase, and 4 of 45 model captures held the other
@@ -276,9 +279,9 @@ that covers it.
      - The model bench measures beta, null and zero at both SEG states on the analog top at its
        corner, its detectors integrate over SMP every period, SEG follows the logic, and lock and
        both relocks are the worst of eight start phases. The capture edge is mended in the logic.
-     - Model bench prints injection_standin 0 at every corner. Logic bench capture-edge case: no
-       second capture in 720 (16 on the earlier RTL). relock_time and the agree row as in
-       signoff/pending.
+     - Model bench prints injection_standin 0 at every corner, and on 44a30b8 the worst of eight
+       phases was 9.64 to 9.88 us to lock and 6.94 to 7.44 us to relock. Logic bench capture-edge
+       case: no second capture in 720 (16 on the earlier RTL). The agree row is open.
    * - R22
      - Loss of lock fired 96 codes from the capture code while the ring drifts up to 6.5 % over
        temperature at fixed codes, and a part calibrated hot at ss, 1.71 V could not hold 800 MHz
@@ -287,8 +290,8 @@ that covers it.
      - The bias current falls 8.6 % from -40 to 125 C at tt (a high_po section in its resistor),
        which flattens the loaded bands, and the loss-of-lock window resets to 240 codes.
      - ``make drift`` judged from either temperature end at the 400 and 800 MHz presets (drift
-       record): largest move 3.76 %, 85.7 codes. Model bench drift_held at every corner. Logic
-       bench: a 7 % drift at fixed codes holds lock.
+       record, six of nine points): largest move 3.76 %, 85.7 codes. Model bench drift_held 1 at
+       every corner on 44a30b8. Logic bench: a 7 % drift at fixed codes holds lock.
    * - R23
      - The detector's random offset, 3 sigma at least 62 ps at tt on the earlier cell bench, is
        larger than the phase-error limit, and tracking parks the ring at the detector's zero.
