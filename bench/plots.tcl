@@ -4,11 +4,12 @@
 # ---------------------------------------------------------------------------
 # usage: tclsh bench/plots.tcl bands RUN_DIR PNG TITLE
 #        tclsh bench/plots.tcl lock  RUN_DIR PNG
+#        tclsh bench/plots.tcl track RUN_DIR PNG NULL_PS TITLE
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring preset start figures loop plot} { source [file join $here lib $library.tcl] }
+foreach library {spice wave measure ring preset start figures loop null track plot} { source [file join $here lib $library.tcl] }
 
-lassign $argv kind dir png extra
+lassign $argv kind dir png extra title
 switch -- $kind {
     bands {
         set csv [file join $dir bands.csv]
@@ -23,5 +24,11 @@ switch -- $kind {
         close $in
         hp::plot::lock [hp::figures::analyse $file $settings] $dir $png [dict get $settings enable_at]
     }
-    default { error "usage: tclsh bench/plots.tcl bands|lock RUN_DIR PNG ?TITLE?" }
+    track {
+        set file [file join $dir track.dat]
+        if {![file exists $file]} { error "no track.dat in $dir" }
+        hp::measure::Number plots null_ps $extra
+        hp::plot::track [hp::wave::read $file] [dict get [hp::spice::corner tt] vdd] $dir $png $extra $title
+    }
+    default { error "usage: tclsh bench/plots.tcl bands|lock|track RUN_DIR PNG ?TITLE | NULL_PS TITLE?" }
 }

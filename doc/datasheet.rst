@@ -299,6 +299,12 @@ Model settling, worst of 8 phases      3.3 us      3.2 us      3.2 us      3.1 u
 locked                                 1           1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
+The tracked window at tt is plotted below (`tclsh bench/plots.tcl track RUNDIR PNG 220.6 TITLE` on
+the loop bench's folder of that run). The capture began at 0.41 us with FINE offset by 8 codes, the
+first injection at 0.79 us pulled PH0 to within 10 ps of the null, and tracking began at 1.2 us.
+
+.. image:: plots/tracked_tt.png
+
 In every tracked window POL read the wanted half throughout, every injection found 16 PH0 edges and
 FINE dithered between two codes. At tt, ss_cold and ff_cold the tracked window parks within 6.2 ps of
 the null, with 2.6 to 3.8 ps of correction. At ss_hot it parks 27.6 ps late, 21.7 ps beyond the

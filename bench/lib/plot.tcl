@@ -41,3 +41,34 @@ proc hp::plot::bands {csv png title} {
         "set object 1 rect from graph 0, first 400 to graph 1, first 800 fc rgb '#e8f0ff' behind" \
         "plot '$csv' every ::1 using 1:(\$2/1e6) with linespoints title 'FINE 0', '' every ::1 using 1:(\$3/1e6) with linespoints title 'FINE 511'"] \n]
 }
+
+# FINE code, tracking flag and PH0 less the pulse centre in a tracked window,
+# with the null drawn across.
+proc hp::plot::track {wave vdd dir png null_ps title} {
+    set data [file join $dir track_plot.dat]
+    set out [open $data w]
+    foreach state [hp::track::samples $wave $vdd] {
+        puts $out [format "%.5f %d %d" [expr {([dict get $state edge] + 0.75 / $hp::track::f_ref) * 1e6}] \
+            [dict get $state fine] [dict get $state tracking]]
+    }
+    puts $out "\n"
+    set times [dict get $wave time]
+    set level [expr {$vdd / 2.0}]
+    set cross [hp::measure::crossings $times [dict get $wave v(ph0)] $level rise]
+    set centres [hp::null::centres [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level rise] \
+                     [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level fall]]
+    foreach centre $centres {
+        set edge [lindex $cross [hp::measure::Nearest $cross $centre]]
+        puts $out [format "%.5f %.2f" [expr {$centre * 1e6}] [expr {($edge - $centre) * 1e12}]]
+    }
+    close $out
+    file mkdir [file dirname $png]
+    gnuplot [join [list \
+        "set terminal pngcairo size 900,600 font ',10' noenhanced" "set output '$png'" \
+        "set multiplot layout 2,1 title '$title'" "set grid" "set xlabel 'time (us)'" \
+        "set ylabel 'FINE code'" "set y2range \[-0.5:1.5\]" "set y2tics 0,1,1" "set y2label 'tracking'" \
+        "plot '$data' index 0 using 1:2 with steps title 'FINE', '' index 0 using 1:3 axes x1y2 with steps title 'tracking'" \
+        "unset y2tics" "unset y2label" "set ylabel 'PH0 less pulse centre (ps)'" \
+        "plot '$data' index 1 using 1:2 with points pt 7 ps 0.5 title 'after each injection', $null_ps with lines dt 2 title 'null'" \
+        "unset multiplot"] \n]
+}
