@@ -105,8 +105,13 @@ Code   State        Activity
 10     RESTART      one period between a loss of lock or restart and the next search
 =====  ===========  =========================================================================
 
-During capture FINE is offset from the capture code by the nearest whole code to 128 / N (16 at
-N = 8, 8 at N = 16), upwards for the first 128 periods and then reversed every 128 periods. At
+BAND and FINE change only where the sequence sets them. The bias wait and the restart state hold the
+codes in use until the band search, a capture or MANUAL sets its own. A capture shows its band and
+its capture code (the BAND and FINE registers in PRESET mode, the fine search's result otherwise) for
+its first period. A capture that stalls leaves FINE at its capture code.
+
+From the second period FINE is offset from the capture code by the nearest whole code to 128 / N
+(16 at N = 8, 8 at N = 16), upwards for 128 periods and then reversed every 128 periods. At
 0.039 % a code the ring then slides about 0.05 cycle a period past the reference at every N. Both
 detectors read the ring on every reference edge, so POL alternates in runs of about ten reads.
 

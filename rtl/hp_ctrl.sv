@@ -105,6 +105,7 @@ module hp_ctrl (
         .ratio      (ratio),
         .band_reg   (band_reg),
         .fine_reg   (fine_reg),
+        .fine_used  (fine),
         .cnt        (cnt),
         .lost       (lost),
         .stalled    (stalled),
@@ -168,6 +169,16 @@ module hp_ctrl (
     // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
+    // hp_track loads its accumulator from the capture code on the first
+    // capture edge and shows a stale code until then, so FINE comes from the
+    // sequencer for that first period.
+    logic track_loaded;
+
+    always_ff @(posedge ckr or negedge reset_n) begin
+        if (!reset_n) track_loaded <= 1'b0;
+        else          track_loaded <= capture;
+    end
+
     // Capture shows as three states in STATUS: capture, tracking and locked.
     always_comb begin
         if (capture && locked)        state = 4'd7;
@@ -175,7 +186,7 @@ module hp_ctrl (
         else                          state = seq_state;
     end
 
-    assign fine = capture ? track_fine : seq_fine;
+    assign fine = (capture && track_loaded) ? track_fine : seq_fine;
     assign seg  = acquiring || (band >= seg_band);
 
 endmodule

@@ -13,6 +13,7 @@ module hp_seq (
     input  logic [4:0]  ratio,
     input  logic [4:0]  band_reg,
     input  logic [8:0]  fine_reg,
+    input  logic [8:0]  fine_used,
     input  logic [9:0]  cnt,
     input  logic        lost,
     input  logic        stalled,
@@ -182,6 +183,10 @@ module hp_seq (
             enable_last <= enable;
             if (measured) count <= window_count;
 
+            // FINE follows the code in use through a capture, so a restart
+            // or a loss holds that code until the next mode sets its own.
+            if (state == S_CAPTURE) fine <= fine_used;
+
             if (!enable) begin
                 state <= S_IDLE;
                 fail  <= '0;
@@ -206,6 +211,7 @@ module hp_seq (
                             state <= S_MANUAL;
                         end else if (preset) begin
                             band       <= band_reg;
+                            fine       <= fine_reg;
                             fine_start <= fine_reg;
                             state      <= S_CAPTURE;
                         end else begin
@@ -366,6 +372,7 @@ module hp_seq (
                     // ring moving, which a new search cannot mend.
                     S_CAPTURE: begin
                         if (stalled) begin
+                            fine  <= fine_start;
                             fail  <= FAIL_STALL;
                             state <= S_FAIL;
                         end else if (lost) begin

@@ -299,6 +299,126 @@ module tb_logic;
     end
 
     // ------------------------------------------------------------------------
+    // BAND and FINE as a capture begins
+    // ------------------------------------------------------------------------
+    // An entry runs from the restart state, or from the first capture period
+    // after a fine search, to the first injection. In every period of it the
+    // ports show either the pair in use before the entry, or the capture band
+    // with the capture code or that code plus or minus the capture offset.
+    // The capture code is the FINE register in PRESET mode and the fine
+    // search's result otherwise. The first injected period shows the capture
+    // code, and tracking then moves FINE by at most one code a period. An
+    // entry that leads into the searches ends with band 16 and FINE 256, and
+    // a stalled capture leaves FINE at its capture code.
+    localparam logic [3:0] SEQ_BAND    = 4'd2;
+    localparam logic [3:0] SEQ_FAIL    = 4'd9;
+    localparam logic [3:0] SEQ_RESTART = 4'd10;
+
+    int    entries        = 0;
+    int    entry_faults   = 0;
+    bit    entering       = 1'b0;
+    bit    entry_bad      = 1'b0;
+    string entry_note     = "";
+    int    before_band    = 0;
+    int    before_fine    = 0;
+    int    last_band      = 0;
+    int    last_fine      = 0;
+    int    last_code      = 0;
+    bit    last_capture   = 1'b0;
+    bit    injected       = 1'b0;
+    bit    step_bad       = 1'b0;
+
+    function automatic int clamp_code(input int code);
+        return (code < 0) ? 0 : (code > 511) ? 511 : code;
+    endfunction
+
+    task automatic entry_end(input string how);
+        if (!entry_bad) entry_note = "clean";
+        check(!entry_bad, $sformatf("capture entry %0d from band %0d FINE %0d %s: %s", entries,
+                                    before_band, before_fine, how, entry_note));
+        if (entry_bad) entry_faults++;
+        entering  = 1'b0;
+        entry_bad = 1'b0;
+    endtask
+
+    always @(posedge ckr) begin
+        int  code;
+        int  code_band;
+        int  offset;
+        bit  waiting;
+        bit  old_pair;
+        bit  new_pair;
+        #1;
+        code    = dut.preset ? int'(dut.fine_reg) : int'(dut.fine_start);
+        offset  = capture_offset(int'(dut.ratio));
+        waiting = dut.seq_state == SEQ_RESTART || (dut.capture && !inj_en);
+
+        if (!dut.reset_n) begin
+            entering = 1'b0;
+            injected = 1'b0;
+        end else begin
+            // Entry periods
+            if (waiting && !entering) begin
+                entering    = 1'b1;
+                entries++;
+                before_band = last_band;
+                before_fine = last_fine;
+            end
+            if (waiting) begin
+                code_band = dut.preset ? int'(dut.band_reg) : before_band;
+                old_pair = band == 5'(before_band) && fine == 9'(before_fine);
+                new_pair = (dut.preset || dut.capture) && band == 5'(code_band)
+                        && (fine == 9'(code) || fine == 9'(clamp_code(code + offset))
+                            || fine == 9'(clamp_code(code - offset)));
+                if (!old_pair && !new_pair && !entry_bad) begin
+                    entry_bad  = 1'b1;
+                    entry_note = $sformatf("band %0d FINE %0d at %0t, capture code %0d band %0d", band,
+                                           fine, $time, code, code_band);
+                end
+            end else if (entering) begin
+                if (dut.capture && inj_en) begin
+                    if (fine != 9'(dut.fine_start) && !entry_bad) begin
+                        entry_bad  = 1'b1;
+                        entry_note = $sformatf("first injected period at FINE %0d, capture code %0d",
+                                               fine, dut.fine_start);
+                    end
+                    entry_end("into injection");
+                end else if (dut.seq_state == SEQ_BAND) begin
+                    if ((band != 5'd16 || fine != 9'd256) && !entry_bad) begin
+                        entry_bad  = 1'b1;
+                        entry_note = $sformatf("band search begins at band %0d FINE %0d", band, fine);
+                    end
+                    entry_end("into the searches");
+                end else begin
+                    entry_end($sformatf("into state %0d", dut.seq_state));
+                end
+            end
+
+            // Tracking steps
+            if (dut.capture && inj_en) begin
+                if (injected && (int'(fine) - last_fine > 1 || last_fine - int'(fine) > 1) && !step_bad) begin
+                    step_bad = 1'b1;
+                    check(1'b0, $sformatf("tracking moved FINE from %0d to %0d", last_fine, fine));
+                end
+                injected = 1'b1;
+            end else begin
+                injected = 1'b0;
+                step_bad = 1'b0;
+            end
+
+            // A stall keeps the capture code
+            if (last_capture && dut.seq_state == SEQ_FAIL)
+                check(fine == 9'(last_code),
+                      $sformatf("a stalled capture leaves FINE at %0d, capture code %0d", fine, last_code));
+        end
+
+        last_band    = band;
+        last_fine    = fine;
+        last_code    = dut.fine_start;
+        last_capture = dut.capture;
+    end
+
+    // ------------------------------------------------------------------------
     // Sequence helpers
     // ------------------------------------------------------------------------
     task automatic cycles(input int count);
@@ -833,7 +953,96 @@ module tb_logic;
         read_reg(3'd7, value);
         check(value == 16'h4850, "port answers again with CKR");
 
+        // ---- preset entries: from manual codes, a loss, a ratio change and a stall ----
+        // The logic starts from reset, as in the tracked window, and the preset
+        // codes lie well above mid-range so that a pass through 256 shows.
+        case_name = "preset entries";
+        begin
+            int b16;
+            int f16;
+            int b12;
+            int f12;
+            int entries_before;
+            b16 = -1;
+            b12 = -1;
+            for (int b = 0; b < 32; b++) begin
+                int code;
+                code = fine_for(b, target(16));
+                if (b16 < 0 && code >= 300 && code <= 450
+                        && abs_real(model.f_of(b, code) / target(16) - 1.0) < 0.001) begin
+                    b16 = b;
+                    f16 = code;
+                end
+                code = fine_for(b, target(12));
+                if (b12 < 0 && code >= 300 && code <= 450
+                        && abs_real(model.f_of(b, code) / target(12) - 1.0) < 0.001) begin
+                    b12 = b;
+                    f12 = code;
+                end
+            end
+            check(b16 >= 0 && b12 >= 0, $sformatf("preset codes found (band %0d and %0d)", b16, b12));
+            entries_before = entries;
+            restart_logic();
+            model.set_scale(1.0);
+            write_reg(3'd1, 16'd16);
+            write_reg(3'd2, 16'(b16));
+            write_reg(3'd3, 16'(f16));
+            ratio_now = 16;
+            write_reg(3'd0, 16'h000d);
+            cycles(20);
+            check(band == 5'(b16) && fine == 9'(f16) && !inj_en, "MANUAL with PRESET runs at the preset codes");
+
+            // From the manual codes
+            count_before = captures;
+            write_reg(3'd0, 16'h0005);
+            wait_lock(LOCK_LIMIT, took);
+            check(took > 0 && captures == count_before + 1, "locks once from the manual codes");
+            check_locked("from the manual codes");
+
+            // One wrong POL read while locked
+            write_reg(3'd5, 16'h0020);
+            count_before = captures;
+            @(posedge ckr);
+            #3 force model.pol = 1'b0;
+            @(posedge ckr);
+            #0.5 release model.pol;
+            wait_lock(LOCK_LIMIT, took);
+            check(took > 0 && captures == count_before + 1, "relocks to the preset after a loss");
+            read_reg(3'd5, value);
+            check(value[5], "STATUS flags the loss");
+            check_locked("after the loss");
+
+            // New codes and N = 12
+            write_reg(3'd2, 16'(b12));
+            write_reg(3'd3, 16'(f12));
+            count_before = captures;
+            ratio_now    = 12;
+            write_reg(3'd1, 16'd12);
+            wait_lock(LOCK_LIMIT, took);
+            check(took > 0 && captures == count_before + 1, "relocks to the new preset at N = 12");
+            check(dut.fine_start == 9'(f12) && band == 5'(b12), "capture from the new codes");
+            check_locked("after the ratio change");
+
+            // A stall, then RESTART with POL live again
+            model.pol_stuck = 1;
+            write_reg(3'd0, 16'h0007);
+            wait_state(4'd9, STALL_LIMIT + 40, took);
+            check(took > 0, "POL stuck high stalls the capture");
+            model.pol_stuck = -1;
+            count_before = captures;
+            write_reg(3'd0, 16'h0007);
+            wait_lock(LOCK_LIMIT, took);
+            check(took > 0 && captures == count_before + 1, "relocks after the stall");
+            check_locked("after the stall");
+            $display("  [%s] %0d capture entries", case_name, entries - entries_before);
+            write_reg(3'd0, 16'h0000);
+        end
+
         // ---- verdict ----
+        $display("  %0d capture entries, %0d with a FINE or BAND value outside the rule", entries,
+                 entry_faults);
+        check(captures > 0 && entries >= captures,
+              $sformatf("every capture seen as an entry (%0d entries, %0d captures)", entries, captures));
         $display("  %0d checks", checks);
         $display("failures = %0d", failures);
         $display("calfail_reported = %0d",

@@ -56,6 +56,20 @@ module tb_hp_loop_logic;
 
     int first;
 
+    // From enable to the first injection BAND and FINE may show only the
+    // presets or the capture offset, as the manual codes are the presets.
+    bit watching = 1'b0;
+    int strays   = 0;
+
+    always @(posedge ckr) begin
+        #1;
+        if (watching && !inj_en && (band != band_preset
+                                    || (fine != fine_preset && fine != fine_preset + 9'd11))) begin
+            strays++;
+            $display("stray codes at %0t: band %0d FINE %0d", $time, band, fine);
+        end
+    end
+
     initial begin
         $timeformat(-9, 0, " ns", 0);
         #1 rst_n = 1'b0;
@@ -83,7 +97,8 @@ module tb_hp_loop_logic;
         // Enable writes CTRL = EN | PRESET, and capture starts from the
         // presets with POL wanted and EARLY steady.
         #3 enable = 1'b1;
-        pol   = 1'b1;
+        pol      = 1'b1;
+        watching = 1'b1;
         first = -1;
         for (int k = 0; k < 200 && first < 0; k++) begin
             @(posedge ckr);
@@ -108,6 +123,8 @@ module tb_hp_loop_logic;
             pol = (k % 20) >= 10;
         end
         check(inj_en && fine == fine_preset && pol_q, "injection from the FINE preset");
+        watching = 1'b0;
+        check(strays == 0, $sformatf("no stray BAND or FINE code before injection (%0d periods)", strays));
         pol = 1'b1;
 
         // EARLY held high lowers FINE and shows in the retimed bit.

@@ -158,3 +158,30 @@ The capture-edge case was run on a copy of the model that adds Gaussian noise to
 At 0.01 cycle rms the new RTL needed a second capture in 1 of 720 captures and the earlier RTL in 40.
 At 0.03 cycle rms the figures were 34 and 153, all of them recaptures. These runs are not part of the
 bench.
+
+## FINE showed a stale code as a capture began
+
+In the tracked window of the CI run on 44a30b8 at tt, FINE read 256 for one reference period between
+the manual codes and the capture offset, when the host moved CTRL from EN | PRESET | MANUAL to
+EN | PRESET. tests/rtl/tb_hp_loop_logic.sv, which drives the same host, shows the period on the
+earlier RTL as band 11, FINE 256 in the first capture period (state 5), not in the restart state.
+hp_track loads its accumulator from the capture code while it is disabled, and the sequencer sets
+that code on the same edge that starts the capture, so for one period FINE showed the previous
+capture's code, 256 after reset. The restart state had a second fault. It showed the sequencer's own
+FINE, which after a tracked capture was the old capture code and not the tracked one, and a stall in
+PRESET mode left FINE at whatever code the sequencer last held.
+
+The logic bench now checks every entry into a capture. From the restart state, or from the first
+capture period after a fine search, until the first injection, BAND and FINE must show either the pair
+in use before or the capture band with the capture code or the code plus or minus the offset. A
+restart into the searches must hold until band 16 and FINE 256, tracking may move FINE one code a
+period, and a stall must leave FINE at the capture code. A new case covers preset entries from
+manual codes, after a loss of lock, after a ratio change with new codes and after a stall. On the
+earlier RTL the bench gave 119 failures, 116 of its 809 entries and three stalls, and the wrapper
+test gave one stray period.
+
+The sequencer's FINE now follows the code in use through a capture, so the restart state, IDLE and
+MANUAL's first period hold it. In PRESET mode the restart state loads FINE with the capture code
+together with BAND, a stall returns FINE to the capture code, and hp_ctrl takes FINE from the
+sequencer for the first capture period, before hp_track has loaded. The bench and the wrapper test
+now pass with no failures, and no capture takes an extra period.
