@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring preset start figures loop null held model settle track plot} {
+foreach library {spice wave measure ring preset start figures loop null held model settle track agree step plot} {
     source [file join $here lib $library.tcl]
 }
 
@@ -22,7 +22,7 @@ if {![file exists $logic]} { error "the co-simulated logic $logic is not built (
 
 set target [expr {$hp::loop::ratio * $hp::loop::f_ref}]
 set preset [hp::preset::search $rig $target]
-set null   [hp::null::stepped $rig $preset {-4 4} [dict create name null]]
+set null   [hp::null::stepped $rig $preset {-4 4} [dict create name null step [expr {![dict get $options full]}]]]
 puts [format "preset: band %d FINE %d (%.2f MHz on the ring rig, FINE %d on the analog top)" \
     [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] [dict get $null fine]]
 dict set preset fine [dict get $null fine]
@@ -67,6 +67,18 @@ if {![dict get $options full]} {
     puts [format "model settling from eight start phases, lock flag after reset (us): %s%s" \
         [join [lmap t [dict get $settle times] {format %.2f $t}]] \
         [expr {[llength [dict get $settle failed]] ? "; not held from phase [join [dict get $settle failed] {, }]" : ""}]]
+    # The 50 ps reference step: the transistors go on from the held window
+    # with the reference period trimmed until the injection no longer pulls,
+    # and the model's twins are run at the same codes and period.
+    set stepped [dict get $null step]
+    puts [format "step: reference period trimmed by %.2f ps in %d trim(s), correction %.2f ps before the step, offset %.1f ps" \
+        [expr {[dict get $stepped trim] * 1e12}] [dict get $stepped trims] [expr {[dict get $stepped correction] * 1e12}] \
+        [expr {[dict get $stepped offset] * 1e12}]]
+    set model [hp::step::model $rig $preset $null $code [file join $dir model_lib] [dict get $stepped period]]
+    set step [hp::step::compare $stepped $model]
+    puts [format "reference step at the pad %.2f ps" [dict get $step pad_ps]]
+    puts [dict get $step table]
+
     set locked [expr {![llength [dict get $settle failed]] && ![llength [dict get $track failures]]}]
     hp::spice::figure locked          $locked %d
     hp::spice::figure spe_ps          [dict get $track spe_ps]
@@ -82,6 +94,8 @@ if {![dict get $options full]} {
     hp::spice::figure held_spur_dbc   [dict get $held spur_dbc]
     hp::spice::figure wrong_signs     [llength $wrong] %d
     hp::spice::figure settle_lock_us  [tcl::mathfunc::max {*}[dict get $settle times]]
+    hp::spice::figure step_err_pct    [dict get $step step_err_pct]
+    hp::spice::figure step_correction_ps [expr {[dict get $stepped correction] * 1e12}]
     exit 0
 }
 

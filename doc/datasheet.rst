@@ -178,14 +178,16 @@ corner (section 10).
 hp_ctrl holds the sequencer, the counting window, the band and fine searches, capture, tracking, lock
 detection and the registers. Its bench (bench/logic/run.sh) closes the loops around a behavioural
 model of the analog in Icarus Verilog, whose POL reads the ring on every edge whether or not
-injection is on. It passed 5898 checks with no failure: bring-up at every N from 8 to 16 (lock 426 to
-463 reference periods after the enable write), both ratio changes, the three calibration failures,
+injection is on. It passed 6753 checks with no failure on f9cbb06: bring-up at every N from 8 to 16
+(lock 427 to 462 reference periods after the enable write), both ratio changes, the three calibration failures,
 loss of lock, POL wrong for 135 cycles, POL stuck high and stuck low (FAIL with STALL 514 periods
 after the capture began), EARLY changing 0 to 2 ns after the edge, a target 0.1 step above the next
 band followed by a +/-3 % ramp, a 7 % drift at fixed codes held with FINE 183 codes from the capture
 code, the residual swept against the start phase, 720 captures over FINE ranges of 0.3 to 2 times
-with no second capture, relock and bad register writes. The earlier RTL gave 197 failures on the
-same bench. A reset test finds no unknown output. A planted fault in the nearer-band window gives 9
+with no second capture, relock and bad register writes. BAND and FINE go straight from the codes in
+use to the capture's own in each of its 809 capture entries, including preset entries from manual
+codes, after a loss, after a ratio change and after a stall, where the RTL before f9cbb06 gave 119
+failures. The earlier RTL gave 197 failures on the rest of the bench. A reset test finds no unknown output. A planted fault in the nearer-band window gives 9
 failures. Yosys synthesises hp_ctrl with no latch.
 
 A counting window opens 4 reference periods after its code is set, with the counter cleared for the

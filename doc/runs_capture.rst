@@ -190,8 +190,9 @@ periods EARLY was still mostly high, because tracking moves FINE by 1/64 LSB a p
 fraction of one half, so the dither about the detector zero had not begun. The loop bench therefore
 reads its figures after at least 32 tracked periods (datasheet, section 9).
 
-FINE reads 256 for one period as the capture begins (0.40 us in the tracked window of the CI run on
-44a30b8 at tt), between the manual codes and the capture offset, because the sequencer's own FINE
-stands at mid-range while it passes through its restart state. The ring then runs about 5 % fast for
-one reference period before the offset applies. The capture aims afterwards from POL, so the runs
-above are not affected, but the glitch is not wanted on a rate change either and is not changed yet.
+FINE read 256 for one period as the capture began (0.40 us in the tracked window of the CI run on
+44a30b8 at tt), between the manual codes and the capture offset. hp_track showed the previous
+capture's code, 256 after reset, in the first capture period, before it had loaded the new code. The
+capture aims afterwards from POL, so the runs above are not affected. The RTL is mended on f9cbb06,
+where the logic bench checks every capture entry, and the tracked window of the next CI run is the
+first transistor run on it.

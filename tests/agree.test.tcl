@@ -140,9 +140,13 @@ expect_equal agree.twin.alter { regexp -line {^alter @vref\[pulse\] = \[ 0 1.8 2
 expect_equal agree.twin.flat  {
     regexp -line {^alter} [hp::agree::Model_deck $agree_model 3e-6 0 3.5e-6 2.6e-6 twin.dat [hp::agree::pulse $agree_model 1.8]]
 } 0
+expect_equal agree.twin.step {
+    regexp -line {^tran 5n 3.5e-06 2.6e-06 5p uic$} [hp::agree::Model_deck [string map {"20p uic" "5p uic"} $agree_model] \
+        3e-6 0 3.5e-6 2.6e-6 twin.dat [hp::agree::pulse $agree_model 1.8]]
+} 1
 expect_error agree.twin.garbled {
-    hp::agree::Model_deck [string map {"20p uic" "10p uic"} $agree_model] 3e-6 0 3.5e-6 2.6e-6 twin.dat {}
-} "*no 'tran 5n STOP 0 20p uic' line*"
+    hp::agree::Model_deck [string map {"20p uic" "20p"} $agree_model] 3e-6 0 3.5e-6 2.6e-6 twin.dat {}
+} "*no 'tran 5n STOP 0 STEP uic' line*"
 
 # ---------------------------------------------------------------------------
 # model FINE from its bridge outputs

@@ -247,6 +247,12 @@ expect_equal "preset run stops on success" {
 } 1
 expect_equal "20 ps steps unless set" {regexp -line {^tran 5n 4e-05 0 20p uic$} $text} 1
 expect_equal "50 ps steps when set" {regexp -line {^tran 5n 4e-05 0 50p uic$} [hp::model::deck [dict replace $settings step 50e-12]]} 1
+expect_equal "50 MHz reference unless set" {regexp -line {^Vref +ref +0 pulse\(0 1.8 20n 10p 10p 9.99e-09 2e-08\)$} $text} 1
+expect_equal "reference period when set" {
+    regexp -line {^Vref +ref +0 pulse\(0 1.8 20n 10p 10p 9.98772237e-09 1.999544474e-08\)$} \
+        [hp::model::deck [dict replace $settings period 1.999544474e-08]]
+} 1
+expect_error "reference period garbled" {hp::model::deck [dict replace $settings period 20ns]} "*period '20ns' is not a positive time*"
 
 set inj {beta 0.57 null_ps 218.9 zero_ps 218.1 beta_seg 0.83 null_seg_ps 250 zero_seg_ps 247 width_ps 118}
 set text [hp::model::deck [dict replace $settings injection $inj]]

@@ -331,13 +331,14 @@ proc hp::agree::Settle_fit {preset null} {
 # conditions are dropped, because the lock flag is checked on the rows.
 proc hp::agree::Model_deck {text change shift stop keep wave pulse} {
     set where hp::agree::Model_deck
-    if {![regexp -line -indices {^tran 5n \S+ 0 20p uic$} $text tran]} {
-        error "$where: the model deck has no 'tran 5n STOP 0 20p uic' line"
+    if {![regexp -line -indices {^tran 5n \S+ 0 (\S+) uic$} $text tran largest]} {
+        error "$where: the model deck has no 'tran 5n STOP 0 STEP uic' line"
     }
+    set largest [string range $text {*}$largest]
     set head [regsub -all -line {^stop when v\(hs[0-9]_late_a\).*\n} [string range $text 0 [expr {[lindex $tran 0] - 1}]] ""]
     set vectors "v(phi) v(locked_a) v(inj_en_a) [join [lmap bit {0 1 2 3 4 5 6 7 8} { set bit v(fn$bit) }]]"
     set lines [list "set numdgt=10" "stop when time > [format %.10g $change]" \
-        [format "tran 5n %.10g %.10g 20p uic" $stop $keep]]
+        [format "tran 5n %.10g %.10g %s uic" $stop $keep $largest]]
     if {$shift != 0} { lappend lines [alter $pulse $shift] }
     lappend lines "delete all" "resume" "rusage trantime" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $wave $vectors" "quit" ".endc" ".end"

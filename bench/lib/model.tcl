@@ -251,8 +251,8 @@ proc hp::model::injection {injection} {
 # (file), stop_ref (1 to stop the reference after the bring-up reports
 # success), late (s the run goes on after the host's report, 20 ns if not
 # given), relock_phase (cycles the phase moves each time INJ_EN falls, with
-# alternating sign, 0 if not given) and step (largest time step, 20 ps if
-# not given).
+# alternating sign, 0 if not given), step (largest time step, 20 ps if not
+# given) and period (of the reference, 1 / f_ref if not given).
 proc hp::model::deck {settings} {
     variable f_ref
     variable host_ns
@@ -263,7 +263,8 @@ proc hp::model::deck {settings} {
     set vdd [dict get $settings vdd]
     set fit [dict get $settings fit]
     set injection [injection [dict get $settings injection]]
-    set period [expr {1.0 / $f_ref}]
+    set period [expr {[dict exists $settings period] ? [dict get $settings period] : 1.0 / $f_ref}]
+    if {![string is double -strict $period] || $period <= 0} { error "hp::model::deck: period '$period' is not a positive time" }
     set width  [expr {[dict get $injection width_ps] * 1e-12}]
     set inject [dict get $delays inject]
     set strobe [expr {$inject + $width + [dict get $delays strobe]}]
@@ -287,7 +288,7 @@ proc hp::model::deck {settings} {
         [format "+ width=%.4g start0=%.4g" $width [dict get $settings start]] \
         "" \
         "Vdd    vdd    0 $vdd" \
-        [format "Vref   ref    0 pulse(0 %s 20n 10p 10p %.4g %.4g)" $vdd [expr {$period / 2 - 10e-12}] $period] \
+        [format "Vref   ref    0 pulse(0 %s 20n 10p 10p %.10g %.10g)" $vdd [expr {$period / 2 - 10e-12}] $period] \
         [format "Vhclk  hclk_a 0 pulse(0 %s 7n 10p 10p %.4g %.4g)" $vdd [expr {$host_ns * 0.5e-9 - 10e-12}] [expr {$host_ns * 1e-9}]] \
         [format "Vrst   rst_a  0 pwl(0 0 %.6e 0 %.6e %s)" $reset_at [expr {$reset_at + 10e-12}] $vdd] \
         "" \

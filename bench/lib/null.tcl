@@ -476,9 +476,10 @@ proc hp::null::Aim {sessionName rig file fine step horizon slip release} {
 # run's figures, and the held window is one more point of the null line.
 # The first injection is aimed at the wanted crossing (Aim). Setting steps
 # sets the time steps a ring cycle (50), and setting held_count the held
-# window's measured periods (8 unless set, never fewer). Returns null_ps,
-# beta, zero_ps ("" when EARLY does not flip over the windows), the runs,
-# the trimmed FINE code and held.
+# window's measured periods (8 unless set, never fewer), and setting step
+# to 1 goes on to the reference step of hp::step::transistor. Returns
+# null_ps, beta, zero_ps ("" when EARLY does not flip over the windows), the
+# runs, the trimmed FINE code, held and step.
 proc hp::null::stepped {rig preset offsets {settings {}}} {
     variable release
     variable capture
@@ -569,13 +570,27 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
         return $result
     }
 
-    # held at the code of the detector zero
+    # held at the code of the detector zero, then the reference step when
+    # setting step is 1
     set code [hp::held::code $result]
     lassign [Step_to session $rig $fine $code $end $held_settle $held_periods] from to end
     hp::spice::send session "wrdata $file [join $vectors]"
-    hp::spice::finish session
     set held [analyse $file $vdd $N $from hold rise $to]
-    if {[dict get $held pol] <= 0.5} { error "held run: FINE $code holds the unwanted crossing ($file)" }
+    if {[dict get $held pol] <= 0.5} {
+        hp::spice::finish session
+        error "held run: FINE $code holds the unwanted crossing ($file)"
+    }
+    if {[Option $settings step 0]} {
+        try {
+            set stepped [hp::step::transistor session $rig $deck [file join $dir ${name}_step.dat] $vectors \
+                $end [dict get $held correction] $N]
+        } on error {message options} {
+            catch {hp::spice::finish session}
+            return -options $options $message
+        }
+        dict set result step $stepped
+    }
+    hp::spice::finish session
     set wave  [hp::wave::read $file]
     set times [hp::wave::vector $wave time]
     set cross [lmap t [hp::measure::debounce [hp::measure::crossings $times [hp::wave::vector $wave v(ph0)] \
