@@ -6,6 +6,7 @@ source [file join $hp::test::root bench lib spice.tcl]
 source [file join $hp::test::root bench lib wave.tcl]
 source [file join $hp::test::root bench lib measure.tcl]
 source [file join $hp::test::root bench lib model.tcl]
+source [file join $hp::test::root bench lib agree.tcl]
 
 namespace eval hp::test::model {
     variable dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hp_model_test_[pid]]
@@ -252,6 +253,9 @@ expect_equal "reference period when set" {
     regexp -line {^Vref +ref +0 pulse\(0 1.8 20n 10p 10p 9.98772237e-09 1.999544474e-08\)$} \
         [hp::model::deck [dict replace $settings period 1.999544474e-08]]
 } 1
+expect_near "reference period to 10 digits" {
+    lindex [hp::agree::pulse [hp::model::deck [dict replace $settings period 2.0000139423456e-08]] 1.8] 6
+} 2.0000139423456e-08 1e-17
 expect_error "reference period garbled" {hp::model::deck [dict replace $settings period 20ns]} "*period '20ns' is not a positive time*"
 
 set inj {beta 0.57 null_ps 218.9 zero_ps 218.1 beta_seg 0.83 null_seg_ps 250 zero_seg_ps 247 width_ps 118}

@@ -156,7 +156,7 @@ proc hp::step::model {rig preset null code lib period} {
     set program [format "preset %d %d %d" [hp::null::ratio $preset] $band $code]
     set base [dict create lib $lib vdd $vdd fit $fit injection $injection stop_ref 0 start 0.01 stop 40e-6 period $period step 5e-12]
     set pulse [hp::agree::pulse [hp::model::deck [dict merge $base [dict create wave {}]]] $vdd]
-    if {abs([lindex $pulse 6] - $period) > 1e-18} { error "hp::step::model: the model's reference period is not the trimmed one" }
+    if {abs([lindex $pulse 6] - $period) > 1e-15} { error "hp::step::model: the model's reference period is not the trimmed one" }
 
     # first PH0 edge at the null of the first pulse
     set first [hp::agree::next_edge $pulse 0]

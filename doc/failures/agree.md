@@ -19,3 +19,11 @@ and the row covers the injection's response alone.
 The first parser of the Vref pulse took plain numbers only and stopped on the model deck's "20n"
 (trial run, made-up curve). hp::agree::pulse now reads the SPICE scale suffixes, and its unit
 test covers both deck forms.
+
+## The model's trimmed reference period was checked to 1e-18 s
+
+The loop bench's step (release run on 0dd0bf7) stopped at ss_cold after its transistor step, with
+"the model's reference period is not the trimmed one". The model deck writes the period with ten
+significant digits, which holds it to about 1e-17 s, while the check compared it with the trimmed
+period to 1e-18 s. tt and ss_hot passed by the chance of their digits. The check now allows 1 fs, and
+a unit test reads a period of thirteen digits back from the deck.

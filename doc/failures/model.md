@@ -213,3 +213,19 @@ The same decks started at FINE 346 ("preset 16 5 346") raised the lock flag in 2
 from all eight start phases and held it. The fix belongs in bench/lib/settle.tcl, whose captures
 should start at the null run's trimmed code, the code that a preset capture of this circuit is
 given. That file is not changed here.
+
+## 17 One INJ edge of one step twin moved by 2.7 ps at the 20 ps time step
+
+The loop bench's step runs the fitted model twice from the same state, once with the reference
+50 ps later from the step on (tt, on the dev run before 0dd0bf7). Both twins used the model's usual
+20 ps largest time step. The model's phase error against its flat twin settled towards 50 ps as
+expected, then rose to 51.50 ps eight periods after the step and decayed from there by 0.41 a
+period, the ring's own (1 - beta). The INJ and SMP rising edge of that period came 52.7 ps after the
+flat twin's instead of 50.0 ps, so the event part had placed the edge off the analog step. The
+largest model-transistor difference was 1.81 ps there (3.62 %), set by this kick and not by the
+loop.
+
+The step twins now run at a 5 ps largest time step. The same decks then move every INJ edge by
+50.0 ps, the model's error settles monotonically to 49.99 ps, and step_err_pct reads 2.49 % at tt,
+set at k = 1 (e_model 29.18 ps against e_transistor 30.33 ps). Each twin costs about 9 CPU-seconds.
+The bring-up runs keep 20 ps, where a 2.7 ps edge error is small beside the lock times they read.
