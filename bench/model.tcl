@@ -52,8 +52,16 @@ foreach library {preset start figures held null drift} { source [file join $here
 set standin 1
 set injection [hp::model::injection $hp::model::standin]
 set model_fit $fit
+
+# The analog top runs slower than the ring rig, so a preset near the end of
+# its band can need a FINE code past the rail there; that part has no
+# 800 MHz preset either.
+if {$preset_800 ne "" && [catch {hp::model::null_run $rig $preset_800} found options]} {
+    if {![string match "null trim: * needs FINE *" $found]} { error $found [dict get $options -errorinfo] }
+    puts "no 800 MHz preset on the analog top: $found"
+    set preset_800 ""
+}
 if {$preset_800 ne ""} {
-    set found [hp::model::null_run $rig $preset_800]
     foreach state {1 0} key {runs_seg runs} {
         puts "null run, SEG $state:"
         puts [hp::null::report [dict create runs [dict get $found $key]]]

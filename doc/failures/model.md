@@ -229,3 +229,17 @@ The step twins now run at a 5 ps largest time step. The same decks then move eve
 50.0 ps, the model's error settles monotonically to 49.99 ps, and step_err_pct reads 2.49 % at tt,
 set at k = 1 (e_model 29.18 ps against e_transistor 30.33 ps). Each twin costs about 9 CPU-seconds.
 The bring-up runs keep 20 ps, where a 2.7 ps edge error is small beside the lock times they read.
+
+## 18 The model bench stopped at ff_cold on a part with no 800 MHz code on the analog top
+
+In the release run on 0dd0bf7, tests/faults/fdac_floor.patch (the fine DAC's floor mirror doubled)
+gave lock_us 149.9 us at tt, ss_hot and ss_cold, the run's length, as every bring-up failed its
+calibration. At ff_cold the preset search on the ring rig still found 800 MHz in its band, but the
+analog top, slower by its detector loads, needed FINE 640 there, and the null run's trim stopped the
+bench with that error. signoff then read no lock_time at ff_cold, so the row went from pass to error
+rather than to fail, and the fault counted as not caught.
+
+A trim that needs a code past the rail now means that the part has no 800 MHz preset on the analog
+top, as when the ring rig itself has none: the bench prints the trim's message, runs the bring-up on
+the stand-in injection figures, flagged, and reports what the logic makes of it. Any other error of
+the null run still stops the bench.
