@@ -136,7 +136,7 @@ latch pattern, from a_k = b_k, from rest as the bias starts, the same with START
 and after a power-down) cost 10 to 16 CPU-minutes a corner, so they run by ``make start``. All six
 reached the wanted mode at every corner ("holdphase ring start record", section 3), before the bias
 change of this revision, and were not rerun on it. The table below gives the figures of the CI run on
-44a30b8 (schematic).
+bfda4f4 (schematic), the same to the last digit as on 44a30b8.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
@@ -276,8 +276,19 @@ The spur and the power come from the last 32 periods. On the model, fitted at th
 preset search's ring runs and scaled to the analog top's free-running frequency, with the measured
 null and strength, the preset capture from eight start phases must raise the lock flag and hold it
 for 64 reference periods. locked is 1 only when both hold. The analog top of these runs leaves out the
-counter's ten stages, which are cleared and hold still, and keeps its front end, which runs. The
-table gives the figures of the CI run on 44a30b8 (schematic, and model for the settling row).
+counter's ten stages, which are cleared and hold still, and keeps its front end, which runs.
+
+The agree row comes from a 50 ps reference step. The null run goes on from its held window in the
+same transient, with FINE held: a quarter period before a reference edge the source's period is
+trimmed by the held window's correction, so that the injection no longer pulls the ring, and after
+20 periods the bench reads the correction over five injections. Under 1 ps, the reference moves
+50 ps later from the next edge on, and the run goes on for 11 periods (else it trims again, at most
+twice). The unstepped response is the settled periodic state, the PH0 edges of the period before
+the step repeated at the trimmed period, and e[k] is the mean difference over the PH0 edges of
+period k. The fitted model, with the measured beta, null and zero, runs as two twins at the same
+codes and trimmed period, one stepped, at a 5 ps time step. step_err_pct is the largest
+\|e_model[k] - e_transistor[k]\| for k = 1 to 10, in percent of the step. The table gives the
+figures of the CI run on bfda4f4 (schematic, and model for the settling row and e_model).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
@@ -288,22 +299,26 @@ Null, from PH0 to the pulse centre     220.6 ps    245.1 ps    249.2 ps    201.3
 Injection strength beta                0.585       0.590       0.629       0.646
 Held-difference zero less null         -2.2 ps     +5.9 ps     +0.9 ps     -0.9 ps
 Held FINE code                         347         416         472         266
-First injection after reset            785 ns      1185 ns     845 ns      745 ns
+First injection after reset            965 ns      1185 ns     1185 ns     685 ns
 Injections from first to tracking      20          21          19          24
 Tracked periods read                   33          33          33          33
 FINE at the end                        348         416         472         268
 EARLY high, last 16 periods            0.44        0.06        0.75        0.44
-spe_ps, tracked window                 -5.3        +27.6       -5.2        -6.2        at most 40
+spe_ps, tracked window                 -5.3        +27.6       -5.3        -6.2        at most 40
 Correction, tracked window             2.6 ps      -17.1 ps    2.9 ps      3.8 ps
-spur_dbc, tracked window               -43.6       -36.6       -50.9       -42.6       at most -30
+spur_dbc, tracked window               -43.6       -36.6       -50.9       -42.8       at most -30
 power_mw, tracked window               3.31        2.84        2.85        3.88        at most 12 (tt)
-Model settling, worst of 8 phases      3.3 us      3.2 us      3.2 us      3.1 us
+Model settling, worst of 8 phases      3.3 us      3.2 us      3.3 us      3.1 us
 locked                                 1           1           1           1           1
+Step: reference period trim            -4.56 ps    +0.66 ps    +0.14 ps    +3.13 ps
+Correction before the step             0.37 ps     -0.14 ps    -0.16 ps    -0.25 ps    under 1 ps
+e_transistor / e_model, k = 1          30.3 / 29.2 30.5 / 29.0 32.3 / 30.2 31.4 / 31.3
+step_err_pct                           2.49 %      2.98 %      4.19 %      2.23 %      at most 20 %
 =====================================  ==========  ==========  ==========  ==========  ==============
 
 The tracked window at tt is plotted below (`tclsh bench/plots.tcl track RUNDIR PNG 220.6 TITLE` on
-the loop bench's folder of that run). The capture began at 0.41 us with FINE offset by 8 codes, the
-first injection at 0.79 us pulled PH0 to within 10 ps of the null, and tracking began at 1.2 us.
+the loop bench's folder of that run). The capture began at 0.42 us with FINE offset by 8 codes, the
+first injection at 0.97 us pulled PH0 to within 5 ps of the null, and tracking began at 1.38 us.
 
 .. image:: plots/tracked_tt.png
 
@@ -319,6 +334,12 @@ detector's zero by -39.7 ps in its own bench. With it, a loop bench run at tt (o
 200 MHz setup, 49 tracked periods) read the held-difference zero at 218.3 ps, as without it, while
 the tracked window's spe_ps moved from -2.9 to -48.5 ps, with EARLY still high in all of the last 16
 periods as FINE slewed towards the shifted zero.
+
+The model follows the transistors' step response within 2.1 ps at every corner. With the first
+pulse the transistors take 0.61 to 0.65 of the step at tt, ss_hot and ss_cold and the model 0.58 to
+0.60, while at ff_cold both take 0.63. The largest difference is at k = 1 at ss_hot and ss_cold, at
+k = 2 at tt and at k = 3 at ff_cold, and from k = 5 on the two agree within 0.3 ps. The step costs about 31 more reference periods of the null run on
+transistors and about 18 CPU-seconds on the model.
 
 10 Model
 ========
@@ -338,14 +359,14 @@ lock_us and relock_us are the worst over eight start phases, each phase also set
 ring's phase takes at every rate change. The bench then runs the ring at the far end of -40 to 125 C
 at the 400 and 800 MHz presets and prints drift_held. Captures from the preset codes over eight
 start phases are the loop bench's settling run (section 9). The table gives the figures of the CI
-run on 44a30b8 (model, with the injection figures and drift runs on the schematic).
+run on bfda4f4 (model, with the injection figures and drift runs on the schematic).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-lock_us, worst of 8 phases             9.64        9.88        9.88        9.72        at most 25
-relock_us, 800 to 400 MHz, worst       7.20        7.44        7.22        6.94        at most 10
-relock_up_us, 400 to 800 MHz, worst    7.06        7.18        7.32        7.14
+lock_us, worst of 8 phases             9.52        9.82        9.72        9.70        at most 25
+relock_us, 800 to 400 MHz, worst       7.22        7.20        7.18        6.94        at most 10
+relock_up_us, 400 to 800 MHz, worst    6.92        7.30        7.16        7.16
 ref_absent_reported                    1           1           1           1           1
 Phases locked, of 8                    8           8           8           8
 Reference stop to report               3.28 us     3.28 us     3.28 us     3.28 us
@@ -358,7 +379,7 @@ Zero, SEG low / high                   220.5 /     252.4 /     252.3 /     200.3
 INJ width                              127.3 ps    175.1 ps    136.1 ps    91.5 ps
 injection_standin                      0           0           0           0
 drift_held                             1           1           1           1           1
-Fine residual (LSB), lock from 0.4 T   4, 4.28 us  3, 3.18 us  3, 3.34 us  3, 3.64 us
+Fine residual (LSB), lock from 0.4 T   4, 3.84 us  3, 3.22 us  3, 3.20 us  3, 3.58 us
 Tuning fit, worst point                0.43 %      0.83 %      0.44 %      0.30 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 
@@ -386,27 +407,29 @@ fdac_floor.patch           the fine DAC's floor mirror has m=160 for m=80       
 ring_msb_cap.patch         the band MSB unit has bit 3's MIM count                   band_overlap
 =========================  ========================================================  ==================
 
-With fdac_floor, in the CI run on aef36d4, where it ran as a fault once, lock_us read
-149.9 us (limit 25) at tt, ss_hot and ss_cold, where 800 MHz needs FINE 534 to 816 beyond the band's
-end and the host reports a failed calibration. At ff_cold the loop locked at 800 MHz and failed its
-relock to 400 MHz, and the bench then stopped, so signoff saw no catch. The bench now gives relock_us
-as the rest of the run there. The run is not repeated ("Design failures in the behavioural model and
-the bring-up code", notes 11 and 12). On the model bench with its own null run (05b73d6, tt only),
-the patched ring has no 800 MHz preset, so the bench takes stand-in injection figures, flagged, and
-all eight bring-ups fail calibration: lock_us read 149.9 us.
+``signoff run --release`` ran once, on a clean clone of 0dd0bf7 (77.6 minutes, 421 CPU-minutes on 8
+cores). ring_msb_cap was caught at every corner: band_overlap read -1.54, -1.50, -1.52 and -1.57
+(tt, ss_hot, ss_cold, ff_cold; limit at least 0.25). logic_near_band gave 9 failures. With
+fdac_floor, lock_us read 149.9 us, the run's length, at tt, ss_hot and ss_cold, where the host
+reports a failed calibration. At ff_cold the ring rig still reached 800 MHz at FINE 370, but the
+analog top needed FINE 640 there, and the model bench stopped at its trim, so the row read an error
+there and signoff did not count the catch. The bench now treats that case as a part with no 800 MHz
+preset ("Design failures in the behavioural model and the bring-up code", note 18). The patched
+model bench alone at ff_cold on bfda4f4 (``signoff sim``, 9.7 CPU-minutes) then ran on stand-in
+injection figures, flagged, locked at 800 MHz in 13.4 us and failed its relock to 400 MHz in all
+eight phases (relock_us 138.8 us, limit 10), since 400 MHz then needs a FINE code below zero in band
+31. The release run was not repeated on bfda4f4.
 
 11 Open items
 =============
 
 Every row, cell, bench and fault that is not built or not met is listed in signoff/pending with its
 reason, and CI prints that list. The spacing bench with mismatch, the jitter budget, the flow of the
-logic and the drawn oscillator are not built yet. The agreement bench runs as ``make agree``, outside
-CI because it costs about 40 CPU-minutes a corner: the analog top and the fitted model, each as two
-runs fed the same commands, one of them with the reference 50 ps later from a chosen edge on, differ
-by at most 5.98 % of the step at tt and 3.33 % at ss_hot over the ten periods after it. The tracking
-acts in neither side there. With its logic the model moves FINE twice in those ten periods and
-differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement record"). The loop bench
-does not yet go on from its tracked window to the step, so the agree row is open.
+logic and the drawn oscillator are not built yet. The longer agreement bench, ``make agree``, pairs
+twins of the analog top and of the fitted model at 50 MHz, with the held code's correction, and
+gave 5.98 % at tt and 3.33 % at ss_hot; with its logic the model moves FINE twice in the ten periods
+after the step and differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement
+record"). It is not in CI.
 
 Three findings stand against the design and are not fixed. On a cell bench that gives the ring's
 held slope, the detector's random offset under the kit's mismatch is 3 sigma at least 130 ps at tt
@@ -417,7 +440,7 @@ for its zero. The capture with the strong pulse slips at 0.64 to 0.78 % below th
 fine search may leave the ring 0.8 % away (section 8). The closed loop from 0.4 T on transistors has
 not reached its start phase at tt and was not rerun with the sampling pulse.
 
-The CI run on 44a30b8 took 55.2 minutes and 319 CPU-minutes on 8 cores, with other simulations on
-the machine for about its first 15 minutes, over the 45 minutes and 300 CPU-minutes aimed. The loop
-bench's tracked windows and the model bench's own null runs and drift check account for the growth
-from 152 CPU-minutes, and the loop bench, 46 to 54 minutes a corner, sets the wall time.
+The CI run on bfda4f4 took 50.0 minutes and 297.6 CPU-minutes on 8 cores with the machine otherwise
+idle, within the 300 CPU-minutes aimed and over the 45 minutes. Each job stayed within half its
+limit (ring 4.6 to 8.7, model 23 to 25, loop 42 to 49 minutes), and the loop bench at ff_cold sets
+the wall time. Eight jobs run side by side for the first 34 minutes, which slows each.

@@ -326,3 +326,68 @@ command at tt only, in 7.1 CPU-minutes. The patched ring needs FINE 534 at band 
 bench made no null run and printed injection_standin 1. All eight bring-ups ended with a failed
 calibration, and lock_us read 149.9 us against the 25 us limit, so the fault is caught at tt. The
 other three corners were not run with the fault.
+
+7 Loop bench step
+=================
+
+The loop bench gives the agree row from a cheaper form of the step of section 1. On transistors it
+goes on from the held window of its null run, in the same transient and with FINE held at the code
+of the detector zero. A quarter period before a reference edge the source's period is shortened by
+the held window's correction, so that the ring runs at its own frequency and the injection no longer
+pulls it. After 20 periods the correction over five injections must be under 1 ps (else the period
+is trimmed again, at most twice). The reference then moves 50 ps later from the next edge on, and
+the run goes on for 11 periods. The unstepped response is the settled periodic state, the PH0 edges
+of the period before the step repeated at the trimmed period, so no twin is needed. The model runs
+twins as in section 1, at the same codes and trimmed period, with the beta, null and zero of the
+loop bench's own null run, SEG by the logic and a 5 ps time step ("Design failures in the
+behavioural model and the bring-up code", note 17). e[k] and step_err_pct are as in section 1.
+
+The table gives the CI run on bfda4f4, where the loop bench ran at every corner (transistor side on
+the schematic, model side on the fitted model). The release run on 0dd0bf7 gave the same transistor
+and model figures at tt and ss_hot, and its ss_cold and ff_cold benches stopped at a check of the
+model's period that was too tight (mended in 463645a).
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          tt          ss_hot      ss_cold     ff_cold
+==============================  ==========  ==========  ==========  ==========
+Held FINE code                  347         416         472         266
+Period trim                     -4.56 ps    +0.66 ps    +0.14 ps    +3.13 ps
+Trims                           1           1           1           1
+Correction before the step      0.37 ps     -0.14 ps    -0.16 ps    -0.25 ps
+Offset before the step          218.6 ps    245.0 ps    248.1 ps    200.5 ps
+Null of the null run            220.6 ps    245.1 ps    249.2 ps    201.3 ps
+Reference step at the pad       50.00 ps    50.00 ps    50.00 ps    50.00 ps
+step_err_pct                    2.49 %      2.98 %      4.19 %      2.23 %
+Set at k                        2           1           1           3
+==============================  ==========  ==========  ==========  ==========
+
+The responses, e_transistor / e_model in ps, are given below.
+
+===  ===============  ===============  ===============  ===============
+k    tt               ss_hot           ss_cold          ff_cold
+===  ===============  ===============  ===============  ===============
+1    30.33 / 29.18    30.50 / 29.01    32.30 / 30.21    31.42 / 31.31
+2    42.65 / 41.41    42.02 / 41.37    44.13 / 42.45    42.92 / 43.23
+3    47.16 / 46.46    46.68 / 46.47    48.05 / 47.15    46.47 / 47.58
+4    48.73 / 48.54    48.52 / 48.56    49.31 / 48.93    48.61 / 49.14
+5    49.31 / 49.40    49.26 / 49.41    49.71 / 49.60    49.40 / 49.69
+6    49.53 / 49.75    49.56 / 49.76    49.85 / 49.85    49.70 / 49.89
+7    49.64 / 49.90    49.70 / 49.90    49.90 / 49.94    49.83 / 49.96
+8    49.69 / 49.96    49.77 / 49.96    49.93 / 49.98    49.88 / 49.99
+9    49.72 / 49.98    49.80 / 49.98    49.95 / 49.99    49.91 / 50.00
+10   49.74 / 49.99    49.83 / 49.99    49.96 / 50.00    49.93 / 50.00
+===  ===============  ===============  ===============  ===============
+
+With the trimmed period the ring sits within 2.0 ps of the null run's null before the step at every
+corner, where the twins of section 3 held it at the held code's correction, 8 ps from the null at tt.
+The transistors take 0.61 to 0.65 of the step with the first pulse at tt, ss_hot and ss_cold, and
+the model 0.58 to 0.60, as in section 3; at ff_cold both take 0.63. On transistors the error then
+stays 0.04 to 0.26 ps short of the step after ten periods, which the model does not show. At tt the
+figure is 2.49 % here against 5.98 % with the twins of section 3. The two runs differ in the
+operating point, in the reference period, in the model's time step and in the unstepped response
+(periodic state against twin), and no run was made to separate these.
+
+The step adds about 31 reference periods to the loop bench's null run on transistors (the null run
+took 14.0 to 18.4 CPU-minutes a corner in that CI run, with eight jobs on the machine, against 10.4
+to 11.4 for the model bench's null run, which has no held window and no step) and about 18
+CPU-seconds on the model.

@@ -37,30 +37,31 @@ a met figure are open and listed in signoff/pending with their reasons.
 | band_overlap | at least 0.25 step | 0.86 / 0.67 / 0.55 / 1.55 | ring bench | schematic | met |
 | lock_tt | 1 at tt | 1 | loop bench (tracked window, model settling) | schematic and model | met |
 | lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench | schematic and model | met |
-| spe | at most 40 ps | -5.3 / +27.6 / -5.2 / -6.2 ps | loop bench, tracked window | schematic | met |
-| spur | at most -30 dBc | -43.6 / -36.6 / -50.9 / -42.6 dBc | loop bench, tracked window | schematic | met |
+| spe | at most 40 ps | -5.3 / +27.6 / -5.3 / -6.2 ps | loop bench, tracked window | schematic | met |
+| spur | at most -30 dBc | -43.6 / -36.6 / -50.9 / -42.8 dBc | loop bench, tracked window | schematic | met |
 | power | at most 12 mW at tt | 3.31 mW | loop bench, tracked window | schematic | met |
-| lock_time | at most 25 us | 9.64 / 9.88 / 9.88 / 9.72 us, worst of 8 phases | model bench | model | met |
-| relock_time | at most 10 us | 7.20 / 7.44 / 7.22 / 6.94 us, worst of 8 phases | model bench | model | met |
+| lock_time | at most 25 us | 9.52 / 9.82 / 9.72 / 9.70 us, worst of 8 phases | model bench | model | met |
+| relock_time | at most 10 us | 7.22 / 7.20 / 7.18 / 6.94 us, worst of 8 phases | model bench | model | met |
 | ref_absent | 1 | 1 / 1 / 1 / 1 | model bench | model | met |
 | drift_hold | 1 | 1 / 1 / 1 / 1 | model bench (ring runs at the far temperature) | schematic | met |
 | logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench | RTL | met |
 | spacing | at most 12 ps | none | ringil bench, not built | | pending |
 | spe_mismatch | at most 40 ps, 20 samples | none | ringil bench, not built | | pending |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | none in the loop bench; `make agree` gave 5.98 % at tt and 3.33 % at ss_hot on 7e4580c, tracking in neither side | loop bench (step not built) | schematic and model | pending |
+| agree | at most 20 % | 2.49 / 2.98 / 4.19 / 2.23 % | loop bench, 50 ps reference step | schematic and model | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | spur -43.6 / -36.6 / -50.9 / -42.6 dBc (under -35 at every corner); none; none | | | printed only |
+| spur_stretch, jitter_stretch, area | stretch | spur -43.6 / -36.6 / -50.9 / -42.8 dBc (under -35 at every corner); none; none | | | printed only |
 
-The figures are from one `.ci/run` on a clean clone of 44a30b8 (the `signoff run` inside it), which
-ended in SIGNOFF FAIL only because the pending row of drift_hold, met in that run, was still listed;
-the row is removed. The loop rows come from two runs, as the specification allows for a loop over 30
-minutes a corner: a tracked window in which hp_ctrl through d_cosim captures and tracks on the
+The figures are from one `.ci/run` on a clean clone of bfda4f4 (the `signoff run` inside it), which
+ended in SIGNOFF OPEN. The loop rows come from two runs, as the specification allows for a loop over
+30 minutes a corner: a tracked window in which hp_ctrl through d_cosim captures and tracks on the
 transistors for at least 32 reference periods, and the settling run on the model fitted at the
-corner (datasheet, section 9). The closed loop from a 0.4 T start error on transistors is `make
-loop-full`. That CI run took 55.2 minutes on eight cores and 319 CPU-minutes (user and system time of
-`.ci/run`), with other simulations on the machine for about its first 15 minutes, over the 45 minutes
-and 300 CPU-minutes aimed (listed in signoff/pending).
+corner (datasheet, section 9). The agree row compares a 50 ps reference step on the analog top,
+held at its tracking code, with the same step on the fitted model. The closed loop from a 0.4 T
+start error on transistors is `make loop-full`. That CI run took 50.0 minutes on eight cores with
+the machine otherwise idle, over the 45 minutes aimed, and 297.6 CPU-minutes (user and system time
+of `.ci/run`), within the 300 aimed. The loop bench at ff_cold, 49.2 minutes, sets the wall time
+(listed in signoff/pending).
 
 ## 2 Use
 
@@ -71,8 +72,9 @@ failure is on the pending list.
 
 On a fresh machine the main job is the loop at the typical corner. It prints the preset codes, the
 null windows and the held window, then the tracked window in which hp_ctrl captures and tracks on the
-transistors, the model's settling times, and the lock flag, the static phase error, the reference
-spur and the power from the tracked window (`--ratio N` in the bench's arguments picks another N):
+transistors, the model's settling times, the response of both to a 50 ps reference step, and the
+lock flag, the static phase error, the reference spur and the power from the tracked window
+(`--ratio N` in the bench's arguments picks another N):
 
     make loop
 
@@ -83,8 +85,8 @@ configuration in signoff/ and the pending list) run with:
 
 Single benches outside sign-off run at one corner, for example `make ring CORNER=ss_cold`, `make model`,
 `make logic`, `make start` (all six ring start cases), `make capture` (hp_ctrl captures on the
-transistors from two start phases), `make polrun` (POL on the free-running ring), `make agree` (the model against the analog top
-on a 50 ps reference step, about 40 CPU-minutes), `make zero` (detector zero against the null at 400
+transistors from two start phases), `make polrun` (POL on the free-running ring), `make agree` (twins of the model and of the analog top
+on a 50 ps reference step, with the logic in one model pair, about 40 CPU-minutes), `make zero` (detector zero against the null at 400
 and 800 MHz), `make spurstep` (the held spur at 50 and 200 steps a cycle), `make spurwindow` (the held
 spur over 32 reference periods), `make lockrange` (the capture's lock range), `make r9` (the null
 run with a capacitor on the detector clock), `make drift` (every process over temperature and supply)
