@@ -93,6 +93,7 @@ Cell          Figure                                      Value
 ============  ==========================================  =============================
 hp_bias       IREF, start from power-down, bias power      23.65 uA, 56 ns, 191 uW
 hp_bias       IREF at ss_hot / ss_cold / ff_cold           19.6 / 21.6 / 28.6 uA
+hp_bias       start at ss_hot / ss_cold / ff_cold          85 / 88 / 54 ns
 hp_fdac       worst DNL, monotonic                         1.38 LSB, yes
 hp_fdac       FINE step at FINE 0                          0.063 % of the header current
 hp_osc        band 0, FINE 0 / 511 (20 uA stand-in)        1125 / 1395 MHz
@@ -108,7 +109,8 @@ hp_pdclk      CKPD after SMP falls, RST before SMP rises   166 ps, 136 ps
 ============  ==========================================  =============================
 
 The first hp_bias row comes from the bias bench of the drift record ("holdphase ring drift", section
-2), the second from DC sweeps of hp_bias into the DAC's diode there.
+2), the second from DC sweeps of hp_bias into the DAC's diode there, and the third from the cell
+bench at those corners on 6f31f7b ("holdphase ring start record", section 5).
 INJ rise is measured on the real hp_injsw ("holdphase capture record", section 2). The hp_bbpd rows
 come from its cell bench with the holds at 0.6 V and the ring's held slope of 0.14 mV/ps at tt,
 which replaced a ramp four times steeper ("holdphase detector mismatch run record").
@@ -134,8 +136,8 @@ against 12.9, each run while other jobs shared the machine. The ring is then sta
 the product starts it, and must end in the wanted phase order. Five more start cases (from the dead
 latch pattern, from a_k = b_k, from rest as the bias starts, the same with START held until 150 ns,
 and after a power-down) cost 10 to 16 CPU-minutes a corner, so they run by ``make start``. All six
-reached the wanted mode at every corner ("holdphase ring start record", section 3), before the bias
-change of this revision, and were not rerun on it. The table below gives the figures of the CI run on
+reached the wanted mode at every corner, before the bias change of this revision and again after
+it ("holdphase ring start record", sections 3 and 5). The table below gives the figures of the CI run on
 bfda4f4 (schematic), the same to the last digit as on 44a30b8.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
@@ -166,8 +168,8 @@ more node capacitance above 990 MHz at every corner.
 
 hp_bias makes a reference current that falls 8.6 % from -40 to 125 C at tt, which holds the loaded
 bands nearly still over temperature. `make drift` finds the 400 and 800 MHz presets at each
-temperature end and judges the ring's move at those codes to the other end. Its largest move is
-3.76 % (ss, 1.71 V, 400 MHz), 85.7 FINE codes, and every code that holds the target at the other end
+temperature end and judges the ring's move at those codes to the other end, at tt, ss and ff and
+1.71, 1.8 and 1.89 V. Its largest move is 3.76 % (ss, 1.71 V, 400 MHz), 85.7 FINE codes, and every code that holds the target at the other end
 lies at least 86 codes inside the rails (schematic, "holdphase ring drift"). The loss-of-lock window
 resets to 240 codes either side of the capture code, and the model bench judges drift_held at every
 corner (section 10).

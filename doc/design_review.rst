@@ -291,7 +291,7 @@ that covers it.
      - The bias current falls 8.6 % from -40 to 125 C at tt (a high_po section in its resistor),
        which flattens the loaded bands, and the loss-of-lock window resets to 240 codes.
      - ``make drift`` judged from either temperature end at the 400 and 800 MHz presets (drift
-       record, six of nine points): largest move 3.76 %, 85.7 codes. Model bench drift_held 1 at
+       record, all nine points): largest move 3.76 %, 85.7 codes. Model bench drift_held 1 at
        every corner on bfda4f4. Logic bench: a 7 % drift at fixed codes holds lock.
    * - R23
      - The detector's random offset, 3 sigma at least 62 ps at tt on the earlier cell bench, is

@@ -100,7 +100,9 @@ held code must lie at least 8 codes inside the rails (0 and 511). The record is 
 in the run folder.
 
 The runs below were made on 9a3dac5 (schematic), one bench run for each process and supply
-(``tclsh bench/drift.tcl --dir DIR --process P --vdd V``), one ngspice at a time. The move is in per
+(``tclsh bench/drift.tcl --dir DIR --process P --vdd V``), one ngspice at a time. ss and ff at 1.8 V
+and tt at 1.89 V were run later, on 6f31f7b, whose ring rig cells are those of 9a3dac5 (hp_bias
+differs in a comment only), three points side by side. The move is in per
 cent of the preset's frequency, and the shift and the distance to the nearer rail are in codes.
 
 =======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
@@ -114,10 +116,18 @@ tt       1.80 V   -40 C   8   15, 283     125 C      +2.12 %  229.9      -53.1  
 tt       1.80 V   -40 C   16  5, 335      125 C      +0.40 %  324.9      -10.1   186.1
 tt       1.80 V   125 C   8   15, 230     -40 C      -2.32 %  283.5      +53.5   227.5
 tt       1.80 V   125 C   16  5, 325      -40 C      -0.44 %  335.5      +10.5   175.5
+tt       1.89 V   -40 C   8   15, 244     125 C      +1.65 %  204.7      -39.3   204.7
+tt       1.89 V   -40 C   16  5, 298      125 C      -0.08 %  300.2      +2.2    210.8
+tt       1.89 V   125 C   8   15, 205     -40 C      -1.81 %  244.4      +39.4   244.4
+tt       1.89 V   125 C   16  5, 300      -40 C      +0.09 %  297.8      -2.2    213.2
 ss       1.71 V   -40 C   8   9, 192      125 C      +3.76 %  110.9      -81.1   110.9
 ss       1.71 V   -40 C   16  3, 425      125 C      +2.14 %  368.9      -56.1   142.1
 ss       1.71 V   125 C   8   10, 270     -40 C      -3.56 %  355.7      +85.7   155.3
 ss       1.71 V   125 C   16  3, 369      -40 C      -2.15 %  424.9      +55.9   86.1
+ss       1.80 V   -40 C   8   10, 299     125 C      +2.46 %  239.6      -59.4   239.6
+ss       1.80 V   -40 C   16  3, 367      125 C      +0.96 %  342.8      -24.2   168.2
+ss       1.80 V   125 C   8   10, 239     -40 C      -2.69 %  299.3      +60.3   211.7
+ss       1.80 V   125 C   16  3, 343      -40 C      -1.01 %  366.9      +23.9   144.1
 ss       1.89 V   -40 C   8   10, 261     125 C      +1.91 %  215.3      -45.6   215.3
 ss       1.89 V   -40 C   16  3, 329      125 C      +0.34 %  320.4      -8.6    190.6
 ss       1.89 V   125 C   8   10, 215     -40 C      -2.08 %  260.7      +45.7   250.3
@@ -126,6 +136,10 @@ ff       1.71 V   -40 C   8   22, 270     125 C      +2.14 %  212.3      -57.7  
 ff       1.71 V   -40 C   16  8, 323      125 C      +0.65 %  304.6      -18.4   206.3
 ff       1.71 V   125 C   8   23, 297     -40 C      -2.09 %  351.4      +54.4   159.6
 ff       1.71 V   125 C   16  8, 305      -40 C      -0.70 %  323.0      +18.0   188.0
+ff       1.80 V   -40 C   8   22, 222     125 C      +1.59 %  181.3      -40.7   181.3
+ff       1.80 V   -40 C   16  8, 274      125 C      +0.04 %  272.9      -1.1    238.1
+ff       1.80 V   125 C   8   23, 262     -40 C      -1.47 %  298.0      +36.0   213.0
+ff       1.80 V   125 C   16  8, 273      -40 C      -0.02 %  273.5      +0.5    237.5
 ff       1.89 V   -40 C   8   23, 258     125 C      +0.92 %  233.4      -24.6   233.4
 ff       1.89 V   -40 C   16  8, 237      125 C      -0.40 %  246.5      +9.5    246.5
 ff       1.89 V   125 C   8   23, 233     -40 C      -1.03 %  257.7      +24.7   253.3
@@ -137,24 +151,25 @@ The worst figures of each process corner are given below, with the limits.
 =======  ===============  =============  ================  ======================
 Process  Largest move     Largest shift  Least from rail   Supplies run
 =======  ===============  =============  ================  ======================
-tt       +3.19 %          -74.9 codes    122.5 codes       1.71, 1.80 V
-ss       +3.76 %          +85.7 codes    86.1 codes        1.71, 1.89 V
-ff       +2.14 %          -57.7 codes    159.6 codes       1.71, 1.89 V
+tt       +3.19 %          -74.9 codes    122.5 codes       1.71, 1.80, 1.89 V
+ss       +3.76 %          +85.7 codes    86.1 codes        1.71, 1.80, 1.89 V
+ff       +2.14 %          -57.7 codes    159.6 codes       1.71, 1.80, 1.89 V
 Limit    7 %                             8 codes
 =======  ===============  =============  ================  ======================
 
 Every held code lay at least 86 codes inside the rails, and the largest move was 3.76 % (ss, 1.71 V,
 400 MHz, calibrated cold). The 400 MHz bands move up to twice as far as the 800 MHz ones, because
 their larger MIM load makes them rise more with temperature at a fixed current. The supply matters as
-much. At ss the moves at 1.71 V are nearly twice those at 1.89 V, and at tt the move is 3.19 % at
-1.71 V against 2.32 % at 1.8 V. Where both ends chose the same band, the code that holds at one end
+much. At ss the moves at 1.71 V are nearly twice those at 1.89 V, with 1.8 V between them (2.69 %),
+and at tt the move is 3.19 % at 1.71 V, 2.32 % at 1.8 V and 1.81 % at 1.89 V. Where both ends chose the same band, the code that holds at one end
 lies within a code of the preset found there, which checks the secant against the search.
 The largest shift, 85.7 codes, is under the 96 codes of the present loss-of-lock window, but 1.2
 times it (103 codes) is not, so the window must grow as planned (at least 224 codes).
 
 The six runs took 17.3 (tt, 1.8 V), 18.8 (tt, 1.71 V), 14.5 (ss, 1.71 V), 20.5 (ss, 1.89 V), 22.5
 (ff, 1.71 V) and 18.4 (ff, 1.89 V) CPU-minutes, 112.0 in all (user and system time of each bench run, with other jobs
-sharing the machine). About three quarters of each run went to its eight searches.
+sharing the machine). The three later runs took 17.3 (ss, 1.8 V), 16.9 (ff, 1.8 V) and 16.6 (tt,
+1.89 V) CPU-minutes. About three quarters of each run went to its eight searches.
 
 4 Held check
 ============
@@ -209,9 +224,6 @@ therefore cut at the reference instead.
 6 Runs not made
 ===============
 
-The record was run at six of its nine points (tt at 1.71 and 1.8 V, ss and ff at 1.71 and 1.89 V).
-ss and ff at 1.8 V and tt at 1.89 V were not run, at 15 to 23 CPU-minutes a point on the shared
-machine. ss and ff at 1.8 V lie between two supplies that were run, and the moves fell with the
-supply at every process corner, so tt at 1.89 V is expected below tt at 1.8 V. The hp_bias cell bench ran at tt only, the ring bench was not run at ff_cold, and
-the start cases (``make start``), the loop and model benches and the agreement run were not repeated
-with the new reference. No figure above comes from the model.
+The record was run at all nine of its points, and the hp_bias cell bench and the start cases ran at
+every corner on the new reference ("holdphase ring start record", section 5). The ring bench was not
+run at ff_cold for this section. No figure above comes from the model.

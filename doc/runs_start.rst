@@ -117,3 +117,38 @@ node_cap_ff            52.39
 f_high_prelayout_mhz   1239
 wanted_mode            1
 =====================  =========
+
+5 Runs after the bias change
+============================
+
+The bias gained its high_po section (IREF falls 8.6 % from -40 to 125 C at tt), so the six start
+cases ran again with ``make start CORNER=C`` at every corner on 6f31f7b, in a run folder of the
+tree, one ngspice thread a run and four corners side by side. Every case reached the wanted mode at
+every corner, and wanted_mode printed 1 at each. The table gives each case's frequency (schematic).
+
+=======  =========  =========  =========  =========  =========  =========  ==========
+Corner   kicked     latch      equal      ramp_kick  ramp       cycle      CPU, min
+=======  =========  =========  =========  =========  =========  =========  ==========
+tt       1411.15    1411.17    1411.15    1408.83    1408.82    1410.82    9.7
+ss_hot   1145.43    1145.44    1145.43    1141.89    1141.88    1144.63    8.3
+ss_cold  1177.31    1177.31    1177.31    1173.41    1173.43    1178.27    8.6
+ff_cold  1734.19    1734.19    1734.19    1732.16    1732.15    1733.15    11.5
+=======  =========  =========  =========  =========  =========  =========  ==========
+
+Every phase map was in order, within 0.005 cycle of k/8. Against the runs of section 3, the kicked
+case runs 0.02 % faster at tt, 0.96 % slower at ss_hot, 1.74 % faster at ss_cold and 0.28 % faster
+at ff_cold, as the new bias current moves with temperature.
+
+The hp_bias cell bench (``tclsh bench/cell.tcl bench/cell/hp_bias.sp C DIR``) ran at every corner
+on the same tree. Its start-up and output-impedance checks passed at each. The figures are below
+(schematic).
+
+=======  ==========  ==============  ===========  ==================
+Corner   IREF, uA    Start, ns       Power, uW    IREF change over
+                                                  the pin range, %
+=======  ==========  ==============  ===========  ==================
+tt       23.65       56.2            191          0.036
+ss_hot   19.62       85.3            149          0.061
+ss_cold  21.55       88.3            163          0.063
+ff_cold  28.58       53.8            245          0.022
+=======  ==========  ==============  ===========  ==================
