@@ -445,4 +445,4 @@ not reached its start phase at tt and was not rerun with the sampling pulse.
 The CI run on bfda4f4 took 50.0 minutes and 297.6 CPU-minutes on 8 cores with the machine otherwise
 idle, within the 300 CPU-minutes aimed and over the 45 minutes. Each job stayed within half its
 limit (ring 4.6 to 8.7, model 23 to 25, loop 42 to 49 minutes), and the loop bench at ff_cold sets
-the wall time. Eight jobs run side by side for the first 34 minutes, which slows each.
+the wall time. Eight jobs run side by side for most of the first 34 minutes, which slows each.
