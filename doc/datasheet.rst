@@ -283,7 +283,7 @@ counter's ten stages, which are cleared and hold still, and keeps its front end,
 The agree row comes from a 50 ps reference step. The null run goes on from its held window in the
 same transient, with FINE held: a quarter period before a reference edge the source's period is
 trimmed by the held window's correction, so that the injection no longer pulls the ring, and after
-20 periods the bench reads the correction over five injections. Under 1 ps, the reference moves
+10 periods the bench reads the correction over five injections. Under 1 ps, the reference moves
 50 ps later from the next edge on, and the run goes on for 11 periods (else it trims again, at most
 twice). The unstepped response is the settled periodic state, the PH0 edges of the period before
 the step repeated at the trimmed period, and e[k] is the mean difference over the PH0 edges of

@@ -3,8 +3,11 @@
 # ---------------------------------------------------------------------------
 
 namespace eval hp::step {
+    # After a trim the injection's pull dies as (1 - beta) a period, beta
+    # 0.6 to 0.65, so a 5 ps trim leaves 0.03 ps after 6 periods and under
+    # 1e-3 ps after 10; the correction left is read over periods 3 to 8.
     variable size      50e-12
-    variable settled   20
+    variable settled   10
     variable periods   10
     variable residual  1e-12
     variable trims     2

@@ -65,3 +65,42 @@ the counter (hp_clockgen, which hp_analog now wraps with hp_counter) and the cou
 same 60 ns copy this took 49.2 s against 90.7 s for the whole analog top, with the supply current equal
 within 0.01 % (1.8205 mA both) and the ring's period unchanged. The loop deck with the logic keeps the
 whole of hp_analog.
+
+## 7 The aux dummies of hp_clockgen slowed the analog top at ff_cold
+
+On an 80 ns copy of the loop bench's null deck (cells of the CI run on bfda4f4, schematic, 25 ps
+largest step, INJ_EN low) ngspice needed 5.64 Newton iterations a time point at ff_cold against 4.37
+at tt, for 3308 and 3269 points. Removing one block at a time at ff_cold found the cause in the nine
+aux dummies of hp_clockgen, the inverters that give every aux output one detector-input load since
+the detectors stopped reading those outputs. Their outputs (dm0 to dm7, dc6) held only their own
+junctions, so each crossed the rail within one step and then rang from step to step under
+trapezoidal integration, by up to 0.70 V at ff_cold against 0.46 V at tt. Without the dummies the
+copy needed 4.34 iterations a point; the lane loads, the counter's front end, the detectors, the
+sampler dummies, the injection switch and the reference path each moved it by under 0.3.
+
+Each dummy's drain now sits on its own rail, so it keeps its gate load and burns nothing. The copy
+then needed 4.32 iterations a point at ff_cold (14129 against 18668, 49 against 61 to 67
+CPU-seconds) and 3.97 at tt (12970 against 14291); with INJ_EN raised at 25 ns, 4.32 against 5.61
+and 3.96 against 4.38. PH0's period moved by +0.003 % at ff_cold and -0.004 % at tt, and the supply
+current fell by 19.9 uA at both (1.0 % and 1.1 %), the current the nine outputs drew to switch. The
+ring rig's stand-in for the same load (hp_auxload in bench/loads.spice) was changed to match. The
+34 runs of the search took about 27 CPU-minutes; the ss corners were not run on the copy.
+
+## 8 The loop bench ran its two long transistor runs one after the other
+
+In the CI run on bfda4f4 the loop bench took 42 to 49 minutes a corner, and at ff_cold it set CI's
+wall time (50.0 minutes): its null run with the reference step took 18.4 CPU-minutes and then the
+tracked window 22.8, one after the other, and the model's settling and step runs 3 more. The tracked
+window needs only the held code, which the null windows give a third of the way through the null
+run. The loop bench now starts the tracked window in a second process (bench/track.tcl) as soon as
+that code is known, and runs the held window, the reference step and the model's runs beside it; the
+tracked spe is taken against the null once the null run has ended. The step's settled periods after
+the trim went from 20 to 10: the injection's pull dies as (1 - beta) a period, so a 5 ps trim leaves
+under 1e-3 ps after 10.
+
+The loop bench alone at ff_cold (make loop, on the working tree before the change of section 7) gave
+the same figures as CI to the printed digit (spe -6.23 ps, spur -42.82 dBc, step_err_pct 2.227
+against 2.225) in 36.4 minutes and 48.6 CPU-minutes, with one other simulation on the machine; the
+tracked window started 13 minutes in. With the aux dummies of section 7 on their rails, the loop,
+model and ring benches at ff_cold run side by side took 28.8, 20.5 and 3.8 minutes (38.6, 22.2 and
+9.1 CPU-minutes).
