@@ -20,106 +20,37 @@ if {![file exists $logic]} { error "the co-simulated logic $logic is not built (
 # preset codes and the injection null
 # ---------------------------------------------------------------------------
 
-# The tracked window needs only the held code, so it starts in a second
-# process (bench/track.tcl) as soon as the null windows have found that
-# code, and runs beside the held window, the reference step and the
-# model's runs. Its spe is taken against the null after the null run.
-set track_child ""
-
-proc start_track {rig preset N dir code} {
-    global here track_child
-    set start [dict replace $preset fine $code]
-    set track_child [open |[list tclsh [file join $here track.tcl] $rig $start $N \
-        [file join $dir track.dat] [file join $dir track.result] 2>@1] r]
-}
-
-# Stops a tracked window still running, with its ngspice, when the bench fails.
-proc stop_track {} {
-    global track_child
-    if {$track_child eq ""} return
-    foreach id [pid $track_child] {
-        catch {exec pkill -P $id}
-        catch {exec kill $id}
-    }
-    catch {close $track_child}
-    set track_child ""
-}
-
-# Waits for the tracked window and returns its figures.
-proc wait_track {dir} {
-    global track_child
-    if {$track_child eq ""} { error "loop: the tracked window was never started" }
-    set output [read $track_child]
-    set failed [catch {close $track_child} message]
-    set track_child ""
-    if {$failed} { error "loop: the tracked window failed: $message\n$output" }
-    set file [file join $dir track.result]
-    if {![file exists $file]} { error "loop: the tracked window left no $file\n$output" }
-    set in [open $file]
-    set found [string trim [read $in]]
-    close $in
-    if {[catch {dict size $found}]} { error "loop: $file holds no figures" }
-    return $found
-}
-
 set target [expr {$hp::loop::ratio * $hp::loop::f_ref}]
 set preset [hp::preset::search $rig $target]
-set settings [dict create name null step [expr {![dict get $options full]}]]
-if {![dict get $options full]} {
-    dict set settings on_code [list start_track $rig $preset $N $dir]
-}
-# Every failure from here on stops a tracked window that has started.
-try {
-    set null [hp::null::stepped $rig $preset {-4 4} $settings]
-    puts [format "preset: band %d FINE %d (%.2f MHz on the ring rig, FINE %d on the analog top)" \
-        [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] [dict get $null fine]]
-    dict set preset fine [dict get $null fine]
-    puts [hp::null::report $null]
-    puts [format "null %.1f ps, beta %.3f, detector zero %s" [dict get $null null_ps] [dict get $null beta] \
-        [expr {[dict get $null zero_ps] eq "" ? "outside the offsets" : [format "%.1f ps" [dict get $null zero_ps]]}]]
-    if {[dict get $null zero_ps] eq ""} { error "loop: EARLY keeps one sign over every null run, no detector zero to hold" }
-    if {![dict get $options full]} {
-        # The held window: the injected ring at the code of the detector
-        # zero, on transistors alone, kept as a diagnostic of the held
-        # difference.
-        set held  [dict get $null held]
-        set code  [dict get $held fine]
-        set wrong [hp::held::wrong_signs $null]
-        puts [format "held at FINE %d: offset %.1f ps, correction %.1f ps, EARLY %.2f, spur %.2f dBc, %.3f mW" $code \
-            [expr {[dict get $held offset] * 1e12}] [expr {[dict get $held correction] * 1e12}] [dict get $held early] \
-            [dict get $held spur_dbc] [dict get $held power_mw]]
-        if {[llength $wrong]} { puts "EARLY reads the wrong side of the zero at FINE [join $wrong {, }]" }
-
-        # Settling from the preset codes and a phase error on the model
-        # fitted here, from eight start phases; the tracked window shows the
-        # count, the detector's balance, FINE and POL on the transistors.
-        set settle [hp::settle::run $rig $preset $null]
-
-        # The 50 ps reference step: the transistors went on from the held
-        # window with the reference period trimmed until the injection no
-        # longer pulls, and the model's twins are run at the same codes and
-        # period.
-        set stepped [dict get $null step]
-        set model [hp::step::model $rig $preset $null $code [file join $dir model_lib] [dict get $stepped period]]
-        set step [hp::step::compare $stepped $model]
-
-        # The tracked window: hp_ctrl through d_cosim captures from the
-        # preset band at the held code and tracks on the transistors; the
-        # figures come from its last periods, with the tracking dither in
-        # them. It has run beside all of the above.
-        set track [wait_track $dir]
-        dict set track spe_ps [expr {[dict get $track spe_ps] - [dict get $null null_ps]}]
-    }
-} on error {message options_run} {
-    stop_track
-    error $message [dict get $options_run -errorinfo]
-}
+set null   [hp::null::stepped $rig $preset {-4 4} [dict create name null step [expr {![dict get $options full]}]]]
+puts [format "preset: band %d FINE %d (%.2f MHz on the ring rig, FINE %d on the analog top)" \
+    [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] [dict get $null fine]]
+dict set preset fine [dict get $null fine]
+puts [hp::null::report $null]
+puts [format "null %.1f ps, beta %.3f, detector zero %s" [dict get $null null_ps] [dict get $null beta] \
+    [expr {[dict get $null zero_ps] eq "" ? "outside the offsets" : [format "%.1f ps" [dict get $null zero_ps]]}]]
+if {[dict get $null zero_ps] eq ""} { error "loop: EARLY keeps one sign over every null run, no detector zero to hold" }
 
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
 
 if {![dict get $options full]} {
+    # The held window: the injected ring at the code of the detector zero,
+    # on transistors alone, kept as a diagnostic of the held difference.
+    set held  [dict get $null held]
+    set code  [dict get $held fine]
+    set wrong [hp::held::wrong_signs $null]
+    puts [format "held at FINE %d: offset %.1f ps, correction %.1f ps, EARLY %.2f, spur %.2f dBc, %.3f mW" $code \
+        [expr {[dict get $held offset] * 1e12}] [expr {[dict get $held correction] * 1e12}] [dict get $held early] \
+        [dict get $held spur_dbc] [dict get $held power_mw]]
+    if {[llength $wrong]} { puts "EARLY reads the wrong side of the zero at FINE [join $wrong {, }]" }
+
+    # The tracked window: hp_ctrl through d_cosim captures from the preset
+    # band at the held code and tracks on the transistors; the figures come
+    # from its last periods, with the tracking dither in them.
+    set start [dict replace $preset fine $code]
+    set track [hp::track::run $rig $start $N [dict get $null null_ps] [file join $dir track.dat]]
     puts [format "tracked: first injection at %.0f ns, tracking %d periods later, %d tracked periods, FINE %d at the end" \
         [dict get $track injection_ns] [dict get $track track_periods] [dict get $track tracked_periods] \
         [dict get $track fine_end]]
@@ -128,13 +59,23 @@ if {![dict get $options full]} {
         [dict get $track fine_span] [dict get $track pol_wrong] [dict get $track count_wrong] \
         [expr {[llength [dict get $track failures]] ? [join [dict get $track failures] ", "] : "none"}]]
 
+    # Settling from the preset codes and a phase error on the model fitted
+    # here, from eight start phases; the tracked window shows the count, the
+    # detector's balance, FINE and POL on the transistors.
+    set settle [hp::settle::run $rig $preset $null]
     puts [format "model curve scaled by %.4f to the analog top" [dict get $settle scale]]
     puts [format "model settling from eight start phases, lock flag after reset (us): %s%s" \
         [join [lmap t [dict get $settle times] {format %.2f $t}]] \
         [expr {[llength [dict get $settle failed]] ? "; not held from phase [join [dict get $settle failed] {, }]" : ""}]]
+    # The 50 ps reference step: the transistors go on from the held window
+    # with the reference period trimmed until the injection no longer pulls,
+    # and the model's twins are run at the same codes and period.
+    set stepped [dict get $null step]
     puts [format "step: reference period trimmed by %.2f ps in %d trim(s), correction %.2f ps before the step, offset %.1f ps" \
         [expr {[dict get $stepped trim] * 1e12}] [dict get $stepped trims] [expr {[dict get $stepped correction] * 1e12}] \
         [expr {[dict get $stepped offset] * 1e12}]]
+    set model [hp::step::model $rig $preset $null $code [file join $dir model_lib] [dict get $stepped period]]
+    set step [hp::step::compare $stepped $model]
     puts [format "reference step at the pad %.2f ps" [dict get $step pad_ps]]
     puts [dict get $step table]
 

@@ -335,8 +335,8 @@ goes on from the held window of its null run, in the same transient and with FIN
 of the detector zero. A quarter period before a reference edge the source's period is shortened by
 the held window's correction, so that the ring runs at its own frequency and the injection no longer
 pulls it. After 20 periods the correction over five injections must be under 1 ps (else the period
-is trimmed again, at most twice); from the commit that runs the tracked window beside the null run,
-10 periods ("Sign-off run time: failures met during development", note 8). The reference then moves 50 ps later from the next edge on, and
+is trimmed again, at most twice); from the CI run on b1011bd on, 10 periods ("Sign-off run time:
+failures met during development", note 8). The reference then moves 50 ps later from the next edge on, and
 the run goes on for 11 periods. The unstepped response is the settled periodic state, the PH0 edges
 of the period before the step repeated at the trimmed period, so no twin is needed. The model runs
 twins as in section 1, at the same codes and trimmed period, with the beta, null and zero of the

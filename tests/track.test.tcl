@@ -92,11 +92,3 @@ expect_equal track.fast_count   { llength [lmap a [lrange $edges 0 end-1] b [lra
 expect_near  track.slow_start   { lindex $edges 40 } [hp::track::release 16] 1e-15
 expect_near  track.slow_period  { expr {[lindex $edges 42] - [lindex $edges 41]} } 20e-9 1e-15
 expect_near  track.other_n      { hp::track::release 12 } [expr {[hp::track::release 16] + 8 * 5e-9}] 1e-15
-
-# bench/track.tcl, the loop bench's second process, refuses bad arguments
-# before it starts a simulation.
-set child [file join $hp::test::root bench track.tcl]
-expect_error track.child_usage  { exec tclsh $child {vdd 1.8} {band 5 fine 300} } "*usage: tclsh bench/track.tcl*"
-expect_error track.child_rig    { exec tclsh $child {vdd} {band 5 fine 300} 16 w.dat r.tcl } "*RIG is not a Tcl dict*"
-expect_error track.child_start  { exec tclsh $child {vdd 1.8} {band 5 fine} 16 w.dat r.tcl } "*START is not a Tcl dict*"
-expect_error track.child_ratio  { exec tclsh $child {vdd 1.8} {band 5 fine 300} 17 w.dat r.tcl } "*N must be an integer from 8 to 16*"

@@ -476,10 +476,8 @@ proc hp::null::Aim {sessionName rig file fine step horizon slip release} {
 # run's figures, and the held window is one more point of the null line.
 # The first injection is aimed at the wanted crossing (Aim). Setting steps
 # sets the time steps a ring cycle (50), and setting held_count the held
-# window's measured periods (8 unless set, never fewer), setting step
-# to 1 goes on to the reference step of hp::step::transistor, and setting
-# on_code names a command that gets the held code as soon as the null
-# windows have found it, before the held window runs. Returns
+# window's measured periods (8 unless set, never fewer), and setting step
+# to 1 goes on to the reference step of hp::step::transistor. Returns
 # null_ps, beta, zero_ps ("" when EARLY does not flip over the windows), the
 # runs, the trimmed FINE code, held and step.
 proc hp::null::stepped {rig preset offsets {settings {}}} {
@@ -573,15 +571,8 @@ proc hp::null::stepped {rig preset offsets {settings {}}} {
     }
 
     # held at the code of the detector zero, then the reference step when
-    # setting step is 1; setting on_code is called with that code first
+    # setting step is 1
     set code [hp::held::code $result]
-    set hook [Option $settings on_code ""]
-    if {$hook ne ""} {
-        if {[catch {{*}$hook $code} message options]} {
-            catch {hp::spice::finish session}
-            return -options $options $message
-        }
-    }
     lassign [Step_to session $rig $fine $code $end $held_settle $held_periods] from to end
     hp::spice::send session "wrdata $file [join $vectors]"
     set held [analyse $file $vdd $N $from hold rise $to]

@@ -86,21 +86,23 @@ current fell by 19.9 uA at both (1.0 % and 1.1 %), the current the nine outputs 
 ring rig's stand-in for the same load (hp_auxload in bench/loads.spice) was changed to match. The
 34 runs of the search took about 27 CPU-minutes; the ss corners were not run on the copy.
 
-## 8 The loop bench ran its two long transistor runs one after the other
+## 8 The tracked window beside the null run cost more than it saved
 
 In the CI run on bfda4f4 the loop bench took 42 to 49 minutes a corner, and at ff_cold it set CI's
 wall time (50.0 minutes): its null run with the reference step took 18.4 CPU-minutes and then the
-tracked window 22.8, one after the other, and the model's settling and step runs 3 more. The tracked
-window needs only the held code, which the null windows give a third of the way through the null
-run. The loop bench now starts the tracked window in a second process (bench/track.tcl) as soon as
-that code is known, and runs the held window, the reference step and the model's runs beside it; the
-tracked spe is taken against the null once the null run has ended. The step's settled periods after
-the trim went from 20 to 10: the injection's pull dies as (1 - beta) a period, so a 5 ps trim leaves
-under 1e-3 ps after 10.
+tracked window 22.8, one after the other. The tracked window needs only the held code, which the
+null windows give a third of the way through the null run, so on b1011bd the loop bench started the
+tracked window in a second process as soon as that code was known, beside the held window, the
+reference step and the model's runs. Alone at ff_cold it gave the same figures as CI to the printed
+digit (spe -6.23 ps, spur -42.82 dBc) in 36.4 minutes.
 
-The loop bench alone at ff_cold (make loop, on the working tree before the change of section 7) gave
-the same figures as CI to the printed digit (spe -6.23 ps, spur -42.82 dBc, step_err_pct 2.227
-against 2.225) in 36.4 minutes and 48.6 CPU-minutes, with one other simulation on the machine; the
-tracked window started 13 minutes in. With the aux dummies of section 7 on their rails, the loop,
-model and ring benches at ff_cold run side by side took 28.8, 20.5 and 3.8 minutes (38.6, 22.2 and
-9.1 CPU-minutes).
+In CI on a clean clone of b1011bd (with the aux dummies of section 7 on their rails and 10 settled
+periods before the step) the run took 45.0 minutes and 321.4 CPU-minutes, against 50.0 and 297.6 on
+bfda4f4. From 11 to 24 minutes twelve simulations shared the 8 cores, and each tracked window took
+22.1 to 24.4 CPU-minutes, against 20.0 to 22.8 when it ran alone in its job. A 40 ns copy of the null
+deck at tt took 19.4 CPU-seconds alone, 24.2 on average with eight copies running and 25.9 with
+twelve. CI is bound by its CPU work, not by the loop bench's length: that work over 8 cores is about
+40 minutes, so a second process in each loop job adds contention and saves no time. The loop bench
+runs its windows one after the other again; the work itself was cut instead (section 7, and the
+step's settled periods after the trim from 20 to 10: the injection's pull dies as (1 - beta) a
+period, so a 5 ps trim leaves under 1e-3 ps after 10).
