@@ -138,7 +138,8 @@ latch pattern, from a_k = b_k, from rest as the bias starts, the same with START
 and after a power-down) cost 10 to 16 CPU-minutes a corner, so they run by ``make start``. All six
 reached the wanted mode at every corner, before the bias change of this revision and again after
 it ("holdphase ring start record", sections 3 and 5). The table below gives the figures of the CI run on
-bfda4f4 (schematic), the same to the last digit as on 44a30b8.
+d7bcfaa (schematic). They are the same to the last digit as on bfda4f4, where the aux dummies of
+hp_clockgen and their stand-in on the ring rig still had their drains free (section 11).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
@@ -290,32 +291,32 @@ the step repeated at the trimmed period, and e[k] is the mean difference over th
 period k. The fitted model, with the measured beta, null and zero, runs as two twins at the same
 codes and trimmed period, one stepped, at a 5 ps time step. step_err_pct is the largest
 \|e_model[k] - e_transistor[k]\| for k = 1 to 10, in percent of the step. The table gives the
-figures of the CI run on bfda4f4 (schematic, and model for the settling row and e_model).
+figures of the CI run on d7bcfaa (schematic, and model for the settling row and e_model).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
 Preset band / FINE, ring rig           5 / 310     3 / 369     3 / 425     8 / 237
 FINE on the analog top                 346         417         473         267
-Null, from PH0 to the pulse centre     220.6 ps    245.1 ps    249.2 ps    201.3 ps
-Injection strength beta                0.585       0.590       0.629       0.646
-Held-difference zero less null         -2.2 ps     +5.9 ps     +0.9 ps     -0.9 ps
-Held FINE code                         347         416         472         266
-First injection after reset            965 ns      1185 ns     1185 ns     685 ns
-Injections from first to tracking      20          21          19          24
+Null, from PH0 to the pulse centre     220.6 ps    245.1 ps    249.2 ps    200.0 ps
+Injection strength beta                0.585       0.590       0.629       0.610
+Held-difference zero less null         -2.2 ps     +5.9 ps     +0.9 ps     -1.7 ps
+Held FINE code                         347         416         472         267
+First injection after reset            965 ns      1185 ns     1185 ns     1005 ns
+Injections from first to tracking      20          21          19          20
 Tracked periods read                   33          33          33          33
 FINE at the end                        348         416         472         268
 EARLY high, last 16 periods            0.44        0.06        0.75        0.44
-spe_ps, tracked window                 -5.3        +27.6       -5.3        -6.2        at most 40
-Correction, tracked window             2.6 ps      -17.1 ps    2.9 ps      3.8 ps
+spe_ps, tracked window                 -5.3        +27.6       -5.2        -5.2        at most 40
+Correction, tracked window             2.6 ps      -17.2 ps    2.9 ps      3.8 ps
 spur_dbc, tracked window               -43.6       -36.6       -50.9       -42.8       at most -30
-power_mw, tracked window               3.31        2.84        2.85        3.88        at most 12 (tt)
-Model settling, worst of 8 phases      3.3 us      3.2 us      3.3 us      3.1 us
+power_mw, tracked window               3.27        2.80        2.81        3.84        at most 12 (tt)
+Model settling, worst of 8 phases      3.3 us      3.2 us      3.2 us      3.1 us
 locked                                 1           1           1           1           1
-Step: reference period trim            -4.56 ps    +0.66 ps    +0.14 ps    +3.13 ps
-Correction before the step             0.37 ps     -0.14 ps    -0.16 ps    -0.25 ps    under 1 ps
-e_transistor / e_model, k = 1          30.3 / 29.2 30.5 / 29.0 32.3 / 30.2 31.4 / 31.3
-step_err_pct                           2.49 %      2.98 %      4.19 %      2.23 %      at most 20 %
+Step: reference period trim            -4.54 ps    +0.68 ps    +0.15 ps    -4.41 ps
+Correction before the step             0.42 ps     -0.15 ps    -0.16 ps    -0.05 ps    under 1 ps
+e_transistor / e_model, k = 1          30.3 / 29.2 30.5 / 29.0 32.3 / 30.2 31.6 / 29.3
+step_err_pct                           2.54 %      3.00 %      4.20 %      4.63 %      at most 20 %
 =====================================  ==========  ==========  ==========  ==========  ==============
 
 The tracked window at tt is plotted below (`tclsh bench/plots.tcl track RUNDIR PNG 220.6 TITLE` on
@@ -325,10 +326,10 @@ first injection at 0.97 us pulled PH0 to within 5 ps of the null, and tracking b
 .. image:: plots/tracked_tt.png
 
 In every tracked window POL read the wanted half throughout, every injection found 16 PH0 edges and
-FINE dithered between two codes. At tt, ss_cold and ff_cold the tracked window parks within 6.2 ps of
+FINE dithered between two codes. At tt, ss_cold and ff_cold the tracked window parks within 5.3 ps of
 the null, with 2.6 to 3.8 ps of correction. At ss_hot it parks 27.6 ps late, 21.7 ps beyond the
 held-difference zero, so the StrongARM's own systematic offset there is about 22 ps, over the 10 ps
-that the phase-error budget gives the detector's zero (listed). Every injection then corrects by 17.1
+that the phase-error budget gives the detector's zero (listed). Every injection then corrects by 17.2
 ps, which sets the spur at -36.6 dBc. The held-difference zero, which the earlier loop bench reported
 as the phase error, cannot see the comparator, and a deliberate test patch shows the same at tt:
 tests/faults/bbpd_pair_offset.patch widens one StrongARM input device by 10 %, which moves the
@@ -337,11 +338,11 @@ detector's zero by -39.7 ps in its own bench. With it, a loop bench run at tt (o
 the tracked window's spe_ps moved from -2.9 to -48.5 ps, with EARLY still high in all of the last 16
 periods as FINE slewed towards the shifted zero.
 
-The model follows the transistors' step response within 2.1 ps at every corner. With the first
-pulse the transistors take 0.61 to 0.65 of the step at tt, ss_hot and ss_cold and the model 0.58 to
-0.60, while at ff_cold both take 0.63. The largest difference is at k = 1 at ss_hot and ss_cold, at
-k = 2 at tt and at k = 3 at ff_cold, and from k = 5 on the two agree within 0.3 ps. The step costs about 31 more reference periods of the null run on
-transistors and about 18 CPU-seconds on the model.
+The model follows the transistors' step response within 2.4 ps at every corner. With the first
+pulse the transistors take 0.61 to 0.65 of the step and the model 0.58 to 0.60. The largest
+difference is at k = 1 at ss_hot, ss_cold and ff_cold and at k = 2 at tt, and from k = 5 on the two
+agree within 0.3 ps. The step costs about 23 more reference periods of the null run on transistors
+and about 18 CPU-seconds on the model.
 
 10 Model
 ========
@@ -361,27 +362,27 @@ lock_us and relock_us are the worst over eight start phases, each phase also set
 ring's phase takes at every rate change. The bench then runs the ring at the far end of -40 to 125 C
 at the 400 and 800 MHz presets and prints drift_held. Captures from the preset codes over eight
 start phases are the loop bench's settling run (section 9). The table gives the figures of the CI
-run on bfda4f4 (model, with the injection figures and drift runs on the schematic).
+run on d7bcfaa (model, with the injection figures and drift runs on the schematic).
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-lock_us, worst of 8 phases             9.52        9.82        9.72        9.70        at most 25
+lock_us, worst of 8 phases             9.50        9.84        9.68        9.86        at most 25
 relock_us, 800 to 400 MHz, worst       7.22        7.20        7.18        6.94        at most 10
-relock_up_us, 400 to 800 MHz, worst    6.92        7.30        7.16        7.16
+relock_up_us, 400 to 800 MHz, worst    6.90        7.24        7.14        7.32
 ref_absent_reported                    1           1           1           1           1
 Phases locked, of 8                    8           8           8           8
 Reference stop to report               3.28 us     3.28 us     3.28 us     3.28 us
-beta, SEG low / high                   0.608 /     0.590 /     0.634 /     0.622 /
-                                       0.654       0.655       0.699       0.663
-Null, SEG low / high                   219.5 /     244.5 /     249.2 /     200.0 /
-                                       222.8 ps    250.2 ps    251.3 ps    203.5 ps
-Zero, SEG low / high                   220.5 /     252.4 /     252.3 /     200.3 /
-                                       221.6 ps    258.2 ps    255.2 ps    204.2 ps
+beta, SEG low / high                   0.608 /     0.590 /     0.634 /     0.617 /
+                                       0.653       0.655       0.699       0.665
+Null, SEG low / high                   219.5 /     244.5 /     249.2 /     199.2 /
+                                       222.8 ps    250.2 ps    251.3 ps    203.3 ps
+Zero, SEG low / high                   220.5 /     252.4 /     252.3 /     200.2 /
+                                       221.6 ps    258.2 ps    255.2 ps    202.0 ps
 INJ width                              127.3 ps    175.1 ps    136.1 ps    91.5 ps
 injection_standin                      0           0           0           0
 drift_held                             1           1           1           1           1
-Fine residual (LSB), lock from 0.4 T   4, 3.84 us  3, 3.22 us  3, 3.20 us  3, 3.58 us
+Fine residual (LSB), lock from 0.4 T   4, 3.80 us  3, 3.22 us  3, 3.20 us  3, 3.64 us
 Tuning fit, worst point                0.43 %      0.83 %      0.44 %      0.30 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 
@@ -442,7 +443,14 @@ for its zero. The capture with the strong pulse slips at 0.64 to 0.78 % below th
 fine search may leave the ring 0.8 % away (section 8). The closed loop from 0.4 T on transistors has
 not reached its start phase at tt and was not rerun with the sampling pulse.
 
-The CI run on bfda4f4 took 50.0 minutes and 297.6 CPU-minutes on 8 cores with the machine otherwise
-idle, within the 300 CPU-minutes aimed and over the 45 minutes. Each job stayed within half its
-limit (ring 4.6 to 8.7, model 23 to 25, loop 42 to 49 minutes), and the loop bench at ff_cold sets
-the wall time. Eight jobs run side by side for most of the first 34 minutes, which slows each.
+The CI run on d7bcfaa took 38.4 minutes and 256.7 CPU-minutes (user plus system time of
+``.ci/run``) on 8 cores with the machine otherwise idle, within the 45 minutes and 300 CPU-minutes
+aimed. Each job stayed within half its limit (ring 4.8 to 8.1, model 20.5 to 22.3, loop 35.1 to
+37.3 minutes, from the times of each run folder's files). Against bfda4f4 (50.0 minutes, 297.6
+CPU-minutes) the analog top's decks are cheaper: the nine aux dummies of hp_clockgen now hold their
+drains on the rails, which keeps their gate load, draws 20 uA less and leaves no output on its own
+junction, where ngspice needed 30 % more Newton iterations at ff_cold; and the reference step
+settles 10 periods after its trim instead of 20 ("Sign-off run time: failures met during
+development", notes 7 and 8). A tracked window run beside the null run in a second process was
+tried on b1011bd and dropped: twelve simulations on eight cores cost more CPU than the overlap
+saved (45.0 minutes, 321.4 CPU-minutes).

@@ -82,7 +82,7 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - Settle 20 periods, pair each step run with a no-step run from the same state.
      - The loop bench steps the analog top from a settled periodic state, its reference period
        trimmed until the held code's correction is under 1 ps, against twins of the fitted model.
-       step_err_pct 2.49 / 2.98 / 4.19 / 2.23 % (CI run on bfda4f4, agree row met). ``make agree``
+       step_err_pct 2.54 / 3.00 / 4.20 / 4.63 % (CI run on d7bcfaa, agree row met). ``make agree``
        pairs twins on both sides at 50 MHz: 5.98 % at tt and 3.33 % at ss_hot ("holdphase model
        agreement record").
    * - R9
@@ -266,7 +266,7 @@ that covers it.
        captures at the held code and tracks on the transistors for at least 32 periods, the figures
        from the last 16 once the tracked rules hold. The held-difference zero stays as a diagnostic.
        The loop bench takes N from 8 to 16.
-     - Loop bench at every corner in CI (on bfda4f4: spe_ps -5.3, +27.6, -5.3 and -6.2 ps, locked 1).
+     - Loop bench at every corner in CI (on d7bcfaa: spe_ps -5.3, +27.6, -5.2 and -5.2 ps, locked 1).
        At ss_hot the tracked window shows a comparator offset of about 22 ps that the held
        difference missed (budget_bbpd_zero). With tests/faults/bbpd_pair_offset.patch (-39.7 ps in
        the detector's own bench) the held-difference zero stayed at 218.3 ps while the tracked
@@ -279,10 +279,10 @@ that covers it.
      - The model bench measures beta, null and zero at both SEG states on the analog top at its
        corner, its detectors integrate over SMP every period, SEG follows the logic, and lock and
        both relocks are the worst of eight start phases. The capture edge is mended in the logic.
-     - Model bench prints injection_standin 0 at every corner, and on bfda4f4 the worst of eight
-       phases was 9.52 to 9.82 us to lock and 6.94 to 7.22 us to relock. Logic bench capture-edge
-       case: no second capture in 720 (16 on the earlier RTL). The agree row is met, 2.23 to 4.19 %
-       (loop bench step, CI run on bfda4f4).
+     - Model bench prints injection_standin 0 at every corner, and on d7bcfaa the worst of eight
+       phases was 9.50 to 9.86 us to lock and 6.94 to 7.22 us to relock. Logic bench capture-edge
+       case: no second capture in 720 (16 on the earlier RTL). The agree row is met, 2.54 to 4.63 %
+       (loop bench step, CI run on d7bcfaa).
    * - R22
      - Loss of lock fired 96 codes from the capture code while the ring drifts up to 6.5 % over
        temperature at fixed codes, and a part calibrated hot at ss, 1.71 V could not hold 800 MHz
@@ -292,7 +292,7 @@ that covers it.
        which flattens the loaded bands, and the loss-of-lock window resets to 240 codes.
      - ``make drift`` judged from either temperature end at the 400 and 800 MHz presets (drift
        record, all nine points): largest move 3.76 %, 85.7 codes. Model bench drift_held 1 at
-       every corner on bfda4f4. Logic bench: a 7 % drift at fixed codes holds lock.
+       every corner on d7bcfaa. Logic bench: a 7 % drift at fixed codes holds lock.
    * - R23
      - The detector's random offset, 3 sigma at least 62 ps at tt on the earlier cell bench, is
        larger than the phase-error limit, and tracking parks the ring at the detector's zero.

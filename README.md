@@ -37,10 +37,10 @@ a met figure are open and listed in signoff/pending with their reasons.
 | band_overlap | at least 0.25 step | 0.86 / 0.67 / 0.55 / 1.55 | ring bench | schematic | met |
 | lock_tt | 1 at tt | 1 | loop bench (tracked window, model settling) | schematic and model | met |
 | lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench | schematic and model | met |
-| spe | at most 40 ps | -5.3 / +27.6 / -5.3 / -6.2 ps | loop bench, tracked window | schematic | met |
+| spe | at most 40 ps | -5.3 / +27.6 / -5.2 / -5.2 ps | loop bench, tracked window | schematic | met |
 | spur | at most -30 dBc | -43.6 / -36.6 / -50.9 / -42.8 dBc | loop bench, tracked window | schematic | met |
-| power | at most 12 mW at tt | 3.31 mW | loop bench, tracked window | schematic | met |
-| lock_time | at most 25 us | 9.52 / 9.82 / 9.72 / 9.70 us, worst of 8 phases | model bench | model | met |
+| power | at most 12 mW at tt | 3.27 mW | loop bench, tracked window | schematic | met |
+| lock_time | at most 25 us | 9.50 / 9.84 / 9.68 / 9.86 us, worst of 8 phases | model bench | model | met |
 | relock_time | at most 10 us | 7.22 / 7.20 / 7.18 / 6.94 us, worst of 8 phases | model bench | model | met |
 | ref_absent | 1 | 1 / 1 / 1 / 1 | model bench | model | met |
 | drift_hold | 1 | 1 / 1 / 1 / 1 | model bench (ring runs at the far temperature) | schematic | met |
@@ -48,20 +48,19 @@ a met figure are open and listed in signoff/pending with their reasons.
 | spacing | at most 12 ps | none | ringil bench, not built | | pending |
 | spe_mismatch | at most 40 ps, 20 samples | none | ringil bench, not built | | pending |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | 2.49 / 2.98 / 4.19 / 2.23 % | loop bench, 50 ps reference step | schematic and model | met |
+| agree | at most 20 % | 2.54 / 3.00 / 4.20 / 4.63 % | loop bench, 50 ps reference step | schematic and model | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
 | spur_stretch, jitter_stretch, area | stretch | spur -43.6 / -36.6 / -50.9 / -42.8 dBc (under -35 at every corner); none; none | | | printed only |
 
-The figures are from one `.ci/run` on a clean clone of bfda4f4 (the `signoff run` inside it), which
+The figures are from one `.ci/run` on a clean clone of d7bcfaa (the `signoff run` inside it), which
 ended in SIGNOFF OPEN. The loop rows come from two runs, as the specification allows for a loop over
 30 minutes a corner: a tracked window in which hp_ctrl through d_cosim captures and tracks on the
 transistors for at least 32 reference periods, and the settling run on the model fitted at the
 corner (datasheet, section 9). The agree row compares a 50 ps reference step on the analog top,
 held at its tracking code, with the same step on the fitted model. The closed loop from a 0.4 T
-start error on transistors is `make loop-full`. That CI run took 50.0 minutes on eight cores with
-the machine otherwise idle, over the 45 minutes aimed, and 297.6 CPU-minutes (user and system time
-of `.ci/run`), within the 300 aimed. The loop bench at ff_cold, 49.2 minutes, sets the wall time
-(listed in signoff/pending).
+start error on transistors is `make loop-full`. That CI run took 38.4 minutes on eight cores with
+the machine otherwise idle and 256.7 CPU-minutes (user and system time of `.ci/run`), within the 45
+minutes and 300 CPU-minutes aimed.
 
 ## 2 Use
 
