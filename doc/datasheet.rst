@@ -233,8 +233,12 @@ FINE is the code on the analog top after the trim. At 400 MHz SEG follows the lo
 tracking (high from band 12), so beta falls to 0.39 at ss_hot, band 10, where only the first segment
 acts. The loop bench makes the same measurement at 800 MHz at every corner in every CI run (section 9).
 With the detectors on SMP (cd12bd7), `make zero` gave zero minus null of -5.8 and -1.6 ps at tt and
--2.9 and +1.5 ps at ss_cold, at 400 and 800 MHz ("holdphase capture record", section 3). ss_hot and
-ff_cold were not rerun.
+-2.9 and +1.5 ps at ss_cold, at 400 and 800 MHz ("holdphase capture record", section 3). On 3062bde
+(the circuits of d7bcfaa) it gave -1.8 and +5.9 ps at ss_hot (beta 0.394 and 0.590; 20.9
+CPU-minutes) and -2.0 and -1.7 ps at ff_cold (beta 0.594 and 0.610; 23.8 CPU-minutes), within the
+10 ps budgeted for the detector's zero at every corner. This is the held difference's zero: at
+ss_hot the tracked window parks 27.6 ps from the null (section 9), so the comparator's own
+systematic offset there is not in this figure (listed as budget_bbpd_zero).
 
 A kit MIM capacitor (3 by 3 um) on CKPD, `make r9` on 98e078e at 800 MHz, delayed the detector's
 strobe from 208 to 270 ps after INJ falls at ss_hot and from 125 to 159 ps at ff_cold. The detector
