@@ -193,6 +193,9 @@ crossings, found the cases below. Each is entered with its fix and the run that 
        gives the circuit).
      - ``make zero`` finds EARLY's flip point against the undisturbed offset at 400 and 800 MHz at
        every corner: zero minus null -4.1 to +1.6 ps, within the 15 ps asked (datasheet, section 8).
+       With the detectors on SMP: -5.8 to +1.5 ps at tt and ss_cold (cd12bd7), -1.8 to +5.9 ps at
+       ss_hot and ff_cold (3062bde). The tracked window at ss_hot parks 27.6 ps from the null, a
+       comparator offset the held difference does not see (budget_bbpd_zero).
    * - R15
      - The loop bench's lock and settling checks could not fail, and the passing run started at
        -0.07 T.
