@@ -414,18 +414,21 @@ fdac_floor.patch           the fine DAC's floor mirror has m=160 for m=80       
 ring_msb_cap.patch         the band MSB unit has bit 3's MIM count                   band_overlap
 =========================  ========================================================  ==================
 
-``signoff run --release`` ran once, on a clean clone of 0dd0bf7 (77.6 minutes, 421 CPU-minutes on 8
-cores). ring_msb_cap was caught at every corner: band_overlap read -1.54, -1.50, -1.52 and -1.57
-(tt, ss_hot, ss_cold, ff_cold; limit at least 0.25). logic_near_band gave 9 failures. With
-fdac_floor, lock_us read 149.9 us, the run's length, at tt, ss_hot and ss_cold, where the host
-reports a failed calibration. At ff_cold the ring rig still reached 800 MHz at FINE 370, but the
-analog top needed FINE 640 there, and the model bench stopped at its trim, so the row read an error
-there and signoff did not count the catch. The bench now treats that case as a part with no 800 MHz
-preset ("Design failures in the behavioural model and the bring-up code", note 18). The patched
-model bench alone at ff_cold on bfda4f4 (``signoff sim``, 9.7 CPU-minutes) then ran on stand-in
-injection figures, flagged, locked at 800 MHz in 13.4 us and failed its relock to 400 MHz in all
-eight phases (relock_us 138.8 us, limit 10), since 400 MHz then needs a FINE code below zero in band
-31. The release run was not repeated on bfda4f4.
+``signoff run --release`` ran on a clean clone of d7bcfaa (62.3 minutes and 328.4 CPU-minutes on 8
+cores, with two ``make zero`` runs beside it for its first 30 minutes). It ends in SIGNOFF FAIL, as a
+release run must while rows are open, and its faults check passed 3 of 3 in 16.8 minutes.
+ring_msb_cap was caught at every corner: band_overlap read -1.538, -1.496, -1.521 and -1.572 (tt,
+ss_hot, ss_cold, ff_cold; limit at least 0.25). logic_near_band gave 9 failures. With fdac_floor the
+ring has no 800 MHz preset at any corner: at tt, ss_hot and ss_cold the ring rig's fit needs FINE
+533, -143 and 750, and lock_us read 149.9 us, the run's length, where the host reports a failed
+calibration. At ff_cold the ring rig still reached 800 MHz at FINE 370, but the analog top needed
+FINE 639 there, so the bring-up ran on stand-in injection figures, flagged. It locked at 800 MHz in
+13.4 us, within the lock_time row, and failed its relock to 400 MHz in all eight phases (relock_us
+138.8 us, limit 10), since 400 MHz then needs a FINE code below zero in band 31. signoff counts the
+catch on lock_time at three corners; at ff_cold the fault shows in relock_us, a row this fault entry
+does not judge. The release run on 0dd0bf7 had stopped at ff_cold on a trim past the rail, which
+the model bench now reports as a part with no 800 MHz preset ("Design failures in the behavioural
+model and the bring-up code", note 18).
 
 11 Open items
 =============
