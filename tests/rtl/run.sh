@@ -13,7 +13,7 @@ failed=0
 
 # Each testbench runs against every RTL file and prints "P passed, F failed".
 # The wrapper test also needs the d_cosim wrapper.
-for bench in tb_hp_track tb_hp_parts tb_hp_loop_logic; do
+for bench in tb_hp_track tb_hp_parts tb_hp_cal tb_hp_loop_logic; do
     extra=()
     [ "$bench" = tb_hp_loop_logic ] && extra=("$root/bench/cosim/hp_loop_logic.sv")
     if ! iverilog -g2012 -s "$bench" -o "$work/$bench.vvp" "$root/tests/rtl/$bench.sv" "${extra[@]}" \
