@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch r9 polrun drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch dacsteps r9 polrun drift cells pending clean
 
 all: cosim
 
@@ -97,6 +97,10 @@ lockrange:
 # detector offset over 30 seeded mismatch samples, split by device group
 mismatch:
 	tclsh bench/mismatch.tcl --corner $(CORNER) --samples 30 --window 60 --split 1 --dir build/mismatch/$(CORNER)
+
+# FINE DAC steps at every code over 20 mismatch seeds, two runs at a time
+dacsteps:
+	tclsh bench/dacsteps.tcl --corner $(CORNER) --dir build/dacsteps/$(CORNER)
 
 # null run with a kit capacitor on the detector clock (review finding R9)
 r9:

@@ -97,7 +97,7 @@ expect_error bench.loop.average.outside { hp::figures::average {0 1 2} {0 1 2} 1
 expect_equal bench.ring.codes.band {
     lrange [hp::ring::codes 5 0 1.8] 0 4
 } {{alter vbd0 = 1.8} {alter vbd1 = 0} {alter vbd2 = 1.8} {alter vbd3 = 0} {alter vbd4 = 0}}
-expect_equal bench.ring.codes.fine { lindex [hp::ring::codes 0 256 1.8] 13 } {alter vfn8 = 1.8}
+expect_equal bench.ring.codes.fine { lrange [hp::ring::codes 0 256 1.8] 20 21 } {{alter vfu15 = 1.8} {alter vfu16 = 0}}
 
 # ---- job decks ------------------------------------------------------------------
 set rig [hp::ring::rig header.spice cells.spice $hp::test::bench::dir 1.8]

@@ -71,8 +71,8 @@ expect_equal start.decks.step {
 } {{tran 5e-12 7.5e-08 0 2e-11}}
 expect_equal start.decks.fine {
     set deck [lindex [hp::ring::start_decks $rig 1e9 kicked] 1]
-    regexp -all {alter vfn8 = 1.8|alter vbd[0-4] = 0} [read [set in [open $deck]]][close $in]
-} 6
+    regexp -all {alter vfu15 = 1.8|alter vfub15 = 0|alter vbd[0-4] = 0} [read [set in [open $deck]]][close $in]
+} 7
 
 # ---- kicked alone -----------------------------------------------------------------
 expect_equal start.kicked.wanted { dict get [hp::ring::start_verdict [hp::test::start::cases kicked $good] $dir] wanted } 1

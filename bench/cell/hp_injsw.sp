@@ -43,7 +43,13 @@ Rfh     fh_s   fh  1k
 Xrx     vdd 0 ref ckr hp_refrx
 Xpg     vdd 0 ckr en inj smp hp_pulsegen
 Xbias   vdd 0 pd iref hp_bias
-Xdac    vdd 0 iref 0 0 0 0 0 0 0 0 fh vr hp_fdac
+* FINE 256: units 0 to 15 on, the low bits off
+Xdac    vdd 0 iref
++ fh fh fh fh fh fh fh fh fh fh fh fh fh fh fh fh
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 vdd vdd vdd vdd vr hp_fdac
 Xosc    vr 0 start inj seg bd0 bd1 bd2 bd3 bd4 a0 a1 a2 a3 b0 b1 b2 b3 hp_osc
 
 .options method=trap

@@ -12,15 +12,42 @@ hp_osc  ring frequency over band and FINE, phase order and start-up
 .param band_b2={vdd*(floor(band/4)  - 2*floor(band/8))}
 .param band_b3={vdd*(floor(band/8)  - 2*floor(band/16))}
 .param band_b4={vdd*(floor(band/16) - 2*floor(band/32))}
-.param fine_b0={vdd*(floor(fine/1)   - 2*floor(fine/2))}
-.param fine_b1={vdd*(floor(fine/2)   - 2*floor(fine/4))}
-.param fine_b2={vdd*(floor(fine/4)   - 2*floor(fine/8))}
-.param fine_b3={vdd*(floor(fine/8)   - 2*floor(fine/16))}
-.param fine_b4={vdd*(floor(fine/16)  - 2*floor(fine/32))}
-.param fine_b5={vdd*(floor(fine/32)  - 2*floor(fine/64))}
-.param fine_b6={vdd*(floor(fine/64)  - 2*floor(fine/128))}
-.param fine_b7={vdd*(floor(fine/128) - 2*floor(fine/256))}
-.param fine_b8={vdd*(floor(fine/256) - 2*floor(fine/512))}
+* FINE decoded as rtl/hp_fdec.sv does: unit k on while fine / 16 exceeds k
+.param fine_u0={vdd*min(1, max(0, floor(fine/16) - 0))}
+.param fine_u1={vdd*min(1, max(0, floor(fine/16) - 1))}
+.param fine_u2={vdd*min(1, max(0, floor(fine/16) - 2))}
+.param fine_u3={vdd*min(1, max(0, floor(fine/16) - 3))}
+.param fine_u4={vdd*min(1, max(0, floor(fine/16) - 4))}
+.param fine_u5={vdd*min(1, max(0, floor(fine/16) - 5))}
+.param fine_u6={vdd*min(1, max(0, floor(fine/16) - 6))}
+.param fine_u7={vdd*min(1, max(0, floor(fine/16) - 7))}
+.param fine_u8={vdd*min(1, max(0, floor(fine/16) - 8))}
+.param fine_u9={vdd*min(1, max(0, floor(fine/16) - 9))}
+.param fine_u10={vdd*min(1, max(0, floor(fine/16) - 10))}
+.param fine_u11={vdd*min(1, max(0, floor(fine/16) - 11))}
+.param fine_u12={vdd*min(1, max(0, floor(fine/16) - 12))}
+.param fine_u13={vdd*min(1, max(0, floor(fine/16) - 13))}
+.param fine_u14={vdd*min(1, max(0, floor(fine/16) - 14))}
+.param fine_u15={vdd*min(1, max(0, floor(fine/16) - 15))}
+.param fine_u16={vdd*min(1, max(0, floor(fine/16) - 16))}
+.param fine_u17={vdd*min(1, max(0, floor(fine/16) - 17))}
+.param fine_u18={vdd*min(1, max(0, floor(fine/16) - 18))}
+.param fine_u19={vdd*min(1, max(0, floor(fine/16) - 19))}
+.param fine_u20={vdd*min(1, max(0, floor(fine/16) - 20))}
+.param fine_u21={vdd*min(1, max(0, floor(fine/16) - 21))}
+.param fine_u22={vdd*min(1, max(0, floor(fine/16) - 22))}
+.param fine_u23={vdd*min(1, max(0, floor(fine/16) - 23))}
+.param fine_u24={vdd*min(1, max(0, floor(fine/16) - 24))}
+.param fine_u25={vdd*min(1, max(0, floor(fine/16) - 25))}
+.param fine_u26={vdd*min(1, max(0, floor(fine/16) - 26))}
+.param fine_u27={vdd*min(1, max(0, floor(fine/16) - 27))}
+.param fine_u28={vdd*min(1, max(0, floor(fine/16) - 28))}
+.param fine_u29={vdd*min(1, max(0, floor(fine/16) - 29))}
+.param fine_u30={vdd*min(1, max(0, floor(fine/16) - 30))}
+.param fine_l0={vdd*(floor(fine/1) - 2*floor(fine/2))}
+.param fine_l1={vdd*(floor(fine/2) - 2*floor(fine/4))}
+.param fine_l2={vdd*(floor(fine/4) - 2*floor(fine/8))}
+.param fine_l3={vdd*(floor(fine/8) - 2*floor(fine/16))}
 
 * ---------------------------------------------------------------------------
 * supply, reference and control inputs
@@ -49,24 +76,146 @@ rb3    bs3    band3  1k
 rb4    bs4    band4  1k
 rseg   ss4    seg    1k
 
-vf0    fs0    0      pwl(0 0 0.5n 0 0.55n {fine_b0})
-vf1    fs1    0      pwl(0 0 0.5n 0 0.55n {fine_b1})
-vf2    fs2    0      pwl(0 0 0.5n 0 0.55n {fine_b2})
-vf3    fs3    0      pwl(0 0 0.5n 0 0.55n {fine_b3})
-vf4    fs4    0      pwl(0 0 0.5n 0 0.55n {fine_b4})
-vf5    fs5    0      pwl(0 0 0.5n 0 0.55n {fine_b5})
-vf6    fs6    0      pwl(0 0 0.5n 0 0.55n {fine_b6})
-vf7    fs7    0      pwl(0 0 0.5n 0 0.55n {fine_b7})
-vf8    fs8    0      pwl(0 0 0.5n 0 0.55n {fine_b8})
-rf0    fs0    fine0  1k
-rf1    fs1    fine1  1k
-rf2    fs2    fine2  1k
-rf3    fs3    fine3  1k
-rf4    fs4    fine4  1k
-rf5    fs5    fine5  1k
-rf6    fs6    fine6  1k
-rf7    fs7    fine7  1k
-rf8    fs8    fine8  1k
+vfu0   fus0   0      pwl(0 0 0.5n 0 0.55n {fine_u0})
+vfub0  fubs0  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u0})
+vfu1   fus1   0      pwl(0 0 0.5n 0 0.55n {fine_u1})
+vfub1  fubs1  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u1})
+vfu2   fus2   0      pwl(0 0 0.5n 0 0.55n {fine_u2})
+vfub2  fubs2  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u2})
+vfu3   fus3   0      pwl(0 0 0.5n 0 0.55n {fine_u3})
+vfub3  fubs3  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u3})
+vfu4   fus4   0      pwl(0 0 0.5n 0 0.55n {fine_u4})
+vfub4  fubs4  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u4})
+vfu5   fus5   0      pwl(0 0 0.5n 0 0.55n {fine_u5})
+vfub5  fubs5  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u5})
+vfu6   fus6   0      pwl(0 0 0.5n 0 0.55n {fine_u6})
+vfub6  fubs6  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u6})
+vfu7   fus7   0      pwl(0 0 0.5n 0 0.55n {fine_u7})
+vfub7  fubs7  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u7})
+vfu8   fus8   0      pwl(0 0 0.5n 0 0.55n {fine_u8})
+vfub8  fubs8  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u8})
+vfu9   fus9   0      pwl(0 0 0.5n 0 0.55n {fine_u9})
+vfub9  fubs9  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u9})
+vfu10  fus10  0      pwl(0 0 0.5n 0 0.55n {fine_u10})
+vfub10 fubs10 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u10})
+vfu11  fus11  0      pwl(0 0 0.5n 0 0.55n {fine_u11})
+vfub11 fubs11 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u11})
+vfu12  fus12  0      pwl(0 0 0.5n 0 0.55n {fine_u12})
+vfub12 fubs12 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u12})
+vfu13  fus13  0      pwl(0 0 0.5n 0 0.55n {fine_u13})
+vfub13 fubs13 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u13})
+vfu14  fus14  0      pwl(0 0 0.5n 0 0.55n {fine_u14})
+vfub14 fubs14 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u14})
+vfu15  fus15  0      pwl(0 0 0.5n 0 0.55n {fine_u15})
+vfub15 fubs15 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u15})
+vfu16  fus16  0      pwl(0 0 0.5n 0 0.55n {fine_u16})
+vfub16 fubs16 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u16})
+vfu17  fus17  0      pwl(0 0 0.5n 0 0.55n {fine_u17})
+vfub17 fubs17 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u17})
+vfu18  fus18  0      pwl(0 0 0.5n 0 0.55n {fine_u18})
+vfub18 fubs18 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u18})
+vfu19  fus19  0      pwl(0 0 0.5n 0 0.55n {fine_u19})
+vfub19 fubs19 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u19})
+vfu20  fus20  0      pwl(0 0 0.5n 0 0.55n {fine_u20})
+vfub20 fubs20 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u20})
+vfu21  fus21  0      pwl(0 0 0.5n 0 0.55n {fine_u21})
+vfub21 fubs21 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u21})
+vfu22  fus22  0      pwl(0 0 0.5n 0 0.55n {fine_u22})
+vfub22 fubs22 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u22})
+vfu23  fus23  0      pwl(0 0 0.5n 0 0.55n {fine_u23})
+vfub23 fubs23 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u23})
+vfu24  fus24  0      pwl(0 0 0.5n 0 0.55n {fine_u24})
+vfub24 fubs24 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u24})
+vfu25  fus25  0      pwl(0 0 0.5n 0 0.55n {fine_u25})
+vfub25 fubs25 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u25})
+vfu26  fus26  0      pwl(0 0 0.5n 0 0.55n {fine_u26})
+vfub26 fubs26 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u26})
+vfu27  fus27  0      pwl(0 0 0.5n 0 0.55n {fine_u27})
+vfub27 fubs27 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u27})
+vfu28  fus28  0      pwl(0 0 0.5n 0 0.55n {fine_u28})
+vfub28 fubs28 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u28})
+vfu29  fus29  0      pwl(0 0 0.5n 0 0.55n {fine_u29})
+vfub29 fubs29 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u29})
+vfu30  fus30  0      pwl(0 0 0.5n 0 0.55n {fine_u30})
+vfub30 fubs30 0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_u30})
+vfl0   fls0   0      pwl(0 0 0.5n 0 0.55n {fine_l0})
+vflb0  flbs0  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_l0})
+vfl1   fls1   0      pwl(0 0 0.5n 0 0.55n {fine_l1})
+vflb1  flbs1  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_l1})
+vfl2   fls2   0      pwl(0 0 0.5n 0 0.55n {fine_l2})
+vflb2  flbs2  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_l2})
+vfl3   fls3   0      pwl(0 0 0.5n 0 0.55n {fine_l3})
+vflb3  flbs3  0      pwl(0 {vdd} 0.5n {vdd} 0.55n {vdd - fine_l3})
+rfu0   fus0   fu0    1k
+rfub0  fubs0  fub0   1k
+rfu1   fus1   fu1    1k
+rfub1  fubs1  fub1   1k
+rfu2   fus2   fu2    1k
+rfub2  fubs2  fub2   1k
+rfu3   fus3   fu3    1k
+rfub3  fubs3  fub3   1k
+rfu4   fus4   fu4    1k
+rfub4  fubs4  fub4   1k
+rfu5   fus5   fu5    1k
+rfub5  fubs5  fub5   1k
+rfu6   fus6   fu6    1k
+rfub6  fubs6  fub6   1k
+rfu7   fus7   fu7    1k
+rfub7  fubs7  fub7   1k
+rfu8   fus8   fu8    1k
+rfub8  fubs8  fub8   1k
+rfu9   fus9   fu9    1k
+rfub9  fubs9  fub9   1k
+rfu10  fus10  fu10   1k
+rfub10 fubs10 fub10  1k
+rfu11  fus11  fu11   1k
+rfub11 fubs11 fub11  1k
+rfu12  fus12  fu12   1k
+rfub12 fubs12 fub12  1k
+rfu13  fus13  fu13   1k
+rfub13 fubs13 fub13  1k
+rfu14  fus14  fu14   1k
+rfub14 fubs14 fub14  1k
+rfu15  fus15  fu15   1k
+rfub15 fubs15 fub15  1k
+rfu16  fus16  fu16   1k
+rfub16 fubs16 fub16  1k
+rfu17  fus17  fu17   1k
+rfub17 fubs17 fub17  1k
+rfu18  fus18  fu18   1k
+rfub18 fubs18 fub18  1k
+rfu19  fus19  fu19   1k
+rfub19 fubs19 fub19  1k
+rfu20  fus20  fu20   1k
+rfub20 fubs20 fub20  1k
+rfu21  fus21  fu21   1k
+rfub21 fubs21 fub21  1k
+rfu22  fus22  fu22   1k
+rfub22 fubs22 fub22  1k
+rfu23  fus23  fu23   1k
+rfub23 fubs23 fub23  1k
+rfu24  fus24  fu24   1k
+rfub24 fubs24 fub24  1k
+rfu25  fus25  fu25   1k
+rfub25 fubs25 fub25  1k
+rfu26  fus26  fu26   1k
+rfub26 fubs26 fub26  1k
+rfu27  fus27  fu27   1k
+rfub27 fubs27 fub27  1k
+rfu28  fus28  fu28   1k
+rfub28 fubs28 fub28  1k
+rfu29  fus29  fu29   1k
+rfub29 fubs29 fub29  1k
+rfu30  fus30  fu30   1k
+rfub30 fubs30 fub30  1k
+rfl0   fls0   fl0    1k
+rflb0  flbs0  flb0   1k
+rfl1   fls1   fl1    1k
+rflb1  flbs1  flb1   1k
+rfl2   fls2   fl2    1k
+rflb2  flbs2  flb2   1k
+rfl3   fls3   fl3    1k
+rflb3  flbs3  flb3   1k
 
 * ---------------------------------------------------------------------------
 * DAC, oscillator and phase-buffer inputs
@@ -74,7 +223,12 @@ rf8    fs8    fine8  1k
 
 .include $ROOT/ip/hp_osc.spice
 
-xdac   vdd 0 iref fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vrd hp_fdac
+xdac   vdd 0 iref
++ fu0 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fu15
++ fu16 fu17 fu18 fu19 fu20 fu21 fu22 fu23 fu24 fu25 fu26 fu27 fu28 fu29 fu30
++ fub0 fub1 fub2 fub3 fub4 fub5 fub6 fub7 fub8 fub9 fub10 fub11 fub12 fub13 fub14 fub15
++ fub16 fub17 fub18 fub19 fub20 fub21 fub22 fub23 fub24 fub25 fub26 fub27 fub28 fub29 fub30
++ fl0 fl1 fl2 fl3 flb0 flb1 flb2 flb3 vrd hp_fdac
 vring  vrd    vr     0
 xosc   vr 0 start inj seg band0 band1 band2 band3 band4 a0 a1 a2 a3 b0 b1 b2 b3 hp_osc
 

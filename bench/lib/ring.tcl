@@ -52,7 +52,7 @@ proc hp::ring::circuit {rig settings} {
         "Vinj   inj_in 0  0" \
         "Rinj   inj_in inj 1k" \
         "Xbias  vdd 0 pd iref hp_bias" \
-        "Xdac   vdd 0 iref fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 vr hp_fdac" \
+        {*}[Instance Xdac "vdd 0 iref" [fine_nodes] "vr hp_fdac"] \
         "Xosc   vr 0 start inj bd4 bd0 bd1 bd2 bd3 bd4 a0 a1 a2 a3 b0 b1 b2 b3 hp_osc"]
     lassign [expr {[dict exists $settings codes] ? [dict get $settings codes] : {0 0}}] band fine
     set vdd [dict get $rig vdd]
@@ -61,8 +61,8 @@ proc hp::ring::circuit {rig settings} {
                           : "dc [expr {(($band >> $bit) & 1) ? $vdd : 0}]"}]
         lappend lines "Vbd$bit bd${bit}_in 0 $source" "Rbd$bit bd${bit}_in bd$bit 1k"
     }
-    for {set bit 0} {$bit < 9} {incr bit} {
-        lappend lines "Vfn$bit fn${bit}_in 0 dc [expr {(($fine >> $bit) & 1) ? $vdd : 0}]" "Rfn$bit fn${bit}_in fn$bit 1k"
+    foreach {node level} [fine_levels $fine $vdd] {
+        lappend lines "V$node ${node}_in 0 dc $level" "R$node ${node}_in $node 1k"
     }
     lappend lines "" "* phase buffers and their loads"
     for {set k 0} {$k < 8} {incr k} {
@@ -98,15 +98,74 @@ proc hp::ring::Steps {steps bit vdd} {
     return "pwl($points)"
 }
 
-# ngspice lines that set BAND and FINE
+# ngspice lines that set BAND and FINE, the five band lines first
 proc hp::ring::codes {band fine vdd} {
     set lines {}
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "alter vbd$bit = [expr {(($band >> $bit) & 1) ? $vdd : 0}]"
     }
-    for {set bit 0} {$bit < 9} {incr bit} {
-        lappend lines "alter vfn$bit = [expr {(($fine >> $bit) & 1) ? $vdd : 0}]"
+    foreach {node level} [fine_levels $fine $vdd] {
+        lappend lines "alter v$node = $level"
     }
+    return $lines
+}
+
+# ---------------------------------------------------------------------------
+# FINE decode
+# ---------------------------------------------------------------------------
+
+# hp_fdac's steering nodes in its port order: units on, units off, low bits
+# on, low bits off.
+proc hp::ring::fine_nodes {} {
+    set nodes {}
+    foreach prefix {fu fub} {
+        for {set k 0} {$k < 31} {incr k} { lappend nodes $prefix$k }
+    }
+    foreach prefix {fl flb} {
+        for {set k 0} {$k < 4} {incr k} { lappend nodes $prefix$k }
+    }
+    return $nodes
+}
+
+# Node and level pairs for a FINE code, decoded as rtl/hp_fdec.sv does:
+# unit k on while FINE[8:4] > k, the low bits FINE[3:0], and every off
+# node the complement of its on node.
+proc hp::ring::fine_levels {fine vdd} {
+    if {![regexp {^(0|[1-9][0-9]{0,2})$} $fine] || $fine > 511} {
+        error "FINE code must be a whole number from 0 to 511, not '$fine'"
+    }
+    if {![string is double -strict $vdd] || !($vdd > 0)} {
+        error "FINE levels need a positive supply, not '$vdd'"
+    }
+    set upper [expr {$fine >> 4}]
+    set on {}
+    for {set k 0} {$k < 31} {incr k} { lappend on [expr {$upper > $k}] }
+    for {set bit 0} {$bit < 4} {incr bit} { lappend on [expr {($fine >> $bit) & 1}] }
+    set bits [concat [lrange $on 0 30] [lmap b [lrange $on 0 30] {expr {!$b}}] \
+                     [lrange $on 31 34] [lmap b [lrange $on 31 34] {expr {!$b}}]]
+    set levels {}
+    foreach node [fine_nodes] bit $bits {
+        lappend levels $node [expr {$bit ? $vdd : 0}]
+    }
+    return $levels
+}
+
+# An instance line with its steering nodes on continuation lines, units on
+# and units off on lines of their own, 16 to a line, the low bits together.
+proc hp::ring::Instance {name head nodes tail} {
+    set lines [list [format "%-6s %s" $name $head]]
+    set group ""
+    set line {}
+    foreach node $nodes {
+        set kind [expr {[string match fl* $node] ? "low" : [regsub {[0-9]+$} $node ""]}]
+        if {[llength $line] && ($kind ne $group || [llength $line] == 16)} {
+            lappend lines "+ [join $line]"
+            set line {}
+        }
+        set group $kind
+        lappend line $node
+    }
+    lappend lines "+ [join $line]" "+ $tail"
     return $lines
 }
 
@@ -422,9 +481,11 @@ proc hp::ring::mode {file} {
 # Start cases at band 0 and mid FINE: kicked by START, from the dead latch
 # pattern, from a_k = b_k, from rest as the bias starts, and after a power-down.
 # Every case is measured over its last 20 cycles after at least 60 ns of
-# running. The bias takes microseconds to settle from power-down, so the
-# case that runs from rest is judged against a kicked run with the same bias
-# start (START held until 150 ns, as the sequencer holds it), both to 250 ns.
+# running. The bias and the DAC's reference gate (about 1500 um2 of it)
+# take some 0.35 us to settle from power-down, so the case that runs from
+# rest is judged against a kicked run with the same bias start (START held
+# until 900 ns, as the sequencer holds it), both to 1 us, and the case after
+# a power-down runs to 1 us as well.
 # names picks cases, always in the order below.
 proc hp::ring::start_decks {rig f_high {names {kicked latch equal ramp_kick ramp cycle}}} {
     set vdd [dict get $rig vdd]
@@ -435,10 +496,10 @@ proc hp::ring::start_decks {rig f_high {names {kicked latch equal ramp_kick ramp
                         ic {a0 1.4 a2 1.4 b0 1.4 b2 1.4 a1 0 a3 0 b1 0 b3 0}] \
         equal      [dict create stop 75e-9 start "dc 0" \
                         ic {a0 0.7 b0 0.7 a1 0.2 b1 0.2 a2 1.1 b2 1.1 a3 0.5 b3 0.5}] \
-        ramp_kick  [dict create stop 250e-9 start "pwl(0 $vdd 149.95n $vdd 150n 0)" \
+        ramp_kick  [dict create stop 1000e-9 start "pwl(0 $vdd 899.95n $vdd 900n 0)" \
                         pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
-        ramp       [dict create stop 250e-9 start "dc 0" pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
-        cycle      [dict create stop 200e-9 pd "pwl(0 0 20n 0 20.05n $vdd 40n $vdd 40.05n 0)"]]
+        ramp       [dict create stop 1000e-9 start "dc 0" pd "pwl(0 $vdd 1n $vdd 1.05n 0)"] \
+        cycle      [dict create stop 1000e-9 pd "pwl(0 0 20n 0 20.05n $vdd 40n $vdd 40.05n 0)"]]
     foreach name $names {
         if {![dict exists $cases $name]} { error "unknown start case '$name' (known: [dict keys $cases])" }
     }
