@@ -5,11 +5,12 @@ holdphase control registers
 1 Register port
 ===============
 
-The control logic hp_ctrl runs on CKR and holds eight 16-bit registers. A host on its own clock reaches
-them through a four-phase handshake. The host sets REG_ADDR, REG_WRITE and REG_WDATA, then raises REG_REQ.
-hp_regs passes REG_REQ through two flops, makes the access, holds REG_RDATA and raises REG_ACK. The host
-then drops REG_REQ, and hp_regs drops REG_ACK. The address, direction and data must stay steady from the
-rise of REG_REQ until REG_ACK rises. An access takes about four CKR periods.
+The control logic hp_ctrl runs on CKR and holds nine 16-bit registers, addressed by the 4-bit REG_ADDR.
+A host on its own clock reaches them through a four-phase handshake. The host sets REG_ADDR, REG_WRITE
+and REG_WDATA, then raises REG_REQ. hp_regs passes REG_REQ through two flops, makes the access, holds
+REG_RDATA and raises REG_ACK. The host then drops REG_REQ, and hp_regs drops REG_ACK. The address,
+direction and data must stay steady from the rise of REG_REQ until REG_ACK rises. An access takes about
+four CKR periods.
 
 Without CKR the port never answers. Bring-up code must treat a request that gets no REG_ACK as an
 absent reference.
@@ -18,6 +19,7 @@ absent reference.
 ==============
 
 The registers are listed below with their reset values. Writes to read-only registers are ignored.
+Addresses 9 to 15 read 0 and ignore writes.
 
 =======  ========  ======  ===========  ======================================================
 Address  Name      Access  Reset        Content
@@ -30,10 +32,12 @@ Address  Name      Access  Reset        Content
 5        STATUS    R/W1C   0x0000       state, lock and failure flags (section 3)
 6        COUNT     R       0            last counting window, 12 bits
 7        ID        R       0x4850       constant
+8        TRIM      R       0x2020       detector offset codes (section 3)
 =======  ========  ======  ===========  ======================================================
 
 A RATIO write outside 8 to 16 is refused. The old value is kept and STATUS bit 9 is set. An accepted
-RATIO write starts a new calibration at once.
+RATIO write clears PRESET and starts both searches again at once, because the BAND and FINE registers
+hold codes for the old rate. The detector codes are kept.
 
 3 Bit fields
 ============
@@ -45,8 +49,9 @@ sequence again.
 Bit   Name     Function
 ====  =======  ============================================================================
 0     EN       runs the sequence; low powers the analog down (PD high)
-1     RESTART  write 1 to calibrate again; reads 0
-2     PRESET   skips the bias wait and both searches, captures from BAND and FINE
+1     RESTART  write 1 to search again with the detector codes kept; reads 0
+2     PRESET   skips the bias wait and both searches, captures from BAND and FINE, cleared by
+               an accepted RATIO write
 3     MANUAL   holds BAND and FINE from the registers, with no injection and no tracking
 ====  =======  ============================================================================
 
@@ -77,17 +82,41 @@ Bits   Name       Function
 10     STALL      calibration failed, injection did not start within 512 periods of capture
 =====  =========  ===========================================================================
 
+TRIM holds the offset codes of the two detectors as below. The codes read 32 from reset until the first
+detector calibration ends. A rail flag is set when a finished search left its code at 0 or 63, which
+means the detector's offset may lie beyond the trim range, so the loop can lock with a static phase
+error. No register writes the codes.
+
+=====  ==========  ==========================================================================
+Bits   Name        Function
+=====  ==========  ==========================================================================
+5:0    EARLY_CODE  offset code of the EARLY detector
+6      EARLY_RAIL  EARLY_CODE ended at 0 or 63
+13:8   POL_CODE    offset code of the POL detector
+14     POL_RAIL    POL_CODE ended at 0 or 63
+=====  ==========  ==========================================================================
+
 4 Sequence
 ==========
 
-After EN rises, the sequencer waits for the bias with PD low and START high for 100 CKR periods. The band
-search then runs with injection off and FINE at 256. It is a binary search over the five BAND bits,
-each trial one 16-period counting window against a count of 16 x N. A window opens 4 periods after
-its code is set (the counter is cleared for the first 2) and is read one period after it closes, or
-four for the 64-period window, whose count can wrap past 1023. A last 16-period window at B + 1
-keeps whichever of B and B + 1 counts nearer 16 x N. The fine search makes one secant step from FINE
-256 and 256 +/- 128 over 16-period windows and a last step from one 64-period window. Capture,
-tracking and lock follow. The states read in STATUS are listed below.
+After EN rises, the sequencer waits for the bias with PD low and START high for 100 CKR periods and then
+runs the detector calibration. CAL is high for 42 periods while the holds are equalized and each
+detector fires once a period. The two 6-bit codes are found side by side by successive approximation
+from 32, the most significant bit first. Each bit takes seven reads, of which the first two are dropped
+(the trim changes next to the strobe, and the holds settle as CAL rises) and the other five vote. A bit
+is kept while the detector reads high in at least three of the five. A code at a rail is reported in
+TRIM and the sequence goes on. When EN rises with PRESET set, the detector calibration runs at once and
+the capture follows it. A restart, a loss of lock or a RATIO write keeps the codes, since the offset
+does not depend on N. A restart written during the bias wait or the detector calibration takes effect
+when they end.
+
+The band search then runs with injection off and FINE at 256. It is a binary search over the five BAND
+bits, each trial one 16-period counting window against a count of 16 x N. A window opens 4 periods after
+its code is set (the counter is cleared for the first 2) and is read one period after it closes, or four
+for the 64-period window, whose count can wrap past 1023. A last 16-period window at B + 1 keeps
+whichever of B and B + 1 counts nearer 16 x N. The fine search makes one secant step from FINE 256 and
+256 +/- 128 over 16-period windows and a last step from one 64-period window. Capture, tracking and lock
+follow. The states read in STATUS are listed below.
 
 =====  ===========  =========================================================================
 Code   State        Activity
@@ -103,6 +132,7 @@ Code   State        Activity
 8      MANUAL       codes from the registers
 9      FAIL         calibration failed, STATUS bits 6 to 8 and 10 give the cause
 10     RESTART      one period between a loss of lock or restart and the next search
+11     CAL          detector calibration, CAL high
 =====  ===========  =========================================================================
 
 BAND and FINE change only where the sequence sets them. The bias wait and the restart state hold the
@@ -125,13 +155,19 @@ changes cannot aim the capture. A live POL starts it within 256 periods for a FI
 of the nominal one, since the faster of two opposite legs slides at least 0.049 cycle a period. SEG
 is high from the start of capture until tracking begins.
 
-The lock flag is set while tracking when, over the last 64 periods, POL was right throughout, EARLY
-gave both signs and FINE stayed within two adjacent codes. It then holds until a loss of lock.
+While injection is on, the counter runs 16-period windows back to back and compares each count with 16 x
+N. The last window must lie within 16 x N +/- 1 for the lock flag, so a ring that injection holds on a
+neighbouring harmonic, or at the codes of an old ratio, never reports lock. COUNT shows these windows
+too.
+
+The lock flag is set while tracking when the last window passed the count check and, over the last
+64 periods, POL was right throughout, EARLY gave both signs and FINE stayed within two adjacent codes.
+It then holds until a loss of lock.
 
 5 Loss of lock
 ==============
 
-Each loss of lock starts a new calibration, or a new capture in PRESET mode, and sets LOST. The
+Each loss of lock starts the searches again, or a new capture in PRESET mode, and sets LOST. The
 conditions are listed below, with FINE in codes.
 
 ==========================  =============================================================
@@ -140,7 +176,8 @@ Condition                   Rule
 Rail                        FINE reaches 0 or 511 while injection is on
 Window                      FINE lies more than 16 x WINDOW codes from the capture code
                             while tracking, 240 codes at reset
-Wrong half while locked     one wrong POL read
+Wrong half while locked     two wrong POL reads in a row (one is ignored)
+Wrong rate while locked     a 16-period count outside 16 x N +/- 1
 Wrong crossing before lock  64 wrong POL reads in a row
 No lock                     4095 periods after injection starts
 ==========================  =============================================================

@@ -12,7 +12,7 @@ module hp_model_host #(
     input  logic [15:0] rdata,
     output logic        req,
     output logic        write,
-    output logic [2:0]  addr,
+    output logic [3:0]  addr,
     output logic [15:0] wdata,
     output logic [2:0]  state
 );
@@ -56,7 +56,7 @@ module hp_model_host #(
                      req_c, write_c, addr_c, wdata_c, state_c);
         req   <= req_c[0];
         write <= write_c[0];
-        addr  <= addr_c[2:0];
+        addr  <= addr_c[3:0];
         wdata <= wdata_c[15:0];
         state <= state_c[2:0];
     end

@@ -3,12 +3,21 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// One input and one output vector are used because vlnggen reorders
-// ports. d_cosim maps the first node of each bracket list to the MSB.
+// d_cosim sees one input vector din[14:0] and one output vector
+// dout[37:0], and maps the first node of each bracket list to the MSB.
+// vlnggen's shim sets and reads port bits with an int shift, which wraps
+// above bit 31, so dout is split into two ports. Verilator lists ports by
+// width class and then in declaration order, and the shim joins them in that
+// order, so the upper part is the narrower port.
 module hp_model_logic (
     input  logic [14:0] din,
-    output logic [24:0] dout
+    output logic [5:0]  dout_high,
+    output logic [31:0] dout_low
 );
+
+    logic [37:0] dout;
+
+    assign {dout_high, dout_low} = dout;
 
     // ------------------------------------------------------------------------
     // Input unpacking
@@ -27,7 +36,7 @@ module hp_model_logic (
     // ------------------------------------------------------------------------
     logic        req;
     logic        write;
-    logic [2:0]  addr;
+    logic [3:0]  addr;
     logic [15:0] wdata;
     logic        ack;
     logic [15:0] rdata;
@@ -41,6 +50,9 @@ module hp_model_logic (
     logic        pd;
     logic        start;
     logic        locked;
+    logic        cal;
+    logic [5:0]  trim_early;
+    logic [5:0]  trim_pol;
 
     hp_model_host host (
         .clk   (hclk),
@@ -55,26 +67,33 @@ module hp_model_logic (
     );
 
     hp_ctrl ctrl (
-        .ckr       (ckr),
-        .rst_n     (rst_n),
-        .early     (early),
-        .pol       (pol),
-        .cnt       (cnt),
-        .reg_req   (req),
-        .reg_write (write),
-        .reg_addr  (addr),
-        .reg_wdata (wdata),
-        .reg_ack   (ack),
-        .reg_rdata (rdata),
-        .band      (band),
-        .fine      (fine),
-        .inj_en    (inj_en),
-        .seg       (seg),
-        .cnt_en    (cnt_en),
-        .cnt_clr   (cnt_clr),
-        .pd        (pd),
-        .start     (start),
-        .locked    (locked)
+        .ckr           (ckr),
+        .rst_n         (rst_n),
+        .early         (early),
+        .pol           (pol),
+        .cnt           (cnt),
+        .reg_req       (req),
+        .reg_write     (write),
+        .reg_addr      (addr),
+        .reg_wdata     (wdata),
+        .reg_ack       (ack),
+        .reg_rdata     (rdata),
+        .band          (band),
+        .fine          (fine),
+        .inj_en        (inj_en),
+        .seg           (seg),
+        .cnt_en        (cnt_en),
+        .cnt_clr       (cnt_clr),
+        .pd            (pd),
+        .start         (start),
+        .locked        (locked),
+        .cal           (cal),
+        .trim_early    (trim_early),
+        .trim_pol      (trim_pol),
+        .fdac_unit_on  (),
+        .fdac_unit_off (),
+        .fdac_low_on   (),
+        .fdac_low_off  ()
     );
 
     // ------------------------------------------------------------------------
@@ -83,7 +102,8 @@ module hp_model_logic (
     // ratio_write marks the host's RATIO write for the bench's relock timing.
     logic ratio_write;
 
-    assign ratio_write = req && write && (addr == 3'd1);
-    assign dout = {host_state, ratio_write, locked, start, pd, cnt_clr, cnt_en, seg, inj_en, band, fine};
+    assign ratio_write = req && write && (addr == 4'd1);
+    assign dout = {trim_early, trim_pol, cal, host_state, ratio_write, locked, start, pd, cnt_clr, cnt_en, seg,
+                   inj_en, band, fine};
 
 endmodule

@@ -7,6 +7,7 @@ module hp_count (
     input  logic        ckr,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        stop,
     input  logic        long_window,
     input  logic [9:0]  cnt,
     output logic        cnt_en,
@@ -50,7 +51,9 @@ module hp_count (
     // 80 ns after the code changes). The wrap count is held at zero until
     // the cleared MSB has passed the synchroniser. A short window stays below
     // 1024 counts for any ring under 3.2 GHz, so it never wraps and its count
-    // is final one period after the gate closes.
+    // is final one period after the gate closes. A stop abandons a window in
+    // any phase without reporting it, so a window left running by a capture
+    // cannot end a search window early.
     logic [6:0] timer;
     logic [9:0] low;
 
@@ -61,6 +64,12 @@ module hp_count (
             wraps   <= '0;
             low     <= '0;
             count   <= '0;
+            done    <= 1'b0;
+            cnt_en  <= 1'b0;
+            cnt_clr <= 1'b1;
+        end else if (stop) begin
+            phase   <= IDLE;
+            timer   <= '0;
             done    <= 1'b0;
             cnt_en  <= 1'b0;
             cnt_clr <= 1'b1;

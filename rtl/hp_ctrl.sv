@@ -11,7 +11,7 @@ module hp_ctrl (
     input  logic [9:0]  cnt,
     input  logic        reg_req,
     input  logic        reg_write,
-    input  logic [2:0]  reg_addr,
+    input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     output logic        reg_ack,
     output logic [15:0] reg_rdata,
@@ -23,7 +23,14 @@ module hp_ctrl (
     output logic        cnt_clr,
     output logic        pd,
     output logic        start,
-    output logic        locked
+    output logic        locked,
+    output logic        cal,
+    output logic [5:0]  trim_early,
+    output logic [5:0]  trim_pol,
+    output logic [30:0] fdac_unit_on,
+    output logic [30:0] fdac_unit_off,
+    output logic [3:0]  fdac_low_on,
+    output logic [3:0]  fdac_low_off
 );
 
     // ------------------------------------------------------------------------
@@ -58,6 +65,7 @@ module hp_ctrl (
     logic [3:0]  fail;
     logic [11:0] count;
     logic        lost;
+    logic        cal_done;
 
     hp_regs regs (
         .ckr         (ckr),
@@ -84,7 +92,10 @@ module hp_ctrl (
         .lost        (lost),
         .count       (count),
         .band        (band),
-        .fine        (fine)
+        .fine        (fine),
+        .trim_early  (trim_early),
+        .trim_pol    (trim_pol),
+        .trim_done   (cal_done)
     );
 
     // ------------------------------------------------------------------------
@@ -94,6 +105,8 @@ module hp_ctrl (
     logic [8:0] fine_start;
     logic       capture;
     logic       stalled;
+    logic       cal_start;
+    logic       rate_ok;
 
     hp_seq seq (
         .ckr        (ckr),
@@ -109,6 +122,8 @@ module hp_ctrl (
         .cnt        (cnt),
         .lost       (lost),
         .stalled    (stalled),
+        .inj_en     (inj_en),
+        .cal_done   (cal_done),
         .state      (seq_state),
         .fail       (fail),
         .count      (count),
@@ -116,6 +131,8 @@ module hp_ctrl (
         .fine       (seq_fine),
         .fine_start (fine_start),
         .capture    (capture),
+        .cal_start  (cal_start),
+        .rate_ok    (rate_ok),
         .cnt_en     (cnt_en),
         .cnt_clr    (cnt_clr),
         .pd         (pd),
@@ -161,9 +178,37 @@ module hp_ctrl (
         .fine        (track_fine),
         .fine_ref    (fine_start),
         .rail        (rail),
+        .rate_ok     (rate_ok),
         .window_code (window_code),
         .locked      (locked),
         .lost        (lost)
+    );
+
+    // ------------------------------------------------------------------------
+    // Detector calibration
+    // ------------------------------------------------------------------------
+    hp_cal cal_unit (
+        .ckr        (ckr),
+        .rst_n      (reset_n),
+        .start      (cal_start),
+        .stop       (!enable),
+        .early_q    (early_q),
+        .pol_q      (pol_q),
+        .cal        (cal),
+        .done       (cal_done),
+        .trim_early (trim_early),
+        .trim_pol   (trim_pol)
+    );
+
+    // ------------------------------------------------------------------------
+    // FINE DAC switches
+    // ------------------------------------------------------------------------
+    hp_fdec fdec (
+        .fine     (fine),
+        .unit_on  (fdac_unit_on),
+        .unit_off (fdac_unit_off),
+        .low_on   (fdac_low_on),
+        .low_off  (fdac_low_off)
     );
 
     // ------------------------------------------------------------------------

@@ -13,6 +13,7 @@ module hp_lockdet (
     input  logic [8:0] fine,
     input  logic [8:0] fine_ref,
     input  logic       rail,
+    input  logic       rate_ok,
     input  logic [3:0] window_code,
     output logic       locked,
     output logic       lost
@@ -74,7 +75,9 @@ module hp_lockdet (
             if (run_next[j] >= FULL) window_ok = 1'b1;
         end
 
-        lock_ready = tracking && (good_run_next >= FULL) && (age_low_next < FULL)
+        // The rate check keeps a ring held on a neighbouring harmonic, or
+        // at the codes of an old ratio, from reporting lock.
+        lock_ready = tracking && rate_ok && (good_run_next >= FULL) && (age_low_next < FULL)
                   && (age_high_next < FULL) && window_ok;
 
         // Drift is measured from the code the capture started from. A window
@@ -82,9 +85,13 @@ module hp_lockdet (
         drift     = (fine > fine_ref) ? 10'(fine - fine_ref) : 10'(fine_ref - fine);
         drift_out = tracking && (window_code != 4'd0) && (drift > {2'd0, window_code, 4'd0});
 
-        // Before lock, a long run of wrong POL means injection holds the
-        // wrong crossing, and a lock that never comes ends at TIMEOUT.
-        loss = inj_en && (rail || drift_out || (locked && !pol_q)
+        // While locked, one wrong POL read is taken for noise and a second
+        // in a row for a slip. Before lock, a long run of wrong POL means
+        // injection holds the wrong crossing, and a lock that never comes
+        // ends at TIMEOUT.
+        loss = inj_en && (rail || drift_out
+                          || (locked && !pol_q && wrong_run != 7'd0)
+                          || (locked && !rate_ok)
                           || (!locked && wrong_run == 7'(WRONG))
                           || (!locked && wait_count == 12'(TIMEOUT)));
     end

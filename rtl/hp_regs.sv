@@ -8,7 +8,7 @@ module hp_regs (
     input  logic        rst_n,
     input  logic        reg_req,
     input  logic        reg_write,
-    input  logic [2:0]  reg_addr,
+    input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     output logic        reg_ack,
     output logic [15:0] reg_rdata,
@@ -30,20 +30,24 @@ module hp_regs (
     input  logic        lost,
     input  logic [11:0] count,
     input  logic [4:0]  band,
-    input  logic [8:0]  fine
+    input  logic [8:0]  fine,
+    input  logic [5:0]  trim_early,
+    input  logic [5:0]  trim_pol,
+    input  logic        trim_done
 );
 
     // ------------------------------------------------------------------------
     // Addresses and reset values
     // ------------------------------------------------------------------------
-    localparam logic [2:0]  A_CTRL   = 3'd0;
-    localparam logic [2:0]  A_RATIO  = 3'd1;
-    localparam logic [2:0]  A_BAND   = 3'd2;
-    localparam logic [2:0]  A_FINE   = 3'd3;
-    localparam logic [2:0]  A_TRACK  = 3'd4;
-    localparam logic [2:0]  A_STATUS = 3'd5;
-    localparam logic [2:0]  A_COUNT  = 3'd6;
-    localparam logic [2:0]  A_ID     = 3'd7;
+    localparam logic [3:0]  A_CTRL   = 4'd0;
+    localparam logic [3:0]  A_RATIO  = 4'd1;
+    localparam logic [3:0]  A_BAND   = 4'd2;
+    localparam logic [3:0]  A_FINE   = 4'd3;
+    localparam logic [3:0]  A_TRACK  = 4'd4;
+    localparam logic [3:0]  A_STATUS = 4'd5;
+    localparam logic [3:0]  A_COUNT  = 4'd6;
+    localparam logic [3:0]  A_ID     = 4'd7;
+    localparam logic [3:0]  A_TRIM   = 4'd8;
 
     localparam logic [15:0] ID       = 16'h4850;
     localparam int          K_MIN    = 6;
@@ -72,12 +76,20 @@ module hp_regs (
     logic        lost_flag;
     logic        refused;
     logic [15:0] status;
+    logic [15:0] trim;
+    logic        rail_early;
+    logic        rail_pol;
     logic [15:0] read_value;
     logic [3:0]  k_written;
     logic        access;
 
     always_comb begin
         status = {5'd0, fail[3], refused, fail[2], fail[1], fail[0], lost_flag, locked, state};
+
+        // A code that ended at 0 or 63 may not have reached the offset.
+        rail_early = trim_done && (trim_early == 6'd0 || trim_early == 6'd63);
+        rail_pol   = trim_done && (trim_pol == 6'd0 || trim_pol == 6'd63);
+        trim       = {1'b0, rail_pol, trim_pol, 1'b0, rail_early, trim_early};
 
         unique case (reg_addr)
             A_CTRL:   read_value = {12'd0, manual, preset, 1'b0, enable};
@@ -88,6 +100,8 @@ module hp_regs (
             A_STATUS: read_value = status;
             A_COUNT:  read_value = {4'd0, count};
             A_ID:     read_value = ID;
+            A_TRIM:   read_value = trim;
+            default:  read_value = '0;
         endcase
 
         if (reg_wdata[3:0] < 4'(K_MIN))      k_written = 4'(K_MIN);
@@ -134,8 +148,11 @@ module hp_regs (
                         end
 
                         A_RATIO: begin
+                            // PRESET codes belong to the old rate, so a new
+                            // ratio always goes through the searches.
                             if (reg_wdata >= 16'(N_MIN) && reg_wdata <= 16'(N_MAX)) begin
                                 ratio   <= reg_wdata[4:0];
+                                preset  <= 1'b0;
                                 restart <= 1'b1;
                             end else begin
                                 refused <= 1'b1;

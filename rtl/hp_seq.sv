@@ -17,6 +17,8 @@ module hp_seq (
     input  logic [9:0]  cnt,
     input  logic        lost,
     input  logic        stalled,
+    input  logic        inj_en,
+    input  logic        cal_done,
     output logic [3:0]  state,
     output logic [3:0]  fail,
     output logic [11:0] count,
@@ -24,6 +26,8 @@ module hp_seq (
     output logic [8:0]  fine,
     output logic [8:0]  fine_start,
     output logic        capture,
+    output logic        cal_start,
+    output logic        rate_ok,
     output logic        cnt_en,
     output logic        cnt_clr,
     output logic        pd,
@@ -47,6 +51,7 @@ module hp_seq (
     localparam logic [3:0] S_MANUAL  = 4'd8;
     localparam logic [3:0] S_FAIL    = 4'd9;
     localparam logic [3:0] S_RESTART = 4'd10;
+    localparam logic [3:0] S_CAL     = 4'd11;
 
     // Steps inside S_NEAR and S_FINE
     localparam logic [2:0] N_ZERO  = 3'd0;
@@ -67,6 +72,7 @@ module hp_seq (
     // Counting window and divider
     // ------------------------------------------------------------------------
     logic        measure;
+    logic        count_stop;
     logic        long_window;
     logic        measured;
     logic [11:0] window_count;
@@ -80,6 +86,7 @@ module hp_seq (
         .ckr         (ckr),
         .rst_n       (rst_n),
         .start       (measure),
+        .stop        (count_stop),
         .long_window (long_window),
         .cnt         (cnt),
         .cnt_en      (cnt_en),
@@ -126,6 +133,8 @@ module hp_seq (
     logic [6:0]  bias_timer;
     logic        enable_last;
     logic        fine_up;
+    logic        counting;
+    logic        rate_in;
 
     function automatic logic [13:0] magnitude(input logic signed [13:0] value);
         return (value < 0) ? 14'(-value) : 14'(value);
@@ -142,6 +151,7 @@ module hp_seq (
         above_abs    = 13'(magnitude(above));
         below_abs    = 13'(magnitude(below));
         kept         = (window_count > target_short) ? band : band & ~(5'd1 << bit_index);
+        rate_in      = (window_count + 12'd1 >= target_short) && (window_count <= target_short + 12'd1);
 
         // FINE moved by the rounded quotient, saturating at the rails
         if (error_positive)
@@ -177,6 +187,8 @@ module hp_seq (
             bias_timer     <= '0;
             enable_last    <= 1'b0;
             fine_up        <= 1'b0;
+            counting       <= 1'b0;
+            rate_ok        <= 1'b0;
         end else begin
             measure     <= 1'b0;
             divide      <= 1'b0;
@@ -185,15 +197,23 @@ module hp_seq (
 
             // FINE follows the code in use through a capture, so a restart
             // or a loss holds that code until the next mode sets its own.
-            if (state == S_CAPTURE) fine <= fine_used;
+            if (state == S_CAPTURE) begin
+                fine <= fine_used;
+            end else begin
+                counting <= 1'b0;
+                rate_ok  <= 1'b0;
+            end
 
+            // A restart during the bias wait or the calibration is left to
+            // the restart state that follows them, so neither is cut short.
             if (!enable) begin
                 state <= S_IDLE;
                 fail  <= '0;
             end else if (!enable_last) begin
-                state      <= preset ? S_RESTART : S_BIAS;
+                state      <= preset ? S_CAL : S_BIAS;
+                step       <= '0;
                 bias_timer <= '0;
-            end else if (restart) begin
+            end else if (restart && state != S_BIAS && state != S_CAL) begin
                 state <= S_RESTART;
             end else begin
                 unique case (state)
@@ -201,7 +221,18 @@ module hp_seq (
 
                     S_BIAS: begin
                         bias_timer <= bias_timer + 7'd1;
-                        if (bias_timer == 7'(BIAS_WAIT - 1)) state <= S_RESTART;
+                        if (bias_timer == 7'(BIAS_WAIT - 1)) begin
+                            step  <= '0;
+                            state <= S_CAL;
+                        end
+                    end
+
+                    // Detector offsets, searched by hp_cal. Its done flag is
+                    // stale in the period after the start, so it is read from
+                    // the second period on.
+                    S_CAL: begin
+                        if (step == 3'd0)  step  <= 3'd1;
+                        else if (cal_done) state <= S_RESTART;
                     end
 
                     // Start, or start again after a loss of lock
@@ -378,6 +409,17 @@ module hp_seq (
                         end else if (lost) begin
                             state <= S_RESTART;
                         end
+
+                        // Rate check: 16-period windows back to back while
+                        // injection is on, each against 16 x N +/- 1
+                        if (measured) begin
+                            counting <= 1'b0;
+                            rate_ok  <= rate_in;
+                        end else if (inj_en && !counting) begin
+                            counting    <= 1'b1;
+                            long_window <= 1'b0;
+                            measure     <= 1'b1;
+                        end
                     end
 
                     S_MANUAL: begin
@@ -397,7 +439,9 @@ module hp_seq (
     // ------------------------------------------------------------------------
     // PD and START are registered, so PD rises on the edge that ends the
     // injection and neither output glitches on a state change.
-    assign capture = (state == S_CAPTURE);
+    assign capture    = (state == S_CAPTURE);
+    assign cal_start  = (state == S_CAL) && (step == 3'd0);
+    assign count_stop = !(state == S_BAND || state == S_NEAR || state == S_FINE || state == S_CAPTURE);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin

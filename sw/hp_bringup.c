@@ -52,8 +52,9 @@ int hp_start(const struct hp_port *port, unsigned ratio)
     return wait_flag(port, 1, HP_LOCK_LIMIT_NS);
 }
 
-/* A RATIO write recalibrates. The old lock flag must drop first, so that
-   a stale flag is not taken for the new lock. */
+/* A RATIO write clears PRESET and runs both searches again, keeping the
+   detector codes. The old lock flag must drop first, so that a stale flag is
+   not taken for the new lock. */
 int hp_set_ratio(const struct hp_port *port, unsigned ratio)
 {
     int result;
@@ -68,7 +69,8 @@ int hp_set_ratio(const struct hp_port *port, unsigned ratio)
     return wait_flag(port, 1, HP_LOCK_LIMIT_NS);
 }
 
-/* Capture straight from known codes, skipping the bias wait and searches */
+/* Capture straight from known codes, skipping the bias wait and searches.
+   The detector calibration still runs first when EN rises. */
 int hp_start_preset(const struct hp_port *port, unsigned ratio, unsigned band, unsigned fine)
 {
     if (ratio < 8 || ratio > 16 || band > 31 || fine > 511)
@@ -92,6 +94,22 @@ int hp_check(const struct hp_port *port)
     return (value & HP_STATUS_LOCKED) ? HP_OK : HP_NO_LOCK;
 }
 
+/* A code at a rail means the offset may lie beyond the trim's range, so the
+   loop can lock with a static phase error. The codes are filled in either
+   way. */
+int hp_read_trim(const struct hp_port *port, struct hp_trim *trim)
+{
+    unsigned value;
+
+    if (port->read(port->context, HP_REG_TRIM, &value) != 0)
+        return HP_NO_ANSWER;
+    trim->early      = value & HP_TRIM_CODE_MASK;
+    trim->pol        = (value >> HP_TRIM_POL_SHIFT) & HP_TRIM_CODE_MASK;
+    trim->early_rail = (value & HP_TRIM_EARLY_RAIL) != 0;
+    trim->pol_rail   = (value & HP_TRIM_POL_RAIL) != 0;
+    return (trim->early_rail || trim->pol_rail) ? HP_TRIM_RAIL : HP_OK;
+}
+
 /* 800 MHz, then 400 MHz, then 800 MHz again */
 int hp_bringup(const struct hp_port *port)
 {
@@ -113,6 +131,7 @@ const char *hp_result_name(int result)
     case HP_NO_LOCK:    return "no lock within the bound";
     case HP_BAD_RATIO:  return "ratio or code out of range";
     case HP_NO_CAPTURE: return "injection never started (POL did not follow the ring)";
+    case HP_TRIM_RAIL:  return "a detector's offset code ended at a rail";
     default:            return "unknown";
     }
 }

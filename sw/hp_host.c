@@ -119,6 +119,22 @@ static void report(const char *what, int result)
     fflush(stdout);
 }
 
+/* The detector codes, read once the loop has locked */
+static void report_trim(const struct hp_port *port)
+{
+    struct hp_trim trim;
+    int result = hp_read_trim(port, &trim);
+
+    if (result == HP_NO_ANSWER) {
+        report("trim", result);
+        return;
+    }
+    printf("hp_host %.3f us: trim: EARLY %u%s, POL %u%s: %s\n", now_us(), trim.early,
+           trim.early_rail ? " (rail)" : "", trim.pol, trim.pol_rail ? " (rail)" : "",
+           hp_result_name(result));
+    fflush(stdout);
+}
+
 /* HP_HOST selects the program: "bringup" (the default) or
    "preset RATIO BAND FINE". Either keeps watching the loop afterwards, so a
    reference that stops later is reported too. */
@@ -137,6 +153,8 @@ static void host_main(void)
         report("bring-up", result);
     }
     pins.state = host_state(result);
+    if (result == HP_OK)
+        report_trim(&port);
 
     while (result == HP_OK || result == HP_NO_LOCK) {
         port.wait(port.context, HP_POLL_NS);

@@ -15,6 +15,7 @@ struct fake {
     unsigned      ratio;
     int           locked;
     int           polls;         /* STATUS reads until the flag changes */
+    unsigned      trim;          /* TRIM word */
     unsigned long waited;
     unsigned      writes[16][2];
     int           write_count;
@@ -54,6 +55,8 @@ static int fake_read(void *context, unsigned address, unsigned *value)
     *value = 0;
     if (address == HP_REG_ID)
         *value = 0x4850u;
+    if (address == HP_REG_TRIM)
+        *value = fake->trim;
     if (address == HP_REG_STATUS) {
         if (fake->polls > 0 && --fake->polls == 0 && !fake->never_lock)
             fake->locked = 1;
@@ -159,6 +162,29 @@ int main(void)
     expect("preset result", hp_start_preset(&port, 16, 3, 300), HP_OK);
     expect("preset CTRL", fake.writes[3][1], HP_CTRL_EN | HP_CTRL_PRESET);
     expect("preset FINE", fake.writes[2][1], 300);
+
+    /* detector codes, in range and at either rail */
+    {
+        struct hp_trim trim;
+
+        port = port_of(&fake);
+        fake.trim = 0x2e13u;
+        expect("trim in range", hp_read_trim(&port, &trim), HP_OK);
+        expect("trim EARLY code", trim.early, 19);
+        expect("trim POL code", trim.pol, 46);
+        expect("trim no rails", trim.early_rail || trim.pol_rail, 0);
+        fake.trim = 0x7f40u;
+        expect("trim at rails", hp_read_trim(&port, &trim), HP_TRIM_RAIL);
+        expect("trim rail codes", (long)(trim.early * 100 + trim.pol), 63);
+        expect("trim both rails", trim.early_rail && trim.pol_rail, 1);
+        fake.trim = 0x017fu;
+        expect("trim EARLY rail only", hp_read_trim(&port, &trim), HP_TRIM_RAIL);
+        expect("trim EARLY rail flags", trim.early_rail && !trim.pol_rail && trim.pol == 1, 1);
+        expect("trim read once", fake.write_count, 0);
+        fake.silent = 1;
+        expect("trim silent", hp_read_trim(&port, &trim), HP_NO_ANSWER);
+        expect("trim rail named", strcmp(hp_result_name(HP_TRIM_RAIL), "unknown") != 0, 1);
+    }
 
     printf("%d passed, %d failed\n", passed, failed);
     return failed != 0;

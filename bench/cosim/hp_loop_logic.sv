@@ -3,12 +3,28 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// One input and one output vector are used because vlnggen reorders
-// ports. d_cosim maps the first node of each bracket list to the MSB.
+// d_cosim sees one input vector din[46:0] and one output vector
+// dout[106:0], and maps the first node of each bracket list to the MSB.
+// vlnggen's shim sets and reads port bits with an int shift, which wraps
+// above bit 31 and cannot take ports over 64 bits, so each vector is split
+// into ports of at most 32 bits. Verilator lists ports by width class
+// (up to 8, 16, 32 bits) and then in declaration order, and the shim joins
+// them in that order, so the upper part is the narrower port and the parts
+// are declared from the top down.
 module hp_loop_logic (
-    input  logic [33:0] din,
-    output logic [23:0] dout
+    input  logic [14:0] din_high,
+    input  logic [31:0] din_low,
+    output logic [10:0] dout_3,
+    output logic [31:0] dout_2,
+    output logic [31:0] dout_1,
+    output logic [31:0] dout_0
 );
+
+    logic [46:0]  din;
+    logic [106:0] dout;
+
+    assign din = {din_high, din_low};
+    assign {dout_3, dout_2, dout_1, dout_0} = dout;
 
     // ------------------------------------------------------------------------
     // Input unpacking
@@ -22,131 +38,192 @@ module hp_loop_logic (
     logic [4:0] band_preset;
     logic [8:0] fine_preset;
     logic [4:0] ratio;
+    logic [5:0] trim_early_preset;
+    logic [5:0] trim_pol_preset;
+    logic       track_go;
 
-    assign {ratio, fine_preset, band_preset, cnt, pol, early, enable, rst_n, ckr} = din;
+    assign {track_go, trim_early_preset, trim_pol_preset, ratio, fine_preset, band_preset, cnt, pol, early, enable,
+            rst_n, ckr} = din;
 
     // ------------------------------------------------------------------------
-    // Host
+    // Register backdoor
     // ------------------------------------------------------------------------
-    // Runs on the falling reference edge, so its requests change half a
-    // period away from the edges that synchronise them. After reset it writes
-    // BAND, FINE, RATIO and CTRL = EN | PRESET | MANUAL, so the ring runs at the
-    // preset codes with the bias up and no bias wait before the loop starts,
-    // as after calibration. RATIO is left out at its reset value of 16, which
-    // saves a write of about six periods on the transistors. TRACK keeps its
-    // reset value, so the gear, the loss-of-lock window and the SEG band are
-    // the product's own.
-    // When enable rises it writes CTRL = EN | PRESET, which starts capture
-    // from those codes, and when enable falls CTRL = 0.
-    localparam int SETUP = 4;
-
+    // The host's setup would cost the transistors some 40 fast reference
+    // periods, so the registers are set directly instead. On the first edge
+    // after the logic leaves reset BAND, FINE and RATIO take the presets and
+    // CTRL = EN | PRESET | MANUAL, so the ring runs at the preset codes with
+    // the bias up and no bias wait, as after the searches. When enable rises,
+    // CTRL = EN | PRESET and a restart start the capture from those codes.
+    // TRACK keeps its reset value, so the gear, the loss-of-lock window and
+    // the SEG band are the product's own. Bench code only: the flops are
+    // forced on a rising edge and released on the falling edge after it.
     logic        reg_req;
     logic        reg_write;
-    logic [2:0]  reg_addr;
+    logic [3:0]  reg_addr;
     logic [15:0] reg_wdata;
     logic        reg_ack;
     logic [15:0] reg_rdata;
 
-    logic [1:0]  enable_sync;
-    logic        setup_done;
-    logic        enable_done;
-    logic [2:0]  write_index;
-    logic [2:0]  write_count;
-    logic        waiting;
-    logic        busy;
+    assign reg_req   = 1'b0;
+    assign reg_write = 1'b0;
+    assign reg_addr  = '0;
+    assign reg_wdata = '0;
 
-    always_comb begin
-        unique case (write_index)
-            3'd0:    {reg_addr, reg_wdata} = {3'd2, 11'd0, band_preset};
-            3'd1:    {reg_addr, reg_wdata} = {3'd3, 7'd0, fine_preset};
-            3'd2:    {reg_addr, reg_wdata} = {3'd1, 11'd0, ratio};
-            3'd3:    {reg_addr, reg_wdata} = {3'd0, 16'h000d};
-            3'd4:    {reg_addr, reg_wdata} = {3'd0, 16'h0005};
-            default: {reg_addr, reg_wdata} = {3'd0, 16'h0000};
-        endcase
-        reg_write = 1'b1;
+    logic regs_loaded;
+    logic enable_seen;
+    logic regs_forced;
+
+    always @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            regs_loaded = 1'b0;
+            enable_seen = 1'b0;
+        end else if (ctrl.reset_n && !regs_loaded) begin
+            force ctrl.regs.band_reg = band_preset;
+            force ctrl.regs.fine_reg = fine_preset;
+            force ctrl.regs.ratio    = ratio;
+            force ctrl.regs.enable   = 1'b1;
+            force ctrl.regs.preset   = 1'b1;
+            force ctrl.regs.manual   = 1'b1;
+            regs_loaded = 1'b1;
+            regs_forced = 1'b1;
+        end else if (regs_loaded && enable && !enable_seen) begin
+            force ctrl.regs.manual  = 1'b0;
+            force ctrl.regs.restart = 1'b1;
+            enable_seen = 1'b1;
+            regs_forced = 1'b1;
+        end
     end
 
-    always_ff @(negedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            enable_sync <= '0;
-            setup_done  <= 1'b0;
-            enable_done <= 1'b0;
-            write_index <= '0;
-            write_count <= '0;
-            waiting     <= 1'b0;
-            busy        <= 1'b0;
-            reg_req     <= 1'b0;
-        end else begin
-            enable_sync <= {enable_sync[0], enable};
-            if (!busy) begin
-                if (!setup_done) begin
-                    setup_done  <= 1'b1;
-                    write_index <= 3'd0;
-                    write_count <= (ratio == 5'd16) ? 3'(SETUP - 1) : 3'(SETUP);
-                    busy        <= 1'b1;
-                end else if (enable_sync[1] && !enable_done) begin
-                    enable_done <= 1'b1;
-                    write_index <= 3'd4;
-                    write_count <= 3'd1;
-                    busy        <= 1'b1;
-                end else if (!enable_sync[1] && enable_done) begin
-                    enable_done <= 1'b0;
-                    write_index <= 3'd5;
-                    write_count <= 3'd1;
-                    busy        <= 1'b1;
-                end
-            end else if (!waiting) begin
-                if (!reg_ack) begin
-                    reg_req <= 1'b1;
-                    waiting <= 1'b1;
-                end
-            end else if (reg_req && reg_ack) begin
-                reg_req <= 1'b0;
-            end else if (!reg_req && !reg_ack) begin
-                waiting     <= 1'b0;
-                write_index <= (write_index == 3'd1 && ratio == 5'd16) ? 3'd3 : write_index + 3'd1;
-                write_count <= write_count - 3'd1;
-                if (write_count == 3'd1) busy <= 1'b0;
-            end
+    always @(negedge ckr) begin
+        if (regs_forced) begin
+            release ctrl.regs.band_reg;
+            release ctrl.regs.fine_reg;
+            release ctrl.regs.ratio;
+            release ctrl.regs.enable;
+            release ctrl.regs.preset;
+            release ctrl.regs.manual;
+            release ctrl.regs.restart;
+            regs_forced = 1'b0;
         end
     end
 
     // ------------------------------------------------------------------------
     // Logic
     // ------------------------------------------------------------------------
-    logic [4:0] band;
-    logic [8:0] fine;
-    logic       inj_en;
-    logic       seg;
-    logic       cnt_en;
-    logic       cnt_clr;
-    logic       pd;
-    logic       start;
-    logic       locked;
+    logic [4:0]  band;
+    logic [8:0]  fine;
+    logic        inj_en;
+    logic        seg;
+    logic        cnt_en;
+    logic        cnt_clr;
+    logic        pd;
+    logic        start;
+    logic        locked;
+    logic        cal;
+    logic [5:0]  trim_early;
+    logic [5:0]  trim_pol;
+    logic [30:0] fdac_unit_on;
+    logic [30:0] fdac_unit_off;
+    logic [3:0]  fdac_low_on;
+    logic [3:0]  fdac_low_off;
 
     hp_ctrl ctrl (
-        .ckr       (ckr),
-        .rst_n     (rst_n),
-        .early     (early),
-        .pol       (pol),
-        .cnt       (cnt),
-        .reg_req   (reg_req),
-        .reg_write (reg_write),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_ack   (reg_ack),
-        .reg_rdata (reg_rdata),
-        .band      (band),
-        .fine      (fine),
-        .inj_en    (inj_en),
-        .seg       (seg),
-        .cnt_en    (cnt_en),
-        .cnt_clr   (cnt_clr),
-        .pd        (pd),
-        .start     (start),
-        .locked    (locked)
+        .ckr           (ckr),
+        .rst_n         (rst_n),
+        .early         (early),
+        .pol           (pol),
+        .cnt           (cnt),
+        .reg_req       (reg_req),
+        .reg_write     (reg_write),
+        .reg_addr      (reg_addr),
+        .reg_wdata     (reg_wdata),
+        .reg_ack       (reg_ack),
+        .reg_rdata     (reg_rdata),
+        .band          (band),
+        .fine          (fine),
+        .inj_en        (inj_en),
+        .seg           (seg),
+        .cnt_en        (cnt_en),
+        .cnt_clr       (cnt_clr),
+        .pd            (pd),
+        .start         (start),
+        .locked        (locked),
+        .cal           (cal),
+        .trim_early    (trim_early),
+        .trim_pol      (trim_pol),
+        .fdac_unit_on  (fdac_unit_on),
+        .fdac_unit_off (fdac_unit_off),
+        .fdac_low_on   (fdac_low_on),
+        .fdac_low_off  (fdac_low_off)
     );
+
+    // ------------------------------------------------------------------------
+    // Calibration backdoor
+    // ------------------------------------------------------------------------
+    // The tracked window skips the detector calibration as it skips the
+    // searches. The flops of hp_cal are forced to the preset trim codes and
+    // to a finished search, so the sequencer leaves its calibration state
+    // after two periods instead of 42 and CAL stays low. This is bench code
+    // only, since the product never writes the codes from outside, and a
+    // lint with -Wall reports the forced flops as SYNCASYNCNET. A forced
+    // expression is evaluated once in the verilated model, so each change of
+    // the presets is forced again.
+    initial begin
+        force ctrl.cal_unit.trim_early = trim_early_preset;
+        force ctrl.cal_unit.trim_pol   = trim_pol_preset;
+        force ctrl.cal_unit.cal        = 1'b0;
+        force ctrl.cal_unit.done       = 1'b1;
+    end
+
+    always @(trim_early_preset or trim_pol_preset) begin
+        force ctrl.cal_unit.trim_early = trim_early_preset;
+        force ctrl.cal_unit.trim_pol   = trim_pol_preset;
+    end
+
+    // ------------------------------------------------------------------------
+    // Tracking backdoor
+    // ------------------------------------------------------------------------
+    // The tracked window starts in lock at the preset code: on the first
+    // rising edge of a capture at which TRACK_GO is high, hp_track's flops
+    // are set as if the capture had fired on that edge and acquisition had
+    // ended, so injection and the tracking gear start together, and they
+    // are released on the falling edge to run on from there. Bench code
+    // only, like the calibration backdoor above.
+    localparam int BLANK = 16;
+
+    logic go_done;
+    logic go_forced;
+
+    always @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            go_done = 1'b0;
+        end else if (track_go && ctrl.capture && !go_done) begin
+            force ctrl.track.inj_en      = 1'b1;
+            force ctrl.track.offsetting  = 1'b0;
+            force ctrl.track.stalled     = 1'b0;
+            force ctrl.track.blank_count = 5'(BLANK);
+            force ctrl.track.sign_seen   = 1'b1;
+            force ctrl.track.last_early  = ctrl.track.early_q;
+            force ctrl.track.tracking    = 1'b1;
+            force ctrl.track.accumulator = {ctrl.fine_start, 1'b1, 11'd0};
+            go_done   = 1'b1;
+            go_forced = 1'b1;
+        end
+    end
+
+    always @(negedge ckr) begin
+        if (go_forced) begin
+            release ctrl.track.inj_en;
+            release ctrl.track.offsetting;
+            release ctrl.track.stalled;
+            release ctrl.track.blank_count;
+            release ctrl.track.sign_seen;
+            release ctrl.track.last_early;
+            release ctrl.track.tracking;
+            release ctrl.track.accumulator;
+            go_forced = 1'b0;
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Output packing
@@ -161,9 +238,9 @@ module hp_loop_logic (
     assign early_q  = ctrl.track.early_q;
     assign pol_q    = ctrl.track.pol_q;
     assign tracking = ctrl.track.tracking;
-    assign unused   = ^reg_rdata;
+    assign unused   = ^{reg_rdata, reg_ack};
 
-    assign dout = {tracking, pol_q, early_q, locked, start, pd, cnt_clr, cnt_en, seg, inj_en,
-                   fine, band};
+    assign dout = {fdac_low_off, fdac_low_on, fdac_unit_off, fdac_unit_on, trim_early, trim_pol, cal,
+                   tracking, pol_q, early_q, locked, start, pd, cnt_clr, cnt_en, seg, inj_en, fine, band};
 
 endmodule

@@ -12,6 +12,9 @@ module hp_model (
     input  logic       cnt_en,
     input  logic       cnt_clr,
     input  logic       pd,
+    input  logic       cal,
+    input  logic [5:0] trim_early,
+    input  logic [5:0] trim_pol,
     output logic       early,
     output logic       pol,
     output logic [9:0] cnt
@@ -23,8 +26,9 @@ module hp_model (
     real scale         = 1.0;    // process and temperature factor on f
     real beta_strong   = 1.2;    // phase pull per injection, SEG high
     real beta_weak     = 0.6;    // phase pull per injection, SEG low
-    real early_offset  = 0.01;   // detector offsets, ring cycles
-    real pol_offset    = 0.02;
+    real early_offset  = 0.0545; // detector offsets before the trim, ring cycles
+    real pol_offset    = -0.0615;
+    real trim_lsb      = 0.004;  // offset added by one trim code above 32
     real detect_delay  = 1.0;    // ns after the rising reference edge
     real count_step    = 0.7;    // ns between counter updates
     real fine_gain     = 1.0;    // factor on the FINE range
@@ -88,28 +92,52 @@ module hp_model (
     // Injection and detectors
     // ------------------------------------------------------------------------
     // Injection holds the ring at either crossing (theta 0 or 1/2) and has a
-    // null at the quarter points between them. The enables are sampled on
-    // the falling edge, as the injection path fires on the rising edge. Both
-    // detectors read the ring on every edge, injected or not, as the
+    // null at the quarter points between them. The enables and the trims are
+    // sampled on the falling edge, as the injection path fires on the rising
+    // edge and a trim change lands too late for the decision of that edge.
+    // Both detectors read the ring on every edge, injected or not, as the
     // circuit's detector clock runs whether or not INJ_EN is high.
-    logic inj_q = 1'b0;
-    logic seg_q = 1'b0;
-    real  pol_error;
-    real  beta;
+    //
+    // Each detector's zero is its offset plus the trim's share. With CAL
+    // high the holds are equal, so a decision is high while that zero lies
+    // below the equal-hold point.
+    logic       inj_q  = 1'b0;
+    logic       seg_q  = 1'b0;
+    logic       cal_q  = 1'b0;
+    logic [5:0] early_trim_q = 6'd32;
+    logic [5:0] pol_trim_q   = 6'd32;
+    real        early_zero;
+    real        pol_zero;
+    real        pol_error;
+    real        beta;
+
+    function automatic real zero_of(input real offset, input logic [5:0] trim);
+        return offset + trim_lsb * (real'(trim) - 32.0);
+    endfunction
 
     always @(negedge ckr) begin
-        inj_q = inj_en;
-        seg_q = seg;
+        inj_q        = inj_en;
+        seg_q        = seg;
+        cal_q        = cal;
+        early_trim_q = trim_early;
+        pol_trim_q   = trim_pol;
     end
 
     always @(posedge ckr) begin
         advance();
-        theta     = phase - $floor(phase + 0.5);
-        pol_error = theta - pol_offset;
-        pol_error = pol_error - $floor(pol_error + 0.5);
-        early <= #(detect_delay) (theta > early_offset);
-        pol   <= #(detect_delay) (pol_stuck >= 0) ? pol_stuck[0]
-                                                  : (pol_error < 0.25 && pol_error > -0.25);
+        theta      = phase - $floor(phase + 0.5);
+        early_zero = zero_of(early_offset, early_trim_q);
+        pol_zero   = zero_of(pol_offset, pol_trim_q);
+        pol_error  = theta - pol_zero;
+        pol_error  = pol_error - $floor(pol_error + 0.5);
+        if (cal_q) begin
+            early <= #(detect_delay) (early_zero < 0.0);
+            pol   <= #(detect_delay) (pol_stuck >= 0) ? pol_stuck[0] : (pol_zero < 0.0);
+        end else begin
+            early <= #(detect_delay) (theta > early_zero);
+            pol   <= #(detect_delay) (pol_stuck >= 0) ? pol_stuck[0]
+                                                      : (pol_error < 0.25 && pol_error > -0.25);
+        end
         if (inj_q) begin
             beta  = seg_q ? beta_strong : beta_weak;
             phase = phase - beta * $sin(4.0 * 3.14159265358979 * theta) / (4.0 * 3.14159265358979);

@@ -21,6 +21,12 @@ module tb_logic;
     localparam real ERROR_MAX    = 0.002;  // free-running error when locked
     localparam real THETA_MAX    = 0.1;    // phase error when locked, cycles
 
+    // Sequencer states that the monitors follow
+    localparam logic [3:0] SEQ_BAND    = 4'd2;
+    localparam logic [3:0] SEQ_FAIL    = 4'd9;
+    localparam logic [3:0] SEQ_RESTART = 4'd10;
+    localparam logic [3:0] SEQ_CAL     = 4'd11;
+
     // ------------------------------------------------------------------------
     // Wiring
     // ------------------------------------------------------------------------
@@ -29,7 +35,7 @@ module tb_logic;
     logic        rst_n     = 1'b1;
     logic        reg_req   = 1'b0;
     logic        reg_write = 1'b0;
-    logic [2:0]  reg_addr  = '0;
+    logic [3:0]  reg_addr  = '0;
     logic [15:0] reg_wdata = '0;
     logic        reg_ack;
     logic [15:0] reg_rdata;
@@ -42,6 +48,13 @@ module tb_logic;
     logic        pd;
     logic        start;
     logic        locked;
+    logic        cal;
+    logic [5:0]  trim_early;
+    logic [5:0]  trim_pol;
+    logic [30:0] fdac_unit_on;
+    logic [30:0] fdac_unit_off;
+    logic [3:0]  fdac_low_on;
+    logic [3:0]  fdac_low_off;
     logic        early;
     logic        pol;
     logic [9:0]  cnt;
@@ -49,40 +62,50 @@ module tb_logic;
     always #(PERIOD / 2) if (clock_on) ckr = ~ckr;
 
     hp_ctrl dut (
-        .ckr       (ckr),
-        .rst_n     (rst_n),
-        .early     (early),
-        .pol       (pol),
-        .cnt       (cnt),
-        .reg_req   (reg_req),
-        .reg_write (reg_write),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_ack   (reg_ack),
-        .reg_rdata (reg_rdata),
-        .band      (band),
-        .fine      (fine),
-        .inj_en    (inj_en),
-        .seg       (seg),
-        .cnt_en    (cnt_en),
-        .cnt_clr   (cnt_clr),
-        .pd        (pd),
-        .start     (start),
-        .locked    (locked)
+        .ckr           (ckr),
+        .rst_n         (rst_n),
+        .early         (early),
+        .pol           (pol),
+        .cnt           (cnt),
+        .reg_req       (reg_req),
+        .reg_write     (reg_write),
+        .reg_addr      (reg_addr),
+        .reg_wdata     (reg_wdata),
+        .reg_ack       (reg_ack),
+        .reg_rdata     (reg_rdata),
+        .band          (band),
+        .fine          (fine),
+        .inj_en        (inj_en),
+        .seg           (seg),
+        .cnt_en        (cnt_en),
+        .cnt_clr       (cnt_clr),
+        .pd            (pd),
+        .start         (start),
+        .locked        (locked),
+        .cal           (cal),
+        .trim_early    (trim_early),
+        .trim_pol      (trim_pol),
+        .fdac_unit_on  (fdac_unit_on),
+        .fdac_unit_off (fdac_unit_off),
+        .fdac_low_on   (fdac_low_on),
+        .fdac_low_off  (fdac_low_off)
     );
 
     hp_model model (
-        .ckr     (ckr),
-        .band    (band),
-        .fine    (fine),
-        .inj_en  (inj_en),
-        .seg     (seg),
-        .cnt_en  (cnt_en),
-        .cnt_clr (cnt_clr),
-        .pd      (pd),
-        .early   (early),
-        .pol     (pol),
-        .cnt     (cnt)
+        .ckr        (ckr),
+        .band       (band),
+        .fine       (fine),
+        .inj_en     (inj_en),
+        .seg        (seg),
+        .cnt_en     (cnt_en),
+        .cnt_clr    (cnt_clr),
+        .pd         (pd),
+        .cal        (cal),
+        .trim_early (trim_early),
+        .trim_pol   (trim_pol),
+        .early      (early),
+        .pol        (pol),
+        .cnt        (cnt)
     );
 
     // ------------------------------------------------------------------------
@@ -105,7 +128,7 @@ module tb_logic;
     // ------------------------------------------------------------------------
     // A four-phase access from a host on its own clock. A port that gives no
     // acknowledge within HOST_POLLS steps is reported as not answering.
-    task automatic access(input bit write, input logic [2:0] addr, input logic [15:0] data,
+    task automatic access(input bit write, input logic [3:0] addr, input logic [15:0] data,
                           output logic [15:0] value, output bit answered);
         reg_addr  = addr;
         reg_write = write;
@@ -123,14 +146,14 @@ module tb_logic;
         #(HOST_STEP);
     endtask
 
-    task automatic write_reg(input logic [2:0] addr, input logic [15:0] data);
+    task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
         logic [15:0] value;
         bit          answered;
         access(1'b1, addr, data, value, answered);
         check(answered, $sformatf("write of register %0d answered", addr));
     endtask
 
-    task automatic read_reg(input logic [2:0] addr, output logic [15:0] value);
+    task automatic read_reg(input logic [3:0] addr, output logic [15:0] value);
         bit answered;
         access(1'b0, addr, 16'd0, value, answered);
         check(answered, $sformatf("read of register %0d answered", addr));
@@ -212,17 +235,31 @@ module tb_logic;
         end
     endtask
 
+    // Trim code that the calibration should find for a detector offset: the
+    // highest code whose zero still lies below the equal-hold point, or 0
+    function automatic int expected_trim(input real offset);
+        int code;
+        code = 0;
+        for (int t = 0; t < 64; t++) if (model.zero_of(offset, 6'(t)) < 0.0) code = t;
+        return code;
+    endfunction
+
+    function automatic bit at_rail(input int code);
+        return code == 0 || code == 63;
+    endfunction
+
     // ------------------------------------------------------------------------
     // Monitors
     // ------------------------------------------------------------------------
     // Rules that hold in every case, checked 1 ns after each rising edge.
-    int  captures   = 0;
-    int  cap_band   = 0;
-    int  cap_fine   = 0;
-    real cap_error  = 0.0;
-    int  ratio_now  = 16;
-    bit  last_inj   = 1'b0;
-    int  rule_fails = 0;
+    int         captures   = 0;
+    int         cap_band   = 0;
+    int         cap_fine   = 0;
+    real        cap_error  = 0.0;
+    int         ratio_now  = 16;
+    bit         last_inj   = 1'b0;
+    logic [3:0] last_state = '0;
+    int         rule_fails = 0;
 
     int cycle        = 0;
     int cap_cycle    = 0;
@@ -290,12 +327,62 @@ module tb_logic;
                 rule_fails++;
                 check(1'b0, "SEG low during capture");
             end
-            if (inj_en && (cnt_en || pd)) begin
+            if (inj_en && pd) begin
                 rule_fails++;
-                check(1'b0, "injection during a count or power-down");
+                check(1'b0, "injection during power-down");
+            end
+            if (cal && (dut.seq_state != SEQ_CAL || inj_en || cnt_en)) begin
+                rule_fails++;
+                check(1'b0, $sformatf("CAL high in state %0d, INJ_EN %b, CNT_EN %b", dut.seq_state, inj_en,
+                                      cnt_en));
+            end
+            // The counter stops on the edge after the state that used it.
+            if (cnt_en && (last_state < 4'd2 || last_state > 4'd5)) begin
+                rule_fails++;
+                check(1'b0, $sformatf("counting after state %0d", last_state));
+            end
+            if (fdac_unit_on != 31'((64'd1 << fine[8:4]) - 64'd1) || fdac_unit_off != ~fdac_unit_on
+                    || fdac_low_on != fine[3:0] || fdac_low_off != ~fine[3:0]) begin
+                rule_fails++;
+                check(1'b0, $sformatf("DAC switches %h %h for FINE %0d", fdac_unit_on, fdac_low_on, fine));
             end
         end
-        last_inj = inj_en;
+        last_inj   = inj_en;
+        last_state = dut.seq_state;
+    end
+
+    // ------------------------------------------------------------------------
+    // Rate under the lock flag
+    // ------------------------------------------------------------------------
+    // The ring's advance over the last 16 periods is compared with 16 x N.
+    // The flag may stay up at a wrong rate only for as long as the loss
+    // detector takes to see a slip.
+    localparam int RATE_GRACE = 48;
+
+    real phase_seen [16];
+    real advance_16      = 0.0;
+    int  wrong_rate      = 0;
+    int  rate_fails      = 0;
+    int  cal_cycles      = 0;
+    int  band_entries    = 0;
+    bit  last_band_state = 1'b0;
+
+    always @(posedge ckr) begin
+        real phase_now;
+        #1;
+        phase_now  = model.phase + model.freq * ($realtime - model.t_last);
+        advance_16 = phase_now - phase_seen[cycle % 16];
+        phase_seen[cycle % 16] = phase_now;
+        if (cycle > 16 && locked && abs_real(advance_16 - 16.0 * dut.ratio) > 2.0) wrong_rate++;
+        else                                                                      wrong_rate = 0;
+        if (wrong_rate == RATE_GRACE && rate_fails < 10) begin
+            rate_fails++;
+            check(1'b0, $sformatf("lock flag up for %0d periods with the ring at %.2f cycles a period, N = %0d",
+                                  RATE_GRACE, advance_16 / 16.0, dut.ratio));
+        end
+        if (cal) cal_cycles++;
+        if (dut.seq_state == SEQ_BAND && !last_band_state) band_entries++;
+        last_band_state = dut.seq_state == SEQ_BAND;
     end
 
     // ------------------------------------------------------------------------
@@ -310,10 +397,6 @@ module tb_logic;
     // code, and tracking then moves FINE by at most one code a period. An
     // entry that leads into the searches ends with band 16 and FINE 256, and
     // a stalled capture leaves FINE at its capture code.
-    localparam logic [3:0] SEQ_BAND    = 4'd2;
-    localparam logic [3:0] SEQ_FAIL    = 4'd9;
-    localparam logic [3:0] SEQ_RESTART = 4'd10;
-
     int    entries        = 0;
     int    entry_faults   = 0;
     bit    entering       = 1'b0;
@@ -442,6 +525,10 @@ module tb_logic;
         end
     endtask
 
+    task automatic wait_unlocked(input int limit);
+        for (int k = 0; k < limit && locked; k++) @(posedge ckr);
+    endtask
+
     task automatic wait_state(input logic [3:0] code, input int limit, output int took);
         took = -1;
         for (int k = 1; k <= limit && took < 0; k++) begin
@@ -537,6 +624,12 @@ module tb_logic;
     bit          answered;
     int          trace [3];
     int          lock_time [3];
+    int          cal_high;
+    int          bands_before;
+    int          start_last;
+    int          cal_first;
+    int          cal_last;
+    int          band_first;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -547,17 +640,33 @@ module tb_logic;
         for (int n = 8; n <= 16; n++) begin
             write_reg(3'd0, 16'h0000);
             start_high = 0;
+            cal_high   = 0;
+            start_last = -1;
+            cal_first  = -1;
+            cal_last   = -1;
+            band_first = -1;
             fork
                 bring_up(n, $sformatf("N = %0d", n), took);
-                begin
-                    repeat (400) begin
-                        @(posedge ckr);
-                        #1;
-                        if (start) start_high++;
+                for (int k = 0; k < 400; k++) begin
+                    @(posedge ckr);
+                    #1;
+                    if (start) begin
+                        start_high++;
+                        start_last = k;
                     end
+                    if (cal) begin
+                        cal_high++;
+                        if (cal_first < 0) cal_first = k;
+                        cal_last = k;
+                    end
+                    if (dut.seq_state == SEQ_BAND && band_first < 0) band_first = k;
                 end
             join
             check(start_high == 100, $sformatf("N = %0d: START high for %0d cycles", n, start_high));
+            check(cal_high == 42, $sformatf("N = %0d: CAL high for %0d cycles", n, cal_high));
+            check(start_last >= 0 && start_last < cal_first && cal_last < band_first,
+                  $sformatf("N = %0d: bias wait, calibration, band search in turn (%0d, %0d to %0d, %0d)", n,
+                            start_last, cal_first, cal_last, band_first));
             check(dut.band == cap_band, $sformatf("N = %0d: band held", n));
             check_locked($sformatf("N = %0d", n));
             $display("  [%s] N = %0d locked in %0d cycles", case_name, n, took);
@@ -642,7 +751,6 @@ module tb_logic;
             int offset;
             f0     = fine_for(best, target(12));
             offset = capture_offset(12);
-            force model.pol = 1'b0;
             write_reg(3'd0, 16'h0000);
             write_reg(3'd1, 16'd12);
             write_reg(3'd2, 16'(best));
@@ -651,6 +759,9 @@ module tb_logic;
             fork
                 write_reg(3'd0, 16'h0005);
             join_none
+            // POL goes wrong once the calibration has its code.
+            @(negedge cal);
+            force model.pol = 1'b0;
             @(posedge dut.capture);
             for (int k = 0; k < 135; k++) begin
                 @(posedge ckr);
@@ -696,6 +807,9 @@ module tb_logic;
             read_reg(3'd5, value);
             calfail_stall[v] = (took > 0 && value[3:0] == 4'd9 && value[10] && value[8:6] == 3'd0);
             check(calfail_stall[v], $sformatf("STATUS %h reports the stall", value));
+            read_reg(4'd8, value);
+            check(value[13:8] == (v ? 6'd63 : 6'd0) && value[14],
+                  $sformatf("TRIM %h: POL code at the rail it was stuck towards", value));
             cycles(20);
             check(dut.state == 4'd9 && !inj_en, "the stall holds without injection");
             model.pol_stuck = -1;
@@ -914,6 +1028,24 @@ module tb_logic;
         check(value == 16'h4850, "ID is read-only");
         read_reg(3'd6, value);
         check(value != 16'h0000 && value[15:12] == 4'd0, $sformatf("COUNT is read-only (%h)", value));
+        check(value >= 16'(16 * ratio_now - 1) && value <= 16'(16 * ratio_now + 1),
+              $sformatf("COUNT reads %0d from the rate check, 16 x N is %0d", value, 16 * ratio_now));
+        begin
+            logic [15:0] trim_word;
+            read_reg(4'd8, trim_word);
+            check(trim_word[5:0] == trim_early && trim_word[13:8] == trim_pol && trim_word[7] == 1'b0
+                  && trim_word[15] == 1'b0,
+                  $sformatf("TRIM %h reads codes %0d and %0d", trim_word, trim_early, trim_pol));
+            write_reg(4'd8, ~trim_word);
+            read_reg(4'd8, value);
+            check(value == trim_word && trim_early == trim_word[5:0] && trim_pol == trim_word[13:8],
+                  $sformatf("TRIM is read-only (%h)", value));
+            for (int a = 9; a < 16; a++) begin
+                write_reg(4'(a), 16'hffff);
+                read_reg(4'(a), value);
+                check(value == 16'h0000, $sformatf("address %0d reads %h", a, value));
+            end
+        end
         write_reg(3'd4, 16'hff02);
         read_reg(3'd4, value);
         check(value == 16'h1f06, $sformatf("TRACK K = 2 clamped to 6 (%h)", value));
@@ -989,8 +1121,10 @@ module tb_logic;
             write_reg(3'd3, 16'(f16));
             ratio_now = 16;
             write_reg(3'd0, 16'h000d);
-            cycles(20);
-            check(band == 5'(b16) && fine == 9'(f16) && !inj_en, "MANUAL with PRESET runs at the preset codes");
+            wait_state(4'd8, 100, took);
+            cycles(4);
+            check(took > 0 && band == 5'(b16) && fine == 9'(f16) && !inj_en,
+                  "MANUAL with PRESET runs at the preset codes after the calibration");
 
             // From the manual codes
             count_before = captures;
@@ -999,29 +1133,54 @@ module tb_logic;
             check(took > 0 && captures == count_before + 1, "locks once from the manual codes");
             check_locked("from the manual codes");
 
-            // One wrong POL read while locked
+            // One wrong POL read while locked is outvoted.
             write_reg(3'd5, 16'h0020);
             count_before = captures;
             @(posedge ckr);
             #3 force model.pol = 1'b0;
             @(posedge ckr);
             #0.5 release model.pol;
+            hold(200, unlocked, off_phase);
+            check(unlocked == 0 && captures == count_before, "one wrong POL read keeps the lock");
+            read_reg(3'd5, value);
+            check(!value[5], "no loss flagged for one wrong POL read");
+
+            // Two in a row are a loss.
+            @(posedge ckr);
+            #3 force model.pol = 1'b0;
+            repeat (2) @(posedge ckr);
+            #0.5 release model.pol;
+            check(!locked, "two wrong POL reads in a row drop the lock");
             wait_lock(LOCK_LIMIT, took);
             check(took > 0 && captures == count_before + 1, "relocks to the preset after a loss");
             read_reg(3'd5, value);
             check(value[5], "STATUS flags the loss");
             check_locked("after the loss");
 
-            // New codes and N = 12
+            // A new ratio clears PRESET and goes through the searches.
             write_reg(3'd2, 16'(b12));
             write_reg(3'd3, 16'(f12));
             count_before = captures;
+            bands_before = band_entries;
             ratio_now    = 12;
             write_reg(3'd1, 16'd12);
+            wait_unlocked(20);
+            wait_lock(LOCK_LIMIT, took);
+            check(took > 0 && captures == count_before + 1 && band_entries == bands_before + 1,
+                  $sformatf("relocks at N = 12 through the searches (%0d band searches)",
+                            band_entries - bands_before));
+            read_reg(3'd0, value);
+            check(value == 16'h0001, $sformatf("the RATIO write cleared PRESET (CTRL %h)", value));
+            check_locked("after the ratio change");
+
+            // PRESET set again captures from the new codes.
+            count_before = captures;
+            write_reg(3'd0, 16'h0005);
+            wait_unlocked(20);
             wait_lock(LOCK_LIMIT, took);
             check(took > 0 && captures == count_before + 1, "relocks to the new preset at N = 12");
             check(dut.fine_start == 9'(f12) && band == 5'(b12), "capture from the new codes");
-            check_locked("after the ratio change");
+            check_locked("PRESET at N = 12");
 
             // A stall, then RESTART with POL live again
             model.pol_stuck = 1;
@@ -1036,6 +1195,154 @@ module tb_logic;
             check_locked("after the stall");
             $display("  [%s] %0d capture entries", case_name, entries - entries_before);
             write_reg(3'd0, 16'h0000);
+        end
+
+        // ---- detector calibration ----
+        // Offsets of both signs, one pair past the top and bottom rails and
+        // one past the opposite rails. A code at a rail is flagged in TRIM,
+        // and the sequence goes on to the capture.
+        case_name = "detector calibration";
+        begin
+            real early_set [6] = '{0.0545, -0.0415, 0.1013, -0.1107, 0.15, -0.15};
+            real pol_set   [6] = '{-0.0615, 0.0237, -0.0882, 0.0051, -0.14, 0.14};
+            real early_default;
+            real pol_default;
+            int  b0;
+            int  f0;
+            early_default = model.early_offset;
+            pol_default   = model.pol_offset;
+            model.set_scale(1.0);
+            preset_codes(16, b0, f0);
+            foreach (early_set[k]) begin
+                int    expect_early;
+                int    expect_pol;
+                int    cal_before;
+                bit    rails;
+                string where;
+                write_reg(3'd0, 16'h0000);
+                model.early_offset = early_set[k];
+                model.pol_offset   = pol_set[k];
+                expect_early = expected_trim(early_set[k]);
+                expect_pol   = expected_trim(pol_set[k]);
+                rails        = at_rail(expect_early) || at_rail(expect_pol);
+                where        = $sformatf("offsets %.4f and %.4f", early_set[k], pol_set[k]);
+                cal_before   = cal_cycles;
+                count_before = captures;
+                preset_capture(16, b0, f0, 0.0, took);
+                read_reg(4'd8, value);
+                check(cal_cycles - cal_before == 42,
+                      $sformatf("%s: CAL high for %0d periods", where, cal_cycles - cal_before));
+                check(value[5:0] == 6'(expect_early) && value[13:8] == 6'(expect_pol),
+                      $sformatf("%s: TRIM %h, codes %0d and %0d expected", where, value, expect_early,
+                                expect_pol));
+                check(value[6] == at_rail(expect_early) && value[14] == at_rail(expect_pol),
+                      $sformatf("%s: TRIM %h flags the rails", where, value));
+                check(captures > count_before, $sformatf("%s: the capture follows", where));
+                $display("  [%s] %s: codes %0d and %0d, residual %.4f and %.4f cycles, lock after %0d periods",
+                         case_name, where, value[5:0], value[13:8], model.zero_of(early_set[k], value[5:0]),
+                         model.zero_of(pol_set[k], value[13:8]), took);
+                if (rails) check(took > 0, $sformatf("%s: locks with the codes at the rails", where));
+                else       check_locked(where);
+            end
+            model.early_offset = early_default;
+            model.pol_offset   = pol_default;
+            write_reg(3'd0, 16'h0000);
+        end
+
+        // ---- preset start, then a rate change ----
+        // The RATIO write must clear PRESET, so the loop searches for the new
+        // rate instead of capturing at the old codes, and the lock flag stays
+        // low until the ring runs at 16 x N. The detector codes are kept.
+        case_name = "preset then ratio change";
+        begin
+            int b0;
+            int f0;
+            int cal_before;
+            int wrong_lock;
+            model.set_scale(1.0);
+            preset_codes(16, b0, f0);
+            preset_capture(16, b0, f0, 0.0, took);
+            check(took > 0, "preset capture at N = 16 locks");
+            check_locked("preset at N = 16");
+            count_before = captures;
+            bands_before = band_entries;
+            cal_before   = cal_cycles;
+            wrong_lock   = 0;
+            write_reg(3'd1, 16'd8);
+            ratio_now = 8;
+            wait_unlocked(20);
+            took = -1;
+            for (int k = 1; k <= LOCK_LIMIT && took < 0; k++) begin
+                @(posedge ckr);
+                #1;
+                if (locked && abs_real(model.freq / target(8) - 1.0) > 0.01) wrong_lock++;
+                if (locked) took = k;
+            end
+            check(took > 0 && wrong_lock == 0, $sformatf("locks at N = 8 only (%0d periods at a wrong rate)",
+                                                         wrong_lock));
+            check(band_entries == bands_before + 1 && captures == count_before + 1,
+                  $sformatf("one band search and one capture after the write (%0d, %0d)",
+                            band_entries - bands_before, captures - count_before));
+            check(cal_cycles == cal_before, "the detector codes are kept over the rate change");
+            ideal_band(8, best, margin);
+            check(cap_band == best || margin < 0.01, $sformatf("band %0d for N = 8, nearest %0d", cap_band, best));
+            read_reg(3'd0, value);
+            check(value == 16'h0001, $sformatf("PRESET cleared (CTRL %h)", value));
+            check_locked("N = 8 after the preset start");
+            read_reg(3'd6, value);
+            check(value >= 16'd127 && value <= 16'd129, $sformatf("COUNT reads %0d at N = 8", value));
+            write_reg(3'd0, 16'h0000);
+        end
+
+        // ---- a ring held on a neighbouring harmonic ----
+        // The preset codes of one ratio are captured with the next ratio set.
+        // Injection holds the ring at its own harmonic, which the detectors
+        // cannot tell from the wanted one, so only the count keeps the flag
+        // low. The run covers the no-lock timeout and the capture after it.
+        case_name = "neighbouring harmonic";
+        begin
+            int rings  [2] = '{16, 12};
+            int ratios [2] = '{15, 13};
+            foreach (rings[i]) begin
+                int    b0;
+                int    f0;
+                int    lock_periods;
+                int    held;
+                string where;
+                where = $sformatf("ring at %0d x 50 MHz, N = %0d", rings[i], ratios[i]);
+                write_reg(3'd0, 16'h0000);
+                write_reg(3'd5, 16'h0020);
+                model.set_scale(1.0);
+                preset_codes(rings[i], b0, f0);
+                count_before = captures;
+                ratio_now    = ratios[i];
+                fork
+                    preset_capture(ratios[i], b0, f0, 0.0, took);
+                join_none
+                lock_periods = 0;
+                held         = 0;
+                @(posedge dut.capture);
+                for (int k = 0; k < 4600; k++) begin
+                    @(posedge ckr);
+                    #1;
+                    if (locked) lock_periods++;
+                    if (inj_en && dut.tracking && abs_real(advance_16 - 16.0 * rings[i]) < 0.5) held++;
+                end
+                disable fork;
+                check(lock_periods == 0, $sformatf("%s: no lock (%0d periods with the flag)", where, lock_periods));
+                check(held > 3000, $sformatf("%s: held at the ring's harmonic for %0d periods", where, held));
+                check(captures >= count_before + 2, $sformatf("%s: the no-lock timeout captures again (%0d)",
+                                                              where, captures - count_before));
+                read_reg(3'd6, value);
+                check(value >= 16'(16 * rings[i] - 1) && value <= 16'(16 * rings[i] + 1),
+                      $sformatf("%s: COUNT reads %0d", where, value));
+                read_reg(3'd5, value);
+                check(value[5] && !value[4], $sformatf("%s: STATUS %h flags the loss, not lock", where, value));
+                $display("  [%s] %s: held %0d of 4600 periods, %0d captures, no lock", case_name, where, held,
+                         captures - count_before);
+            end
+            write_reg(3'd0, 16'h0000);
+            write_reg(3'd5, 16'h0020);
         end
 
         // ---- verdict ----

@@ -12,7 +12,7 @@ module tb_reset;
     logic [9:0]  cnt       = '0;
     logic        reg_req   = 1'b0;
     logic        reg_write = 1'b0;
-    logic [2:0]  reg_addr  = '0;
+    logic [3:0]  reg_addr  = '0;
     logic [15:0] reg_wdata = '0;
     logic        reg_ack;
     logic [15:0] reg_rdata;
@@ -25,6 +25,13 @@ module tb_reset;
     logic        pd;
     logic        start;
     logic        locked;
+    logic        cal;
+    logic [5:0]  trim_early;
+    logic [5:0]  trim_pol;
+    logic [30:0] fdac_unit_on;
+    logic [30:0] fdac_unit_off;
+    logic [3:0]  fdac_low_on;
+    logic [3:0]  fdac_low_off;
 
     hp_ctrl dut (.*);
 
@@ -32,13 +39,15 @@ module tb_reset;
     // Unknown outputs
     // ------------------------------------------------------------------------
     // An output counts once if any of its bits is x or z at any sample.
-    logic [10:0] unknown = '0;
+    logic [17:0] unknown = '0;
 
     task automatic sample(input string when);
-        logic [10:0] now;
+        logic [17:0] now;
         now = {$isunknown(reg_ack), $isunknown(reg_rdata), $isunknown(band), $isunknown(fine),
                $isunknown(inj_en), $isunknown(seg), $isunknown(cnt_en), $isunknown(cnt_clr),
-               $isunknown(pd), $isunknown(start), $isunknown(locked)};
+               $isunknown(pd), $isunknown(start), $isunknown(locked), $isunknown(cal),
+               $isunknown(trim_early), $isunknown(trim_pol), $isunknown(fdac_unit_on),
+               $isunknown(fdac_unit_off), $isunknown(fdac_low_on), $isunknown(fdac_low_off)};
         if (now != 0) $display("unknown outputs %b %s", now, when);
         unknown = unknown | now;
     endtask

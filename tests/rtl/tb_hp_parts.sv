@@ -50,6 +50,7 @@ module tb_hp_parts;
 
     // Counting window against a gated ring counter
     logic        count_start = 1'b0;
+    logic        count_stop  = 1'b0;
     logic        long_window = 1'b0;
     logic [9:0]  cnt = '0;
     logic        cnt_en;
@@ -61,6 +62,7 @@ module tb_hp_parts;
         .ckr         (ckr),
         .rst_n       (rst_n),
         .start       (count_start),
+        .stop        (count_stop),
         .long_window (long_window),
         .cnt         (cnt),
         .cnt_en      (cnt_en),
@@ -77,7 +79,7 @@ module tb_hp_parts;
     // Registers
     logic        reg_req = 1'b0;
     logic        reg_write = 1'b0;
-    logic [2:0]  reg_addr = '0;
+    logic [3:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
     logic        reg_ack;
     logic [15:0] reg_rdata;
@@ -92,6 +94,9 @@ module tb_hp_parts;
     logic [3:0]  window_code;
     logic [4:0]  seg_band;
     logic        lost = 1'b0;
+    logic [5:0]  trim_early = 6'd19;
+    logic [5:0]  trim_pol = 6'd46;
+    logic        trim_done = 1'b0;
     int          restarts = 0;
 
     hp_regs regs (
@@ -119,7 +124,10 @@ module tb_hp_parts;
         .lost        (lost),
         .count       (12'd1234),
         .band        (5'd9),
-        .fine        (9'd301)
+        .fine        (9'd301),
+        .trim_early  (trim_early),
+        .trim_pol    (trim_pol),
+        .trim_done   (trim_done)
     );
 
     always @(posedge ckr) if (restart) restarts++;
@@ -154,7 +162,7 @@ module tb_hp_parts;
         end
     endtask
 
-    task automatic access(input bit write, input logic [2:0] addr, input logic [15:0] data,
+    task automatic access(input bit write, input logic [3:0] addr, input logic [15:0] data,
                           output logic [15:0] value);
         reg_addr  = addr;
         reg_write = write;
@@ -208,6 +216,27 @@ module tb_hp_parts;
         check(result == 0, $sformatf("stopped ring counts %0d", result));
         ring_on = 1'b1;
 
+        // A stop abandons a window without a done, and the next one is whole.
+        ring_half = 0.625;
+        @(negedge ckr);
+        long_window = 1'b0;
+        count_start = 1'b1;
+        @(negedge ckr);
+        count_start = 1'b0;
+        repeat (10) @(negedge ckr);
+        count_stop = 1'b1;
+        @(negedge ckr);
+        count_stop = 1'b0;
+        check(!cnt_en && cnt_clr, "stop closes the gate and clears the counter");
+        result = 0;
+        for (int k = 0; k < 30; k++) begin
+            @(negedge ckr);
+            if (count_done) result++;
+        end
+        check(result == 0, $sformatf("no done after a stop (%0d)", result));
+        window(1'b0, result);
+        check(result >= 255 && result <= 257, $sformatf("16 periods after a stop count %0d", result));
+
         // Registers: reset values, refused ratio, clamps, read-only words
         access(1'b0, 3'd7, 16'd0, value);
         check(value == 16'h4850, $sformatf("ID reads %h", value));
@@ -237,6 +266,42 @@ module tb_hp_parts;
         access(1'b1, 3'd0, 16'h0003, value);
         access(1'b0, 3'd0, 16'd0, value);
         check(value == 16'h0001 && enable && restarts == 2, "RESTART clears itself");
+
+        // An accepted RATIO write clears PRESET, a refused one keeps it.
+        access(1'b1, 3'd0, 16'h0005, value);
+        access(1'b1, 3'd1, 16'd7, value);
+        access(1'b0, 3'd0, 16'd0, value);
+        check(value == 16'h0005 && preset, "refused RATIO keeps PRESET");
+        access(1'b1, 3'd1, 16'd8, value);
+        access(1'b0, 3'd0, 16'd0, value);
+        check(value == 16'h0001 && !preset && enable && ratio == 5'd8, "RATIO 8 clears PRESET");
+
+        // TRIM: both codes, rail flags only once the search is done
+        access(1'b0, 4'd8, 16'd0, value);
+        check(value == 16'h2e13, $sformatf("TRIM reads %h", value));
+        access(1'b1, 4'd8, 16'h0000, value);
+        access(1'b0, 4'd8, 16'd0, value);
+        check(value == 16'h2e13, "TRIM is read-only");
+        trim_early = 6'd0;
+        trim_pol   = 6'd63;
+        access(1'b0, 4'd8, 16'd0, value);
+        check(value == 16'h3f00, $sformatf("no rail flags while searching (%h)", value));
+        trim_done = 1'b1;
+        access(1'b0, 4'd8, 16'd0, value);
+        check(value == 16'h7f40, $sformatf("rail flags on both codes (%h)", value));
+        trim_early = 6'd63;
+        trim_pol   = 6'd1;
+        access(1'b0, 4'd8, 16'd0, value);
+        check(value == 16'h017f, $sformatf("EARLY rail at 63 only (%h)", value));
+
+        // Unused addresses read 0 and ignore writes.
+        for (int a = 9; a < 16; a++) begin
+            access(1'b1, 4'(a), 16'hffff, value);
+            access(1'b0, 4'(a), 16'd0, value);
+            check(value == 16'h0000, $sformatf("address %0d reads %h", a, value));
+        end
+        access(1'b0, 3'd7, 16'd0, value);
+        check(value == 16'h4850, "ID after the unused addresses");
 
         // Without CKR the port stays silent.
         @(negedge ckr);

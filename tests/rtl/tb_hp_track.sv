@@ -19,6 +19,7 @@ module tb_hp_track;
     logic [3:0] window_code = 4'd6;
     logic       early = 1'b0;
     logic       pol = 1'b0;
+    logic       rate_ok = 1'b1;
 
     logic [8:0] fine;
     logic       inj_en;
@@ -68,6 +69,7 @@ module tb_hp_track;
         .fine        (fine),
         .fine_ref    (fine_preset),
         .rail        (rail),
+        .rate_ok     (rate_ok),
         .window_code (window_code),
         .locked      (locked),
         .lost        (lost)
@@ -262,11 +264,16 @@ module tb_hp_track;
         check(locked && lost_count == 0 && fine < 9'd197, "lock held while FINE walks down");
         k_track = 4'd8;
 
-        // A wrong POL while locked is a loss.
+        // One wrong POL read while locked is outvoted, two in a row are a loss.
         edge_then(0, 0);
         edge_then(0, 1);
         edge_then(0, 1);
-        check(lost_count == 1 && !locked, "POL wrong while locked gives a loss");
+        check(lost_count == 0 && locked, "one wrong POL read while locked keeps the lock");
+        edge_then(0, 0);
+        edge_then(0, 0);
+        edge_then(0, 1);
+        edge_then(0, 1);
+        check(lost_count == 1 && !locked, "two wrong POL reads in a row give a loss");
 
         // Drift beyond the window code: 1 gives 16 codes from the preset.
         window_code = 4'd1;
@@ -291,6 +298,34 @@ module tb_hp_track;
         end
         // The 64th wrong read passes the retiming flop and the loss flop.
         check(first == 65, $sformatf("64 wrong reads before lock give a loss (cycle %0d)", first));
+
+        // Lock waits for the rate check, and a wrong count while locked is a
+        // loss.
+        enable = 1'b0;
+        edge_then(0, 1);
+        edge_then(0, 1);
+        rate_ok = 1'b0;
+        enable  = 1'b1;
+        timed_start(0, first);
+        check(inj_en, "injection starts with the rate check low");
+        first = -1;
+        for (int k = 0; k < 200 && first < 0; k++) begin
+            edge_then(k % 2, 1);
+            if (locked) first = k;
+        end
+        check(first < 0 && tracking, "no lock while the rate check fails");
+        rate_ok = 1'b1;
+        for (int k = 0; k < 10 && first < 0; k++) begin
+            edge_then(k % 2, 1);
+            if (locked) first = k;
+        end
+        check(first == 0, $sformatf("lock on the first edge with the rate check passed (cycle %0d)", first));
+        lost_count = 0;
+        rate_ok    = 1'b0;
+        edge_then(0, 1);
+        edge_then(1, 1);
+        check(lost_count == 1 && !locked, "a wrong count while locked gives a loss");
+        rate_ok = 1'b1;
 
         // Saturation at 511
         enable = 1'b0;

@@ -185,3 +185,61 @@ MANUAL's first period hold it. In PRESET mode the restart state loads FINE with 
 together with BAND, a stall returns FINE to the capture code, and hp_ctrl takes FINE from the
 sequencer for the first capture period, before hp_track has loaded. The bench and the wrapper test
 now pass with no failures, and no capture takes an extra period.
+
+## A rate change after a preset start kept the old rate
+
+Design review R27 found that a RATIO write after a preset start captured again from the BAND and FINE
+registers of the old rate, and that nothing compared the ring's count with 16 x N once injection was on.
+An accepted RATIO write now clears PRESET, and while injection is on the counter runs 16-period windows
+back to back. The lock flag needs the last window within 16 x N +/- 1, and a window outside it while
+locked is a loss. The logic bench has two new cases for it. In the first a preset start at N = 16 is
+followed by a RATIO write of 8, and in the second the preset codes of one ratio are captured with the
+next ratio set (a ring at 16 and at 12 times the reference, with N = 15 and 13). A monitor in every case
+fails the bench when the lock flag stays up for 48 periods while the ring runs at a rate other than 16 x
+N over the last 16 periods.
+
+The cases were run on copies of the RTL with one repair taken out each. Without the count check the
+neighbouring harmonic gave 8 failures, the flag up for more than 4500 of 4600 periods at each ratio.
+With PRESET kept by a RATIO write the bench gave 11 failures, the rate change captured twice at the old
+codes and never locked. With both taken out, as in the earlier RTL, it gave 18 failures, and the lock
+flag came up with the ring at 16 cycles a period and N = 8.
+
+## One wrong POL read was a loss of lock
+
+A single wrong POL read while locked started a new capture. Two reads in a row are now needed, and the
+other loss rules are unchanged. With the earlier rule the logic bench's case of one wrong read gave 3
+failures.
+
+## The counter was flagged outside the searches
+
+The first run of the logic bench with the rate check gave 10 failures "counting in state 0" or "in state
+10", one at each bring-up and ratio change. hp_count stops on the edge after the sequencer leaves a
+state that counts, so CNT_EN stays high for one period in IDLE or RESTART. The monitor compared CNT_EN
+with the state of the same period and now compares it with the state of the period before, the one that
+ran the counter. The monitor that flagged a count during injection was removed, because the rate check
+counts with injection on.
+
+The same run failed "MANUAL with PRESET runs at the preset codes". The case looked at the codes 20
+periods after EN rose, and the detector calibration now takes the first 44. It waits for the MANUAL
+state instead.
+
+## vlnggen could not build the wider vectors, and lost input bits above 31
+
+With dout at 107 bits bench/cosim/build.sh stopped with "macro VL_DATA passed 5 arguments". Verilator
+declares a port over 64 bits with VL_OUTW, which vlnggen's shim does not handle. The shim also sets and
+reads port bits with `1 << (msb - index)` on an int, which wraps above bit 31. With the earlier 34-bit
+din, rt4 and rt3 (din[33:32]) therefore landed on rst_n and ckr, and the wrapper read RATIO from its
+lower three bits only. A copy of bench/cosim/demo.sp at N = 12 shows it. In the capture FINE stood 8
+codes above the preset with the earlier wrapper, which is the offset of N = 16, and 11 codes above it
+with the fix. At N = 16 the wrapper read 0, its RATIO write was refused and hp_ctrl kept its reset ratio
+of 16, so the tracked window at 800 MHz ran at the right N.
+
+The wrapper now splits din into ports of 14 and 32 bits and dout into ports of 11 and 3 x 32 bits.
+Verilator lists ports by width class and then in declaration order, and the shim joins them in that
+order, so the narrower upper part comes first and d_cosim still sees din[45:0] and dout[106:0] in the
+order of hp_loop_logic.inc. model/hp_model_logic.sv splits its 38-bit dout the same way.
+
+## A comment was read as a Verilator pragma again
+
+A comment line in the calibration backdoor of bench/cosim/hp_loop_logic.sv began with the word
+"Verilator", and the lint stopped with BADVLTPRAGMA as in the first note. It was reworded.
