@@ -14,6 +14,7 @@ set rtl [expr {[info exists ::env(HP_MODEL_RTL)] && $::env(HP_MODEL_RTL) ne ""
                ? $::env(HP_MODEL_RTL) : [file join $hp::spice::root rtl]}]
 set lib [file join $dir model_lib]
 exec [file join $hp::spice::root model build.sh] $lib $rtl >@ stdout 2>@ stderr
+hp::model::check_ports $lib
 
 # ---------------------------------------------------------------------------
 # ring fit
@@ -86,21 +87,37 @@ puts [format "injection: SEG low beta %.3f, null %.1f ps, zero %.1f ps; SEG high
     [dict get $injection width_ps] [expr {$standin ? " (stand-in)" : ""}]]
 
 # ---------------------------------------------------------------------------
+# detectors
+# ---------------------------------------------------------------------------
+
+# The part's detectors start from the three-sigma offset of the detector
+# mismatch record, EARLY at plus and POL at minus that figure, so that the
+# two trims are searched towards opposite ends. The record gives 130 ps at
+# tt and 167 ps at ss_hot, and the other corners take the larger figure.
+set part_offset [expr {[dict get $corner name] eq "tt" ? 130.0 : 167.0}]
+set detectors [dict create early_ps $part_offset pol_ps [expr {-$part_offset}] lsb_ps $hp::model::trim_standin]
+set detector_standin 1
+puts [format "detectors: offsets %+.1f ps (EARLY) and %+.1f ps (POL) before calibration, trim step %.2f ps%s" \
+    [dict get $detectors early_ps] [dict get $detectors pol_ps] [dict get $detectors lsb_ps] \
+    [expr {$detector_standin ? " (stand-in)" : ""}]]
+
+# ---------------------------------------------------------------------------
 # behavioural loop
 # ---------------------------------------------------------------------------
 
-# Steps of up to 50 ps, where the loop bench's settling run keeps 20 ps.
-# The detectors integrate over SMP, so no ring edge is timed to a step, and
-# a 1.6 GHz ring still gets six steps a half cycle for the counter. A tt
-# bring-up gave the same times at 20, 50 and 100 ps.
-set model_step 50e-12
+# Steps of up to 100 ps. The detectors integrate over SMP, so no ring edge
+# is timed to a step, and a 1.9 GHz ring still gets two steps a half cycle
+# for the counter. A tt bring-up gave the same times at 20, 50 and 100 ps,
+# and the same times to the printed digit with the calibration in (lock
+# 10.14, relock 6.72 us), in 48 CPU-s at 100 ps against 64 at 50 ps.
+set model_step 100e-12
 
 proc model_deck {name settings} {
-    global dir lib vdd model_fit injection model_step
+    global dir lib vdd model_fit injection detectors model_step
     set wave [file join $dir $name.dat]
     set deck [file join $dir $name.sp]
     hp::spice::write $deck [hp::model::deck [dict merge [dict create lib $lib vdd $vdd fit $model_fit \
-        injection $injection wave $wave stop_ref 0 step $model_step] $settings]]\n
+        injection $injection detectors $detectors wave $wave stop_ref 0 step $model_step] $settings]]\n
     return $deck
 }
 
@@ -122,13 +139,44 @@ for {set k 0} {$k < 8} {incr k} {
         stop $bringup_stop stop_ref 1]] bringup]
 }
 set phases {}
+set calibrations {}
 set k 0
 foreach log [hp::model::run_all $jobs] {
-    set events [hp::model::events [file join $dir bringup_$k.dat] [hp::model::end_time $log] $vdd]
+    set wave [file join $dir bringup_$k.dat]
+    set end [hp::model::end_time $log]
+    set events [hp::model::events $wave $end $vdd]
     lappend phases [hp::model::bringup_figures $events $hp::model::reset_at $hp::model::stop_hold $bringup_stop]
+    lappend calibrations [hp::model::calibration $wave $end $vdd]
     incr k
 }
 puts [hp::model::phase_table $starts $phases]
+
+# Calibrated codes and the offsets left, each the worst over the phases.
+# CAL runs once from reset, and a rate change keeps the codes.
+set calibrated [dict create cal_runs 0 trim_kept 1]
+set k 0
+foreach calibration $calibrations {
+    if {[dict get $calibration done] eq ""} {
+        error "bring-up from start phase $k: CAL never fell, so the model's logic did not calibrate the detectors"
+    }
+    dict set calibrated cal_runs [expr {max([dict get $calibrated cal_runs], [dict get $calibration runs])}]
+    if {![dict get $calibration kept]} { dict set calibrated trim_kept 0 }
+    foreach side {early pol} {
+        set code [dict get $calibration $side]
+        set left [hp::model::trim_residual [dict get $detectors ${side}_ps] $code [dict get $detectors lsb_ps]]
+        if {![dict exists $calibrated ${side}_ps] || abs($left) > abs([dict get $calibrated ${side}_ps])} {
+            dict set calibrated ${side}_ps $left
+            dict set calibrated $side $code
+        }
+    }
+    puts [format "start phase %d: CAL ran %d time(s), done at %.3f us, EARLY code %d, POL code %d%s" $k \
+        [dict get $calibration runs] [expr {([dict get $calibration done] - $hp::model::reset_at) * 1e6}] \
+        [dict get $calibration early] [dict get $calibration pol] \
+        [expr {[dict get $calibration kept] ? ", kept to the end" : ", changed later"}]]
+    incr k
+}
+puts [format "calibration: EARLY code %d leaves %+.2f ps, POL code %d leaves %+.2f ps" \
+    [dict get $calibrated early] [dict get $calibrated early_ps] [dict get $calibrated pol] [dict get $calibrated pol_ps]]
 set figures [hp::model::worst_phases $phases]
 if {[dict get $figures locked] < 8} {
     puts [format "no lock in %d of 8 start phases: the host gave up, so the step that found no lock is the rest of the run" \
@@ -194,6 +242,12 @@ if {[dict exists $figures ref_absent_reported]} {
     hp::spice::figure ref_absent_reported [dict get $figures ref_absent_reported] %d
 }
 hp::spice::figure phases_locked [dict get $figures locked] %d
+hp::spice::figure trim_early          [dict get $calibrated early] %d
+hp::spice::figure trim_pol            [dict get $calibrated pol] %d
+hp::spice::figure residual_early_ps   [dict get $calibrated early_ps]
+hp::spice::figure residual_pol_ps     [dict get $calibrated pol_ps]
+hp::spice::figure cal_runs            [dict get $calibrated cal_runs] %d
+hp::spice::figure trim_kept           [dict get $calibrated trim_kept] %d
 if {$model_preset ne ""} {
     hp::spice::figure residual_lsb        $residual %d
     hp::spice::figure residual_locked     [llength [lsearch -all -real -not $residual_lock -1]] %d
@@ -208,4 +262,8 @@ hp::spice::figure null_seg_ps         [dict get $injection null_seg_ps]
 hp::spice::figure zero_seg_ps         [dict get $injection zero_seg_ps]
 hp::spice::figure width_ps            [dict get $injection width_ps]
 hp::spice::figure injection_standin   $standin %d
+hp::spice::figure offset_early_ps     [dict get $detectors early_ps]
+hp::spice::figure offset_pol_ps       [dict get $detectors pol_ps]
+hp::spice::figure trim_lsb_ps         [dict get $detectors lsb_ps]
+hp::spice::figure detector_standin    $detector_standin %d
 if {$drift_held ne ""} { hp::spice::figure drift_held $drift_held %d }

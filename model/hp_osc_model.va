@@ -7,15 +7,18 @@
 module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
                     fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0,
                     ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau,
-                    smp, rst, seg, slip, psi, early_hold, pol_hold);
+                    smp, rst, seg, slip, psi, early_hold, pol_hold,
+                    cal, te5, te4, te3, te2, te1, te0, tp5, tp4, tp3, tp2, tp1, tp0);
     inout vdd, start, inj, bd4, bd3, bd2, bd1, bd0;
     inout fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0;
     inout ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau;
     inout smp, rst, seg, slip, psi, early_hold, pol_hold;
+    inout cal, te5, te4, te3, te2, te1, te0, tp5, tp4, tp3, tp2, tp1, tp0;
     electrical vdd, start, inj, bd4, bd3, bd2, bd1, bd0;
     electrical fn8, fn7, fn6, fn5, fn4, fn3, fn2, fn1, fn0;
     electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, phi, tau;
     electrical smp, rst, seg, slip, psi, early_hold, pol_hold;
+    electrical cal, te5, te4, te3, te2, te1, te0, tp5, tp4, tp3, tp2, tp1, tp0;
 
     // tuning fit
     parameter real f_zero   = 1.0e9     from (0:inf);
@@ -37,6 +40,11 @@ module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
     parameter real zero_seg = 0.0;
     parameter real width    = 120e-12   from (0:inf);
 
+    // detector offsets and the trim step, as phase-0 offsets in s
+    parameter real early_offset = 0.0;
+    parameter real pol_offset   = 0.0;
+    parameter real trim_lsb     = 6e-12 from (0:inf);
+
     // outputs
     parameter real sharp    = 3.0       from (0:inf);
     parameter real start0   = 0.0;
@@ -49,6 +57,7 @@ module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
 
     real half, load, fine, f, run, gate, sample, reset, strong;
     real strength, centre_null, centre_zero, target, pull, x_free, x_ring, k;
+    real trim_early, trim_pol, shift_early, shift_pol, calibrate, side_early, side_pol;
 
     analog begin
         half = V(vdd) / 2;
@@ -67,6 +76,21 @@ module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
         sample = 0.5 * (1 + tanh((V(smp) - half) / 0.05));
         reset  = 0.5 * (1 + tanh((V(rst) - half) / 0.05));
         strong = 0.5 * (1 + tanh((V(seg) - half) / 0.05));
+        calibrate = 0.5 * (1 + tanh((V(cal) - half) / 0.05));
+
+        // detector offsets less the trims, taken against the mid code
+        trim_early = (V(te0) > half) + 2 * (V(te1) > half) + 4 * (V(te2) > half)
+                   + 8 * (V(te3) > half) + 16 * (V(te4) > half) + 32 * (V(te5) > half);
+        trim_pol   = (V(tp0) > half) + 2 * (V(tp1) > half) + 4 * (V(tp2) > half)
+                   + 8 * (V(tp3) > half) + 16 * (V(tp4) > half) + 32 * (V(tp5) > half);
+        shift_early = early_offset - (trim_early - 32) * trim_lsb;
+        shift_pol   = pol_offset - (trim_pol - 32) * trim_lsb;
+
+        // With CAL high the holds are equal and each latch decides on the
+        // offset left after its trim. Exactly zero reads high, so that a
+        // detector without offset calibrates to the mid code.
+        if (shift_early >= 0) side_early = 1; else side_early = -1;
+        if (shift_pol >= 0) side_pol = 1; else side_pol = -1;
 
         // The pull drives the phase towards a target that advances with the
         // pulse, so an offset e from the null shrinks to (1 - beta) e over one
@@ -94,16 +118,17 @@ module hp_osc_model(vdd, start, inj, bd4, bd3, bd2, bd1, bd0,
         I(tau) <+ -sample + (1 - sample) * V(tau) * 1e-12 / clear;
 
         // Detector holds, integrated over SMP and cleared while RST is high.
-        // x is the phase-0 offset from the detector zero in cycles, so EARLY
-        // reads sin(2 pi x) of the undisturbed ring, and POL reads b2 - a2
-        // of the ring as the pulse moves it.
-        x_free = V(psi) - f * centre_zero;
-        x_ring = V(phi) - f * centre_zero;
+        // x is the phase-0 offset from the detector zero in cycles, moved by
+        // each detector's offset less its trim, so EARLY reads sin(2 pi x)
+        // of the undisturbed ring, and POL reads b2 - a2 of the ring as the
+        // pulse moves it.
+        x_free = V(psi) - f * (centre_zero - shift_early);
+        x_ring = V(phi) - f * (centre_zero - shift_pol);
         I(early_hold) <+ 1e-12 * ddt(V(early_hold));
-        I(early_hold) <+ -1e-12 * sample * sin(2 * `M_PI * x_free) / width;
+        I(early_hold) <+ -1e-12 * sample * ((1 - calibrate) * sin(2 * `M_PI * x_free) + calibrate * side_early) / width;
         I(early_hold) <+ 1e-12 * reset * V(early_hold) / clear;
         I(pol_hold) <+ 1e-12 * ddt(V(pol_hold));
-        I(pol_hold) <+ -1e-12 * sample * cos(2 * `M_PI * x_ring) / width;
+        I(pol_hold) <+ -1e-12 * sample * ((1 - calibrate) * cos(2 * `M_PI * x_ring) + calibrate * side_pol) / width;
         I(pol_hold) <+ 1e-12 * reset * V(pol_hold) / clear;
 
         // smooth phases, PH0..PH7 at k/8 of a cycle

@@ -235,8 +235,9 @@ expect_error "state without a flip" {
 
 # ---- deck -------------------------------------------------------------------
 
+set part {early_ps 130 pol_ps -130 lsb_ps 6.5}
 set settings [dict create lib /nowhere vdd 1.8 fit $hp::test::model::known injection $hp::model::standin \
-    start 0.25 stop 40e-6 wave /nowhere/run.dat stop_ref 1]
+    detectors $part start 0.25 stop 40e-6 wave /nowhere/run.dat stop_ref 1]
 set text [hp::model::deck $settings]
 expect_equal "deck prints its end time" {regexp -line {^let t_end = time\[length\(time\) - 1\]$} $text} 1
 expect_equal "deck carries the fit" {regexp {f_zero=1.05e\+09 f_lsb=520000 c_b0=0.16 c_b1=0.32 c_b2=0.64 c_b3=1.28 c_b4=2.6} $text} 1
@@ -276,6 +277,62 @@ expect_error "garbled step" {hp::model::deck [dict replace $settings step fast]}
 expect_error "deck with garbled injection" {hp::model::deck [dict replace $settings injection {beta 0.5}]} "*no null_ps*"
 expect_error "deck without a fit" {hp::model::deck [dict remove $settings fit]} "*not known in dictionary*"
 
+# ---- detector offsets and trims ---------------------------------------------
+
+expect_equal "deck carries the detector offsets" {
+    regexp -line {^\+ early_offset=1.3e-10 pol_offset=-1.3e-10 trim_lsb=6.5e-12$} $text
+} 1
+expect_equal "nominal detectors carry no offset" {
+    regexp -line {^\+ early_offset=0 pol_offset=0 trim_lsb=6e-12$} [hp::model::deck [dict replace $settings detectors $hp::model::nominal]]
+} 1
+expect_equal "trims and CAL lead the logic outputs" {
+    regexp -line {^\+      \[te5 te4 te3 te2 te1 te0 tp5 tp4 tp3 tp2 tp1 tp0 cal$\n\+       hs2 hs1 hs0 ratio_wr } $text
+} 1
+expect_equal "trims and CAL bridged" {
+    regexp -line {^\+      \[cal_a te5_a te4_a te3_a te2_a te1_a te0_a tp5_a tp4_a tp3_a tp2_a tp1_a tp0_a\] hp_out$} $text
+} 1
+expect_equal "trims and CAL to the oscillator" {
+    regexp -line {^\+      cal_a te5_a te4_a te3_a te2_a te1_a te0_a tp5_a tp4_a tp3_a tp2_a tp1_a tp0_a hp_osc$} $text
+} 1
+expect_equal "trims and CAL recorded" {
+    regexp -line {^wrdata /nowhere/run.dat .* v\(phi\) v\(cal_a\) v\(te5_a\) .* v\(te0_a\) v\(tp5_a\) .* v\(tp0_a\)$} $text
+} 1
+expect_equal "deck without detectors takes the nominal part" {
+    regexp -line {^\+ early_offset=0 pol_offset=0 trim_lsb=6e-12$} [hp::model::deck [dict remove $settings detectors]]
+} 1
+expect_error "no EARLY offset"        {hp::model::deck [dict replace $settings detectors {pol_ps 0 lsb_ps 6}]} "*no early_ps*"
+expect_error "no POL offset"          {hp::model::detectors {early_ps 0 lsb_ps 6}} "*no pol_ps*"
+expect_error "no trim step"           {hp::model::detectors {early_ps 0 pol_ps 0}} "*no lsb_ps*"
+expect_error "garbled EARLY offset"   {hp::model::deck [dict replace $settings detectors {early_ps 130ps pol_ps 0 lsb_ps 6}]} "*early_ps '130ps' is not a number*"
+expect_error "POL offset not a number" {hp::model::detectors {early_ps 0 pol_ps nan lsb_ps 6}} "*pol_ps 'nan' is not a number*"
+expect_error "garbled trim step"      {hp::model::detectors {early_ps 0 pol_ps 0 lsb_ps fine}} "*lsb_ps 'fine' is not a number*"
+expect_error "zero trim step"         {hp::model::detectors {early_ps 0 pol_ps 0 lsb_ps 0}} "*lsb_ps 0 is not positive*"
+expect_error "detectors not a dictionary" {hp::model::detectors {early_ps 0 pol_ps}} "*not a dictionary*"
+
+# Offsets of 130 and -130 ps at 6 ps a code: codes 53 and 10 leave 4 and 2 ps.
+expect_near  "EARLY offset left"      {hp::model::trim_residual 130 53 6} 4.0 1e-9
+expect_near  "POL offset left"        {hp::model::trim_residual -130 10 6} 2.0 1e-9
+expect_near  "mid code leaves it all" {hp::model::trim_residual 7.5 32 6} 7.5 0
+expect_error "trim code 64"           {hp::model::trim_residual 0 64 6} "*code '64' is not 0 to 63*"
+expect_error "garbled trim code"      {hp::model::trim_residual 0 3.5 6} "*code '3.5'*"
+
+# CAL high from 0.2 to 1.0 us with the search's trial codes, the codes 53
+# and 10 after it; the second case calibrates again from 2.0 to 2.8 us and
+# ends at 52 and 11.
+set found [hp::model::calibration [case_file model_calibration.txt] 3e-6 1.8]
+expect_equal "CAL ran once"           {dict get $found runs} 1
+expect_near  "CAL fell"               {dict get $found done} 1.05e-6 1e-12
+expect_equal "calibrated codes"       {list [dict get $found early] [dict get $found pol]} {53 10}
+expect_equal "codes kept"             {dict get $found kept} 1
+set found [hp::model::calibration [case_file model_calibration_twice.txt] 3e-6 1.8]
+expect_equal "CAL ran twice"          {dict get $found runs} 2
+expect_equal "first calibration's codes" {list [dict get $found early] [dict get $found pol]} {53 10}
+expect_equal "codes changed later"    {dict get $found kept} 0
+expect_equal "codes kept up to a cut" {dict get [hp::model::calibration [case_file model_calibration_twice.txt] 1.95e-6 1.8] kept} 1
+set found [hp::model::calibration [case_file model_calibration.txt] 0.9e-6 1.8]
+expect_equal "cut during CAL"         {list [dict get $found runs] [dict get $found done] [dict get $found early] [dict get $found kept]} {1 {} {} 0}
+expect_error "no CAL column"          {hp::model::calibration [case_file model_bringup.txt] 3e-6 1.8} "*has no v(cal_a)*"
+
 # The agreement bench edits these lines, so each must stay exactly once.
 foreach line {
     "\[start_a inj_a bd4 bd3 bd2 bd1 bd0 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0\] hp_out"
@@ -283,6 +340,30 @@ foreach line {
 } {
     expect_equal "deck holds '$line' once" {llength [regexp -all -inline -- [string map {[ \\[ ] \\]} $line] $text]} 1
 }
+
+# ---- logic ports ------------------------------------------------------------
+
+proc hp::test::model::ports {name inputs outputs} {
+    variable dir
+    set folder [file join $dir $name hp_model_logic_work Vlng_obj_dir]
+    file mkdir $folder
+    foreach list {inputs outputs} text [list $inputs $outputs] {
+        set out [open [file join $folder $list.h] w]
+        puts $out "/* Generated code: do not edit. */\n$text"
+        close $out
+    }
+    file join $dir $name
+}
+expect_equal "trims in a 16-bit port before the old outputs" {
+    hp::model::check_ports [hp::test::model::ports split "VL_DATA(16,din,14,0)" "VL_DATA(16,dtrim,12,0)\nVL_DATA(,dout,24,0)"]
+} {15 38}
+expect_error "one 38-bit output port" {
+    hp::model::check_ports [hp::test::model::ports wide "VL_DATA(16,din,14,0)" "VL_DATA(64,dout,37,0)"]
+} "*port dout is 38 bits wide*"
+expect_error "logic without the trims" {
+    hp::model::check_ports [hp::test::model::ports old "VL_DATA(16,din,14,0)" "VL_DATA(,dout,24,0)"]
+} "*15 input and 25 output bits*"
+expect_error "no built logic" {hp::model::check_ports [file join $hp::test::model::dir none]} "*no single vlnggen folder*"
 
 # ---- bring-up code ----------------------------------------------------------
 
@@ -298,8 +379,8 @@ proc hp::test::model::compile {name sources} {
 if {[auto_execok gcc] ne ""} {
     set binary [hp::test::model::compile test_bringup {test_bringup.c hp_bringup.c}]
     expect_equal "bring-up code against a software port" {
-        lindex [split [string trim [exec $binary]] \n] end
-    } "29 passed, 0 failed"
+        regexp {^[1-9][0-9]* passed, 0 failed$} [lindex [split [string trim [exec $binary]] \n] end]
+    } 1
 
     # The host glue through its DPI-C tick: the port answers, is silent from
     # the start, or falls silent at tick 3000 after the bring-up.

@@ -23,6 +23,20 @@ namespace eval hp::model {
 
     # Stand-in injection figures, used until the null run exists.
     variable standin {beta 0.5 null_ps 0.0 zero_ps 0.0}
+
+    # Stand-in trim step of the detectors, used until the detector bench
+    # gives one. Six bits of 6 ps reach -192 to +186 ps, past the 167 ps
+    # three-sigma offset of the mismatch record at ss_hot.
+    variable trim_standin 6.0
+
+    # Detectors without offset, for a deck that sets none. The loop bench
+    # compares the model with the nominal transistor part, whose detectors
+    # are calibrated and whose zero the null run measures. With no offset
+    # the model calibrates to the mid code whatever the trim step.
+    variable nominal [dict create early_ps 0.0 pol_ps 0.0 lsb_ps $trim_standin]
+
+    # mid code of the 6-bit offset-binary trims
+    variable trim_mid 32
 }
 
 # ---------------------------------------------------------------------------
@@ -246,8 +260,37 @@ proc hp::model::injection {injection} {
     return $found
 }
 
+# Detector offsets and trim step: early_ps and pol_ps move the EARLY and
+# POL zeros by that much phase-0 offset, and lsb_ps is one trim code.
+proc hp::model::detectors {detectors} {
+    set where hp::model::detectors
+    if {[catch {dict size $detectors}]} { error "$where: '$detectors' is not a dictionary" }
+    set found [dict create]
+    foreach key {early_ps pol_ps lsb_ps} {
+        if {![dict exists $detectors $key]} { error "$where: no $key" }
+        set value [dict get $detectors $key]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$where: $key '$value' is not a number"
+        }
+        dict set found $key $value
+    }
+    if {[dict get $found lsb_ps] <= 0} { error "$where: lsb_ps [dict get $found lsb_ps] is not positive" }
+    return $found
+}
+
+# Offset left (ps) at a trim code. Each code above the mid code takes one
+# trim step off the offset.
+proc hp::model::trim_residual {offset_ps code lsb_ps} {
+    variable trim_mid
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "hp::model::trim_residual: code '$code' is not 0 to 63"
+    }
+    expr {$offset_ps - ($code - $trim_mid) * $lsb_ps}
+}
+
 # Settings: lib (folder of the built model), vdd, fit, injection (see
-# hp::model::injection), start (start phase in cycles), stop (s), wave
+# hp::model::injection), detectors (see hp::model::detectors, the nominal
+# part if not given), start (start phase in cycles), stop (s), wave
 # (file), stop_ref (1 to stop the reference after the bring-up reports
 # success), late (s the run goes on after the host's report, 20 ns if not
 # given), relock_phase (cycles the phase moves each time INJ_EN falls, with
@@ -259,10 +302,12 @@ proc hp::model::deck {settings} {
     variable reset_at
     variable stop_hold
     variable delays
+    variable nominal
     set lib [dict get $settings lib]
     set vdd [dict get $settings vdd]
     set fit [dict get $settings fit]
     set injection [injection [dict get $settings injection]]
+    set detectors [detectors [expr {[dict exists $settings detectors] ? [dict get $settings detectors] : $nominal}]]
     set period [expr {[dict exists $settings period] ? [dict get $settings period] : 1.0 / $f_ref}]
     if {![string is double -strict $period] || $period <= 0} { error "hp::model::deck: period '$period' is not a positive time" }
     set width  [expr {[dict get $injection width_ps] * 1e-12}]
@@ -286,6 +331,8 @@ proc hp::model::deck {settings} {
         [format "+ beta_seg=%.4g null_seg=%.4g zero_seg=%.4g" [dict get $injection beta_seg] \
             [expr {[dict get $injection null_seg_ps] * $ps}] [expr {[dict get $injection zero_seg_ps] * $ps}]] \
         [format "+ width=%.4g start0=%.4g" $width [dict get $settings start]] \
+        [format "+ early_offset=%.4g pol_offset=%.4g trim_lsb=%.4g" [expr {[dict get $detectors early_ps] * $ps}] \
+            [expr {[dict get $detectors pol_ps] * $ps}] [expr {[dict get $detectors lsb_ps] * $ps}]] \
         "" \
         "Vdd    vdd    0 $vdd" \
         [format "Vref   ref    0 pulse(0 %s 20n 10p 10p %.10g %.10g)" $vdd [expr {$period / 2 - 10e-12}] $period] \
@@ -295,7 +342,8 @@ proc hp::model::deck {settings} {
         [format ".ic v(phi)=%.4g v(psi)=%.4g" [dict get $settings start] [dict get $settings start]] \
         "Nosc   vdd start_a inj_a bd4 bd3 bd2 bd1 bd0 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0" \
         "+      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phi tau" \
-        "+      smp_a clear_a seg_a slip_a psi early_hold pol_hold hp_osc" \
+        "+      smp_a clear_a seg_a slip_a psi early_hold pol_hold" \
+        "+      cal_a te5_a te4_a te3_a te2_a te1_a te0_a tp5_a tp4_a tp3_a tp2_a tp1_a tp0_a hp_osc" \
         "" \
         "* ---------------------------------------------------------------------------" \
         "* Reference path, injection and sampling pulses" \
@@ -319,7 +367,10 @@ proc hp::model::deck {settings} {
         "* Detectors and counter" \
         "* ---------------------------------------------------------------------------" \
         "* The holds are cleared while CKR is low and strobed after SMP falls." \
+        "* CAL and the trims act on the holds inside the oscillator model." \
         "ahold  \[early_hold pol_hold\] \[early_d pol_d\] hp_sign" \
+        "atrim  \[cal te5 te4 te3 te2 te1 te0 tp5 tp4 tp3 tp2 tp1 tp0\]" \
+        "+      \[cal_a te5_a te4_a te3_a te2_a te1_a te0_a tp5_a tp4_a tp3_a tp2_a tp1_a tp0_a\] hp_out" \
         "aearly early_d ckpd null null early early_n hp_dff" \
         "apol   pol_d ckpd null null pol pol_n hp_dff" \
         "aring  \[ph2\] \[ph2_d\] hp_rx" \
@@ -336,7 +387,8 @@ proc hp::model::deck {settings} {
         "* Logic and host" \
         "* ---------------------------------------------------------------------------" \
         "alogic \[hclk ckr rst_n early pol q9 q8 q7 q6 q5 q4 q3 q2 q1 q0\]" \
-        "+      \[hs2 hs1 hs0 ratio_wr locked start pd cnt_clr cnt_en seg inj_en" \
+        "+      \[te5 te4 te3 te2 te1 te0 tp5 tp4 tp3 tp2 tp1 tp0 cal" \
+        "+       hs2 hs1 hs0 ratio_wr locked start pd cnt_clr cnt_en seg inj_en" \
         "+       b4 b3 b2 b1 b0 f8 f7 f6 f5 f4 f3 f2 f1 f0\] hp_logic" \
         "adone  \[hs0 hs1_n hs2_n\] done hp_and" \
         "ahs1   hs1 hs1_n hp_inv" \
@@ -395,14 +447,48 @@ proc hp::model::deck {settings} {
     if {![dict get $settings stop_ref]} {
         lappend lines "stop when v(hs0_late_a) > [expr {$vdd / 2}]"
     }
+    set monitors {v(locked_a) v(ratio_a) v(hs2_a) v(hs1_a) v(hs0_a) v(inj_en_a) v(phi) v(cal_a)}
+    foreach side {te tp} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend monitors v($side${bit}_a) }
+    }
     lappend lines \
         [format "tran 5n %.4g 0 %gp uic" [dict get $settings stop] [expr {round($step * 1e15) / 1e3}]] \
         {let t_end = time[length(time) - 1]} "print t_end" "rusage trantime" \
-        "linearize v(locked_a) v(ratio_a) v(hs2_a) v(hs1_a) v(hs0_a) v(inj_en_a) v(phi)" \
+        "linearize [join $monitors]" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata [dict get $settings wave] v(locked_a) v(ratio_a) v(hs2_a) v(hs1_a) v(hs0_a) v(inj_en_a) v(phi)" \
+        "wrdata [dict get $settings wave] [join $monitors]" \
         "quit" ".endc" ".end"
     join $lines \n
+}
+
+# Port widths of the built logic as vlnggen lists them, against the 15
+# inputs and 38 outputs of the deck's logic line. ngspice's shim reads each
+# port through a 32-bit mask, so a wider port loses its upper bits without
+# an error. The logic therefore splits its outputs into two ports, the
+# narrower on top, because Verilator lists narrower ports first.
+proc hp::model::check_ports {lib} {
+    set where hp::model::check_ports
+    set folders [glob -nocomplain -types d [file join $lib hp_model_logic_work *_obj_dir]]
+    if {[llength $folders] != 1} { error "$where: no single vlnggen folder under $lib" }
+    set found {}
+    foreach list {inputs outputs} {
+        set file [file join [lindex $folders 0] $list.h]
+        if {![file exists $file]} { error "$where: $file does not exist" }
+        set in [open $file]
+        set text [read $in]
+        close $in
+        set bits 0
+        foreach {all name msb lsb} [regexp -all -inline {VL_DATA\([0-9]*,(\w+),(\d+),(\d+)\)} $text] {
+            set width [expr {$msb - $lsb + 1}]
+            if {$width > 32} { error "$where: port $name is $width bits wide, and ngspice's shim reads 32 bits a port" }
+            incr bits $width
+        }
+        lappend found $bits
+    }
+    if {$found ne {15 38}} {
+        error "$where: the logic has [lindex $found 0] input and [lindex $found 1] output bits, the deck 15 and 38"
+    }
+    return $found
 }
 
 # ---------------------------------------------------------------------------
@@ -461,6 +547,48 @@ proc hp::model::events {file t_end vdd} {
         dict set events $name final [expr {[lindex $values end] > $vdd / 2.0}]
     }
     return $events
+}
+
+# CAL and the trim codes of a run up to its end: how often CAL rose, when
+# it first fell, the codes 1 ns after that, and whether every later row
+# holds them (kept). Without a fall the time and codes are "" and kept 0.
+proc hp::model::calibration {file t_end vdd} {
+    set where hp::model::calibration
+    set wave [hp::wave::read $file]
+    set times [dict get $wave time]
+    set last [lsearch -real -sorted -bisect $times $t_end]
+    if {$last < 1} { error "$where: $file holds no rows before $t_end s" }
+    set times [lrange $times 0 $last]
+    set level [expr {$vdd / 2.0}]
+    foreach name {cal_a te5_a te4_a te3_a te2_a te1_a te0_a tp5_a tp4_a tp3_a tp2_a tp1_a tp0_a} {
+        if {![dict exists $wave v($name)]} { error "$where: $file has no v($name)" }
+    }
+    set cal [lrange [dict get $wave v(cal_a)] 0 $last]
+    set found [dict create runs [llength [hp::measure::crossings $times $cal $level rise]] \
+        done "" early "" pol "" kept 0]
+    set falls [hp::measure::crossings $times $cal $level fall]
+    if {![llength $falls]} { return $found }
+
+    # codes on every row from 1 ns after the first fall
+    set done [lindex $falls 0]
+    set first [lsearch -real -sorted -bisect $times [expr {$done + 1e-9}]]
+    incr first
+    if {$first > $last} { return [dict replace $found done $done] }
+    set codes {}
+    for {set index $first} {$index <= $last} {incr index} {
+        set pair {}
+        foreach side {te tp} {
+            set code 0
+            foreach bit {5 4 3 2 1 0} {
+                set code [expr {2 * $code + ([lindex [dict get $wave v($side${bit}_a)] $index] > $level)}]
+            }
+            lappend pair $code
+        }
+        lappend codes $pair
+    }
+    lassign [lindex $codes 0] early pol
+    set kept [expr {[llength [lsort -unique $codes]] == 1}]
+    dict replace $found done $done early $early pol $pol kept $kept
 }
 
 # First time in list after a time, or "".

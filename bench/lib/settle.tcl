@@ -6,6 +6,9 @@ namespace eval hp::settle {
     variable phases    8
     variable stop      40e-6
     variable held_for  64
+
+    # largest time step, as the model bench's bring-ups take it
+    variable step      50e-12
 }
 
 # The model fitted at the corner from the preset search and the null run, then the
@@ -16,6 +19,7 @@ proc hp::settle::run {rig preset null} {
     variable phases
     variable stop
     variable held_for
+    variable step
     set dir [dict get $rig dir]
     set vdd [dict get $rig vdd]
     set lib [file join $dir model_lib]
@@ -52,7 +56,7 @@ proc hp::settle::run {rig preset null} {
         set wave [file join $dir settle_$k.dat]
         set deck [file join $dir settle_$k.sp]
         hp::spice::write $deck [hp::model::deck [dict create lib $lib vdd $vdd fit $fit injection $injection \
-            wave $wave stop_ref 0 start [expr {$k / double($phases) + 0.01}] stop $stop \
+            wave $wave stop_ref 0 start [expr {$k / double($phases) + 0.01}] stop $stop step $step \
             late [expr {($held_for + 8) / $hp::model::f_ref}]]]\n
         lappend jobs [list $deck $program]
     }

@@ -24,6 +24,15 @@ psi carries the undisturbed phase. It runs free while SMP is high and follows ph
 The POL hold integrates cos(2 pi x) of the ring as the pulse moves it, which is b2 - a2 of an ideal
 ring, so POL is high on the wanted half-cycle. Both holds are cleared while CKR is low.
 
+Each detector has an offset, given as a phase-0 offset (early_offset, pol_offset), and a 6-bit
+offset-binary trim from the logic (TE5..TE0 and TP5..TP0). A trim code c corrects (c - 32) trim_lsb,
+so the detector's x is taken from a zero moved by the offset less that correction. A positive offset
+makes EARLY read high at the old zero, and raising the trim lowers the share of high decisions, as
+hp_cal expects. While CAL is high the holds are equal, so each hold integrates the sign of the offset
+left after its trim instead of the ring. An offset left of exactly zero reads high, so that a detector
+without offset calibrates to code 32 and behaves exactly as an untrimmed one. The logic calibrates once from reset,
+over 42 reference periods, and a rate change keeps the codes.
+
 PH0..PH7 are smooth functions of the phase at k/8 of a cycle. The phase node keeps growing instead
 of wrapping, because OpenVAF cannot compile idtmod. A step of the slip input moves the phase by as
 many cycles.
@@ -39,6 +48,8 @@ The model parameters are listed in the table below.
 | beta, beta_seg | 1 | share of the offset removed by one pulse, SEG low and high |
 | null, null_seg | s | undisturbed edge offset, against the pulse centre, that gets no correction |
 | zero, zero_seg | s | undisturbed edge offset at which EARLY changes sign |
+| early_offset, pol_offset | s | detector offset, which moves the detector's zero before the trim |
+| trim_lsb | s | zero shift of one trim code |
 | width | s | injection pulse width, which the pull and the holds are scaled to |
 | start0 | cycles | phase held while START is high |
 | relax | s | time constant with which psi follows phi between pulses |
@@ -50,8 +61,15 @@ receiver, the pulse generator, the detector clock, the two detector latches and 
 ripple counter, with every delay set. INJ and SMP come from the same gates, and the latches take
 the sign of each hold on a strobe after SMP falls. The logic is rtl/hp_ctrl.sv through Verilator
 and d_cosim, together with hp_model_host, whose DPI-C tick runs the bring-up code in sw/ one host
-clock (30 ns, unrelated to REF) at a time. The host stops the reference 2 us after the bring-up
+clock (30 ns, unrelated to REF) at a time. CAL and both trims go from the logic to the oscillator
+model through the same bridges as the codes. The host stops the reference 2 us after the bring-up
 reports success, and must then report the silent register port.
+
+ngspice's Verilator shim reads every port through a 32-bit mask, so a wider port loses its upper bits
+without an error. The deck takes the logic's 38 outputs as one list (EARLY trim, POL trim, CAL and
+then the 25 others). hp_model_logic gives them as a 6-bit and a 32-bit port, which Verilator lists in
+that order because it lists narrower ports first. The model bench checks the built ports
+(hp::model::check_ports) and stops on a port wider than 32 bits.
 
 A deck may set relock_phase. Each fall of INJ_EN then toggles a phase step of that size, with
 alternating sign, while the ring runs free, so that a relock starts from a chosen phase.
@@ -64,6 +82,9 @@ The figures that are not measured in the model bench are given in the table belo
 | SMP fall to strobe | 164 ps | hp_pdclk cell bench, tt |
 | beta, null and detector zero at both SEG states | measured | model bench's null run on the analog top at the 800 MHz codes |
 | INJ width | measured | the same run; 121 ps from the hp_pulsegen cell bench where no null run is made |
+| EARLY and POL offsets, model bench | +130 ps and -130 ps at tt, +167 ps and -167 ps elsewhere | three sigma of the detector mismatch record ("holdphase detector mismatch run record", section 8), whose ss_hot figure serves the corners it does not give |
+| EARLY and POL offsets, loop bench | 0 | the nominal transistor part, whose calibrated zero the null run measures |
+| trim_lsb | 6 ps | stand-in, flagged by detector_standin |
 
 ## 3 Build
 

@@ -243,3 +243,22 @@ A trim that needs a code past the rail now means that the part has no 800 MHz pr
 top, as when the ring rig itself has none: the bench prints the trim's message, runs the bring-up on
 the stand-in injection figures, flagged, and reports what the logic makes of it. Any other error of
 the null run still stops the bench.
+
+## 19 The EARLY trim was lost above bit 31 of the logic's outputs
+
+Cause. The first trial of the trimmed detectors packed TRIM_EARLY, TRIM_POL and CAL above the 25
+old outputs in one 38-bit vector. The trial used the unit tests' tuning curve, beta 0.57, offsets of
++130 and -130 ps at 6 ps a code, and a wrapper that started hp_cal two edges after reset. Its POL code
+moved, but TRIM_EARLY read 0 in every row, and the codes changed again after CAL fell. Verilator
+declares a 38-bit port as a 64-bit word, and ngspice's Verilator shim (verilator_shim.cpp) tests each
+bit as `dout & (1 << i)`, an int shift. The shift is undefined for bits 32 to 37, and 1 << 31 is
+negative, so it also matches every bit above 31 of the 64-bit word. In the trial the six upper bits
+read 0 throughout.
+
+Fix. Each logic port must stay within 32 bits. Verilator lists narrower ports first, so two ports
+with the narrower on top keep the deck's node order. With TRIM_EARLY, TRIM_POL and CAL in a 13-bit
+port and the old 25 bits in another, the same trial calibrated EARLY to 53 and POL to 10, leaving +4
+and +2 ps, and a detector without offset to 32 and 32, with the codes kept through both rate
+changes. hp_model_logic now gives a 6-bit and a 32-bit port. The model bench reads the port widths
+of the built logic (hp::model::check_ports) and stops on a port wider than 32 bits or a count other
+than 15 inputs and 38 outputs.
