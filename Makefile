@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch dacsteps r9 polrun drift cells pending clean
+.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun drift cells pending clean
 
 all: cosim
 
@@ -14,10 +14,14 @@ all: cosim
 # build
 # ---------------------------------------------------------------------------
 
-cosim: build/cosim/hp_loop_logic.so
+cosim: build/cosim/hp_loop_logic.so build/cosim/hp_cal_logic.so
 
-build/cosim/hp_loop_logic.so: $(wildcard rtl/*.sv) $(wildcard bench/cosim/*)
+build/cosim/hp_loop_logic.so: $(wildcard rtl/*.sv) bench/cosim/build.sh bench/cosim/hp_loop_logic.sv
 	bench/cosim/build.sh build/cosim
+
+# the detectors' offset search alone, for the calibration benches
+build/cosim/hp_cal_logic.so: rtl/hp_cal.sv bench/cosim/build.sh bench/cosim/hp_cal_logic.sv
+	bench/cosim/build.sh build/cosim hp_cal_logic
 
 # ---------------------------------------------------------------------------
 # tests and sign-off
@@ -97,6 +101,11 @@ lockrange:
 # detector offset over 30 seeded mismatch samples, split by device group
 mismatch:
 	tclsh bench/mismatch.tcl --corner $(CORNER) --samples 30 --window 60 --split 1 --dir build/mismatch/$(CORNER)
+
+# detector offset over 20 seeds before and after the logic's calibration, four runs at a time
+calibrate: cosim
+	tclsh bench/mismatch.tcl --corner $(CORNER) --samples 20 --window 60 --calibrate 1 --jobs 4 \
+	    --dir build/calibrate/$(CORNER)
 
 # FINE DAC steps at every code over 20 mismatch seeds, two runs at a time
 dacsteps:

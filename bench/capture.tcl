@@ -34,7 +34,7 @@ set wanted 0
 foreach name {capture_a capture_b} shift [list 0.0 $half] {
     set release [expr {[hp::track::release $N] + $shift}]
     set begun [clock milliseconds]
-    set found [hp::track::run $rig $preset $N 0.0 [file join $dir $name.dat] [dict create release $release tracked 16]]
+    set found [hp::track::run $rig $preset $N 0.0 [file join $dir $name.dat] [dict create release $release tracked 32 start capture]]
     set ok [expr {[dict get $found pol_wrong] == 0 && [dict get $found count_wrong] == 0}]
     incr wanted $ok
     puts [format "%s: START release %.4f ns; first injection at %.0f ns, tracking %d later, %d tracked;\

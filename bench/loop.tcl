@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave measure ring preset start figures loop null held model settle track agree step plot} {
+foreach library {spice wave measure ring preset start figures loop null held model settle track agree step plot bbpd} {
     source [file join $here lib $library.tcl]
 }
 
@@ -20,9 +20,18 @@ if {![file exists $logic]} { error "the co-simulated logic $logic is not built (
 # preset codes and the injection null
 # ---------------------------------------------------------------------------
 
+# Both detectors are calibrated first, as at every start of the product, on
+# the detector cell at this corner with the logic's search through d_cosim;
+# every later run holds their codes.
+set calibration [hp::bbpd::calibrate $rig]
+set trim [list [dict get $calibration early] [dict get $calibration pol]]
+puts [format "detector trims: EARLY %d, POL %d" {*}$trim]
+
 set target [expr {$hp::loop::ratio * $hp::loop::f_ref}]
 set preset [hp::preset::search $rig $target]
-set null   [hp::null::stepped $rig $preset {-4 4} [dict create name null step [expr {![dict get $options full]}]]]
+dict set preset trim_early [lindex $trim 0]
+dict set preset trim_pol   [lindex $trim 1]
+set null   [hp::null::stepped $rig $preset {-4 4} [dict create name null step [expr {![dict get $options full]}] detector_trim $trim]]
 puts [format "preset: band %d FINE %d (%.2f MHz on the ring rig, FINE %d on the analog top)" \
     [dict get $preset band] [dict get $preset fine] [expr {[dict get $preset frequency] / 1e6}] [dict get $null fine]]
 dict set preset fine [dict get $null fine]
@@ -46,17 +55,20 @@ if {![dict get $options full]} {
         [dict get $held spur_dbc] [dict get $held power_mw]]
     if {[llength $wrong]} { puts "EARLY reads the wrong side of the zero at FINE [join $wrong {, }]" }
 
-    # The tracked window: hp_ctrl through d_cosim captures from the preset
-    # band at the held code and tracks on the transistors; the figures come
-    # from its last periods, with the tracking dither in them.
-    set start [dict replace $preset fine $code]
+    # The tracked window: hp_ctrl through d_cosim starts in lock at the
+    # preset band, the detectors' calibrated codes and the code just above
+    # the detector zero, and tracks on the transistors; the figures come from
+    # its last periods, with the tracking dither in them.
+    set start [dict replace $preset fine [expr {int(ceil([hp::held::zero_fine $null]))}]]
     set track [hp::track::run $rig $start $N [dict get $null null_ps] [file join $dir track.dat]]
-    puts [format "tracked: first injection at %.0f ns, tracking %d periods later, %d tracked periods, FINE %d at the end" \
+    puts [format "tracked: started in lock at %.0f ns, tracking %d periods later, %d tracked periods, FINE %d at the end" \
         [dict get $track injection_ns] [dict get $track track_periods] [dict get $track tracked_periods] \
         [dict get $track fine_end]]
-    puts [format "tracked window: spe %.1f ps, correction %.1f ps, EARLY high %.2f, FINE span %d, POL wrong %d, counts off %d, failed rules: %s" \
-        [dict get $track spe_ps] [dict get $track correction_ps] [dict get $track early_share] \
-        [dict get $track fine_span] [dict get $track pol_wrong] [dict get $track count_wrong] \
+    puts [format "tracked windows: spe %.1f then %.1f ps, EARLY high %.2f then %.2f" \
+        [dict get $track spe_prev_ps] [dict get $track spe_ps] [dict get $track early_share_prev] \
+        [dict get $track early_share]]
+    puts [format "last window: correction %.1f ps, FINE span %d, POL wrong %d, counts off %d, failed rules: %s" \
+        [dict get $track correction_ps] [dict get $track fine_span] [dict get $track pol_wrong] [dict get $track count_wrong] \
         [expr {[llength [dict get $track failures]] ? [join [dict get $track failures] ", "] : "none"}]]
 
     # Settling from the preset codes and a phase error on the model fitted
@@ -82,11 +94,15 @@ if {![dict get $options full]} {
     set locked [expr {![llength [dict get $settle failed]] && ![llength [dict get $track failures]]}]
     hp::spice::figure locked          $locked %d
     hp::spice::figure spe_ps          [dict get $track spe_ps]
+    hp::spice::figure spe_prev_ps     [dict get $track spe_prev_ps]
     hp::spice::figure spur_dbc        [dict get $track spur_dbc]
     hp::spice::figure power_mw        [dict get $track power_mw]
     hp::spice::figure correction_ps   [dict get $track correction_ps]
     hp::spice::figure early_share     [dict get $track early_share]
+    hp::spice::figure early_share_prev [dict get $track early_share_prev]
     hp::spice::figure fine_span       [dict get $track fine_span] %d
+    hp::spice::figure trim_early      [lindex $trim 0] %d
+    hp::spice::figure trim_pol        [lindex $trim 1] %d
     hp::spice::figure beta            [dict get $null beta]
     hp::spice::figure null_ps         [dict get $null null_ps]
     hp::spice::figure zero_ps         [dict get $null zero_ps]

@@ -3,8 +3,10 @@
 # mismatch.tcl  detector offset over seeded mismatch samples
 # ---------------------------------------------------------------------------
 # usage: tclsh bench/mismatch.tcl --corner tt --samples 30 --dir DIR [--split 0|1] [--window PS]
+#                                  [--calibrate 0|1] [--jobs N]
 
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib bbpd.tcl]
 
 namespace eval hp::mismatch {
     variable root  [file normalize [file join [file dirname [info script]] ..]]
@@ -22,7 +24,7 @@ namespace eval hp::mismatch {
 # ---------------------------------------------------------------------------
 
 proc hp::mismatch::options {argv} {
-    set options [dict create corner tt samples 30 dir "" split 0 window 30]
+    set options [dict create corner tt samples 30 dir "" split 0 window 30 calibrate 0 jobs 1]
     if {[llength $argv] % 2} { error "option '[lindex $argv end]' has no value" }
     foreach {key value} $argv {
         switch -- $key {
@@ -38,13 +40,23 @@ proc hp::mismatch::options {argv} {
                 if {$value ni {0 1}} { error "option --split takes 0 or 1, not '$value'" }
                 dict set options split $value
             }
+            --calibrate {
+                if {$value ni {0 1}} { error "option --calibrate takes 0 or 1, not '$value'" }
+                dict set options calibrate $value
+            }
+            --jobs    {
+                if {![string is integer -strict $value] || $value < 1 || $value > 8} {
+                    error "option --jobs takes a whole number from 1 to 8, not '$value'"
+                }
+                dict set options jobs $value
+            }
             --window  {
                 if {![string is integer -strict $value] || $value < 30 || $value > 60} {
                     error "option --window takes whole picoseconds from 30 to 60, not '$value'"
                 }
                 dict set options window $value
             }
-            default   { error "unknown option '$key' (known: --corner --samples --dir --split --window)" }
+            default   { error "unknown option '$key' (known: --corner --samples --dir --split --window --calibrate --jobs)" }
         }
     }
     hp::spice::corner [dict get $options corner]
@@ -202,8 +214,9 @@ proc hp::mismatch::stats {values} {
 # ---------------------------------------------------------------------------
 
 # Writes one sample's folder and deck and returns the deck's path. With
-# mismatch off and shifts given, only the named devices move.
-proc hp::mismatch::prepare {dir corner window mismatch {seed 1} {names {}} {shifts {}}} {
+# mismatch off and shifts given, only the named devices move. The trim sits
+# at code, CAL low; the bench's own code is 32, the middle of the range.
+proc hp::mismatch::prepare {dir corner window mismatch {seed 1} {names {}} {shifts {}} {code 32}} {
     variable deck
     variable cell
     lassign [hp::spice::setup $dir $corner $mismatch $seed] header cells
@@ -213,7 +226,7 @@ proc hp::mismatch::prepare {dir corner window mismatch {seed 1} {names {}} {shif
     set devices [devices $cell hp_bbpd]
     set lane [file join $hp::spice::root bench lane_load.spice]
     if {![file exists $lane]} { set lane "" }
-    set text [widen $text $window]
+    set text [widen [hp::bbpd::trim_text $text $code] $window]
     set first [alter_lines $devices $names $shifts]
     set path [file join $dir deck.sp]
     hp::spice::write $path [deck $text $header $cells $lane $corner $first [probe_lines $devices]]
@@ -222,7 +235,7 @@ proc hp::mismatch::prepare {dir corner window mismatch {seed 1} {names {}} {shif
 
 # Runs decks `width` at a time like hp::spice::run_all, but goes on past a
 # failed deck. Returns each deck's log text and failure ("" when it passed).
-# The width is 1 because the machine is shared with other jobs.
+# The width is --jobs, 1 unless given.
 proc hp::mismatch::run_samples {decks width} {
     set results {}
     for {set first 0} {$first < [llength $decks]} {incr first $width} {
@@ -287,6 +300,92 @@ proc hp::mismatch::report {label offsets} {
     return $result
 }
 
+# The zero of a run whose OUT read the same at both ends of the bracket,
+# placed at that end: the least distance that it can lie from the centre.
+proc hp::mismatch::bound {text window where} {
+    set found [hp::spice::values $text]
+    hp::spice::need $found {out_early out_late} $where
+    set early [dict get $found out_early]
+    set late  [dict get $found out_late]
+    if {$early == 1 && $late == 1} { return $window }
+    if {$early == 0 && $late == 0} { return -$window }
+    error "$where: OUT gave $early and $late at the bracket's ends, no bound follows"
+}
+
+# Offsets before calibration at the middle code, where a sample beyond the
+# bracket counts at the bracket's end, so the spread is a lower bound.
+proc hp::mismatch::bounded {decks results window} {
+    variable channel
+    set values {}
+    set beyond 0
+    set seed 0
+    foreach deck $decks {text failure} $results {
+        incr seed
+        if {$failure eq "" && ![catch {offset $text $deck} value]} {
+            lappend values $value
+            puts $channel [format "sample %2d  offset_mid_ps = %8.3f" $seed $value]
+            continue
+        }
+        set value [bound $text $window $deck]
+        incr beyond
+        lappend values $value
+        puts $channel [format "sample %2d  offset_mid_ps beyond %+d" $seed $value]
+    }
+    set result [stats $values]
+    set label [expr {$beyond ? "offset_mid_least" : "offset_mid"}]
+    hp::spice::figure ${label}_sigma_ps  [dict get $result sigma]
+    hp::spice::figure ${label}_3sigma_ps [dict get $result three_sigma]
+    hp::spice::figure offset_mid_beyond  $beyond %d
+    return $result
+}
+
+# Every sample calibrated as the product is: the search through d_cosim on
+# the cell bench's own devices, then the zero measured with the trim at the
+# code found and CAL low. The calibration deck draws the same devices as the
+# measuring deck, which the printed thresholds confirm.
+proc hp::mismatch::calibrated {dir corner window width devices samples} {
+    variable channel
+    set decks {}
+    foreach {seed shifts} $samples {
+        set sub [file join $dir [format seed%02d $seed] cal]
+        lassign [hp::spice::setup $sub $corner 1 $seed] header cells
+        lappend decks [hp::bbpd::cal_deck $sub $header $cells $corner [probe_lines $devices]]
+    }
+    set codes {}
+    set problems {}
+    foreach deck $decks {text failure} [run_samples $decks $width] {seed shifts} $samples {
+        if {$failure eq "" && [catch {
+            set found [hp::bbpd::codes $text $deck]
+            check_shifts [shifts $text $devices $deck] $shifts $shifts {} $deck
+        } message]} {
+            set failure $message
+        }
+        if {$failure ne ""} {
+            lappend problems "seed $seed: $failure"
+            lappend codes $seed ""
+            continue
+        }
+        lappend codes $seed [dict get $found code]
+        puts $channel [format "sample %2d  trim code %2d" $seed [dict get $found code]]
+    }
+    if {[llength $problems]} { error "calibration failed:\n[join $problems \n]" }
+
+    set decks {}
+    foreach {seed code} $codes {
+        lappend decks [prepare [file join $dir [format seed%02d $seed] trimmed] $corner $window 1 $seed {} {} $code]
+    }
+    set results [run_samples $decks $width]
+    foreach deck $decks {text failure} $results {seed shifts} $samples {
+        if {$failure eq ""} { check_shifts [shifts $text $devices $deck] $shifts $shifts {} $deck }
+    }
+    set offsets [collect $decks $results offset_cal_ps]
+    set result [report offset_cal $offsets]
+    set values [lmap {seed code} $codes { set code }]
+    hp::spice::figure code_least [tcl::mathfunc::min {*}$values] %d
+    hp::spice::figure code_most  [tcl::mathfunc::max {*}$values] %d
+    return $result
+}
+
 proc hp::mismatch::main {argv} {
     variable cell
     variable width
@@ -296,6 +395,7 @@ proc hp::mismatch::main {argv} {
     set dir    [dict get $options dir]
     set count  [dict get $options samples]
     set window [dict get $options window]
+    set width  [dict get $options jobs]
     set devices [devices $cell hp_bbpd]
     set names {}
     foreach {name model} $devices { lappend names $name }
@@ -313,13 +413,22 @@ proc hp::mismatch::main {argv} {
     }
     set results [run_samples $decks $width]
     set problems {}
-    if {[catch {report offset [collect $decks $results offset_ps]} message]} {
+    if {[dict get $options calibrate]} {
+        if {[catch {bounded $decks $results $window} message]} { lappend problems $message }
+    } elseif {[catch {report offset [collect $decks $results offset_ps]} message]} {
         lappend problems $message
     }
     set samples {}
     set seed 0
     foreach deck $decks {text failure} $results {
         lappend samples [incr seed] [shifts $text $devices $deck]
+    }
+
+    # each sample calibrated by the logic's search, then measured at its code
+    if {[dict get $options calibrate]} {
+        if {[catch {calibrated $dir $corner $window $width $devices $samples} message]} {
+            lappend problems $message
+        }
     }
 
     # same draws, one group of devices at a time

@@ -49,7 +49,7 @@ if {[catch {hp::model::preset $fit 800e6} preset_800]} {
 # beta, null and detector zero at both SEG states and the pulse width, from
 # the analog top at the 800 MHz codes. A ring with no 800 MHz preset cannot
 # be injected there, so its bring-up runs on the stand-in values, flagged.
-foreach library {preset start figures held null drift} { source [file join $here lib $library.tcl] }
+foreach library {preset start figures held null drift bbpd} { source [file join $here lib $library.tcl] }
 set standin 1
 set injection [hp::model::injection $hp::model::standin]
 set model_fit $fit
@@ -57,7 +57,12 @@ set model_fit $fit
 # The analog top runs slower than the ring rig, so a preset near the end of
 # its band can need a FINE code past the rail there; that part has no
 # 800 MHz preset either.
-if {$preset_800 ne "" && [catch {hp::model::null_run $rig $preset_800} found options]} {
+# The analog top's detectors hold the codes that the search finds on the
+# detector cell at this corner, as after every start of the product.
+set calibration [hp::bbpd::calibrate $rig]
+set trim [list [dict get $calibration early] [dict get $calibration pol]]
+puts [format "detector trims on the analog top: EARLY %d, POL %d" {*}$trim]
+if {$preset_800 ne "" && [catch {hp::model::null_run $rig $preset_800 $trim} found options]} {
     if {![string match "null trim: * needs FINE *" $found]} { error $found [dict get $options -errorinfo] }
     puts "no 800 MHz preset on the analog top: $found"
     set preset_800 ""
@@ -90,13 +95,26 @@ puts [format "injection: SEG low beta %.3f, null %.1f ps, zero %.1f ps; SEG high
 # detectors
 # ---------------------------------------------------------------------------
 
-# The part's detectors start from the three-sigma offset of the detector
-# mismatch record, EARLY at plus and POL at minus that figure, so that the
-# two trims are searched towards opposite ends. The record gives 130 ps at
-# tt and 167 ps at ss_hot, and the other corners take the larger figure.
-set part_offset [expr {[dict get $corner name] eq "tt" ? 130.0 : 167.0}]
-set detectors [dict create early_ps $part_offset pol_ps [expr {-$part_offset}] lsb_ps $hp::model::trim_standin]
-set detector_standin 1
+# The part's detectors start from the three-sigma offset before calibration
+# in the detector mismatch record, EARLY at plus and POL at minus that
+# figure, so that the two trims are searched towards opposite ends. The
+# trim step is the cell bench's at each corner (hp::bbpd::lsb, mismatch off,
+# schematic). The record was run at tt and ss_hot only, so ss_cold and
+# ff_cold take the tt offset in trim codes, 19.4 of them.
+set trim_record {
+    tt       {offset_ps 115.0 lsb_ps  5.92}
+    ss_hot   {offset_ps 149.0 lsb_ps 15.04}
+    ss_cold  {offset_ps 178.5 lsb_ps  9.20}
+    ff_cold  {offset_ps  54.5 lsb_ps  2.81}
+}
+set corner_name [dict get $corner name]
+if {![dict exists $trim_record $corner_name]} {
+    error "no detector offset or trim step recorded at corner $corner_name (known: [join [dict keys $trim_record] {, }])"
+}
+set part_offset [dict get $trim_record $corner_name offset_ps]
+set detectors [dict create early_ps $part_offset pol_ps [expr {-$part_offset}] \
+                   lsb_ps [dict get $trim_record $corner_name lsb_ps]]
+set detector_standin 0
 puts [format "detectors: offsets %+.1f ps (EARLY) and %+.1f ps (POL) before calibration, trim step %.2f ps%s" \
     [dict get $detectors early_ps] [dict get $detectors pol_ps] [dict get $detectors lsb_ps] \
     [expr {$detector_standin ? " (stand-in)" : ""}]]

@@ -52,9 +52,12 @@ The register port of hp_ctrl and its sequence are described in "holdphase contro
 
 The ring is current-starved from the top. hp_bias makes its reference as the gate voltage of a long
 NMOS across an xhigh_po and a high_po resistor in series. The high_po share makes the current fall
-8.6 % from -40 to 125 C at tt, which offsets most of the loaded bands' own rise. hp_fdac mirrors a floor of 80 units plus
-FINE into a PMOS diode that the header copies 19 times, so the ring's frequency follows the header
-current and the band bank sets the node capacitance. Each bank switch has a minimum PMOS across its
+8.6 % from -40 to 125 C at tt, which offsets most of the loaded bands' own rise. hp_fdac sinks a
+floor of twice IREF and a fine current from a PMOS diode that the header copies 19 times, so the
+ring's frequency follows the header current and the band bank sets the node capacitance. The fine
+current is 31 unary units of 16 LSB, which the logic turns on as a thermometer code of FINE[8:4]
+(rtl/hp_fdec.sv), and four binary bits of 8, 4, 2 and 1 LSB built from the unit's device, so the DAC
+is monotonic whatever the mismatch ("holdphase FINE DAC step record"). Each bank switch has a minimum PMOS across its
 MIM unit, gated by the same band bit, so that an off unit's bottom plate follows its node and keeps no
 charge from earlier cycles.
 
@@ -73,6 +76,13 @@ EARLY flips where the injection makes no correction, with no delay to match over
 N. Both detectors' holds are equalised by RST every reference period, so POL reads the free-running
 ring before a capture and starts from equal holds at every restart. Dummy samplers with
 running-average holds sit on stages 1 and 3.
+
+Each StrongARM has an offset trim of six bits on the well of one input device. At every start from
+enable, after the bias wait, the sequencer raises CAL for 42 reference periods. The holds are then
+shorted between strobes, the short opening as CKPD rises, and hp_cal searches both trims side by
+side by successive approximation, keeping a bit while OUT reads high in three or more of five
+decisions after two dropped reads. The codes are kept over restarts, losses and rate changes, and
+read in TRIM (register 8).
 
 Injection starts on a reference edge judged to fall in the middle of the wanted half-cycle, after a
 whole run of POL reads in the other half. While it waits, FINE is offset by 128 / N codes (8 at
@@ -94,13 +104,15 @@ Cell          Figure                                      Value
 hp_bias       IREF, start from power-down, bias power      23.65 uA, 56 ns, 191 uW
 hp_bias       IREF at ss_hot / ss_cold / ff_cold           19.6 / 21.6 / 28.6 uA
 hp_bias       start at ss_hot / ss_cold / ff_cold          85 / 88 / 54 ns
-hp_fdac       worst DNL, monotonic                         1.38 LSB, yes
+hp_fdac       steps over 20 mismatch seeds, tt / ss_hot    0.76 to 1.30 / 0.94 to 1.51 LSB
 hp_fdac       FINE step at FINE 0                          0.063 % of the header current
 hp_osc        band 0, FINE 0 / 511 (20 uA stand-in)        1125 / 1395 MHz
 hp_osc        band 31, FINE 0 / 511 (20 uA stand-in)       178.6 / 223.2 MHz
 hp_osc        drift after START, 103 ns against 1 us       -0.0004 %
-hp_bbpd       zero on a 0.55 mV/ps ramp, from centre      6.6 ps
-hp_bbpd       resolve time, OUT rise                       1.12 ns, 104 ps
+hp_bbpd       zero on a 0.55 mV/ps ramp at the code found  9.6 ps (code 30)
+hp_bbpd       3 sigma after calibration, tt / ss_hot       6.0 / 21.3 ps
+hp_bbpd       trim step, tt / ss_hot / ss_cold / ff_cold   5.92 / 15.04 / 9.20 / 2.81 ps
+hp_bbpd       resolve time, OUT rise (code 30)             0.88 ns, 100 ps
 hp_injsw      a0 - b0 kick at a0 = b0, SEG 0 / 1            -4.2 / -4.3 mV
 hp_pulsegen   INJ width, INJ rise                          122.3 ps, 47 ps
 hp_pulsegen   SMP less INJ, rise and fall                  -0.23 ps, -0.67 ps
@@ -112,8 +124,10 @@ The first hp_bias row comes from the bias bench of the drift record ("holdphase 
 2), the second from DC sweeps of hp_bias into the DAC's diode there, and the third from the cell
 bench at those corners on 6f31f7b ("holdphase ring start record", section 5).
 INJ rise is measured on the real hp_injsw ("holdphase capture record", section 2). The hp_bbpd rows
-come from its cell bench with the holds at 0.6 V and the ring's held slope of 0.14 mV/ps at tt,
-which replaced a ramp four times steeper ("holdphase detector mismatch run record").
+come from its cell bench with the holds at 0.6 V and the ring's held slope of 0.14 mV/ps at tt, run
+every period with the decision read in the third ("holdphase detector mismatch run record", section
+12, where the 3 sigma figures come from 20 seeds calibrated through the logic's search). The hp_fdac
+row is the step record ("holdphase FINE DAC step record").
 The hp_injsw row (bench/cell/hp_injsw_held.sp, on 2c5b243) holds every ring node at mid supply through
 2 k with 50 fF, so only the switch's own charge moves a0 and b0. Both move together by about 110 mV
 during the pulse and apart by at most 4.3 mV at tt, ss_hot and ff_cold, about 0.5 ps at an 800 MHz

@@ -305,3 +305,66 @@ that covers it.
        zeroed preamplifiers missed (best 12.3 ps sigma on 4 seeds).
      - ``make mismatch`` ("holdphase detector mismatch run record"), budget_bbpd_mismatch and
        spe_mismatch in signoff/pending.
+
+6 Review of the capture, model and drift repairs
+================================================
+
+A reading of the CI run on d7bcfaa and a DAC step run under mismatch found the cases below. R24 to
+R27 are repaired here, and R28 is open. No limit was eased. Each figure names its run and netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R24
+     - Under the kit's mismatch the binary FINE DAC stepped by -35.4 to +16.2 LSB at 255/256, and
+       18 of 20 seeds at tt had a step below zero, where one LSB moves the phase-0 offset by
+       about 11 ps at 800 MHz.
+     - serious
+     - hp_fdac is 31 unary units of 16 LSB and four binary bits, all of the unit's device, decoded
+       to a thermometer code in the logic (rtl/hp_fdec.sv), with the fine range and the floor of
+       twice IREF kept.
+     - ``make dacsteps`` at tt and ss_hot, 20 seeds ("holdphase FINE DAC step record", schematic):
+       largest step 1.30 and 1.51 LSB, least 0.76 and 0.94 LSB, no seed below zero. Met.
+       budget_fdac_lsb stays listed.
+   * - R25
+     - The detector's random offset was 3 sigma at least 130 ps at tt and 167 ps at ss_hot, with no
+       trim, so about one part in eight would also fail the spur.
+     - serious
+     - hp_bbpd has CAL and a 6-bit trim of XMIN's well. hp_cal searches both trims by successive
+       approximation (a majority of five decisions a bit) before the band search at every start
+       from enable, and TRIM (register 8) reads the codes.
+     - ``make calibrate`` at tt and ss_hot, 20 seeds, the search through d_cosim on the cell bench
+       ("holdphase detector mismatch run record", schematic): 3 sigma after calibration 6.0 ps at tt
+       (at least 115 ps before) and 21.3 ps at ss_hot (at least 149 ps before). Met at tt, missed by
+       1.3 ps at ss_hot, where one code is 15.0 ps; budget_bbpd_mismatch stays listed. The
+       trim's power, area and kickback are in the same record.
+   * - R26
+     - The tracked window ended while tracking was still slewing at ss_hot (EARLY high in 1 of 16,
+       correction -17.2 ps), so its spe and the StrongARM offset read from it were not settled.
+     - serious
+     - The tracked window runs on in steps of 8 periods until two successive 16-period spe
+       windows agree within 5 ps and EARLY is high in 25 to 75 % of the last, and fails after 96.
+     - Loop bench, both windows printed at every corner. @R26@
+   * - R27
+     - After a preset start an accepted RATIO write recaptured from the old rate's codes and
+       reported lock with the ring at twice the wanted rate, because the lock flag never compared
+       the count with 16 N.
+     - serious
+     - An accepted RATIO write clears PRESET, the lock flag needs a 16-period count of 16 N +- 1
+       with injection on, a count outside it while locked is a loss, and a loss on POL needs two
+       wrong reads in a row.
+     - Logic bench cases "preset start, then a rate change" and "neighbouring harmonic": @R27@
+   * - R28
+     - The fine search's residual and the model's injection were judged at N = 16 only, and the
+       loop bench stopped before its figures at ratios between 8 and 16.
+     - serious
+     - Open, taken with the issue on every ratio from 8 to 16. The loop bench's logic wrapper took
+       din[33:32] as the low bits of the same vector (vlnggen shifts 32-bit words), so no ratio
+       but 16 reached the logic in d_cosim; the wrapper now splits every port at 32 bits.
+     - Open.

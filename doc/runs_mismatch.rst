@@ -7,20 +7,24 @@ holdphase detector mismatch run record
 
 The bang-bang detector (hp_bbpd) integrates a0 and b0 onto two 50 fF MIM holds over the injection
 pulse, and a StrongARM with a PMOS input pair compares the holds after the pulse. Its random offset
-is budgeted at 20 ps (3 sigma) at every corner with no per-part trim. With the kit's device mismatch
-on, the present detector is far outside that budget on a cell bench whose held difference per ps
-matches the injected ring's (section 7). At tt 3 sigma is at least 130 ps, and at ss_hot at least
-167 ps (section 8). The budget row budget_bbpd_mismatch is therefore not met.
+is budgeted at 20 ps (3 sigma). The StrongARM's offset is now trimmed at every start. With CAL high
+the holds are shorted between strobes, the StrongARM fires on CKPD every reference period, and
+hp_cal searches a 6-bit trim of XMIN's well to the code at which OUT reads high in three or more of
+five decisions (section 12).
 
-Four detectors with a zeroed two-stage preamplifier before the StrongARM were built and run on four
-seeds at tt (section 9). The best gave a standard deviation of 12.3 ps, so 3 sigma of about 37 ps,
-and none met the budget, so the detector in ip/ is still the present one. The sampler itself is not
-the limit. On the revised bench its own share is a standard deviation of 0.55 ps at tt.
+Calibrated by the logic through d_cosim, 20 seeds at tt give 3 sigma of 6.0 ps after calibration
+against at least 115 ps before it, and at ss_hot 21.3 ps against at least 149 ps (schematic, periodic
+cell bench, section 12). The tt figure meets the budget and the ss_hot figure misses it by 1.3 ps,
+so budget_bbpd_mismatch stays listed. At ss_hot one trim code is 15.0 ps, and the half-code residual
+alone gives a standard deviation of 4.3 ps of the 7.1 ps measured.
 
-Neither corner gives a complete 30-sample figure for the present detector, because many samples
-place the zero outside the range that the cell bench can bracket. Those samples are reported as
-failed and are not dropped. The lower bounds place every failed sample at the nearest value it can
-take, which is the least spread that the 30 samples can have.
+Sections 4 to 11 hold the earlier record of the untrimmed detector. At tt its 3 sigma was at least
+130 ps and at ss_hot at least 167 ps, and four detectors with a zeroed two-stage preamplifier (section
+9) missed the budget, the best with a standard deviation of 12.3 ps on four seeds.
+
+Many untrimmed samples place the zero outside the range that the cell bench can bracket. Those
+samples are reported and are not dropped. The lower bounds place every such sample at the nearest
+value it can take, which is the least spread that the samples can have.
 
 2 Mismatch in the kit
 =====================
@@ -485,21 +489,89 @@ examined. Two detectors as in attempt 2 would use
 tests/faults/bbpd_pair_offset.patch widens the StrongARM input device XMIP from 4 to 4.4 um. On a
 copy of ip/ and bench/ at cf43e36 with the patch applied, the cell bench with a 60 ps bracket gave a
 zero of -32.80 ps at tt against +6.94 ps without the patch, a shift of -39.7 ps (0.3 CPU-minutes
-each, schematic).
+each, schematic). The patch now widens the trimmed detector's XMIP from 8 to 8.8 um, and it has not
+been run on that detector.
 
-12 Open items
+12 Calibration at start-up
+==========================
+
+The trim moves the threshold of XMIN through its own well, which an R-2R ladder of xhigh_po
+resistors sets from CALB and TRIM0 to TRIM5, about 3.3 mV at the well a code. XMIP's well sits on a
+fixed divider at the level of code 32. hp_cal keeps the largest code at which OUT still reads high,
+which leaves the zero up to one code on the low side. CALB lifts the ladder's least leg by half a code
+outside calibration, so the residual lies within half a code. With CAL high the holds are shorted by
+XMEC, whose gate comes from NOR(CKPD, CALB), so the short opens as CKPD rises and the StrongARM
+decides on equal floating holds, as at the zero in operation.
+
+``make calibrate CORNER=C`` (``tclsh bench/mismatch.tcl --corner C --samples 20 --window 60
+--calibrate 1 --jobs 4``) runs three decks for each seed from 1 to 20. The calibration deck is the
+cell bench with its CAL and TRIM sources replaced by hp_cal through d_cosim (bench/cosim/
+hp_cal_logic.sv), its OUT feeding the search's input, and runs 960 ns at steps of at most 25 ps. The
+bench then measures the zero at code 32 (before) and at the code found with CAL low (after). Every
+deck prints each transistor's threshold shift, and the bench checks that the calibration deck drew
+the same devices as the measuring one. The cell bench repeats its stand-ins and strobes every 20 ns
+and reads the third period's decision (detector failure notes, note 11).
+
+Every figure below is from the schematic netlist of this change. At tt, seeds 12 and 18 at the code
+found and seed 12 at code 32 stopped in trapezoidal integration and were run again with Gear, which
+the bench now uses (seed 13 gave 4.343 and 4.337 ps with the two). The table gives the statistics.
+
+=======  ==========  ===========================  ==========================  =============  ==========
+Corner   Nominal at  Before, code 32              After, code found           Codes found    CPU
+         code 32     (ps)                         (ps)                                       minutes
+=======  ==========  ===========================  ==========================  =============  ==========
+tt       -1.05 ps    sigma at least 38.3, 3       mean 6.78, sigma 2.00,      17 to 43       198
+                     sigma at least 115 (3        3 sigma 6.0, 2.61 to 10.31
+                     beyond +-60)
+ss_hot   -27.84 ps   sigma at least 49.6, 3       mean 5.11, sigma 7.09,      15 to 43       217
+                     sigma at least 149 (13       3 sigma 21.3, -7.60 to
+                     beyond +-60)                 +15.54
+=======  ==========  ===========================  ==========================  =============  ==========
+
+The nominal part calibrates to code 30 at tt and at ss_hot. Its zero there reads 9.6 ps at tt and
+about -1.6 ps at ss_hot (the mean of the zeros at codes 27 and 33), against -1.05 and -27.84 ps at
+code 32, so the trim takes out a systematic StrongARM offset of about 11 ps at tt and 26 ps at ss_hot.
+
+The trim's step in ps at each corner was read with the cell bench at three codes either side of the
+nominal part's code (hp::bbpd::lsb). It follows the held difference per ps, which falls at the slow
+corners.
+
+========  ==============  ==============
+Corner    Code found      Step (ps/code)
+========  ==============  ==============
+tt        30              5.92
+ss_hot    30              15.04
+ss_cold   32              9.20
+ff_cold   31              2.81
+========  ==============  ==============
+
+Thirty-two codes either side reach 189 ps at tt and 481 ps at ss_hot, past the untrimmed 3 sigma, but
+90 ps at ff_cold, where no mismatch record was run.
+
+The trim's own cost was read on a deck of its own (bench/cell/hp_bbpd_trim.sp, tt, ss_hot and ff_cold,
+on the cell with the calibration short held through the strobe, note 10, which leaves operation with
+CAL low unchanged). The table gives the figures for one detector.
+
+======================================  ===============================================
+Figure                                  Value
+======================================  ===============================================
+Static current of the trim network      7.45 uA at code 32, 4.19 to 10.43 uA over the codes
+                                        (tt), 3.46 to 12.88 uA over corners and codes
+Power, both detectors                   15.1 to 37.5 uW at tt, 11.8 to 48.7 uW over corners
+Hold difference before the decision     -3.07 to +3.22 mV from code 0 to 63 (tt), against
+                                        the trim
+INP - INN, peak, at any code            at most 11 uV (ff_cold)
+INP or INN after a TRIM5 step           at most 0.68 mV, common mode (ff_cold)
+Area, estimate from device dimensions   about 1000 um2, 94 % of it the resistor array
+======================================  ===============================================
+
+The area was estimated from the resistors' body lengths (887.65 um at 0.35 um) folded into 34 um
+strips at a 0.83 um pitch with 2.16 um contact heads, and from the well capacitors and the widened
+input pair. No layout was drawn.
+
+13 Open items
 =============
 
-- The detector's random offset is not met at tt or ss_hot, and no change to hp_bbpd is committed.
-  The next circuit to try is a fully differential first stage with a current-source tail and
-  common-mode feedback, so that common-mode steps at its inputs stay common, or a larger held
-  difference per ps, which divides every error after the holds. Wider sampler switches would also
-  need the dummy samplers in hp_clockgen to follow.
-- ``make zero`` was not run, because the detector in ip/ is unchanged. The attempts' own zero
-  against the null was not measured.
-- The ss_hot samples ran without the device groups (--split 0), and ss_cold, ff_cold and the
-  crossings were not run.
-- The attempts ran on four seeds at tt only. The timing margin between the end of zeroing and the
-  start of INJ in attempts 2 to 4 was not measured at the fast corners.
-- On the ring, the injection moves a0 and b0 together by about 110 mV under the pulse. The revised
-  bench has no such common-mode step, so the sampler's share on the ring may be larger than 0.55 ps.
+- At ss_hot 3 sigma after calibration is 21.3 ps against 20 ps. A finer step at the slow corners,
+  a seventh trim bit or more held signal a picosecond would each reduce the half-code residual.
+- No mismatch record was run at ss_cold or ff_cold.

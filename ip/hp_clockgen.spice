@@ -5,7 +5,12 @@
 * AUX2 is the counter's clock.
 .subckt hp_clockgen VDD VSS REF PD START INJ_EN SEG
 + BAND0 BAND1 BAND2 BAND3 BAND4
-+ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
++ TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15
++ TB16 TB17 TB18 TB19 TB20 TB21 TB22 TB23 TB24 TB25 TB26 TB27 TB28 TB29 TB30
++ F0 F1 F2 F3 FB0 FB1 FB2 FB3
++ CAL TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 TRIMP0 TRIMP1 TRIMP2 TRIMP3 TRIMP4 TRIMP5
 + CKR EARLY POL
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 AUX2
 
@@ -18,7 +23,12 @@ cw_smp  SMP VSS 8f  ; 80 um, to stages 0 to 3 and the strobe
 
 * ---- bias and fine tuning -------------------------------------------------
 Xbias   VDD VSS PD IREF              hp_bias
-Xfdac   VDD VSS IREF FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 VR hp_fdac
+Xfdac   VDD VSS IREF
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
++ TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15
++ TB16 TB17 TB18 TB19 TB20 TB21 TB22 TB23 TB24 TB25 TB26 TB27 TB28 TB29 TB30
++ F0 F1 F2 F3 FB0 FB1 FB2 FB3 VR hp_fdac
 
 * ---- oscillator core ------------------------------------------------------
 * SEG comes from the logic, strong during capture and by band while tracking
@@ -42,8 +52,8 @@ Xbuf7   VDD VSS a3 PH7 aux7          hp_phbuf
 * present period alone and starts from equal holds after any restart. In
 * lock POL samples stage 2 at its peak, where the charge its holds draw moves
 * the swing but not the crossings.
-Xearly  VDD VSS SMP RST CKPD a0 b0 EARLY hp_bbpd
-Xpol    VDD VSS SMP RST CKPD b2 a2 POL   hp_bbpd
+Xearly  VDD VSS SMP RST CKPD CAL TRIME0 TRIME1 TRIME2 TRIME3 TRIME4 TRIME5 a0 b0 EARLY hp_bbpd
+Xpol    VDD VSS SMP RST CKPD CAL TRIMP0 TRIMP1 TRIMP2 TRIMP3 TRIMP4 TRIMP5 b2 a2 POL   hp_bbpd
 
 * ---- sampler dummies --------------------------------------------------------
 * Stages 1 and 3 carry the same switch and hold as the detector inputs, so

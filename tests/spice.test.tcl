@@ -132,7 +132,7 @@ expect_equal mismatch.devices.cases {
 } {xmsp sky130_fd_pr__nfet_01v8 xmip sky130_fd_pr__pfet_01v8}
 expect_equal mismatch.devices.cell {
     expr {[llength [hp::mismatch::devices [file join $hp::test::root ip hp_bbpd.spice] hp_bbpd]] / 2}
-} 26
+} 35
 expect_error mismatch.devices.none { hp::mismatch::devices [case_file mismatch_cells.spice] hp_nokit } "*no 1.8 V transistors*"
 expect_equal mismatch.handle { hp::mismatch::handle xmip sky130_fd_pr__pfet_01v8 } {@m.xdut.xmip.msky130_fd_pr__pfet_01v8[delvto]}
 expect_equal mismatch.alter {

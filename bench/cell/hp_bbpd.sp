@@ -14,8 +14,8 @@ Vdd   vdd    0  {vdd}
 * injection switch flattens a0 - b0 under the pulse. At this slope the held
 * difference is 0.14 mV/ps at tt, inside the 0.11 to 0.17 mV/ps that the
 * loop bench reads on the injected ring, so a zero in ps here is one there.
-Vinp  inp_s  0  pwl(0 0 0.9n 0 3.1n 1.2 20n 1.2)
-Vinn  inn_s  0  pwl(0 1.2 0.9n 1.2 3.1n 0 20n 0)
+Vinp  inp_s  0  pulse(0 1.2 0.9n 2.2n 2.2n 7.8n 20n)
+Vinn  inn_s  0  pulse(1.2 0 0.9n 2.2n 2.2n 7.8n 20n)
 Rinp  inp_s  inp  2k
 Rinn  inn_s  inn  2k
 Cinp  inp    0  40f
@@ -44,7 +44,16 @@ XCKN  ckpd   ck_in 0   0   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   
 * Detector and logic load
 * ===========================================================================
 
-XDUT  vdd 0 inj rst ckpd inp inn out hp_bbpd
+* CAL low and TRIM at 32, the code that is about no trim
+Vcal  cal    0  0
+Vtr0  tr0    0  0
+Vtr1  tr1    0  0
+Vtr2  tr2    0  0
+Vtr3  tr3    0  0
+Vtr4  tr4    0  0
+Vtr5  tr5    0  {vdd}
+
+XDUT  vdd 0 inj rst ckpd cal tr0 tr1 tr2 tr3 tr4 tr5 inp inn out hp_bbpd
 
 XLDP  load   out   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XLDN  load   out   0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -54,7 +63,10 @@ Cload out    0  10f
 * at the crossing level, where their running average sits on the ring; left
 * to the operating point they start near 0 V.
 .ic v(xdut.q)=0 v(xdut.hp)=0.6 v(xdut.hn)=0.6
-.options method=trap
+* Gear: trapezoidal steps stopped at the second period's RST edge in 6 of
+* 80 mismatch runs ("timestep too small"), and seed 13 at tt gave the same
+* zero with both (4.343 and 4.337 ps).
+.options method=gear
 .csparam vsup = {vdd}
 
 * ===========================================================================
@@ -89,6 +101,8 @@ let rise_ps      = -1
 let resolve_ns   = -1
 let pol_early    = -1
 let pol_late     = -1
+let cal_low      = -1
+let cal_high     = -1
 let failures     = 0
 
 * sentinels, seen only when a measure fails
@@ -125,7 +139,7 @@ while run lt 14
   alter @vij[pulse] = [ 0 $&vsup $&t_ij 40p 40p 100p 20n ]
   alter @vrs[pulse] = [ 0 $&vsup $&t_rs 50p 50p 10n 20n ]
   alter @vck[pulse] = [ $&vsup 0 $&t_ck 50p 50p 9n 20n ]
-  tran 1p 8n 0 2p
+  tran 1p 48n 0 2p
 
   * crossing, pulse centre, decision
   let vdiff = v(inp) - v(inn)
@@ -137,7 +151,7 @@ while run lt 14
     echo "error: run $&run has no crossing, pulse or strobe"
     let failures = failures + 1
   end
-  meas tran v_out find v(out) at=7.5n
+  meas tran v_out find v(out) at=47.5n
   let dt_run   = t_x - (t_ir + t_if)/2
   let decision = v_out gt half
 
@@ -192,8 +206,8 @@ while run lt 2
   alter @vij[pulse] = [ 0 $&vsup $&t_ij 40p 40p 100p 20n ]
   alter @vrs[pulse] = [ $&vsup $&vsup 0 50p 50p 10n 20n ]
   alter @vck[pulse] = [ $&vsup 0 $&t_ck 50p 50p 9n 20n ]
-  tran 1p 8n 0 2p
-  meas tran v_out find v(out) at=7.5n
+  tran 1p 48n 0 2p
+  meas tran v_out find v(out) at=47.5n
   if run eq 0
     let pol_early = v_out gt half
   else
@@ -202,7 +216,50 @@ while run lt 2
   let run = run + 1
 end
 
+* CAL high, holds shorted: TRIM at 63 must read low on an early crossing and
+* TRIM at 0 high on a late one, so the trim outweighs the held difference
+alter vcal dc = $&vsup
+let run          = 0
+while run lt 2
+  let dt_want = dt_early
+  if run eq 1
+    let dt_want = dt_late
+    alter vtr0 dc = 0
+    alter vtr1 dc = 0
+    alter vtr2 dc = 0
+    alter vtr3 dc = 0
+    alter vtr4 dc = 0
+    alter vtr5 dc = 0
+  else
+    alter vtr0 dc = $&vsup
+    alter vtr1 dc = $&vsup
+    alter vtr2 dc = $&vsup
+    alter vtr3 dc = $&vsup
+    alter vtr4 dc = $&vsup
+    alter vtr5 dc = $&vsup
+  end
+  let shift = skew - dt_want/gain
+  let t_ij  = 1.94e-9 + shift
+  let t_rs  = 1.7e-9 + shift
+  let t_ck  = 2.4e-9 + shift
+  alter @vij[pulse] = [ 0 $&vsup $&t_ij 40p 40p 100p 20n ]
+  alter @vrs[pulse] = [ 0 $&vsup $&t_rs 50p 50p 10n 20n ]
+  alter @vck[pulse] = [ $&vsup 0 $&t_ck 50p 50p 9n 20n ]
+  tran 1p 48n 0 2p
+  meas tran v_out find v(out) at=47.5n
+  if run eq 0
+    let cal_low = v_out gt half
+  else
+    let cal_high = v_out gt half
+  end
+  let run = run + 1
+end
+
 * checks
+if cal_low ne 0 or cal_high ne 1
+  echo "error: with CAL high, TRIM 63 early and TRIM 0 late gave OUT $&cal_low and $&cal_high, not 0 and 1"
+  let failures = failures + 1
+end
 if pol_early ne 1 or pol_late ne 0
   echo "error: with RST low, early and late crossings gave OUT $&pol_early and $&pol_late, not 1 and 0"
   let failures = failures + 1
@@ -222,6 +279,8 @@ echo "out_early = $&out_early"
 echo "out_late = $&out_late"
 echo "pol_early = $&pol_early"
 echo "pol_late = $&pol_late"
+echo "cal_low = $&cal_low"
+echo "cal_high = $&cal_high"
 echo "out_rise_ps = $&out_rise_ps"
 echo "failures = $&failures"
 .endc

@@ -45,25 +45,16 @@ alogic     [hpl_tgo hpl_tpe5 hpl_tpe4 hpl_tpe3 hpl_tpe2 hpl_tpe1 hpl_tpe0 hpl_tp
 * ---------------------------------------------------------------------------
 * Outputs
 * ---------------------------------------------------------------------------
-alogic_out [hpl_flb3 hpl_flb2 hpl_flb1 hpl_flb0 hpl_fl3 hpl_fl2 hpl_fl1 hpl_fl0 hpl_fub30 hpl_fub29
-+           hpl_fub28 hpl_fub27 hpl_fub26 hpl_fub25 hpl_fub24 hpl_fub23 hpl_fub22 hpl_fub21
-+           hpl_fub20 hpl_fub19 hpl_fub18 hpl_fub17 hpl_fub16 hpl_fub15 hpl_fub14 hpl_fub13
-+           hpl_fub12 hpl_fub11 hpl_fub10 hpl_fub9 hpl_fub8 hpl_fub7 hpl_fub6 hpl_fub5 hpl_fub4
-+           hpl_fub3 hpl_fub2 hpl_fub1 hpl_fub0 hpl_fu30 hpl_fu29 hpl_fu28 hpl_fu27 hpl_fu26
-+           hpl_fu25 hpl_fu24 hpl_fu23 hpl_fu22 hpl_fu21 hpl_fu20 hpl_fu19 hpl_fu18 hpl_fu17
-+           hpl_fu16 hpl_fu15 hpl_fu14 hpl_fu13 hpl_fu12 hpl_fu11 hpl_fu10 hpl_fu9 hpl_fu8 hpl_fu7
-+           hpl_fu6 hpl_fu5 hpl_fu4 hpl_fu3 hpl_fu2 hpl_fu1 hpl_fu0 hpl_tre5 hpl_tre4 hpl_tre3
-+           hpl_tre2 hpl_tre1 hpl_tre0 hpl_trp5 hpl_trp4 hpl_trp3 hpl_trp2 hpl_trp1 hpl_trp0
-+           hpl_cal hpl_tracking hpl_pol_q hpl_early_q hpl_locked hpl_start hpl_pd hpl_cnt_clr
-+           hpl_cnt_en hpl_seg hpl_inj_en hpl_fine8 hpl_fine7 hpl_fine6 hpl_fine5 hpl_fine4
-+           hpl_fine3 hpl_fine2 hpl_fine1 hpl_fine0 hpl_bd4 hpl_bd3 hpl_bd2 hpl_bd1 hpl_bd0]
-+          [flb3 flb2 flb1 flb0 fl3 fl2 fl1 fl0 fub30 fub29 fub28 fub27 fub26 fub25 fub24 fub23
-+           fub22 fub21 fub20 fub19 fub18 fub17 fub16 fub15 fub14 fub13 fub12 fub11 fub10 fub9 fub8
-+           fub7 fub6 fub5 fub4 fub3 fub2 fub1 fub0 fu30 fu29 fu28 fu27 fu26 fu25 fu24 fu23 fu22
-+           fu21 fu20 fu19 fu18 fu17 fu16 fu15 fu14 fu13 fu12 fu11 fu10 fu9 fu8 fu7 fu6 fu5 fu4 fu3
-+           fu2 fu1 fu0 tre5 tre4 tre3 tre2 tre1 tre0 trp5 trp4 trp3 trp2 trp1 trp0 cal tracking
-+           pol_q early_q locked start pd cnt_clr cnt_en seg inj_en fine8 fine7 fine6 fine5 fine4
-+           fine3 fine2 fine1 fine0 bd4 bd3 bd2 bd1 bd0]
+* The DAC's switches (fu, fub, fl, flb) are bridged by the deck
+* (hp::track::dac_bridges).
+alogic_out [hpl_tre5 hpl_tre4 hpl_tre3 hpl_tre2 hpl_tre1 hpl_tre0 hpl_trp5 hpl_trp4 hpl_trp3
++           hpl_trp2 hpl_trp1 hpl_trp0 hpl_cal hpl_tracking hpl_pol_q hpl_early_q hpl_locked
++           hpl_start hpl_pd hpl_cnt_clr hpl_cnt_en hpl_seg hpl_inj_en hpl_fine8 hpl_fine7
++           hpl_fine6 hpl_fine5 hpl_fine4 hpl_fine3 hpl_fine2 hpl_fine1 hpl_fine0 hpl_bd4 hpl_bd3
++           hpl_bd2 hpl_bd1 hpl_bd0]
++          [tre5 tre4 tre3 tre2 tre1 tre0 trp5 trp4 trp3 trp2 trp1 trp0 cal tracking pol_q early_q
++           locked start pd cnt_clr cnt_en seg inj_en fine8 fine7 fine6 fine5 fine4 fine3 fine2
++           fine1 fine0 bd4 bd3 bd2 bd1 bd0]
 +          hp_logic_dac
 
 * ---------------------------------------------------------------------------
@@ -78,6 +69,15 @@ alogic_out [hpl_flb3 hpl_flb2 hpl_flb1 hpl_flb0 hpl_fl3 hpl_fl2 hpl_fl1 hpl_fl0 
 +                              delay       = 300p
 .model hp_logic_dac dac_bridge out_low     = 0
 +                              out_high    = {vdd}
++                              out_undef   = {vdd/2}
++                              input_load  = 1f
++                              t_rise      = 50p
++                              t_fall      = 50p
+
+* Drives a DAC switch node from the other side's output, for the deck's
+* bridges (hp::track::dac_bridges).
+.model hp_logic_dac_inv dac_bridge out_low = {vdd}
++                              out_high    = 0
 +                              out_undef   = {vdd/2}
 +                              input_load  = 1f
 +                              t_rise      = 50p

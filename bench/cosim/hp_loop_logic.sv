@@ -187,8 +187,11 @@ module hp_loop_logic (
     // rising edge of a capture at which TRACK_GO is high, hp_track's flops
     // are set as if the capture had fired on that edge and acquisition had
     // ended, so injection and the tracking gear start together, and they
-    // are released on the falling edge to run on from there. Bench code
-    // only, like the calibration backdoor above.
+    // are released on the falling edge to run on from there. The fraction
+    // starts at zero, not at one half, so that one period of EARLY high
+    // takes FINE to the code below: with the preset just above the detector
+    // zero the code dithers about it at once instead of slewing for 32
+    // periods first. Bench code only, like the calibration backdoor above.
     localparam int BLANK = 16;
 
     logic go_done;
@@ -205,7 +208,7 @@ module hp_loop_logic (
             force ctrl.track.sign_seen   = 1'b1;
             force ctrl.track.last_early  = ctrl.track.early_q;
             force ctrl.track.tracking    = 1'b1;
-            force ctrl.track.accumulator = {ctrl.fine_start, 1'b1, 11'd0};
+            force ctrl.track.accumulator = {ctrl.fine_start, 12'd0};
             go_done   = 1'b1;
             go_forced = 1'b1;
         end
@@ -240,7 +243,36 @@ module hp_loop_logic (
     assign tracking = ctrl.track.tracking;
     assign unused   = ^{reg_rdata, reg_ack};
 
-    assign dout = {fdac_low_off, fdac_low_on, fdac_unit_off, fdac_unit_on, trim_early, trim_pol, cal,
+    // ------------------------------------------------------------------------
+    // DAC at the preset from the operating point
+    // ------------------------------------------------------------------------
+    // IREF carries the DAC's 1500 um2 of gate and took about a microsecond
+    // to settle when the DAC's switches started away from their code (tt),
+    // time the product spends in its bias wait and searches. Until the backdoor has loaded the registers the
+    // DAC's switches show the preset code, which the deck's bridges also hold
+    // at the operating point, so IREF starts settled. Bench code only.
+    logic [30:0] preset_unit_on;
+    logic [30:0] preset_unit_off;
+    logic [3:0]  preset_low_on;
+    logic [3:0]  preset_low_off;
+    logic [30:0] dac_unit_on;
+    logic [30:0] dac_unit_off;
+    logic [3:0]  dac_low_on;
+    logic [3:0]  dac_low_off;
+
+    hp_fdec preset_decode (
+        .fine     (fine_preset),
+        .unit_on  (preset_unit_on),
+        .unit_off (preset_unit_off),
+        .low_on   (preset_low_on),
+        .low_off  (preset_low_off)
+    );
+
+    assign {dac_low_off, dac_low_on, dac_unit_off, dac_unit_on} = regs_loaded
+        ? {fdac_low_off, fdac_low_on, fdac_unit_off, fdac_unit_on}
+        : {preset_low_off, preset_low_on, preset_unit_off, preset_unit_on};
+
+    assign dout = {dac_low_off, dac_low_on, dac_unit_off, dac_unit_on, trim_early, trim_pol, cal,
                    tracking, pol_q, early_q, locked, start, pd, cnt_clr, cnt_en, seg, inj_en, fine, band};
 
 endmodule

@@ -9,7 +9,12 @@ namespace eval hp::held {
 # FINE code at the detector zero: the null runs' codes interpolated against
 # their settled offsets, rounded to the nearest code.
 proc hp::held::code {null} {
-    set where hp::held::code
+    expr {round([zero_fine $null])}
+}
+
+# The same interpolated code before rounding.
+proc hp::held::zero_fine {null} {
+    set where hp::held::zero_fine
     set zero [dict get $null zero_ps]
     hp::measure::Number $where zero_ps $zero
     set runs [lsort -real -index 1 [lmap run [dict get $null runs] {
@@ -20,7 +25,7 @@ proc hp::held::code {null} {
         lassign [lindex $runs $k] fine_a offset_a
         lassign [lindex $runs $k+1] fine_b offset_b
         if {$zero >= $offset_a && $zero <= $offset_b && $offset_b > $offset_a} {
-            return [expr {round($fine_a + ($zero - $offset_a) * ($fine_b - $fine_a) / ($offset_b - $offset_a))}]
+            return [expr {$fine_a + ($zero - $offset_a) * ($fine_b - $fine_a) / ($offset_b - $offset_a)}]
         }
     }
     error "$where: the detector zero [format %.1f $zero] ps lies outside the null runs' offsets"

@@ -34,6 +34,13 @@ proc hp::loop::bits {prefix value count vdd} {
     return $lines
 }
 
+# A detector's trim code from the preset, which the loop starts from as it
+# starts from the preset band and FINE
+proc hp::loop::Trim {preset key} {
+    if {![dict exists $preset $key]} { error "loop: the preset holds no $key code" }
+    dict get $preset $key
+}
+
 # The whole analog top with lane loads and the co-simulated logic, for an
 # interactive run: no control block, the transient is started by run.
 proc hp::loop::deck {rig preset release name} {
@@ -47,7 +54,8 @@ proc hp::loop::deck {rig preset release name} {
         ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_clockgen.spice" ".include $root/ip/hp_analog.spice" \
         ".include $root/bench/lane_load.spice" \
         ".param hp_logic_lib=\"$root/build/cosim/hp_loop_logic.so\"" \
-        ".include $root/bench/cosim/hp_loop_logic.inc" "" \
+        ".include $root/bench/cosim/hp_loop_logic.inc" \
+        {*}[hp::track::dac_bridges [dict get $preset fine] $vdd] "" \
         "* ngspice cuts trtol to 1 when XSPICE devices are present, which costs" \
         "* twice the steps. The step limit of 50 a period bounds the error instead." \
         ".options method=trap xtrtol=7" "" \
@@ -64,9 +72,11 @@ proc hp::loop::deck {rig preset release name} {
         "Vrst   rst_n  0 pwl(0 0 $reset_release 0 [expr {$reset_release + 100e-12}] $vdd)" \
         "Venable enable 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] $vdd)" \
         {*}[bits rt $ratio 5 $vdd] {*}[bits fp [dict get $preset fine] 9 $vdd] \
-        {*}[bits bp [dict get $preset band] 5 $vdd]]
+        {*}[bits bp [dict get $preset band] 5 $vdd] \
+        {*}[bits tpe [Trim $preset trim_early] 6 $vdd] {*}[bits tpp [Trim $preset trim_pol] 6 $vdd]]
     lappend lines "" "* analog top and lane loads" \
-        "Xana vdd 0 ref pdx startx inj_en seg bd0 bd1 bd2 bd3 bd4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"
+        {*}[hp::ring::Instance Xana "vdd 0 ref pdx startx inj_en seg bd0 bd1 bd2 bd3 bd4" [hp::ring::fine_nodes] \
+                "[hp::null::trim_nodes] cnt_en cnt_clr ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 hp_analog"]
     for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
     for {set k 0} {$k < 10} {incr k} { lappend lines "Ccnt$k cnt$k 0 5f" }
     lappend lines ".end"

@@ -24,9 +24,8 @@ namespace eval hp::model {
     # Stand-in injection figures, used until the null run exists.
     variable standin {beta 0.5 null_ps 0.0 zero_ps 0.0}
 
-    # Stand-in trim step of the detectors, used until the detector bench
-    # gives one. Six bits of 6 ps reach -192 to +186 ps, past the 167 ps
-    # three-sigma offset of the mismatch record at ss_hot.
+    # Trim step of detectors without offset, where it moves nothing. The
+    # model bench takes each corner's own step from the detector bench.
     variable trim_standin 6.0
 
     # Detectors without offset, for a deck that sets none. The loop bench
@@ -765,7 +764,7 @@ proc hp::model::state_figures {runs state} {
 # windows, that state gets a further window on the side of the zero, at most
 # null_widen times. Returns the injection figures of both states, the pulse
 # width, the trim and the windows.
-proc hp::model::null_run {rig preset} {
+proc hp::model::null_run {rig preset {trim {32 32}}} {
     variable null_offsets
     variable null_settle
     variable null_count
@@ -777,7 +776,7 @@ proc hp::model::null_run {rig preset} {
     set name  model_null
     set capture $hp::null::capture
 
-    set trimmed [hp::null::trim $rig $preset [dict create name $name]]
+    set trimmed [hp::null::trim $rig $preset [dict create name $name detector_trim $trim]]
     set base [dict get $trimmed fine]
     foreach offset $null_offsets {
         if {$base + $offset < 0 || $base + $offset > 511} { error "null run: FINE $base + $offset lies outside 0 to 511" }
@@ -787,7 +786,7 @@ proc hp::model::null_run {rig preset} {
     set step  [expr {1.0 / ([hp::null::Steps {}] * [dict get $preset frequency])}]
     set file  [file join $dir $name.dat]
     set fine  [expr {$base + $low}]
-    set deck  [hp::null::deck $rig $preset $fine [dict create inj_en 0] $name]
+    set deck  [hp::null::deck $rig $preset $fine [dict create inj_en 0 detector_trim $trim] $name]
     set vectors [hp::null::Vectors {}]
     set session [hp::spice::session $deck]
     foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} {

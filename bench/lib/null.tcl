@@ -69,20 +69,50 @@ proc hp::null::deck {rig preset fine settings name} {
         lappend lines "Vbd$bit bd${bit}_in 0 dc [expr {(([dict get $preset band] >> $bit) & 1) ? $vdd : 0}]" \
                       "Rbd$bit bd${bit}_in bd$bit 1k"
     }
-    for {set bit 0} {$bit < 9} {incr bit} {
-        lappend lines "Vfn$bit fn${bit}_in 0 dc [expr {(($fine >> $bit) & 1) ? $vdd : 0}]" "Rfn$bit fn${bit}_in fn$bit 1k"
+    foreach {node level} [hp::ring::fine_levels $fine $vdd] {
+        lappend lines "V$node ${node}_in 0 dc $level" "R$node ${node}_in $node 1k"
     }
+    lappend lines {*}[trim_sources [Option $settings detector_trim {32 32}] $vdd]
     # The counter is held cleared in these runs, so its ten stages, about
     # half of the analog top's devices, hold still behind a clock forced
     # high; only its front end, which keeps running, is kept.
     lappend lines "" "* analog top without the counter's stages, lane loads, logic inputs" \
-        "Xana vdd 0 ref pd start inj_en seg bd0 bd1 bd2 bd3 bd4 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cntclk hp_clockgen" \
+        {*}[hp::ring::Instance Xana "vdd 0 ref pd start inj_en seg bd0 bd1 bd2 bd3 bd4" [hp::ring::fine_nodes] \
+                "[trim_nodes] ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cntclk hp_clockgen"] \
         "Xcount vdd 0 cntclk cnt_en cnt_clr cnt_gclk cnt_clear cnt_clearb hp_counter_front"
     for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k vdd 0 ph$k hp_laneload" }
     lappend lines "Cearly early 0 5f" "Cpol pol 0 5f" ".end"
     set deck [file join [dict get $rig dir] $name.sp]
     hp::spice::write $deck [join $lines \n]\n
     return $deck
+}
+
+# CAL and the two detectors' trims, EARLY's first, as the analog top takes them
+proc hp::null::trim_nodes {} {
+    set nodes cal
+    foreach prefix {tre trp} {
+        for {set bit 0} {$bit < 6} {incr bit} { lappend nodes $prefix$bit }
+    }
+    return $nodes
+}
+
+# Static sources for CAL (low) and the trims {early pol}, 0 to 63 each,
+# through the same 1 kohm as the other codes.
+proc hp::null::trim_sources {trim vdd} {
+    if {[llength $trim] != 2} { error "trim takes two codes, EARLY's and POL's, not '$trim'" }
+    foreach code $trim {
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+            error "a trim code is a whole number from 0 to 63, not '$code'"
+        }
+    }
+    set lines [list "Vcal   cal_in 0 dc 0" "Rcal   cal_in cal 1k"]
+    foreach prefix {tre trp} code $trim {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend lines "V$prefix$bit ${prefix}${bit}_in 0 dc [expr {(($code >> $bit) & 1) ? $vdd : 0}]" \
+                          "R$prefix$bit ${prefix}${bit}_in $prefix$bit 1k"
+        }
+    }
+    return $lines
 }
 
 proc hp::null::Vectors {settings} {
@@ -377,10 +407,9 @@ proc hp::null::Step_to {sessionName rig from_fine fine start settle count} {
     upvar 1 $sessionName session
     set t_ref [expr {1.0 / $hp::loop::f_ref}]
     set vdd [dict get $rig vdd]
-    for {set bit 0} {$bit < 9} {incr bit} {
-        set old [expr {($from_fine >> $bit) & 1}]
-        set new [expr {($fine >> $bit) & 1}]
-        if {$old != $new} { hp::spice::send session "alter vfn$bit = [expr {$new ? $vdd : 0}]" }
+    set before [hp::ring::fine_levels $from_fine $vdd]
+    foreach {node level} [hp::ring::fine_levels $fine $vdd] {
+        if {[dict get $before $node] != $level} { hp::spice::send session "alter v$node = $level" }
     }
     set end [expr {$start + ($settle + $count + 1) * $t_ref}]
     hp::spice::send session "delete all"

@@ -55,8 +55,8 @@ proc hp::plot::track {wave vdd dir png null_ps title} {
     set times [dict get $wave time]
     set level [expr {$vdd / 2.0}]
     set cross [hp::measure::crossings $times [dict get $wave v(ph0)] $level rise]
-    set centres [hp::null::centres [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level rise] \
-                     [hp::measure::crossings $times [dict get $wave v(xana.inj)] $level fall]]
+    set centres [hp::null::centres [hp::measure::crossings $times [dict get $wave v(xana.xclock.inj)] $level rise] \
+                     [hp::measure::crossings $times [dict get $wave v(xana.xclock.inj)] $level fall]]
     foreach centre $centres {
         set edge [lindex $cross [hp::measure::Nearest $cross $centre]]
         puts $out [format "%.5f %.2f" [expr {$centre * 1e6}] [expr {($edge - $centre) * 1e12}]]

@@ -76,7 +76,8 @@ module tb_hp_loop_logic;
     int first;
 
     // CAL must stay low and the DAC switches must follow FINE in every
-    // period after reset.
+    // period after reset, or the preset until the backdoor has loaded it.
+    logic [8:0] dac_code;
     int cal_high    = 0;
     int cal_periods = 0;
     int dac_faults  = 0;
@@ -85,8 +86,9 @@ module tb_hp_loop_logic;
         #1;
         if (rst_n && cal) cal_high++;
         if (rst_n && dut.ctrl.seq.state == 4'd11) cal_periods++;
-        if (rst_n && (fdac_unit_on != 31'((64'd1 << fine[8:4]) - 64'd1) || fdac_unit_off != ~fdac_unit_on
-                      || fdac_low_on != fine[3:0] || fdac_low_off != ~fine[3:0])) begin
+        dac_code = dut.regs_loaded ? fine : fine_preset;
+        if (rst_n && (fdac_unit_on != 31'((64'd1 << dac_code[8:4]) - 64'd1) || fdac_unit_off != ~fdac_unit_on
+                      || fdac_low_on != dac_code[3:0] || fdac_low_off != ~dac_code[3:0])) begin
             dac_faults++;
             if (dac_faults < 4) $display("DAC switches %h %h at %0t for FINE %0d", fdac_unit_on, fdac_low_on,
                                          $time, fine);
@@ -209,11 +211,17 @@ module tb_hp_loop_logic;
         #1;
         check(inj_en && tracking && fine == fine_preset && !seg,
               $sformatf("TRACK_GO starts tracking at FINE %0d with SEG by band", fine));
-        pol = 1'b1;
-        repeat (40) @(posedge ckr);
+        pol   = 1'b1;
+        early = 1'b1;
+        repeat (3) @(posedge ckr);
         #1;
-        check(inj_en && tracking && fine == fine_preset + 9'd1,
-              $sformatf("tracking runs on after the backdoor (FINE %0d)", fine));
+        check(inj_en && tracking && fine == fine_preset - 9'd1,
+              $sformatf("one EARLY high takes FINE to the code below (FINE %0d)", fine));
+        early = 1'b0;
+        repeat (3) @(posedge ckr);
+        #1;
+        check(inj_en && tracking && fine == fine_preset,
+              $sformatf("EARLY low takes it back, so the code dithers at once (FINE %0d)", fine));
         track_go = 1'b0;
 
         check(cal_high == 0, $sformatf("CAL stays low (%0d periods high)", cal_high));

@@ -108,3 +108,27 @@ inputs (switch charge, and the sampler's own step under INJ) into a differential
 zeroing ends. A fully differential first stage with a current-source tail and common-mode feedback,
 or more held signal per ps, which divides every error after the holds, was not tried. The detector in
 ip/ is the one from before these attempts.
+
+## 10 A calibration short held through the strobe soaked up the kickback
+
+The first trimmed detector shorted the holds with XMEC for as long as CAL was high, strobe included.
+The search through d_cosim found codes 16 to 41 over seeds 1 to 20 at tt, but the cell bench at the
+code found still gave a standard deviation of 14.7 ps (3 sigma 44.0 ps, mean 25.6 ps), with seeds 13
+and 15 at +55.7 and +51.4 ps. The zero moved by the trim's 5.4 ps a code as expected, so the search
+was not the fault. In operation the StrongARM decides on floating holds, and a pair's mismatch turns
+its kickback into a differential step on them within the decision, while the short took that step
+away during calibration. XMEC's gate now comes from NOR(CKPD, CALB), so the short opens as CKPD rises
+and the calibration decides on equal floating holds. On the periodic bench of note 11, seeds 13, 15,
+2 and 7 then gave 5.8, 8.8, 8.2 and 7.9 ps against 9.6 ps for the nominal part (codes 34, 34, 22, 25
+and 30).
+
+## 11 The single-shot cell bench read the detector before its wells had settled
+
+The cell bench ran one 8 ns period from the operating point. The wells of the trimmed pair sit on
+high-value dividers close to VDD, and every strobe moves them through the source junctions: in the
+calibration deck of seed 13 at tt, XMIP's well fell from 1.693 V before the first strobe to 1.686 V
+after five, about two codes. A zero read on the first strobe is therefore not the zero of a detector
+strobed every period, as in the product and in the calibration, and the nominal zero at code 30 read
+19 ps on the single-shot bench against 9.6 ps periodic. The ring-node stand-ins now repeat every
+reference period and the decision is read in the third period, 48 ns a run, which costs six times the
+earlier bench.

@@ -165,3 +165,27 @@ built from the tree while the run went on, after the model with both SEG states 
 the bench's own deck writer was the earlier one. A bench loads its libraries once, so a run that
 spans a merge is void. The settling run now takes its injection figures through
 hp::model::injection.
+
+## 20 The tracked window started while IREF was still settling
+
+Started in lock 100 ns after START, the tracked window at tt read EARLY with one sign for 48
+periods and then the other for 48, and FINE never moved (97 tracked periods, EARLY high in 0 of the
+last 16, spe 4.6 then 6.2 ps). The ring's period between injections went from 1241.6 to 1250.4 ps
+over the first 2 us. A copy of the deck with IREF probed showed it at 0.8802 V at the operating
+point, as in the null deck, but at 0.954 V 1 ns later, settling back over about a microsecond.
+d_cosim's outputs are all low at the operating point, so both sides of every DAC steering pair were
+off, and turning one side on moved the units' drains and kicked IREF, which carries about 1500 um2 of
+the DAC's gate. Holding the DAC at the preset until the wrapper's backdoor loads the registers, a
+bridge out_undef at the preset's level and an .ic on the switch nodes each left the kick in place.
+Each steering pair's two nodes are now bridged from the output of the side that is low at the
+preset, one through an inverting bridge (hp::track::dac_bridges), and IREF then stays at 0.8802 V
+from the operating point on. A band switched 150 ns into a static null deck left the period settled
+within 0.1 ps at 200 ns, so the band bits are bridged as before.
+
+## 21 The tracked window counted a period without an injection
+
+The window's figures take the last two 16-period windows of samples, each sample read 15 ns after
+its reference edge. The first tracked sample's pulse comes at the next edge, so a run stopped at 32
+tracked samples held 31 injections and the window stopped with "31 injection(s) in two windows".
+Tracked periods are now counted from the sample after the first tracked one, and the run stops 1.9
+periods after the 32nd.

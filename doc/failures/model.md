@@ -262,3 +262,14 @@ and +2 ps, and a detector without offset to 32 and 32, with the codes kept throu
 changes. hp_model_logic now gives a 6-bit and a 32-bit port. The model bench reads the port widths
 of the built logic (hp::model::check_ports) and stops on a port wider than 32 bits or a count other
 than 15 inputs and 38 outputs.
+
+## 20 The model's null run read POL in the unwanted half at TRIM 32
+
+With the gated calibration short in hp_bbpd, the model bench's null run at tt stopped at its first
+window ("FINE 347 holds the unwanted crossing, POL share 0.0"), although the injection centre sat
+244.9 ps before the next PH0 edge, as in the same run with the earlier detector, which read POL in
+the wanted half. The run held both trims at 32, while the loop bench's null run, at the codes that
+the search finds (30 at tt), read POL in the wanted half. Why a two-code trim flips POL there was not
+examined. The model bench now calibrates the detector cell at its corner (hp::bbpd::calibrate) and
+holds those codes on the analog top, as the product does after every start, and at tt it then ran
+to its figures (lock 10.8 us, relock 7.24 us, 14.1 CPU-minutes on a shared machine).
