@@ -209,10 +209,19 @@ failures. Yosys synthesises hp_ctrl with no latch.
 
 A counting window opens 4 reference periods after its code is set, with the counter cleared for the
 first 2, and a 16-period window is read one period after it closes (four for the 64-period window,
-whose count can wrap). The divider of the secant steps takes four quotient bits a period. The lock
-flag needs 64 periods of tracking with POL right, both EARLY signs and FINE within two codes. While
-the counter is cleared, which is all of tracking, its stage-0 clock is held high, so its ten stages
-hold still and only its front end (clock and clear buffers, synchroniser and clock gate) runs.
+whose count can wrap). The divider of the secant steps takes four quotient bits a period. Once
+injection is on, the counter runs 16-period windows back to back. The lock flag needs 64 periods of
+tracking with POL right, both EARLY signs, FINE within two codes and a last count of 16 N +- 1, so
+a ring held on a neighbouring harmonic never reads as locked. A count outside 16 N +- 1 while locked
+is a loss of lock, and so are two wrong POL reads in a row, where one is not. An accepted RATIO write
+clears PRESET, so the new rate starts from the searches and not from the old rate's codes.
+
+At every start from enable, after the bias wait (and before a preset capture), the sequencer runs
+the detectors' calibration (state 11) for 42 reference periods. hp_cal searches both trims side by
+side from bit 5 down: each trial bit is set on a reference edge, the next two decisions are dropped
+while the trim and the holds settle, and the bit stays while OUT reads high in three or more of the
+next five. The codes are kept over restarts, losses and rate changes, and TRIM (register 8) reads
+them with a rail flag each.
 
 8 Injection null and detector zero
 ==================================
@@ -283,21 +292,28 @@ periods each) and then to the code of the detector's held-difference zero, where
 settling and 8 measured periods. These give the null and beta, the held window being one more point
 of the null line, and the held-difference zero, which is printed as a diagnostic.
 
-The figures come from a tracked window. hp_ctrl runs through d_cosim against the clock generator on
-transistors, with the counter's front end and the lane loads. A bench-side host writes BAND, FINE
-(the held code) and CTRL = EN | PRESET | MANUAL while the reference runs at 200 MHz for 40 edges and
-the ring is held, then the reference turns to 50 MHz, START is released, and the host writes CTRL =
-EN | PRESET. The logic captures on its own POL reads, blanks EARLY for 16 injections and tracks at
-its reset gear (K = 6). Once 32 periods have been tracked, the bench reads the last 16: spe_ps (the
-undisturbed PH0 edge at the lane-load input, extrapolated from the N - 1 periods before each
-injection, less the null), EARLY's share of highs, FINE's span, POL, and the PH0 edges between
-injections. The run goes on in steps of 8 periods while EARLY keeps one sign, FINE spans more than one
-code, POL reads the other half or an injection finds other than N edges, up to 64 tracked periods.
-The spur and the power come from the last 32 periods. On the model, fitted at the corner to the
-preset search's ring runs and scaled to the analog top's free-running frequency, with the measured
-null and strength, the preset capture from eight start phases must raise the lock flag and hold it
-for 64 reference periods. locked is 1 only when both hold. The analog top of these runs leaves out the
-counter's ten stages, which are cleared and hold still, and keeps its front end, which runs.
+Both detectors are calibrated first, as at every start of the product: hp_cal runs through d_cosim
+on the detector's cell bench at the corner (hp::bbpd::calibrate), and every later run holds the codes
+it finds. The null run and the tracked window start from those codes, as they start from the preset
+codes.
+
+The figures come from a tracked window. hp_ctrl runs through d_cosim against the whole analog top on
+transistors, with the counter's ten stages, whose counts the lock flag reads, and the lane loads. The
+wrapper of the logic loads BAND, FINE and RATIO and CTRL = EN | PRESET | MANUAL on the first edge
+after reset, with the DAC's switches at the preset from the operating point on, and holds the
+calibrated codes. START is released 190 ns in, the logic starts its capture, and on the first edge
+whose pulse meets the wanted crossing the wrapper puts it straight into tracking at the code just
+above the held-difference zero, with the accumulator's fraction at zero, so that FINE dithers at once
+(bench code only). Tracking runs at the reset gear (K = 6). The window is settled when two successive
+16-period windows give spe_ps within 5 ps and EARLY is high in 25 to 75 % of the last 16. Once 32
+periods have been tracked the bench checks this, and the run goes on in steps of 8 periods while it
+fails, or while FINE spans more than one code, POL reads the other half or an injection finds other
+than N edges, up to 96 tracked periods. spe_ps is the undisturbed PH0 edge at the lane-load input,
+extrapolated from the N - 1 periods before each injection, less the null. The spur and the power
+come from the last 32 periods. On the model, fitted at the corner to the preset search's ring runs
+and scaled to the analog top's free-running frequency, with the measured null and strength, the
+preset capture from eight start phases must raise the lock flag and hold it for 64 reference periods.
+locked is 1 only when both hold.
 
 The agree row comes from a 50 ps reference step. The null run goes on from its held window in the
 same transient, with FINE held: a quarter period before a reference edge the source's period is
@@ -309,7 +325,9 @@ the step repeated at the trimmed period, and e[k] is the mean difference over th
 period k. The fitted model, with the measured beta, null and zero, runs as two twins at the same
 codes and trimmed period, one stepped, at a 5 ps time step. step_err_pct is the largest
 \|e_model[k] - e_transistor[k]\| for k = 1 to 10, in percent of the step. The table gives the
-figures of the CI run on d7bcfaa (schematic, and model for the settling row and e_model).
+figures of the CI run on d7bcfaa (schematic, and model for the settling row and e_model), before the
+detectors were calibrated and the window judged settled. The figures of this change, from a CI run
+that was stopped at ss_cold, are in the README's table.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
@@ -376,32 +394,42 @@ detector zero at both SEG states, and the pulse width, on the analog top at its 
 run at the 800 MHz codes provides them (two windows with SEG high, two with SEG low, no held window),
 within about 0.02 in beta and 2.5 ps in null and zero of the loop bench's full run at tt. SEG in the
 model follows the logic, and its detectors integrate over SMP, which runs every reference period.
+Each model detector carries an offset and the 6-bit trim. EARLY starts at plus and POL at minus the
+untrimmed 3 sigma of the detector record (115 ps at tt and 149 ps at ss_hot, and at ss_cold and
+ff_cold the tt figure in trim codes), the trim step is the cell bench's at the corner (5.92, 15.04,
+9.20 and 2.81 ps), and the bring-up runs the calibration, so lock_us includes it. The null run on the
+analog top holds the codes that the search finds on the detector cell at the corner.
 lock_us and relock_us are the worst over eight start phases, each phase also setting the step the
 ring's phase takes at every rate change. The bench then runs the ring at the far end of -40 to 125 C
 at the 400 and 800 MHz presets and prints drift_held. Captures from the preset codes over eight
 start phases are the loop bench's settling run (section 9). The table gives the figures of the CI
-run on d7bcfaa (model, with the injection figures and drift runs on the schematic).
+run on d79053c, which was stopped after the model bench had finished at every corner (model, with
+the injection figures and drift runs on the schematic). Lock now
+includes the 42 periods of calibration after the bias wait, about 0.84 us.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-lock_us, worst of 8 phases             9.50        9.84        9.68        9.86        at most 25
-relock_us, 800 to 400 MHz, worst       7.22        7.20        7.18        6.94        at most 10
-relock_up_us, 400 to 800 MHz, worst    6.90        7.24        7.14        7.32
+lock_us, worst of 8 phases             10.80       10.74       10.58       10.56       at most 25
+relock_us, 800 to 400 MHz, worst       7.24        7.28        7.24        7.50        at most 10
+relock_up_us, 400 to 800 MHz, worst    7.40        7.30        7.16        7.26
 ref_absent_reported                    1           1           1           1           1
 Phases locked, of 8                    8           8           8           8
-Reference stop to report               3.28 us     3.28 us     3.28 us     3.28 us
-beta, SEG low / high                   0.608 /     0.590 /     0.634 /     0.617 /
-                                       0.653       0.655       0.699       0.665
-Null, SEG low / high                   219.5 /     244.5 /     249.2 /     199.2 /
-                                       222.8 ps    250.2 ps    251.3 ps    203.3 ps
-Zero, SEG low / high                   220.5 /     252.4 /     252.3 /     200.2 /
-                                       221.6 ps    258.2 ps    255.2 ps    202.0 ps
-INJ width                              127.3 ps    175.1 ps    136.1 ps    91.5 ps
+Reference stop to report               3.52 us     3.52 us     3.52 us     3.52 us
+Trim codes EARLY / POL                 51 / 12     41 / 22     51 / 12     51 / 12
+Offset left, EARLY / POL               2.52 /      13.64 /     3.70 /      1.11 /
+                                       3.40 ps     1.40 ps     5.50 ps     1.70 ps
+beta, SEG low / high                   0.602 /     0.591 /     0.638 /     0.611 /
+                                       0.662       0.656       0.703       0.652
+Null, SEG low / high                   218.9 /     243.5 /     248.6 /     199.7 /
+                                       223.2 ps    250.0 ps    251.0 ps    203.0 ps
+Zero, SEG low / high                   220.9 /     252.3 /     252.3 /     201.4 /
+                                       222.4 ps    258.8 ps    255.6 ps    204.1 ps
+INJ width                              127.3 ps    175.2 ps    136.0 ps    91.5 ps
 injection_standin                      0           0           0           0
 drift_held                             1           1           1           1           1
-Fine residual (LSB), lock from 0.4 T   4, 3.80 us  3, 3.22 us  3, 3.20 us  3, 3.64 us
-Tuning fit, worst point                0.43 %      0.83 %      0.44 %      0.30 %      2 % (bench)
+Fine residual (LSB), lock from 0.4 T   3, 4.76 us  3, 4.14 us  3, 4.28 us  3, 3.98 us
+Tuning fit, worst point                0.43 %      0.81 %      0.47 %      0.30 %      2 % (bench)
 =====================================  ==========  ==========  ==========  ==========  ==============
 
 The captures wait for a whole run of unwanted POL reads and then start injection inside the wanted

@@ -350,7 +350,10 @@ R27 are repaired here, and R28 is open. No limit was eased. Each figure names it
      - serious
      - The tracked window runs on in steps of 8 periods until two successive 16-period spe
        windows agree within 5 ps and EARLY is high in 25 to 75 % of the last, and fails after 96.
-     - Loop bench, both windows printed at every corner. @R26@
+     - Loop bench, both windows printed at every corner (schematic). CI run on d79053c, which was
+       stopped: tt -2.3 then 0.0 ps with EARLY high 0.56 in both, ff_cold -3.7 then -6.2 ps with
+       0.00 then 0.31. ss_hot, run alone on the next working tree: -1.8 then +0.8 ps, 0.63 then
+       0.69. ss_cold stalls in ngspice's pipe mode (loop failure note 22). Open at ss_cold.
    * - R27
      - After a preset start an accepted RATIO write recaptured from the old rate's codes and
        reported lock with the ring at twice the wanted rate, because the lock flag never compared
@@ -359,7 +362,9 @@ R27 are repaired here, and R28 is open. No limit was eased. Each figure names it
      - An accepted RATIO write clears PRESET, the lock flag needs a 16-period count of 16 N +- 1
        with injection on, a count outside it while locked is a loss, and a loss on POL needs two
        wrong reads in a row.
-     - Logic bench cases "preset start, then a rate change" and "neighbouring harmonic": @R27@
+     - Logic bench cases "preset start, then a rate change" and "neighbouring harmonic", run on the
+       RTL of b787a17, unchanged since: 6974 checks, 0 failures, neither case reports lock at the
+       wrong rate. Met.
    * - R28
      - The fine search's residual and the model's injection were judged at N = 16 only, and the
        loop bench stopped before its figures at ratios between 8 and 16.

@@ -43,7 +43,7 @@ namespace eval hp::track {
     # crossing within go_window of a cycle, so that injection pulls the
     # wanted crossing.
     variable go_first      3
-    variable go_limit      24
+    variable go_limit      64
     variable go_window     0.2
 }
 
@@ -291,18 +291,36 @@ proc hp::track::Go {sessionName rig file enable_at N} {
         hp::spice::run_to session resume $now
     }
 
-    # the ring's phase against the pulses to come, at its capture FINE
-    set edges [lmap t [hp::measure::crossings $times [hp::measure::difference [dict get $wave v(xana.xclock.a0)] \
-                   [dict get $wave v(xana.xclock.b0)]] 0 rise] { if {$t < $last + 2e-9} continue; set t }]
-    if {[llength $edges] < 4} { error "tracked window: [llength $edges] ring crossings to aim the start with ($file)" }
-    set f [hp::measure::frequency $edges]
-    for {set j 1} {$j <= 2 * $N} {incr j} {
-        set edge   [expr {$last + $j * $t_ref}]
-        set offset [expr {($edge + $hp::null::pulse_delay - [lindex $edges end]) * $f}]
-        set offset [expr {$offset - round($offset)}]
-        if {abs($offset) <= $go_window} break
+    # The ring's phase against the next pulse, from its crossings over the
+    # last half period at its capture FINE, one period at a time: the
+    # capture's FINE offset can slide the ring as little as 0.013 cycle a
+    # period (ss_hot), too slowly for a longer forecast.
+    set started $last
+    while {1} {
+        set edges [lmap t [hp::measure::crossings $times [hp::measure::difference [dict get $wave v(xana.xclock.a0)] \
+                       [dict get $wave v(xana.xclock.b0)]] 0 rise] { if {$t < max($started + 2e-9, $now - 0.5 * $t_ref)} continue; set t }]
+        if {[llength $edges] >= 4} {
+            set f [hp::measure::frequency $edges]
+            set edge [expr {$last + $t_ref}]
+            while {$edge - 0.5 * $t_ref <= $now} { set edge [expr {$edge + $t_ref}] }
+            set offset [expr {($edge + $hp::null::pulse_delay - [lindex $edges end]) * $f}]
+            set offset [expr {$offset - round($offset)}]
+            if {abs($offset) <= $go_window} break
+        }
+        if {$now - $enable_at > $go_limit * $t_ref} {
+            error "tracked window: no reference edge met the ring's rising crossing within $go_limit periods of enable ($file)"
+        }
+        set now [expr {$now + $t_ref}]
+        hp::spice::send session "delete all"
+        hp::spice::send session "stop when time > [format %.6g $now]"
+        hp::spice::run_to session resume $now
+        hp::spice::send session "wrdata $file v(ckr) v(seg) v(xana.xclock.a0) v(xana.xclock.b0)"
+        set wave  [hp::wave::read $file]
+        set times [dict get $wave time]
+        set clock [lmap t [hp::measure::crossings $times [dict get $wave v(ckr)] $level rise] {
+            if {$t + 0.25 * $t_ref >= [lindex $times end]} continue; set t }]
+        set last  [lindex $clock end]
     }
-    if {abs($offset) > $go_window} { error "tracked window: no reference edge meets the ring's rising crossing ($file)" }
     set raise [expr {$edge - 0.5 * $t_ref}]
     if {$raise > $now} {
         hp::spice::send session "delete all"

@@ -4,10 +4,12 @@ holdphase is a multiphase receive clock for a SKY130 1.8 V serial-link chip. It 
 clock multiplier that takes a 50 MHz reference and delivers eight phases 45 degrees apart at N times the
 reference, N = 8 to 16 (400 to 800 MHz), to quarter-rate lanes running 1.6 to 3.2 Gb/s. Its oscillator is
 a four-stage pseudo-differential multipath ring, tuned coarsely by a 5-bit MIM band bank on every node
-and finely by a 9-bit current DAC on the ring's PMOS header. Every reference edge fires an injection
+and finely by a 9-bit current DAC on the ring's PMOS header, segmented into 31 unary units and four
+binary bits so that it is monotonic under mismatch. Every reference edge fires an injection
 pulse across the first stage. A detector that integrates a0 - b0 over a matched sampling pulse, which
 runs on every reference edge, tells whether phase 0 leads the injection null, and a fine-code tracking
-loop holds the free-running frequency at N times the reference. A control block calibrates band and fine code with a counter first.
+loop holds the free-running frequency at N times the reference. At every start a control block first
+trims each detector's offset with a 6-bit search, then calibrates band and fine code with a counter.
 
 ```
 REF ──► hp_refrx ──CKR──┬──► hp_pulsegen ──INJ──► hp_injsw (a0–b0, two symmetric segments, SEG)
@@ -32,35 +34,36 @@ a met figure are open and listed in signoff/pending with their reasons.
 
 | Row | Limit | Figure (tt / ss_hot / ss_cold / ff_cold) | Run | Netlist | Status |
 |-----|-------|------------------------------------------|-----|---------|--------|
-| range_high | at least 800 MHz | 1548 / 1250 / 1293 / 1903 MHz | ring bench | schematic | met |
-| range_low | at most 400 MHz | 200.1 / 145.8 / 137.8 / 278.7 MHz | ring bench | schematic | met |
-| band_overlap | at least 0.25 step | 0.86 / 0.67 / 0.55 / 1.55 | ring bench | schematic | met |
-| lock_tt | 1 at tt | 1 | loop bench (tracked window, model settling) | schematic and model | met |
-| lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench | schematic and model | met |
-| spe | at most 40 ps | -5.3 / +27.6 / -5.2 / -5.2 ps | loop bench, tracked window | schematic | met |
-| spur | at most -30 dBc | -43.6 / -36.6 / -50.9 / -42.8 dBc | loop bench, tracked window | schematic | met |
-| power | at most 12 mW at tt | 3.27 mW | loop bench, tracked window | schematic | met |
-| lock_time | at most 25 us | 9.50 / 9.84 / 9.68 / 9.86 us, worst of 8 phases | model bench | model | met |
-| relock_time | at most 10 us | 7.22 / 7.20 / 7.18 / 6.94 us, worst of 8 phases | model bench | model | met |
+| range_high | at least 800 MHz | 1547 / 1240 / 1312 / 1910 MHz | ring bench, CI run on d79053c (stopped) | schematic | met |
+| range_low | at most 400 MHz | 199.6 / 144.7 / 140.0 / 278.6 MHz | ring bench, CI run on d79053c (stopped) | schematic | met |
+| band_overlap | at least 0.25 step | 0.88 / 0.66 / 0.55 / 1.60 | ring bench, CI run on d79053c (stopped) | schematic | met |
+| lock_tt | 1 at tt | 1 | loop bench (tracked window, model settling), CI run on d79053c (stopped) | schematic and model | met |
+| lock | 1 at every corner | 1 / 1 (run alone) / none / 1 | loop bench | schematic and model | open at ss_cold (run_loop_ss_cold) |
+| spe | at most 40 ps | 0.0 / +0.8 (run alone) / none / -6.2 ps | loop bench, settled tracked window | schematic | open at ss_cold |
+| spur | at most -30 dBc | -63.0 / -50.9 (run alone) / none / -50.5 dBc | loop bench, tracked window | schematic | open at ss_cold |
+| power | at most 12 mW at tt | 3.44 mW | loop bench, tracked window | schematic | met |
+| lock_time | at most 25 us | 10.80 / 10.74 / 10.58 / 10.56 us, worst of 8 phases, calibration included | model bench | model | met |
+| relock_time | at most 10 us | 7.24 / 7.28 / 7.24 / 7.50 us, worst of 8 phases | model bench | model | met |
 | ref_absent | 1 | 1 / 1 / 1 / 1 | model bench | model | met |
 | drift_hold | 1 | 1 / 1 / 1 / 1 | model bench (ring runs at the far temperature) | schematic | met |
 | logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench | RTL | met |
 | spacing | at most 12 ps | none | ringil bench, not built | | pending |
 | spe_mismatch | at most 40 ps, 20 samples | none | ringil bench, not built | | pending |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | 2.54 / 3.00 / 4.20 / 4.63 % | loop bench, 50 ps reference step | schematic and model | met |
+| agree | at most 20 % | 0.78 / none / none / 3.97 % | loop bench, 50 ps reference step, CI run on d79053c (stopped) | schematic and model | open at ss_hot and ss_cold |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
 | spur_stretch, jitter_stretch, area | stretch | spur -43.6 / -36.6 / -50.9 / -42.8 dBc (under -35 at every corner); none; none | | | printed only |
 
-The figures are from one `.ci/run` on a clean clone of d7bcfaa (the `signoff run` inside it), which
-ended in SIGNOFF OPEN. The loop rows come from two runs, as the specification allows for a loop over
-30 minutes a corner: a tracked window in which hp_ctrl through d_cosim captures and tracks on the
-transistors for at least 32 reference periods, and the settling run on the model fitted at the
-corner (datasheet, section 9). The agree row compares a 50 ps reference step on the analog top,
-held at its tracking code, with the same step on the fitted model. The closed loop from a 0.4 T
-start error on transistors is `make loop-full`. That CI run took 38.4 minutes on eight cores with
-the machine otherwise idle and 256.7 CPU-minutes (user and system time of `.ci/run`), within the 45
-minutes and 300 CPU-minutes aimed.
+The ring, model and tt and ff_cold loop figures are from a `.ci/run` on a clean clone of d79053c,
+which was stopped after 55 minutes because its tracked window at ss_cold made no progress in
+ngspice's pipe mode (loop failure note 22); its ss_hot loop stopped in the aiming step, which is
+mended, and the ss_hot loop figures come from that step run alone on the next working tree. No CI run
+of this change is green. The loop rows come from two runs, as the specification allows for a loop
+over 30 minutes a corner: a tracked window in which hp_ctrl through d_cosim tracks on the transistors
+until two successive 16-period windows agree within 5 ps, and the settling run on the model fitted at
+the corner (datasheet, section 9). The detectors are calibrated by the logic's own search on the
+detector cell before every run. The closed loop from a 0.4 T start error on transistors is `make
+loop-full`.
 
 ## 2 Use
 

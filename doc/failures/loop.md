@@ -189,3 +189,17 @@ its reference edge. The first tracked sample's pulse comes at the next edge, so 
 tracked samples held 31 injections and the window stopped with "31 injection(s) in two windows".
 Tracked periods are now counted from the sample after the first tracked one, and the run stops 1.9
 periods after the 32nd.
+
+## 22 The tracked window stalls at ss_cold in ngspice's pipe mode
+
+In the CI run on d79053c the tracked window at ss_cold made no progress for 40 CPU-minutes after its
+first stop command (2.35e-07 s), while tt, ss_hot and ff_cold ran to their figures. The same deck run
+in batch mode reached 240 ns in 2.5 minutes on a loaded machine, also with a stop at 235 ns and a
+resume to 255 ns, and in pipe mode (`ngspice -p`, as the bench drives it) it had not reached 50 ns
+after two minutes, with the DAC's switches bridged either way. The cause was not found, and the
+tracked window at ss_cold has no figures on this change. In the same run ss_hot stopped in the
+aiming step ("no reference edge meets the ring's rising crossing"): its ring sat half a cycle from
+the pulse at the preset, and the capture's FINE offset slides it only 0.013 cycle a period there,
+too slowly for the forecast over 32 periods. The start is now aimed one period ahead at a time,
+for up to 64 periods from enable; run alone on the working tree, the ss_hot window then settled
+(spe -1.8 then +0.8 ps, EARLY high 0.63 then 0.69, spur -50.9 dBc, 41 tracked periods).
