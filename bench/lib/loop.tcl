@@ -58,7 +58,9 @@ proc hp::loop::deck {rig preset release name} {
         {*}[hp::track::dac_bridges [dict get $preset fine] $vdd] "" \
         "* ngspice cuts trtol to 1 when XSPICE devices are present, which costs" \
         "* twice the steps. The step limit of 50 a period bounds the error instead." \
-        ".options method=trap xtrtol=7" "" \
+        "* Without a shunt the operating point failed at ss_cold (gmin and source" \
+        "* stepping), and the transient operating point made no progress in an hour." \
+        ".options method=trap xtrtol=7 rshunt=1e12" "" \
         "* supply and reference pad" \
         "Vdd    vdd    0 {vdd}" \
         "Vref   refsrc 0 [hp::start::reference_source]" \

@@ -196,8 +196,11 @@ In the CI run on d79053c the tracked window at ss_cold made no progress for 40 C
 first stop command (2.35e-07 s), while tt, ss_hot and ff_cold ran to their figures. The same deck run
 in batch mode reached 240 ns in 2.5 minutes on a loaded machine, also with a stop at 235 ns and a
 resume to 255 ns, and in pipe mode (`ngspice -p`, as the bench drives it) it had not reached 50 ns
-after two minutes, with the DAC's switches bridged either way. The cause was not found, and the
-tracked window at ss_cold has no figures on this change. In the same run ss_hot stopped in the
+after two minutes, with the DAC's switches bridged either way. The batch copy had run without the
+project's start-up file, so without ngspice's HSPICE-compatible mode. With that mode the operating
+point failed its gmin and source stepping at ss_cold and fell back to a transient operating point,
+which made no progress. With rshunt=1e12 on the tracked window's deck (1.8 pA a node at the
+supply) dynamic gmin stepping completed and the pipe-mode run reached 50 ns within a minute. In the same run ss_hot stopped in the
 aiming step ("no reference edge meets the ring's rising crossing"): its ring sat half a cycle from
 the pulse at the preset, and the capture's FINE offset slides it only 0.013 cycle a period there,
 too slowly for the forecast over 32 periods. The start is now aimed one period ahead at a time,
