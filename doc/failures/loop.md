@@ -200,7 +200,9 @@ after two minutes, with the DAC's switches bridged either way. The batch copy ha
 project's start-up file, so without ngspice's HSPICE-compatible mode. With that mode the operating
 point failed its gmin and source stepping at ss_cold and fell back to a transient operating point,
 which made no progress. With rshunt=1e12 on the tracked window's deck (1.8 pA a node at the
-supply) dynamic gmin stepping completed and the pipe-mode run reached 50 ns within a minute. In the same run ss_hot stopped in the
+supply) dynamic gmin stepping completed and the pipe-mode run reached 50 ns within a minute. The
+tracked window at ss_cold, run alone, then settled (spe -2.9 then -2.6 ps, EARLY high 0.25 then
+0.75, spur -52.9 dBc, 33 tracked periods, 11.4 CPU-minutes). In the same run ss_hot stopped in the
 aiming step ("no reference edge meets the ring's rising crossing"): its ring sat half a cycle from
 the pulse at the preset, and the capture's FINE offset slides it only 0.013 cycle a period there,
 too slowly for the forecast over 32 periods. The start is now aimed one period ahead at a time,
