@@ -325,59 +325,58 @@ the step repeated at the trimmed period, and e[k] is the mean difference over th
 period k. The fitted model, with the measured beta, null and zero, runs as two twins at the same
 codes and trimmed period, one stepped, at a 5 ps time step. step_err_pct is the largest
 \|e_model[k] - e_transistor[k]\| for k = 1 to 10, in percent of the step. The table gives the
-figures of the CI run on d7bcfaa (schematic, and model for the settling row and e_model), before the
-detectors were calibrated and the window judged settled. The figures of this change, from a CI run
-that was stopped at ss_cold, are in the README's table.
+figures of the CI run on c85bb68 (schematic, and model for the settling row and e_model), with the
+detectors calibrated on their cell at the corner and the window judged settled.
 
-=====================================  ==========  ==========  ==========  ==========  ==============
-Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
-=====================================  ==========  ==========  ==========  ==========  ==============
-Preset band / FINE, ring rig           5 / 310     3 / 369     3 / 425     8 / 237
-FINE on the analog top                 346         417         473         267
-Null, from PH0 to the pulse centre     220.6 ps    245.1 ps    249.2 ps    200.0 ps
-Injection strength beta                0.585       0.590       0.629       0.610
-Held-difference zero less null         -2.2 ps     +5.9 ps     +0.9 ps     -1.7 ps
-Held FINE code                         347         416         472         267
-First injection after reset            965 ns      1185 ns     1185 ns     1005 ns
-Injections from first to tracking      20          21          19          20
-Tracked periods read                   33          33          33          33
-FINE at the end                        348         416         472         268
-EARLY high, last 16 periods            0.44        0.06        0.75        0.44
-spe_ps, tracked window                 -5.3        +27.6       -5.2        -5.2        at most 40
-Correction, tracked window             2.6 ps      -17.2 ps    2.9 ps      3.8 ps
-spur_dbc, tracked window               -43.6       -36.6       -50.9       -42.8       at most -30
-power_mw, tracked window               3.27        2.80        2.81        3.84        at most 12 (tt)
-Model settling, worst of 8 phases      3.3 us      3.2 us      3.2 us      3.1 us
-locked                                 1           1           1           1           1
-Step: reference period trim            -4.54 ps    +0.68 ps    +0.15 ps    -4.41 ps
-Correction before the step             0.42 ps     -0.15 ps    -0.16 ps    -0.05 ps    under 1 ps
-e_transistor / e_model, k = 1          30.3 / 29.2 30.5 / 29.0 32.3 / 30.2 31.6 / 29.3
-step_err_pct                           2.54 %      3.00 %      4.20 %      4.63 %      at most 20 %
-=====================================  ==========  ==========  ==========  ==========  ==============
+=====================================  ============  ============  ============  ============  ===============
+Figure                                 tt            ss_hot        ss_cold       ff_cold       Row limit
+=====================================  ============  ============  ============  ============  ===============
+Preset band / FINE, ring rig           5 / 313       3 / 394       3 / 381       8 / 233
+Detector trims EARLY / POL             30 / 30       30 / 30       32 / 32       31 / 31
+FINE on the analog top                 350           442           429           261
+Null, from PH0 to the pulse centre     220.5 ps      244.7 ps      249.0 ps      200.0 ps
+Injection strength beta                0.599         0.590         0.635         0.610
+Held-difference zero less null         -1.6 ps       +6.9 ps       +1.2 ps       -1.1 ps
+Held FINE code                         350           441           427           261
+Start in lock, tracking from           290 ns        430 ns        450 ns        490 ns
+Tracked periods read                   33            41            33            73
+FINE at the end                        349           442           428           261
+EARLY high, last two windows           0.38 / 0.56   0.62 / 0.69   0.25 / 0.75   0.00 / 0.38
+spe_ps, last two windows               -2.4 / +0.6   -1.8 / +0.7   -2.8 / -2.6   -3.7 / -6.1   at most 40
+Correction, last window                -1.1 ps       -0.1 ps       2.1 ps        4.3 ps
+spur_dbc, tracked window               -56.2         -50.9         -52.9         -49.9         at most -30
+power_mw, tracked window               3.42          2.96          2.95          4.00          at most 12 (tt)
+Model settling, worst of 8 phases      3.8 us        4.1 us        4.1 us        4.0 us
+locked                                 1             1             1             1             1
+Step: reference period trim            -2.62 ps      +5.74 ps      +3.41 ps      -1.85 ps
+Correction before the step             0.92 ps       -0.15 ps      0.37 ps       0.12 ps       under 1 ps
+e_transistor / e_model, k = 1          30.3 / 30.0   30.5 / 28.9   32.3 / 31.4   31.7 / 29.7
+step_err_pct                           0.78 %        3.05 %        1.76 %        3.97 %        at most 20 %
+=====================================  ============  ============  ============  ============  ===============
 
 The tracked window at tt is plotted below (`tclsh bench/plots.tcl track RUNDIR PNG 220.6 TITLE` on
-the loop bench's folder of that run). The capture began at 0.42 us with FINE offset by 8 codes, the
+the loop bench's folder). The plot is from the CI run on d7bcfaa, before the detectors were
+calibrated and the window started in lock, and shows a capture from FINE offset by 8 codes: the
 first injection at 0.97 us pulled PH0 to within 5 ps of the null, and tracking began at 1.38 us.
 
 .. image:: plots/tracked_tt.png
 
 In every tracked window POL read the wanted half throughout, every injection found 16 PH0 edges and
-FINE dithered between two codes. At tt, ss_cold and ff_cold the tracked window parks within 5.3 ps of
-the null, with 2.6 to 3.8 ps of correction. At ss_hot it parks 27.6 ps late, 21.7 ps beyond the
-held-difference zero, so the StrongARM's own systematic offset there is about 22 ps, over the 10 ps
-that the phase-error budget gives the detector's zero (listed). Every injection then corrects by 17.2
-ps, which sets the spur at -36.6 dBc. The held-difference zero, which the earlier loop bench reported
-as the phase error, cannot see the comparator, and a deliberate test patch shows the same at tt:
+FINE dithered between two codes. With the detectors calibrated, the settled windows park within
+6.1 ps of the null at every corner (ff_cold the farthest), inside the 10 ps that the phase-error
+budget gives the detector's zero, with at most 4.3 ps of correction. Before calibration the ss_hot
+window parked 27.6 ps late (CI run on d7bcfaa), 21.7 ps beyond the held-difference zero, from the
+StrongARM's own offset, and every injection corrected by 17.2 ps (spur -36.6 dBc). The
+held-difference zero cannot see the comparator, and a deliberate test patch shows the same at tt:
 tests/faults/bbpd_pair_offset.patch widens one StrongARM input device by 10 %, which moves the
-detector's zero by -39.7 ps in its own bench. With it, a loop bench run at tt (on dbab72f, before the
-200 MHz setup, 49 tracked periods) read the held-difference zero at 218.3 ps, as without it, while
-the tracked window's spe_ps moved from -2.9 to -48.5 ps, with EARLY still high in all of the last 16
-periods as FINE slewed towards the shifted zero.
+detector's zero by -39.7 ps in its own bench. With it, a loop bench run at tt (on dbab72f, before
+calibration and the 200 MHz setup, 49 tracked periods) read the held-difference zero at 218.3 ps,
+as without it, while the tracked window's spe_ps moved from -2.9 to -48.5 ps. With calibration that
+patch is not run yet.
 
-The model follows the transistors' step response within 2.4 ps at every corner. With the first
-pulse the transistors take 0.61 to 0.65 of the step and the model 0.58 to 0.60. The largest
-difference is at k = 1 at ss_hot, ss_cold and ff_cold and at k = 2 at tt, and from k = 5 on the two
-agree within 0.3 ps. The step costs about 23 more reference periods of the null run on transistors
+The model follows the transistors' step response within 2.0 ps at every corner (step_err_pct 0.78
+to 3.97 %). With the first pulse the transistors take 0.61 to 0.65 of the step and the model 0.58
+to 0.63, and the largest difference is at k = 1. The step costs about 23 more reference periods of the null run on transistors
 and about 18 CPU-seconds on the model.
 
 10 Model
@@ -403,8 +402,7 @@ lock_us and relock_us are the worst over eight start phases, each phase also set
 ring's phase takes at every rate change. The bench then runs the ring at the far end of -40 to 125 C
 at the 400 and 800 MHz presets and prints drift_held. Captures from the preset codes over eight
 start phases are the loop bench's settling run (section 9). The table gives the figures of the CI
-run on d79053c, which was stopped after the model bench had finished at every corner (model, with
-the injection figures and drift runs on the schematic). Lock now
+run on c85bb68 (model, with the injection figures and drift runs on the schematic). Lock now
 includes the 42 periods of calibration after the bias wait, about 0.84 us.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
@@ -483,23 +481,22 @@ gave 5.98 % at tt and 3.33 % at ss_hot; with its logic the model moves FINE twic
 after the step and differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement
 record"). It is not in CI.
 
-Three findings stand against the design and are not fixed. On a cell bench that gives the ring's
-held slope, the detector's random offset under the kit's mismatch is 3 sigma at least 130 ps at tt
-and 167 ps at ss_hot, all of it in the StrongARM and its latch, against the 20 ps budgeted, and four
-zeroed preamplifiers missed ("holdphase detector mismatch run record"). At ss_hot the detector's
-systematic offset puts the tracked window 27.6 ps from the null (section 9), over the 10 ps budgeted
-for its zero. The capture with the strong pulse slips at 0.64 to 0.78 % below the preset, where the
-fine search may leave the ring 0.8 % away (section 8). The closed loop from 0.4 T on transistors has
-not reached its start phase at tt and was not rerun with the sampling pulse.
+Three findings stand against the design and are not fixed. With the offset calibration, the
+detector's random offset under the kit's mismatch is 3 sigma 6.0 ps at tt and 21.3 ps at ss_hot
+after calibration (``make calibrate``, 20 seeds, schematic), so ss_hot misses the 20 ps budgeted by
+1.3 ps, one trim code being 15.0 ps there ("holdphase detector mismatch run record"). The capture
+with the strong pulse slips at 0.64 to 0.78 % below the preset, where the fine search may leave the
+ring 0.8 % away (section 8). The closed loop from 0.4 T on transistors has not reached its start
+phase at tt and was not rerun with the sampling pulse. The settled tracked windows of the CI run on
+c85bb68 park within 6.1 ps of the null at every corner, so the detector's zero is within its 10 ps.
 
-The CI run on d7bcfaa took 38.4 minutes and 256.7 CPU-minutes (user plus system time of
-``.ci/run``) on 8 cores with the machine otherwise idle, within the 45 minutes and 300 CPU-minutes
-aimed. Each job stayed within half its limit (ring 4.8 to 8.1, model 20.5 to 22.3, loop 35.1 to
-37.3 minutes, from the times of each run folder's files). Against bfda4f4 (50.0 minutes, 297.6
-CPU-minutes) the analog top's decks are cheaper: the nine aux dummies of hp_clockgen now hold their
-drains on the rails, which keeps their gate load, draws 20 uA less and leaves no output on its own
-junction, where ngspice needed 30 % more Newton iterations at ff_cold; and the reference step
-settles 10 periods after its trim instead of 20 ("Sign-off run time: failures met during
-development", notes 7 and 8). A tracked window run beside the null run in a second process was
-tried on b1011bd and dropped: twelve simulations on eight cores cost more CPU than the overlap
-saved (45.0 minutes, 321.4 CPU-minutes).
+The CI run on c85bb68 took 38.9 minutes and 190.3 CPU-minutes (user plus system time of
+``.ci/run``) on 8 cores with the machine otherwise idle, within the 45 minutes and 200 CPU-minutes
+aimed. Each job stayed within half its limit (ring 3.1 to 5.2, model 12.9 to 14.6, loop 24.3 to
+37.8 minutes, from the times of each run folder's files; a job runs one ngspice at a time, so its
+minutes are about its CPU-minutes). The loop at ff_cold is the longest because its window took 73
+tracked periods to settle. The run on d7bcfaa had taken 38.4 minutes and 256.7 CPU-minutes, before
+the model's bring-ups moved to 100 ps steps ("Sign-off run time: failures met during development"
+gives the earlier cuts). A tracked window run beside the null run in a second process was tried on
+b1011bd and dropped: twelve simulations on eight cores cost more CPU than the overlap saved (45.0
+minutes, 321.4 CPU-minutes).

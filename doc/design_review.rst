@@ -350,11 +350,10 @@ R27 are repaired here, and R28 is open. No limit was eased. Each figure names it
      - serious
      - The tracked window runs on in steps of 8 periods until two successive 16-period spe
        windows agree within 5 ps and EARLY is high in 25 to 75 % of the last, and fails after 96.
-     - Loop bench, both windows printed at every corner (schematic). CI run on d79053c, which was
-       stopped: tt -2.3 then 0.0 ps with EARLY high 0.56 in both, ff_cold -3.7 then -6.2 ps with
-       0.00 then 0.31. ss_hot, run alone on the next working tree: -1.8 then +0.8 ps, 0.63 then
-       0.69; ss_cold, alone after the shunt of loop failure note 22: -2.9 then -2.6 ps, 0.25 then 0.75.
-       Settled at every corner; no single CI run of the last commit was seen.
+     - Loop bench, both windows printed at every corner (schematic), CI run on c85bb68: tt -2.4
+       then +0.6 ps with EARLY high 0.38 then 0.56, ss_hot -1.8 then +0.7 ps with 0.62 then 0.69,
+       ss_cold -2.8 then -2.6 ps with 0.25 then 0.75, ff_cold -3.7 then -6.1 ps with 0.00 then
+       0.38 after 73 tracked periods. Settled at every corner, each within 10 ps of the null.
    * - R27
      - After a preset start an accepted RATIO write recaptured from the old rate's codes and
        reported lock with the ring at twice the wanted rate, because the lock flag never compared

@@ -34,32 +34,28 @@ a met figure are open and listed in signoff/pending with their reasons.
 
 | Row | Limit | Figure (tt / ss_hot / ss_cold / ff_cold) | Run | Netlist | Status |
 |-----|-------|------------------------------------------|-----|---------|--------|
-| range_high | at least 800 MHz | 1547 / 1240 / 1312 / 1910 MHz | ring bench, CI run on d79053c (stopped) | schematic | met |
-| range_low | at most 400 MHz | 199.6 / 144.7 / 140.0 / 278.6 MHz | ring bench, CI run on d79053c (stopped) | schematic | met |
-| band_overlap | at least 0.25 step | 0.88 / 0.66 / 0.55 / 1.60 | ring bench, CI run on d79053c (stopped) | schematic | met |
-| lock_tt | 1 at tt | 1 | loop bench (tracked window, model settling), CI run on d79053c (stopped) | schematic and model | met |
-| lock | 1 at every corner | 1 / tracked window settled (run alone) / tracked window settled (run alone) / 1 | loop bench | schematic and model | met at tt and ff_cold in CI |
-| spe | at most 40 ps | 0.0 / +0.8 (run alone) / -2.6 (run alone) / -6.2 ps | loop bench, settled tracked window | schematic | met |
-| spur | at most -30 dBc | -63.0 / -50.9 (run alone) / -52.9 (run alone) / -50.5 dBc | loop bench, tracked window | schematic | met |
-| power | at most 12 mW at tt | 3.44 mW | loop bench, tracked window | schematic | met |
-| lock_time | at most 25 us | 10.80 / 10.74 / 10.58 / 10.56 us, worst of 8 phases, calibration included | model bench | model | met |
-| relock_time | at most 10 us | 7.24 / 7.28 / 7.24 / 7.50 us, worst of 8 phases | model bench | model | met |
-| ref_absent | 1 | 1 / 1 / 1 / 1 | model bench | model | met |
-| drift_hold | 1 | 1 / 1 / 1 / 1 | model bench (ring runs at the far temperature) | schematic | met |
-| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench | RTL | met |
+| range_high | at least 800 MHz | 1547 / 1240 / 1312 / 1910 MHz | ring bench, CI run on c85bb68 | schematic | met |
+| range_low | at most 400 MHz | 199.6 / 144.7 / 140.0 / 278.6 MHz | ring bench, CI run on c85bb68 | schematic | met |
+| band_overlap | at least 0.25 step | 0.88 / 0.66 / 0.55 / 1.60 | ring bench, CI run on c85bb68 | schematic | met |
+| lock_tt | 1 at tt | 1 | loop bench, CI run on c85bb68 (tracked window, model settling) | schematic and model | met |
+| lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench, CI run on c85bb68 (tracked window, model settling) | schematic and model | met |
+| spe | at most 40 ps | +0.6 / +0.7 / -2.6 / -6.1 ps | loop bench, CI run on c85bb68, settled tracked window | schematic | met |
+| spur | at most -30 dBc | -56.2 / -50.9 / -52.9 / -49.9 dBc | loop bench, CI run on c85bb68, tracked window | schematic | met |
+| power | at most 12 mW at tt | 3.42 mW | loop bench, CI run on c85bb68, tracked window | schematic | met |
+| lock_time | at most 25 us | 10.80 / 10.74 / 10.58 / 10.56 us, worst of 8 phases, calibration included | model bench, CI run on c85bb68 | model | met |
+| relock_time | at most 10 us | 7.24 / 7.28 / 7.24 / 7.50 us, worst of 8 phases | model bench, CI run on c85bb68 | model | met |
+| ref_absent | 1 | 1 / 1 / 1 / 1 | model bench, CI run on c85bb68 | model | met |
+| drift_hold | 1 | 1 / 1 / 1 / 1 | model bench, CI run on c85bb68 (ring runs at the far temperature) | schematic | met |
+| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench, CI run on c85bb68 | RTL | met |
 | spacing | at most 12 ps | none | ringil bench, not built | | pending |
 | spe_mismatch | at most 40 ps, 20 samples | none | ringil bench, not built | | pending |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | 0.78 / none / none / 3.97 % | loop bench, 50 ps reference step, CI run on d79053c (stopped) | schematic and model | open at ss_hot and ss_cold |
+| agree | at most 20 % | 0.78 / 3.05 / 1.76 / 3.97 % | loop bench, CI run on c85bb68, 50 ps reference step | schematic and model | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | spur -43.6 / -36.6 / -50.9 / -42.8 dBc (under -35 at every corner); none; none | | | printed only |
+| spur_stretch, jitter_stretch, area | stretch | spur -56.2 / -50.9 / -52.9 / -49.9 dBc (under -35 at every corner); none; none | loop bench, CI run on c85bb68 | schematic | printed only |
 
-The ring, model and tt and ff_cold loop figures are from a `.ci/run` on a clean clone of d79053c,
-which was stopped after 55 minutes because its tracked window at ss_cold made no progress in
-ngspice's pipe mode, where its operating point failed (mended with a 1 Tohm shunt, loop failure note
-22); its ss_hot loop stopped in the aiming step, which is mended. The ss_hot and ss_cold tracked
-windows were then run alone on the working tree of the last commit. No CI run
-of this change is green. The loop rows come from two runs, as the specification allows for a loop
+Every figure is from one `.ci/run` on a clean clone of c85bb68 (38.9 minutes and 190.3 CPU-minutes
+on 8 cores, user plus system time). The loop rows come from two runs, as the specification allows for a loop
 over 30 minutes a corner: a tracked window in which hp_ctrl through d_cosim tracks on the transistors
 until two successive 16-period windows agree within 5 ps, and the settling run on the model fitted at
 the corner (datasheet, section 9). The detectors are calibrated by the logic's own search on the
