@@ -371,8 +371,9 @@ held-difference zero cannot see the comparator, and a deliberate test patch show
 tests/faults/bbpd_pair_offset.patch widens one StrongARM input device by 10 %, which moves the
 detector's zero by -39.7 ps in its own bench. With it, a loop bench run at tt (on dbab72f, before
 calibration and the 200 MHz setup, 49 tracked periods) read the held-difference zero at 218.3 ps,
-as without it, while the tracked window's spe_ps moved from -2.9 to -48.5 ps. With calibration that
-patch is not run yet.
+as without it, while the tracked window's spe_ps moved from -2.9 to -48.5 ps. With calibration the
+same patch moves the trims by two codes and the settled window reads -1.5 ps (loop bench at tt on a
+copy of 863babb, schematic; detector mismatch run record, section 11).
 
 The model follows the transistors' step response within 2.0 ps at every corner (step_err_pct 0.78
 to 3.97 %). With the first pulse the transistors take 0.61 to 0.65 of the step and the model 0.58

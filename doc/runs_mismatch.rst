@@ -489,8 +489,13 @@ examined. Two detectors as in attempt 2 would use
 tests/faults/bbpd_pair_offset.patch widens the StrongARM input device XMIP from 4 to 4.4 um. On a
 copy of ip/ and bench/ at cf43e36 with the patch applied, the cell bench with a 60 ps bracket gave a
 zero of -32.80 ps at tt against +6.94 ps without the patch, a shift of -39.7 ps (0.3 CPU-minutes
-each, schematic). The patch now widens the trimmed detector's XMIP from 8 to 8.8 um, and it has not
-been run on that detector.
+each, schematic). The patch now widens the trimmed detector's XMIP from 8 to 8.8 um. On a copy of 863babb with it
+applied, the loop bench at tt (``tclsh bench/loop.tcl --corner tt``, schematic, 25.5 CPU-minutes)
+calibrated both detectors to trim codes 28 and 28, two codes below the 30 and 30 of the unpatched
+part in the CI run on c85bb68. Its settled tracked window read spe_ps -2.2 then -1.5 ps (EARLY high
+0.25 then 0.75, 33 tracked periods, correction 0.4 ps, spur -53.4 dBc), against +0.6 ps unpatched,
+where before calibration the same patch had moved the window to -48.5 ps. The held-difference zero,
+which cannot see the comparator, stayed at 218.8 ps.
 
 12 Calibration at start-up
 ==========================
