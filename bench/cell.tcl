@@ -29,7 +29,7 @@ puts $out "$title  ($corner)"
 puts $out ".include $header"
 puts $out ".include $cells"
 if {[file exists $lane]} { puts $out ".include $lane" }
-puts $out [string map [list {$ROOT} $hp::spice::root] $body]
+puts $out [string map [list {.include $ROOT/ip/hp_osc.spice} [hp::spice::osc_include $cells $hp::spice::root] {$ROOT} $hp::spice::root] $body]
 close $out
 
 if {[catch {hp::spice::run [file join $dir deck.sp]} text]} {

@@ -15,9 +15,11 @@ ring's PMOS header tunes within it, and every reference edge fires an injection 
 b0 for about 120 ps. A control block calibrates the band and fine code with a counter, starts
 injection on the wanted crossing and tracks the fine code with a bang-bang detector.
 
-Every transistor figure in this datasheet comes from a schematic with junction areas and estimated
-wire loads, run on ngspice 45 with the kit's models. No block is drawn yet. Figures marked "model"
-come from the behavioural loop of section 9, fitted at the corner.
+Transistor figures come from netlists run on ngspice 45 with the kit's models. hp_osc (ring, banks
+and injection switch) is drawn, and figures marked "extracted" come from its layout, extracted for
+capacitance; the other cells are schematics with junction areas and estimated wire loads. Figures
+marked "schematic" predate the drawn core or come from the schematic on purpose. Figures marked
+"model" come from the behavioural loop of section 9, fitted at the corner.
 
 2 Pins
 ======
@@ -177,6 +179,48 @@ folders of that run).
 The detector samplers of the analog top are not in this rig, because their off switches stalled
 ngspice at ff_cold. They slow the ring by about 1.5 % (section 8), which leaves band 0 with a quarter
 more node capacitance above 990 MHz at every corner.
+
+Drawn core
+----------
+
+hp_osc is drawn by layout/hp_osc.tcl (``make layout``), one Magic script that places the kit's device
+generators. Four stage columns 11.1 um apart carry the a nodes above a channel of ten met3 tracks and
+the b nodes below it, the b half mirrored and shifted 0.76 um so that the lanes of the two halves
+interleave. The tracks run a2 a0 a3 a1 out from the axis, with a VSS dummy at each edge, so every node
+track has equal length and neighbours at most 90 degrees apart in phase. Each half column holds, from
+the channel outwards, the ring slice, the bank's switch strip and its 31 MIM units. The injection
+switch of each stage sits beside its slice at the axis, mirror-symmetric, the dummies' gates on VSS.
+The cell is 50.6 by 132.7 um (hp_osc.area_um2 6710.3), passes the kit's KLayout deck and Magic's full
+rules with no error and matches its schematic in LVS (192 devices, 18 ports), all from ``signoff run
+signoff/hp_osc.toml`` on the working tree after 6b32639. Its extracted wiring is 723 fF, 26 to 28 fF a
+node.
+
+.. image:: plots/hp_osc_layout.png
+
+The table below gives band 0 of the core alone, with injection off and 1.0 mA fed into VR (osc
+bench, the row osc_band0), extracted and on the schematic with its estimated wire loads, and the ring
+bench's range on the extracted core (``tclsh bench/ring.tcl`` on build/extracted/hp_osc.spice at tt,
+ss_cold and ff_cold, ``signoff sim signoff/holdphase.toml ring`` at ss_hot, same tree).
+
+=====================================  ==========  ==========  ==========  ==========  ==============
+Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
+=====================================  ==========  ==========  ==========  ==========  ==============
+osc_band0, extracted                   825.0 MHz   758.3 MHz   765.1 MHz   889.0 MHz   at least 800
+osc_band0, schematic                   1527.6 MHz  1376.5 MHz  1422.8 MHz  1672.6 MHz
+Extracted to schematic, band 0         0.540       0.551       0.538       0.532
+f_high_mhz, extracted                  862.6 MHz   699.4 MHz   718.2 MHz   1055 MHz    at least 800
+f_low_mhz, extracted                   170.2 MHz   124.7 MHz   122.0 MHz   234.6 MHz   at most 400
+Worst overlap, extracted               1.09        0.83        0.86        1.30        at least 0.25
+Node capacitance at band 0, extracted  92.6 fF     95.7 fF     92.0 fF     89.8 fF
+=====================================  ==========  ==========  ==========  ==========  ==============
+
+The plan kept at least 0.8 of band 0 after extraction, and the drawn core keeps 0.53 to 0.55. With
+no wiring the extracted devices run at the schematic's speed, so the loss is wiring and the banks'
+plates. At band 0 the bridge PMOS and the MIM make each bottom plate follow its node, so the plate's
+9 to 11 fF to the substrate is charged on every edge, and the tracks couple the nodes to each other
+(drawn core design failures, notes 1 and 5). Band 0 therefore misses 800 MHz at ss_hot and ss_cold,
+on the core alone and in the ring bench, and neither slow corner has an 800 MHz preset. Both rows
+are open in signoff/pending with these figures.
 
 6 Drift
 =======

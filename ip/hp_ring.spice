@@ -93,17 +93,4 @@ XMSb2   b2     VSS    VSS    VSS   sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  
 XMSa3   a3     VSS    VSS    VSS   sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58    as=1.16    pd=4.58   ps=9.16
 XMSb3   b3     VSS    VSS    VSS   sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58    as=1.16    pd=4.58   ps=9.16
 
-* ---------------------------------------------------------------------------
-* wire loads
-* ---------------------------------------------------------------------------
-
-cw_a0  a0 VSS 3f  ; 30 um
-cw_b0  b0 VSS 3f  ; 30 um
-cw_a1  a1 VSS 3f  ; 30 um
-cw_b1  b1 VSS 3f  ; 30 um
-cw_a2  a2 VSS 3f  ; 30 um
-cw_b2  b2 VSS 3f  ; 30 um
-cw_a3  a3 VSS 3f  ; 30 um
-cw_b3  b3 VSS 3f  ; 30 um
-
 .ends hp_ring

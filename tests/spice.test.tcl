@@ -87,6 +87,15 @@ expect_error spice.setup.signoff { hp::spice::setup $hp::test::spice::dir tt 1 3
 unset ::env(SIGNOFF_HEADER)
 
 if {$hp::test::spice::kit eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $hp::test::spice::kit }
+
+# ---- hp_osc level ---------------------------------------------------------------
+set hp::test::spice::drawn [file join $hp::test::spice::dir drawn.spice]
+set hp::test::spice::plain [file join $hp::test::spice::dir plain.spice]
+hp::spice::write $hp::test::spice::drawn ".SUBCKT hp_osc VR VSS START\n.ENDS\n"
+hp::spice::write $hp::test::spice::plain ".subckt hp_osc_probe a b\n.ends\n.subckt hp_ring VR VSS\n.ends\n"
+expect_equal spice.osc.extracted { hp::spice::osc_include $hp::test::spice::drawn /root } "* hp_osc: extracted, from the cell netlist"
+expect_equal spice.osc.schematic { hp::spice::osc_include $hp::test::spice::plain /root } ".include /root/ip/hp_osc.spice"
+
 file delete -force $hp::test::spice::dir
 
 # ---- mismatch bench -------------------------------------------------------------

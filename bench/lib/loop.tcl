@@ -51,7 +51,7 @@ proc hp::loop::deck {rig preset release name} {
     set root [dict get $rig root]
     set lines [list "holdphase closed loop at N = 16" \
         ".include [dict get $rig header]" ".include [dict get $rig cells]" \
-        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_clockgen.spice" ".include $root/ip/hp_analog.spice" \
+        [hp::spice::osc_include [dict get $rig cells] $root] ".include $root/ip/hp_clockgen.spice" ".include $root/ip/hp_analog.spice" \
         ".include $root/bench/lane_load.spice" \
         ".param hp_logic_lib=\"$root/build/cosim/hp_loop_logic.so\"" \
         ".include $root/bench/cosim/hp_loop_logic.inc" \

@@ -51,7 +51,7 @@ proc hp::null::deck {rig preset fine settings name} {
     set start [Option $settings release $release]
     set lines [list "holdphase injection null, FINE $fine" \
         ".include [dict get $rig header]" ".include [dict get $rig cells]" \
-        ".include $root/ip/hp_osc.spice" ".include $root/ip/hp_clockgen.spice" \
+        [hp::spice::osc_include [dict get $rig cells] $root] ".include $root/ip/hp_clockgen.spice" \
         ".include $root/bench/lane_load.spice" ".include $root/bench/loads.spice" ".options method=trap" "" \
         "* supply and reference pad" \
         "Vdd    vdd    0 {vdd}" \

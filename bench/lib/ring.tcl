@@ -38,7 +38,7 @@ proc hp::ring::circuit {rig settings} {
     set lines [list \
         ".include [dict get $rig header]" \
         ".include [dict get $rig cells]" \
-        ".include $root/ip/hp_osc.spice" \
+        [hp::spice::osc_include [dict get $rig cells] $root] \
         ".include $root/bench/lane_load.spice" \
         ".include $root/bench/loads.spice" \
         ".options method=trap" \

@@ -9,6 +9,10 @@ namespace eval hp::spice {
     variable leaves {hp_bias hp_fdac hp_ring hp_capbank hp_injsw hp_refrx hp_pulsegen
                      hp_pdclk hp_bbpd hp_counter hp_phbuf}
 
+    # the drawn core and the schematic cells its extracted netlist replaces
+    variable extracted [file join $root build extracted hp_osc.spice]
+    variable drawn     {hp_ring hp_capbank hp_injsw}
+
     # name           process  vdd   temp  res      cap
     variable corners {
         tt             tt       1.80   27   typical  typical
@@ -102,11 +106,20 @@ proc hp::spice::setup {dir {fallback tt} {mismatch 0} {seed 1}} {
     } \n]\n
     set ::env(SPICE_USERINIT_DIR) $dir
     set header [write_header [corner $fallback] [file join $dir header.spice] $seed $mismatch]
+    # Once the core is extracted (make extract), runs outside signoff take
+    # its netlist in place of the drawn cells' schematics, as signoff does.
+    variable leaves
+    variable extracted
+    variable drawn
+    set files {}
+    foreach leaf $leaves {
+        if {[file exists $extracted] && $leaf in $drawn} continue
+        lappend files [file join $root ip $leaf.spice]
+    }
+    if {[file exists $extracted]} { lappend files $extracted }
     set cells [file join $dir cells.spice]
     set out [open $cells w]
-    variable leaves
-    foreach leaf $leaves {
-        set file [file join $root ip $leaf.spice]
+    foreach file $files {
         if {![file exists $file]} continue
         set in [open $file]
         puts $out [read $in]
@@ -114,6 +127,18 @@ proc hp::spice::setup {dir {fallback tt} {mismatch 0} {seed 1}} {
     }
     close $out
     return [list $header $cells]
+}
+
+# The include line for hp_osc: none where the cell netlist already holds the
+# extracted core, the schematic level otherwise. A cell netlist that is not
+# written yet fails later, at the deck's own include of it.
+proc hp::spice::osc_include {cells root} {
+    if {![file exists $cells]} { return ".include $root/ip/hp_osc.spice" }
+    set in [open $cells]
+    set text [read $in]
+    close $in
+    if {[regexp -nocase -line {^\s*\.subckt\s+hp_osc\s} $text]} { return "* hp_osc: extracted, from the cell netlist" }
+    return ".include $root/ip/hp_osc.spice"
 }
 
 # ---------------------------------------------------------------------------
