@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun drift cells pending clean
+.PHONY: all cosim layout extract unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun drift ringil cells pending clean
 
 all: cosim
 
@@ -14,7 +14,7 @@ all: cosim
 # build
 # ---------------------------------------------------------------------------
 
-cosim: build/cosim/hp_loop_logic.so build/cosim/hp_cal_logic.so
+cosim: build/cosim/hp_loop_logic.so build/cosim/hp_cal_logic.so build/cosim/hp_ringil_logic.so build/cosim/hp_ringil_cal.so
 
 build/cosim/hp_loop_logic.so: $(wildcard rtl/*.sv) bench/cosim/build.sh bench/cosim/hp_loop_logic.sv
 	bench/cosim/build.sh build/cosim
@@ -22,6 +22,25 @@ build/cosim/hp_loop_logic.so: $(wildcard rtl/*.sv) bench/cosim/build.sh bench/co
 # the detectors' offset search alone, for the calibration benches
 build/cosim/hp_cal_logic.so: rtl/hp_cal.sv bench/cosim/build.sh bench/cosim/hp_cal_logic.sv
 	bench/cosim/build.sh build/cosim hp_cal_logic
+
+# the ringil bench's logic and its one-vote calibration
+build/cosim/hp_ringil_logic.so: $(wildcard rtl/*.sv) bench/cosim/build.sh bench/cosim/hp_ringil_logic.sv
+	bench/cosim/build.sh build/cosim hp_ringil_logic
+
+build/cosim/hp_ringil_cal.so: rtl/hp_cal.sv bench/cosim/build.sh bench/cosim/hp_ringil_cal.sv
+	bench/cosim/build.sh build/cosim hp_ringil_cal
+
+# hp_osc drawn from the kit's generators into build/layout
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/hp_osc.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/hp_osc.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/hp_osc.gds
+
+# the drawn core's extracted netlist, which benches run outside signoff then take
+extract: layout
+	signoff extract signoff/hp_osc.toml hp_osc
 
 # ---------------------------------------------------------------------------
 # tests and sign-off
@@ -36,7 +55,7 @@ rtl-test:
 logic:
 	bench/logic/run.sh build/logic
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -118,6 +137,14 @@ r9:
 # POL on the free-running analog top with injection off, ring 1.5 % slow
 polrun:
 	tclsh bench/polrun.tcl --corner $(CORNER) --dir build/polrun/$(CORNER)
+
+# the injection-locked ring over mismatch samples at tt, calibrated and
+# tracked per sample, RINGIL_JOBS at a time with one ngspice thread each
+RINGIL_SEEDS   ?= 1-20
+RINGIL_JOBS    ?= 3
+RINGIL_NETLIST ?= default
+ringil: cosim
+	tclsh bench/ringil.tcl --seeds $(RINGIL_SEEDS) --jobs $(RINGIL_JOBS) --netlist $(RINGIL_NETLIST) --dir build/ringil
 
 # ring frequency at fixed codes over temperature and supply, every process
 drift:

@@ -5,7 +5,7 @@
 set -euo pipefail
 
 if [ $# -lt 1 ] || [ $# -gt 2 ]; then
-    echo "usage: bench/cosim/build.sh OUTPUT_DIR [hp_loop_logic|hp_cal_logic]" >&2
+    echo "usage: bench/cosim/build.sh OUTPUT_DIR [hp_loop_logic|hp_ringil_logic|hp_cal_logic|hp_ringil_cal]" >&2
     exit 2
 fi
 top=${2:-hp_loop_logic}
@@ -17,7 +17,9 @@ out=$(cd "$1" && pwd)
 # Sources: the whole logic, or the detectors' search alone
 case "$top" in
     hp_loop_logic) sources=("$root/bench/cosim/hp_loop_logic.sv" "$root"/rtl/*.sv) ;;
+    hp_ringil_logic) sources=("$root/bench/cosim/hp_ringil_logic.sv" "$root"/rtl/*.sv) ;;
     hp_cal_logic)  sources=("$root/bench/cosim/hp_cal_logic.sv" "$root/rtl/hp_cal.sv") ;;
+    hp_ringil_cal) sources=("$root/bench/cosim/hp_ringil_cal.sv" "$root/rtl/hp_cal.sv") ;;
     *) echo "build.sh: unknown top '$top'" >&2; exit 2 ;;
 esac
 
