@@ -370,7 +370,9 @@ period k. The fitted model, with the measured beta, null and zero, runs as two t
 codes and trimmed period, one stepped, at a 5 ps time step. step_err_pct is the largest
 \|e_model[k] - e_transistor[k]\| for k = 1 to 10, in percent of the step. The table gives the
 figures of the CI run on c85bb68 (schematic, and model for the settling row and e_model), with the
-detectors calibrated on their cell at the corner and the window judged settled.
+detectors calibrated on their cell at the corner and the window judged settled. They are the last on
+the schematic core. On the drawn core the slow corners have no 800 MHz preset (section 5), and the
+loop figures that the extracted core gives are in the README's table.
 
 =====================================  ============  ============  ============  ============  ===============
 Figure                                 tt            ss_hot        ss_cold       ff_cold       Row limit
@@ -519,8 +521,25 @@ model and the bring-up code", note 18).
 =============
 
 Every row, cell, bench and fault that is not built or not met is listed in signoff/pending with its
-reason, and CI prints that list. The spacing bench with mismatch, the jitter budget, the flow of the
-logic and the drawn oscillator are not built yet. The longer agreement bench, ``make agree``, pairs
+reason, and CI prints that list. The jitter budget and the flow of the logic are not built yet.
+The drawn core misses band 0 at the slow corners (section 5), so on the extracted netlist neither
+ss_hot nor ss_cold has an 800 MHz preset, and the rows that need one are open there.
+
+The spacing bench, ``make ringil``, runs 20 mismatch samples at tt, each in at most 2 CPU-minutes,
+so its start-up is shorter than the product's. hp_cal calibrates both detectors with one vote a bit
+on the detector cell bench, into which each detector transistor's threshold and each capacitor's
+value are copied from the sample, and the trim ladders' resistors keep their own draws. The band is
+the nominal part's, and the fine search is a secant through the free-running frequency at the preset
+and one more code, each counted over one reference period. Injection starts on a pulse the bench
+aims at, and hp_ctrl takes over one period later in its acquisition gear, with no blanking. The
+figures come from the next two tracked periods, extended a period at a time, up to six, while the
+correction exceeds the drift of one FINE step. spe_ps is that correction divided by the nominal
+part's injection strength (0.599), in place of a null run of the sample's own. On the schematic core
+(bench of 89b7f49, schematics of 6b32639) the free-running offset at the preset has a sigma of 3.2 %, the tracked spacing is worst
+26.8 ps with a sigma of 16.4 ps, and 5 of 20 samples do not lock, against the 12 ps limit and the
+3 ps sigma that the budget gave mismatch. Seed 1's free-running phases were already 24 ps apart
+before injection, so the spacing comes from ring and buffer mismatch, which tracking does not
+remove. The bench is not in CI, because its preset codes are the schematic's. The longer agreement bench, ``make agree``, pairs
 twins of the analog top and of the fitted model at 50 MHz, with the held code's correction, and
 gave 5.98 % at tt and 3.33 % at ss_hot; with its logic the model moves FINE twice in the ten periods
 after the step and differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement

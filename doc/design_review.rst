@@ -43,7 +43,12 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - serious
      - Band 0 at full FINE at least 1.5 GHz on the schematic at tt, small fixed node capacitance.
      - Ring bench prints f_high_prelayout_mhz with a quarter of each node's capacitance added, at every
-       corner. The extracted check is pending (``cell_hp_osc_layout``).
+       corner. On the drawn core (extracted) the osc bench gives band 0 at 1.0 mA of 825.0, 758.3,
+       765.1 and 889.0 MHz (tt, ss_hot, ss_cold, ff_cold), 0.53 to 0.55 of the schematic, and the
+       ring bench f_high_mhz 862.6, 699.4, 718.2 and 1055 MHz, so range_high and osc_band0 fail at
+       both slow corners (``signoff run signoff/hp_osc.toml`` and ring benches on the tree of
+       2ef95d1). The fault stands: the plan's 0.8 was not reached by layout, and the ring needs
+       re-planning (datasheet, section 5, and the drawn core design failures).
    * - R3
      - Relock steps summed to 9.6 us, and a bang-bang accumulator under 1 MHz is too slow to acquire.
      - serious
@@ -57,8 +62,12 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - The spacing bench held FINE preset under mismatch, so samples beyond the lock range fail for a
        reason the product does not have.
      - serious
-     - ringil calibrates and tracks every sample as the product does.
-     - Pending (``bench_ringil``).
+     - ringil calibrates and tracks every sample, with a procedure shortened to 2 CPU-minutes a
+       sample (no band search, secant fine search, two to six tracked periods).
+     - ``make ringil``, 20 samples at tt on the schematic core (bench of 89b7f49, schematics of
+       6b32639): tracked spacing worst
+       26.8 ps, sigma 16.4 ps, free-running offset sigma 3.2 %, 5 samples not locked, so spacing
+       and spe_mismatch stay open. It is not in CI, as its preset codes are the schematic's.
    * - R5
      - The band search left FINE next to a rail.
      - serious

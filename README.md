@@ -29,33 +29,37 @@ hp_bias ──IREF──► hp_fdac                                             
 The table below gives every row of the specification with its limit and the figure that stands now,
 per corner (tt / ss_hot / ss_cold / ff_cold unless stated). "Schematic" figures come from transistor
 netlists with junction areas and estimated wire loads, "model" figures from the behavioural loop
-fitted at the corner. No block is drawn yet, so no figure comes from an extracted layout. Rows without
-a met figure are open and listed in signoff/pending with their reasons.
+fitted at the corner, "extracted" figures from the drawn hp_osc (ring, banks and injection switch),
+which every transistor bench now simulates from its layout. Rows without a met figure are open and
+listed in signoff/pending with their reasons. On the drawn core band 0 misses 800 MHz at ss_hot and
+ss_cold, so neither slow corner has an 800 MHz preset (datasheet, section 5).
 
 | Row | Limit | Figure (tt / ss_hot / ss_cold / ff_cold) | Run | Netlist | Status |
 |-----|-------|------------------------------------------|-----|---------|--------|
-| range_high | at least 800 MHz | 1547 / 1240 / 1312 / 1910 MHz | ring bench, CI run on c85bb68 | schematic | met |
-| range_low | at most 400 MHz | 199.6 / 144.7 / 140.0 / 278.6 MHz | ring bench, CI run on c85bb68 | schematic | met |
-| band_overlap | at least 0.25 step | 0.88 / 0.66 / 0.55 / 1.60 | ring bench, CI run on c85bb68 | schematic | met |
-| lock_tt | 1 at tt | 1 | loop bench, CI run on c85bb68 (tracked window, model settling) | schematic and model | met |
-| lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench, CI run on c85bb68 (tracked window, model settling) | schematic and model | met |
-| spe | at most 40 ps | +0.6 / +0.7 / -2.6 / -6.1 ps | loop bench, CI run on c85bb68, settled tracked window | schematic | met |
-| spur | at most -30 dBc | -56.2 / -50.9 / -52.9 / -49.9 dBc | loop bench, CI run on c85bb68, tracked window | schematic | met |
-| power | at most 12 mW at tt | 3.42 mW | loop bench, CI run on c85bb68, tracked window | schematic | met |
-| lock_time | at most 25 us | 10.80 / 10.74 / 10.58 / 10.56 us, worst of 8 phases, calibration included | model bench, CI run on c85bb68 | model | met |
-| relock_time | at most 10 us | 7.24 / 7.28 / 7.24 / 7.50 us, worst of 8 phases | model bench, CI run on c85bb68 | model | met |
-| ref_absent | 1 | 1 / 1 / 1 / 1 | model bench, CI run on c85bb68 | model | met |
-| drift_hold | 1 | 1 / 1 / 1 / 1 | model bench, CI run on c85bb68 (ring runs at the far temperature) | schematic | met |
-| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench, CI run on c85bb68 | RTL | met |
-| spacing | at most 12 ps | none | ringil bench, not built | | pending |
-| spe_mismatch | at most 40 ps, 20 samples | none | ringil bench, not built | | pending |
+| osc_band0 (hp_osc) | at least 800 MHz | 825.0 / 758.3 / 765.1 / 889.0 MHz | osc bench, CI run on 89b7f49 | extracted | open at ss_hot and ss_cold |
+| range_high | at least 800 MHz | 862.6 / 699.4 / 718.2 / 1055 MHz | ring bench, CI run on 89b7f49 | extracted | open at ss_hot and ss_cold |
+| range_low | at most 400 MHz | 170.2 / 124.7 / 122.0 / 234.6 MHz | ring bench, CI run on 89b7f49 | extracted | met |
+| band_overlap | at least 0.25 step | 1.09 / 0.83 / 0.86 / 1.30 | ring bench, CI run on 89b7f49 | extracted | met |
+| lock_tt | 1 at tt | none (the tracked window stopped with 26 injections in its last 32 periods) | loop bench, CI run on 89b7f49 | extracted and model | open |
+| lock | 1 at every corner | none / none / 0 / 1 | loop bench, CI run on 89b7f49 | extracted and model | open |
+| spe | at most 40 ps | none / none / -8.9 / -5.4 ps | loop bench, settled tracked window | extracted | open |
+| spur | at most -30 dBc | none / none / -77.3 / -48.6 dBc | loop bench, tracked window | extracted | open |
+| power | at most 12 mW at tt | none (see lock_tt) | loop bench, tracked window | extracted | open |
+| lock_time | at most 25 us | 10.98 / none / none / 10.88 us (149.9 us, the run's length, where no preset exists) | model bench, CI run on 89b7f49 | model | open at ss_hot and ss_cold |
+| relock_time | at most 10 us | 7.84 / none / none / 7.16 us | model bench, CI run on 89b7f49 | model | open at ss_hot and ss_cold |
+| ref_absent | 1 | 1 / none / none / 1 | model bench, CI run on 89b7f49 | model | open at ss_hot and ss_cold |
+| drift_hold | 1 | 1 / none / none / 1 | model bench, CI run on 89b7f49 | extracted | open at ss_hot and ss_cold |
+| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench, CI run on 89b7f49 | RTL | met |
+| spacing | at most 12 ps | worst 26.8 ps, 5 of 20 samples not locked, tt | make ringil (bench of 89b7f49, schematics of 6b32639), not in CI | schematic | open |
+| spe_mismatch | at most 40 ps, 20 samples | 5 of 20 samples not locked, tt | make ringil (bench of 89b7f49, schematics of 6b32639), not in CI | schematic | open |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | 0.78 / 3.05 / 1.76 / 3.97 % | loop bench, CI run on c85bb68, 50 ps reference step | schematic and model | met |
+| agree | at most 20 % | none / none / 6.15 / 3.87 % | loop bench, 50 ps reference step, CI run on 89b7f49 | extracted and model | open |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | spur -56.2 / -50.9 / -52.9 / -49.9 dBc (under -35 at every corner); none; none | loop bench, CI run on c85bb68 | schematic | printed only |
+| spur_stretch, jitter_stretch, area | stretch | spur none / none / -77.3 / -48.6 dBc; none; hp_osc 6710.3 um2 | loop bench and hp_osc sign-off, CI run on 89b7f49 | extracted | printed only |
 
-Every figure is from one `.ci/run` on a clean clone of c85bb68 (38.9 minutes and 190.3 CPU-minutes
-on 8 cores, user plus system time). The loop rows come from two runs, as the specification allows for a loop
+Every figure but ringil's is from one `.ci/run` on a clean clone of 89b7f49 (44.9 minutes and 160.0 CPU-minutes on 8 cores, user plus system time, green with both configurations SIGNOFF OPEN). The
+last run on the schematic core, on c85bb68, met every loop and model row at all four corners
+(datasheet, section 9). The loop rows come from two runs, as the specification allows for a loop
 over 30 minutes a corner: a tracked window in which hp_ctrl through d_cosim tracks on the transistors
 until two successive 16-period windows agree within 5 ps, and the settling run on the model fitted at
 the corner (datasheet, section 9). The detectors are calibrated by the logic's own search on the
@@ -89,7 +93,10 @@ on a 50 ps reference step, with the logic in one model pair, about 40 CPU-minute
 and 800 MHz), `make spurstep` (the held spur at 50 and 200 steps a cycle), `make spurwindow` (the held
 spur over 32 reference periods), `make lockrange` (the capture's lock range), `make r9` (the null
 run with a capacitor on the detector clock), `make drift` (every process over temperature and supply)
-and `make loop-full` (the closed loop from 0.4 T on transistors, about 90 CPU-minutes). Each cell's own short bench runs with
+and `make loop-full` (the closed loop from 0.4 T on transistors, about 90 CPU-minutes). `make layout` draws hp_osc into build/layout with Magic, and `make extract` writes its
+extracted netlist to build/extracted/hp_osc.spice, which the benches run outside signoff then take
+in place of the ring, bank and switch schematics. `make ringil` runs the mismatch samples of the
+spacing bench (RINGIL_NETLIST=schematic for the schematic core). Each cell's own short bench runs with
 `tclsh bench/cell.tcl bench/cell/DECK.sp CORNER RUNDIR`.
 
 ## 3 Files
