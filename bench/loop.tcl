@@ -59,7 +59,7 @@ if {![dict get $options full]} {
     # preset band, the detectors' calibrated codes and the code just above
     # the detector zero, and tracks on the transistors; the figures come from
     # its last periods, with the tracking dither in them.
-    set start [dict replace $preset fine [expr {int(ceil([hp::held::zero_fine $null]))}]]
+    set start [dict replace $preset fine [hp::held::above $null]]
     set track [hp::track::run $rig $start $N [dict get $null null_ps] [file join $dir track.dat]]
     puts [format "tracked: started in lock at %.0f ns, tracking %d periods later, %d tracked periods, FINE %d at the end" \
         [dict get $track injection_ns] [dict get $track track_periods] [dict get $track tracked_periods] \

@@ -16,7 +16,7 @@ foreach library {spice wave measure ring loop start figures null held track bbpd
 # --seeds LIST --jobs J for several samples side by side (LIST as 1-20 or
 # 1,4,7); under signoff the seed and mismatch come from its header and the
 # folder from SIGNOFF_DIR.
-set settings [dict create dir "" seed 1 seeds "" jobs 1 netlist default band 5 fine 346]
+set settings [dict create dir "" seed 1 seeds "" jobs 1 netlist default band 2 fine 384]
 foreach {key value} $argv {
     switch -- $key {
         --dir     { dict set settings dir $value }
@@ -81,7 +81,7 @@ if {[dict get $corner name] ne "tt"} { error "ringil runs at tt, not [dict get $
 set rig [hp::ring::rig $header $cells $dir [dict get $corner vdd]]
 
 # The nominal part's 800 MHz codes on the analog top at tt, as the loop bench
-# found them in the CI run on d7bcfaa (schematic)
+# found them on the extracted core of the lvt ring
 set preset [dict create band [dict get $settings band] fine [dict get $settings fine]]
 set N 16
 

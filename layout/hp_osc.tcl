@@ -143,17 +143,20 @@ proc turned {name orientation x y} {
 }
 
 set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 
 # Source and drain stripes are left in li, with met1 only where a wire lands,
 # because met1 stripes added 2 to 4 % to the extracted node load.
 
 # ring inverters
-device ring_nm $nfet {w 1    nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
-device ring_nf $nfet {w 0.5  nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
-device ring_ns $nfet {w 2    nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
+device ring_nm $nlvt {w 1.5  nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
+device ring_nf $nlvt {w 0.75 nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
+device ring_nx $nlvt {w 0.42 nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
+device ring_ns $nlvt {w 2    nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
 device ring_pm $pfet {w 2.2  nf 2 topc 0 botc 0 viasrc 0 viadrn 0}
 device ring_pf $pfet {w 1.1  nf 2 topc 0 botc 0 viasrc 0 viadrn 0}
+device ring_px $pfet {w 0.66 nf 2 topc 0 botc 0 viasrc 0 viadrn 0}
 
 # bank switches
 device bank_n0 $nfet {w 0.42 nf 1 topc 0 botc 0 viagate 0 viasrc 0 viadrn 0}
@@ -269,13 +272,13 @@ proc slice {side stage} {
     global centre n_top p_bottom node_bar vss_rail vr_rail riser_x
 
     # n row under the heads
-    foreach {role cell w} {m ring_nm 1 f ring_nf 0.5 x ring_nf 0.5 s ring_ns 2} {
+    foreach {role cell w} {m ring_nm 1.5 f ring_nf 0.75 x ring_nx 0.42 s ring_ns 2} {
         put $cell [expr {$centre($role) - 0.625}] [expr {$n_top - $w}]
         set wn($role) $w
     }
 
     # p row over the heads
-    foreach {role cell w} {m ring_pm 2.2 f ring_pf 1.1 x ring_pf 1.1} {
+    foreach {role cell w} {m ring_pm 2.2 f ring_pf 1.1 x ring_px 0.66} {
         put $cell [expr {$centre($role) - 0.625}] $p_bottom
         set wp($role) $w
     }

@@ -31,6 +31,18 @@ proc hp::held::zero_fine {null} {
     error "$where: the detector zero [format %.1f $zero] ps lies outside the null runs' offsets"
 }
 
+# The least code above the detector zero: the interpolated code rounded up,
+# and one more where a null run at that code read EARLY low. On the
+# extracted core at tt the zero fell 0.2 ps from a run's offset, which the
+# interpolation put a hair below that code although EARLY read low there.
+proc hp::held::above {null} {
+    set code [expr {int(ceil([zero_fine $null]))}]
+    foreach run [dict get $null runs] {
+        if {[dict get $run fine] == $code && [dict get $run early] < 0.5} { return [expr {$code + 1}] }
+    }
+    return $code
+}
+
 # Every null run far enough from the zero must see EARLY on the side it lies:
 # high when the undisturbed edge is early of the zero, low when late.
 # Returns the runs that read the wrong sign.

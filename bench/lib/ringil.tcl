@@ -40,11 +40,12 @@ namespace eval hp::ringil {
     variable held_count   1
     variable held_limit   0.016
 
-    # The injection strength of the nominal part at tt (loop bench, CI run on
-    # c85bb68, schematic). A null run of its own at three FINE codes would
-    # cost each sample some 24 settled periods, more than its budget, so the
-    # null comes from the tracked window's correction through this slope.
-    variable beta         0.599
+    # The injection strength of the nominal part at tt, SEG low (loop bench
+    # at tt on the extracted core of the lvt ring). A null run of its own at
+    # three FINE codes would cost each sample some 24 settled periods, more
+    # than its budget, so the null comes from the tracked window's correction
+    # through this slope.
+    variable beta         0.710
 
     # calibration deck time step (s), and the periods CAL stays high with
     # one vote a bit (three reads for each of six bits)
@@ -203,10 +204,10 @@ proc hp::ringil::cal_deck {rig path step mismatch} {
         if {[regsub $pattern $text $replacement text] != 1} { error "ringil: the detector calibration deck has no line for '$pattern'" }
     }
 
-    # the copied mismatch before the transient, the wells after it
+    # the copied mismatch before the transient, its print-back and the wells after it
     regexp -indices -line {^tran\s.*$} $text where
     lassign $where first last
-    set text [string range $text 0 [expr {$first - 1}]][join [Alters $mismatch] \n]\n[string range $text $first $last]\n[Well_prints][string range $text [expr {$last + 1}] end]
+    set text [string range $text 0 [expr {$first - 1}]][join [Alters $mismatch] \n]\n[string range $text $first $last]\n[join [Prints $mismatch] \n]\n[Well_prints][string range $text [expr {$last + 1}] end]
     set lines [split $text \n]
     set out [list "[lindex $lines 0]  (ringil, both detectors)" ".include [dict get $rig header]" ".include [dict get $rig cells]"]
     lappend out {*}[lrange $lines 1 end]
@@ -327,13 +328,21 @@ proc hp::ringil::mismatch {sampleName prefixes} {
     return $found
 }
 
-# Control lines that set the copied values and print them back
+# Control lines that set the copied values
 proc hp::ringil::Alters {mismatch} {
     set lines {}
     dict for {name entry} $mismatch {
         lassign $entry parameter value
         lappend lines [format "alter @%s\[%s\] = %.12g" $name $parameter $value]
     }
+    return $lines
+}
+
+# Control lines that print the copied values back. They follow the
+# transient: printed before it, a line could be split by ngspice's own
+# notes on the operating point, which reach the log unbuffered.
+proc hp::ringil::Prints {mismatch} {
+    set lines {}
     foreach chunk [Chunks [dict keys $mismatch] 40] {
         lappend lines "print [join [lmap n $chunk { format "@%s\[%s\]" $n [lindex [dict get $mismatch $n] 0] }]]"
     }

@@ -41,10 +41,12 @@ namespace eval hp::track {
     # Started in lock, the logic's capture is given go_first periods to
     # begin, and the start waits for an edge whose pulse meets the rising
     # crossing within go_window of a cycle, so that injection pulls the
-    # wanted crossing.
+    # wanted crossing. At 0.2 cycle the extracted core at tt met its first
+    # pulse 0.26 cycle from the rising crossing, once FINE had left the
+    # capture offset, and locked on the falling one.
     variable go_first      3
-    variable go_limit      64
-    variable go_window     0.2
+    variable go_limit      96
+    variable go_window     0.1
 }
 
 # ---------------------------------------------------------------------------

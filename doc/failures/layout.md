@@ -82,3 +82,16 @@ both slow corners, so neither has an 800 MHz preset. Band 31 at zero FINE is 122
 the least overlap 0.83 to 1.30 step, both with margin. Closing the slow corners needs a re-planned
 ring (about 1.3 times the current at full FINE for 800 MHz with the planned margin, or the bank's
 plate and track loads halved), which was not attempted in this change.
+
+The fix was in the ring, not the layout. With the load set by wiring and plates, band 0 at a fixed
+current depends on how low VR sits, and widening every device only traded a lower VR for more gate
+load (the osc deck at tt on copies of the extracted netlist with every ring device 1.5 and 2 times
+wider gave 836 and 817 MHz). Low-threshold pull-downs, a main
+pull-down 1.5 times wider and a latch at the least lvt width (0.42 um fingers, p 0.66 um) lower VR
+by about 0.1 V at 1.0 mA. Drawn in the same floorplan (the lvt n row fits under the same row
+height, area unchanged), the extracted core runs band 0 at 951.0, 896.7, 867.3 and 1003.6 MHz
+(`signoff sim signoff/hp_osc.toml osc` at tt, ss_hot, ss_cold and ff_cold, extracted), and the row
+is met at every corner. On the scaled copy of the old extraction the phase spread under mismatch
+did not grow: the eight differential crossings of the free-running core (1.0 mA, band 0) were at
+most 3.0 to 5.2 ps from even spacing over seeds 1 to 4 at ss_cold and ff_cold, against 5.5 to
+7.3 ps for the old ring over seeds 1 to 3 at tt.

@@ -208,3 +208,24 @@ the pulse at the preset, and the capture's FINE offset slides it only 0.013 cycl
 too slowly for the forecast over 32 periods. The start is now aimed one period ahead at a time,
 for up to 64 periods from enable; run alone on the working tree, the ss_hot window then settled
 (spe -1.8 then +0.8 ps, EARLY high 0.63 then 0.69, spur -50.9 dBc, 41 tracked periods).
+
+## 23 The tracked window on the extracted core held the falling crossing
+
+In the CI run on 89b7f49, the first with the extracted core in every bench, the tracked window at tt
+stopped with 26 injections in its last 32 periods. The logic had read POL low on every period from
+the second, and after 64 wrong reads it took the loss of lock and stopped injecting. The ring was
+locked at 800.0 MHz, but on the falling crossing of a0 - b0. The aimed start had accepted an edge
+whose pulse was forecast within 0.2 cycle of the rising crossing. Once FINE had left the capture
+offset, the first pulse met the rising crossing 0.26 cycle early and the falling one 0.19 cycle
+late, and the weak segment pulled the ring onto the nearer one. The aim now takes an edge within
+0.1 cycle, for up to 96 periods from enable.
+
+With the right crossing held, the window then crawled. The start code is the least code above the
+detector zero, which the backdoor enters with a zero fraction, so that one period of EARLY high
+takes FINE to the code below and the code dithers at once. On the extracted core the zero fell 0.2 ps
+from the offset of the null run at FINE 384, and the interpolation put it a hair below 384 although
+EARLY read low there. The window started at 384 with EARLY low, and at the tracking gear of 1/64 LSB
+a period FINE needed 64 periods to reach 385. The start code now moves one up wherever a null run at
+the rounded-up code read EARLY low (hp::held::above). Run alone on the working tree (loop bench, tt,
+extracted), the window locked with spe -9.9 then -8.1 ps, EARLY high 0.56 then 0.38, spur
+-43.0 dBc, 3.49 mW, in 19 minutes for the whole bench.
