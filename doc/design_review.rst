@@ -43,12 +43,15 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - serious
      - Band 0 at full FINE at least 1.5 GHz on the schematic at tt, small fixed node capacitance.
      - Ring bench prints f_high_prelayout_mhz with a quarter of each node's capacitance added, at every
-       corner. On the drawn core (extracted) the osc bench gives band 0 at 1.0 mA of 825.0, 758.3,
-       765.1 and 889.0 MHz (tt, ss_hot, ss_cold, ff_cold), 0.53 to 0.55 of the schematic, and the
-       ring bench f_high_mhz 862.6, 699.4, 718.2 and 1055 MHz, so range_high and osc_band0 fail at
-       both slow corners (``signoff run signoff/hp_osc.toml`` and ring benches on the tree of
-       2ef95d1). The fault stands: the plan's 0.8 was not reached by layout, and the ring needs
-       re-planning (datasheet, section 5, and the drawn core design failures).
+       corner. The drawn core first kept 0.53 to 0.55 of band 0's schematic speed, and band 0 at
+       1.0 mA missed 800 MHz at both slow corners (825.0, 758.3, 765.1, 889.0 MHz on the tree of
+       2ef95d1). With its load set by wiring and plates, the ring was re-sized to run at a lower VR:
+       lvt pull-downs, a main pull-down 1.5 times wider and a latch at the least lvt width. The osc
+       bench then gives 951.0, 896.7, 867.3 and 1003.6 MHz and the ring bench f_high_mhz 1013,
+       841.9, 839.5 and 1222 MHz (tt, ss_hot, ss_cold, ff_cold, extracted, CI run on 83b9733), so
+       osc_band0 and range_high are met at every corner. The margin of range_high at the slow
+       corners is 5 %, against 22 % or more for osc_band0, because hp_fdac's header runs short of
+       headroom near full scale there (datasheet, section 5).
    * - R3
      - Relock steps summed to 9.6 us, and a bang-bang accumulator under 1 MHz is too slow to acquire.
      - serious
@@ -64,10 +67,11 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - serious
      - ringil calibrates and tracks every sample, with a procedure shortened to 2 CPU-minutes a
        sample (no band search, secant fine search, two to six tracked periods).
-     - ``make ringil``, 20 samples at tt on the schematic core (bench of 89b7f49, schematics of
-       6b32639): tracked spacing worst
-       26.8 ps, sigma 16.4 ps, free-running offset sigma 3.2 %, 5 samples not locked, so spacing
-       and spe_mismatch stay open. It is not in CI, as its preset codes are the schematic's.
+     - ``make ringil``, 20 samples at tt on the extracted core (bench and core of 83b9733, seed 7
+       rerun after a log-parsing repair of the same tree): tracked spacing worst 41.6 ps, sigma
+       24.4 ps, free-running offset sigma 3.8 %, seed 9 beyond the fine range, spe worst 10.5 ps.
+       spacing stays open. The samples cost 115 to 255 CPU-s, over the 2 CPU-minutes asked, so the
+       bench is not in CI.
    * - R5
      - The band search left FINE next to a rail.
      - serious
@@ -113,10 +117,15 @@ The findings of the first review, with their fixes and coverage, are listed in t
    * - R11
      - A weak cross-coupled pair lets the ring sit in a dead latch state.
      - serious
-     - Cross-coupled pair 1.0 to 1.4 times the feed-forward inverter, START holds a0 low.
+     - Cross-coupled pair 1.0 to 1.4 times the feed-forward inverter, START holds a0 low. The
+       re-sized ring of the drawn core (R2) brings the pair to about 0.6 of the feed-forward, so the
+       start cases were run again on it.
      - Ring bench kicked start in CI at every corner (wanted_mode must print 1). The latch pattern,
        a_k = b_k, supply-bias ramp and power-down cases run by ``make start``, all in the wanted mode
-       at tt, ss_hot, ss_cold and ff_cold ("holdphase ring start record", section 3).
+       at tt, ss_hot, ss_cold and ff_cold on the schematic ring ("holdphase ring start record",
+       section 3). On the re-sized, extracted ring all six reached the wanted mode at ss_cold and
+       ff_cold (``make start``, tree of 83b9733); tt and ss_hot were not rerun, their kicked start
+       is in CI.
    * - R12
      - One switch and one pulse cannot hold the injection strength over bands and corners.
      - moderate

@@ -20,9 +20,10 @@ expect_equal held.code.between  { hp::held::code [held_null 30.0 {0 0.5 1}] } 29
 expect_equal held.code.order    { hp::held::code [dict replace [held_null -50.0 {0 0.5 1}] runs [lreverse [dict get [held_null -50.0 {0 0.5 1}] runs]]] } 302
 expect_near  held.zero.between  { hp::held::zero_fine [held_null 30.0 {0 0.5 1}] } 298.0 1e-9
 expect_near  held.zero.quarter  { hp::held::zero_fine [held_null 0.0 {0 0.5 1}] } 299.5 1e-9
-expect_equal held.above.between { hp::held::above [held_null 30.0 {0 0.5 1}] } 298
-expect_equal held.above.low     { hp::held::above [held_null -10.0 {0 0 1}] } 301
-expect_equal held.above.high    { hp::held::above [held_null -10.0 {0 1 1}] } 300
+expect_equal held.above.high    { hp::held::above [dict set [held_null 30.0 {0 0.5 1}] held [dict create fine 298 early 0.75]] } 298
+expect_equal held.above.low     { hp::held::above [dict set [held_null 30.0 {0 0.5 1}] held [dict create fine 298 early 0.0]] } 299
+expect_error held.above.none    { hp::held::above [held_null 30.0 {0 0.5 1}] } "*no held window*"
+expect_equal held.code.up       { hp::held::code [held_null 65.0 {0 0.5 1}] } 297
 expect_error held.code.outside  { hp::held::code [held_null 120.0 {0 0.5 1}] } "*lies outside the null runs' offsets*"
 expect_error held.code.garbled  { hp::held::code [held_null x {0 0.5 1}] } "*zero_ps 'x' is not a finite number*"
 expect_error held.code.one      { hp::held::code [dict create zero_ps 0 runs {{fine 1 offset 0 early 0}}] } "*1 null run(s), at least 2*"

@@ -6,10 +6,11 @@ namespace eval hp::held {
     variable margin  10e-12
 }
 
-# FINE code at the detector zero: the null runs' codes interpolated against
-# their settled offsets, rounded to the nearest code.
+# FINE code of the held window: the null runs' codes interpolated against
+# their settled offsets to the detector zero, rounded up, so that the held
+# window reads EARLY at the code where tracking starts.
 proc hp::held::code {null} {
-    expr {round([zero_fine $null])}
+    expr {int(ceil([zero_fine $null]))}
 }
 
 # The same interpolated code before rounding.
@@ -31,16 +32,16 @@ proc hp::held::zero_fine {null} {
     error "$where: the detector zero [format %.1f $zero] ps lies outside the null runs' offsets"
 }
 
-# The least code above the detector zero: the interpolated code rounded up,
-# and one more where a null run at that code read EARLY low. On the
-# extracted core at tt the zero fell 0.2 ps from a run's offset, which the
-# interpolation put a hair below that code although EARLY read low there.
+# The least code above the detector zero, where the tracked window starts:
+# the held window's code, or the next one up where EARLY read low there. On
+# the extracted core the zero fell within a code of the held window's code,
+# and a start with EARLY low slewed 64 periods at the tracking gear before
+# its first step.
 proc hp::held::above {null} {
-    set code [expr {int(ceil([zero_fine $null]))}]
-    foreach run [dict get $null runs] {
-        if {[dict get $run fine] == $code && [dict get $run early] < 0.5} { return [expr {$code + 1}] }
-    }
-    return $code
+    if {![dict exists $null held]} { error "hp::held::above: the null runs hold no held window" }
+    set held [dict get $null held]
+    set code [dict get $held fine]
+    expr {[dict get $held early] < 0.5 ? $code + 1 : $code}
 }
 
 # Every null run far enough from the zero must see EARLY on the side it lies:

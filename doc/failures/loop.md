@@ -225,7 +225,10 @@ detector zero, which the backdoor enters with a zero fraction, so that one perio
 takes FINE to the code below and the code dithers at once. On the extracted core the zero fell 0.2 ps
 from the offset of the null run at FINE 384, and the interpolation put it a hair below 384 although
 EARLY read low there. The window started at 384 with EARLY low, and at the tracking gear of 1/64 LSB
-a period FINE needed 64 periods to reach 385. The start code now moves one up wherever a null run at
-the rounded-up code read EARLY low (hp::held::above). Run alone on the working tree (loop bench, tt,
-extracted), the window locked with spe -9.9 then -8.1 ps, EARLY high 0.56 then 0.38, spur
--43.0 dBc, 3.49 mW, in 19 minutes for the whole bench.
+a period FINE needed 64 periods to reach 385. The held window, which the null session runs anyway,
+now sits at the interpolated code rounded up, and the tracked window starts there, or one code up
+where the held window read EARLY low (hp::held::above). A first repair that looked only at the null
+runs' codes started ff_cold at FINE 249, where no run had been made, with the same slew (CI run on
+83b9733). Run alone with that first repair (loop bench, tt, extracted), the window locked with spe
+-9.9 then -8.1 ps, EARLY high 0.56 then 0.38, spur -43.0 dBc, 3.49 mW, in 19 minutes for the whole
+bench.
