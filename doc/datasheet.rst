@@ -153,23 +153,26 @@ the product starts it, and must end in the wanted phase order. Five more start c
 latch pattern, from a_k = b_k, from rest as the bias starts, the same with START held until 150 ns,
 and after a power-down) cost 10 to 16 CPU-minutes a corner, so they run by ``make start``. All six
 reached the wanted mode at every corner, before the bias change of this revision and again after
-it ("holdphase ring start record", sections 3 and 5). The table below gives the figures of the CI run on
-d7bcfaa (schematic). They are the same to the last digit as on bfda4f4, where the aux dummies of
-hp_clockgen and their stand-in on the ring rig still had their drains free (section 11).
+it ("holdphase ring start record", sections 3 and 5). On the re-sized ring of the drawn core
+(below) all six reached the wanted mode at ss_cold and ff_cold (``make start``, tree of 83b9733,
+extracted). The table below gives the figures of the CI run on a2ab594, on the extracted core.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-Band 0 at FINE 511 (f_high_mhz)        1548 MHz    1250 MHz    1293 MHz    1903 MHz    at least 800
-Band 31 at FINE 0 (f_low_mhz)          200.1 MHz   145.8 MHz   137.8 MHz   278.7 MHz   at most 400
-Worst overlap, 400 to 800 MHz          0.86        0.67        0.55        1.55        at least 0.25
-Band 0 with a quarter more node C      1239 MHz    1000 MHz    1035 MHz    1522 MHz
-Node capacitance at band 0             52.4 fF     55.6 fF     51.7 fF     49.6 fF
+Band 0 at FINE 511 (f_high_mhz)        1013 MHz    841.9 MHz   839.5 MHz   1222 MHz    at least 800
+Band 31 at FINE 0 (f_low_mhz)          197.9 MHz   148.5 MHz   138.6 MHz   269.1 MHz   at most 400
+Worst overlap, 400 to 800 MHz          1.31        1.03        1.18        1.54        at least 0.25
+Band 0 with a quarter more node C      810.6 MHz   674.1 MHz   671.9 MHz   977.7 MHz
+Node capacitance at band 0             92.9 fF     96.1 fF     92.3 fF     90.1 fF
 Kicked start in the wanted mode        1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
+Band 0 at full FINE clears 800 MHz by 5 % at both slow corners, against 8 % or more for the core fed
+1.0 mA (osc_band0), because hp_fdac's header runs short of headroom near full scale there. The last
+schematic figures (CI run on d7bcfaa) were 1548, 1250, 1293 and 1903 MHz for band 0 at FINE 511.
 The tuning curves are plotted below (`tclsh bench/plots.tcl bands RUNDIR PNG TITLE` on the ring bench
-folders of that run).
+folders of the CI run on a2ab594).
 
 .. image:: plots/tuning_tt.png
 .. image:: plots/tuning_ss_hot.png
@@ -190,37 +193,38 @@ interleave. The tracks run a2 a0 a3 a1 out from the axis, with a VSS dummy at ea
 track has equal length and neighbours at most 90 degrees apart in phase. Each half column holds, from
 the channel outwards, the ring slice, the bank's switch strip and its 31 MIM units. The injection
 switch of each stage sits beside its slice at the axis, mirror-symmetric, the dummies' gates on VSS.
-The cell is 50.6 by 132.7 um (hp_osc.area_um2 6710.3), passes the kit's KLayout deck and Magic's full
-rules with no error and matches its schematic in LVS (192 devices, 18 ports), all from ``signoff run
-signoff/hp_osc.toml`` on the working tree after 6b32639. Its extracted wiring is 723 fF, 26 to 28 fF a
-node.
+The ring slice draws every pull-down as an lvt device,
+and the lvt implant clears every regular device nearby by more than its rule. The cell is 50.6 by
+132.7 um (hp_osc.area_um2 6710.3), passes the kit's KLayout deck and Magic's full rules with no error
+and matches its schematic in LVS (210 devices, 18 ports), all from ``signoff run signoff/hp_osc.toml``
+in the CI run on a2ab594. Its extracted wiring is 724 fF, 26 to 28 fF a node.
 
 .. image:: plots/hp_osc_layout.png
 
 The table below gives band 0 of the core alone, with injection off and 1.0 mA fed into VR (osc
-bench, the row osc_band0), extracted and on the schematic with its estimated wire loads, and the ring
-bench's range on the extracted core (``tclsh bench/ring.tcl`` on build/extracted/hp_osc.spice at tt,
-ss_cold and ff_cold, ``signoff sim signoff/holdphase.toml ring`` at ss_hot, same tree).
+bench, the row osc_band0), extracted and on the schematic, in the CI run on a2ab594 (extracted) and
+from ``signoff sim signoff/hp_osc.toml osc --schematic`` on the same tree. The schematic of the drawn
+core carries no wire loads, since LVS takes it as it is.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-osc_band0, extracted                   825.0 MHz   758.3 MHz   765.1 MHz   889.0 MHz   at least 800
-osc_band0, schematic                   1527.6 MHz  1376.5 MHz  1422.8 MHz  1672.6 MHz
-Extracted to schematic, band 0         0.540       0.551       0.538       0.532
-f_high_mhz, extracted                  862.6 MHz   699.4 MHz   718.2 MHz   1055 MHz    at least 800
-f_low_mhz, extracted                   170.2 MHz   124.7 MHz   122.0 MHz   234.6 MHz   at most 400
-Worst overlap, extracted               1.09        0.83        0.86        1.30        at least 0.25
-Node capacitance at band 0, extracted  92.6 fF     95.7 fF     92.0 fF     89.8 fF
+osc_band0, extracted                   951.0 MHz   896.7 MHz   867.3 MHz   1003.6 MHz  at least 800
+osc_band0, schematic                   1911.4 MHz  1744.6 MHz  1756.3 MHz  2082.3 MHz
+Extracted to schematic, band 0         0.498       0.514       0.494       0.482
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-The plan kept at least 0.8 of band 0 after extraction, and the drawn core keeps 0.53 to 0.55. With
-no wiring the extracted devices run at the schematic's speed, so the loss is wiring and the banks'
+The plan kept at least 0.8 of band 0 after extraction, and the drawn core keeps about 0.5. With no
+wiring the extracted devices run at the schematic's speed, so the loss is wiring and the banks'
 plates. At band 0 the bridge PMOS and the MIM make each bottom plate follow its node, so the plate's
 9 to 11 fF to the substrate is charged on every edge, and the tracks couple the nodes to each other
-(drawn core design failures, notes 1 and 5). Band 0 therefore misses 800 MHz at ss_hot and ss_cold,
-on the core alone and in the ring bench, and neither slow corner has an 800 MHz preset. Both rows
-are open in signoff/pending with these figures.
+(drawn core design failures, notes 1 and 5). Drawn with the first ring, band 0 ran at 825.0, 758.3,
+765.1 and 889.0 MHz and missed 800 MHz at both slow corners. Since the node load is wiring, band 0
+at a fixed current is set by how low VR sits, so the ring was re-sized: lvt pull-downs, a main
+pull-down 1.5 times wider and a latch at the least lvt width lower VR by about 0.1 V at 1.0 mA and
+raise band 0 by 15 to 18 % at every corner with the same floorplan and area. Widening every device
+instead only traded the lower VR for more gate load. The phase spread of the free-running core
+under mismatch did not grow (note 5 of the drawn core design failures).
 
 6 Drift
 =======
@@ -369,35 +373,35 @@ the step repeated at the trimmed period, and e[k] is the mean difference over th
 period k. The fitted model, with the measured beta, null and zero, runs as two twins at the same
 codes and trimmed period, one stepped, at a 5 ps time step. step_err_pct is the largest
 \|e_model[k] - e_transistor[k]\| for k = 1 to 10, in percent of the step. The table gives the
-figures of the CI run on c85bb68 (schematic, and model for the settling row and e_model), with the
-detectors calibrated on their cell at the corner and the window judged settled. They are the last on
-the schematic core. On the drawn core the slow corners have no 800 MHz preset (section 5), and the
-loop figures that the extracted core gives are in the README's table.
+figures of the CI run on a2ab594 (extracted core, and model for the settling row and e_model), with
+the detectors calibrated on their cell at the corner and the window judged settled. The tracked
+window starts at the held window's code, the interpolated zero rounded up, or one code higher where
+the held window read EARLY low (loop design failures, note 23).
 
 =====================================  ============  ============  ============  ============  ===============
 Figure                                 tt            ss_hot        ss_cold       ff_cold       Row limit
 =====================================  ============  ============  ============  ============  ===============
-Preset band / FINE, ring rig           5 / 313       3 / 394       3 / 381       8 / 233
+Preset band / FINE, ring rig           2 / 353       0 / 368       0 / 388       4 / 226
 Detector trims EARLY / POL             30 / 30       30 / 30       32 / 32       31 / 31
-FINE on the analog top                 350           442           429           261
-Null, from PH0 to the pulse centre     220.5 ps      244.7 ps      249.0 ps      200.0 ps
-Injection strength beta                0.599         0.590         0.635         0.610
-Held-difference zero less null         -1.6 ps       +6.9 ps       +1.2 ps       -1.1 ps
-Held FINE code                         350           441           427           261
-Start in lock, tracking from           290 ns        430 ns        450 ns        490 ns
-Tracked periods read                   33            41            33            73
-FINE at the end                        349           442           428           261
-EARLY high, last two windows           0.38 / 0.56   0.62 / 0.69   0.25 / 0.75   0.00 / 0.38
-spe_ps, last two windows               -2.4 / +0.6   -1.8 / +0.7   -2.8 / -2.6   -3.7 / -6.1   at most 40
-Correction, last window                -1.1 ps       -0.1 ps       2.1 ps        4.3 ps
-spur_dbc, tracked window               -56.2         -50.9         -52.9         -49.9         at most -30
-power_mw, tracked window               3.42          2.96          2.95          4.00          at most 12 (tt)
-Model settling, worst of 8 phases      3.8 us        4.1 us        4.1 us        4.0 us
+FINE on the analog top                 384           408           427           249
+Null, from PH0 to the pulse centre     295.1 ps      312.1 ps      304.8 ps      277.2 ps
+Injection strength beta                0.710         0.645         0.795         0.742
+Held-difference zero less null         -5.8 ps       -3.2 ps       -3.4 ps       -3.2 ps
+Held FINE code                         385           409           426           249
+Start in lock, tracking from           370 ns        510 ns        470 ns        390 ns
+Tracked periods read                   33            33            33            33
+FINE at the end                        385           408           426           250
+EARLY high, last two windows           0.56 / 0.38   0.44 / 0.56   0.00 / 0.69   0.50 / 0.50
+spe_ps, last two windows               -10.3 / -8.5  -11.7 / -10.2 -4.5 / -9.4   -9.8 / -11.8  at most 40
+Correction, last window                5.6 ps        6.1 ps        7.1 ps        9.8 ps
+spur_dbc, tracked window               -43.0         -41.0         -44.1         -40.9         at most -30
+power_mw, tracked window               3.49          2.94          2.98          4.04          at most 12 (tt)
+Model settling, worst of 8 phases      3.8 us        3.8 us        4.0 us        3.9 us
 locked                                 1             1             1             1             1
-Step: reference period trim            -2.62 ps      +5.74 ps      +3.41 ps      -1.85 ps
-Correction before the step             0.92 ps       -0.15 ps      0.37 ps       0.12 ps       under 1 ps
-e_transistor / e_model, k = 1          30.3 / 30.0   30.5 / 28.9   32.3 / 31.4   31.7 / 29.7
-step_err_pct                           0.78 %        3.05 %        1.76 %        3.97 %        at most 20 %
+Step: reference period trim            -11.60 ps     -9.37 ps      -8.05 ps      -5.53 ps
+Correction before the step             0.12 ps       0.56 ps       -0.77 ps      -0.37 ps      under 1 ps
+e_transistor / e_model, k = 1          36.4 / 35.4   35.3 / 32.0   41.4 / 39.8   37.4 / 36.8
+step_err_pct                           3.77 %        6.41 %        4.52 %        2.35 %        at most 20 %
 =====================================  ============  ============  ============  ============  ===============
 
 The tracked window at tt is plotted below (`tclsh bench/plots.tcl track RUNDIR PNG 220.6 TITLE` on
@@ -408,9 +412,12 @@ first injection at 0.97 us pulled PH0 to within 5 ps of the null, and tracking b
 .. image:: plots/tracked_tt.png
 
 In every tracked window POL read the wanted half throughout, every injection found 16 PH0 edges and
-FINE dithered between two codes. With the detectors calibrated, the settled windows park within
-6.1 ps of the null at every corner (ff_cold the farthest), inside the 10 ps that the phase-error
-budget gives the detector's zero, with at most 4.3 ps of correction. Before calibration the ss_hot
+FINE dithered between two codes. On the extracted core the settled windows park 8.5 to 11.8 ps early
+of the null, with 5.6 to 9.8 ps of correction, so the spur is -40.9 to -44.1 dBc against -49.9 to
+-56.2 dBc on the schematic core (CI run on c85bb68), which parked within 6.1 ps. The held-difference
+zero lies 3.2 to 5.8 ps early of the null, and the rest is the dither of one FINE code at the
+tracking gear. The 10 ps that the phase-error budget gives the detector's zero is exceeded at ss_hot
+and ff_cold, although the spe row, at most 40 ps, is met. Before calibration the ss_hot
 window parked 27.6 ps late (CI run on d7bcfaa), 21.7 ps beyond the held-difference zero, from the
 StrongARM's own offset, and every injection corrected by 17.2 ps (spur -36.6 dBc). The
 held-difference zero cannot see the comparator, and a deliberate test patch shows the same at tt:
@@ -421,9 +428,9 @@ as without it, while the tracked window's spe_ps moved from -2.9 to -48.5 ps. Wi
 same patch moves the trims by two codes and the settled window reads -1.5 ps (loop bench at tt on a
 copy of 863babb, schematic; detector mismatch run record, section 11).
 
-The model follows the transistors' step response within 2.0 ps at every corner (step_err_pct 0.78
-to 3.97 %). With the first pulse the transistors take 0.61 to 0.65 of the step and the model 0.58
-to 0.63, and the largest difference is at k = 1. The step costs about 23 more reference periods of the null run on transistors
+The model follows the transistors' step response within 3.3 ps at every corner (step_err_pct 2.35
+to 6.41 %, extracted core). With the first pulse the transistors take 0.71 to 0.83 of the step and
+the model 0.64 to 0.80, and the largest difference is at k = 1 or 2. The step costs about 23 more reference periods of the null run on transistors
 and about 18 CPU-seconds on the model.
 
 10 Model
@@ -522,44 +529,49 @@ model and the bring-up code", note 18).
 
 Every row, cell, bench and fault that is not built or not met is listed in signoff/pending with its
 reason, and CI prints that list. The jitter budget and the flow of the logic are not built yet.
-The drawn core misses band 0 at the slow corners (section 5), so on the extracted netlist neither
-ss_hot nor ss_cold has an 800 MHz preset, and the rows that need one are open there.
 
-The spacing bench, ``make ringil``, runs 20 mismatch samples at tt, each in at most 2 CPU-minutes,
-so its start-up is shorter than the product's. hp_cal calibrates both detectors with one vote a bit
-on the detector cell bench, into which each detector transistor's threshold and each capacitor's
-value are copied from the sample, and the trim ladders' resistors keep their own draws. The band is
-the nominal part's, and the fine search is a secant through the free-running frequency at the preset
-and one more code, each counted over one reference period. Injection starts on a pulse the bench
-aims at, and hp_ctrl takes over one period later in its acquisition gear, with no blanking. The
-figures come from the next two tracked periods, extended a period at a time, up to six, while the
-correction exceeds the drift of one FINE step. spe_ps is that correction divided by the nominal
-part's injection strength (0.599), in place of a null run of the sample's own. On the schematic core
-(bench of 89b7f49, schematics of 6b32639) the free-running offset at the preset has a sigma of 3.2 %, the tracked spacing is worst
-26.8 ps with a sigma of 16.4 ps, and 5 of 20 samples do not lock, against the 12 ps limit and the
-3 ps sigma that the budget gave mismatch. Seed 1's free-running phases were already 24 ps apart
-before injection, so the spacing comes from ring and buffer mismatch, which tracking does not
-remove. The bench is not in CI, because its preset codes are the schematic's. The longer agreement bench, ``make agree``, pairs
+The spacing bench, ``make ringil``, runs 20 mismatch samples at tt, so its start-up is shorter than
+the product's. hp_cal calibrates both detectors with one vote a bit on the detector cell bench, into
+which each detector transistor's threshold and each capacitor's value are copied from the sample,
+and the trim ladders' resistors keep their own draws. The band is the nominal part's (band 2, FINE
+384 on the analog top, from the loop bench at tt on the extracted core), and the fine search is a
+secant through the free-running frequency at the preset and one more code, each counted over one
+reference period. Injection starts on a pulse the bench aims at, and hp_ctrl takes over one period
+later in its acquisition gear, with no blanking. The figures come from the next two tracked
+periods, extended a period at a time, up to six, while the correction exceeds the drift of one FINE
+step. spe_ps is that correction divided by the nominal part's injection strength (0.710 at tt, SEG
+low), in place of a null run of the sample's own. On the extracted core (``make ringil`` on
+83b9733, seed 7 run again after the print-back repair of a2ab594) the free-running offset at the
+preset has a sigma of 3.8 %, the tracked spacing is worst 41.6 ps with a sigma of 24.4 ps, spe is
+worst 10.5 ps, and seed 9 needs FINE 641, beyond the fine range, against the 12 ps limit and the
+3 ps sigma that the budget gave mismatch. The free-running core alone spreads its single-ended
+crossings by at most 5 to 9 ps under the same kind of draws, and the nominal part at ss_cold and
+ff_cold puts the stage 1 and 3 nodes 0.008 to 0.009 cycle late of even spacing (``make start``), so
+more of the spacing comes from the phase buffers and their loads and from that systematic offset
+than from the core's own mismatch. Which share each takes has not been measured, and tracking
+removes neither. A sample costs 115 to 255 CPU-s (158 s mean), over
+the 2 CPU-minutes asked, and the bench is not in CI. The longer agreement bench, ``make agree``, pairs
 twins of the analog top and of the fitted model at 50 MHz, with the held code's correction, and
 gave 5.98 % at tt and 3.33 % at ss_hot; with its logic the model moves FINE twice in the ten periods
 after the step and differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement
 record"). It is not in CI.
 
-Three findings stand against the design and are not fixed. With the offset calibration, the
+Four findings stand against the design and are not fixed. With the offset calibration, the
 detector's random offset under the kit's mismatch is 3 sigma 6.0 ps at tt and 21.3 ps at ss_hot
 after calibration (``make calibrate``, 20 seeds, schematic), so ss_hot misses the 20 ps budgeted by
 1.3 ps, one trim code being 15.0 ps there ("holdphase detector mismatch run record"). The capture
 with the strong pulse slips at 0.64 to 0.78 % below the preset, where the fine search may leave the
 ring 0.8 % away (section 8). The closed loop from 0.4 T on transistors has not reached its start
 phase at tt and was not rerun with the sampling pulse. The settled tracked windows of the CI run on
-c85bb68 park within 6.1 ps of the null at every corner, so the detector's zero is within its 10 ps.
+a2ab594 park 8.5 to 11.8 ps early of the null, past the 10 ps budgeted for the detector's zero at
+ss_hot and ff_cold (budget_bbpd_zero), where the schematic core had parked within 6.1 ps.
 
-The CI run on c85bb68 took 38.9 minutes and 190.3 CPU-minutes (user plus system time of
-``.ci/run``) on 8 cores with the machine otherwise idle, within the 45 minutes and 200 CPU-minutes
-aimed. Each job stayed within half its limit (ring 3.1 to 5.2, model 12.9 to 14.6, loop 24.3 to
-37.8 minutes, from the times of each run folder's files; a job runs one ngspice at a time, so its
-minutes are about its CPU-minutes). The loop at ff_cold is the longest because its window took 73
-tracked periods to settle. The run on d7bcfaa had taken 38.4 minutes and 256.7 CPU-minutes, before
+The CI run on a2ab594, the first with every row on the extracted core at all four corners, took
+38.7 minutes and 246.6 CPU-minutes (user plus system time of ``.ci/run``) on 8 cores with the
+machine otherwise idle, within the 45 minutes but over the 200 CPU-minutes aimed (budget_ci in
+signoff/pending). Per job, from the times of each run folder's files, the ring took 3 to 7, the model
+18 to 21 and the loop 35 to 37 minutes. On the schematic core (CI run on c85bb68) the run had
+taken 38.9 minutes and 190.3 CPU-minutes, with the loop at 24.3 to 37.8 minutes a corner. The run on d7bcfaa had taken 38.4 minutes and 256.7 CPU-minutes, before
 the model's bring-ups moved to 100 ps steps ("Sign-off run time: failures met during development"
 gives the earlier cuts). A tracked window run beside the null run in a second process was tried on
 b1011bd and dropped: twelve simulations on eight cores cost more CPU than the overlap saved (45.0

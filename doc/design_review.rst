@@ -48,7 +48,7 @@ The findings of the first review, with their fixes and coverage, are listed in t
        2ef95d1). With its load set by wiring and plates, the ring was re-sized to run at a lower VR:
        lvt pull-downs, a main pull-down 1.5 times wider and a latch at the least lvt width. The osc
        bench then gives 951.0, 896.7, 867.3 and 1003.6 MHz and the ring bench f_high_mhz 1013,
-       841.9, 839.5 and 1222 MHz (tt, ss_hot, ss_cold, ff_cold, extracted, CI run on 83b9733), so
+       841.9, 839.5 and 1222 MHz (tt, ss_hot, ss_cold, ff_cold, extracted, CI run on a2ab594), so
        osc_band0 and range_high are met at every corner. The margin of range_high at the slow
        corners is 5 %, against 22 % or more for osc_band0, because hp_fdac's header runs short of
        headroom near full scale there (datasheet, section 5).

@@ -31,40 +31,39 @@ per corner (tt / ss_hot / ss_cold / ff_cold unless stated). "Schematic" figures 
 netlists with junction areas and estimated wire loads, "model" figures from the behavioural loop
 fitted at the corner, "extracted" figures from the drawn hp_osc (ring, banks and injection switch),
 which every transistor bench now simulates from its layout. Rows without a met figure are open and
-listed in signoff/pending with their reasons. On the drawn core band 0 misses 800 MHz at ss_hot and
-ss_cold, so neither slow corner has an 800 MHz preset (datasheet, section 5).
+listed in signoff/pending with their reasons.
 
 | Row | Limit | Figure (tt / ss_hot / ss_cold / ff_cold) | Run | Netlist | Status |
 |-----|-------|------------------------------------------|-----|---------|--------|
-| osc_band0 (hp_osc) | at least 800 MHz | 825.0 / 758.3 / 765.1 / 889.0 MHz | osc bench, CI run on 89b7f49 | extracted | open at ss_hot and ss_cold |
-| range_high | at least 800 MHz | 862.6 / 699.4 / 718.2 / 1055 MHz | ring bench, CI run on 89b7f49 | extracted | open at ss_hot and ss_cold |
-| range_low | at most 400 MHz | 170.2 / 124.7 / 122.0 / 234.6 MHz | ring bench, CI run on 89b7f49 | extracted | met |
-| band_overlap | at least 0.25 step | 1.09 / 0.83 / 0.86 / 1.30 | ring bench, CI run on 89b7f49 | extracted | met |
-| lock_tt | 1 at tt | none (the tracked window stopped with 26 injections in its last 32 periods) | loop bench, CI run on 89b7f49 | extracted and model | open |
-| lock | 1 at every corner | none / none / 0 / 1 | loop bench, CI run on 89b7f49 | extracted and model | open |
-| spe | at most 40 ps | none / none / -8.9 / -5.4 ps | loop bench, settled tracked window | extracted | open |
-| spur | at most -30 dBc | none / none / -77.3 / -48.6 dBc | loop bench, tracked window | extracted | open |
-| power | at most 12 mW at tt | none (see lock_tt) | loop bench, tracked window | extracted | open |
-| lock_time | at most 25 us | 10.98 / none / none / 10.88 us (149.9 us, the run's length, where no preset exists) | model bench, CI run on 89b7f49 | model | open at ss_hot and ss_cold |
-| relock_time | at most 10 us | 7.84 / none / none / 7.16 us | model bench, CI run on 89b7f49 | model | open at ss_hot and ss_cold |
-| ref_absent | 1 | 1 / none / none / 1 | model bench, CI run on 89b7f49 | model | open at ss_hot and ss_cold |
-| drift_hold | 1 | 1 / none / none / 1 | model bench, CI run on 89b7f49 | extracted | open at ss_hot and ss_cold |
-| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench, CI run on 89b7f49 | RTL | met |
-| spacing | at most 12 ps | worst 26.8 ps, 5 of 20 samples not locked, tt | make ringil (bench of 89b7f49, schematics of 6b32639), not in CI | schematic | open |
-| spe_mismatch | at most 40 ps, 20 samples | 5 of 20 samples not locked, tt | make ringil (bench of 89b7f49, schematics of 6b32639), not in CI | schematic | open |
+| osc_band0 (hp_osc) | at least 800 MHz | 951.0 / 896.7 / 867.3 / 1003.6 MHz | osc bench, CI run on a2ab594 | extracted | met |
+| range_high | at least 800 MHz | 1013 / 841.9 / 839.5 / 1222 MHz | ring bench, CI run on a2ab594 | extracted | met |
+| range_low | at most 400 MHz | 197.9 / 148.5 / 138.6 / 269.1 MHz | ring bench, CI run on a2ab594 | extracted | met |
+| band_overlap | at least 0.25 step | 1.31 / 1.03 / 1.18 / 1.54 | ring bench, CI run on a2ab594 | extracted | met |
+| lock_tt | 1 at tt | 1 | loop bench, CI run on a2ab594 | extracted and model | met |
+| lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench, CI run on a2ab594 | extracted and model | met |
+| spe | at most 40 ps | -8.5 / -10.2 / -9.4 / -11.8 ps | loop bench, settled tracked window, CI run on a2ab594 | extracted | met |
+| spur | at most -30 dBc | -43.0 / -41.0 / -44.1 / -40.9 dBc | loop bench, tracked window, CI run on a2ab594 | extracted | met |
+| power | at most 12 mW at tt | 3.49 mW | loop bench, tracked window, CI run on a2ab594 | extracted | met |
+| lock_time | at most 25 us | 10.48 / 11.18 / 11.00 / 10.28 us | model bench, CI run on a2ab594 | model | met |
+| relock_time | at most 10 us | 7.18 / 7.44 / 7.36 / 7.34 us | model bench, CI run on a2ab594 | model | met |
+| ref_absent | 1 | 1 / 1 / 1 / 1 | model bench, CI run on a2ab594 | model | met |
+| drift_hold | 1 | 1 / 1 / 1 / 1 | model bench, CI run on a2ab594 | extracted | met |
+| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench, CI run on a2ab594 | RTL | met |
+| spacing | at most 12 ps | worst 41.6 ps (sigma 24.4 ps), seed 9 beyond the fine range, tt | make ringil on 83b9733, not in CI | extracted | open |
+| spe_mismatch | at most 40 ps, 20 samples | worst 10.5 ps over 19 samples, seed 9 not locked, tt | make ringil on 83b9733, not in CI | extracted | open |
 | jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | none / none / 6.15 / 3.87 % | loop bench, 50 ps reference step, CI run on 89b7f49 | extracted and model | open |
+| agree | at most 20 % | 3.77 / 6.41 / 4.52 / 2.35 % | loop bench, 50 ps reference step, CI run on a2ab594 | extracted and model | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | spur none / none / -77.3 / -48.6 dBc; none; hp_osc 6710.3 um2 | loop bench and hp_osc sign-off, CI run on 89b7f49 | extracted | printed only |
+| spur_stretch, jitter_stretch, area | stretch | spur -43.0 / -41.0 / -44.1 / -40.9 dBc; none; hp_osc 6710.3 um2 | loop bench and hp_osc sign-off, CI run on a2ab594 | extracted | printed only |
 
-Every figure but ringil's is from one `.ci/run` on a clean clone of 89b7f49 (44.9 minutes and 160.0 CPU-minutes on 8 cores, user plus system time, green with both configurations SIGNOFF OPEN). The
-last run on the schematic core, on c85bb68, met every loop and model row at all four corners
-(datasheet, section 9). The loop rows come from two runs, as the specification allows for a loop
-over 30 minutes a corner: a tracked window in which hp_ctrl through d_cosim tracks on the transistors
-until two successive 16-period windows agree within 5 ps, and the settling run on the model fitted at
-the corner (datasheet, section 9). The detectors are calibrated by the logic's own search on the
-detector cell before every run. The closed loop from a 0.4 T start error on transistors is `make
-loop-full`.
+Every figure but ringil's is from one `.ci/run` on a clean clone of a2ab594 (38.7 minutes on 8 cores,
+green, holdphase SIGNOFF OPEN and hp_osc SIGNOFF PASS). That run took 246.6 CPU-minutes (user plus
+system time), over the 200 aimed, and that item is open in signoff/pending (budget_ci). The loop
+rows come from two runs, as the specification allows for a loop over 30 minutes a corner: a tracked
+window in which hp_ctrl through d_cosim tracks on the transistors until two successive 16-period
+windows agree within 5 ps, and the settling run on the model fitted at the corner (datasheet,
+section 9). The detectors are calibrated by the logic's own search on the detector cell before every
+run. The closed loop from a 0.4 T start error on transistors is `make loop-full`.
 
 ## 2 Use
 
