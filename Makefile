@@ -38,9 +38,11 @@ layout:
 	    layout/hp_osc.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s build/layout/hp_osc.gds
 
-# the drawn core's extracted netlist, which benches run outside signoff then take
+# the drawn core's extracted netlist, and the same with its fingers joined,
+# which signoff/holdphase.toml and the benches run outside signoff take
 extract: layout
 	signoff extract signoff/hp_osc.toml hp_osc
+	tclsh layout/fingers.tcl build/extracted/hp_osc.spice build/extracted/hp_osc_fingers.spice
 
 # ---------------------------------------------------------------------------
 # tests and sign-off
@@ -55,7 +57,7 @@ rtl-test:
 logic:
 	bench/logic/run.sh build/logic
 
-signoff: cosim layout
+signoff: cosim extract
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

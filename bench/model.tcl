@@ -219,6 +219,17 @@ if {$model_preset ne ""} {
     puts "worst residual +/-$residual LSB, reset to lock (us): [join [lmap t $residual_lock {format %.2f $t}]]"
 }
 
+# The tracking dither at 800 MHz: a preset start held in lock, PH0's phase
+# at every reference edge over at least 256 locked periods.
+if {$model_preset ne ""} {
+    set dither_deck [model_deck dither [dict create start 0.41 stop 14e-6 run_on 1]]
+    hp::model::run_all [list [list $dither_deck [preset_program $model_preset 0]]]
+    set phases [hp::model::locked_phases [file join $dir dither.dat] $vdd [expr {1.0 / $hp::model::f_ref}]]
+    if {[llength $phases] < 256} { error "dither: [llength $phases] locked periods, 256 needed" }
+    set dither [hp::measure::dither $phases $hp::model::f_ref [expr {16 * $hp::model::f_ref}]]
+    puts [format "dither at 800 MHz over %d locked periods: %.2f ps rms" [dict get $dither samples] [dict get $dither dither_ps]]
+}
+
 # ---------------------------------------------------------------------------
 # lock held over temperature
 # ---------------------------------------------------------------------------
@@ -270,6 +281,7 @@ if {$model_preset ne ""} {
     hp::spice::figure residual_lsb        $residual %d
     hp::spice::figure residual_locked     [llength [lsearch -all -real -not $residual_lock -1]] %d
     hp::spice::figure residual_lock_us    [worst $residual_lock {worst residual}]
+    hp::spice::figure dither_ps           [dict get $dither dither_ps]
 }
 hp::spice::figure fit_error_pct       [dict get $fit error_pct]
 hp::spice::figure beta                [dict get $injection beta]

@@ -15,10 +15,12 @@ lassign [hp::ring::bench $argv] options corner dir rig
 # tuning curves
 # ---------------------------------------------------------------------------
 
-# The band ends first: band 0 at full FINE and band 31 at zero FINE. The
-# step bounds lie above every corner's ring (1.9 GHz and 280 MHz at
-# ff_cold), the guesses below it.
-set ends [hp::ring::stairs $rig {{top 511 0 1.1e9 2.4e9} {bottom 0 31 120e6 0.45e9}}]
+# The band ends first: band 0 at full FINE and band 31 at zero FINE, each
+# guessed 15 % below and bounded 15 % above the expected curve.
+set process [dict get $corner process]
+set ends [hp::ring::stairs $rig [list \
+    [list top 511 0 [expr {0.85 * [hp::ring::expected $process 0 511]}] [expr {1.15 * [hp::ring::expected $process 0 511]}]] \
+    [list bottom 0 31 [expr {0.85 * [hp::ring::expected $process 31 0]}] [expr {1.15 * [hp::ring::expected $process 31 0]}]]]]
 set f_high [dict get $ends b0_511]
 set f_low  [dict get $ends b31_0]
 
@@ -68,26 +70,20 @@ set starts [hp::ring::start_decks $rig $f_high kicked]
 set found [dict merge $ends [hp::ring::stairs $rig $jobs [lmap {name deck file} $starts {set deck}]]]
 set wanted [dict get [hp::ring::start_verdict $starts $dir] wanted]
 
-# pre-layout check: a quarter more node capacitance
 set f_probe  [dict get $found probe]
 set node_cap [expr {$test_cap * $f_probe / ($f_high - $f_probe)}]
-set prelayout [list prelayout 511 0 [expr {0.7 * $f_high}] [expr {1.05 * $f_high}] \
-                   [dict create extra_cap [expr {0.25 * $node_cap}]]]
 
 # widen while an outer band still reaches the range
 set reaches {{found band} {
     expr {[dict get $found b${band}_511] >= 400e6 && [dict get $found b${band}_0] <= 800e6}
 }}
-set extra [list $prelayout]
 for {set round 0} {$round < 31} {incr round} {
     set more {}
     if {$low_band > 0 && [apply $reaches $found $low_band]} { incr low_band -1; lappend more $low_band }
     if {$high_band < 31 && [apply $reaches $found $high_band]} { incr high_band; lappend more $high_band }
-    if {![llength $more] && ![llength $extra]} break
-    set found [dict merge $found [hp::ring::stairs $rig [concat $extra [stair_jobs $more wide$round]]]]
-    set extra {}
+    if {![llength $more]} break
+    set found [dict merge $found [hp::ring::stairs $rig [stair_jobs $more wide$round]]]
 }
-set f_prelayout [dict get $found prelayout]
 
 set bands {}
 for {set band $low_band} {$band <= $high_band} {incr band} {
@@ -107,7 +103,6 @@ hp::spice::figure f_high_mhz           [expr {$f_high / 1e6}]
 hp::spice::figure f_low_mhz            [expr {$f_low / 1e6}]
 hp::spice::figure overlap_min          $overlap
 hp::spice::figure node_cap_ff          [expr {$node_cap * 1e15}]
-hp::spice::figure f_high_prelayout_mhz [expr {$f_prelayout / 1e6}]
 hp::spice::figure wanted_mode          $wanted
 if {!$wanted} {
     puts stderr "ring: the kicked start did not reach the wanted mode (see $dir/start.txt)"

@@ -204,11 +204,10 @@ XMFB0   VDD    FB0    cl0    VSS   sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  
 * diode and header
 * ---------------------------------------------------------------------------
 
-* The diode and header keep m, so each draws as a single device. Their draws
-* move a sample's gain (I(0) from 746 to 1008 uA over 20 seeds at tt) and
-* leave its steps alone.
+* The diode and header are single instances with fingers, so that each
+* draws for its whole area, as the units above do.
 
-XMPD    g      g      VDD    VDD   sky130_fd_pr__pfet_01v8 w=4     l=0.5  nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   m=5     ; same unit as the header
-XMPH    VR     g      VDD    VDD   sky130_fd_pr__pfet_01v8 w=4     l=0.5  nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   m=95    ; 19 x diode, saturated at VDS 0.2 V
+XMPD    g      g      VDD    VDD   sky130_fd_pr__pfet_01v8 w=20    l=0.5  nf=5   ad=3.48    as=3.48    pd=25.74  ps=25.74   ; same 4 um finger as the header
+XMPH    VR     g      VDD    VDD   sky130_fd_pr__pfet_01v8 w=380   l=0.5  nf=95  ad=55.68   as=55.68   pd=411.84 ps=411.84  ; 19 x diode, saturated at VDS 0.2 V
 
 .ends hp_fdac

@@ -304,3 +304,22 @@ expect_error measure.debounce.order  { hp::measure::debounce {1 3 2} 0.5 } "*deb
 expect_error measure.debounce.text   { hp::measure::debounce {1 x 2} 0.5 } "*debounce*not a finite number*"
 expect_error measure.debounce.empty  { hp::measure::debounce {} 0.5 } "*debounce*at least 1*"
 expect_error measure.debounce.zero   { hp::measure::debounce {1 2} 0 } "*debounce*gap must be positive*"
+
+# ---- tracking dither --------------------------------------------------------------
+# Two tones on a phase near the wrap: 5 ps at bin 8 (1.5625 MHz) and 2 ps at
+# bin 100 (19.53 MHz), 256 reference edges at 50 MHz, ring at 800 MHz.
+set phases {}
+for {set k 0} {$k < 256} {incr k} {
+    set seconds [expr {5e-12 * sin(2 * 3.14159265358979 * 8 * $k / 256) + 2e-12 * cos(2 * 3.14159265358979 * 100 * $k / 256)}]
+    lappend phases [expr {1000 * $k + 0.995 + $seconds * 800e6}]
+}
+expect_near  measure.dither.both   { dict get [hp::measure::dither $phases 50e6 800e6] dither_ps } 3.808 0.002
+expect_near  measure.dither.band   { dict get [hp::measure::dither $phases 50e6 800e6 2e6 25e6] dither_ps } 1.414 0.002
+expect_equal measure.dither.count  { dict get [hp::measure::dither $phases 50e6 800e6] samples } 256
+expect_near  measure.dither.still  { dict get [hp::measure::dither [lrepeat 64 0.25] 50e6 800e6] dither_ps } 0.0 1e-9
+set spread {}
+for {set k 0} {$k < 64} {incr k} { lappend spread [expr {$k / 64.0}] }
+expect_error measure.dither.spread { hp::measure::dither $spread 50e6 800e6 } "*whole cycle*"
+expect_error measure.dither.short  { hp::measure::dither [lrepeat 8 0.25] 50e6 800e6 } "*at least 16*"
+expect_error measure.dither.text   { hp::measure::dither [concat [lrepeat 20 0.25] x] 50e6 800e6 } "*not a finite number*"
+expect_error measure.dither.empty  { hp::measure::dither $phases 50e6 800e6 30e6 40e6 } "*no DFT bin*"

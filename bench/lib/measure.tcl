@@ -341,6 +341,56 @@ proc hp::measure::spur {cross N {periods 32}} {
                         spurs_dbc    $levels]
 }
 
+# Tracking dither: the ring's phase in cycles at successive reference
+# edges, fREF apart, taken as PH0's offset from its nearest rising edge at
+# ring frequency f, less its mean, rms over the DFT bins from low to high
+# (both sides of the spectrum). Returns dither_ps and the samples used.
+proc hp::measure::dither {phases f_ref f {low 10e3} {high 25e6}} {
+    variable pi
+    set where hp::measure::dither
+    Positive $where f_ref $f_ref
+    Positive $where f $f
+    Numbers $where phases $phases 16
+    if {!($low >= 0) || !($high > $low)} { error "$where: band $low to $high Hz is empty" }
+    set count [llength $phases]
+
+    # offsets about the circular mean, in seconds
+    set x 0.0
+    set y 0.0
+    foreach phase $phases {
+        set x [expr {$x + cos(2 * $pi * $phase)}]
+        set y [expr {$y + sin(2 * $pi * $phase)}]
+    }
+    if {hypot($x, $y) < 1e-6 * $count} { error "$where: the phases spread over the whole cycle, no lock to read" }
+    set centre [expr {atan2($y, $x) / (2 * $pi)}]
+    set offsets [lmap phase $phases {
+        set d [expr {$phase - $centre}]
+        expr {($d - round($d)) / $f}
+    }]
+    set mean [expr {[tcl::mathop::+ {*}$offsets] / $count}]
+    set offsets [lmap o $offsets { expr {$o - $mean} }]
+
+    set power 0.0
+    set bins 0
+    for {set k 1} {$k < $count} {incr k} {
+        set frequency [expr {min($k, $count - $k) * $f_ref / $count}]
+        if {$frequency < $low || $frequency > $high} continue
+        set real 0.0
+        set imaginary 0.0
+        set n 0
+        foreach o $offsets {
+            set angle [expr {2 * $pi * $k * $n / $count}]
+            set real [expr {$real + $o * cos($angle)}]
+            set imaginary [expr {$imaginary - $o * sin($angle)}]
+            incr n
+        }
+        set power [expr {$power + $real * $real + $imaginary * $imaginary}]
+        incr bins
+    }
+    if {!$bins} { error "$where: no DFT bin of $count samples lies within $low to $high Hz" }
+    dict create dither_ps [expr {sqrt($power) / $count * 1e12}] samples $count bins $bins
+}
+
 # Mean adjacent spacing error of PH0 .. PH7 against T/8, in ps, and the
 # worst with its sign. phases holds eight rising-edge lists, times in seconds.
 proc hp::measure::spacing {phases T} {

@@ -117,21 +117,14 @@ proc hp::model::fit {points {quadratic 1}} {
 }
 
 # Ring rig frequencies at the fit's codes as {band fine f}, from one
-# staircase a FINE code. The guesses follow the tt curves (band 0 at full
-# FINE 1.55 GHz, band 31 at zero FINE 200 MHz, FINE 511 a quarter faster
-# than FINE 0), scaled for the process corner.
+# staircase a FINE code, each tier's guesses and step bound a fifth either
+# side of the expected curve.
 proc hp::model::ring_points {rig process} {
     variable codes
-    lassign [dict get {tt {1.0 1.0} ss {0.8 0.68} ff {1.23 1.39}} $process] top bottom
-    set f0  [expr {1.55e9 * $top / 1.24}]
-    set f31 [expr {200e6 * $bottom}]
     set jobs {}
     foreach fine [lsort -integer -unique [lmap code $codes {lindex $code 1}]] {
         set bands [lmap code $codes { if {[lindex $code 1] != $fine} continue; lindex $code 0 }]
-        set speed [expr {1.24 ** ($fine / 511.0)}]
-        set estimates [lmap band $bands {
-            expr {$speed / (1.0 / $f0 + $band / 31.0 * (1.0 / $f31 - 1.0 / $f0))}
-        }]
+        set estimates [lmap band $bands { hp::ring::expected $process $band $fine }]
         lappend jobs {*}[hp::ring::tiers fit $fine $bands $estimates 0.2]
     }
     set found [hp::ring::stairs $rig $jobs]
@@ -294,7 +287,8 @@ proc hp::model::trim_residual {offset_ps code lsb_ps} {
 # success), late (s the run goes on after the host's report, 20 ns if not
 # given), relock_phase (cycles the phase moves each time INJ_EN falls, with
 # alternating sign, 0 if not given), step (largest time step, 20 ps if not
-# given) and period (of the reference, 1 / f_ref if not given).
+# given), period (of the reference, 1 / f_ref if not given) and run_on (1
+# to keep the reference and the run going to stop after the host's report).
 proc hp::model::deck {settings} {
     variable f_ref
     variable host_ns
@@ -314,6 +308,8 @@ proc hp::model::deck {settings} {
     set strobe [expr {$inject + $width + [dict get $delays strobe]}]
     set slip   [expr {[dict exists $settings relock_phase] ? [dict get $settings relock_phase] : 0.0}]
     set step   [expr {[dict exists $settings step] ? [dict get $settings step] : 20e-12}]
+    set run_on [expr {[dict exists $settings run_on] && [dict get $settings run_on]}]
+    set hold_ref [expr {$run_on ? 1.0 : $stop_hold}]
     if {![string is double -strict $step] || $step <= 0} { error "hp::model::deck: step '$step' is not a positive time" }
     if {![string is double -strict $slip] || abs($slip) >= 1} { error "hp::model::deck: relock_phase '$slip' is not a phase under one cycle" }
     set ps 1e-12
@@ -426,7 +422,7 @@ proc hp::model::deck {settings} {
         [format ".model hp_inject d_buffer rise_delay=%.4g fall_delay=%.4g" $inject $inject] \
         [format ".model hp_tail   d_buffer rise_delay=%.4g fall_delay=%.4g" [expr {$inject + $width}] [expr {$inject + $width}]] \
         [format ".model hp_ckpd   d_buffer rise_delay=%.4g fall_delay=%.4g" $strobe $strobe] \
-        [format ".model hp_stop   d_buffer rise_delay=%.4g fall_delay=1p" $stop_hold] \
+        [format ".model hp_stop   d_buffer rise_delay=%.4g fall_delay=1p" $hold_ref] \
         [format ".model hp_late   d_buffer rise_delay=%.4g fall_delay=%.4g" [Late $settings] [Late $settings]] \
         ".model hp_inv    d_inverter rise_delay=1p fall_delay=1p" \
         ".model hp_and    d_and rise_delay=1p fall_delay=1p" \
@@ -443,7 +439,7 @@ proc hp::model::deck {settings} {
         "option method=trap" \
         "stop when v(hs1_late_a) > [expr {$vdd / 2}]" \
         "stop when v(hs2_late_a) > [expr {$vdd / 2}]"
-    if {![dict get $settings stop_ref]} {
+    if {![dict get $settings stop_ref] && !$run_on} {
         lappend lines "stop when v(hs0_late_a) > [expr {$vdd / 2}]"
     }
     set monitors {v(locked_a) v(ratio_a) v(hs2_a) v(hs1_a) v(hs0_a) v(inj_en_a) v(phi) v(cal_a)}
@@ -654,6 +650,32 @@ proc hp::model::bringup_figures {events reset_at stop_hold {allowed ""}} {
 proc hp::model::capture_figure {events reset_at} {
     set lock [first_after [dict get $events locked_a rise] $reset_at]
     expr {$lock eq "" ? -1 : ($lock - $reset_at) * 1e6}
+}
+
+# The ring's phase (cycles) at every reference period of a run, from settle
+# periods after the lock flag first rose to the run's end. Between
+# injections the ring runs free, so the phase halfway through a period is
+# the mean of its PH0 edges there. The deck's reference rises at 20 ns and
+# every period after, and at 50 MHz those halfway points lie on the written
+# 5 ns grid.
+proc hp::model::locked_phases {file vdd period {settle 64}} {
+    set where hp::model::locked_phases
+    set wave [hp::wave::read $file]
+    foreach name {v(phi) v(locked_a)} {
+        if {![dict exists $wave $name]} { error "$where: $file has no $name" }
+    }
+    set times [dict get $wave time]
+    set rises [hp::measure::crossings $times [dict get $wave v(locked_a)] [expr {$vdd / 2.0}] rise]
+    if {![llength $rises]} { error "$where: the lock flag never rose in $file" }
+    set falls [lmap t [hp::measure::crossings $times [dict get $wave v(locked_a)] [expr {$vdd / 2.0}] fall] {
+        if {$t < [lindex $rises 0]} continue; set t }]
+    if {[llength $falls]} { error "$where: the lock flag fell again at [lindex $falls 0] s in $file" }
+    set first [expr {int(ceil(([lindex $rises 0] - 20e-9) / $period)) + $settle}]
+    set phases {}
+    for {set k $first} {20e-9 + ($k + 1) * $period < [lindex $times end]} {incr k} {
+        lappend phases [hp::figures::sample $times [dict get $wave v(phi)] [expr {20e-9 + ($k + 0.5) * $period}]]
+    }
+    return $phases
 }
 
 # ---------------------------------------------------------------------------

@@ -6,6 +6,31 @@ namespace eval hp::ring {
     # ring nodes in phase order PH0..PH7
     variable phases {a0 b1 a2 b3 b0 a1 b2 a3}
     variable release 1e-9
+
+    # The drawn core on the ring rig at tt: band 0 at full FINE and band 31
+    # at zero FINE, with each process's share of both (ring bench, CI run
+    # on a2ab594, extracted). FINE 511 runs about a quarter faster than
+    # FINE 0 in every band.
+    variable f_top      1.01e9
+    variable f_bottom   198e6
+    variable fine_ratio 1.24
+    variable speeds {tt {1.0 1.0} ss {0.8 0.68} ff {1.23 1.39}}
+}
+
+# Expected ring rig frequency at a code, for run lengths and step bounds:
+# 1/f linear in the band code between the two ends, scaled by FINE.
+proc hp::ring::expected {process band fine} {
+    variable f_top
+    variable f_bottom
+    variable fine_ratio
+    variable speeds
+    if {![dict exists $speeds $process]} {
+        error "no expected ring speed for process '$process' (known: [join [dict keys $speeds] {, }])"
+    }
+    lassign [dict get $speeds $process] top bottom
+    set f0  [expr {$f_top * $top / $fine_ratio}]
+    set f31 [expr {$f_bottom * $bottom}]
+    expr {$fine_ratio ** ($fine / 511.0) / (1.0 / $f0 + $band / 31.0 * (1.0 / $f31 - 1.0 / $f0))}
 }
 
 proc hp::ring::rig {header cells dir vdd} {

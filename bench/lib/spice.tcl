@@ -9,8 +9,9 @@ namespace eval hp::spice {
     variable leaves {hp_bias hp_fdac hp_ring hp_capbank hp_injsw hp_refrx hp_pulsegen
                      hp_pdclk hp_bbpd hp_counter hp_phbuf}
 
-    # the drawn core and the schematic cells its extracted netlist replaces
-    variable extracted [file join $root build extracted hp_osc.spice]
+    # the drawn core, its fingers joined as signoff/holdphase.toml takes it,
+    # and the schematic cells its extracted netlist replaces
+    variable extracted [file join $root build extracted hp_osc_fingers.spice]
     variable drawn     {hp_ring hp_capbank hp_injsw}
 
     # name           process  vdd   temp  res      cap
