@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout extract unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun drift ringil cells pending clean
+.PHONY: all cosim layout extract unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun pushing drift ringil cells pending clean
 
 all: cosim
 
@@ -147,6 +147,10 @@ RINGIL_JOBS    ?= 3
 RINGIL_NETLIST ?= default
 ringil: cosim
 	tclsh bench/ringil.tcl --seeds $(RINGIL_SEEDS) --jobs $(RINGIL_JOBS) --netlist $(RINGIL_NETLIST) --dir build/ringil
+
+# supply pushing of the drawn core, band 0 and band 31 at mid FINE
+pushing:
+	tclsh bench/pushing.tcl --corner $(CORNER) --dir build/pushing/$(CORNER)
 
 # ring frequency at fixed codes over temperature and supply, every process
 drift:

@@ -112,6 +112,7 @@ if {![dict get $options full]} {
     hp::spice::figure settle_lock_us  [tcl::mathfunc::max {*}[dict get $settle times]]
     hp::spice::figure step_err_pct    [dict get $step step_err_pct]
     hp::spice::figure step_correction_ps [expr {[dict get $stepped correction] * 1e12}]
+    hp::spice::figure cpu_s           [hp::spice::cpu_seconds] %.1f
     exit 0
 }
 
@@ -146,3 +147,4 @@ hp::spice::figure start_error_t [dict get $found start_error]
 hp::spice::figure spe_a0b0_ps   [dict get $found spe_a0b0_ps]
 hp::spice::figure spur_a0b0_dbc [dict get $found spur_a0b0_dbc]
 hp::spice::figure periods       [dict get $found periods] %d
+hp::spice::figure cpu_s         [hp::spice::cpu_seconds] %.1f

@@ -297,3 +297,4 @@ hp::spice::figure offset_pol_ps       [dict get $detectors pol_ps]
 hp::spice::figure trim_lsb_ps         [dict get $detectors lsb_ps]
 hp::spice::figure detector_standin    $detector_standin %d
 if {$drift_held ne ""} { hp::spice::figure drift_held $drift_held %d }
+hp::spice::figure cpu_s               [hp::spice::cpu_seconds] %.1f

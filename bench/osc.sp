@@ -60,5 +60,8 @@ let f_band0_mhz = 10 / (t_last - t_first) / 1e6
 let swing_v = swing_hi - swing_lo
 echo "f_band0_mhz = $&f_band0_mhz"
 echo "swing_v = $&swing_v"
+
+* analysis time of this one-thread run, about its CPU time
+rusage time
 .endc
 .end

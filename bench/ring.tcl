@@ -104,6 +104,7 @@ hp::spice::figure f_low_mhz            [expr {$f_low / 1e6}]
 hp::spice::figure overlap_min          $overlap
 hp::spice::figure node_cap_ff          [expr {$node_cap * 1e15}]
 hp::spice::figure wanted_mode          $wanted
+hp::spice::figure cpu_s                [hp::spice::cpu_seconds] %.1f
 if {!$wanted} {
     puts stderr "ring: the kicked start did not reach the wanted mode (see $dir/start.txt)"
     exit 1

@@ -196,3 +196,13 @@ expect_error mismatch.collect.bench {
 } "*1 of 2 samples failed (seeds 1)*"
 close $hp::mismatch::channel
 set hp::mismatch::channel stdout
+
+# ---- CPU time -------------------------------------------------------------------
+# utime 300, stime 20, cutime 4000, cstime 80 ticks, name with a space
+set stat "4242 (tcl sh) S 1 4242 4242 0 -1 4194304 104 0 0 0 300 20 4000 80 20 0 1 0 545178 3366912 445"
+expect_near  spice.cpu.sum     { hp::spice::cpu_seconds $stat } 44.0 1e-9
+expect_near  spice.cpu.ticks   { hp::spice::cpu_seconds $stat 1000 } 4.4 1e-9
+expect_near  spice.cpu.own     { expr {[hp::spice::cpu_seconds] >= 0} } 1 0
+expect_error spice.cpu.garbled { hp::spice::cpu_seconds "4242 tclsh S 1 2 3" } "*no process stat line*"
+expect_error spice.cpu.short   { hp::spice::cpu_seconds "4242 (tclsh) S 1 2 3" } "*fields*"
+expect_error spice.cpu.text    { hp::spice::cpu_seconds "4242 (tclsh) S 1 4242 4242 0 -1 4194304 104 0 0 0 x 20 4000 80 20" } "*no tick count*"

@@ -352,6 +352,25 @@ proc hp::spice::options {argv} {
     return $options
 }
 
+# CPU seconds (user plus system) of this process and of every child it
+# has waited for, ngspice runs included, from a /proc stat line.
+proc hp::spice::cpu_seconds {{stat ""} {ticks 100}} {
+    if {$stat eq ""} {
+        set in [open /proc/[pid]/stat]
+        set stat [read $in]
+        close $in
+    }
+    set close [string last ")" $stat]
+    if {$close < 0} { error "cpu_seconds: '$stat' is no process stat line" }
+    set fields [regexp -all -inline {\S+} [string range $stat [expr {$close + 1}] end]]
+    if {[llength $fields] < 15} { error "cpu_seconds: the stat line has [llength $fields] fields after the name, 15 needed" }
+    set times [lrange $fields 11 14]
+    foreach value $times {
+        if {![string is wide -strict $value] || $value < 0} { error "cpu_seconds: '$value' is no tick count" }
+    }
+    expr {double([tcl::mathop::+ {*}$times]) / $ticks}
+}
+
 proc hp::spice::write {path text} {
     set out [open $path w]
     puts -nonewline $out $text

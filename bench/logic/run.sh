@@ -43,3 +43,7 @@ fi
 echo "$failures"
 echo "$calfail"
 echo "$unknown"
+
+# CPU seconds of this script's children, from bash's times
+times > "$out/times.txt"
+awk 'NR == 2 { gsub(/[ms]/, " "); printf "cpu_s = %.1f\n", $1 * 60 + $2 + $3 * 60 + $4 }' "$out/times.txt"
