@@ -111,3 +111,23 @@ the cycle case, released from a 20 ns power-down at 40 ns, runs at 1287 MHz at 2
 MHz kicked, and at ss_cold the ramp_kick case gives 8 rising edges of a0 in 250 ns against 24
 needed. The ring bench's own kicked start, with the bias running, reaches the wanted mode at tt and
 ss_cold.
+
+7 Header and diode with fingers
+===============================
+
+The diode and the ring header were m instances (m=5 and m=95), which the kit gives one threshold draw
+for all their copies, so the header current of a sample spread about three times as much as drawn
+devices of that area would (design review finding R30). Both are now single instances with their 4 um
+fingers in nf (w=20 nf=5 and w=380 nf=95) and junction areas for shared diffusions. The nominal
+transfer is unchanged to the printed digit, and the figures below are from ``make dacsteps`` at tt
+and ss_hot on f370897 (schematic, seeds 1 to 20).
+
+==========  ====================  ====================  ===================  ================
+Corner      I(0) over seeds, uA   Largest step, LSB     Least step, LSB      Seeds below zero
+==========  ====================  ====================  ===================  ================
+tt          809.5 to 883.9        1.30 (495/496)        0.76 (31/32)         0 of 20
+ss_hot      817.3 to 880.2        1.51 (495/496)        0.94 (510/511)       0 of 20
+==========  ====================  ====================  ===================  ================
+
+With m the review read I(0) from 774 to 906 uA over seeds 41 to 60 at tt; the steps, which depend
+on the units alone, moved by less than 0.01 LSB.
