@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout extract unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun pushing drift ringil cells pending clean
+.PHONY: all cosim layout extract unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun phbuf pushing drift ringil cells pending clean
 
 all: cosim
 
@@ -147,6 +147,12 @@ RINGIL_JOBS    ?= 3
 RINGIL_NETLIST ?= default
 ringil: cosim
 	tclsh bench/ringil.tcl --seeds $(RINGIL_SEEDS) --jobs $(RINGIL_JOBS) --netlist $(RINGIL_NETLIST) --dir build/ringil
+
+# phase buffer driven by the ring's own waveform, 20 seeds at both presets
+# (PHBUF_SPREAD=1: the free-running core with its eight buffers, seeds 1 to 7)
+PHBUF_SPREAD ?= 0
+phbuf:
+	tclsh bench/phbuf.tcl --corner $(CORNER) --spread $(PHBUF_SPREAD) --dir build/phbuf/$(CORNER)
 
 # supply pushing of the drawn core, band 0 and band 31 at mid FINE
 pushing:
