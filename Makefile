@@ -6,7 +6,7 @@ SHELL  := /bin/bash
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout extract unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun phbuf pushing drift ringil cells pending clean
+.PHONY: all cosim layout extract unit rtl-test logic test signoff ring start loop loop-full capture model agree zero spurstep spurwindow lockrange mismatch calibrate dacsteps r9 polrun phbuf balance pushing drift ringil cells pending clean
 
 all: cosim
 
@@ -153,6 +153,11 @@ ringil: cosim
 PHBUF_SPREAD ?= 0
 phbuf:
 	tclsh bench/phbuf.tcl --corner $(CORNER) --spread $(PHBUF_SPREAD) --dir build/phbuf/$(CORNER)
+
+# spacing of the nominal analog top's free-running phases (BALANCE_SEEDS=1-7 adds samples)
+BALANCE_SEEDS ?=
+balance:
+	tclsh bench/balance.tcl --corner $(CORNER) --dir build/balance/$(CORNER) $(if $(BALANCE_SEEDS),--seeds $(BALANCE_SEEDS))
 
 # supply pushing of the drawn core, band 0 and band 31 at mid FINE
 pushing:

@@ -200,10 +200,12 @@ set glide  0.76
 set width  0.34
 
 # Tracks run a2 a0 a3 a1 out from the axis, so that neighbours are at most
-# 90 degrees apart in phase and couple little.
-set spacing 1.0
-set track  [lmap slot {2 4 1 3} {expr {$slot * $spacing}}]
-set dummy  [expr {5 * $spacing}]
+# 90 degrees apart in phase and couple little. At an even 1 um pitch stage 0
+# ran about 4 ps fast and stage 1 about 4 ps slow, so a0 is drawn in to 0.7 um
+# from a2 and a1 out to 1.4 um from a3, with a shield between a0 and a3.
+#                a0   a1   a2   a3
+set track       {1.5  4.2  0.8  2.8}
+set dummy        5.5
 
 proc column_x {stage} { expr {(3 - $stage) * $::pitch} }
 
@@ -260,6 +262,11 @@ proc track_y {side index own} {
 }
 
 proc other {side} { expr {$side eq "a" ? "b" : "a"} }
+
+# via positions on each node track, so that the track ends at its last via
+proc tap {net x} {
+    lappend ::taps($net) [expr {[lindex $::frame 0] + $x}]
+}
 
 # main, feed-forward and latch inputs; a and b swap where the index wraps
 proc inputs {side stage} {
@@ -335,12 +342,14 @@ proc slice {side stage} {
         set ty [track_y $in_side $in_index $side]
         vline metal2 $xl $ty $head_y
         via2 $xl $ty
+        tap $in_side$in_index $xl
     }
 
     # node lane and node bar
     set ty [track_y $side $stage $side]
     vline metal2 $centre(s) $ty $node_bar
     via2 $centre(s) $ty
+    tap $side$stage $centre(s)
     hline metal3 $node_bar 0.2 6.5 0.34
 
     # start gate: START on a0, VSS elsewhere
@@ -578,6 +587,8 @@ proc group {stage column x0} {
     }
     via2 $lane(a) [lindex $track $stage]
     via2 $lane(b) [expr {-[lindex $track $stage]}]
+    tap a$stage $lane(a)
+    tap b$stage $lane(b)
 
     # INJ heads right, SEG heads left
     rect metal1 [expr {$x1 + 0.16}] -6.25 [expr {$x1 + 0.39}] 6.25
@@ -629,12 +640,31 @@ for {set stage 0} {$stage < 4} {incr stage} {
     group $stage $x [expr {$x + $group_x}]
 }
 
-# tracks, dummies on VSS
+# Node tracks stop at their outermost vias. Run to the full length, their
+# stubs added 2 to 3 fF a node and loaded the stages unequally.
 set frame {0 0 1}
+foreach index {0 1 2 3} y $track {
+    foreach side {a b} sign {1 -1} {
+        set xs [lsort -real $taps($side$index)]
+        set ends($side$index) [list [lindex $xs 0] [lindex $xs end]]
+        hline metal3 [expr {$sign * $y}] [lindex $xs 0] [lindex $xs end] $width
+    }
+}
+
+# dummies on VSS, full length
 set right [expr {3 * $pitch + $group_x + 2.8}]
-foreach y [concat $track $dummy] {
-    hline metal3 $y -0.6 $right $width
-    hline metal3 [expr {-$y}] -0.6 $right $width
+hline metal3 $dummy -0.6 $right $width
+hline metal3 [expr {-$dummy}] -0.6 $right $width
+
+# Shield on VSS over the run that a0 and a3 (b0 and b3) share, tied to the
+# dummy past the ends of the outer tracks. The coupling between these two
+# speeds stage 0 and slows stage 3.
+set shield_y [expr {([lindex $track 0] + [lindex $track 3]) / 2.0}]
+set tie_x [expr {max([lindex $ends(a3) 1], [lindex $ends(b3) 1], [lindex $ends(a1) 1], [lindex $ends(b1) 1]) + 0.8}]
+foreach side {a b} sign {1 -1} {
+    set start [expr {max([lindex $ends(${side}0) 0], [lindex $ends(${side}3) 0])}]
+    hline metal3 [expr {$sign * $shield_y}] $start $tie_x 0.3
+    vline metal3 $tie_x [expr {$sign * $shield_y}] [expr {$sign * $dummy}] 0.3
 }
 
 # ---------------------------------------------------------------------------
@@ -665,8 +695,8 @@ proc port_label {name layer x y} {
 
 foreach name [array names edge] { port_label $name metal2 $edge($name) 0 }
 foreach index {0 1 2 3} y $track {
-    port_label a$index metal3 1.0 $y
-    port_label b$index metal3 1.0 [expr {-$y}]
+    port_label a$index metal3 [lindex $ends(a$index) 0] $y
+    port_label b$index metal3 [lindex $ends(b$index) 0] [expr {-$y}]
 }
 set x0 [column_x 0]
 port_label START metal1 [expr {$x0 + $centre(s) + 0.75}] [expr {$n_top + 0.275}]

@@ -95,3 +95,74 @@ is met at every corner. On the scaled copy of the old extraction the phase sprea
 did not grow: the eight differential crossings of the free-running core (1.0 mA, band 0) were at
 most 3.0 to 5.2 ps from even spacing over seeds 1 to 4 at ss_cold and ff_cold, against 5.5 to
 7.3 ps for the old ring over seeds 1 to 3 at tt.
+
+## 6 Stage delays were unequal at the crossings
+
+On the analog top at tt (`tclsh bench/balance.tcl`, band 2, FINE 384, free-running, extracted) the
+adjacent spacing errors at the differential crossings were +3.81, -1.02, +1.48, -4.15, +3.55, -1.26,
++1.92 and -4.19 ps. Each error is the delay of the stage that drives the later phase less T/8, so
+stage 1 ran 3.7 ps slow, stage 3 1.7 ps slow, stage 2 1.1 ps fast and stage 0 4.2 ps fast. With every
+extracted capacitor removed the eight errors were within 0.08 ps, and with the couplings between
+ring nodes replaced by 56 fF to VSS on every node within 0.8 ps, so the cause is the coupling between
+the node tracks and not the devices, the detectors or the static load.
+
+The loads were not unequal in the way the Miller-weighted sums suggested (stage 2 carried 57.5 fF and
+ran fast). Runs with 2 fF added to VSS on one stage, or between one pair of nodes in both halves,
+gave the sensitivities. A coupling to a node that switches later slows a node, and the other node
+gains about as much, on top of the load that the coupling adds. In the table below (ps per fF, both
+halves) the four figures are the changes of the stage 0, 1, 2 and 3 delay errors.
+
+| Added 1 fF                 | Stage 0 | Stage 1 | Stage 2 | Stage 3 |
+|----------------------------|---------|---------|---------|---------|
+| to VSS on stage 0          | +0.61   | -0.31   | +0.06   | -0.36   |
+| to VSS on stage 1          | -0.52   | +0.64   | -0.23   | +0.12   |
+| between a0 and a2          | +1.48   | -0.77   | -0.10   | -0.60   |
+| between a0 and a3          | -0.93   | +0.01   | -0.06   | +1.00   |
+| between a1 and a3          | -0.68   | +1.56   | -0.69   | -0.19   |
+| between a1 and b1          | -0.98   | +1.39   | -0.37   | -0.03   |
+
+## 7 Track moves alone could not balance the stages
+
+With the tracks at full length, 45 sets of positions (a2 0.8 or 1.0 um, a0 1.6 to 2.0, a3 2.8 to
+3.2, a1 4.2 to 4.8, dummy 5.5) were drawn and extracted, and their errors were estimated from the
+sensitivities of note 6. No set came below 1.8 ps. With a0 0.6 um from a2 the estimate reached 1.2 ps
+but the Miller-weighted wiring grew by 1.1 %, because drawing a0 towards a2 trades coupling at 45
+degrees for coupling at 90 degrees.
+
+## 8 A dummy at 6 um left the injection dummies' gates open
+
+The slices are lifted with the dummy track. With the dummy at 6.0 um the slice VSS rail rose above
+the end of the INJ strip of each injection group (6.25 um), and LVS found the INJ gates of the three
+dummy groups on a net of their own. The dummy was kept at 5.5 um or less.
+
+## 9 Tracks trimmed to their vias
+
+Every node track was drawn from its first via to its last instead of over the whole channel (stubs
+of up to 14 um at the ends). The wiring fell by 2 to 3 fF a node and the ring at band 2 rose from
+800.4 to 816.7 MHz, but stage 0 stayed 3.8 ps fast (errors +2.05, +0.17, +1.48, -3.74, +2.21, -0.04,
++1.96, -3.82 ps). All 24 orders of the four tracks, trimmed, were estimated as in note 7, and stage 0
+came out at least 2.6 ps fast in every one, so the order a2 a0 a3 a1 was kept.
+
+## 10 Trimmed tracks with a0 drawn in
+
+With the tracks trimmed, a2 at 0.8 um, a0 at 1.5 um, a3 at 2.8 um, a1 at 4.2 um and the dummy at
+5.5 um, the errors were +0.26, +0.83, +0.89, -2.18, +0.69, +0.57, +1.32 and -2.07 ps (815.0 MHz).
+Stage 0 was still 2.1 ps fast and stage 3 1.1 ps slow, the pattern that the coupling between a0 and
+a3 gives.
+
+## 11 Shield between a0 and a3
+
+A VSS track 0.3 um wide was drawn in the 1.3 um gap between a0 and a3 (b0 and b3), tied to the dummy
+in met3 past the ends of the a3 and a1 tracks. Starting at x = 20 um it left a worst error of -0.99 ps
+(809.9 MHz). Over the whole run that a0 and a3 share (from 13.5 um, 12.8 um in the b half) the errors
+are -0.33, +0.15, +0.32, -0.16, +0.39, -0.31, +0.59 and -0.37 ps at 807.7 MHz, and this layout is
+kept. The extracted wiring is 718.7 fF against 724.0 fF, osc_band0 rose by 1.0 to 1.1 % at every
+corner, and the cell grew by 1.0 um in height to 6760.9 um2 (runs_balance.rst).
+
+## 12 Seeds drew differently on two extractions
+
+The kit draws each device's threshold in the order that ngspice reads the devices, and Magic numbers
+the devices of a layout by position. On the old and the new extraction the same seeds 1 to 7 were two
+different sets of samples, and the spread about the nominal part came out at 1.72 and 2.48 ps. The
+balance bench now writes the core's devices in one order sorted by their nets and sizes, so that a
+seed gives each device the same draw in both layouts, and then gives 2.31 and 2.25 ps.
