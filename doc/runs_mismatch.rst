@@ -13,10 +13,10 @@ hp_cal searches a 6-bit trim of XMIN's well to the code at which OUT reads high 
 five decisions (section 12).
 
 Calibrated by the logic through d_cosim, 20 seeds at tt give 3 sigma of 6.0 ps after calibration
-against at least 115 ps before it, and at ss_hot 21.3 ps against at least 149 ps (schematic, periodic
-cell bench, section 12). The tt figure meets the budget and the ss_hot figure misses it by 1.3 ps,
-so budget_bbpd_mismatch stays listed. At ss_hot one trim code is 15.0 ps, and the half-code residual
-alone gives a standard deviation of 4.3 ps of the 7.1 ps measured.
+against at least 107 ps before it (from the deck logs), and at ss_hot 20.3 ps against at least 149 ps
+(schematic, periodic cell bench, section 12). The tt figure meets the budget and the ss_hot figure
+misses it by 0.3 ps, so budget_bbpd_mismatch stays listed. At ss_hot one trim code is 15.0 ps, and the
+half-code residual alone gives a standard deviation of 4.3 ps of the 6.75 ps measured.
 
 Sections 4 to 11 hold the earlier record of the untrimmed detector. At tt its 3 sigma was at least
 130 ps and at ss_hot at least 167 ps, and four detectors with a zeroed two-stage preamplifier (section
@@ -517,24 +517,47 @@ deck prints each transistor's threshold shift, and the bench checks that the cal
 the same devices as the measuring one. The cell bench repeats its stand-ins and strobes every 20 ns
 and reads the third period's decision (detector failure notes, note 11).
 
-Every figure below is from the schematic netlist of this change. At tt, seeds 12 and 18 at the code
-found and seed 12 at code 32 stopped in trapezoidal integration and were run again with Gear, which
-the bench now uses (seed 13 gave 4.343 and 4.337 ps with the two). The table gives the statistics.
+The figures below come from a rerun after a repair to the cell bench. The cell was not at fault and
+ip/hp_bbpd.spice is unchanged. On the landed tree the ss_hot run stopped in its nominal deck with a
+time step too small, because the bench passed its pulse delays to alter with six digits (detector
+failure notes, note 12). The bench now alters whole pulse vectors at full precision. Both runs are on
+the schematic netlist, on 33778c6 with that bench change, and each was made with the command below,
+with C set to ss_hot and to tt. The first record, on the earlier bench, gave 3 sigma after calibration
+of 6.0 ps at tt and 21.3 ps at ss_hot.
+
+::
+
+  tclsh bench/mismatch.tcl --corner C --samples 20 --window 60 --calibrate 1 --jobs 2 \
+      --dir build/work_calibrate/C
+
+The table gives the statistics that the bench printed. The CPU time is user plus system time from
+/usr/bin/time.
 
 =======  ==========  ===========================  ==========================  =============  ==========
 Corner   Nominal at  Before, code 32              After, code found           Codes found    CPU
          code 32     (ps)                         (ps)                                       minutes
 =======  ==========  ===========================  ==========================  =============  ==========
-tt       -1.05 ps    sigma at least 38.3, 3       mean 6.78, sigma 2.00,      17 to 43       198
-                     sigma at least 115 (3        3 sigma 6.0, 2.61 to 10.31
-                     beyond +-60)
-ss_hot   -27.84 ps   sigma at least 49.6, 3       mean 5.11, sigma 7.09,      15 to 43       217
-                     sigma at least 149 (13       3 sigma 21.3, -7.60 to
+tt       -1.06 ps    not printed, seed 13 failed  mean 6.76, sigma 1.99,      17 to 43       186
+                     (see below)                  3 sigma 5.96, 2.60 to
+                                                  10.32
+ss_hot   -27.85 ps   sigma at least 49.6, 3       mean 5.08, sigma 6.75,      15 to 43       196
+                     sigma at least 149 (13       3 sigma 20.3, -4.68 to
                      beyond +-60)                 +15.54
 =======  ==========  ===========================  ==========================  =============  ==========
 
+At ss_hot 3 sigma after calibration is 20.26 ps against the 20 ps budget. At tt the after figures and
+the codes repeat the first record to within 0.05 ps. The tt run ended with an error and printed no
+before statistics, because seed 13 at code 32 failed the bench's check that OUT reads high 0.2 ps on
+the early side of the flip. Its bisection put the zero at 17.96 ps, and its last runs landed 0.9 ps
+short of their requests, below the bracket. A sweep of that deck read OUT low at one landing (16.96
+ps) between highs at 16.86 and 17.06 ps, with steps of at most 2 ps and of at most 0.5 ps alike, and
+at 17.06 ps OUT read low in the second period and high in the third. Single decisions of this sample
+therefore flip 1 to 2 ps from its zero, and the cause was not found. Placing seed 13 at 17.96 ps and
+the two samples beyond the bracket at +-60 ps, the deck logs give a sigma of at least 35.6 ps before
+calibration (3 sigma at least 107 ps), which the bench did not print.
+
 The nominal part calibrates to code 30 at tt and at ss_hot. Its zero there reads 9.6 ps at tt and
-about -1.6 ps at ss_hot (the mean of the zeros at codes 27 and 33), against -1.05 and -27.84 ps at
+about -1.6 ps at ss_hot (the mean of the zeros at codes 27 and 33), against -1.06 and -27.85 ps at
 code 32, so the trim takes out a systematic StrongARM offset of about 11 ps at tt and 26 ps at ss_hot.
 
 The trim's step in ps at each corner was read with the cell bench at three codes either side of the
@@ -577,6 +600,8 @@ input pair. No layout was drawn.
 13 Open items
 =============
 
-- At ss_hot 3 sigma after calibration is 21.3 ps against 20 ps. A finer step at the slow corners,
+- At ss_hot 3 sigma after calibration is 20.3 ps against 20 ps. A finer step at the slow corners,
   a seventh trim bit or more held signal a picosecond would each reduce the half-code residual.
+- At tt, seed 13 at code 32 fails the cell bench's 0.2 ps check, because its single decisions flip
+  about 1 ps from its zero, so the bench prints no before statistics there.
 - No mismatch record was run at ss_cold or ff_cold.

@@ -63,8 +63,9 @@ Cload out    0  10f
 * at the crossing level, where their running average sits on the ring; left
 * to the operating point they start near 0 V.
 .ic v(xdut.q)=0 v(xdut.hp)=0.6 v(xdut.hn)=0.6
-* Gear: trapezoidal steps stopped at the second period's RST edge in 6 of
-* 80 mismatch runs ("timestep too small"), and seed 13 at tt gave the same
+* Gear, as the calibration record was run. The trapezoidal stops at the
+* second period's RST edge that led to it match the edge rounding noted at
+* the pulse vectors, which Gear only moved, and seed 13 at tt gave the same
 * zero with both (4.343 and 4.337 ps).
 .options method=gear
 .csparam vsup = {vdd}
@@ -86,9 +87,6 @@ let dt_run       = 0
 let skew         = 0
 let gain         = 1
 let shift        = 0
-let t_ij         = 0
-let t_rs         = 0
-let t_ck         = 0
 let decision     = 0
 let dt_low       = -30e-12
 let dt_high      = 30e-12
@@ -114,6 +112,18 @@ let v_out        = -1
 let t_o10        = -1
 let t_o90        = -1
 
+* The runs move INJ, RST and CKPD through these vectors, because a delay
+* passed to alter through $& keeps only six digits. That put an edge on the
+* 2 ps step grid whenever the shift rounded to an odd picosecond, and
+* ngspice then stopped with "timestep too small" on the sliver of a step
+* left before the edge.
+compose p_ij     values 0 0 1.94n 40p 40p 100p 20n
+compose p_rs     values 0 0 1.7n 50p 50p 10n 20n
+compose p_ck     values 0 0 2.4n 50p 50p 9n 20n
+let p_ij[1]      = vsup
+let p_rs[1]      = vsup
+let p_ck[0]      = vsup
+
 let run          = 0
 while run lt 14
 
@@ -133,12 +143,12 @@ while run lt 14
     let dt_want = offset - 0.2e-12
   end
   let shift = skew - dt_want/gain
-  let t_ij  = 1.94e-9 + shift
-  let t_rs  = 1.7e-9 + shift
-  let t_ck  = 2.4e-9 + shift
-  alter @vij[pulse] = [ 0 $&vsup $&t_ij 40p 40p 100p 20n ]
-  alter @vrs[pulse] = [ 0 $&vsup $&t_rs 50p 50p 10n 20n ]
-  alter @vck[pulse] = [ $&vsup 0 $&t_ck 50p 50p 9n 20n ]
+  let p_ij[2] = 1.94e-9 + shift
+  let p_rs[2] = 1.7e-9 + shift
+  let p_ck[2] = 2.4e-9 + shift
+  alter @vij[pulse] = p_ij
+  alter @vrs[pulse] = p_rs
+  alter @vck[pulse] = p_ck
   tran 1p 48n 0 2p
 
   * crossing, pulse centre, decision
@@ -201,11 +211,11 @@ while run lt 2
     let dt_want = dt_late
   end
   let shift = skew - dt_want/gain
-  let t_ij  = 1.94e-9 + shift
-  let t_ck  = 2.4e-9 + shift
-  alter @vij[pulse] = [ 0 $&vsup $&t_ij 40p 40p 100p 20n ]
+  let p_ij[2] = 1.94e-9 + shift
+  let p_ck[2] = 2.4e-9 + shift
+  alter @vij[pulse] = p_ij
   alter @vrs[pulse] = [ $&vsup $&vsup 0 50p 50p 10n 20n ]
-  alter @vck[pulse] = [ $&vsup 0 $&t_ck 50p 50p 9n 20n ]
+  alter @vck[pulse] = p_ck
   tran 1p 48n 0 2p
   meas tran v_out find v(out) at=47.5n
   if run eq 0
@@ -239,12 +249,12 @@ while run lt 2
     alter vtr5 dc = $&vsup
   end
   let shift = skew - dt_want/gain
-  let t_ij  = 1.94e-9 + shift
-  let t_rs  = 1.7e-9 + shift
-  let t_ck  = 2.4e-9 + shift
-  alter @vij[pulse] = [ 0 $&vsup $&t_ij 40p 40p 100p 20n ]
-  alter @vrs[pulse] = [ 0 $&vsup $&t_rs 50p 50p 10n 20n ]
-  alter @vck[pulse] = [ $&vsup 0 $&t_ck 50p 50p 9n 20n ]
+  let p_ij[2] = 1.94e-9 + shift
+  let p_rs[2] = 1.7e-9 + shift
+  let p_ck[2] = 2.4e-9 + shift
+  alter @vij[pulse] = p_ij
+  alter @vrs[pulse] = p_rs
+  alter @vck[pulse] = p_ck
   tran 1p 48n 0 2p
   meas tran v_out find v(out) at=47.5n
   if run eq 0

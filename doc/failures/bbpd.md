@@ -132,3 +132,25 @@ strobed every period, as in the product and in the calibration, and the nominal 
 19 ps on the single-shot bench against 9.6 ps periodic. The ring-node stand-ins now repeat every
 reference period and the decision is read in the third period, 48 ns a run, which costs six times the
 earlier bench.
+
+## 12 Pulse delays passed to alter with six digits stopped the cell bench
+
+`make calibrate CORNER=ss_hot` stopped in its first deck, the nominal part at code 32, with "Timestep
+too small" at 21.683 ns and trouble with node vcal#branch. The stop came in bisection run 12, with CAL
+low, at the RST edge of the second period. The control block passed each run's INJ, RST and CKPD delays
+to alter through `$&`, which writes six significant digits, so an RST delay of 1.6829989 ns went in as
+1.683 ns. After the stand-ins' edge at 20.9 ns the steps grow to the 2 ps maximum from 20.903 ns, so an
+edge on an odd picosecond falls on that step grid. The time summed over 390 steps reached the edge 4e-22
+s short, which is more than the 100 ulps within which ngspice takes a time point as the breakpoint, and
+a step that short does not converge. ngspice then cut the step below its minimum.
+
+The detector is not the cause. The same run stopped at the same time with XDUT removed, with linear
+resistors in place of the trim's xhigh_po ladder, with trapezoidal integration and with 1 fF on CAL, and
+the node named in the message moved between vcal#branch, vrs#branch, vck#branch and the drain of the
+bench's own XIKN. With the shift set by hand, -15, -17, -19 and -21 ps stopped at the RST edge and -16,
+-18 and -22 ps passed. The bench now keeps each pulse in a vector and passes it to alter whole, at full
+precision, and the failed run passes with Gear and with trapezoidal integration. A shift 1e-19 s from an
+odd picosecond still stops and one 5e-19 s from it passes, so a shift that is not rounded meets the
+fault about once in a few million edges. The trapezoidal stops at the second period's RST edge that
+first led the bench to Gear fit the same fault. A hand sweep at tt stopped the same way at a shift of
+exactly -47 ps. The cell was not changed. The rerun figures are in doc/runs_mismatch.rst, section 12.
