@@ -112,7 +112,7 @@ hp_osc        band 0, FINE 0 / 511 (20 uA stand-in)        1125 / 1395 MHz
 hp_osc        band 31, FINE 0 / 511 (20 uA stand-in)       178.6 / 223.2 MHz
 hp_osc        drift after START, 103 ns against 1 us       -0.0004 %
 hp_bbpd       zero on a 0.55 mV/ps ramp at the code found  9.6 ps (code 30)
-hp_bbpd       3 sigma after calibration, tt / ss_hot       6.0 / 21.3 ps
+hp_bbpd       3 sigma after calibration, tt / ss_hot       6.0 / 20.3 ps
 hp_bbpd       trim step, tt / ss_hot / ss_cold / ff_cold   5.92 / 15.04 / 9.20 / 2.81 ps
 hp_bbpd       resolve time, OUT rise (code 30)             0.88 ns, 100 ps
 hp_injsw      a0 - b0 kick at a0 = b0, SEG 0 / 1            -4.2 / -4.3 mV
@@ -120,6 +120,9 @@ hp_pulsegen   INJ width, INJ rise                          122.3 ps, 47 ps
 hp_pulsegen   SMP less INJ, rise and fall                  -0.23 ps, -0.67 ps
 hp_pulsegen   power of the SMP path                        9.3 uW
 hp_pdclk      CKPD after SMP falls, RST before SMP rises   166 ps, 136 ps
+hp_phbuf      delay sigma at 800 MHz, 20 seeds, rise/fall  2.40 / 2.25 ps
+hp_phbuf      lane rise / fall, duty at 800 MHz            34.7 / 37.4 ps, 0.533
+hp_phbuf      power at 800 / 400 MHz, node load            175 / 93 uW, 3.8 fF
 ============  ==========================================  =============================
 
 The first hp_bias row comes from the bias bench of the drift record ("holdphase ring drift", section
@@ -129,7 +132,13 @@ INJ rise is measured on the real hp_injsw ("holdphase capture record", section 2
 come from its cell bench with the holds at 0.6 V and the ring's held slope of 0.14 mV/ps at tt, run
 every period with the decision read in the third ("holdphase detector mismatch run record", section
 12, where the 3 sigma figures come from 20 seeds calibrated through the logic's search). The hp_fdac
-row is the step record ("holdphase FINE DAC step record").
+row is the step record ("holdphase FINE DAC step record"), on the header and diode drawn with
+fingers. The hp_phbuf rows come from its bench driven by the ring's own waveform at the corner's
+presets (``make phbuf``, "holdphase phase buffer record", extracted core, schematic buffer), which also
+gives them at the other corners. The buffer couples its node through a 12.5 fF MIM capacitor into a
+self-biased first inverter, so it decides at the node's mean. Its delay sigma misses the 1.0 ps
+budgeted a buffer (budget_phbuf_sigma in signoff/pending) and each buffer draws 48 uA with the ring
+stopped.
 The hp_injsw row (bench/cell/hp_injsw_held.sp, on 2c5b243) holds every ring node at mid supply through
 2 k with 50 fF, so only the switch's own charge moves a0 and b0. Both move together by about 110 mV
 during the pulse and apart by at most 4.3 mV at tt, ss_hot and ff_cold, about 0.5 ps at an 800 MHz

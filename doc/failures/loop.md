@@ -232,3 +232,18 @@ runs' codes started ff_cold at FINE 249, where no run had been made, with the sa
 83b9733). Run alone with that first repair (loop bench, tt, extracted), the window locked with spe
 -9.9 then -8.1 ps, EARLY high 0.56 then 0.38, spur -43.0 dBc, 3.49 mW, in 19 minutes for the whole
 bench.
+
+## 24 With the new phase buffer on the unbalanced core the tracked window slewed for 96 periods
+
+The loop bench at tt with the AC-coupled phase buffer, still on the drawn core before its balance
+(signoff sim, tree of d7c9d31), ended with locked 0: the tracked window started at the held code
+377, read EARLY high at 377, 376 and 375 for all of its 97 periods, and the tracking gear moved FINE
+one code in 64 periods, so EARLY never took both signs (spe +9.5 then +6.3 ps, 55 CPU-minutes). The
+null run of the same bench read EARLY low at 376 and 375 in a batch copy of its deck, with the held
+difference at 376 within 0.2 mV of the tracked deck's, so the StrongARM decided the other way on the
+tracked deck. The cause was not found. A backdoor that entered acquisition, in its own gear until
+EARLY first changed sign, was tried on the balanced core: it reached the zero in four periods and
+then spent about 48 periods at the tracking gear removing the last fraction of a code, which would
+cost CI some 30 CPU-minutes, so it was dropped. On the balanced core the tracked deck and the null run
+agree (EARLY low at 354, high at 355, zero between them), and the tracked window starts in the
+tracking gear at the held code as before.
