@@ -42,8 +42,8 @@ The findings of the first review, with their fixes and coverage, are listed in t
      - The band plan ignored extraction, so range_high fails on the drawn oscillator at ss_hot.
      - serious
      - Band 0 at full FINE at least 1.5 GHz on the schematic at tt, small fixed node capacitance.
-     - Ring bench prints f_high_prelayout_mhz with a quarter of each node's capacitance added, at every
-       corner. The drawn core first kept 0.53 to 0.55 of band 0's schematic speed, and band 0 at
+     - Before the layout the ring bench printed f_high_prelayout_mhz with a quarter of each node's
+       capacitance added, at every corner; it judges the drawn core itself now. The drawn core first kept 0.53 to 0.55 of band 0's schematic speed, and band 0 at
        1.0 mA missed 800 MHz at both slow corners (825.0, 758.3, 765.1, 889.0 MHz on the tree of
        2ef95d1). With its load set by wiring and plates, the ring was re-sized to run at a lower VR:
        lvt pull-downs, a main pull-down 1.5 times wider and a latch at the least lvt width. The osc
