@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ringil.test.tcl  spacing, cycle count and search of the ringil bench
+# ringil.test.tcl  spacing, counts, searches and CPU time of the ringil bench
 # ---------------------------------------------------------------------------
 
 source [file join $hp::test::root bench lib measure.tcl]
@@ -74,7 +74,7 @@ expect_error ringil.spacing.backwards   { hp::ringil::spacing $ideal $T_ref 0 $T
 expect_error ringil.spacing.period      { hp::ringil::spacing $ideal 0 $T_ref 0 } "*T must be positive*"
 
 # ---------------------------------------------------------------------------
-# cycle count and search
+# cycle count
 # ---------------------------------------------------------------------------
 
 # 16 cycles of 1.25 ns, one of them 10 ps long: a whole reference period
@@ -92,7 +92,133 @@ expect_near  ringil.cycles.half         { hp::ringil::cycles $ring 0.625e-9 [exp
 expect_error ringil.cycles.outside      { hp::ringil::cycles $ring 0 1e-6 } "*no ring edge on both sides*"
 expect_error ringil.cycles.backwards    { hp::ringil::cycles $ring 2e-9 1e-9 } "*the window ends at * not after its start*"
 
-expect_near  ringil.secant.between      { hp::ringil::secant 346 827e6 235 790e6 800e6 } [expr {346 - 27.0 * 111 / 37}] 1e-9
-expect_near  ringil.secant.order        { hp::ringil::secant 235 790e6 346 827e6 800e6 } [expr {346 - 27.0 * 111 / 37}] 1e-9
-expect_error ringil.secant.flat         { hp::ringil::secant 300 800e6 310 800e6 801e6 } "*give the same frequency*"
-expect_error ringil.secant.garbled      { hp::ringil::secant 300 x 310 801e6 800e6 } "*f0 'x' is not a finite number*"
+
+expect_equal ringil.count.short         { hp::ringil::count 800.2e6 16 } 256
+expect_equal ringil.count.up            { hp::ringil::count [expr {800e6 * 1.0021}] 16 } 257
+expect_equal ringil.count.long          { hp::ringil::count [expr {800e6 * 1.0021}] 64 } 1026
+expect_error ringil.count.negative      { hp::ringil::count -8e8 16 } "*f must be positive*"
+expect_error ringil.count.periods       { hp::ringil::count 8e8 0 } "*periods must be at least 1*"
+
+# ---------------------------------------------------------------------------
+# band and fine search
+# ---------------------------------------------------------------------------
+
+expect_equal ringil.divide.down         { hp::ringil::divide 9 4 } 2
+expect_equal ringil.divide.half         { hp::ringil::divide 10 4 } 3
+expect_equal ringil.divide.up           { hp::ringil::divide 11 4 } 3
+expect_equal ringil.divide.zero         { hp::ringil::divide 5 0 } 262143
+expect_equal ringil.divide.saturates    { hp::ringil::divide [expr {1 << 20}] 1 } 262143
+expect_error ringil.divide.negative     { hp::ringil::divide -1 3 } "*numerator must be at least 0*"
+
+# A ring whose 16-period count at mid FINE is first - drop x band, moving
+# slope counts a FINE code, as a window of periods reads it
+proc ringil_ring {first drop slope band fine periods step} {
+    expr {round(($first - $drop * $band + $slope * ($fine - 256)) * $periods / 16.0)}
+}
+proc ringil_search {first drop slope} {
+    hp::ringil::search [list ringil_ring $first $drop $slope] 16
+}
+proc ringil_trail {found} {
+    lmap w [dict get $found windows] { lassign $w step band fine periods; format %s:%d/%d/%d $step $band $fine $periods }
+}
+
+# Band 4 counts 260 and band 5 250 at mid FINE, so band 4 is nearer, and
+# 216 is its exact code at 0.1 count a code.
+set found [ringil_search 300 10 0.1]
+expect_equal ringil.search.trail        { ringil_trail $found } \
+    {band:16/256/16 band:8/256/16 band:4/256/16 band:6/256/16 band:5/256/16 near:5/256/16 fine:4/128/16 fine:4/217/64}
+expect_equal ringil.search.band         { dict get $found band } 4
+expect_near  ringil.search.fine         { dict get $found fine } 216 1
+expect_equal ringil.search.ok           { dict get $found fail } {}
+
+# Band 4 at 262 and band 5 at 252: band 5 is nearer and searched upwards.
+set found [ringil_search 302 10 0.1]
+expect_equal ringil.search.slower       { dict get $found band } 5
+expect_near  ringil.search.slower_fine  { dict get $found fine } 296 1
+expect_equal ringil.search.slower_up    { lindex [dict get $found windows] 6 2 } 384
+
+# Band 0 alone counts above, and it is nearer than band 1.
+set found [ringil_search 258 5 0.1]
+expect_equal ringil.search.band0        { dict get $found band } 0
+expect_equal ringil.search.band0_trail  { lrange [ringil_trail $found] 4 6 } {band:1/256/16 near:0/256/16 near:1/256/16}
+expect_near  ringil.search.band0_fine   { dict get $found fine } 236 1
+
+# failures: too slow at band 0 and full FINE, too fast at band 31 and zero
+# FINE, the fine code past a rail, a flat slope
+set found [ringil_search 250 1 0.01]
+expect_equal ringil.search.slow         { list [dict get $found fail] [dict get $found band] [lindex [ringil_trail $found] end] } \
+    {slow 0 near:0/511/16}
+set found [ringil_search 400 1 0.1]
+expect_equal ringil.search.fast         { list [dict get $found fail] [dict get $found band] [lindex [ringil_trail $found] end] } \
+    {fast 31 near:31/0/16}
+set found [ringil_search 300 10 0.01]
+expect_equal ringil.search.rail         { list [dict get $found fail] [dict get $found band] [dict get $found fine] } {rail 4 0}
+set found [ringil_search 300 10 0.0]
+expect_equal ringil.search.flat         { list [dict get $found fail] [dict get $found fine] } {rail 128}
+
+proc ringil_garbled {value band fine periods step} { return $value }
+expect_error ringil.search.garbled      { hp::ringil::search {ringil_garbled x} 16 } "*band window at band 16 FINE 256 read 'x', not a count*"
+expect_error ringil.search.negative     { hp::ringil::search {ringil_garbled -3} 16 } "*read '-3', not a count*"
+expect_error ringil.search.ratio        { hp::ringil::search {ringil_ring 300 10 0.1} 4 } "*N must be at least 8*"
+
+# ---------------------------------------------------------------------------
+# differential crossings
+# ---------------------------------------------------------------------------
+
+# Sine ring nodes at 800 MHz on a 5 ps grid, PH_k at k T / 8 from 0.3 ns,
+# with node a2 shift ps late on its own
+proc ringil_nodes {shift} {
+    set T 1.25e-9
+    set w [expr {2 * 3.14159265358979 / $T}]
+    set delays [dict create a0 0 b1 1 a2 2 b3 3 b0 4 a1 5 b2 6 a3 7]
+    set times {}
+    for {set i 0} {$i < 5000} {incr i} { lappend times [expr {$i * 5e-12}] }
+    set nodes [dict create]
+    dict for {node k} $delays {
+        set delay [expr {0.3e-9 + $k * $T / 8 + ($node eq "a2" ? $shift * 1e-12 : 0)}]
+        dict set nodes $node [lmap t $times { expr {sin($w * ($t - $delay))} }]
+    }
+    list $times $nodes
+}
+
+lassign [ringil_nodes 0] times nodes
+set ring [hp::ringil::differential $times $nodes $T]
+expect_near  ringil.differential.ph0    { lindex $ring 0 1 } [expr {0.3e-9 + $T}] 0.05e-12
+expect_near  ringil.differential.ph5    { lindex $ring 5 0 } [expr {0.3e-9 + 5 * $T / 8}] 0.05e-12
+expect_near  ringil.differential.even   { dict get [hp::ringil::spacing $ring 0.2e-9 [expr {0.2e-9 + 16 * $T}] $T] worst_ps } 0.0 0.05
+
+# a2 late by 3 ps moves the crossings of stage 2 by half of it, both ways
+lassign [ringil_nodes 3] times nodes
+set found [hp::ringil::spacing [hp::ringil::differential $times $nodes $T] 0.2e-9 [expr {0.2e-9 + 16 * $T}] $T]
+expect_near  ringil.differential.ph1    { lindex [dict get $found errors_ps] 1 } 1.5 0.05
+expect_near  ringil.differential.ph2    { lindex [dict get $found errors_ps] 2 } -1.5 0.05
+expect_near  ringil.differential.ph5b   { lindex [dict get $found errors_ps] 5 } 1.5 0.05
+expect_near  ringil.differential.ph6    { lindex [dict get $found errors_ps] 6 } -1.5 0.05
+expect_near  ringil.differential.ph0b   { lindex [dict get $found errors_ps] 0 } 0.0 0.05
+
+# a swapped pair puts the phases out of order; a missing node fails
+set swapped [dict replace $nodes a1 [dict get $nodes b1] b1 [dict get $nodes a1]]
+expect_error ringil.differential.swap   { hp::ringil::spacing [hp::ringil::differential $times $swapped $T] 0.2e-9 [expr {0.2e-9 + 16 * $T}] $T } \
+    "*out of order*"
+expect_error ringil.differential.none   { hp::ringil::differential $times [dict remove $nodes b3] $T } "*no waveform for ring node b3*"
+expect_error ringil.differential.flat   { hp::ringil::differential $times [dict replace $nodes b0 [dict get $nodes a0]] $T } \
+    "*a0 - b0 never rises through zero*"
+
+# ---------------------------------------------------------------------------
+# CPU time and summary
+# ---------------------------------------------------------------------------
+
+set stat "4321 (tcl (sh)) S 1 2 3 4 5 6 7 8 9 10 250 50 1000 200 20 0 1 0 5 6 7"
+expect_near  ringil.cpu.children        { hp::ringil::cpu_seconds $stat 100 } 15.0 1e-9
+expect_near  ringil.cpu.own             { hp::ringil::cpu_seconds $stat 100 0 } 3.0 1e-9
+expect_near  ringil.cpu.ticks           { hp::ringil::cpu_seconds $stat 250 0 } 1.2 1e-9
+expect_error ringil.cpu.garbled         { hp::ringil::cpu_seconds "no status here" 100 } "*is not a process status line*"
+expect_error ringil.cpu.short           { hp::ringil::cpu_seconds "1 (x) S 1 2 3" 100 } "*ends before its times*"
+expect_error ringil.cpu.field           { hp::ringil::cpu_seconds [string map {" 250 " " x "} $stat] 100 } "*time field 'x' is not a tick count*"
+
+expect_equal ringil.stats.worst         { lindex [hp::ringil::Stats {5 -7 3}] 2 } -7
+expect_equal ringil.stats.worst_first   { lindex [hp::ringil::Stats {-7 5 3}] 2 } -7
+expect_equal ringil.stats.positive      { lindex [hp::ringil::Stats {-5 7}] 2 } 7
+expect_near  ringil.stats.sigma         { lindex [hp::ringil::Stats {1 3}] 1 } [expr {sqrt(2)}] 1e-12
+expect_equal ringil.seeds.list          { hp::ringil::seeds 4-6,1 } {1 4 5 6}
+expect_error ringil.seeds.zero          { hp::ringil::seeds 0-3 } "*whole numbers from 1*"

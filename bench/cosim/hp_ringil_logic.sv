@@ -176,16 +176,18 @@ module hp_ringil_logic (
     // ------------------------------------------------------------------------
     // Tracking backdoor
     // ------------------------------------------------------------------------
-    // The bench searches FINE and starts the injection itself, so on the
+    // The bench searches FINE and aims the first pulse itself, so on the
     // first edge after the registers are loaded at which TRACK_GO is high
     // the sequencer is put in its capture state and hp_track's flops are set
-    // as at the end of the capture's blanking, from the code on the FINE
-    // preset inputs: injection on, the fraction at one half and the
-    // acquisition gear until EARLY first changes sign. The sequencer's FINE
+    // as on the edge at which its capture fires, from the code on the FINE
+    // preset inputs: injection on, the 16-period blanking from its start,
+    // the fraction at one half and then the acquisition gear until EARLY
+    // first changes sign. The sequencer's FINE
     // and the lock detector's drift reference take that code too. The flops
-    // are released on the falling edge and run on from there. The enable
+    // are released on the falling edge and run on from there. BAND takes
+    // the code on the band preset inputs, which the bench's band search
+    // found, so SEG follows the product's rule at that band. The enable
     // input stays low, so no restart follows. Bench code only.
-    localparam int          BLANK     = 16;
     localparam logic [11:0] HALF      = 12'h800;
     localparam logic [3:0]  S_CAPTURE = 4'd5;
 
@@ -199,11 +201,13 @@ module hp_ringil_logic (
         end else if (track_go && regs_loaded && !go_done) begin
             force ctrl.seq.state         = S_CAPTURE;
             force ctrl.seq.fine          = fine_preset;
+            force ctrl.seq.band          = band_preset;
+            force ctrl.regs.band_reg     = band_preset;
             force ctrl.track_loaded      = 1'b1;
             force ctrl.track.inj_en      = 1'b1;
             force ctrl.track.offsetting  = 1'b0;
             force ctrl.track.stalled     = 1'b0;
-            force ctrl.track.blank_count = 5'(BLANK);
+            force ctrl.track.blank_count = 5'd0;
             force ctrl.track.sign_seen   = 1'b0;
             force ctrl.track.last_early  = ctrl.track.early_q;
             force ctrl.track.tracking    = 1'b0;
@@ -227,6 +231,8 @@ module hp_ringil_logic (
             release ctrl.seq.fine_start;
             release ctrl.seq.state;
             release ctrl.seq.fine;
+            release ctrl.seq.band;
+            release ctrl.regs.band_reg;
             release ctrl.track_loaded;
             go_forced = 1'b0;
         end

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ringil.tcl  injection-locked ring under mismatch, calibrated and tracked
+# ringil.tcl  injection-locked ring under mismatch, searched and tracked
 # ---------------------------------------------------------------------------
 
 namespace eval hp::ringil {
@@ -10,47 +10,65 @@ namespace eval hp::ringil {
     variable release 1e-9
     variable logic   5e-9
 
-    # The first free-running window starts on the first reference edge after
-    # settle, and each window is one reference period long.
-    variable settle  9e-9
+    # The searches count each window over a shortened stretch: the codes
+    # change margin after the last window's end, the window opens on the
+    # first reference edge at least window_settle periods minus that margin
+    # later and runs window_periods periods, and its frequency gives the
+    # count the product's 16- or 64-period window would read. hp_count lets
+    # a 128-code FINE step settle to 0.03 % in 17 ns at tt, and 16 ns is
+    # left here.
+    variable window_settle  1
+    variable window_periods 1
+    variable margin         4e-9
 
-    # FINE nominal step (share of f a code), for the second search point
-    variable gain    4.5e-4
+    # The sequencer's search constants (rtl/hp_seq.sv)
+    variable band_start 16
+    variable fine_mid   256
+    variable fine_step  128
+    variable short      16
+    variable long       64
 
-    # aim: pulse to rising crossing within aim_window of a cycle, else one
-    # slide of slide codes
-    variable aim_window   0.2
-    variable slide        64
+    # Aim: the first pulse meets the rising a0 - b0 crossing within
+    # aim_window of a cycle, else FINE slides by slide codes to close the
+    # gap, at most aim_rounds times. VR lags a FINE step by about dac_tau.
+    variable aim_window 0.2
+    variable slide      64
+    variable aim_rounds 3
+    variable dac_tau    3.5e-9
 
-    # VR's lag after a FINE step, from the step response at tt (schematic)
-    variable dac_tau      3.5e-9
+    # The bench pulses the first edge alone with SEG high and holds INJ_EN
+    # and SEG over the edge at which hp_ctrl takes over, because the logic's
+    # own outputs arrive after that edge's pulse. The logic then blanks for
+    # 16 periods and must leave its acquisition gear within acquire_limit
+    # periods of the first pulse. The tracked window is
+    # settled by hp::track::window over its last two windows of measured
+    # periods once tracked_least periods have passed, and goes on by extend
+    # periods up to tracked_most.
+    variable acquire_limit 48
+    variable tracked_least 32
+    variable tracked_most  96
+    variable extend        8
+    variable measured      16
 
-    # Injection starts with SEG high for capture periods. Tracking runs
-    # track periods, then measured ones, and goes on by extend periods while
-    # the correction is over one LSB of drift, up to most periods in all.
-    # FINE then returns to the preset with injection on for held_settle and
-    # held_count periods, unless the preset's offset is over held_limit (a
-    # share), twice the +-0.8 % lock range.
-    variable capture      1
-    variable track        0
-    variable measured     2
-    variable extend       1
-    variable most         6
-    variable held_settle  1
-    variable held_count   1
-    variable held_limit   0.016
+    # Own null run: the injected ring with the logic out, FINE at these
+    # offsets from the tracked code, settle and count periods each
+    variable null_offsets {-4 0 4}
+    variable null_settle  4
+    variable null_count   4
 
-    # The injection strength of the nominal part at tt, SEG low (loop bench
-    # at tt on the extracted core of the lvt ring). A null run of its own at
-    # three FINE codes would cost each sample some 24 settled periods, more
-    # than its budget, so the null comes from the tracked window's correction
-    # through this slope.
-    variable beta         0.710
+    # The nominal part's injection strength at tt, band 1, SEG low, from its
+    # own null run (tclsh bench/ringil.tcl --nominal 1, extracted core).
+    # Samples run with --null 0 read spe through it, and every sample
+    # prints spe through it beside its own.
+    variable beta 0.765
 
     # calibration deck time step (s), and the periods CAL stays high with
     # one vote a bit (three reads for each of six bits)
     variable cal_step     500e-12
     variable cal_periods  18
+
+    # transient length, far past the longest sample
+    variable horizon 8e-6
 }
 
 # ---------------------------------------------------------------------------
@@ -80,13 +98,15 @@ proc hp::ringil::Names {prefix count} {
 # at tens of volts, and seed 11's operating point put a detector's trim well
 # at 29 V, where the ladder holds itself up and the detector never decides.
 # The wells are therefore set near their working level for the operating
-# point, and Wells checks them.
-proc hp::ringil::Nodesets {} {
+# point, by a nodeset or, where seed 7 still found the false solution from
+# the band search's first codes, by an .ic, and Wells checks them.
+proc hp::ringil::Nodesets {{kind nodeset}} {
+    if {$kind ni {nodeset ic}} { error "ringil: the wells are set by .nodeset or .ic, not '$kind'" }
     set nodes {}
     foreach detector {xearly xpol} {
         foreach well {wn wp} { lappend nodes "v(xana.$detector.$well)=1.7" }
     }
-    list ".nodeset [join $nodes]"
+    list ".$kind [join $nodes]"
 }
 
 # Control lines that print both detectors' wells at the operating point,
@@ -116,6 +136,14 @@ proc hp::ringil::check_wells {text vdd} {
     }
 }
 
+proc hp::ringil::Well_vectors {} {
+    set vectors {}
+    foreach detector {xearly xpol} {
+        foreach well {wn wp} { lappend vectors v(xana.$detector.$well) }
+    }
+    return $vectors
+}
+
 # Both detectors' trim wells within the supply at the session's last point
 proc hp::ringil::Wells {sessionName vdd} {
     upvar 1 $sessionName session
@@ -134,8 +162,8 @@ proc hp::ringil::Wells {sessionName vdd} {
 
 # The analog part that both decks share, line for line: every device is
 # placed in the same order, so one seed gives each device the same draw in
-# both (checked by Draws).
-proc hp::ringil::Analog {rig band} {
+# both (checked by check_copy).
+proc hp::ringil::Analog {rig band {wells nodeset}} {
     set vdd  [dict get $rig vdd]
     set root [dict get $rig root]
     set trims [concat [Names cte 6] [Names ctp 6]]
@@ -148,7 +176,7 @@ proc hp::ringil::Analog {rig band} {
                 "ccal [join $trims] ckr early pol ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cntclk hp_clockgen"] \
         "Xcount   vdd 0 cntclk cen cclr cnt_gclk cnt_clear cnt_clearb hp_counter_front"]
     for {set k 0} {$k < 8} {incr k} { lappend lines "Xlane$k   vdd 0 ph$k hp_laneload" }
-    lappend lines "Cearly   early 0 5f" "Cpol     pol 0 5f" "" {*}[Nodesets] "" \
+    lappend lines "Cearly   early 0 5f" "Cpol     pol 0 5f" "" {*}[Nodesets $wells] "" \
         "* supply and reference pad" \
         "Vdd      vdd      0 {vdd}" \
         "Vref     refsrc   0 [hp::start::reference_source]" \
@@ -214,13 +242,19 @@ proc hp::ringil::cal_deck {rig path step mismatch} {
     hp::spice::write $path [join $out \n]\n
 }
 
-# The sample deck: hp_ctrl through d_cosim drives FINE from reset on, the
-# detectors hold the codes that the calibration found, and INJ_EN and SEG
-# are the logic's or the bench's, whichever is high.
-proc hp::ringil::deck {rig preset N trim path} {
+# The sample deck: the bench sets BAND and, through the logic's FINE preset
+# inputs, FINE until hp_ctrl takes over; the detectors hold the codes that
+# the calibration found, and INJ_EN and SEG are the logic's or the bench's,
+# whichever is high. The deck starts at the band search's first codes.
+# Setting wells to ic holds the detectors' wells for the operating point
+# instead of only guiding it there.
+proc hp::ringil::deck {rig N trim path {wells nodeset}} {
+    variable band_start
+    variable fine_mid
     set vdd [dict get $rig vdd]
+    set preset [dict create band $band_start fine $fine_mid]
     lassign $trim early pol
-    set lines [list "holdphase ringil sample at N = $N" {*}[Analog $rig [dict get $preset band]]]
+    set lines [list "holdphase ringil sample at N = $N" {*}[Analog $rig [dict get $preset band] $wells]]
     lappend lines "* detector codes" "Vcal     ccal     0 dc 0" \
         {*}[Bus vte [Names cte 6] $early $vdd] {*}[Bus vtp [Names ctp 6] $pol $vdd] "" \
         "* hp_ctrl; its count is not used" \
@@ -248,7 +282,8 @@ proc hp::ringil::deck {rig preset N trim path} {
     foreach node [concat [Names bd 5] [Names tre 6] [Names trp 6] {cal cnt_en cnt_clr start pd}] {
         lappend lines "Cu_$node $node 0 5f"
     }
-    lappend lines ".options method=trap xtrtol=7 rshunt=1e12" ".end"
+    lappend lines "" "* only what the bench reads is kept" ".save [join [concat [Vectors] [Well_vectors]]]" \
+        ".options method=trap xtrtol=7 rshunt=1e12" ".end"
     hp::spice::write $path [join $lines \n]\n
 }
 
@@ -420,13 +455,181 @@ proc hp::ringil::frequency {edges from to} {
     expr {[cycles $edges $from $to] / ($to - $from)}
 }
 
-# The code at which a line through two measured codes meets the target
-proc hp::ringil::secant {code0 f0 code1 f1 target} {
-    set where hp::ringil::secant
-    foreach name {code0 f0 code1 f1 target} { hp::measure::Number $where $name [set $name] }
-    if {$f1 == $f0} { error "$where: FINE $code0 and $code1 give the same frequency" }
-    expr {$code0 + ($target - $f0) * ($code1 - $code0) / double($f1 - $f0)}
+# ---------------------------------------------------------------------------
+# measures
+# ---------------------------------------------------------------------------
+
+# Ring cycles between two times, from the rising edges around each end
+# interpolated linearly, so that a window of whole reference periods holds
+# the disturbance of every reference edge exactly as often.
+proc hp::ringil::cycles {edges from to} {
+    set where hp::ringil::cycles
+    hp::measure::Numbers $where edges $edges 2
+    hp::measure::Increasing $where edges $edges
+    hp::measure::Number $where from $from
+    hp::measure::Number $where to $to
+    if {!($to > $from)} { error "$where: the window ends at $to s, not after its start at $from s" }
+    set index {}
+    foreach t [list $from $to] {
+        set k [lsearch -real -sorted -bisect $edges $t]
+        if {$k < 0 || $k + 1 >= [llength $edges]} {
+            error "$where: no ring edge on both sides of [format %.4g $t] s"
+        }
+        set t0 [lindex $edges $k]
+        set t1 [lindex $edges $k+1]
+        lappend index [expr {$k + ($t - $t0) / ($t1 - $t0)}]
+    }
+    expr {[lindex $index 1] - [lindex $index 0]}
 }
+
+proc hp::ringil::frequency {edges from to} {
+    expr {[cycles $edges $from $to] / ($to - $from)}
+}
+
+# The count a window of periods reference periods reads from a ring at
+# frequency f: the nearest whole count, which is the counter's likeliest
+# reading whatever the ring's phase at the gate.
+proc hp::ringil::count {f periods} {
+    set where hp::ringil::count
+    hp::measure::Positive $where f $f
+    hp::measure::Integer $where periods $periods 1
+    expr {round($f * $periods / $hp::ringil::f_ref)}
+}
+
+# ---------------------------------------------------------------------------
+# band and fine search
+# ---------------------------------------------------------------------------
+
+# hp_div: the quotient rounded, saturating at 18 bits, all ones for a zero
+# divisor
+proc hp::ringil::divide {numerator denominator} {
+    set where hp::ringil::divide
+    hp::measure::Integer $where numerator $numerator 0
+    hp::measure::Integer $where denominator $denominator 0
+    set most [expr {(1 << 18) - 1}]
+    if {$denominator == 0} { return $most }
+    set quotient [expr {($numerator + $denominator / 2) / $denominator}]
+    expr {$quotient > $most ? $most : $quotient}
+}
+
+# FINE moved by a quotient towards a count's error, saturating at the
+# rails, as hp_seq's stepped
+proc hp::ringil::Stepped {fine positive quotient} {
+    if {$positive} {
+        expr {$fine + ($quotient & 511) > 511 || $quotient > 511 ? 511 : $fine + ($quotient & 511)}
+    } else {
+        expr {$quotient > $fine ? 0 : $fine - ($quotient & 511)}
+    }
+}
+
+# The sequencer's band and fine searches (hp_seq S_BAND, S_NEAR, S_FINE) at
+# ratio N. measure is a command prefix called with band, FINE, the window's
+# reference periods and the search step (band, near or fine), which returns
+# the count. Returns band and fine as the capture would take them, fail
+# (empty, slow, fast or rail) and every window as {step band fine periods
+# count}.
+proc hp::ringil::search {measure N} {
+    variable band_start
+    variable fine_mid
+    variable fine_step
+    variable short
+    variable long
+    hp::measure::Integer hp::ringil::search N $N 8
+    set target      [expr {$short * $N}]
+    set target_long [expr {$long * $N}]
+    set windows {}
+    set read {{step band fine periods} {
+        upvar 1 measure measure windows windows
+        set count [{*}$measure $band $fine $periods $step]
+        if {![regexp {^(0|[1-9][0-9]*)$} $count]} {
+            error "hp::ringil::search: the $step window at band $band FINE $fine read '$count', not a count"
+        }
+        lappend windows [list $step $band $fine $periods $count]
+        return $count
+    }}
+    set result {{band fine fail} {
+        upvar 1 windows windows
+        dict create band $band fine $fine fail $fail windows $windows
+    }}
+
+    # binary search at mid FINE for the slowest band that counts above
+    set band $band_start
+    set fine $fine_mid
+    set bit 4
+    set have_best 0
+    while {1} {
+        set count [apply $read band $band $fine $short]
+        set kept [expr {$count > $target ? $band : $band & ~(1 << $bit)}]
+        set had $have_best
+        if {$count > $target} {
+            set best_band  $band
+            set best_count $count
+            set have_best  1
+        }
+        if {$bit == 0} break
+        set band [expr {$kept | (1 << ($bit - 1))}]
+        incr bit -1
+    }
+
+    # the edges of the range, then the nearer of B and B + 1
+    set next 1
+    if {!$had && $count <= $target} {
+        set band 0
+        set count [apply $read near 0 $fine $short]
+        if {$count > $target} {
+            set best_band  0
+            set best_count $count
+            set band 1
+        } else {
+            set count_mid $count
+            set count [apply $read near 0 511 $short]
+            if {$count < $target} { return [apply $result 0 $fine_mid slow] }
+            set fine_up 1
+            set fine [expr {$fine_mid + $fine_step}]
+            set next 0
+        }
+    } elseif {$kept == 31} {
+        set band 31
+        set count [apply $read near 31 0 $short]
+        if {$count > $target} { return [apply $result 31 $fine_mid fast] }
+        set count_mid $best_count
+        set fine_up 0
+        set fine [expr {$fine_mid - $fine_step}]
+        set next 0
+    } else {
+        set band [expr {$kept + 1}]
+    }
+    if {$next} {
+        set count [apply $read near $band $fine_mid $short]
+        if {abs($target - $count) < abs($best_count - $target)} {
+            set count_mid $count
+        } else {
+            set band      $best_band
+            set count_mid $best_count
+        }
+        set fine_up [expr {$count_mid < $target}]
+        set fine [expr {$fine_up ? $fine_mid + $fine_step : $fine_mid - $fine_step}]
+    }
+
+    # secant steps: the slope from mid to mid +/- 128 over the short window,
+    # then one long window at the first estimate
+    set count [apply $read fine $band $fine $short]
+    set slope [expr {$count - $count_mid}]
+    if {$fine_up ? $slope <= 0 : $slope >= 0} { return [apply $result $band $fine rail] }
+    set error [expr {$target - $count}]
+    set quotient [divide [expr {(abs($error) << 7) & 0x3ffff}] [expr {abs($slope) & 0x7ff}]]
+    set fine [Stepped $fine [expr {$error >= 0}] $quotient]
+    set count [apply $read fine $band $fine $long]
+    set error [expr {$target_long - $count}]
+    set quotient [divide [expr {(abs($error) << 5) & 0x3ffff}] [expr {abs($slope) & 0x7ff}]]
+    set fine [Stepped $fine [expr {$error >= 0}] $quotient]
+    if {$fine == 0 || $fine == 511} { return [apply $result $band $fine rail] }
+    apply $result $band $fine ""
+}
+
+# ---------------------------------------------------------------------------
+# phase spacing
+# ---------------------------------------------------------------------------
 
 # Mean PH_k to PH_k+1 time less T/8, in ps, over the PH_k edges inside a
 # window of whole reference periods, each paired with the first PH_k+1 edge
@@ -477,33 +680,154 @@ proc hp::ringil::spacing {phases from to T} {
     dict create worst_ps $worst worst_k $worst_k errors_ps $errors
 }
 
+# Rising differential crossings of the ring in phase order PH0 .. PH7
+# (a0 - b0, b1 - a1, a2 - b2, b3 - a3 and their mirror images), from nodes,
+# a dict of the eight node waveforms a0 .. b3 on times. The switch shorts a0
+# to b0 under the pulse, so each list keeps the first crossing of a burst.
+proc hp::ringil::differential {times nodes T} {
+    set where hp::ringil::differential
+    hp::measure::Positive $where T $T
+    set phases {}
+    foreach {plus minus} {a0 b0 b1 a1 a2 b2 b3 a3 b0 a0 a1 b1 b2 a2 a3 b3} {
+        foreach node [list $plus $minus] {
+            if {![dict exists $nodes $node]} { error "$where: no waveform for ring node $node" }
+        }
+        set difference [hp::measure::difference [dict get $nodes $plus] [dict get $nodes $minus]]
+        set edges [hp::measure::crossings $times $difference 0 rise]
+        if {![llength $edges]} { error "$where: $plus - $minus never rises through zero" }
+        lappend phases [hp::measure::debounce $edges [expr {$T / 2}]]
+    }
+    return $phases
+}
+
+# ---------------------------------------------------------------------------
+# CPU time
+# ---------------------------------------------------------------------------
+
+# User plus system time in seconds from the text of /proc/PID/stat, with
+# the time of waited-for children when children is 1. The name field is
+# skipped up to its last parenthesis, since it may hold spaces.
+proc hp::ringil::cpu_seconds {text ticks {children 1}} {
+    set where hp::ringil::cpu_seconds
+    hp::measure::Integer $where ticks $ticks 1
+    set close [string last ")" $text]
+    if {$close < 0} { error "$where: '[string range $text 0 40]' is not a process status line" }
+    set fields [split [string trim [string range $text [expr {$close + 1}] end]]]
+    set used [lrange $fields 11 [expr {$children ? 14 : 12}]]
+    if {[llength $used] != ($children ? 4 : 2)} { error "$where: the status line ends before its times" }
+    foreach value $used {
+        if {![regexp {^[0-9]+$} $value]} { error "$where: time field '$value' is not a tick count" }
+    }
+    expr {[::tcl::mathop::+ {*}$used] / double($ticks)}
+}
+
+namespace eval hp::ringil {
+    variable ticks ""
+}
+
+# This process alone, without any child
+proc hp::ringil::Cpu_own {} {
+    variable ticks
+    if {$ticks eq ""} { set ticks [exec getconf CLK_TCK] }
+    set in [open /proc/[pid]/stat]
+    set total [cpu_seconds [read $in] $ticks 0]
+    close $in
+    return $total
+}
+
+# This process with its finished children, and the running ngspice
+# sessions given by pid, which are not counted until they are waited for
+proc hp::ringil::Cpu {{sessions {}}} {
+    variable ticks
+    if {$ticks eq ""} { set ticks [exec getconf CLK_TCK] }
+    set in [open /proc/[pid]/stat]
+    set total [cpu_seconds [read $in] $ticks 1]
+    close $in
+    foreach id $sessions {
+        if {[catch {open /proc/$id/stat} in]} continue
+        set total [expr {$total + [cpu_seconds [read $in] $ticks 0]}]
+        close $in
+    }
+    return $total
+}
+
 # ---------------------------------------------------------------------------
 # sample run
 # ---------------------------------------------------------------------------
 
+namespace eval hp::ringil {
+    # the running sample: session, plot, wave file, present stop, codes on
+    # the ring, first CKR edge, the last window's ring edges and frequency
+    variable run {}
+}
+
 proc hp::ringil::Vectors {} {
-    set vectors {v(ckr) v(xana.inj) v(xana.a0) v(xana.b0) v(early) v(pol) v(early_q) v(pol_q) v(tracking) v(inj_en)
-                 v(seg) v(locked)}
+    set vectors {v(ckr) v(xana.inj) v(early) v(pol) v(early_q) v(pol_q) v(tracking) v(inj_en) v(seg) v(locked)}
+    foreach node {a0 a1 a2 a3 b0 b1 b2 b3} { lappend vectors v(xana.$node) }
     for {set k 0} {$k < 8} {incr k} { lappend vectors v(ph$k) }
     for {set bit 0} {$bit < 9} {incr bit} { lappend vectors v(fine$bit) }
     return $vectors
 }
 
-# Runs the session on to time stop and returns its waveform so far
-proc hp::ringil::Look {sessionName stop file} {
-    upvar 1 $sessionName session
-    hp::spice::send session "delete all"
-    hp::spice::send session "stop when time > [format %.6g $stop]"
+proc hp::ringil::Send {command} {
+    variable run
+    set session [dict get $run session]
+    set text [hp::spice::send session $command]
+    dict set run session $session
+    return $text
+}
+
+# Runs the transient on to time stop
+proc hp::ringil::Advance {stop} {
+    variable run
+    if {!($stop > [dict get $run now])} { error "ringil: stop [format %.6g $stop] s is not after [format %.6g [dict get $run now]] s" }
+    Send "delete all"
+    Send "stop when time > [format %.9g $stop]"
+    set session [dict get $run session]
     hp::spice::run_to session resume $stop
-    hp::spice::send session "wrdata $file [join [Vectors]]"
-    set wave [hp::wave::read $file]
-    if {[lindex [dict get $wave time] end] < $stop - 1e-12} {
-        error "ringil: the transient ended at [lindex [dict get $wave time] end] s, before $stop s ($file)"
+    dict set run session $session
+    dict set run now $stop
+}
+
+# The waveform from time from up to the present stop. The stretch is cut
+# out into a plot of its own before it is written, so that each look reads
+# only what it needs rather than the whole run.
+proc hp::ringil::Look {from} {
+    variable run
+    set plot [dict get $run plot]
+    set file [dict get $run file]
+    set now  [dict get $run now]
+    if {!($from < $now)} { error "ringil: a look from [format %.6g $from] s starts after the run's end" }
+    Send "setplot new"
+    Send "let hp_n = length($plot.time)"
+    Send "let hp_lo = hp_n - mean($plot.time ge [format %.9g $from]) * hp_n"
+    Send "let time = $plot.time\[hp_lo,hp_n-1\]"
+    set names {}
+    set k 0
+    foreach vector [Vectors] {
+        Send "let hp_$k = $plot.$vector\[hp_lo,hp_n-1\]"
+        lappend names hp_$k
+        incr k
+    }
+    Send "setscale time"
+    Send "wrdata $file [join $names]"
+    set answer [Send "echo hp_cut \$curplot"]
+    if {![regexp -line {^hp_cut (\S+)$} $answer -> cut] || $cut eq $plot} { error "ringil: the cut-out plot has no name of its own" }
+    Send "setplot $plot"
+    Send "destroy $cut"
+
+    set cutout [hp::wave::read $file]
+    set wave [dict create time [dict get $cutout time]]
+    foreach vector [Vectors] name $names { dict set wave $vector [hp::wave::vector $cutout $name] }
+    set times [dict get $wave time]
+    if {[lindex $times end] < $now - 1e-12 || [lindex $times 0] > $from + 1e-9} {
+        error "ringil: the look holds [lindex $times 0] to [lindex $times end] s, not [format %.6g $from] to [format %.6g $now] s"
     }
     return $wave
 }
 
-# Edges of a waveform: reference clock, pulse centres, PH0 .. PH7 rising
+# Edges of a look: reference clock, pulse centres, PH0 .. PH7 rising at the
+# lane-load inputs and the ring's differential crossings in the same order
 proc hp::ringil::Edges {wave vdd T} {
     set times [dict get $wave time]
     set level [expr {$vdd / 2.0}]
@@ -511,28 +835,93 @@ proc hp::ringil::Edges {wave vdd T} {
     for {set k 0} {$k < 8} {incr k} {
         lappend phases [hp::measure::debounce [hp::measure::crossings $times [dict get $wave v(ph$k)] $level rise] [expr {$T / 2}]]
     }
+    set nodes [dict create]
+    foreach node {a0 a1 a2 a3 b0 b1 b2 b3} { dict set nodes $node [dict get $wave v(xana.$node)] }
     set inj [dict get $wave v(xana.inj)]
     dict create \
         ckr     [hp::measure::crossings $times [dict get $wave v(ckr)] $level rise] \
         centres [hp::null::centres [hp::measure::crossings $times $inj $level rise] [hp::measure::crossings $times $inj $level fall]] \
         phases  $phases \
-        ring    [hp::measure::debounce [hp::measure::crossings $times [hp::measure::difference \
-                     [dict get $wave v(xana.a0)] [dict get $wave v(xana.b0)]] 0 rise] [expr {$T / 2}]]
+        ring    [differential $times $nodes $T]
 }
 
-# The first reference edge at or after time t
-proc hp::ringil::Edge_after {ckr t} {
-    foreach edge $ckr { if {$edge >= $t} { return $edge } }
-    error "ringil: no reference edge after [format %.4g $t] s"
+# The first reference edge at or after time t, on the grid of the first
+# CKR edge
+proc hp::ringil::Grid {t} {
+    variable run
+    set t_ref [expr {1.0 / $hp::ringil::f_ref}]
+    set first [dict get $run ckr0]
+    expr {$first + ceil(($t - $first) / $t_ref - 1e-6) * $t_ref}
 }
 
-# Sets FINE on the preset inputs, which drive the DAC until tracking starts
-proc hp::ringil::Fine {sessionName code vdd} {
-    upvar 1 $sessionName session
-    if {$code < 0 || $code > 511} { error "ringil: FINE $code lies outside 0 to 511" }
-    for {set bit 0} {$bit < 9} {incr bit} {
-        hp::spice::send session "alter vfp$bit = [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
+# The CKR edge of a look within a nanosecond of time t
+proc hp::ringil::Clock {ckr t} {
+    foreach edge $ckr {
+        if {abs($edge - $t) < 1e-9} { return $edge }
     }
+    error "ringil: no reference edge near [format %.6g $t] s"
+}
+
+# Sets BAND on its bench sources and FINE on the logic's preset inputs,
+# which drive the DAC until the logic takes over; only bits that change
+# are altered.
+proc hp::ringil::Codes {band fine} {
+    variable run
+    set vdd [dict get $run vdd]
+    if {$band < 0 || $band > 31} { error "ringil: BAND $band lies outside 0 to 31" }
+    if {$fine < 0 || $fine > 511} { error "ringil: FINE $fine lies outside 0 to 511" }
+    foreach {source width value old} [list vvbb 5 $band [dict get $run band] vfp 9 $fine [dict get $run fine]] {
+        for {set bit 0} {$bit < $width} {incr bit} {
+            set level [expr {($value >> $bit) & 1}]
+            if {$level != (($old >> $bit) & 1)} { Send "alter $source$bit = [expr {$level ? $vdd : 0}]" }
+        }
+    }
+    dict set run band $band
+    dict set run fine $fine
+}
+
+# Bits of a bench bus set all at once, as the logic's band preset inputs
+proc hp::ringil::Bits {source value width} {
+    variable run
+    set vdd [dict get $run vdd]
+    for {set bit 0} {$bit < $width} {incr bit} {
+        Send "alter $source$bit = [expr {(($value >> $bit) & 1) ? $vdd : 0}]"
+    }
+}
+
+# One search window, free-running at band and FINE: returns the count that
+# its frequency gives over periods reference periods. Every window's
+# frequency and CPU time are kept in the run.
+proc hp::ringil::Window {band fine periods step} {
+    variable run
+    variable f_ref
+    variable window_settle
+    variable window_periods
+    variable margin
+    set t_ref [expr {1.0 / $f_ref}]
+    set vdd   [dict get $run vdd]
+    set used  [Cpu [dict get $run pids]]
+    Codes $band $fine
+    set from [Grid [expr {[dict get $run now] + $window_settle * $t_ref - $margin}]]
+    set to   [expr {$from + $window_periods * $t_ref}]
+    Advance [expr {$to + $margin}]
+    set wave  [Look [expr {$from - $margin}]]
+    set times [dict get $wave time]
+    set ckr   [hp::measure::crossings $times [dict get $wave v(ckr)] [expr {$vdd / 2.0}] rise]
+    set from  [Clock $ckr $from]
+    set to    [Clock $ckr $to]
+    set ph0   [hp::measure::crossings $times [dict get $wave v(ph0)] [expr {$vdd / 2.0}] rise]
+    set f     [frequency $ph0 $from $to]
+    set nodes [dict create]
+    foreach node {a0 a1 a2 a3 b0 b1 b2 b3} { dict set nodes $node [dict get $wave v(xana.$node)] }
+    set ring  [differential $times $nodes [expr {1.0 / $f}]]
+    set count [count $f $periods]
+    dict set run ring [lindex $ring 0]
+    dict set run f $f
+    dict set run ckr_last [lindex $ckr end]
+    dict lappend run windows [dict create step $step band $band fine $fine periods $periods f $f count $count \
+        cpu [expr {[Cpu [dict get $run pids]] - $used}]]
+    return $count
 }
 
 # Phase of the ring's rising a0 - b0 crossing against a pulse centre, in
@@ -542,63 +931,132 @@ proc hp::ringil::Phase {ring centre f} {
     expr {$offset - round($offset)}
 }
 
-# Injection points (undisturbed offset, correction) between two times whose
-# injections follow each other by exactly N PH0 edges
-proc hp::ringil::Points {edges N from to} {
-    set centres [lmap c [dict get $edges centres] { if {$c < $from || $c > $to} continue; set c }]
-    if {![llength $centres]} { return {} }
-    hp::null::points [lindex [dict get $edges phases] 0] $centres $N
-}
-
-# Reference periods in a window whose two pulses hold other than N PH0 edges
-proc hp::ringil::Slips {edges N from to} {
-    set centres [lmap c [dict get $edges centres] { if {$c < $from || $c > $to} continue; set c }]
-    if {[llength $centres] < 2} { error "ringil: [llength $centres] pulse(s) between [format %.4g $from] and [format %.4g $to] s, 2 needed" }
-    set wrong 0
-    foreach count [hp::track::counts [lindex [dict get $edges phases] 0] $centres] {
-        if {$count != $N} { incr wrong }
-    }
-    return $wrong
-}
-
-# One mismatch sample at ratio N from the preset codes (band, fine), in the
-# run folder dir. Every figure found is put in the variable foundName as it
-# is measured, so that a run that stops early still shows how far it came.
-# Fails when a simulation fails, a measure is missing or the sample does not
-# lock; failure names the rule when the run itself went through.
-proc hp::ringil::sample {rig preset N dir foundName} {
-    upvar 1 $foundName found
+# The first pulse centre after the present stop whose pulse meets the ring's
+# rising crossing within aim_window, from the last window's crossings at its
+# frequency. Where none of the next two does, FINE slides by slide codes
+# (slope, Hz a code) for the time that closes the gap and comes back, and
+# the ring is looked at again. Returns the centre and the slides used.
+proc hp::ringil::Aim {slope} {
+    variable run
     variable f_ref
-    variable settle
-    variable gain
     variable aim_window
     variable slide
-    variable capture
-    variable track
-    variable measured
+    variable aim_rounds
+    variable dac_tau
+    set t_ref [expr {1.0 / $f_ref}]
+    set vdd   [dict get $run vdd]
+    set band  [dict get $run band]
+    set fine  [dict get $run fine]
+    set f     [dict get $run f]
+    for {set round 0} {$round <= $aim_rounds} {incr round} {
+        set now  [dict get $run now]
+        set ring [dict get $run ring]
+        set candidates {}
+        for {set k 1} {[llength $candidates] < 2} {incr k} {
+            set centre [expr {[dict get $run ckr_last] + $k * $t_ref + $hp::null::pulse_delay}]
+            if {$centre - 0.45 * $t_ref > $now + 1e-9} { lappend candidates $centre }
+        }
+        foreach centre $candidates {
+            if {abs([Phase $ring $centre $f]) <= $aim_window} { return [list $centre $round] }
+        }
+        if {$round == $aim_rounds} break
+
+        # A positive gap puts the pulse after the edge: slow the ring.
+        set gap  [Phase $ring [lindex $candidates end] $f]
+        set code [expr {$gap > 0 ? $fine - $slide : $fine + $slide}]
+        if {$code < 0 || $code > 511} {
+            set code [expr {2 * $fine - $code}]
+            set gap  [expr {$gap > 0 ? $gap - 1 : $gap + 1}]
+        }
+        set hold [expr {abs($gap) / abs($slope * ($code - $fine))}]
+        Codes $band $code
+        Advance [expr {$now + $hold}]
+        Codes $band $fine
+        Advance [expr {$now + $hold + 5 * $dac_tau}]
+        set wave  [Look [expr {[dict get $run now] - 12e-9}]]
+        set times [dict get $wave time]
+        set nodes [dict create]
+        foreach node {a0 a1 a2 a3 b0 b1 b2 b3} { dict set nodes $node [dict get $wave v(xana.$node)] }
+        dict set run ring [lindex [differential $times $nodes [expr {1.0 / $f}]] 0]
+        set ckr [hp::measure::crossings $times [dict get $wave v(ckr)] [expr {$vdd / 2.0}] rise]
+        if {[llength $ckr]} { dict set run ckr_last [lindex $ckr end] }
+    }
+    error "ringil: no pulse met the ring's rising crossing after $aim_rounds slides"
+}
+
+# Samples of the tracked periods in a look: those after the first sample at
+# which the tracking flag reads high
+proc hp::ringil::Tracked {samples start} {
+    set t_ref [expr {1.0 / $hp::ringil::f_ref}]
+    lmap s $samples { if {[dict get $s edge] < $start + 0.5 * $t_ref} continue; set s }
+}
+
+# Mean offset and correction (ps) of the injections between two times
+proc hp::ringil::Injections {edges N from to} {
+    set centres [lmap c [dict get $edges centres] { if {$c < $from || $c > $to} continue; set c }]
+    set points [hp::null::points [lindex [dict get $edges phases] 0] $centres $N]
+    if {[llength $points] != [llength $centres] || ![llength $points]} {
+        error "ringil: [llength $points] of [llength $centres] injection(s) between [format %.6g $from] and [format %.6g $to] s have whole crossing lists"
+    }
+    set count [llength $points]
+    dict create points $points count $count \
+        offset_ps     [expr {[::tcl::mathop::+ {*}[lmap p $points { dict get $p offset }]] / $count * 1e12}] \
+        correction_ps [expr {[::tcl::mathop::+ {*}[lmap p $points { dict get $p correction }]] / $count * 1e12}]
+}
+
+proc hp::ringil::Option {settings key fallback} {
+    expr {[dict exists $settings $key] ? [dict get $settings $key] : $fallback}
+}
+
+proc hp::ringil::Part {name start} {
+    variable run
+    set now [Cpu [dict get $run pids]]
+    dict set run parts $name [expr {$now - $start}]
+    return $now
+}
+
+# One mismatch sample at ratio N in the run folder dir: the detectors
+# calibrated, band and FINE searched, the first pulse aimed, then hp_ctrl
+# tracking until its window is settled, and with setting null 1 a null run
+# of its own. Every figure found is put in the variable foundName as it is
+# measured, so that a run that stops early still shows how far it came.
+# Fails when a simulation fails, a measure is missing or a step of the
+# product's procedure fails; failures lists the window's unmet rules.
+proc hp::ringil::sample {rig N dir foundName {settings {}}} {
+    upvar 1 $foundName found
+    variable run
+    variable f_ref
+    variable margin
+    variable acquire_limit
+    variable tracked_least
+    variable tracked_most
     variable extend
-    variable most
-    variable held_settle
-    variable held_count
-    variable held_limit
+    variable measured
+    variable null_offsets
+    variable null_settle
+    variable null_count
     variable beta
     variable cal_step
     variable cal_periods
+    variable horizon
+    variable fine_mid
+    variable fine_step
     set vdd    [dict get $rig vdd]
-    set T_ref  [expr {1.0 / $f_ref}]
-    set T      [expr {$T_ref / $N}]
+    set t_ref  [expr {1.0 / $f_ref}]
+    set T      [expr {$t_ref / $N}]
     set target [expr {$N * $f_ref}]
-    set preset_fine [dict get $preset fine]
-    set file   [file join $dir sample.dat]
-    set found  [dict create netlist [netlist_kind [dict get $rig cells]] band [dict get $preset band] preset_fine $preset_fine]
-    set clock0 [clock milliseconds]
+    set found  [dict create netlist [netlist_kind [dict get $rig cells]]]
+    set start  [Cpu]
 
     # detector calibration on the sample's own detector devices
-    set deck [deck $rig $preset $N {32 32} [file join $dir sample.sp]]
+    set deck [deck $rig $N {32 32} [file join $dir sample.sp]]
     set session [hp::spice::session $deck]
     foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} { hp::spice::send session $command }
+    set run [dict create session $session pids [pid [dict get $session pipe]] file [file join $dir sample.dat] \
+        vdd $vdd now 0.0 band $hp::ringil::band_start fine $fine_mid windows {} parts {}]
     try {
         set copied [mismatch session {xana.xearly. xana.xpol.}]
+        dict set run session $session
         set text [hp::spice::run [cal_deck $rig [file join $dir cal.sp] $cal_step $copied]]
         dict set found copied [check_copy $copied $text]
         check_wells $text $vdd
@@ -608,198 +1066,194 @@ proc hp::ringil::sample {rig preset N dir foundName} {
             error "ringil: the detector calibration failed ([dict get $values failures] failures, CAL high [dict get $values cal_periods] periods)"
         }
         set trim [list [expr {round([dict get $values trim_early])}] [expr {round([dict get $values trim_pol])}]]
-        dict set found cal_s [expr {([clock milliseconds] - $clock0) / 1000.0}]
         dict set found trim_early [lindex $trim 0]
         dict set found trim_pol   [lindex $trim 1]
-        foreach prefix {vvte vtpe} code [list [lindex $trim 0] [lindex $trim 0]] {
-            for {set bit 0} {$bit < 6} {incr bit} { hp::spice::send session "alter $prefix$bit = [expr {(($code >> $bit) & 1) ? $vdd : 0}]" }
-        }
-        foreach prefix {vvtp vtpp} code [list [lindex $trim 1] [lindex $trim 1]] {
-            for {set bit 0} {$bit < 6} {incr bit} { hp::spice::send session "alter $prefix$bit = [expr {(($code >> $bit) & 1) ? $vdd : 0}]" }
-        }
+        set codes [list vvte [lindex $trim 0] vtpe [lindex $trim 0] vvtp [lindex $trim 1] vtpp [lindex $trim 1]]
+        foreach {bus code} $codes { Bits $bus $code 6 }
+        set mark [Part calibration $start]
 
-        # free-running at the preset: window A, one reference period
+        # free-running from START release to the first reference edge, the
+        # deck written again with its wells held where they start off the
+        # supply
         set step [expr {$T / 50}]
-        set stop [expr {$settle + $T_ref + 3e-9}]
-        hp::spice::send session "stop when time > [format %.6g $stop]"
-        hp::spice::run_to session "tran [format %.3g [expr {$step / 4}]] 4u 0 [format %.3g $step]" $stop
-        Wells session $vdd
-        hp::spice::send session "wrdata $file [join [Vectors]]"
-        set edges [Edges [hp::wave::read $file] $vdd $T]
-        set ckr [dict get $edges ckr]
-        set a0 [Edge_after $ckr $settle]
-        set a1 [Edge_after $ckr [expr {$a0 + $T_ref / 2}]]
-        set f_preset [frequency [lindex [dict get $edges phases] 0] $a0 $a1]
-        dict set found offset_pct [expr {($f_preset / $target - 1) * 100}]
-
-        # second point: the code that the nominal step puts on target, moved
-        # so that the ring slides onto the pulse over window B
-        set now  $stop
-        set b1   [expr {$a1 + 2 * $T_ref}]
-        set aim  [Phase [dict get $edges ring] [expr {$a1 + $T_ref + $hp::null::pulse_delay}] $f_preset]
-        set aim  [expr {$aim + ($f_preset - $target) * ($now - $a1 - $T_ref)}]
-        set aim  [expr {$aim - round($aim)}]
-        set guess [expr {$preset_fine - ($f_preset / $target - 1) / $gain}]
-        set move  [expr {-$aim / ($gain * $target * ($b1 - $now))}]
-        set second [expr {max(0, min(511, round($guess + $move)))}]
-        if {abs($second - $preset_fine) < 8} { set second [expr {$preset_fine + ($second >= $preset_fine ? 8 : -8)}] }
-        Fine session $second $vdd
-        set stop [expr {$b1 + 2e-9}]
-        hp::spice::send session "delete all"
-        hp::spice::send session "stop when time > [format %.6g $stop]"
-        hp::spice::run_to session resume $stop
-        hp::spice::send session "wrdata $file [join [Vectors]]"
-        set edges [Edges [hp::wave::read $file] $vdd $T]
-        set ckr [dict get $edges ckr]
-        set b0 [Edge_after $ckr [expr {$b1 - 1.5 * $T_ref}]]
-        set b1 [Edge_after $ckr [expr {$b0 + $T_ref / 2}]]
-        set f_second [frequency [lindex [dict get $edges phases] 0] $b0 $b1]
-        set exact [secant $preset_fine $f_preset $second $f_second $target]
-        set share [expr {($f_second - $f_preset) / ($second - $preset_fine) / $target}]
-        set start [expr {round($exact)}]
-        if {$start < 0 || $start > 511} { error "ringil: the fine search puts N x fREF at FINE [format %.1f $exact], outside 0 to 511" }
-        dict set found second_fine $second
-        dict set found search_fine $exact
-        dict set found step_pct [expr {$share * 100}]
-        Fine session $start $vdd
-        set now $stop
-
-        # Aim: the rising crossing's phase at the coming pulses, forecast
-        # from window B at the new code's frequency, which VR reaches about
-        # dac_tau after a code change. When no pulse within two periods is
-        # near enough, FINE is moved by slide codes for the time that closes
-        # the gap, whose two code changes cancel in VR's lag.
-        set ring  [dict get $edges ring]
-        set f_start [expr {$f_preset + ($start - $preset_fine) * ($f_second - $f_preset) / double($second - $preset_fine)}]
-        set last  [lindex $ckr end]
-        set forecast {{centre} {
-            upvar 1 ring ring f_second f_second f_start f_start now now
-            set offset [expr {[hp::ringil::Phase $ring $centre $f_second]
-                              - ($f_second - $f_start) * ($centre - $now - $hp::ringil::dac_tau)}]
-            expr {$offset - round($offset)}
-        }}
-        set chosen ""
-        for {set k 1} {$k <= 3} {incr k} {
-            set centre [expr {$last + $k * $T_ref + $hp::null::pulse_delay}]
-            if {$centre - 0.45 * $T_ref < $now + 1e-9 || $k > 2} continue
-            if {abs([apply $forecast $centre]) <= $aim_window} { set chosen $centre; break }
-        }
-        if {$chosen eq ""} {
-            set gap  [apply $forecast [expr {$last + 2 * $T_ref + $hp::null::pulse_delay}]]
-            set code [expr {max(0, min(511, $gap > 0 ? $start - $slide : $start + $slide))}]
-            set hold [expr {abs($gap) / abs(($f_second - $f_preset) / double($second - $preset_fine) * ($code - $start))}]
-            Fine session $code $vdd
-            hp::spice::send session "delete all"
-            hp::spice::send session "stop when time > [format %.6g [expr {$now + $hold}]]"
-            hp::spice::run_to session resume [expr {$now + $hold}]
-            Fine session $start $vdd
-            set slid [expr {$gap > 0 ? -abs($gap) : abs($gap)}]
-            for {set k 1} {$k <= 4} {incr k} {
-                set centre [expr {$last + $k * $T_ref + $hp::null::pulse_delay}]
-                if {$centre - 0.45 * $T_ref < $now + $hold + 4 * $hp::ringil::dac_tau} continue
-                set offset [expr {[apply $forecast $centre] + $slid}]
-                set offset [expr {$offset - round($offset)}]
-                if {abs($offset) <= $aim_window} { set chosen $centre; break }
+        set first [expr {$hp::start::ref_first + 2e-9}]
+        foreach wells {nodeset ic} {
+            if {$wells eq "ic"} {
+                set session [dict get $run session]
+                hp::spice::finish session
+                set session [hp::spice::session [deck $rig $N {32 32} [file join $dir sample.sp] ic]]
+                foreach command {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"} { hp::spice::send session $command }
+                dict set run session $session
+                dict set run pids [pid [dict get $session pipe]]
+                dict set run band $hp::ringil::band_start
+                dict set run fine $fine_mid
+                foreach {bus code} $codes { Bits $bus $code 6 }
             }
-            if {$chosen eq ""} { error "ringil: no pulse within four periods meets the ring after one slide" }
-            dict set found slides 1
+            dict set run now 0.0
+            Send "stop when time > [format %.9g $first]"
+            set session [dict get $run session]
+            hp::spice::run_to session "tran [format %.3g [expr {$step / 4}]] [format %.3g $horizon] 0 [format %.3g $step]" $first
+            dict set run session $session
+            dict set run now $first
+            set answer [Send "echo hp_plot \$curplot"]
+            if {![regexp -line {^hp_plot (\S+)$} $answer -> plot]} { error "ringil: the transient's plot has no name" }
+            dict set run plot $plot
+            set session [dict get $run session]
+            set failed [catch {Wells session $vdd} message]
+            dict set run session $session
+            if {!$failed} break
+            if {$wells eq "ic"} { error $message }
+            dict set found wells_nodeset $message
         }
-        dict set found aim_cycles [apply $forecast $chosen]
+        dict set found wells $wells
+        set wave [Look 0]
+        set ckr [hp::measure::crossings [dict get $wave time] [dict get $wave v(ckr)] [expr {$vdd / 2.0}] rise]
+        if {![llength $ckr]} { error "ringil: CKR did not rise by [format %.3g $first] s" }
+        dict set run ckr0 [lindex $ckr 0]
 
-        # injection from the aimed pulse, SEG high for the capture, and
-        # hp_ctrl tracking from its first capture edge
-        set raise [expr {$chosen - 0.45 * $T_ref}]
-        hp::spice::send session "delete all"
-        hp::spice::send session "stop when time > [format %.6g $raise]"
-        hp::spice::run_to session resume $raise
-        foreach source {vbinj vbseg} { hp::spice::send session "alter $source = $vdd" }
-        set injected $chosen
-        dict set found free_s [expr {([clock milliseconds] - $clock0) / 1000.0 - [dict get $found cal_s]}]
-        dict set found injection_ns [expr {$injected * 1e9}]
-        set stop [expr {$injected + ($capture - 0.45) * $T_ref}]
-        hp::spice::send session "delete all"
-        hp::spice::send session "stop when time > [format %.6g $stop]"
-        hp::spice::run_to session resume $stop
-        hp::spice::send session "alter vbseg = 0"
-        hp::spice::send session "alter vtgo = $vdd"
+        # band and fine searches on the counts of shortened windows
+        set searched [search hp::ringil::Window $N]
+        dict set found band [dict get $searched band]
+        dict set found fine [dict get $searched fine]
+        dict set found search [dict get $searched windows]
+        set windows [dict get $run windows]
+        set cpu_of {{steps} { upvar 1 windows windows; ::tcl::mathop::+ 0 {*}[lmap w $windows {
+            if {[dict get $w step] ni $steps} continue; dict get $w cpu }] }}
+        dict set run parts band [expr {[Cpu [dict get $run pids]] - $mark - [apply $cpu_of fine]}]
+        if {[dict get $searched fail] ne ""} {
+            dict set run parts fine [apply $cpu_of fine]
+            error "ringil: the search failed ([dict get $searched fail]) at band [dict get $searched band] FINE [dict get $searched fine]"
+        }
 
-        # tracked periods, counted from the edge at which the logic took over
-        set lsb_ps [expr {$N * $T * abs($share) * 1e12}]
-        dict set found lsb_ps $lsb_ps
-        # The logic takes over on the edge after TRACK_GO, and the run goes
-        # on just past the last measured period, far enough for the edges
-        # that close it.
-        set stop [expr {$injected - $hp::null::pulse_delay + ($track + $measured + 1) * $T_ref + 3e-9}]
+        # the free-running offset at the chosen codes, one window more
+        set band [dict get $searched band]
+        set fine [dict get $searched fine]
+        Window $band $fine $hp::ringil::short final
+        set windows [dict get $run windows]
+        dict set found offset_pct [expr {([dict get $run f] / $target - 1) * 100}]
+        dict set run parts fine [apply $cpu_of {fine final}]
+        set mark [Cpu [dict get $run pids]]
+
+        # FINE's slope from the search's mid and second windows
+        set mid    [lindex [lmap w $windows { if {[dict get $w band] != $band || [dict get $w fine] != $fine_mid} continue; set w }] end]
+        set second [lindex [lmap w $windows { if {[dict get $w step] ne "fine"} continue; set w }] 0]
+        if {$mid eq "" || $second eq ""} { error "ringil: the search holds no mid and second window at band $band" }
+        set slope [expr {([dict get $second f] - [dict get $mid f]) / double([dict get $second fine] - $fine_mid)}]
+        dict set found step_pct [expr {$slope / $target * 100}]
+
+        # aimed first pulse with SEG high, hp_ctrl taking over on the next
+        # edge as its capture fires, at the band and FINE found
+        lassign [Aim $slope] chosen slides
+        dict set found slides $slides
+        Bits vbp $band 5
+        Advance [expr {$chosen - 0.45 * $t_ref}]
+        foreach source {vbinj vbseg} { Send "alter $source = $vdd" }
+        Advance [expr {$chosen + 0.55 * $t_ref}]
+        Send "alter vtgo = $vdd"
+        Advance [expr {$chosen + 1.55 * $t_ref}]
+        foreach source {vbinj vbseg} { Send "alter $source = 0" }
+        dict set found injection_ns [expr {$chosen * 1e9}]
+        set go [expr {$chosen - $hp::null::pulse_delay + $t_ref}]
+
+        # blanking and acquisition until the tracking flag
+        Advance [expr {$go + 16 * $t_ref}]
         while {1} {
-            set wave  [Look session $stop $file]
-            set edges [Edges $wave $vdd $T]
+            Advance [expr {[dict get $run now] + 4 * $t_ref}]
+            set wave [Look [expr {$go - 0.2 * $t_ref}]]
             set samples [hp::track::samples $wave $vdd]
-            set go [lsearch -exact [lmap s $samples { dict get $s inj_en }] 1]
-            if {$go < 0} { error "ringil: hp_ctrl did not start tracking by [format %.1f [expr {$stop * 1e9}]] ns" }
-            set go_edge [dict get [lindex $samples $go] edge]
-            set tracked [expr {[llength $samples] - $go}]
-            if {$tracked >= $track + $measured} {
-                set window [lrange $samples end-[expr {$measured - 1}] end]
-                set from [dict get [lindex $window 0] edge]
-                set to   [expr {[dict get [lindex $window end] edge] + $T_ref}]
-                set points [Points $edges $N [expr {$from - 0.1 * $T_ref}] [expr {$to - 0.1 * $T_ref}]]
-                if {[llength $points] < $measured} { error "ringil: [llength $points] injection point(s) in the tracked window, $measured needed" }
-                set correction [expr {[::tcl::mathop::+ {*}[lmap p $points { dict get $p correction }]] / [llength $points] * 1e12}]
-                if {abs($correction) <= $lsb_ps || $tracked >= $most} break
+            set tracking [lsearch -exact [lmap s $samples { expr {[dict get $s inj_en] && [dict get $s tracking]} }] 1]
+            if {$tracking >= 0} break
+            if {[dict get $run now] - $chosen > $acquire_limit * $t_ref} {
+                error "ringil: hp_ctrl did not leave its acquisition gear within $acquire_limit periods"
             }
-            set stop [expr {$stop + $extend * $T_ref}]
         }
-        dict set found tracked_periods $tracked
-        dict set found go_ns [expr {$go_edge * 1e9}]
-        dict set found correction_ps $correction
-        dict set found fine_tracked [lmap s $window { dict get $s fine }]
-        dict set found early_tracked [lmap s $window { dict get $s early_q }]
-        dict set found pol_wrong [llength [lsearch -all -exact [lmap s [lrange $samples $go end] { dict get $s pol_q }] 0]]
-        dict set found slips [Slips $edges $N [expr {$from - 0.1 * $T_ref}] [expr {$to - 0.1 * $T_ref}]]
-        set tracked_window [list $from $to]
-        set tracked_points $points
-        set tracked_spacing [spacing [dict get $edges phases] $from $to $T]
-        dict set found spacing_tracked_ps [dict get $tracked_spacing worst_ps]
-        dict set found spacing_tracked_all [dict get $tracked_spacing errors_ps]
+        set tracked_from [dict get [lindex $samples $tracking] edge]
+        dict set found acquired_periods [expr {round(($tracked_from - $go) / $t_ref)}]
+        set mark [Part capture $mark]
 
-        # FINE back to the preset with injection on and no tracking
-        if {abs([dict get $found offset_pct]) <= $held_limit * 100} {
-            set back $stop
-            Fine session $preset_fine $vdd
-            hp::spice::send session "alter vtgo = 0"
-            set last [lindex [dict get $edges ckr] end]
-            set held_from [expr {$last + ceil(($back + ($held_settle - 0.1) * $T_ref - $last) / $T_ref) * $T_ref}]
-            set stop [expr {$held_from + $held_count * $T_ref + 3e-9}]
-            set wave  [Look session $stop $file]
-            set edges [Edges $wave $vdd $T]
-            set held_from [Edge_after [dict get $edges ckr] [expr {$held_from - 0.1 * $T_ref}]]
-            set held_to   [expr {$held_from + $held_count * $T_ref}]
-            set slipped [Slips $edges $N [expr {$held_from - 0.1 * $T_ref}] [expr {$held_to + 0.1 * $T_ref}]]
-            dict set found held_slips $slipped
-            if {$slipped == 0} {
-                dict set found spacing_held_ps [dict get [spacing [dict get $edges phases] $held_from $held_to $T] worst_ps]
+        # tracked window, settled by the loop bench's rule
+        set periods $tracked_least
+        while {1} {
+            set last [expr {$tracked_from + $periods * $t_ref}]
+            if {$last + $t_ref + $margin > [dict get $run now]} { Advance [expr {$last + $t_ref + $margin}] }
+            set wave    [Look [expr {$last - (2 * $measured + 1) * $t_ref}]]
+            set edges   [Edges $wave $vdd $T]
+            set samples [Tracked [hp::track::samples $wave $vdd] $tracked_from]
+            set samples [lrange $samples end-[expr {2 * $measured - 1}] end]
+            if {abs([dict get [lindex $samples end] edge] - $last) > 1e-9} {
+                error "ringil: the tracked window's last sample is at [dict get [lindex $samples end] edge] s, not $last s"
             }
+            set cross  [lindex [dict get $edges phases] 0]
+            set window [hp::track::window $samples $cross [dict get $edges centres] $N 0.0 $measured]
+            if {![llength [dict get $window failures]] || $periods >= $tracked_most} break
+            incr periods $extend
         }
+        dict set found tracked_periods $periods
+        dict set found failures [dict get $window failures]
+        foreach key {early_share early_share_prev fine_span pol_wrong count_wrong} { dict set found $key [dict get $window $key] }
+        set from [expr {[dict get [lindex $samples $measured] edge] - 0.1 * $t_ref}]
+        set to   [expr {$last + 0.9 * $t_ref}]
+        set injections [Injections $edges $N $from $to]
+        set offset     [dict get $injections offset_ps]
+        set correction [dict get $injections correction_ps]
+        dict set found correction_ps $correction
+        dict set found offset_ps $offset
+        dict set found fine_tracked [lmap s [lrange $samples $measured end] { dict get $s fine }]
+        dict set found beta $beta
+        dict set found null_ps [expr {$offset + $correction / $beta}]
+        dict set found spe_ps [expr {-$correction / $beta}]
+        dict set found spe_prev_ps [expr {[dict get $window spe_prev_ps] - [dict get $found null_ps]}]
+        set lane [spacing [dict get $edges phases] $from $to $T]
+        set ring [spacing [dict get $edges ring] $from $to $T]
+        dict set found spacing_lane_ps  [dict get $lane worst_ps]
+        dict set found spacing_lane_all [dict get $lane errors_ps]
+        dict set found spacing_ring_ps  [dict get $ring worst_ps]
+        dict set found spacing_ring_all [dict get $ring errors_ps]
+        set mark [Part track $mark]
+
+        # own null: the injected ring at FINE offsets from the tracked code,
+        # the logic handing FINE and INJ_EN back to the bench's sources
+        if {[Option $settings null 0]} {
+            set code [lindex [dict get $found fine_tracked] end]
+            Advance [expr {$last + 1.55 * $t_ref}]
+            Send "alter vbinj = $vdd"
+            if {$band >= 12} { Send "alter vbseg = $vdd" }
+            set runs {}
+            foreach shift $null_offsets {
+                Codes $band [expr {$code + $shift}]
+                if {$shift == [lindex $null_offsets 0]} { Send "alter vtgo = 0" }
+                set from [expr {[dict get $run now] + $null_settle * $t_ref}]
+                set to   [expr {$from + $null_count * $t_ref}]
+                Advance [expr {$to + $t_ref}]
+                set points [Injections [Edges [Look [expr {$from - $t_ref}]] $vdd $T] $N $from $to]
+                lappend runs [dict create fine [expr {$code + $shift}] points [dict get $points points] \
+                    offset_ps [dict get $points offset_ps] correction_ps [dict get $points correction_ps]]
+            }
+            set fitted [hp::null::fit_runs $runs]
+            dict set found null_runs $runs
+            dict set found beta_own [dict get $fitted beta]
+            dict set found null_own_ps [expr {[dict get $fitted null] * 1e12}]
+            dict set found spe_nominal_beta_ps [dict get $found spe_ps]
+            dict set found spe_prev_nominal_beta_ps [dict get $found spe_prev_ps]
+            dict set found beta [dict get $fitted beta]
+            dict set found null_ps [dict get $found null_own_ps]
+            dict set found spe_ps [expr {$offset - [dict get $found null_ps]}]
+            dict set found spe_prev_ps [expr {[dict get $window spe_prev_ps] - [dict get $found null_ps]}]
+            set mark [Part null $mark]
+        }
+        set session [dict get $run session]
         hp::spice::finish session
-        dict set found run_s [expr {([clock milliseconds] - $clock0) / 1000.0}]
     } on error {message options} {
+        set session [dict get $run session]
         catch {hp::spice::finish session}
+        dict set found parts [dict get $run parts]
+        dict set found cpu_s [expr {[Cpu] - $start}]
+        dict set found cpu_tcl_s [Cpu_own]
         return -options $options $message
     }
-
-    # The null lies where the injection would make no correction, on a line
-    # of slope -beta through the tracked window's mean offset and correction.
-    set offset [expr {[::tcl::mathop::+ {*}[lmap p $tracked_points { dict get $p offset }]] / [llength $tracked_points]}]
-    dict set found beta $beta
-    dict set found null_ps [expr {$offset * 1e12 + [dict get $found correction_ps] / $beta}]
-    dict set found spe_ps [expr {-[dict get $found correction_ps] / $beta}]
-
-    # lock over the tracked window
-    set failures {}
-    if {[dict get $found slips] != 0} { lappend failures slips }
-    if {[dict get $found pol_wrong] != 0} { lappend failures pol_wrong }
-    if {abs([dict get $found correction_ps]) > $lsb_ps} { lappend failures correction_over_lsb }
-    dict set found failures $failures
+    dict set found parts [dict get $run parts]
+    dict set found cpu_s [expr {[Cpu] - $start}]
+    dict set found cpu_tcl_s [Cpu_own]
     return $found
 }
 
@@ -807,8 +1261,8 @@ proc hp::ringil::sample {rig preset N dir foundName} {
 # report
 # ---------------------------------------------------------------------------
 
-# One line of every figure a sample has reached, "-" for the rest
-proc hp::ringil::report {seed found} {
+# Lines of every figure a sample has reached, "-" for the rest
+proc hp::ringil::report {label found} {
     set show {{key format} {
         upvar 1 found found
         if {![dict exists $found $key]} { return - }
@@ -816,25 +1270,77 @@ proc hp::ringil::report {seed found} {
         if {[llength $value] > 1} { return [join [lmap v $value { format $format $v }] " "] }
         format $format $value
     }}
-    set lines [list [format "seed %s (%s, tt): trims EARLY %s POL %s from %s copied elements" $seed \
+    set lines [list [format "sample %s (%s core, tt): trims EARLY %s POL %s from %s copied elements" $label \
         [apply $show netlist %s] [apply $show trim_early %d] [apply $show trim_pol %d] [apply $show copied %d]]]
-    lappend lines [format "  free-running at band %s FINE %s: offset %s %%; second point FINE %s, N x fREF at FINE %s, step %s %% a code" \
-        [apply $show band %d] [apply $show preset_fine %d] [apply $show offset_pct %+.3f] [apply $show second_fine %d] \
-        [apply $show search_fine %.2f] [apply $show step_pct %.4f]]
-    lappend lines [format "  injection at %s ns after %s slide(s), tracking from %s ns for %s periods, FINE %s, EARLY %s" \
-        [apply $show injection_ns %.1f] [expr {[dict exists $found slides] ? [dict get $found slides] : 0}] \
-        [apply $show go_ns %.1f] [apply $show tracked_periods %d] [apply $show fine_tracked %d] [apply $show early_tracked %d]]
-    lappend lines [format "  tracked: spacing %s ps (PH0..PH7: %s), spe %s ps, correction %s ps (one LSB %s ps), null %s ps (beta %s), slips %s, POL wrong %s" \
-        [apply $show spacing_tracked_ps %+.2f] [apply $show spacing_tracked_all %+.1f] [apply $show spe_ps %+.2f] \
-        [apply $show correction_ps %+.2f] [apply $show lsb_ps %.1f] [apply $show null_ps %.1f] [apply $show beta %.3f] \
-        [apply $show slips %d] [apply $show pol_wrong %d]]
-    set held [expr {![dict exists $found held_slips] ? ([dict exists $found run_s] ? "not run, the preset's offset is over twice the lock range" : "-") : [dict get $found held_slips] == 0
-        ? "[apply $show spacing_held_ps %+.2f] ps" : "no lock ([dict get $found held_slips] periods without N edges)"}]
-    lappend lines "  held at the preset FINE, no tracking: spacing $held"
-    lappend lines [format "  wall time: calibration %s s, free-running search %s s, whole run %s s" \
-        [apply $show cal_s %.1f] [apply $show free_s %.1f] [apply $show run_s %.1f]]
+    if {[dict exists $found wells_nodeset]} {
+        lappend lines "  wells held by .ic for the operating point, since with the nodeset [string map {"ringil: " ""} [dict get $found wells_nodeset]]"
+    }
+    if {[dict exists $found search]} {
+        set trail [lmap w [dict get $found search] {
+            lassign $w step band fine periods count
+            format "%s %d/%d:%d" $step $band $fine $count
+        }]
+        lappend lines "  search windows (step band/FINE:count): [join $trail {, }]"
+    }
+    lappend lines [format "  chosen band %s FINE %s: free-running offset %s %%, FINE step %s %% a code" \
+        [apply $show band %d] [apply $show fine %d] [apply $show offset_pct %+.3f] [apply $show step_pct %.4f]]
+    lappend lines [format "  first pulse at %s ns after %s slide(s), %s period(s) to tracking, %s tracked periods" \
+        [apply $show injection_ns %.1f] [apply $show slides %d] [apply $show acquired_periods %d] [apply $show tracked_periods %d]]
+    lappend lines [format "  settled windows: spe %s then %s ps, EARLY high %s then %s, FINE span %s (%s), POL wrong %s, count wrong %s" \
+        [apply $show spe_prev_ps %+.2f] [apply $show spe_ps %+.2f] [apply $show early_share_prev %.3f] \
+        [apply $show early_share %.3f] [apply $show fine_span %d] [apply $show fine_tracked %d] \
+        [apply $show pol_wrong %d] [apply $show count_wrong %d]]
+    lappend lines [format "  spacing at the ring's crossings %s ps (PH0..PH7: %s)" \
+        [apply $show spacing_ring_ps %+.2f] [apply $show spacing_ring_all %+.1f]]
+    lappend lines [format "  spacing at the lane-load inputs %s ps (PH0..PH7: %s)" \
+        [apply $show spacing_lane_ps %+.2f] [apply $show spacing_lane_all %+.1f]]
+    set source [expr {[dict exists $found beta_own] ? "own null run" : "nominal"}]
+    lappend lines [format "  spe %s ps: offset %s ps, correction %s ps, null %s ps, beta %s (%s)" \
+        [apply $show spe_ps %+.2f] [apply $show offset_ps %.1f] [apply $show correction_ps %+.2f] \
+        [apply $show null_ps %.1f] [apply $show beta %.3f] $source]
+    if {[dict exists $found null_runs]} {
+        set runs [lmap r [dict get $found null_runs] {
+            format "FINE %d offset %.1f correction %+.1f ps" [dict get $r fine] [dict get $r offset_ps] [dict get $r correction_ps]
+        }]
+        lappend lines "  null run: [join $runs {; }]"
+        lappend lines [format "  with the nominal beta %s: spe %s then %s ps" [format %.3g $hp::ringil::beta] \
+            [apply $show spe_prev_nominal_beta_ps %+.2f] [apply $show spe_nominal_beta_ps %+.2f]]
+    }
+    set parts [expr {[dict exists $found parts] ? [dict get $found parts] : {}}]
+    set cpu [lmap part {calibration band fine capture track null} {
+        format "%s %s" $part [expr {[dict exists $parts $part] ? [format %.1f [dict get $parts $part]] : "-"}]
+    }]
+    lappend lines "  CPU s: [join $cpu {, }], whole sample [apply $show cpu_s %.1f] (of which Tcl [apply $show cpu_tcl_s %.1f])"
     if {[dict exists $found failures] && [llength [dict get $found failures]]} {
-        lappend lines "  failed: [join [dict get $found failures] {, }]"
+        lappend lines "  not settled in [apply $show tracked_periods %d] periods: [join [dict get $found failures] {, }]"
+    }
+    join $lines \n
+}
+
+# Every figure reached, as name = value lines for signoff and the table
+proc hp::ringil::figures {found} {
+    set lines {}
+    foreach {name key format} {
+        spacing_err_ps      spacing_lane_ps      abs    spe_ps            spe_ps           abs
+        spacing_signed_ps   spacing_lane_ps      %.4g   spe_signed_ps     spe_ps           %.4g
+        spacing_ring_ps     spacing_ring_ps      %.4g   spe_prev_ps       spe_prev_ps      %.4g
+        early_share         early_share          %.4g   early_share_prev  early_share_prev %.4g
+        offset_pct          offset_pct           %.4g   band              band             %d
+        fine                fine                 %d     correction_ps     correction_ps    %.4g
+        beta                beta                 %.4g   null_ps           null_ps          %.4g
+        beta_own            beta_own             %.4g   null_own_ps       null_own_ps      %.4g
+        spe_nominal_beta_ps spe_nominal_beta_ps  %.4g   tracked_periods   tracked_periods  %d
+        trim_early          trim_early           %d     trim_pol          trim_pol         %d
+        cpu_s               cpu_s                %.1f   cpu_tcl_s         cpu_tcl_s        %.1f
+    } {
+        if {![dict exists $found $key]} continue
+        set value [dict get $found $key]
+        if {$format eq "abs"} { set value [expr {abs($value)}]; set format %.4g }
+        if {![string is double -strict $value]} { error "figure $name has no numeric value ('$value')" }
+        lappend lines "$name = [format $format $value]"
+    }
+    if {[dict exists $found parts]} {
+        dict for {part seconds} [dict get $found parts] { lappend lines "cpu_${part}_s = [format %.1f $seconds]" }
     }
     join $lines \n
 }
@@ -939,45 +1445,58 @@ proc hp::ringil::Stats {values} {
     list $mean $sigma $worst
 }
 
-# The samples' table with the mean, sigma and worst of every column
-proc hp::ringil::table {results} {
-    set rows {}
-    set columns {offset_preset_pct spacing_held_ps spacing_signed_ps spe_signed_ps cpu}
-    foreach name $columns { set column($name) {} }
-    foreach {seed entry} $results {
-        set values [hp::spice::values [dict get $entry text]]
-        set cells {}
-        foreach name $columns {
-            if {$name eq "cpu"} {
-                set value [dict get $entry cpu]
-            } else {
-                set value [expr {[dict exists $values [string tolower $name]] ? [dict get $values [string tolower $name]] : ""}]
-            }
-            if {$value ne ""} { lappend column($name) $value }
-            lappend cells $value
-        }
-        lassign $cells offset held spacing spe cpu
-        if {$held eq ""} {
-            set held [expr {[string match "*not run*" [dict get $entry text]] ? "not run" :
-                            [string match "*spacing no lock*" [dict get $entry text]] ? "no lock" : "-"}]
-        }
-        set note [expr {[dict get $entry status] == 0 ? "" : [lindex [split [string trim [dict get $entry text]] \n] end]}]
-        lappend rows [format "%-6s %10s %12s %12s %9s %8s  %s" $seed \
-            [Cell $offset %+.3f] [Cell $held %+.2f] [Cell $spacing %+.2f] [Cell $spe %+.2f] [Cell $cpu %.1f] $note]
+namespace eval hp::ringil {
+    # table columns: figure, heading, width, format, summed over the samples
+    variable columns {
+        band              band        4  %d     0
+        fine              FINE        4  %d     0
+        offset_pct        "offset %"  8  %+.3f  1
+        spacing_ring_ps   "ring ps"   8  %+.2f  1
+        spacing_signed_ps "lane ps"   8  %+.2f  1
+        spe_prev_ps       "spe1 ps"   8  %+.2f  0
+        spe_signed_ps     "spe ps"    8  %+.2f  1
+        spe_nominal_beta_ps "spe0 ps" 8  %+.2f  1
+        early_share_prev  EARLY1      6  %.2f   0
+        early_share       EARLY       6  %.2f   0
+        beta              beta        5  %.3f   1
+        null_ps           "null ps"   7  %.1f   0
+        tracked_periods   tracked     7  %d     0
+        cpu               "CPU s"     7  %.1f   1
     }
-    set lines [list [format "%-6s %10s %12s %12s %9s %8s" seed "offset %" "held ps" "spacing ps" "spe ps" "CPU s"]]
-    lappend lines {*}$rows
-    foreach label {mean sigma worst} index {0 1 2} {
-        set cells [lmap name $columns { lindex [Stats $column($name)] $index }]
-        lassign $cells offset held spacing spe cpu
-        if {$label eq "worst"} { set cpu [expr {[llength $column(cpu)] ? [tcl::mathfunc::max {*}$column(cpu)] : "-"}] }
-        lappend lines [format "%-6s %10s %12s %12s %9s %8s" $label \
-            [Cell $offset %+.3f] [Cell $held %+.2f] [Cell $spacing %+.2f] [Cell $spe %+.2f] [Cell $cpu %.1f]]
-    }
-    join $lines \n
 }
 
-proc hp::ringil::Cell {value format} {
-    if {![string is double -strict $value]} { return $value }
-    format $format $value
+# The samples' table with the mean, sigma and worst of the summed columns.
+# A sample that failed keeps its row, its figures as far as it came and
+# its last line as the note; the nominal part is left out of the summary.
+proc hp::ringil::table {results} {
+    variable columns
+    set head [format %-8s sample]
+    foreach {name heading width format summed} $columns { append head [format " %${width}s" $heading] }
+    set lines [list $head]
+    foreach {name heading width format summed} $columns { set column($name) {} }
+    foreach {label entry} $results {
+        set values [hp::spice::values [dict get $entry text]]
+        set row [format %-8s $label]
+        foreach {name heading width format summed} $columns {
+            set value [expr {$name eq "cpu" ? [dict get $entry cpu] : [dict exists $values $name] ? [dict get $values $name] : ""}]
+            if {$value ne "" && $summed && $label ne "nominal"} { lappend column($name) $value }
+            if {$value ne ""} { set value [format $format $value] } else { set value - }
+            append row [format " %${width}s" $value]
+        }
+        if {[dict get $entry status] != 0} {
+            append row "  failed: [lindex [split [string trim [dict get $entry text]] \n] end]"
+        }
+        lappend lines $row
+    }
+    foreach label {mean sigma worst} index {0 1 2} {
+        set row [format %-8s $label]
+        foreach {name heading width format summed} $columns {
+            set value [expr {$summed ? [lindex [Stats $column($name)] $index] : "-"}]
+            if {$label eq "worst" && $name eq "cpu" && [llength $column(cpu)]} { set value [tcl::mathfunc::max {*}$column(cpu)] }
+            if {[string is double -strict $value]} { set value [format $format $value] }
+            append row [format " %${width}s" $value]
+        }
+        lappend lines $row
+    }
+    join $lines \n
 }

@@ -69,3 +69,32 @@ ip/hp_ring.spice lost its cw_ wire loads in the work tree (an uncommitted change
 20-sample run was going, so its samples ran on two different rings (seed 2 ran at
 1238.5 ps before the change and at 1198.5 ps after it, both steady for 300 ns). The reported run uses
 the schematics committed at 6b32639, unpacked into a scratch folder with the bench files beside them.
+
+## 9 The first look read its own command back
+
+The reworked bench stopped at its first look on the nominal part with "curplot.time: no such
+variable". It took the transient's plot name from the answer to `echo hp_plot $curplot`, and the
+first line of that answer is the command itself as ngspice echoes it in pipe mode, so the name read
+was the literal `$curplot`. The plot names are now read from a line that begins with the marker.
+
+## 10 Acquisition ended on the capture transient
+
+The first whole run of the nominal part (band 1, FINE 179) left the acquisition gear 9 periods after
+the aimed pulse and then read EARLY high in every one of the last 32 of 96 tracked periods, with FINE
+moving from 181 to 179 at the tracking gear's 1/64 code a period. It failed unsettled at spe -21.9 ps
+against its own null. hp_ringil_logic started hp_track as at the end of its blanking, so the
+acquisition gear read EARLY while the phase was still settling from the aimed pulse, saw a sign change
+there and handed over to the slow gear two codes from the detector zero. The wrapper now starts
+hp_track as on the edge at which its capture fires, blanking included, as the product does. The same
+part then left acquisition after 22 periods and settled after 80 tracked periods at -9.4 ps.
+
+## 11 The nominal beta does not stand for a sample's own null
+
+Note 5 read spe as the tracked correction divided by the nominal beta. With a null run of their own
+(FINE at -4, 0 and +4 codes from the tracked code, 4 settling and 4 measured periods each) the nominal
+part and seed 9 gave beta 0.765 and 0.768, yet their tracked points lay 3 to 4 ps off their own null
+lines: spe -9.41 ps against the null and -13.52 ps through the beta (nominal), -17.19 and -13.73 ps
+(seed 9). At the same FINE code the null run and the tracked window gave the same correction within
+0.6 ps but offsets 4.2 ps apart (seed 9, FINE 236). The spread of beta therefore does not bound the
+error of the shortcut. Every sample now runs its own null after the tracked window (about 180 CPU-s),
+and spe through the nominal beta is printed beside it. Where the 4 ps comes from has not been found.
