@@ -262,7 +262,9 @@ proc hp::spice::run_to {handleName command stop} {
     set text [send handle $command [list $misreport]]
     if {[string first $misreport $text] >= 0} {
         set answer [send handle "print time\[length(time)-1\]"]
-        if {![regexp {=\s*([-+0-9.eE]+)} $answer -> now] || $now < $stop} {
+        # The benches write their stops with six digits, so a run that has
+        # reached its stop may end up to a part in 1e5 short of the value.
+        if {![regexp {=\s*([-+0-9.eE]+)} $answer -> now] || $now < $stop * (1 - 1e-5)} {
             error "ngspice gave up before the breakpoint at $stop s on [dict get $handle deck]: $misreport\n[tail $text 20]"
         }
     }
