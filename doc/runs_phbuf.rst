@@ -167,7 +167,36 @@ Node capacitance at band 0             96.66 fF    92.71 fF
 CPU time (user and system)             3.1 min     3.6 min
 =====================================  ==========  ==========  ==============
 
-6 Open items
+6 Ring context on the balanced core
+===================================
+
+The spread run was made again at tt after the drawn core was balanced (``make phbuf CORNER=tt
+PHBUF_SPREAD=1`` on fe3f204, the new cell, extracted core; 5.2 CPU-minutes and 3.2 minutes wall).
+The crossings and lanes are PH0-1 to PH7-0, and the worst and sigma are over each sample's eight
+spacings.
+
+=========  ==========  ============  ============  ============  ============
+Sample     f, MHz      Cross worst   Cross sigma   Lane worst    Lane sigma
+=========  ==========  ============  ============  ============  ============
+nominal    773.42      +0.55 ps      0.32 ps       -1.17 ps      0.61 ps
+seed 1     774.45      -2.08 ps      1.18 ps       -9.41 ps      6.47 ps
+seed 2     775.01      -3.66 ps      2.43 ps       -7.03 ps      4.66 ps
+seed 3     772.03      +4.74 ps      2.90 ps       +3.00 ps      2.17 ps
+seed 4     775.26      +2.63 ps      1.99 ps       +7.03 ps      4.84 ps
+seed 5     772.57      +4.67 ps      2.59 ps       -2.55 ps      1.81 ps
+seed 6     775.31      -5.23 ps      3.13 ps       -3.44 ps      2.41 ps
+seed 7     774.60      -3.31 ps      2.64 ps       -13.06 ps     8.87 ps
+=========  ==========  ============  ============  ============  ============
+
+Pooled over the 56 spacings of seeds 1 to 7 the sigma is 2.35 ps at the crossings and 4.78 ps at the
+lane inputs, against 4.50 and 6.51 ps on the unbalanced core (section 4). The eight nominal delays
+from the crossings are 198.65 to 200.37 ps, a spread of 1.72 ps (2.39 ps before), and from the node
+middles 2.33 ps (3.92 ps before). The nominal lane spacings lie within 1.17 ps. The bias settles
+within 1 ps in 14.1 ns after START. Seed 7 still puts one lane spacing at -13.1 ps, past the 12 ps
+of the spacing row, with its crossings within 3.3 ps, so the buffers' own spread remains the larger
+share under mismatch.
+
+7 Open items
 ============
 
 The budget of 1.0 ps of delay sigma a buffer is missed, by 2.4 ps rising and 2.25 ps falling at tt. In
@@ -178,4 +207,5 @@ attempts are in doc/failures/phbuf.md).
 The eight nominal delays are not within 1 ps. The nodes of stage 1 (a1 and b1, PH5 and PH1) cross
 every level from 0.3 to 0.9 V 3 to 4 ps later against their differential crossings than the other
 nodes, so no single-ended decision at a fixed level puts the eight within 3 ps. Deciding at each
-node's mean brings the delays from the crossings within 2.39 ps, against 9.47 ps for the old cell.
+node's mean brings the delays from the crossings within 2.39 ps, against 9.47 ps for the old cell,
+and within 1.72 ps on the balanced core (section 6).

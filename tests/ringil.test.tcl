@@ -222,3 +222,19 @@ expect_equal ringil.stats.positive      { lindex [hp::ringil::Stats {-5 7}] 2 } 
 expect_near  ringil.stats.sigma         { lindex [hp::ringil::Stats {1 3}] 1 } [expr {sqrt(2)}] 1e-12
 expect_equal ringil.seeds.list          { hp::ringil::seeds 4-6,1 } {1 4 5 6}
 expect_error ringil.seeds.zero          { hp::ringil::seeds 0-3 } "*whole numbers from 1*"
+
+# ---------------------------------------------------------------------------
+# spacing read back from a sample's report (the plot's input)
+# ---------------------------------------------------------------------------
+
+set ring_errors {0.5 -1.25 2.0 -0.5 0.0 1.0 -1.5 -0.25}
+set lane_errors {3.5 -4.0 6.25 -2.5 1.0 -3.0 0.5 -1.75}
+set report [hp::ringil::report 7 [dict create netlist extracted band 2 fine 380 \
+    spacing_ring_ps 2.0 spacing_ring_all $ring_errors spacing_lane_ps 6.25 spacing_lane_all $lane_errors]]
+set back [hp::ringil::spacings $report]
+expect_equal ringil.spacings.ring       { dict get $back ring } {+0.5 -1.2 +2.0 -0.5 +0.0 +1.0 -1.5 -0.2}
+expect_equal ringil.spacings.lane       { lindex [dict get $back lane] 2 } +6.2
+expect_equal ringil.spacings.unread     { hp::ringil::spacings [hp::ringil::report 7 [dict create band 2]] } {}
+expect_error ringil.spacings.missing    { hp::ringil::spacings "sample 7 failed" } "*0 lines of the ring spacing*"
+expect_error ringil.spacings.short      { hp::ringil::spacings [string map {"-0.2)" ")"} $report] } "*7 ring spacings, 8 expected*"
+expect_error ringil.spacings.garbled    { hp::ringil::spacings [string map {"+6.2" "x"} $report] } "*lane spacing 'x' is no number*"

@@ -72,3 +72,31 @@ proc hp::plot::track {wave vdd dir png null_ps title} {
         "plot '$data' index 1 using 1:2 with points pt 7 ps 0.5 title 'after each injection', $null_ps with lines dt 2 title 'null'" \
         "unset multiplot"] \n]
 }
+
+# Spacing errors of every mismatch sample, PH0-1 to PH7-0, at the ring's
+# differential crossings and at the lane-load inputs; samples is a list of
+# label {ring {8 values} lane {8 values}}.
+proc hp::plot::ringil {samples dir png limit title} {
+    set data [file join $dir ringil_plot.dat]
+    set out [open $data w]
+    set tics {}
+    set x 0
+    foreach {label found} $samples {
+        foreach where {ring lane} offset {-0.12 0.12} {
+            foreach value [dict get $found $where] {
+                puts $out [format "%.2f %.3f %s" [expr {$x + $offset}] $value $where]
+            }
+        }
+        lappend tics "\"$label\" $x"
+        incr x
+    }
+    close $out
+    file mkdir [file dirname $png]
+    gnuplot [join [list \
+        "set terminal pngcairo size 900,450 font ',10' noenhanced" "set output '$png'" "set title '$title'" \
+        "set grid ytics" "set xrange \[-0.6:[expr {$x - 0.4}]\]" "set xtics rotate by 45 right ([join $tics {, }])" \
+        "set ylabel 'spacing error (ps)'" \
+        "plot '$data' using 1:(strcol(3) eq 'ring' ? \$2 : 1/0) with points pt 7 ps 0.6 title 'ring crossings', \
+              '' using 1:(strcol(3) eq 'lane' ? \$2 : 1/0) with points pt 5 ps 0.6 title 'lane-load inputs', \
+              $limit with lines dt 2 lc rgb 'red' title 'limit', -$limit with lines dt 2 lc rgb 'red' notitle"] \n]
+}

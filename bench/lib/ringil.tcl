@@ -1432,6 +1432,30 @@ proc hp::ringil::pool {runs jobs} {
     return $results
 }
 
+# The eight spacing errors (ps, PH0-1 to PH7-0) at the ring's crossings and
+# at the lane-load inputs, read back from a sample's printed report. A
+# sample that ended before its spacing was read gives {}.
+proc hp::ringil::spacings {text} {
+    set found [dict create]
+    foreach where {ring lane} pattern {
+        {spacing at the ring's crossings}
+        {spacing at the lane-load inputs}
+    } {
+        set lines [lsearch -all -inline -glob [split $text \n] "*$pattern *"]
+        if {[llength $lines] != 1} { error "ringil report: [llength $lines] lines of the $where spacing, 1 expected" }
+        if {![regexp {\(PH0\.\.PH7: ([^)]*)\)} [lindex $lines 0] -> values]} {
+            error "ringil report: the $where spacing line has no PH0..PH7 list: '[lindex $lines 0]'"
+        }
+        if {[string trim $values] eq "-"} { return {} }
+        if {[llength $values] != 8} { error "ringil report: [llength $values] $where spacings, 8 expected" }
+        foreach value $values {
+            if {![string is double -strict $value]} { error "ringil report: $where spacing '$value' is no number" }
+        }
+        dict set found $where $values
+    }
+    return $found
+}
+
 # Mean, sample sigma and the value largest in size of a list
 proc hp::ringil::Stats {values} {
     set n [llength $values]
