@@ -106,3 +106,30 @@ twelve. CI is bound by its CPU work, not by the loop bench's length: that work o
 runs its windows one after the other again; the work itself was cut instead (section 7, and the
 step's settled periods after the trim from 20 to 10: the injection's pull dies as (1 - beta) a
 period, so a 5 ps trim leaves under 1e-3 ps after 10).
+
+## 9 Dropping the extracted wire capacitors saves no time
+
+R32 of the design review proposed an extraction that drops coupling too small to move band 0 by
+0.2 %. Before drawing that line, the model bench's null deck at tt (fe3f204, extracted core with
+fingers joined) was run for 100 ns in batch with `rusage all`, once as written and once with all 654
+`Cw` capacitors of hp_osc removed, with five ringil samples running beside both. As written: 3579
+equations, 4085 accepted time points, 18620 iterations, 58.1 to 63.0 s of analysis, of which 43 to
+47 s was device loading, 5.6 to 6.1 s factoring and 2.5 s solving. Without any wire capacitor: the
+same 3579 equations, 4087 time points, 19608 iterations and 59.6 s (44.7 s loading). Of the 654
+capacitors 380 are under 0.1 fF, but a capacitor between two nodes that exist anyway adds no
+equation, and its load is a few operations against a BSIM4 evaluation of each of the 584 MOSFETs (123
+in hp_fdac, 151 in hp_osc, 80 in the buffers) at every iteration. The extraction is therefore kept
+whole: no threshold on coupling moves the bench cost.
+
+The same deck with `.options klu` gave 4.1 s factoring and 1.2 s solving against 5.8 and 2.5 s, about
+6 % of the run. The benches stay on ngspice's default solver, since the recorded figures were made on
+it and a solver change would move them in their last digits.
+
+The loop bench at tt (run on fe3f204 with per-part CPU sampled from /proc every 5 s, others running
+beside it) spent 90 s calibrating, 52 s in the preset search, 76 s in the free-running null trim,
+608 s in the null run (aim, three codes, held window, trim and the 50 ps step, 1.25 us simulated),
+about 910 s in the tracked window (988 ns simulated, 300 ns of it before tracking starts, at 0.84 s a
+simulated ns against 0.6 for the null deck, since the tracked deck keeps the counter's stages and
+d_cosim) and 44 s on the model: 1813 s in all. The model bench at tt spent about 136 s building its
+library and fitting the ring, 62 s calibrating, 430 s in its null run (821 ns simulated), 180 s in
+the eight bring-ups, 10 s in the residual and dither runs and 235 s in the four drift runs: 1052 s.
