@@ -455,37 +455,6 @@ proc hp::ringil::frequency {edges from to} {
     expr {[cycles $edges $from $to] / ($to - $from)}
 }
 
-# ---------------------------------------------------------------------------
-# measures
-# ---------------------------------------------------------------------------
-
-# Ring cycles between two times, from the rising edges around each end
-# interpolated linearly, so that a window of whole reference periods holds
-# the disturbance of every reference edge exactly as often.
-proc hp::ringil::cycles {edges from to} {
-    set where hp::ringil::cycles
-    hp::measure::Numbers $where edges $edges 2
-    hp::measure::Increasing $where edges $edges
-    hp::measure::Number $where from $from
-    hp::measure::Number $where to $to
-    if {!($to > $from)} { error "$where: the window ends at $to s, not after its start at $from s" }
-    set index {}
-    foreach t [list $from $to] {
-        set k [lsearch -real -sorted -bisect $edges $t]
-        if {$k < 0 || $k + 1 >= [llength $edges]} {
-            error "$where: no ring edge on both sides of [format %.4g $t] s"
-        }
-        set t0 [lindex $edges $k]
-        set t1 [lindex $edges $k+1]
-        lappend index [expr {$k + ($t - $t0) / ($t1 - $t0)}]
-    }
-    expr {[lindex $index 1] - [lindex $index 0]}
-}
-
-proc hp::ringil::frequency {edges from to} {
-    expr {[cycles $edges $from $to] / ($to - $from)}
-}
-
 # The count a window of periods reference periods reads from a ring at
 # frequency f: the nearest whole count, which is the counter's likeliest
 # reading whatever the ring's phase at the gate.
