@@ -164,24 +164,25 @@ and after a power-down) cost 10 to 16 CPU-minutes a corner, so they run by ``mak
 reached the wanted mode at every corner, before the bias change of this revision and again after
 it ("holdphase ring start record", sections 3 and 5). On the re-sized ring of the drawn core
 (below) all six reached the wanted mode at ss_cold and ff_cold (``make start``, tree of 83b9733,
-extracted). The table below gives the figures of the CI run on a2ab594, on the extracted core.
+extracted). The table below gives the figures of the CI run on bde37d6, on the extracted core of the
+balanced layout with the redesigned phase buffers.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-Band 0 at FINE 511 (f_high_mhz)        1013 MHz    841.9 MHz   839.5 MHz   1222 MHz    at least 800
-Band 31 at FINE 0 (f_low_mhz)          197.9 MHz   148.5 MHz   138.6 MHz   269.1 MHz   at most 400
-Worst overlap, 400 to 800 MHz          1.31        1.03        1.18        1.54        at least 0.25
-Band 0 with a quarter more node C      810.6 MHz   674.1 MHz   671.9 MHz   977.7 MHz
-Node capacitance at band 0             92.9 fF     96.1 fF     92.3 fF     90.1 fF
+Band 0 at FINE 511 (f_high_mhz)        1027 MHz    853.8 MHz   850.0 MHz   1239 MHz    at least 800
+Band 31 at FINE 0 (f_low_mhz)          197.8 MHz   148.6 MHz   138.7 MHz   268.6 MHz   at most 400
+Worst overlap, 400 to 800 MHz          1.29        1.03        1.17        1.52        at least 0.25
+Node capacitance at band 0             92.1 fF     95.7 fF     91.8 fF     89.0 fF
+CPU time of the bench                  272.5 s     190.7 s     213.4 s     385.2 s
 Kicked start in the wanted mode        1           1           1           1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-Band 0 at full FINE clears 800 MHz by 5 % at both slow corners, against 8 % or more for the core fed
+Band 0 at full FINE clears 800 MHz by 6 % at both slow corners, against 9 % or more for the core fed
 1.0 mA (osc_band0), because hp_fdac's header runs short of headroom near full scale there. The last
 schematic figures (CI run on d7bcfaa) were 1548, 1250, 1293 and 1903 MHz for band 0 at FINE 511.
 The tuning curves are plotted below (`tclsh bench/plots.tcl bands RUNDIR PNG TITLE` on the ring bench
-folders of the CI run on a2ab594).
+folders of the CI run on bde37d6).
 
 .. image:: plots/tuning_tt.png
 .. image:: plots/tuning_ss_hot.png
@@ -189,8 +190,9 @@ folders of the CI run on a2ab594).
 .. image:: plots/tuning_ff_cold.png
 
 The detector samplers of the analog top are not in this rig, because their off switches stalled
-ngspice at ff_cold. They slow the ring by about 1.5 % (section 8), which leaves band 0 with a quarter
-more node capacitance above 990 MHz at every corner.
+ngspice at ff_cold. They slow the ring by about 1.5 % (section 8). The check of band 0 with a quarter
+more node capacitance was a pre-layout margin and is no longer run: the drawn core is extracted in
+every bench (design review, R2).
 
 Drawn core
 ----------
@@ -203,24 +205,30 @@ track has equal length and neighbours at most 90 degrees apart in phase. Each ha
 the channel outwards, the ring slice, the bank's switch strip and its 31 MIM units. The injection
 switch of each stage sits beside its slice at the axis, mirror-symmetric, the dummies' gates on VSS.
 The ring slice draws every pull-down as an lvt device,
-and the lvt implant clears every regular device nearby by more than its rule. The cell is 50.6 by
-132.7 um (hp_osc.area_um2 6710.3), passes the kit's KLayout deck and Magic's full rules with no error
-and matches its schematic in LVS (210 devices, 18 ports), all from ``signoff run signoff/hp_osc.toml``
-in the CI run on a2ab594. Its extracted wiring is 724 fF, 26 to 28 fF a node.
+and the lvt implant clears every regular device nearby by more than its rule. Each node track ends at its last via, a0 and a1 sit 0.7 and 1.4 um from their
+neighbours, and a VSS shield runs between a0 and a3 (b0 and b3), so that the nominal differential
+crossings lie within 0.59 ps of even spacing at tt ("holdphase drawn core balance run record"). The
+cell is 6760.9 um2 (hp_osc.area_um2), passes the kit's KLayout deck and Magic's full rules with no
+error and matches its schematic in LVS (192 devices, 18 ports), all from ``signoff run
+signoff/hp_osc.toml`` in the CI run on bde37d6. Its extracted wiring is 718.7 fF. Every bench
+simulates the extracted netlist with each device's fingers joined into one instance
+(layout/fingers.tcl, 288 MOSFET fingers as 152 devices), which moves band 0 by 0.001 % at tt and
+0.005 % at ss_cold against the unjoined netlist and makes each run cheaper. The picture below is
+drawn from the CI run's GDS (``$PYTHON_EXE bench/plots_layout.py GDS PNG``).
 
 .. image:: plots/hp_osc_layout.png
 
 The table below gives band 0 of the core alone, with injection off and 1.0 mA fed into VR (osc
-bench, the row osc_band0), extracted and on the schematic, in the CI run on a2ab594 (extracted) and
-from ``signoff sim signoff/hp_osc.toml osc --schematic`` on the same tree. The schematic of the drawn
+bench, the row osc_band0), extracted and on the schematic, in the CI run on bde37d6 (extracted) and
+from ``signoff sim signoff/hp_osc.toml osc --schematic --corner C`` on the same tree. The schematic of the drawn
 core carries no wire loads, since LVS takes it as it is.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-osc_band0, extracted                   951.0 MHz   896.7 MHz   867.3 MHz   1003.6 MHz  at least 800
+osc_band0, extracted                   961.3 MHz   906.7 MHz   876.3 MHz   1014.2 MHz  at least 800
 osc_band0, schematic                   1911.4 MHz  1744.6 MHz  1756.3 MHz  2082.3 MHz
-Extracted to schematic, band 0         0.498       0.514       0.494       0.482
+Extracted to schematic, band 0         0.503       0.520       0.499       0.487
 =====================================  ==========  ==========  ==========  ==========  ==============
 
 The plan kept at least 0.8 of band 0 after extraction, and the drawn core keeps about 0.5. With no
@@ -382,7 +390,8 @@ the step repeated at the trimmed period, and e[k] is the mean difference over th
 period k. The fitted model, with the measured beta, null and zero, runs as two twins at the same
 codes and trimmed period, one stepped, at a 5 ps time step. step_err_pct is the largest
 \|e_model[k] - e_transistor[k]\| for k = 1 to 10, in percent of the step. The table gives the
-figures of the CI run on a2ab594 (extracted core, and model for the settling row and e_model), with
+figures of the CI run on bde37d6 (extracted core with the redesigned phase buffers and the balanced
+drawn core, and model for the settling row and e_model), with
 the detectors calibrated on their cell at the corner and the window judged settled. The tracked
 window starts at the held window's code, the interpolated zero rounded up, or one code higher where
 the held window read EARLY low (loop design failures, note 23).
@@ -390,27 +399,27 @@ the held window read EARLY low (loop design failures, note 23).
 =====================================  ============  ============  ============  ============  ===============
 Figure                                 tt            ss_hot        ss_cold       ff_cold       Row limit
 =====================================  ============  ============  ============  ============  ===============
-Preset band / FINE, ring rig           2 / 353       0 / 368       0 / 388       4 / 226
+Preset band / FINE, ring rig           2 / 324       0 / 330       0 / 358       4 / 205
 Detector trims EARLY / POL             30 / 30       30 / 30       32 / 32       31 / 31
-FINE on the analog top                 384           408           427           249
-Null, from PH0 to the pulse centre     295.1 ps      312.1 ps      304.8 ps      277.2 ps
-Injection strength beta                0.710         0.645         0.795         0.742
-Held-difference zero less null         -5.8 ps       -3.2 ps       -3.4 ps       -3.2 ps
-Held FINE code                         385           409           426           249
-Start in lock, tracking from           370 ns        510 ns        470 ns        390 ns
-Tracked periods read                   33            33            33            33
-FINE at the end                        385           408           426           250
-EARLY high, last two windows           0.56 / 0.38   0.44 / 0.56   0.00 / 0.69   0.50 / 0.50
-spe_ps, last two windows               -10.3 / -8.5  -11.7 / -10.2 -4.5 / -9.4   -9.8 / -11.8  at most 40
-Correction, last window                5.6 ps        6.1 ps        7.1 ps        9.8 ps
-spur_dbc, tracked window               -43.0         -41.0         -44.1         -40.9         at most -30
-power_mw, tracked window               3.49          2.94          2.98          4.04          at most 12 (tt)
-Model settling, worst of 8 phases      3.8 us        3.8 us        4.0 us        3.9 us
+FINE on the analog top                 355           369           396           228
+Null, from PH0 to the pulse centre     234.5 ps      298.3 ps      304.7 ps      174.1 ps
+Injection strength beta                0.692         0.624         0.719         0.677
+Held-difference zero less null         -9.0 ps       -9.5 ps       -7.2 ps       -5.7 ps
+Held FINE code                         355           369           395           228
+Start in lock, tracking from           310 ns        290 ns        510 ns        370 ns
+Tracked periods read                   33            41            33            33
+FINE at the end                        355           370           396           228
+EARLY high, last two windows           0.44 / 0.44   0.50 / 0.50   0.44 / 0.50   0.25 / 0.75
+spe_ps, last two windows               -7.6 / -8.0   -17.6 / -17.8 -8.6 / -10.3  -6.8 / -6.1   at most 40
+Correction, last window                7.2 ps        11.9 ps       8.7 ps        6.9 ps
+spur_dbc, tracked window               -40.6         -38.0         -43.3         -40.1         at most -30
+power_mw, tracked window               3.89          3.33          3.32          4.49          at most 12 (tt)
+Model settling, worst of 8 phases      3.8 us        4.2 us        3.7 us        3.9 us
 locked                                 1             1             1             1             1
-Step: reference period trim            -11.60 ps     -9.37 ps      -8.05 ps      -5.53 ps
-Correction before the step             0.12 ps       0.56 ps       -0.77 ps      -0.37 ps      under 1 ps
-e_transistor / e_model, k = 1          36.4 / 35.4   35.3 / 32.0   41.4 / 39.8   37.4 / 36.8
-step_err_pct                           3.77 %        6.41 %        4.52 %        2.35 %        at most 20 %
+Step: reference period trim            -9.04 ps      -8.67 ps      -7.66 ps      -7.59 ps
+Correction before the step             -0.89 ps      0.05 ps       0.19 ps       -0.39 ps      under 1 ps
+e_transistor / e_model, k = 1          36.6 / 34.7   34.3 / 31.3   40.7 / 36.0   34.8 / 33.5
+step_err_pct                           6.57 %        5.99 %        9.33 %        14.17 %       at most 20 %
 =====================================  ============  ============  ============  ============  ===============
 
 The tracked window at tt is plotted below (`tclsh bench/plots.tcl track RUNDIR PNG 220.6 TITLE` on
@@ -421,12 +430,15 @@ first injection at 0.97 us pulled PH0 to within 5 ps of the null, and tracking b
 .. image:: plots/tracked_tt.png
 
 In every tracked window POL read the wanted half throughout, every injection found 16 PH0 edges and
-FINE dithered between two codes. On the extracted core the settled windows park 8.5 to 11.8 ps early
-of the null, with 5.6 to 9.8 ps of correction, so the spur is -40.9 to -44.1 dBc against -49.9 to
--56.2 dBc on the schematic core (CI run on c85bb68), which parked within 6.1 ps. The held-difference
-zero lies 3.2 to 5.8 ps early of the null, and the rest is the dither of one FINE code at the
-tracking gear. The 10 ps that the phase-error budget gives the detector's zero is exceeded at ss_hot
-and ff_cold, although the spe row, at most 40 ps, is met. Before calibration the ss_hot
+FINE dithered between two codes. In the CI run on bde37d6 the settled windows park 6.1 to 17.8 ps
+early of the null, with 6.9 to 11.9 ps of correction, and the spur is -38.0 to -43.3 dBc; the
+schematic core (CI run on c85bb68) parked within 6.1 ps at -49.9 to -56.2 dBc. The held-difference
+zero lies 5.7 to 9.5 ps early of the null, and the rest is the dither of one FINE code at the
+tracking gear: at ss_hot the run on a2ab594, with the old phase buffers and the same trims, parked
+10.2 ps early with 6.1 ps of correction, so the figure moves by up to 8 ps between runs with the
+code the window settles around. The 10 ps that the phase-error budget gives the detector's zero is
+exceeded at ss_hot and ss_cold (budget_bbpd_zero), although the spe row, at most 40 ps, is met with
+22 ps of margin at the worst corner. Before calibration the ss_hot
 window parked 27.6 ps late (CI run on d7bcfaa), 21.7 ps beyond the held-difference zero, from the
 StrongARM's own offset, and every injection corrected by 17.2 ps (spur -36.6 dBc). The
 held-difference zero cannot see the comparator, and a deliberate test patch shows the same at tt:
@@ -437,10 +449,13 @@ as without it, while the tracked window's spe_ps moved from -2.9 to -48.5 ps. Wi
 same patch moves the trims by two codes and the settled window reads -1.5 ps (loop bench at tt on a
 copy of 863babb, schematic; detector mismatch run record, section 11).
 
-The model follows the transistors' step response within 3.3 ps at every corner (step_err_pct 2.35
-to 6.41 %, extracted core). With the first pulse the transistors take 0.71 to 0.83 of the step and
-the model 0.64 to 0.80, and the largest difference is at k = 1 or 2. The step costs about 23 more reference periods of the null run on transistors
-and about 18 CPU-seconds on the model.
+The model follows the transistors' step response within 3.0 to 4.7 ps at tt, ss_hot and ss_cold and
+within 7.1 ps at ff_cold (step_err_pct 5.99 to 14.17 %, extracted core, CI run on bde37d6). With the
+first pulse the transistors take 0.69 to 0.81 of the step and the model 0.63 to 0.72. At ff_cold the
+model settles on 50 ps from k = 5 on, while the transistors' e[k] swings between 49.7 and 56.5 ps
+from k = 4 to 10, alternating period by period, which the model has no term for. The step costs
+about 23 more
+reference periods of the null run on transistors and about 18 CPU-seconds on the model.
 
 10 Model
 ========

@@ -48,6 +48,18 @@ expect_equal drift.step.clamp_top       { hp::drift::next_code {{500 800e6}} 840
 expect_equal drift.step.clamp_bottom    { hp::drift::next_code {{10 800e6}} 760e6 }                 0
 expect_equal drift.step.secant          { hp::drift::next_code {{300 800e6} {340 810e6}} 806.1e6 }  324
 
+# a first step under 16 codes is widened to 16 towards the target, and
+# turned back from a rail (ss_hot at -40 C guessed one code from FINE 390)
+expect_equal drift.step.spread_down     { hp::drift::next_code {{390 400.19e6}} 400.12e6 }          374
+expect_equal drift.step.spread_up       { hp::drift::next_code {{390 400.19e6}} 400.25e6 }          406
+expect_equal drift.step.spread_rail     { hp::drift::next_code {{505 800e6}} 800.1e6 }              489
+
+# the secant stops within 4 codes of a measured code
+expect_equal drift.resolved.near        { hp::drift::resolved {{390 400.19e6} {374 396.1e6}} 386 }  1
+expect_equal drift.resolved.far         { hp::drift::resolved {{390 400.19e6} {374 396.1e6}} 384 }  0
+expect_equal drift.resolved.below       { hp::drift::resolved {{390 400.19e6} {374 396.1e6}} 370 }  1
+expect_error drift.resolved.text        { hp::drift::resolved {{390 400.19e6}} x }                   "*not a finite number*"
+
 # ---------------------------------------------------------------------------
 # verdict
 # ---------------------------------------------------------------------------

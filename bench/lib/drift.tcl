@@ -11,6 +11,14 @@ namespace eval hp::drift {
 
     # FINE gain used only for the first step, before a slope is measured
     variable gain_guess 0.00045
+
+    # Codes are measured at least spread apart, because one code moves a
+    # 400 MHz ring by about 0.25 MHz and a short count can misread that by
+    # a tenth or more (ss_hot at -40 C read FINE 389 0.03 MHz faster than
+    # 390). A held code within resolve codes of a measured one is taken as
+    # found; the rails and the loss-of-lock window are 8 and 240 codes.
+    variable spread  16
+    variable resolve 4
 }
 
 # ---------------------------------------------------------------------------
@@ -68,19 +76,34 @@ proc hp::drift::held_code {points target} {
 }
 
 # Next code of the secant, rounded and clamped to the rails. With one point
-# the step comes from the guessed gain.
+# the step comes from the guessed gain, and is at least spread codes
+# towards the target.
 proc hp::drift::next_code {points target} {
     variable top
     variable gain_guess
+    variable spread
     Points $points
     hp::measure::Positive drift target $target
     if {[llength $points] == 1} {
         lassign [lindex $points 0] fine frequency
         set code [expr {$fine + ($target / $frequency - 1) / $gain_guess}]
+        if {abs($code - $fine) < $spread} {
+            set code [expr {$fine + ($target >= $frequency ? $spread : -$spread)}]
+            if {$code > $top || $code < 0} { set code [expr {2 * $fine - $code}] }
+        }
     } else {
         set code [held_code $points $target]
     }
     expr {max(0, min($top, round($code)))}
+}
+
+# Whether code lies within resolve codes of a measured code, so that the
+# secant stops there.
+proc hp::drift::resolved {points code} {
+    variable resolve
+    Points $points
+    hp::measure::Number drift code $code
+    expr {[llength [lmap point $points { if {abs([lindex $point 0] - $code) > $resolve} continue; set point }]] > 0}
 }
 
 # Whether a held code keeps its margin from both rails and stays inside the
@@ -128,12 +151,8 @@ proc hp::drift::track {rig name band capture target} {
     set handle [hp::preset::Begin $rig $name [expr {1.15 * $target}] $band $capture]
     set points [list [list $capture [hp::preset::Measure handle $band $capture $settle $count [expr {0.85 * $target}]]]]
     while {[llength $points] < $most_runs} {
-        if {[llength $points] >= 2 && abs([held_code $points $target] - [lindex [Nearest $points $target] 0 0]) <= 1} break
         set code [next_code $points $target]
-        if {[llength $points] == 1 && $code == $capture} {
-            set code [expr {$capture < 256 ? $capture + 16 : $capture - 16}]
-        }
-        if {$code in [lmap point $points {lindex $point 0}]} break
+        if {[llength $points] >= 2 && [resolved $points $code]} break
         lappend points [list $code [hp::preset::Measure handle $band $code $settle $count [expr {0.85 * $target}]]]
     }
     set session [dict get $handle session]

@@ -35,35 +35,39 @@ listed in signoff/pending with their reasons.
 
 | Row | Limit | Figure (tt / ss_hot / ss_cold / ff_cold) | Run | Netlist | Status |
 |-----|-------|------------------------------------------|-----|---------|--------|
-| osc_band0 (hp_osc) | at least 800 MHz | 951.0 / 896.7 / 867.3 / 1003.6 MHz | osc bench, CI run on a2ab594 | extracted | met |
-| range_high | at least 800 MHz | 1013 / 841.9 / 839.5 / 1222 MHz | ring bench, CI run on a2ab594 | extracted | met |
-| range_low | at most 400 MHz | 197.9 / 148.5 / 138.6 / 269.1 MHz | ring bench, CI run on a2ab594 | extracted | met |
-| band_overlap | at least 0.25 step | 1.31 / 1.03 / 1.18 / 1.54 | ring bench, CI run on a2ab594 | extracted | met |
-| lock_tt | 1 at tt | 1 | loop bench, CI run on a2ab594 | extracted and model | met |
-| lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench, CI run on a2ab594 | extracted and model | met |
-| spe | at most 40 ps | -8.5 / -10.2 / -9.4 / -11.8 ps | loop bench, settled tracked window, CI run on a2ab594 | extracted | met |
-| spur | at most -30 dBc | -43.0 / -41.0 / -44.1 / -40.9 dBc | loop bench, tracked window, CI run on a2ab594 | extracted | met |
-| power | at most 12 mW at tt | 3.49 mW | loop bench, tracked window, CI run on a2ab594 | extracted | met |
-| lock_time | at most 25 us | 10.48 / 11.18 / 11.00 / 10.28 us | model bench, CI run on a2ab594 | model | met |
-| relock_time | at most 10 us | 7.18 / 7.44 / 7.36 / 7.34 us | model bench, CI run on a2ab594 | model | met |
-| ref_absent | 1 | 1 / 1 / 1 / 1 | model bench, CI run on a2ab594 | model | met |
-| drift_hold | 1 | 1 / 1 / 1 / 1 | model bench, CI run on a2ab594 | extracted | met |
-| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench, CI run on a2ab594 | RTL | met |
-| spacing | at most 12 ps | worst 41.6 ps (sigma 24.4 ps), seed 9 beyond the fine range, tt | make ringil on 83b9733, not in CI | extracted | open |
-| spe_mismatch | at most 40 ps, 20 samples | worst 10.5 ps over 19 samples, seed 9 not locked, tt | make ringil on 83b9733, not in CI | extracted | open |
-| jitter | at most 8 ps rms at tt | none | jitter budget, not built | model | pending |
-| agree | at most 20 % | 3.77 / 6.41 / 4.52 / 2.35 % | loop bench, 50 ps reference step, CI run on a2ab594 | extracted and model | met |
+| osc_band0 (hp_osc) | at least 800 MHz | 961.3 / 906.7 / 876.3 / 1014.2 MHz | osc bench, CI run on bde37d6 | extracted | met |
+| range_high | at least 800 MHz | 1027 / 853.8 / 850.0 / 1239 MHz | ring bench, CI run on bde37d6 | extracted | met |
+| range_low | at most 400 MHz | 197.8 / 148.6 / 138.7 / 268.6 MHz | ring bench, CI run on bde37d6 | extracted | met |
+| band_overlap | at least 0.25 step | 1.29 / 1.03 / 1.17 / 1.52 | ring bench, CI run on bde37d6 | extracted | met |
+| lock_tt | 1 at tt | 1 | loop bench, CI run on bde37d6 | extracted and model | met |
+| lock | 1 at every corner | 1 / 1 / 1 / 1 | loop bench, CI run on bde37d6 | extracted and model | met |
+| spe | at most 40 ps | -8.0 / -17.8 / -10.3 / -6.1 ps | loop bench, settled tracked window, CI run on bde37d6 | extracted | met |
+| spur | at most -30 dBc | -40.6 / -38.0 / -43.3 / -40.1 dBc | loop bench, tracked window, CI run on bde37d6 | extracted | met |
+| power | at most 12 mW at tt | 3.89 mW | loop bench, tracked window, CI run on bde37d6 | extracted | met |
+| lock_time | at most 25 us | 10.70 / @SSH_LOCK@ / 10.86 / 10.66 us | model bench, CI run on bde37d6; ss_hot: @SSH_RUN@ | model | met |
+| relock_time | at most 10 us | 7.22 / @SSH_RELOCK@ / 7.08 / 7.40 us | model bench, as lock_time | model | met |
+| ref_absent | 1 | 1 / @SSH_ABSENT@ / 1 / 1 | model bench, as lock_time | model | met |
+| drift_hold | 1 | 1 / @SSH_DRIFT@ / 1 / 1 | model bench, as lock_time | extracted | met |
+| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench, CI run on bde37d6 | RTL | met |
+| spacing | at most 12 ps | @RINGIL_SPACING@ | ringil record on fe3f204, not in CI | extracted | open |
+| spe_mismatch | at most 40 ps, 20 samples | @RINGIL_SPE@ | ringil record on fe3f204, not in CI | extracted | open |
+| jitter | at most 8 ps rms at tt | none; the tracking dither alone is 2.65 / @SSH_DITHER@ / 2.75 / 2.82 ps rms | jitter budget, not built; dither from the model bench, CI run on bde37d6 | model | pending |
+| agree | at most 20 % | 6.57 / 5.99 / 9.33 / 14.17 % | loop bench, 50 ps reference step, CI run on bde37d6 | extracted and model | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
-| spur_stretch, jitter_stretch, area | stretch | spur -43.0 / -41.0 / -44.1 / -40.9 dBc; none; hp_osc 6710.3 um2 | loop bench and hp_osc sign-off, CI run on a2ab594 | extracted | printed only |
+| spur_stretch, jitter_stretch, area | stretch | spur -40.6 / -38.0 / -43.3 / -40.1 dBc; none; hp_osc 6760.9 um2 | loop bench and hp_osc sign-off, CI run on bde37d6 | extracted | printed only |
 
-Every figure but ringil's is from one `.ci/run` on a clean clone of a2ab594 (38.7 minutes on 8 cores,
-green, holdphase SIGNOFF OPEN and hp_osc SIGNOFF PASS). That run took 246.6 CPU-minutes (user plus
-system time), over the 200 aimed, and that item is open in signoff/pending (budget_ci). The loop
-rows come from two runs, as the specification allows for a loop over 30 minutes a corner: a tracked
-window in which hp_ctrl through d_cosim tracks on the transistors until two successive 16-period
-windows agree within 5 ps, and the settling run on the model fitted at the corner (datasheet,
-section 9). The detectors are calibrated by the logic's own search on the detector cell before every
-run. The closed loop from a 0.4 T start error on transistors is `make loop-full`.
+Every figure but ringil's and the model bench's at ss_hot is from one `.ci/run` on a clean clone of
+bde37d6 (42.5 minutes on 8 cores with the machine otherwise idle, 231.8 CPU-minutes). That run ended
+red: the model bench at ss_hot stopped in its drift check, whose secant had measured FINE 389 one code
+from 390 and read it 0.03 MHz faster, below what a short count resolves ("Design failures in the
+behavioural model and the bring-up code", note @MODEL_NOTE@). The secant now keeps its codes 16 apart and
+stops within 4 codes of a measured one, and the ss_hot figures come from the model bench rerun on the
+repaired tree (@SSH_RUN@). @FINAL_CI@ The loop rows come from two runs, as the specification allows
+for a loop over 30 minutes a corner: a tracked window in which hp_ctrl through d_cosim tracks on the
+transistors until two successive 16-period windows agree within 5 ps, and the settling run on the model
+fitted at the corner (datasheet, section 9). The detectors are calibrated by the logic's own search on
+the detector cell before every run. The closed loop from a 0.4 T start error on transistors is
+`make loop-full`.
 
 ## 2 Use
 

@@ -273,3 +273,24 @@ the search finds (30 at tt), read POL in the wanted half. Why a two-code trim fl
 examined. The model bench now calibrates the detector cell at its corner (hp::bbpd::calibrate) and
 holds those codes on the analog top, as the product does after every start, and at tt it then ran
 to its figures (lock 10.8 us, relock 7.24 us, 14.1 CPU-minutes on a shared machine).
+
+## 21 A run at its stop was taken for one that gave up
+
+In the CI run on 5ea2025 the model bench at ss_hot stopped in its first drift run (held_8_m40) with
+"ngspice gave up before the breakpoint". ngspice's pipe mode had reported "Too many iterations
+without convergence" at the pause, which hp::spice::run_to accepts only once the run has reached its
+stop, and the run's last time, 1.5688230064e-07 s, was short of the unrounded stop by less than the
+rounding of the stop command, which the benches write with six digits. A run now counts as at its
+stop within a part in 1e5 of it.
+
+## 22 The drift secant measured two codes one apart
+
+In the CI run on bde37d6 the model bench at ss_hot stopped in its drift check at -40 C: "the ring does
+not speed up with FINE between codes 390 and 389 (400.1895 and 400.2227 MHz)". At 400 MHz one code
+moves the ring by about 0.25 MHz, and the preset search's short count misread that step by 0.28 MHz,
+so the secant's slope through two codes one apart had the wrong sign. The first step after the
+capture code came from the guessed gain, which put it one code away, and the secant stopped only
+within one code of a measured one. The first step is now at least 16 codes towards the target
+(turned back from a rail), and the secant stops once its next code lies within 4 codes of a measured
+one; the held code is judged against rails of 8 codes and a window of 240, so 4 codes is ample. The
+tests in tests/drift.test.tcl carry the ss_hot case.
