@@ -243,6 +243,15 @@ raise band 0 by 15 to 18 % at every corner with the same floorplan and area. Wid
 instead only traded the lower VR for more gate load. The phase spread of the free-running core
 under mismatch did not grow (note 5 of the drawn core design failures).
 
+Supply pushing
+--------------
+
+``make pushing CORNER=tt`` (bench/pushing.tcl on 7f02e75, extracted core, 247.6 CPU-s) runs the ring
+rig, with its bias, DAC, header and buffers on the same supply, at 1.71, 1.80 and 1.89 V. At FINE 256
+band 0 runs at 918.15, 927.65 and 935.27 MHz and band 31 at 222.70, 225.01 and 226.89 MHz, a pushing
+of 10.26 and 10.34 % per V (the end points against the middle). The jitter budget, not built yet, is
+to turn this into the supply noise term.
+
 6 Drift
 =======
 
@@ -479,33 +488,40 @@ analog top holds the codes that the search finds on the detector cell at the cor
 lock_us and relock_us are the worst over eight start phases, each phase also setting the step the
 ring's phase takes at every rate change. The bench then runs the ring at the far end of -40 to 125 C
 at the 400 and 800 MHz presets and prints drift_held. Captures from the preset codes over eight
-start phases are the loop bench's settling run (section 9). The table gives the figures of the CI
-run on c85bb68 (model, with the injection figures and drift runs on the schematic). Lock now
+start phases are the loop bench's settling run (section 9). The bench also holds a preset start in
+lock for at least 256 periods at 800 MHz and reads PH0 at every reference edge: dither_ps is the rms
+of that phase, less its mean, within 10 kHz to 25 MHz, the in-band phase modulation of the one-code
+dither of tracking (design review, R31), which the jitter budget is to add. The table gives the
+figures of the CI run on bde37d6 at tt, ss_cold and ff_cold and of ``tclsh bench/model.tcl --corner
+ss_hot --dir D`` on 7f02e75 at ss_hot, where the CI run stopped in its drift check (model design
+failures, note 22): model, with the injection figures and drift runs on the extracted core. Lock
 includes the 42 periods of calibration after the bias wait, about 0.84 us.
 
 =====================================  ==========  ==========  ==========  ==========  ==============
 Figure                                 tt          ss_hot      ss_cold     ff_cold     Row limit
 =====================================  ==========  ==========  ==========  ==========  ==============
-lock_us, worst of 8 phases             10.80       10.74       10.58       10.56       at most 25
-relock_us, 800 to 400 MHz, worst       7.24        7.28        7.24        7.50        at most 10
-relock_up_us, 400 to 800 MHz, worst    7.40        7.30        7.16        7.26
+lock_us, worst of 8 phases             10.70       11.46       10.86       10.66       at most 25
+relock_us, 800 to 400 MHz, worst       7.22        7.78        7.08        7.40        at most 10
+relock_up_us, 400 to 800 MHz, worst    7.24        7.98        7.38        7.22
 ref_absent_reported                    1           1           1           1           1
 Phases locked, of 8                    8           8           8           8
 Reference stop to report               3.52 us     3.52 us     3.52 us     3.52 us
 Trim codes EARLY / POL                 51 / 12     41 / 22     51 / 12     51 / 12
 Offset left, EARLY / POL               2.52 /      13.64 /     3.70 /      1.11 /
                                        3.40 ps     1.40 ps     5.50 ps     1.70 ps
-beta, SEG low / high                   0.602 /     0.591 /     0.638 /     0.611 /
-                                       0.662       0.656       0.703       0.652
-Null, SEG low / high                   218.9 /     243.5 /     248.6 /     199.7 /
-                                       223.2 ps    250.0 ps    251.0 ps    203.0 ps
-Zero, SEG low / high                   220.9 /     252.3 /     252.3 /     201.4 /
-                                       222.4 ps    258.8 ps    255.6 ps    204.1 ps
-INJ width                              127.3 ps    175.2 ps    136.0 ps    91.5 ps
+beta, SEG low / high                   0.709 /     0.640 /     0.716 /     0.711 /
+                                       0.779       0.709       0.836       0.759
+Null, SEG low / high                   235.2 /     297.6 /     306.0 /     173.5 /
+                                       241.3 ps    305.5 ps    308.1 ps    175.4 ps
+Zero, SEG low / high                   228.8 /     290.9 /     300.0 /     169.9 /
+                                       227.3 ps    291.1 ps    300.4 ps    169.2 ps
+INJ width                              126.2 ps    174.4 ps    135.5 ps    91.1 ps
 injection_standin                      0           0           0           0
 drift_held                             1           1           1           1           1
-Fine residual (LSB), lock from 0.4 T   3, 4.76 us  3, 4.14 us  3, 4.28 us  3, 3.98 us
-Tuning fit, worst point                0.43 %      0.81 %      0.47 %      0.30 %      2 % (bench)
+Fine residual (LSB), lock from 0.4 T   3, 4.64 us  3, 4.16 us  3, 4.14 us  3, 4.36 us
+dither_ps, 800 MHz                     2.65        2.94        2.75        2.82        3 (budget)
+Tuning fit, worst point                0.31 %      0.01 %      0.27 %      0.45 %      2 % (bench)
+CPU time of the bench                  1104.8 s    1175.4 s    959.2 s     1113.7 s
 =====================================  ==========  ==========  ==========  ==========  ==============
 
 The captures wait for a whole run of unwanted POL reads and then start injection inside the wanted
@@ -554,49 +570,48 @@ model and the bring-up code", note 18).
 Every row, cell, bench and fault that is not built or not met is listed in signoff/pending with its
 reason, and CI prints that list. The jitter budget and the flow of the logic are not built yet.
 
-The spacing bench, ``make ringil``, runs 20 mismatch samples at tt, so its start-up is shorter than
-the product's. hp_cal calibrates both detectors with one vote a bit on the detector cell bench, into
-which each detector transistor's threshold and each capacitor's value are copied from the sample,
-and the trim ladders' resistors keep their own draws. The band is the nominal part's (band 2, FINE
-384 on the analog top, from the loop bench at tt on the extracted core), and the fine search is a
-secant through the free-running frequency at the preset and one more code, each counted over one
-reference period. Injection starts on a pulse the bench aims at, and hp_ctrl takes over one period
-later in its acquisition gear, with no blanking. The figures come from the next two tracked
-periods, extended a period at a time, up to six, while the correction exceeds the drift of one FINE
-step. spe_ps is that correction divided by the nominal part's injection strength (0.710 at tt, SEG
-low), in place of a null run of the sample's own. On the extracted core (``make ringil`` on
-83b9733, seed 7 run again after the print-back repair of a2ab594) the free-running offset at the
-preset has a sigma of 3.8 %, the tracked spacing is worst 41.6 ps with a sigma of 24.4 ps, spe is
-worst 10.5 ps, and seed 9 needs FINE 641, beyond the fine range, against the 12 ps limit and the
-3 ps sigma that the budget gave mismatch. The free-running core alone spreads its single-ended
-crossings by at most 5 to 9 ps under the same kind of draws, and the nominal part at ss_cold and
-ff_cold puts the stage 1 and 3 nodes 0.008 to 0.009 cycle late of even spacing (``make start``), so
-more of the spacing comes from the phase buffers and their loads and from that systematic offset
-than from the core's own mismatch. Which share each takes has not been measured, and tracking
-removes neither. A sample costs 115 to 255 CPU-s (158 s mean), over
-the 2 CPU-minutes asked, and the bench is not in CI. The longer agreement bench, ``make agree``, pairs
+The spacing bench, ``make ringil``, runs 20 mismatch samples at tt on the extracted core with hp_fdac,
+hp_bias, the reference path, both detectors, the eight phase buffers with their lane loads and the
+tracking logic through d_cosim. Each sample goes through the product's start with shortened windows:
+hp_cal calibrates both detectors with one vote a bit on the detector cell bench, into which each
+detector transistor's threshold and each capacitor's value are copied from the sample; the band
+search and the fine search follow the sequencer's rules and constants (rtl/hp_seq.sv), each count
+read from one reference period and scaled to the 16- or 64-period window the product counts; injection starts on a pulse the bench aims at, as after blanking, and hp_ctrl tracks
+in its acquisition gear and then its tracking gear until architecture section 7's settled rule holds
+(two 16-period windows within 5 ps, at least 32 and at most 96 tracked periods); a sample that does
+not settle fails and keeps its row. Every sample then runs its own null at three FINE codes, and spe
+is read against it. The spacing is read at the ring's differential crossings and at the lane-load
+inputs. In the record on fe3f204 ("holdphase ringil record") every one of the 20 seeds lies
+within 9.93 ps at the lane-load inputs and 7.84 ps at the crossings, inside the spacing row's 12 ps;
+12 seeds settled with spe -20.3 to +3.7 ps against their own nulls, and 8 did not settle within 96
+tracked periods, EARLY high throughout and FINE still slewing at the slow gear (spe down to -53.9
+ps). A sample cost 1353 to 2646 CPU-s on a shared machine, against the 150 s that CI could hold, so
+ringil is not in CI and both rows stay open. The samples' spacings are plotted below (``tclsh bench/plots.tcl ringil D PNG
+TITLE`` on the record's folder).
+
+.. image:: plots/ringil_spacing.png
+
+The longer agreement bench, ``make agree``, pairs
 twins of the analog top and of the fitted model at 50 MHz, with the held code's correction, and
 gave 5.98 % at tt and 3.33 % at ss_hot; with its logic the model moves FINE twice in the ten periods
 after the step and differs from the transistors by 13.8 and 17.0 % ("holdphase model agreement
 record"). It is not in CI.
 
 Four findings stand against the design and are not fixed. With the offset calibration, the
-detector's random offset under the kit's mismatch is 3 sigma 6.0 ps at tt and 21.3 ps at ss_hot
-after calibration (``make calibrate``, 20 seeds, schematic), so ss_hot misses the 20 ps budgeted by
-1.3 ps, one trim code being 15.0 ps there ("holdphase detector mismatch run record"). The capture
+detector's random offset under the kit's mismatch is 3 sigma 6.0 ps at tt and 20.3 ps at ss_hot
+after calibration (``make calibrate``, 20 seeds, schematic, rerun after the cell bench repair of
+d790b64), so ss_hot misses the 20 ps budgeted by 0.3 ps, one trim code being 15.0 ps there ("holdphase detector mismatch run record"). The capture
 with the strong pulse slips at 0.64 to 0.78 % below the preset, where the fine search may leave the
 ring 0.8 % away (section 8). The closed loop from 0.4 T on transistors has not reached its start
 phase at tt and was not rerun with the sampling pulse. The settled tracked windows of the CI run on
-a2ab594 park 8.5 to 11.8 ps early of the null, past the 10 ps budgeted for the detector's zero at
-ss_hot and ff_cold (budget_bbpd_zero), where the schematic core had parked within 6.1 ps.
+bde37d6 park 6.1 to 17.8 ps early of the null, past the 10 ps budgeted for the detector's zero at
+ss_hot and ss_cold (budget_bbpd_zero), where the schematic core had parked within 6.1 ps.
 
-The CI run on a2ab594, the first with every row on the extracted core at all four corners, took
-38.7 minutes and 246.6 CPU-minutes (user plus system time of ``.ci/run``) on 8 cores with the
-machine otherwise idle, within the 45 minutes but over the 200 CPU-minutes aimed (budget_ci in
-signoff/pending). Per job, from the times of each run folder's files, the ring took 3 to 7, the model
-18 to 21 and the loop 35 to 37 minutes. On the schematic core (CI run on c85bb68) the run had
-taken 38.9 minutes and 190.3 CPU-minutes, with the loop at 24.3 to 37.8 minutes a corner. The run on d7bcfaa had taken 38.4 minutes and 256.7 CPU-minutes, before
-the model's bring-ups moved to 100 ps steps ("Sign-off run time: failures met during development"
-gives the earlier cuts). A tracked window run beside the null run in a second process was tried on
-b1011bd and dropped: twelve simulations on eight cores cost more CPU than the overlap saved (45.0
-minutes, 321.4 CPU-minutes).
+The CI run on bde37d6 took 42.5 minutes and 231.8 CPU-minutes (user plus system time of ``.ci/run``)
+on 8 cores with the machine otherwise idle, within the 45 minutes but over the 200 CPU-minutes aimed
+(budget_ci in signoff/pending). Each bench printed its CPU time: the ring 190.7 to 385.2 s a corner,
+the model 959.2 to 1113.7 s, the loop 1866.5 to 2437.3 s and the logic 35.0 s. The same benches had
+taken 172.7 to 380.4, 885.4 to 946.5 (three corners) and 1605.2 to 1891.5 s in the run on 5ea2025, so the same work
+varies by up to a quarter between runs on this machine. Where the loop and model benches spend their
+time, and why dropping the extracted wire capacitors saves nothing, is in "Sign-off run time:
+failures met during development", note 9. A clean clone of 7f02e75, with the drift repair, ran ``.ci/run`` green (holdphase SIGNOFF OPEN, hp_osc SIGNOFF PASS), each figure as in the run on bde37d6 and the model at ss_hot as in its rerun; it shared the machine with five ringil samples, and its 69.9 minutes and 303.4 CPU-minutes say nothing of the run alone.

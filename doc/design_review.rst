@@ -391,3 +391,82 @@ R27 are repaired here, and R28 is open. No limit was eased. Each figure names it
        din[33:32] as the low bits of the same vector (vlnggen shifts 32-bit words), so no ratio
        but 16 reached the logic in d_cosim; the wrapper now splits every port at 32 bits.
      - Open.
+
+7 Review of the real-part repairs and the drawn core
+====================================================
+
+A reading of the landed design after the segmented DAC, the detector calibration, the rate-change
+repairs, the drawn hp_osc and the re-sized ring found the cases below (R29 to R32), with a free-running
+run of the drawn core with its buffers and lane loads at seven seeds and a DAC run at 20 seeds. No
+limit was eased. Each entry names its run and netlist. R29 and R32 are repaired in part, R30 and R31
+are repaired in the benches, and the rows spacing and spe_mismatch stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R29
+     - The phase buffers, not the ring, set the phase spacing under mismatch: on the drawn core at tt
+       the crossings scattered with sigma 2.5 ps and the lane-load inputs with 13.6 ps, because each
+       hp_phbuf's first inverter decided at 0.9 V, about 70 % up the node's slow rising edge. The
+       nominal part was +8.1 ps off even spacing behind the buffers.
+     - serious
+     - hp_phbuf couples the node through 12.5 fF of MIM into a self-biased first inverter (lvt
+       NMOS, a 270 kohm xhigh_po resistor from its output to its gate), which decides at the node's
+       mean, 0.56 to 0.59 V, with three inverters after it. The drawn core's node tracks end at their
+       last via, a0 and a1 moved, and a VSS shield runs between a0 and a3 (b0 and b3).
+     - ``make phbuf`` at four corners, 20 seeds, the ring's own waveform, extracted core ("holdphase
+       phase buffer record"): delay sigma 2.40 / 2.25 ps rising / falling at tt, 2.13 to 3.91 ps over
+       the corners, against the 1.0 ps budget (budget_phbuf_sigma, six attempts in the phase buffer
+       design failures); lane duty 0.533, lane edges 34.7 / 37.4 ps, 175 uW a buffer at tt.
+       ``make balance`` on the new script ("holdphase drawn core balance run record"): nominal
+       crossings within 0.59 ps of even spacing (4.19 ps before), ring sigma 2.25 ps about the
+       nominal part, DRC and LVS clean, hp_osc SIGNOFF PASS. ``make phbuf PHBUF_SPREAD=1`` on
+       fe3f204: pooled lane sigma 4.78 ps (14.5 ps with the old cell), nominal delay spread 1.72 ps
+       against 1 ps (budget_phbuf_spread). Spacing over 20 samples: see R30. Open in part.
+   * - R30
+     - The ringil samples stopped as soon as the correction was within one LSB of drift, so every
+       passing sample reported at most 12.7 ps of spe by the bench's own rule; they kept the nominal
+       band, so seed 9 needed FINE 641 and was lost; and hp_fdac's header and diode were m
+       instances with one threshold draw each.
+     - serious
+     - Each sample now runs the product's band search and fine search with shortened counting
+       windows, its detectors calibrated by hp_cal on the cell deck with the sample's draws copied,
+       the capture as after blanking, the tracked window settled by architecture section 7's rule
+       (two 16-period windows within 5 ps, at least 32 and at most 96 tracked periods, no rule on a
+       figure's value), and its own null run at three codes. hp_fdac's header and diode are single
+       instances with fingers (nf=95 and nf=5).
+     - ``make dacsteps`` at tt and ss_hot, 20 seeds (DAC step record, section 7): steps 0.76 to
+       1.30 LSB at tt and 0.94 to 1.51 LSB at ss_hot, none below zero. The ringil record is
+       ``tclsh bench/ringil.tcl --seeds 1-20 --nominal 1 --jobs 5 --dir D`` on fe3f204 (ringil
+       record, extracted core): spacing within 9.93 ps at the lane-load inputs and 7.84 ps at the crossings over all 20 seeds; 12 seeds settled with spe -20.3 to +3.7 ps against their own nulls, and 8 failed the settled rule after 96 tracked periods with EARLY high throughout (spe down to -53.9 ps), so tracking, not the stop rule, now bounds the figure ("holdphase ringil record"). Not in CI (R32). Open.
+   * - R31
+     - One FINE code moves PH0 by about 10 ps at 800 MHz, and tracking dithers between two codes:
+       a 3.1 ps rms in-band phase modulation that the jitter budget left out.
+     - moderate
+     - The model bench reads PH0 at every reference edge over at least 256 locked periods at 800
+       MHz from a preset start, removes the mean and prints dither_ps, the rms within 10 kHz to 25
+       MHz.
+     - Model bench, CI run on bde37d6 (ss_hot: ``tclsh bench/model.tcl --corner ss_hot --dir D`` on 7f02e75) (model): dither_ps 2.65 / 2.94 / 2.75 / 2.82 ps (tt / ss_hot / ss_cold /
+       ff_cold), against the 3 ps the architecture budgets. The jitter budget that adds it is not
+       built (jitter_budget). Supply pushing of the drawn core at tt, ``make pushing``: 10.26 %/V
+       at band 0 and 10.34 %/V at band 31 (FINE 256, extracted). Open in the jitter budget.
+   * - R32
+     - CI took 218 CPU-minutes at the review (246.6 on a2ab594) against 200, with no room for the
+       20 mismatch samples.
+     - serious
+     - Every bench prints cpu_s. The extracted core is simulated with each device's fingers joined
+       (288 MOSFET instances as 152, band 0 within 0.005 % of the unjoined netlist); hp_fdac's
+       header and diode are single instances. Dropping every extracted wire capacitor of hp_osc
+       left the null deck's equations and time unchanged (CI design failures, note 9), so the
+       extraction keeps them.
+     - ``.ci/run`` on a clean clone of bde37d6, machine otherwise idle: 231.8 CPU-minutes and 42.5
+       minutes on 8 cores, against 200 and 45; the same benches had taken about 195 CPU-minutes in
+       the run on 5ea2025, so the same work varies by up to a quarter between runs (budget_ci).
+       Each bench prints cpu_s. ringil costs 1353 to 2646 CPU-seconds a sample against 150, so its
+       20 samples are not in CI (run_ringil). Open.

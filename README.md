@@ -44,14 +44,14 @@ listed in signoff/pending with their reasons.
 | spe | at most 40 ps | -8.0 / -17.8 / -10.3 / -6.1 ps | loop bench, settled tracked window, CI run on bde37d6 | extracted | met |
 | spur | at most -30 dBc | -40.6 / -38.0 / -43.3 / -40.1 dBc | loop bench, tracked window, CI run on bde37d6 | extracted | met |
 | power | at most 12 mW at tt | 3.89 mW | loop bench, tracked window, CI run on bde37d6 | extracted | met |
-| lock_time | at most 25 us | 10.70 / @SSH_LOCK@ / 10.86 / 10.66 us | model bench, CI run on bde37d6; ss_hot: @SSH_RUN@ | model | met |
-| relock_time | at most 10 us | 7.22 / @SSH_RELOCK@ / 7.08 / 7.40 us | model bench, as lock_time | model | met |
-| ref_absent | 1 | 1 / @SSH_ABSENT@ / 1 / 1 | model bench, as lock_time | model | met |
-| drift_hold | 1 | 1 / @SSH_DRIFT@ / 1 / 1 | model bench, as lock_time | extracted | met |
+| lock_time | at most 25 us | 10.70 / 11.46 / 10.86 / 10.66 us | model bench, CI run on bde37d6; ss_hot: `tclsh bench/model.tcl --corner ss_hot --dir D` on 7f02e75 | model | met |
+| relock_time | at most 10 us | 7.22 / 7.78 / 7.08 / 7.40 us | model bench, as lock_time | model | met |
+| ref_absent | 1 | 1 / 1 / 1 / 1 | model bench, as lock_time | model | met |
+| drift_hold | 1 | 1 / 1 / 1 / 1 | model bench, as lock_time | extracted | met |
 | logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench, CI run on bde37d6 | RTL | met |
-| spacing | at most 12 ps | @RINGIL_SPACING@ | ringil record on fe3f204, not in CI | extracted | open |
-| spe_mismatch | at most 40 ps, 20 samples | @RINGIL_SPE@ | ringil record on fe3f204, not in CI | extracted | open |
-| jitter | at most 8 ps rms at tt | none; the tracking dither alone is 2.65 / @SSH_DITHER@ / 2.75 / 2.82 ps rms | jitter budget, not built; dither from the model bench, CI run on bde37d6 | model | pending |
+| spacing | at most 12 ps, 20 samples | worst 9.93 ps at the lane-load inputs, 7.84 ps at the crossings, over 20 seeds (8 not settled), tt | ringil record on fe3f204, not in CI | extracted | open |
+| spe_mismatch | at most 40 ps, 20 samples | worst -20.3 ps over the 12 settled seeds; 8 seeds not settled after 96 periods (down to -53.9 ps), tt | ringil record on fe3f204, not in CI | extracted | open |
+| jitter | at most 8 ps rms at tt | none; the tracking dither alone is 2.65 / 2.94 / 2.75 / 2.82 ps rms | jitter budget, not built; dither from the model bench, CI run on bde37d6 | model | pending |
 | agree | at most 20 % | 6.57 / 5.99 / 9.33 / 14.17 % | loop bench, 50 ps reference step, CI run on bde37d6 | extracted and model | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | flow script, not built | | pending |
 | spur_stretch, jitter_stretch, area | stretch | spur -40.6 / -38.0 / -43.3 / -40.1 dBc; none; hp_osc 6760.9 um2 | loop bench and hp_osc sign-off, CI run on bde37d6 | extracted | printed only |
@@ -60,9 +60,9 @@ Every figure but ringil's and the model bench's at ss_hot is from one `.ci/run` 
 bde37d6 (42.5 minutes on 8 cores with the machine otherwise idle, 231.8 CPU-minutes). That run ended
 red: the model bench at ss_hot stopped in its drift check, whose secant had measured FINE 389 one code
 from 390 and read it 0.03 MHz faster, below what a short count resolves ("Design failures in the
-behavioural model and the bring-up code", note @MODEL_NOTE@). The secant now keeps its codes 16 apart and
+behavioural model and the bring-up code", note 22). The secant now keeps its codes 16 apart and
 stops within 4 codes of a measured one, and the ss_hot figures come from the model bench rerun on the
-repaired tree (@SSH_RUN@). @FINAL_CI@ The loop rows come from two runs, as the specification allows
+repaired tree (`tclsh bench/model.tcl --corner ss_hot --dir D` on 7f02e75). A clean clone of 7f02e75, which holds the repair, ran `.ci/run` green (holdphase SIGNOFF OPEN, hp_osc SIGNOFF PASS) with every figure above as printed here, while the ringil record ran beside it on 5 cores, so its 69.9 minutes and 303.4 CPU-minutes measure the shared machine, not the run; the idle run on bde37d6 gives the cost, 231.8 CPU-minutes against the 200 aimed (budget_ci in signoff/pending). The loop rows come from two runs, as the specification allows
 for a loop over 30 minutes a corner: a tracked window in which hp_ctrl through d_cosim tracks on the
 transistors until two successive 16-period windows agree within 5 ps, and the settling run on the model
 fitted at the corner (datasheet, section 9). The detectors are calibrated by the logic's own search on

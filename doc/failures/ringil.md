@@ -98,3 +98,14 @@ lines: spe -9.41 ps against the null and -13.52 ps through the beta (nominal), -
 0.6 ps but offsets 4.2 ps apart (seed 9, FINE 236). The spread of beta therefore does not bound the
 error of the shortcut. Every sample now runs its own null after the tracked window (about 180 CPU-s),
 and spe through the nominal beta is printed beside it. Where the 4 ps comes from has not been found.
+
+## 12 Eight of the 20 samples were still slewing after 96 tracked periods
+
+In the record on fe3f204 ("holdphase ringil record") seeds 1, 3, 5, 8, 9, 17 and 19 read EARLY high in
+every period of both last 16-period windows, with spe -11.6 to -53.9 ps against their own nulls, and
+seed 16 differed by more than 5 ps between its windows. Each sample leaves the acquisition gear two
+codes or more from its detector zero, and at the tracking gear's 1/64 code a period it needs longer
+than the 96 periods the settled rule allows; the spacing of those samples (within 9.93 ps at the
+lanes) is read from the unsettled windows. Not repaired in this stop: the hand-over from the
+acquisition gear, or a settled rule with a longer limit at the product's own cost, is the next
+attempt. The samples stay in the table as failed.
