@@ -60,7 +60,7 @@ Every figure but ringil's and the model bench's at ss_hot is from one `.ci/run` 
 bde37d6 (42.5 minutes on 8 cores with the machine otherwise idle, 231.8 CPU-minutes). That run ended
 red: the model bench at ss_hot stopped in its drift check, whose secant had measured FINE 389 one code
 from 390 and read it 0.03 MHz faster, below what a short count resolves ("Design failures in the
-behavioural model and the bring-up code", note 22). The secant now keeps its codes 16 apart and
+behavioural model and the bring-up code", note 22). The secant's first step is now at least 16 codes, and it
 stops within 4 codes of a measured one, and the ss_hot figures come from the model bench rerun on the
 repaired tree (`tclsh bench/model.tcl --corner ss_hot --dir D` on 7f02e75). A clean clone of 7f02e75, which holds the repair, ran `.ci/run` green (holdphase SIGNOFF OPEN, hp_osc SIGNOFF PASS) with every figure above as printed here, while the ringil record ran beside it on 5 cores, so its 69.9 minutes and 303.4 CPU-minutes measure the shared machine, not the run; the idle run on bde37d6 gives the cost, 231.8 CPU-minutes against the 200 aimed (budget_ci in signoff/pending). The loop rows come from two runs, as the specification allows
 for a loop over 30 minutes a corner: a tracked window in which hp_ctrl through d_cosim tracks on the
