@@ -111,7 +111,7 @@ hp_fdac       FINE step at FINE 0                          0.063 % of the header
 hp_osc        band 0, FINE 0 / 511 (20 uA stand-in)        1125 / 1395 MHz
 hp_osc        band 31, FINE 0 / 511 (20 uA stand-in)       178.6 / 223.2 MHz
 hp_osc        drift after START, 103 ns against 1 us       -0.0004 %
-hp_bbpd       zero on a 0.55 mV/ps ramp at the code found  9.6 ps (code 30)
+hp_bbpd       zero, 0.55 mV/ps ramp, at the code found     9.6 ps (code 30)
 hp_bbpd       3 sigma after calibration, tt / ss_hot       6.0 / 20.3 ps
 hp_bbpd       trim step, tt / ss_hot / ss_cold / ff_cold   5.92 / 15.04 / 9.20 / 2.81 ps
 hp_bbpd       resolve time, OUT rise (code 30)             0.88 ns, 100 ps
@@ -120,7 +120,7 @@ hp_pulsegen   INJ width, INJ rise                          122.3 ps, 47 ps
 hp_pulsegen   SMP less INJ, rise and fall                  -0.23 ps, -0.67 ps
 hp_pulsegen   power of the SMP path                        9.3 uW
 hp_pdclk      CKPD after SMP falls, RST before SMP rises   166 ps, 136 ps
-hp_phbuf      delay sigma at 800 MHz, 20 seeds, rise/fall  2.40 / 2.25 ps
+hp_phbuf      delay sigma, 800 MHz, 20 seeds, rise/fall    2.40 / 2.25 ps
 hp_phbuf      lane rise / fall, duty at 800 MHz            34.7 / 37.4 ps, 0.533
 hp_phbuf      power at 800 / 400 MHz, node load            175 / 93 uW, 3.8 fF
 ============  ==========================================  =============================
@@ -258,10 +258,13 @@ to turn this into the supply noise term.
 hp_bias makes a reference current that falls 8.6 % from -40 to 125 C at tt, which holds the loaded
 bands nearly still over temperature. `make drift` finds the 400 and 800 MHz presets at each
 temperature end and judges the ring's move at those codes to the other end, at tt, ss and ff and
-1.71, 1.8 and 1.89 V. Its largest move is 3.76 % (ss, 1.71 V, 400 MHz), 85.7 FINE codes, and every code that holds the target at the other end
-lies at least 86 codes inside the rails (schematic, "holdphase ring drift"). The loss-of-lock window
-resets to 240 codes either side of the capture code, and the model bench judges drift_held at every
-corner (section 10).
+1.71, 1.8 and 1.89 V. On the drawn core, extracted, the largest move is 5.26 % (ss, 1.71 V, 400 MHz,
+calibrated cold) and the largest shift 111.2 FINE codes (ff, 1.71 V, 400 MHz, calibrated hot), and
+every code that holds the target at the other end lies at least 71.9 codes inside the rails
+(``make extract``, then ``tclsh bench/drift.tcl --dir DIR --process P --vdd V`` at each of the nine
+points on 339680d, "holdphase ring drift", section 3). The loss-of-lock window resets to 240 codes
+either side of the capture code, 2.2 times the largest shift, and the model bench judges drift_held
+at every corner (section 10).
 
 7 Control logic
 ===============
@@ -405,31 +408,31 @@ the detectors calibrated on their cell at the corner and the window judged settl
 window starts at the held window's code, the interpolated zero rounded up, or one code higher where
 the held window read EARLY low (loop design failures, note 23).
 
-=====================================  ============  ============  ============  ============  ===============
-Figure                                 tt            ss_hot        ss_cold       ff_cold       Row limit
-=====================================  ============  ============  ============  ============  ===============
-Preset band / FINE, ring rig           2 / 324       0 / 330       0 / 358       4 / 205
-Detector trims EARLY / POL             30 / 30       30 / 30       32 / 32       31 / 31
-FINE on the analog top                 355           369           396           228
-Null, from PH0 to the pulse centre     234.5 ps      298.3 ps      304.7 ps      174.1 ps
-Injection strength beta                0.692         0.624         0.719         0.677
-Held-difference zero less null         -9.0 ps       -9.5 ps       -7.2 ps       -5.7 ps
-Held FINE code                         355           369           395           228
-Start in lock, tracking from           310 ns        290 ns        510 ns        370 ns
-Tracked periods read                   33            41            33            33
-FINE at the end                        355           370           396           228
-EARLY high, last two windows           0.44 / 0.44   0.50 / 0.50   0.44 / 0.50   0.25 / 0.75
-spe_ps, last two windows               -7.6 / -8.0   -17.6 / -17.8 -8.6 / -10.3  -6.8 / -6.1   at most 40
-Correction, last window                7.2 ps        11.9 ps       8.7 ps        6.9 ps
-spur_dbc, tracked window               -40.6         -38.0         -43.3         -40.1         at most -30
-power_mw, tracked window               3.89          3.33          3.32          4.49          at most 12 (tt)
-Model settling, worst of 8 phases      3.8 us        4.2 us        3.7 us        3.9 us
-locked                                 1             1             1             1             1
-Step: reference period trim            -9.04 ps      -8.67 ps      -7.66 ps      -7.59 ps
-Correction before the step             -0.89 ps      0.05 ps       0.19 ps       -0.39 ps      under 1 ps
-e_transistor / e_model, k = 1          36.6 / 34.7   34.3 / 31.3   40.7 / 36.0   34.8 / 33.5
-step_err_pct                           6.57 %        5.99 %        9.33 %        14.17 %       at most 20 %
-=====================================  ============  ============  ============  ============  ===============
+=====================================  =============  =============  =============  =============  ===============
+Figure                                 tt             ss_hot         ss_cold        ff_cold        Row limit
+=====================================  =============  =============  =============  =============  ===============
+Preset band / FINE, ring rig           2 / 324        0 / 330        0 / 358        4 / 205
+Detector trims EARLY / POL             30 / 30        30 / 30        32 / 32        31 / 31
+FINE on the analog top                 355            369            396            228
+Null, from PH0 to the pulse centre     234.5 ps       298.3 ps       304.7 ps       174.1 ps
+Injection strength beta                0.692          0.624          0.719          0.677
+Held-difference zero less null         -9.0 ps        -9.5 ps        -7.2 ps        -5.7 ps
+Held FINE code                         355            369            395            228
+Start in lock, tracking from           310 ns         290 ns         510 ns         370 ns
+Tracked periods read                   33             41             33             33
+FINE at the end                        355            370            396            228
+EARLY high, last two windows           0.44 / 0.44    0.50 / 0.50    0.44 / 0.50    0.25 / 0.75
+spe_ps, last two windows               -7.6 / -8.0    -17.6 / -17.8  -8.6 / -10.3   -6.8 / -6.1    at most 40
+Correction, last window                7.2 ps         11.9 ps        8.7 ps         6.9 ps
+spur_dbc, tracked window               -40.6          -38.0          -43.3          -40.1          at most -30
+power_mw, tracked window               3.89           3.33           3.32           4.49           at most 12 (tt)
+Model settling, worst of 8 phases      3.8 us         4.2 us         3.7 us         3.9 us
+locked                                 1              1              1              1              1
+Step: reference period trim            -9.04 ps       -8.67 ps       -7.66 ps       -7.59 ps
+Correction before the step             -0.89 ps       0.05 ps        0.19 ps        -0.39 ps       under 1 ps
+e_transistor / e_model, k = 1          36.6 / 34.7    34.3 / 31.3    40.7 / 36.0    34.8 / 33.5
+step_err_pct                           6.57 %         5.99 %         9.33 %         14.17 %        at most 20 %
+=====================================  =============  =============  =============  =============  ===============
 
 The tracked window at tt is plotted below (`tclsh bench/plots.tcl track RUNDIR PNG 220.6 TITLE` on
 the loop bench's folder). The plot is from the CI run on d7bcfaa, before the detectors were

@@ -167,8 +167,8 @@ The cases below came from a second reading of the plan. Each that held is entere
        supply after calibration.
      - Drift at fixed codes is to be simulated over temperature and supply at each process corner and
        the fine range sized for it plus half a band step.
-     - ``make drift``: within 3.5 % (tt), 4.2 % (ss) and 3.4 % (ff) over -40 to 125 C and 1.71 to
-       1.89 V, recorded in the drift record.
+     - ``make drift`` on the drawn core, extracted, on 339680d: within 4.86 % (tt), 5.26 % (ss) and
+       4.72 % (ff) over -40 to 125 C and 1.71 to 1.89 V, recorded in the drift record.
    * - C5
      - The allowed injection strength cannot give the 0.8 % lock range that the fine search relies on.
      - The last window is to be counted as one 64-cycle gate, and hp_injsw is to get a measured
@@ -246,7 +246,7 @@ crossings, found the cases below. Each is entered with its fix and the run that 
      - serious
      - ss_cold is a locked corner. The bias current gets a temperature coefficient that holds the
        ring at fixed codes over temperature and supply.
-     - Ring bench at ss_cold in CI, ``make drift`` recorded in doc/drift.rst.
+     - Ring bench at ss_cold in CI, ``make drift`` recorded in "holdphase ring drift", section 3.
 
 5 Review of logic, model and corners
 ====================================
@@ -312,8 +312,9 @@ that covers it.
      - The bias current falls 8.6 % from -40 to 125 C at tt (a high_po section in its resistor),
        which flattens the loaded bands, and the loss-of-lock window resets to 240 codes.
      - ``make drift`` judged from either temperature end at the 400 and 800 MHz presets (drift
-       record, all nine points): largest move 3.76 %, 85.7 codes. Model bench drift_held 1 at
-       every corner on d7bcfaa. Logic bench: a 7 % drift at fixed codes holds lock.
+       record, all nine points, drawn core, extracted, on 339680d): largest move 5.26 %, largest
+       shift 111.2 codes, every held code at least 71.9 codes inside the rails. Model bench
+       drift_held 1 at every corner on d7bcfaa. Logic bench: a 7 % drift at fixed codes holds lock.
    * - R23
      - The detector's random offset, 3 sigma at least 62 ps at tt on the earlier cell bench, is
        larger than the phase-error limit, and tracking parks the ring at the detector's zero.

@@ -99,51 +99,50 @@ two ends, both N and the three supplies of a process corner. The move must stay 
 held code must lie at least 8 codes inside the rails (0 and 511). The record is written to drift.csv
 in the run folder.
 
-The runs below were made on 9a3dac5 (schematic), one bench run for each process and supply
-(``tclsh bench/drift.tcl --dir DIR --process P --vdd V``), one ngspice at a time. ss and ff at 1.8 V
-and tt at 1.89 V were run later, on 6f31f7b, whose ring rig cells are those of 9a3dac5 (hp_bias
-differs in a comment only), three points side by side. The move is in per
-cent of the preset's frequency, and the shift and the distance to the nearer rail are in codes.
+The record below was made on 339680d with the drawn hp_osc, extracted (``make extract``), in the rig,
+one bench run for each process and supply (``tclsh bench/drift.tcl --dir DIR --process P --vdd V``),
+nine runs side by side, each running one ngspice at a time. The move is in per cent of the preset's
+frequency, and the shift and the distance to the nearer rail are in codes.
 
 =======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
 Process  VDD      Preset  N   Band, FINE  Other end  Move     Held code  Shift   From rail
 =======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
-tt       1.71 V   -40 C   8   14, 223     125 C      +3.19 %  148.1      -74.9   148.1
-tt       1.71 V   -40 C   16  4, 167      125 C      +1.54 %  132.9      -34.1   132.9
-tt       1.71 V   125 C   8   15, 262     -40 C      -3.03 %  335.8      +73.8   175.2
-tt       1.71 V   125 C   16  5, 356      -40 C      -1.27 %  388.5      +32.5   122.5
-tt       1.80 V   -40 C   8   15, 283     125 C      +2.12 %  229.9      -53.1   229.9
-tt       1.80 V   -40 C   16  5, 335      125 C      +0.40 %  324.9      -10.1   186.1
-tt       1.80 V   125 C   8   15, 230     -40 C      -2.32 %  283.5      +53.5   227.5
-tt       1.80 V   125 C   16  5, 325      -40 C      -0.44 %  335.5      +10.5   175.5
-tt       1.89 V   -40 C   8   15, 244     125 C      +1.65 %  204.7      -39.3   204.7
-tt       1.89 V   -40 C   16  5, 298      125 C      -0.08 %  300.2      +2.2    210.8
-tt       1.89 V   125 C   8   15, 205     -40 C      -1.81 %  244.4      +39.4   244.4
-tt       1.89 V   125 C   16  5, 300      -40 C      +0.09 %  297.8      -2.2    213.2
-ss       1.71 V   -40 C   8   9, 192      125 C      +3.76 %  110.9      -81.1   110.9
-ss       1.71 V   -40 C   16  3, 425      125 C      +2.14 %  368.9      -56.1   142.1
-ss       1.71 V   125 C   8   10, 270     -40 C      -3.56 %  355.7      +85.7   155.3
-ss       1.71 V   125 C   16  3, 369      -40 C      -2.15 %  424.9      +55.9   86.1
-ss       1.80 V   -40 C   8   10, 299     125 C      +2.46 %  239.6      -59.4   239.6
-ss       1.80 V   -40 C   16  3, 367      125 C      +0.96 %  342.8      -24.2   168.2
-ss       1.80 V   125 C   8   10, 239     -40 C      -2.69 %  299.3      +60.3   211.7
-ss       1.80 V   125 C   16  3, 343      -40 C      -1.01 %  366.9      +23.9   144.1
-ss       1.89 V   -40 C   8   10, 261     125 C      +1.91 %  215.3      -45.6   215.3
-ss       1.89 V   -40 C   16  3, 329      125 C      +0.34 %  320.4      -8.6    190.6
-ss       1.89 V   125 C   8   10, 215     -40 C      -2.08 %  260.7      +45.7   250.3
-ss       1.89 V   125 C   16  3, 320      -40 C      -0.38 %  329.5      +9.5    181.5
-ff       1.71 V   -40 C   8   22, 270     125 C      +2.14 %  212.3      -57.7   212.3
-ff       1.71 V   -40 C   16  8, 323      125 C      +0.65 %  304.6      -18.4   206.3
-ff       1.71 V   125 C   8   23, 297     -40 C      -2.09 %  351.4      +54.4   159.6
-ff       1.71 V   125 C   16  8, 305      -40 C      -0.70 %  323.0      +18.0   188.0
-ff       1.80 V   -40 C   8   22, 222     125 C      +1.59 %  181.3      -40.7   181.3
-ff       1.80 V   -40 C   16  8, 274      125 C      +0.04 %  272.9      -1.1    238.1
-ff       1.80 V   125 C   8   23, 262     -40 C      -1.47 %  298.0      +36.0   213.0
-ff       1.80 V   125 C   16  8, 273      -40 C      -0.02 %  273.5      +0.5    237.5
-ff       1.89 V   -40 C   8   23, 258     125 C      +0.92 %  233.4      -24.6   233.4
-ff       1.89 V   -40 C   16  8, 237      125 C      -0.40 %  246.5      +9.5    246.5
-ff       1.89 V   125 C   8   23, 233     -40 C      -1.03 %  257.7      +24.7   253.3
-ff       1.89 V   125 C   16  8, 247      -40 C      +0.45 %  236.7      -10.3   236.7
+tt       1.71 V   -40 C   8   12, 270     125 C      +4.86 %  162.4      -107.5  162.4
+tt       1.71 V   -40 C   16  1, 190      125 C      +2.86 %  125.4      -64.6   125.4
+tt       1.71 V   125 C   8   13, 256     -40 C      -4.78 %  365.4      +109.4  145.6
+tt       1.71 V   125 C   16  2, 324      -40 C      -3.06 %  397.8      +73.8   113.2
+tt       1.80 V   -40 C   8   12, 243     125 C      +4.37 %  148.0      -95.0   148.0
+tt       1.80 V   -40 C   16  1, 163      125 C      +2.38 %  110.4      -52.6   110.4
+tt       1.80 V   125 C   8   13, 241     -40 C      -4.19 %  332.3      +91.3   178.7
+tt       1.80 V   125 C   16  2, 309      -40 C      -2.48 %  365.5      +56.5   145.5
+tt       1.89 V   -40 C   8   12, 222     125 C      +3.95 %  135.8      -86.2   135.8
+tt       1.89 V   -40 C   16  2, 343      125 C      +1.94 %  295.4      -47.5   215.6
+tt       1.89 V   125 C   8   13, 227     -40 C      -3.86 %  309.5      +82.5   201.5
+tt       1.89 V   125 C   16  2, 296      -40 C      -2.14 %  343.4      +47.4   167.6
+ss       1.71 V   -40 C   8   7, 177      125 C      +5.26 %  71.9       -105.1  71.9
+ss       1.71 V   -40 C   16  0, 358      125 C      +1.07 %  330.6      -27.4   180.4
+ss       1.71 V   125 C   8   8, 287      -40 C      -4.42 %  388.5      +101.5  122.5
+ss       1.71 V   125 C   16  0, 330      -40 C      -1.23 %  359.6      +29.6   151.3
+ss       1.80 V   -40 C   8   8, 353      125 C      +3.50 %  271.4      -81.6   239.6
+ss       1.80 V   -40 C   16  0, 323      125 C      +0.54 %  309.2      -13.8   201.8
+ss       1.80 V   125 C   8   8, 271      -40 C      -3.73 %  353.0      +82.0   158.0
+ss       1.80 V   125 C   16  0, 309      -40 C      -0.65 %  323.8      +14.8   187.2
+ss       1.89 V   -40 C   8   8, 330      125 C      +3.08 %  259.6      -70.4   251.4
+ss       1.89 V   -40 C   16  0, 300      125 C      +0.28 %  292.9      -7.1    218.1
+ss       1.89 V   125 C   8   8, 259      -40 C      -3.35 %  330.8      +71.8   180.2
+ss       1.89 V   125 C   16  0, 293      -40 C      -0.35 %  300.4      +7.4    210.6
+ff       1.71 V   -40 C   8   20, 299     125 C      +4.64 %  188.6      -110.5  188.6
+ff       1.71 V   -40 C   16  4, 253      125 C      +3.75 %  164.5      -88.5   164.5
+ff       1.71 V   125 C   8   21, 256     -40 C      -4.72 %  367.2      +111.2  143.8
+ff       1.71 V   125 C   16  5, 295      -40 C      -3.59 %  382.5      +87.5   128.5
+ff       1.80 V   -40 C   8   20, 269     125 C      +4.15 %  172.4      -96.6   172.4
+ff       1.80 V   -40 C   16  4, 225      125 C      +3.30 %  150.0      -75.0   150.0
+ff       1.80 V   125 C   8   21, 238     -40 C      -4.18 %  334.1      +96.1   176.9
+ff       1.80 V   125 C   16  5, 279      -40 C      -3.06 %  351.1      +72.2   159.8
+ff       1.89 V   -40 C   8   20, 249     125 C      +3.88 %  158.7      -90.3   158.7
+ff       1.89 V   -40 C   16  4, 205      125 C      +2.97 %  137.7      -67.3   137.7
+ff       1.89 V   125 C   8   22, 288     -40 C      -3.66 %  373.8      +85.8   137.2
+ff       1.89 V   125 C   16  5, 264      -40 C      -2.77 %  328.3      +64.3   182.7
 =======  =======  ======  ==  ==========  =========  =======  =========  ======  =========
 
 The worst figures of each process corner are given below, with the limits.
@@ -151,25 +150,25 @@ The worst figures of each process corner are given below, with the limits.
 =======  ===============  =============  ================  ======================
 Process  Largest move     Largest shift  Least from rail   Supplies run
 =======  ===============  =============  ================  ======================
-tt       +3.19 %          -74.9 codes    122.5 codes       1.71, 1.80, 1.89 V
-ss       +3.76 %          +85.7 codes    86.1 codes        1.71, 1.80, 1.89 V
-ff       +2.14 %          -57.7 codes    159.6 codes       1.71, 1.80, 1.89 V
+tt       +4.86 %          +109.4 codes   110.4 codes       1.71, 1.80, 1.89 V
+ss       +5.26 %          -105.1 codes   71.9 codes        1.71, 1.80, 1.89 V
+ff       -4.72 %          +111.2 codes   128.5 codes       1.71, 1.80, 1.89 V
 Limit    7 %                             8 codes
 =======  ===============  =============  ================  ======================
 
-Every held code lay at least 86 codes inside the rails, and the largest move was 3.76 % (ss, 1.71 V,
-400 MHz, calibrated cold). The 400 MHz bands move up to twice as far as the 800 MHz ones, because
-their larger MIM load makes them rise more with temperature at a fixed current. The supply matters as
-much. At ss the moves at 1.71 V are nearly twice those at 1.89 V, with 1.8 V between them (2.69 %),
-and at tt the move is 3.19 % at 1.71 V, 2.32 % at 1.8 V and 1.81 % at 1.89 V. Where both ends chose the same band, the code that holds at one end
-lies within a code of the preset found there, which checks the secant against the search.
-The largest shift, 85.7 codes, is under the 96 codes of the present loss-of-lock window, but 1.2
-times it (103 codes) is not, so the window must grow as planned (at least 224 codes).
+Every held code lay at least 71.9 codes inside the rails, and the largest move was 5.26 % (ss,
+1.71 V, 400 MHz, calibrated cold at band 7, FINE 177). The largest shift was 111.2 codes (ff, 1.71 V,
+400 MHz, calibrated hot), and 1.2 times it (133 codes) lies inside the loss-of-lock window of 240
+codes. The 400 MHz bands move further than the 800 MHz ones at every point, because their larger MIM
+load makes them rise more with temperature at a fixed current. At ss the 800 MHz preset lies in band
+0, with the least MIM load, and moves 1.23 % at most. The supply matters as much as the band. At ss the
+400 MHz moves at 1.71 V are 1.3 to 1.7 times those at 1.89 V, and at tt the 400 MHz move is 4.86 %
+at 1.71 V, 4.37 % at 1.8 V and 3.95 % at 1.89 V. Where both ends chose the same band, the code that
+holds at one end lies within two codes of the preset found there, which checks the secant against
+the search.
 
-The six runs took 17.3 (tt, 1.8 V), 18.8 (tt, 1.71 V), 14.5 (ss, 1.71 V), 20.5 (ss, 1.89 V), 22.5
-(ff, 1.71 V) and 18.4 (ff, 1.89 V) CPU-minutes, 112.0 in all (user and system time of each bench run, with other jobs
-sharing the machine). The three later runs took 17.3 (ss, 1.8 V), 16.9 (ff, 1.8 V) and 16.6 (tt,
-1.89 V) CPU-minutes. About three quarters of each run went to its eight searches.
+The nine runs took 14.0 to 15.9 CPU-minutes each, 132.6 in all (user and system time of each bench
+run under /usr/bin/time, nine runs sharing 8 cores).
 
 4 Held check
 ============
@@ -208,14 +207,19 @@ hp_fdac mirrors IREF into a 40-unit diode and sums a floor of 80 units with the 
 fine range against the step, and it is unchanged. The fdac cell bench at tt (bench/cell/hp_fdac.sp,
 9a3dac5) gave a step of 0.063 % of the header current at FINE 0, over the 0.04 % budget, a worst DNL
 of 1.38 LSB, monotonic, and a header VDS of 0.51 V at full FINE into its resistive stand-in. Over
-the FINE span the ring's frequency rose 24.1 to 24.7 % in every band of the tt ring bench, and one
-code moved it by 0.038 to 0.044 % between the codes of the held runs in section 4.
+the FINE span the ring's frequency rises 25.4 to 26.7 % in every band that the tt ring bench on
+339680d ran (bands 0 to 19, drawn core, extracted). In the schematic held runs of section 4, one code
+moved it by 0.038 to 0.044 %.
 
-The fine range must cover one band step plus twice the drift. At ss_cold, the slowest case, the band
-step next to the 800 MHz preset band (band 3) is 14.5 % and next to the 400 MHz bands (9 and 10)
-7.4 %, and the fine range in those bands is 25.5 to 26 % (ring bench, section 2). With the largest
-moves of section 3 (2.15 % at 800 MHz and 3.76 % at 400 MHz) the rule asks for 18.8 and 14.9 %. At
-tt the steps are 9.7 % (band 4 to 5) and 4.8 % (band 14 to 15) against a range of 24.3 to 24.6 %.
+The fine range must cover one band step plus twice the drift. The ring bench on 339680d
+(``tclsh bench/ring.tcl --corner C --dir DIR``, drawn core, extracted) gives the band steps next to
+the preset bands of section 3 and the fine range in them. At ss_cold, the slowest case, the 800 MHz
+preset lies in band 0, whose step to band 1 is 11.2 %, and the 400 MHz presets in bands 7 and 8,
+whose largest step (band 7 to 8) is 10.5 %. The fine range is 27.1 % in band 0 and 28.3 to 28.4 %
+in bands 7 and 8. With the largest ss moves of section 3 (1.23 % at 800 MHz and 5.26 % at 400 MHz)
+the rule asks for 13.6 and 21.0 %. At tt the largest steps next to the preset bands are 10.0 %
+(band 1 to 2) and 4.3 % (band 11 to 12), against a fine range of 25.7 to 26.5 % in bands 1, 2, 12
+and 13.
 
 A step within 0.04 % with nine bits would leave a current range of about 20 %, or a frequency range
 of about 13 % at the 0.64 power, below one band step plus twice the drift at 800 MHz. The drift was
@@ -224,6 +228,8 @@ therefore cut at the reference instead.
 6 Runs not made
 ===============
 
-The record was run at all nine of its points, and the hp_bias cell bench and the start cases ran at
-every corner on the new reference ("holdphase ring start record", section 5). The ring bench was not
-run at ff_cold for this section. No figure above comes from the model.
+The record of section 3 was run at all nine of its points on the drawn core, and the hp_bias cell
+bench and the start cases ran at every corner on the new reference ("holdphase ring start record",
+section 5). The figures of sections 1, 2 and 4 and the fdac cell bench are of the schematic on the
+netlists they name and were not rerun on the drawn core. The ring bench was not run at ff_cold for
+this section. No figure above comes from the model.
